@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# divider.py    converter clock duty cycle testbench
+# ----------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(__file__))
+import kitcells  # noqa: E402
+import measure   # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
+F_OSC       = 800e6
+EDGE        = 50e-12
+T_RELEASE   = 2e-9
+T_DUTY      = (10e-9, 116e-9)
+T_STOP      = 155e-9
+STEP        = 20e-12
+C_LOAD      = 0.5e-12
+C_WIRE      = 10e-15
+C_WIRE_OUT  = 20e-15
+
+# en toggles at unrelated phases of the 200 MHz clock, one of them close to a
+# rising edge, to show that clk_out never carries a short pulse
+EN_EDGES    = [(117.30e-9, 0), (131.13e-9, 1), (138.47e-9, 0), (146.02e-9, 1),
+               (147.61e-9, 0), (150.08e-9, 1)]
+
+# shortest clk_out high or low time accepted while en toggles, of a 5 ns period
+MIN_PHASE   = 2.0e-9
+
+
+def fail(message):
+    print(f"divider: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def setting(name, default):
+    return os.environ.get(name, default)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def en_source(vdd):
+    points = [(0.0, vdd)]
+    for time, level in EN_EDGES:
+        before = points[-1][1]
+        points.append((time, before))
+        points.append((time + 100e-12, vdd * level))
+    return " ".join(f"{time:.5g} {value:.4g}" for time, value in points)
+
+
+def write_deck(folder, header, netlist, kit, vdd):
+    period = 1 / F_OSC
+    deck = f"""divider sign-off: two div2 stages and outbuf at 800 MHz
+.include {header}
+.include {kit}
+.include {netlist}
+
+* ----------------------------------------------------------------------------
+* supplies, separate for power
+* ----------------------------------------------------------------------------
+vdd      vdd      0  {vdd}
+vdiv     vdiv     0  {vdd}
+vbuf     vbuf     0  {vdd}
+
+* ----------------------------------------------------------------------------
+* oscillator stand-in through a kit buffer
+* ----------------------------------------------------------------------------
+vosc     osc      0  pulse(0 {vdd} 0.1n {EDGE} {EDGE} {period / 2 - EDGE:.6g} {period:.6g})
+xosc     osc 0 0 vdd vdd clk  sky130_fd_sc_hd__clkbuf_4
+vrst     rst      0  pwl(0 {vdd} {T_RELEASE:.4g} {vdd} {T_RELEASE + 100e-12:.4g} 0)
+ven      en       0  pwl({en_source(vdd)})
+
+* ----------------------------------------------------------------------------
+* chain: 800 to 400 to 200 MHz, third stage as load
+* ----------------------------------------------------------------------------
+x1       clk  rst q1 qb1  vdiv 0  div2
+x2       q1   rst q2 qb2  vdiv 0  div2
+x3       q2   rst q3 qb3  vdd  0  div2
+cw_q1    q1   0  {C_WIRE:.4g}
+cw_q2    q2   0  {C_WIRE:.4g}
+
+* ----------------------------------------------------------------------------
+* output buffer into the converter clock input
+* ----------------------------------------------------------------------------
+xout     q2 en clk_out vbuf 0  outbuf
+cw_out   clk_out 0  {C_WIRE_OUT:.4g}
+xadc     clk_out 0 0 vdd vdd adc_clk  sky130_fd_sc_hd__clkbuf_8
+cadc     clk_out 0  {C_LOAD:.4g}
+
+.options method=trap
+.control
+set num_threads=1
+tran {STEP:.4g} {T_STOP:.4g} 0
+set wr_singlescale
+set wr_vecnames
+wrdata {folder}/divider.txt v(clk_out) v(q2) v(en) i(vdiv) i(vbuf)
+quit
+.endc
+.end
+"""
+    path = os.path.join(folder, "divider.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def duty_pct(t, v, level, start, stop):
+    rising = measure.crossings(t, v, level, +1)
+    falling = measure.crossings(t, v, level, -1)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if len(rising) < 21:
+        raise ValueError(f"only {len(rising)} rising edges in the duty window")
+    duties = []
+    for first, second in zip(rising[:-1], rising[1:]):
+        fall = falling[(falling > first) & (falling < second)]
+        if len(fall) != 1:
+            raise ValueError(f"{len(fall)} falling edges in the period at {first:.4g} s")
+        duties.append((fall[0] - first) / (second - first))
+    return 100 * float(np.mean(duties)), len(duties)
+
+
+def gating_check(t, clk_out, en, level, start):
+    """Shortest clk_out phase after start, and the longest high time while en is low."""
+    edges = np.sort(np.concatenate([measure.crossings(t, clk_out, level, +1),
+                                    measure.crossings(t, clk_out, level, -1)]))
+    edges = edges[edges > start]
+    if len(edges) < 4:
+        raise ValueError("clk_out stopped while en toggled")
+    shortest = float(np.min(np.diff(edges)))
+
+    # clk_out may finish the cycle it is in, so allow one 200 MHz period after en falls
+    held = []
+    times = [time for time, _ in EN_EDGES]
+    for (time, level_en), following in zip(EN_EDGES, times[1:] + [t[-1]]):
+        if level_en == 0:
+            window = (t > time + 5e-9 + 100e-12) & (t < following)
+            if np.any(window):
+                held.append(float(np.max(clk_out[window])))
+    return shortest, max(held) if held else 0.0
+
+
+def main():
+    header = setting("SIGNOFF_HEADER", "")
+    if not header:
+        fail("SIGNOFF_HEADER (models, temperature, vdd) is not set")
+    netlist = setting("SIGNOFF_NETLIST", "")
+    folder = os.path.abspath(setting("SIGNOFF_DIR", os.path.join(ROOT, "build", "divider")))
+    vdd = float(setting("SIGNOFF_VDD", "1.8"))
+    os.makedirs(folder, exist_ok=True)
+
+    if not netlist:
+        netlist = os.path.join(folder, "cells.spice")
+        with open(netlist, "w") as handle:
+            for cell in ("div2", "outbuf"):
+                handle.write(f".include {ROOT}/ip/{cell}.spice\n")
+    kit = kitcells.extract(["clkbuf_4", "clkbuf_8"], os.path.join(folder, "kitcells.spice"))
+    deck = write_deck(folder, header, netlist, kit, vdd)
+
+    table = os.path.join(folder, "divider.txt")
+    if os.path.exists(table):
+        os.remove(table)
+    result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, "divider.log"), "w") as handle:
+        handle.write(log)
+    errors = [line for line in log.splitlines()
+              if line.lower().startswith("error") or "simulation interrupted" in line.lower()
+              or "timestep too small" in line.lower()]
+    if result.returncode != 0 or errors:
+        fail("ngspice failed: " + ("; ".join(errors[:3]) or f"exit {result.returncode}"))
+
+    try:
+        data = measure.read_table(table, ["time", "v(clk_out)", "v(q2)", "v(en)",
+                                          "i(vdiv)", "i(vbuf)"])
+        t = data["time"]
+        clk_out = data["v(clk_out)"]
+        duty, periods = duty_pct(t, clk_out, vdd / 2, *T_DUTY)
+        tap_duty, _ = duty_pct(t, data["v(q2)"], vdd / 2, *T_DUTY)
+        window = (t >= T_DUTY[0]) & (t <= T_DUTY[1])
+        div_power = measure.mean_power(t[window], data["i(vdiv)"][window], vdd)
+        buf_power = measure.mean_power(t[window], data["i(vbuf)"][window], vdd)
+        shortest, held = gating_check(t, clk_out, data["v(en)"], vdd / 2, T_DUTY[1])
+    except ValueError as error:
+        fail(f"measurement failed: {error}")
+
+    print(f"periods: {periods}")
+    print(f"tap_duty_pct: {tap_duty:.3f}")
+    print(f"div2_two_stages_power_mw: {div_power * 1e3:.4f}")
+    print(f"outbuf_power_mw: {buf_power * 1e3:.4f}")
+    print(f"shortest_phase_ns: {shortest * 1e9:.3f}")
+    print(f"clk_out_max_while_en_low_v: {held:.3f}")
+    if shortest < MIN_PHASE:
+        fail(f"clk_out phase of {shortest * 1e9:.3f} ns while en toggled")
+    if held > 0.1 * vdd:
+        fail(f"clk_out reached {held:.3f} V with en low")
+    print(f"duty_pct = {duty:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

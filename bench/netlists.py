@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------------
+# netlists.py    parse check of the leaf netlists and the core
+# ----------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORE_PINS = ("ref band0 band1 band2 band_fast pump_en pfd_en preset vco_en div_rst out_en "
+             "clk_adc fb ref_fast fb_fast vctrl_hi vctrl_lo vdd 0")
+
+
+def main(folder, cells):
+    folder = os.path.abspath(folder)
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, "netlists.sp")
+    with open(deck, "w") as handle:
+        handle.write("stillock netlist parse check\n")
+        handle.write(f".lib {KIT} tt\n")
+        for cell in cells:
+            handle.write(f".include {ROOT}/ip/{cell}.spice\n")
+        handle.write(f".include {ROOT}/ip/stillock_core.spice\n")
+        handle.write(f"xcore {CORE_PINS} stillock_core\n")
+        handle.write("vdd vdd 0 1.8\n")
+        handle.write(".control\nset num_threads=1\nlisting e\nquit\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True,
+                            cwd=folder)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, "netlists.log"), "w") as handle:
+        handle.write(log)
+    errors = [line for line in log.splitlines()
+              if "error" in line.lower() or "unknown subckt" in line.lower()
+              or "could not find" in line.lower()]
+    if result.returncode != 0 or errors:
+        print("\n".join(errors) or log[-2000:], file=sys.stderr)
+        print(f"netlist check failed, see {folder}/netlists.log", file=sys.stderr)
+        return 1
+    print(f"netlists parse: {len(cells)} leaves and the core")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1], sys.argv[2:]))

@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# pfd_check.py    short development testbench of the PFD
+# ----------------------------------------------------------------------------
+"""Usage: pfd_check.py HEADER [WORKDIR]
+
+HEADER is a deck fragment with models, .temp and .param vdd. The PFD runs
+at 50 MHz with the reference through a kit clock buffer (0.2 ns edge) and
+the feedback through a strong kit buffer, each into its real load.
+"""
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kitcells  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PERIOD = 20e-9
+FIRST_EDGE = 5e-9
+MEASURED_EDGE = FIRST_EDGE + 2 * PERIOD
+OFFSETS_PS = [-2000, -1000, -500, -200, -100, -50, 0, 50, 100, 200, 500, 1000, 2000]
+
+DECK = """pfd check, fb offset {offset_ps} ps
+.include {header}
+.include {cells}
+.include {pfd}
+.options method=trap
+
+vdd     vdd    0 {{vdd}}
+vdrive  vdrive 0 {{vdd}}
+
+* ----------------------------------------------------------------------------
+* clocks and enable through kit drivers
+* ----------------------------------------------------------------------------
+
+vref_src ref_src 0 pulse(0 {{vdd}} {ref_delay} 50p 50p 9.95n 20n)
+vfb_src  fb_src  0 pulse(0 {{vdd}} {fb_delay} 50p 50p 9.95n 20n)
+ven_src  en_src  0 pulse(0 {{vdd}} {en_time} 50p 50p 1 2)
+xref_drv ref_src 0 0 vdrive vdrive ref sky130_fd_sc_hd__clkbuf_1
+xfb_drv  fb_src  0 0 vdrive vdrive fb  sky130_fd_sc_hd__clkbuf_4
+xen_drv  en_src  0 0 vdrive vdrive en  sky130_fd_sc_hd__buf_1
+
+* reference pin wire, sized for a 0.2 ns edge from the clock buffer
+cw_ref ref 0 {ref_wire}f
+cw_fb  fb  0 10f
+
+* ----------------------------------------------------------------------------
+* PFD with pump switch and synchroniser loads
+* ----------------------------------------------------------------------------
+
+x1 ref fb en up upb dn dnb ref_fast fb_fast vdd 0 pfd
+cl_up      up       0 15f
+cl_upb     upb      0 15f
+cl_dn      dn       0 15f
+cl_dnb     dnb      0 15f
+cl_reffast ref_fast 0 13f
+cl_fbfast  fb_fast  0 13f
+
+.control
+set num_threads=1
+tran 2p {stop}
+meas tran ref_edge_ns trig v(ref) val={v10} rise=3 targ v(ref) val={v90} rise=3
+meas tran fb_edge_ns  trig v(fb)  val={v10} rise=3 targ v(fb)  val={v90} rise=3
+meas tran t_ref_ns trig v(ref) val={vhalf} rise=3 targ v(x1.ref_dck) val={vhalf} rise=3
+meas tran t_fb_ns  trig v(fb)  val={vhalf} rise=3 targ v(x1.fb_dck)  val={vhalf} rise=3
+meas tran up_width_ps trig v(up) val={vhalf} rise=1 td={window} targ v(up) val={vhalf} fall=1 td={window}
+meas tran dn_width_ps trig v(dn) val={vhalf} rise=1 td={window} targ v(dn) val={vhalf} fall=1 td={window}
+meas tran ref_pin_at when v(ref)={vhalf} rise=1 td={window}
+meas tran fb_pin_at  when v(fb)={vhalf} rise=1 td={window}
+meas tran up_rise_at  when v(up)={vhalf} rise=1 td={window}
+meas tran upb_fall_at when v(upb)={vhalf} fall=1 td={window}
+meas tran up_fall_at  when v(up)={vhalf} fall=1 td={window}
+meas tran upb_rise_at when v(upb)={vhalf} rise=1 td={window}
+meas tran dn_rise_at  when v(dn)={vhalf} rise=1 td={window}
+meas tran dnb_fall_at when v(dnb)={vhalf} fall=1 td={window}
+meas tran ref_fast_v find v(ref_fast) at={sample}
+meas tran fb_fast_v  find v(fb_fast)  at={sample}
+meas tran idle_up_max max v(up) from={idle_from} to={idle_to}
+meas tran idle_dn_max max v(dn) from={idle_from} to={idle_to}
+meas tran idle_upb_min min v(upb) from={idle_from} to={idle_to}
+meas tran supply_ua avg i(vdd) from={window} to={window_end}
+.endc
+.end
+"""
+
+
+def supply(header):
+    with open(header) as handle:
+        match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.]+)", handle.read(), re.M)
+    if not match:
+        raise ValueError("no .param vdd in " + header)
+    return float(match.group(1))
+
+
+def run(header, folder, offset_ps, ref_wire=6):
+    offset = offset_ps * 1e-12
+    vdd = supply(header)
+    values = dict(
+        v10=0.1 * vdd, v90=0.9 * vdd, vhalf=0.5 * vdd,
+        offset_ps=offset_ps, header=header, cells=os.path.join(folder, "kitcells.spice"),
+        pfd=os.path.join(ROOT, "ip", "pfd.spice"), ref_wire=ref_wire,
+        ref_delay=FIRST_EDGE, fb_delay=FIRST_EDGE + offset,
+        en_time=FIRST_EDGE + 0.5 * PERIOD - 3e-9,
+        stop=MEASURED_EDGE + 1.5 * PERIOD,
+        window=MEASURED_EDGE - 0.25 * PERIOD, window_end=MEASURED_EDGE + 0.75 * PERIOD,
+        sample=MEASURED_EDGE + 0.7 * PERIOD,
+        idle_from=FIRST_EDGE + 0.5 * PERIOD - 2e-9, idle_to=FIRST_EDGE + PERIOD - 0.3e-9,
+    )
+    deck = os.path.join(folder, "pfd_%+d.sp" % offset_ps)
+    with open(deck, "w") as handle:
+        handle.write(DECK.format(**values))
+    result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+        if "failed" in line.lower():
+            raise RuntimeError("measurement failed at %d ps: %s" % (offset_ps, line.strip()))
+    if result.returncode != 0 or "supply_ua" not in figures:
+        raise RuntimeError("ngspice failed at %d ps:\n%s" % (offset_ps, result.stderr[-2000:]))
+    return figures
+
+
+def main():
+    header = os.path.abspath(sys.argv[1])
+    folder = os.path.abspath(sys.argv[2] if len(sys.argv) > 2 else "/tmp/pfd_check")
+    os.makedirs(folder, exist_ok=True)
+    kitcells.extract(["clkbuf_1", "clkbuf_4", "buf_1"], os.path.join(folder, "kitcells.spice"))
+    offsets = [int(x) for x in os.environ.get("PFD_OFFSETS", "").split()] or OFFSETS_PS
+
+    # Phase sweep
+    print("offset_ps  pin_ps  up_ps   dn_ps   net_ps  error_ps  skew_up_ps skew_dn_ps ref_fast fb_fast")
+    rows = {}
+    for offset_ps in offsets:
+        f = run(header, folder, offset_ps)
+        rows[offset_ps] = f
+        up = f["up_width_ps"] * 1e12
+        dn = f["dn_width_ps"] * 1e12
+        skew_up = (f["upb_fall_at"] - f["up_rise_at"]) * 1e12
+        skew_dn = (f["dnb_fall_at"] - f["dn_rise_at"]) * 1e12
+        pin = (f["fb_pin_at"] - f["ref_pin_at"]) * 1e12
+        print("%9d %7.1f %7.1f %7.1f %8.1f %8.1f %10.1f %10.1f %8.2f %7.2f" % (
+            offset_ps, pin, up, dn, up - dn, up - dn - pin, skew_up, skew_dn, f["ref_fast_v"], f["fb_fast_v"]))
+    lock = rows.get(0, rows[offsets[0]])
+    print("ref_edge_10_90_ps: %.1f" % (lock["ref_edge_ns"] * 1e12))
+    print("fb_edge_10_90_ps: %.1f" % (lock["fb_edge_ns"] * 1e12))
+    print("flag_delay_ref_ns: %.3f" % (lock["t_ref_ns"] * 1e9))
+    print("flag_delay_fb_ns: %.3f" % (lock["t_fb_ns"] * 1e9))
+    print("reset_pulse_ps: %.1f" % (0.5 * (lock["up_width_ps"] + lock["dn_width_ps"]) * 1e12))
+    print("idle_up_max_v: %.3f  idle_dn_max_v: %.3f  idle_upb_min_v: %.3f" % (
+        lock["idle_up_max"], lock["idle_dn_max"], lock["idle_upb_min"]))
+    print("supply_ua: %.1f" % (-lock["supply_ua"] * 1e6))
+
+    # Flag threshold, either side of the measured delay
+    if os.environ.get("PFD_FLAGS", "1") == "1":
+        t_ref = lock["t_ref_ns"] * 1e12
+        t_fb = lock["t_fb_ns"] * 1e12
+        for label, offset_ps, key in (("ref_fast below T", int(t_ref - 300), "ref_fast_v"),
+                                      ("ref_fast above T", int(t_ref + 300), "ref_fast_v"),
+                                      ("fb_fast below T", -int(t_fb - 300), "fb_fast_v"),
+                                      ("fb_fast above T", -int(t_fb + 300), "fb_fast_v")):
+            f = run(header, folder, offset_ps)
+            print("%s (%d ps): %.2f V" % (label, offset_ps, f[key]))
+
+
+if __name__ == "__main__":
+    main()

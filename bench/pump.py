@@ -1,0 +1,244 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# pump.py    static phase offset and reference spur of PFD and pump
+# ----------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(__file__))
+import kitcells  # noqa: E402
+import measure  # noqa: E402
+
+# The oscillator gain stands at the plan's 300 MHz/V until the oscillator
+# bench supplies it at each corner.
+KVCO_HZ_PER_V = 300e6
+
+FREF = 50e6
+PERIOD = 1 / FREF
+FIRST_EDGE = 5e-9
+LOCK_POINTS = (("vl", 0.35), ("vmid", 0.50), ("vh", 0.65))
+
+# fb source offsets from the ref source, one cycle each. The skew at the
+# pins is measured, so these need only bracket the zero-charge point.
+SWEEP_OFFSETS_PS = (60, 130, 200)
+SWEEP_CYCLES = 1
+TONE_CYCLES = 3
+WARMUP_CYCLES = 1
+
+# The reference reaches the pin with the datasheet's 0.2 ns 10-90% edge at
+# the slow corner (0.19 ns at ss, 125 C, 0.16 ns at tt). A clkbuf_1 would
+# need less than 4 fF of wire for that edge, so a clkbuf_2 drives 15 fF.
+REF_BUFFER = "sky130_fd_sc_hd__clkbuf_2"
+REF_WIRE_F = 15e-15
+
+DECK = """pump bench, lock at {point} ({vlock:.4f} V)
+.include {header}
+.include {netlist}
+.include {kitcells}
+* The charge per cycle moves by about 1 fC (20 ps of skew) with the time
+* step at the default reltol, and settles at 1e-4.
+.options method=trap reltol=1e-4
+
+vdd     vdd    0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Clock drivers
+* ----------------------------------------------------------------------------
+vref_src  ref_src 0 pulse(0 {vdd} {ref_delay} 50p 50p 9.95n 20n)
+xref_drv  ref_src 0 0 vdd vdd ref {ref_buffer}
+cw_ref    ref     0 {ref_wire}
+
+* TSPC divider output stage, driven by a sharp edge
+vfb_src   fb_src  0 pwl({fb_pwl})
+xfb_p     fb      fb_src vdd vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xfb_n     fb      fb_src 0   0   sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+cw_fb     fb      0 25f
+
+* ----------------------------------------------------------------------------
+* Bias, PFD, pump and filter
+* ----------------------------------------------------------------------------
+xbias     vdd ibias_cp vdd vdd vdd vl vmid vh vdd 0 bias
+xpfd      ref fb vdd up upb dn dnb ref_fast fb_fast vdd 0 pfd
+xcp       up upb dn dnb vdd 0 vmid ibias_cp vcp_out vdd 0 cp
+vsense    vcp_out vcp 0
+xlf       vcp vctrl 0 lf
+
+* oscillator input, two window comparator inputs and wire, the part of C3
+* outside the filter
+cl_vctrl  vctrl   0 70f
+
+cw_ibias  ibias_cp 0 20f
+cw_vmid   vmid     0 15f
+cw_up     up       0 8f
+cw_upb    upb      0 8f
+cw_dn     dn       0 8f
+cw_dnb    dnb      0 8f
+cw_vcp    vcp      0 10f
+cw_rfast  ref_fast 0 10f
+cw_ffast  fb_fast  0 10f
+
+.ic v(vcp)={vlock} v(xlf.nzero)={vlock} v(vctrl)={vlock}
+
+.control
+set num_threads=1
+tran 5p {stop} 0 100p
+set wr_singlescale
+set wr_vecnames
+wrdata {table} i(vsense) v(ref) v(fb) v(vctrl)
+.endc
+.end
+"""
+
+
+def fail(message):
+    print("pump: " + message, file=sys.stderr)
+    sys.exit(1)
+
+
+def fb_pwl(offsets, vdd):
+    """Source of the fb inverter: a falling edge at each fb rising edge."""
+    points = [(0.0, vdd)]
+    for cycle, offset in enumerate(offsets):
+        edge = FIRST_EDGE + cycle * PERIOD + offset
+        points += [(edge - 15e-12, vdd), (edge + 15e-12, 0.0),
+                   (edge + PERIOD / 2 - 15e-12, 0.0), (edge + PERIOD / 2 + 15e-12, vdd)]
+    return " ".join("%.4e %.4f" % point for point in points)
+
+
+def simulate(name, point, vlock, offsets, context):
+    folder = context["folder"]
+    table = os.path.join(folder, name + ".txt")
+    deck = os.path.join(folder, name + ".sp")
+    cycles = len(offsets)
+    with open(deck, "w") as handle:
+        handle.write(DECK.format(
+            point=point, vlock=vlock, vdd=context["vdd"], header=context["header"],
+            netlist=context["netlist"], kitcells=context["kitcells"],
+            ref_delay=FIRST_EDGE, ref_buffer=REF_BUFFER, ref_wire=REF_WIRE_F,
+            fb_pwl=fb_pwl(offsets, context["vdd"]),
+            stop=FIRST_EDGE + (cycles - 0.5) * PERIOD + 2e-9, table=table))
+    if os.path.exists(table):
+        os.remove(table)
+    result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+        fail(f"ngspice failed on {deck}, see {name}.log")
+    try:
+        data = measure.read_table(table, ["i(vsense)", "v(ref)", "v(fb)", "v(vctrl)"])
+    except ValueError as error:
+        fail(str(error))
+    return data
+
+
+def cycle_charges(data, vdd, count):
+    """Net charge into the filter and pin skew, one entry per reference edge."""
+    t = data["time"]
+    current = data["i(vsense)"]
+    ref_edges = measure.crossings(t, data["v(ref)"], vdd / 2, +1)
+    fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2, +1)
+    if len(ref_edges) != count or len(fb_edges) != count:
+        raise ValueError(f"expected {count} edges, found {len(ref_edges)} ref "
+                         f"and {len(fb_edges)} fb")
+    skews = measure.edge_offsets(ref_edges, fb_edges)
+
+    # Each window runs from mid-cycle to mid-cycle, where the pump is quiet.
+    cumulative = np.concatenate(([0.0], np.cumsum((current[1:] + current[:-1]) * np.diff(t) / 2)))
+    starts = ref_edges - PERIOD / 2
+    ends = ref_edges + PERIOD / 2
+    inside = (starts >= t[0]) & (ends <= t[-1])
+    charges = np.interp(ends, t, cumulative) - np.interp(starts, t, cumulative)
+    return ref_edges, skews, charges, inside
+
+
+def pin_edge(data, pin, vdd):
+    t = data["time"]
+    v = data[f"v({pin})"]
+    edge = measure.crossings(t, v, vdd / 2, +1)[WARMUP_CYCLES]
+    window = (t > edge - 0.6e-9) & (t < edge + 0.6e-9)
+    return measure.rise_time_10_90(t[window], v[window])
+
+
+def lock_point(point, fraction, context):
+    vdd = context["vdd"]
+    vlock = fraction * vdd
+
+    # Charge against skew
+    offsets = [SWEEP_OFFSETS_PS[0] * 1e-12] * WARMUP_CYCLES
+    for offset in SWEEP_OFFSETS_PS:
+        offsets += [offset * 1e-12] * SWEEP_CYCLES
+    data = simulate(f"sweep_{point}", point, vlock, offsets, context)
+    try:
+        _, skews, charges, inside = cycle_charges(data, vdd, len(offsets))
+    except ValueError as error:
+        fail(f"{point} sweep: {error}")
+    used = np.arange(len(offsets)) >= WARMUP_CYCLES
+    used &= inside
+    if used.sum() < 3:
+        fail(f"{point} sweep: only {used.sum()} whole cycles")
+    slope, intercept = np.polyfit(skews[used], charges[used], 1)
+
+    # The net charge per unit skew is the pump current, so a slope far from
+    # 50 uA means the pump or the PFD did not run as intended.
+    if not 25e-6 < slope < 100e-6:
+        fail(f"{point} sweep: charge slope {slope * 1e6:.1f} uA is not a pump current")
+    zero_skew = -intercept / slope
+    delay = np.mean(skews[used] - np.array(offsets)[used])
+    print(f"{point}_charge_slope_ua: {slope * 1e6:.2f}")
+    if point == LOCK_POINTS[0][0]:
+        for pin in ("ref", "fb"):
+            try:
+                edge = pin_edge(data, pin, vdd)
+            except ValueError as error:
+                fail(f"{pin} pin edge: {error}")
+            print(f"{pin}_pin_edge_10_90_ps: {edge * 1e12:.1f}")
+    print(f"{point}_sweep_skews_ps: " + " ".join("%.1f" % (s * 1e12) for s in skews[used]))
+    print(f"{point}_sweep_charges_fc: " + " ".join("%.3f" % (q * 1e15) for q in charges[used]))
+
+    # Ripple at the zero-charge skew
+    offsets = [zero_skew - delay] * (WARMUP_CYCLES + TONE_CYCLES)
+    data = simulate(f"tone_{point}", point, vlock, offsets, context)
+    try:
+        ref_edges, skews, charges, _ = cycle_charges(data, vdd, len(offsets))
+        t = data["time"]
+        window = t >= ref_edges[WARMUP_CYCLES] - PERIOD / 2
+        ripple = measure.tone_amplitude(t[window], data["v(vctrl)"][window], FREF)
+        spur = measure.spur_dbc(ripple, KVCO_HZ_PER_V, FREF)
+    except ValueError as error:
+        fail(f"{point} tone: {error}")
+    residual = np.mean(skews[WARMUP_CYCLES:]) - zero_skew
+    print(f"{point}_tone_skew_error_ps: {residual * 1e12:.2f}")
+    print(f"{point}_ripple_mv: {ripple * 1e3:.4f}")
+    return zero_skew, spur
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not (header and netlist and folder):
+        fail("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        fail("SIGNOFF_VDD is missing or not a number")
+    os.makedirs(folder, exist_ok=True)
+    context = dict(header=os.path.abspath(header), netlist=os.path.abspath(netlist),
+                   folder=os.path.abspath(folder), vdd=vdd,
+                   kitcells=kitcells.extract([REF_BUFFER],
+                                             os.path.join(os.path.abspath(folder), "kitcells.spice")))
+    print(f"kvco_mhz_per_v: {KVCO_HZ_PER_V / 1e6:.0f} (plan value, not from the oscillator)")
+
+    results = [lock_point(point, fraction, context) for point, fraction in LOCK_POINTS]
+    for (point, _), (zero_skew, _) in zip(LOCK_POINTS, results):
+        print(f"phase_offset_ps = {zero_skew * 1e12:.2f}")
+    for (point, _), (_, spur) in zip(LOCK_POINTS, results):
+        print(f"spur_dbc = {spur:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

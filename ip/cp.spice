@@ -1,0 +1,102 @@
+* ----------------------------------------------------------------------------
+* cp.spice    differential charge pump with dummy branch
+* ----------------------------------------------------------------------------
+
+.subckt cp up upb dn dnb en preset vmid ibias vcp vdd vss
+
+* ----------------------------------------------------------------------------
+* Current mirrors
+* ----------------------------------------------------------------------------
+* Every mirror device is long (l=2) for output resistance and low flicker.
+* The PMOS side is low-threshold because the standard pfet needs about 1.5 V
+* of gate drive at this current density, more than the 1.71 V supply leaves.
+
+* input diode
+xpin    ibias    ibias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=16    l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58              $ 10 uA at about 0.2 V overdrive
+
+* source
+xpsrc   nsrc     ibias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=80    l=2    ad=23.2   as=23.2   pd=160.58 ps=160.58             $ 5x input, 50 uA
+
+* sink reference
+xpref   nref     ibias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=16    l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58              $ 1x input, 10 uA into the NMOS diode
+xnref   nref     nref     vss      vss      sky130_fd_pr__nfet_01v8     w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58              $ NMOS diode, 10 uA
+
+* sink
+xnsnk   nsnk     nref     vss      vss      sky130_fd_pr__nfet_01v8     w=38.6  l=2    ad=11.194 as=11.194 pd=77.78  ps=77.78              $ 5x NMOS diode less 3.5%, trimmed to the source at mid-rail
+
+* ----------------------------------------------------------------------------
+* Steering switches
+* ----------------------------------------------------------------------------
+* Minimum length keeps channel charge small. The widths are the least that
+* keep the switch drop near 0.1 V at the ends of the compliance range.
+xswpm   vcp      gpmain   nsrc     vdd      sky130_fd_pr__pfet_01v8     w=3     l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58               $ main source switch, drop at 0.75 vdd
+xswpd   vdum     gpdum    nsrc     vdd      sky130_fd_pr__pfet_01v8     w=3     l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58               $ dummy twin of the main switch
+xswnm   vcp      gnmain   nsnk     vss      sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58               $ main sink switch, drop at 0.25 vdd
+xswnd   vdum     gndum    nsnk     vss      sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58               $ dummy twin of the main switch
+
+* ----------------------------------------------------------------------------
+* Enable gating
+* ----------------------------------------------------------------------------
+* One gate stage on each of the four paths keeps up/upb and dn/dnb aligned.
+* gpmain = nand(en, up), gpdum = nor(enb, upb), gnmain = nor(enb, dnb), gndum = nand(en, dn)
+xenp    enb      en       vdd      vdd      sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58               $ minimum inverter
+xenn    enb      en       vss      vss      sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42               $ minimum inverter
+
+* nand(en, up)
+xgpm1   gpmain   up       vdd      vdd      sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58               $ nand pull-up
+xgpm2   gpmain   en       vdd      vdd      sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58               $ nand pull-up
+xgpm3   gpmain   up       gpmainx  vss      sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26               $ stacked pull-down, twice minimum
+xgpm4   gpmainx  en       vss      vss      sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26               $ stacked pull-down, twice minimum
+
+* nor(enb, upb)
+xgpd1   gpdumx   enb      vdd      vdd      sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58               $ stacked pull-up, twice the nand's
+xgpd2   gpdum    upb      gpdumx   vdd      sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58               $ stacked pull-up, twice the nand's
+xgpd3   gpdum    upb      vss      vss      sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42               $ nor pull-down
+xgpd4   gpdum    enb      vss      vss      sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42               $ nor pull-down
+
+* nor(enb, dnb)
+xgnm1   gnmainx  enb      vdd      vdd      sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58               $ stacked pull-up, twice the nand's
+xgnm2   gnmain   dnb      gnmainx  vdd      sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58               $ stacked pull-up, twice the nand's
+xgnm3   gnmain   dnb      vss      vss      sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42               $ nor pull-down
+xgnm4   gnmain   enb      vss      vss      sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42               $ nor pull-down
+
+* nand(en, dn)
+xgnd1   gndum    dn       vdd      vdd      sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58               $ nand pull-up
+xgnd2   gndum    en       vdd      vdd      sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58               $ nand pull-up
+xgnd3   gndum    dn       gndumx   vss      sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26               $ stacked pull-down, twice minimum
+xgnd4   gndumx   en       vss      vss      sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26               $ stacked pull-down, twice minimum
+
+* ----------------------------------------------------------------------------
+* Dummy-node buffer
+* ----------------------------------------------------------------------------
+* Two five-transistor amplifiers share the output vdum, one with an NMOS
+* pair for the upper half of the range and one with a PMOS pair for the
+* lower half. Each input pair is low-threshold so that the two ranges still
+* overlap at ss, -40 C and 1.71 V.
+
+* NMOS pair
+xbnt    nbt      nref     vss      vss      sky130_fd_pr__nfet_01v8     w=16    l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58              $ tail, 2x NMOS diode, 20 uA
+xbn1    nba      vcp      nbt      vss      sky130_fd_pr__nfet_01v8_lvt w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58              $ input pair, moderate inversion
+xbn2    vdum     vdum     nbt      vss      sky130_fd_pr__nfet_01v8_lvt w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58              $ input pair, moderate inversion
+xbn3    nba      nba      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=16    l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58              $ mirror load, long for gain
+xbn4    vdum     nba      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=16    l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58              $ mirror load, long for gain
+
+* PMOS pair, wells tied to the common source against body effect
+xbpt    pbt      ibias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=32    l=2    ad=9.28   as=9.28   pd=64.58  ps=64.58              $ tail, 2x input diode, 20 uA
+xbp1    pba      vcp      pbt      pbt      sky130_fd_pr__pfet_01v8_lvt w=32    l=1    ad=9.28   as=9.28   pd=64.58  ps=64.58              $ input pair, moderate inversion
+xbp2    vdum     vdum     pbt      pbt      sky130_fd_pr__pfet_01v8_lvt w=32    l=1    ad=9.28   as=9.28   pd=64.58  ps=64.58              $ input pair, moderate inversion
+xbp3    pba      pba      vss      vss      sky130_fd_pr__nfet_01v8     w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58              $ mirror load, long for gain
+xbp4    vdum     pba      vss      vss      sky130_fd_pr__nfet_01v8     w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58              $ mirror load, long for gain
+
+* Holds vdum through the switching edges while the amplifier is slow.
+xcdum   vdum     vss                        sky130_fd_pr__cap_mim_m3_1  w=22.2  l=22.2                                                     $ 1.0 pF
+
+* ----------------------------------------------------------------------------
+* Preset gate
+* ----------------------------------------------------------------------------
+xprp    presetb  preset   vdd      vdd      sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58               $ minimum inverter
+xprn    presetb  preset   vss      vss      sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42               $ minimum inverter
+xtgn    vcp      preset   vmid     vss      sky130_fd_pr__nfet_01v8     w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58               $ long against off-state leakage
+xtgp    vcp      presetb  vmid     vdd      sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58               $ low threshold to conduct at mid-rail
+
+.ends cp

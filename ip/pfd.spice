@@ -1,0 +1,183 @@
+* ----------------------------------------------------------------------------
+* pfd.spice    tri-state PFD with loss-of-lock flags
+* ----------------------------------------------------------------------------
+.subckt pfd ref fb en up upb dn dnb ref_fast fb_fast vdd vss
+
+* ----------------------------------------------------------------------------
+* ref path
+* ----------------------------------------------------------------------------
+
+* input buffer, identical on ref and fb
+Xin1_refp   ref_n     ref       vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ ratio set for equal delay at 0.05 and 0.2 ns edges
+Xin1_refn   ref_n     ref       vss       vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ ratio set for equal delay at 0.05 and 0.2 ns edges
+Xin2_refp   ref_i     ref_n     vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the flop clock and delay line
+Xin2_refn   ref_i     ref_n     vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the flop clock and delay line
+
+* resettable flop, D tied high
+Xfa1_ref    ref_a1    rst       vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge of a, stack of two
+Xfa2_ref    ref_a     ref_i     ref_a1    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge of a, stack of two
+Xfa3_ref    ref_a     rst       vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ reset discharges a, sets pulse tail
+Xfb1_ref    ref_b     ref_a     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ pulls b high on reset
+Xfb2_ref    ref_b     ref_i     ref_b1    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock edge discharges b, stack of two
+Xfb3_ref    ref_b1    ref_a     vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock edge discharges b, stack of two
+Xfq_refp    ref_q     ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ internal UP for reset and flag
+Xfq_refn    ref_q     ref_b     vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ internal UP for reset and flag
+
+* complementary outputs
+Xoa_refp    ref_t1    ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ true path, matches the pass gate
+Xoa_refn    ref_t1    ref_b     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ true path, matches the pass gate
+Xob_refp    ref_t2    ref_t1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ true path
+Xob_refn    ref_t2    ref_t1    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ true path
+Xoc_refp    up        ref_t2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives 15 fF of switch gate and wire
+Xoc_refn    up        ref_t2    vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives 15 fF of switch gate and wire
+Xog_refn    ref_c1    vdd       ref_b     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always-on pass gate, delay of one inverter
+Xog_refp    ref_c1    vss       ref_b     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always-on pass gate, delay of one inverter
+Xod_refp    ref_c2    ref_c1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complement path
+Xod_refn    ref_c2    ref_c1    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ complement path
+Xoe_refp    upb       ref_c2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives 15 fF of switch gate and wire
+Xoe_refn    upb       ref_c2    vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives 15 fF of switch gate and wire
+* cross-coupled pair aligns the two paths
+Xox_refp    ref_c2    ref_t2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns edges without fighting
+Xox_refn    ref_c2    ref_t2    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns edges without fighting
+Xoy_refp    ref_t2    ref_c2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns edges without fighting
+Xoy_refn    ref_t2    ref_c2    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns edges without fighting
+
+* flag delay
+Xdl_refp    ref_ck_n  ref_i     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the ramp switches
+Xdl_refn    ref_ck_n  ref_i     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the ramp switches
+Xdc_ref     ref_rt    ref_ck_n  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charge switch, small against the resistor
+Xdr_ref     ref_rt    ref_ramp  vss       sky130_fd_pr__res_high_po w=0.35 l=56.5 $ sets T with the capacitor
+Xdk_ref     ref_ramp  vss       sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ sets T with the resistor
+Xdd_ref     ref_ramp  ref_ck_n  vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast discharge while the clock is low
+Xds_refp    ref_d1    ref_ramp  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow ramp input, long channel limits crowbar current
+Xds_refn    ref_d1    ref_ramp  vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow ramp input, long channel limits crowbar current
+Xdt_refp    ref_dck   ref_d1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sampling clock
+Xdt_refn    ref_dck   ref_d1    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sampling clock
+Xdu_refp    ref_dckb  ref_dck   vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sampling clock complement
+Xdu_refn    ref_dckb  ref_dck   vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sampling clock complement
+
+* flag flop, master
+Xma_refn    ref_m     ref_dckb  ref_q     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, open while clock low
+Xma_refp    ref_m     ref_dck   ref_q     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, open while clock low
+Xmi_refp    ref_mb    ref_m     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+Xmi_refn    ref_mb    ref_m     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xmf1_ref    ref_mf1   ref_mb    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback, minimum
+Xmf2_ref    ref_m     ref_dckb  ref_mf1   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback, minimum
+Xmf3_ref    ref_m     ref_dck   ref_mf2   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback, minimum
+Xmf4_ref    ref_mf2   ref_mb    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback, minimum
+* flag flop, slave
+Xsa_refn    ref_s     ref_dck   ref_mb    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, open while clock high
+Xsa_refp    ref_s     ref_dckb  ref_mb    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, open while clock high
+Xsi_refp    ref_sb    ref_s     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+Xsi_refn    ref_sb    ref_s     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xsf1_ref    ref_sf1   ref_sb    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback, minimum
+Xsf2_ref    ref_s     ref_dck   ref_sf1   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback, minimum
+Xsf3_ref    ref_s     ref_dckb  ref_sf2   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback, minimum
+Xsf4_ref    ref_sf2   ref_sb    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback, minimum
+Xfo1_refp   ref_fn    ref_sb    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+Xfo1_refn   ref_fn    ref_sb    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xfo2_refp   ref_fast  ref_fn    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives a kit flop input and wire
+Xfo2_refn   ref_fast  ref_fn    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives a kit flop input and wire
+
+* ----------------------------------------------------------------------------
+* fb path
+* ----------------------------------------------------------------------------
+
+* input buffer, identical on ref and fb
+Xin1_fbp    fb_n      fb        vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ ratio set for equal delay at 0.05 and 0.2 ns edges
+Xin1_fbn    fb_n      fb        vss       vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ ratio set for equal delay at 0.05 and 0.2 ns edges
+Xin2_fbp    fb_i      fb_n      vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the flop clock and delay line
+Xin2_fbn    fb_i      fb_n      vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the flop clock and delay line
+
+* resettable flop, D tied high
+Xfa1_fb     fb_a1     rst       vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge of a, stack of two
+Xfa2_fb     fb_a      fb_i      fb_a1     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge of a, stack of two
+Xfa3_fb     fb_a      rst       vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ reset discharges a, sets pulse tail
+Xfb1_fb     fb_b      fb_a      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ pulls b high on reset
+Xfb2_fb     fb_b      fb_i      fb_b1     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock edge discharges b, stack of two
+Xfb3_fb     fb_b1     fb_a      vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock edge discharges b, stack of two
+Xfq_fbp     fb_q      fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ internal DN for reset and flag
+Xfq_fbn     fb_q      fb_b      vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ internal DN for reset and flag
+
+* complementary outputs
+Xoa_fbp     fb_t1     fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ true path, matches the pass gate
+Xoa_fbn     fb_t1     fb_b      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ true path, matches the pass gate
+Xob_fbp     fb_t2     fb_t1     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ true path
+Xob_fbn     fb_t2     fb_t1     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ true path
+Xoc_fbp     dn        fb_t2     vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives 15 fF of switch gate and wire
+Xoc_fbn     dn        fb_t2     vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives 15 fF of switch gate and wire
+Xog_fbn     fb_c1     vdd       fb_b      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always-on pass gate, delay of one inverter
+Xog_fbp     fb_c1     vss       fb_b      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always-on pass gate, delay of one inverter
+Xod_fbp     fb_c2     fb_c1     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complement path
+Xod_fbn     fb_c2     fb_c1     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ complement path
+Xoe_fbp     dnb       fb_c2     vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives 15 fF of switch gate and wire
+Xoe_fbn     dnb       fb_c2     vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives 15 fF of switch gate and wire
+* cross-coupled pair aligns the two paths
+Xox_fbp     fb_c2     fb_t2     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns edges without fighting
+Xox_fbn     fb_c2     fb_t2     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns edges without fighting
+Xoy_fbp     fb_t2     fb_c2     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns edges without fighting
+Xoy_fbn     fb_t2     fb_c2     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns edges without fighting
+
+* flag delay
+Xdl_fbp     fb_ck_n   fb_i      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the ramp switches
+Xdl_fbn     fb_ck_n   fb_i      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the ramp switches
+Xdc_fb      fb_rt     fb_ck_n   vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charge switch, small against the resistor
+Xdr_fb      fb_rt     fb_ramp   vss       sky130_fd_pr__res_high_po w=0.35 l=56.5 $ sets T with the capacitor
+Xdk_fb      fb_ramp   vss       sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ sets T with the resistor
+Xdd_fb      fb_ramp   fb_ck_n   vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast discharge while the clock is low
+Xds_fbp     fb_d1     fb_ramp   vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow ramp input, long channel limits crowbar current
+Xds_fbn     fb_d1     fb_ramp   vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow ramp input, long channel limits crowbar current
+Xdt_fbp     fb_dck    fb_d1     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sampling clock
+Xdt_fbn     fb_dck    fb_d1     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sampling clock
+Xdu_fbp     fb_dckb   fb_dck    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sampling clock complement
+Xdu_fbn     fb_dckb   fb_dck    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sampling clock complement
+
+* flag flop, master
+Xma_fbn     fb_m      fb_dckb   fb_q      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, open while clock low
+Xma_fbp     fb_m      fb_dck    fb_q      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, open while clock low
+Xmi_fbp     fb_mb     fb_m      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+Xmi_fbn     fb_mb     fb_m      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xmf1_fb     fb_mf1    fb_mb     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback, minimum
+Xmf2_fb     fb_m      fb_dckb   fb_mf1    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback, minimum
+Xmf3_fb     fb_m      fb_dck    fb_mf2    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback, minimum
+Xmf4_fb     fb_mf2    fb_mb     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback, minimum
+* flag flop, slave
+Xsa_fbn     fb_s      fb_dck    fb_mb     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, open while clock high
+Xsa_fbp     fb_s      fb_dckb   fb_mb     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, open while clock high
+Xsi_fbp     fb_sb     fb_s      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+Xsi_fbn     fb_sb     fb_s      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xsf1_fb     fb_sf1    fb_sb     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback, minimum
+Xsf2_fb     fb_s      fb_dck    fb_sf1    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback, minimum
+Xsf3_fb     fb_s      fb_dckb   fb_sf2    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback, minimum
+Xsf4_fb     fb_sf2    fb_sb     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback, minimum
+Xfo1_fbp    fb_fn     fb_sb     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+Xfo1_fbn    fb_fn     fb_sb     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xfo2_fbp    fb_fast   fb_fn     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives a kit flop input and wire
+Xfo2_fbn    fb_fast   fb_fn     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives a kit flop input and wire
+
+* ----------------------------------------------------------------------------
+* reset
+* ----------------------------------------------------------------------------
+
+* both set
+Xrn1        both_n    ref_q     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand of the two flops
+Xrn2        both_n    fb_q      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand of the two flops
+Xrn3        both_n    ref_q     rn_x      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand of the two flops
+Xrn4        rn_x      fb_q      vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand of the two flops
+
+* delay of the reset path
+
+Xrr        both_n    rd_rc     vss       sky130_fd_pr__res_xhigh_po w=0.35 l=0.8 $ falls with temperature, offsets the gates
+
+* reset while both set or disabled
+Xre1        rst       rd_rc     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ nand with enable
+Xre2        rst       en        vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ nand with enable
+Xre3        rst       rd_rc     re_x      vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ nand with enable
+Xre4        re_x      en        vss       vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ nand with enable
+
+* wire
+cw_ref_i   ref_i   vss 3f $ wire estimate
+cw_fb_i    fb_i    vss 3f $ wire estimate
+cw_rst     rst     vss 3f $ wire estimate
+
+.ends pfd
