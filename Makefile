@@ -10,7 +10,7 @@ CORNER  ?= tt
 
 export PDK_ROOT
 
-.PHONY: all netlists test check signoff sim clean
+.PHONY: all netlists test check signoff sim loop-full plots clean
 
 all: netlists
 
@@ -42,6 +42,15 @@ check: test signoff
 # One bench at one corner while designing
 sim:
 	signoff sim signoff/stillock.toml $(BENCH) --corner $(CORNER)
+
+# Whole loop on transistors for 40 reference cycles, about an hour
+loop-full:
+	@mkdir -p build
+	signoff sim signoff/stillock.toml loopfull --corner $(CORNER) 2>&1 | tee build/loopfull-$(CORNER).txt
+
+# Datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) doc/plots.py build/signoff/stillock/spec --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -29,10 +29,12 @@ SETTLE      = 100       # reference cycles of the settling run after enable
 SHORT       = 10        # reference cycles of the transistor run after enable
 WINDOW      = 10        # last cycles judged for lock
 START_LAG   = 1.8e-9    # feedback lag at the first paired edge of the settling run
-STEP_OSC    = 5e-12     # largest step with the ring running, about 250 a cycle
+STEP_FULL   = 5e-12     # largest step of the whole run, about 250 a ring cycle
+STEP_SHORT  = 20e-12    # largest step of the ten-cycle run, about 60 a ring cycle
 STEP_FIT    = 50e-12    # largest step with the fitted oscillator
-REF_LOAD    = "60f"     # clkbuf_1 load that gives a 0.2 ns edge at the pin
+REF_BUFFER  = "clkbuf_2"  # with the core's reference wire, a 0.2 ns edge at ss
 VCO_INPUT   = "30f"     # gate load of the ring's control input
+FIT_SPAN    = 0.03      # control voltage steps of the oscillator fit
 
 
 class BenchError(RuntimeError):
@@ -44,10 +46,8 @@ class BenchError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 def reference(vdd_node="vbench"):
-    return f"""vref    ref_src 0 pulse(0 {{vdd}} {REF_DELAY} 0.1n 0.1n {PERIOD / 2 - 0.1e-9} {PERIOD})
-rref    ref_src ref_in 50
-xrefbuf ref_in 0 0 {vdd_node} {vdd_node} ref sky130_fd_sc_hd__clkbuf_1
-cref    ref 0 {REF_LOAD}
+    return f"""vref    ref_src 0 pulse(0 {{vdd}} {REF_DELAY} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
+xrefbuf ref_src 0 0 {vdd_node} {vdd_node} ref sky130_fd_sc_hd__{REF_BUFFER}
 """
 
 
@@ -72,7 +72,7 @@ def controls(release, enable, band):
     return "\n".join(lines) + "\n"
 
 
-def transistor_deck(header, netlist, kit, band, vctrl, stop, data):
+def transistor_deck(header, netlist, kit, band, vctrl, stop, step, data):
     release = REF_DELAY + RELEASE * PERIOD
     enable = release + PERIOD / 2
     return f"""stillock closed loop on transistors
@@ -105,7 +105,7 @@ cload clk_adc 0 0.5p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop} 0 {STEP_OSC}
+tran 1p {stop} 0 {step}
 wrdata {data} v(ref) v(fb) v(xcore.clk_vco) v(xcore.vctrl) v(div_rst) i(vdd)
 quit
 .endc
@@ -207,6 +207,23 @@ def phase_errors(table, ref_column, fb_column, vdd, after):
     return ref, fb, measure.edge_offsets(ref, fb)
 
 
+def cycle_counts(vco_edges, fb_edges):
+    """Oscillator rising edges in each interval between feedback edges."""
+    vco_edges = np.asarray(vco_edges)
+    return [int(np.count_nonzero((vco_edges > a) & (vco_edges <= b)))
+            for a, b in zip(fb_edges, fb_edges[1:])]
+
+
+def correction_sign(moved, gain, start_error):
+    """1 where the control voltage moved so as to cut the start error, else -1.
+
+    A late feedback edge (positive error) needs a higher frequency.
+    """
+    if moved == 0 or gain == 0 or start_error == 0:
+        return -1
+    return 1 if np.sign(moved) * np.sign(gain) * np.sign(start_error) > 0 else -1
+
+
 def lock_figures(table, vdd, enable, name):
     """Wander, start error and mean offset of a settled run."""
     ref, _, offsets = phase_errors(table, "v(ref)", "v(fb)", vdd, enable)
@@ -220,9 +237,11 @@ def lock_figures(table, vdd, enable, name):
     }, offsets
 
 
-def fit_oscillator(curves, band, vdd):
-    levels = np.array([osc.VL, osc.VMID, osc.VH]) * vdd
-    c2, c1, c0 = np.polyfit(levels, np.asarray(curves[band]), 2)
+def fit_oscillator(header, netlist, workdir, band, vctrl):
+    """Quadratic band curve through three points around the lock point."""
+    levels = [vctrl - FIT_SPAN, vctrl, vctrl + FIT_SPAN]
+    freqs = osc.ring_runs("fit", [osc.Run(band, levels)], header, netlist, workdir)[0]
+    c2, c1, c0 = np.polyfit(levels, freqs, 2)
     return c0, c1, c2
 
 
@@ -236,16 +255,19 @@ def settling_run(header, netlist, kit, workdir, coefficients, vctrl, vdd):
     figures, offsets = lock_figures(table, vdd, REF_DELAY + PERIOD / 2, "settling run")
     t = table["time"]
     settled = float(np.mean(table["v(vctrl)"][t > t[-1] - WINDOW * PERIOD]))
+    edge = measure.crossings(t, table["v(ref)"], vdd / 2)[4]
+    near = (t > edge - 0.5e-9) & (t < edge + 0.5e-9)
+    figures["reference_edge_ps"] = measure.rise_time_10_90(t[near], table["v(ref)"][near]) * 1e12
     return figures, offsets, settled, elapsed, stop
 
 
-def transistor_run(header, netlist, kit, workdir, band, vctrl, vdd, cycles, tag):
+def transistor_run(header, netlist, kit, workdir, band, vctrl, vdd, cycles, tag, step):
     release = REF_DELAY + RELEASE * PERIOD
     enable = release + PERIOD / 2
     stop = enable + (cycles + 1) * PERIOD
     data = os.path.join(workdir, f"{tag}.data")
     elapsed = simulate(os.path.join(workdir, f"{tag}.sp"),
-                       transistor_deck(header, netlist, kit, band, vctrl, stop, data),
+                       transistor_deck(header, netlist, kit, band, vctrl, stop, step, data),
                        os.path.join(workdir, f"{tag}.log"), data)
     table = measure.read_table(data, ["v(ref)", "v(fb)", "v(xcore.clk_vco)", "v(xcore.vctrl)",
                                       "v(div_rst)", "i(vdd)"])
@@ -262,8 +284,7 @@ def transistor_run(header, netlist, kit, workdir, band, vctrl, vdd, cycles, tag)
 
     # Oscillator cycles between feedback edges after enable
     vco = measure.crossings(t, table["v(xcore.clk_vco)"], vdd / 2)
-    counted = fb[fb > enable]
-    counts = [np.count_nonzero((vco > a) & (vco <= b)) for a, b in zip(counted, counted[1:])]
+    counts = cycle_counts(vco, fb[fb > enable])
     if len(counts) < cycles - 1:
         raise BenchError(f"{tag}: {len(counts)} feedback intervals counted")
     count_error = sum(1 for count in counts[:cycles] if count != N_DIV)
@@ -293,26 +314,27 @@ def main():
     workdir = os.environ.get("SIGNOFF_DIR", os.getcwd())
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = osc.supply(header)
-    kit = kitcells.extract(["clkbuf_1", "clkbuf_8", "inv_2"], os.path.join(workdir, "kit.spice"))
+    kit = kitcells.extract(["clkbuf_1", REF_BUFFER, "clkbuf_8", "inv_2"], os.path.join(workdir, "kit.spice"))
 
     # Lock point of the oscillator at this corner
     band, vctrl = osc.lock_point(N_DIV * F_REF, header, netlist, workdir)
-    curves = osc.band_curves(header, netlist, workdir, bands=[band])
-    coefficients = fit_oscillator(curves, band, vdd)
+    coefficients = fit_oscillator(header, netlist, workdir, band, vctrl)
     gain = coefficients[1] + 2 * coefficients[2] * vctrl
     print(f"lock point: band {band}, vctrl {vctrl:.4f} V, gain {gain / 1e6:.0f} MHz/V, "
           f"oscillator bench at {corner}")
 
     if args.full:
-        run = transistor_run(header, netlist, kit, workdir, band, vctrl, vdd, args.full, "full")
+        run = transistor_run(header, netlist, kit, workdir, band, vctrl, vdd, args.full, "full",
+                             STEP_FULL)
         offsets = run["offsets"]
         last = offsets[-WINDOW:]
         print(f"run full: every block on transistors, schematic netlists, {corner}, "
               f"{run['stop'] * 1e9:.0f} ns in {run['elapsed']:.0f} s")
-        print(f"full start_error_ps: {offsets[0] * 1e12:.1f}")
-        print(f"full lock_wander_ps: {(last.max() - last.min()) * 1e12:.2f}")
-        print(f"full static_phase_error_ps: {last.mean() * 1e12:.2f}")
-        print(f"full power_mw: {run['power_mw']:.3f}")
+        print(f"start_error_ps = {offsets[0] * 1e12:.1f}")
+        print(f"lock_wander_ps = {(last.max() - last.min()) * 1e12:.2f}")
+        print(f"static_phase_error_ps = {last.mean() * 1e12:.2f}")
+        print(f"power_mw = {run['power_mw']:.3f}")
+        print(f"count_error = {run['count_error']}")
         print("full phase error by cycle (ps): " + " ".join(f"{x * 1e12:.0f}" for x in offsets))
         return 0
 
@@ -326,10 +348,12 @@ def main():
         print(f"{name} = {figures[name]:.2f}")
     print("settle phase error by cycle (ps): " + " ".join(f"{x * 1e12:.0f}" for x in offsets))
     print(f"settle vctrl in lock: {settled:.4f} V")
+    print(f"settle reference edge at the PFD pin, 10-90%: {figures['reference_edge_ps']:.0f} ps")
 
     # Ten cycles on transistors, started at the settled control voltage
-    run = transistor_run(header, netlist, kit, workdir, band, settled, vdd, SHORT, "short")
-    correction = 1 if np.sign(run["moved"]) * np.sign(gain) * np.sign(run["offsets"][0]) > 0 else -1
+    run = transistor_run(header, netlist, kit, workdir, band, settled, vdd, SHORT, "short",
+                         STEP_SHORT)
+    correction = correction_sign(run["moved"], gain, run["offsets"][0])
     print(f"run short: every block on transistors, schematic netlists, {corner}, "
           f"{SHORT} reference cycles after enable, {run['stop'] * 1e9:.0f} ns in "
           f"{run['elapsed']:.0f} s")

@@ -15,13 +15,22 @@ import measure  # noqa: E402
 # Run plan
 # ----------------------------------------------------------------------------
 VL, VMID, VH = 0.35, 0.50, 0.65      # drift window, fractions of vdd
-START        = 6e-9                  # bias and ring start-up before the first level
-HOLD         = 10e-9                 # time at each control level
-SETTLE       = 1.5e-9                # ignored after each level change
-MAX_STEP     = 10e-12                # at least 60 steps a cycle up to 1.6 GHz
 BANDS        = 8
-STEP_RATIO   = 1.11                  # nominal frequency ratio of adjacent bands
+STEP_RATIO   = 1.15                  # nominal frequency ratio of adjacent bands
+START        = 3e-9                  # bias and ring start-up before the first level
+HOLD         = 5.5e-9                # time at each level in the top band
+SETTLE       = 0.2                   # part of each hold ignored after a level change
+TOP_HZ       = 2.2e9                 # ceiling of the top band over the corners
+STEPS        = 60                    # time steps a cycle at the band's ceiling
+MIN_STEPS    = 50                    # least time steps a cycle, checked on the data
 DRIVE        = "1k"                  # source resistance of the band and enable pins
+
+# Lower bands run slower, so their holds and time steps grow by the band
+# ratio and every level holds about the same number of cycles and points.
+
+
+def scale(band):
+    return STEP_RATIO ** (BANDS - 1 - band)
 
 
 class BenchError(RuntimeError):
@@ -46,12 +55,61 @@ def run(deck_path, log_path):
         raise BenchError(f"ngspice failed on {deck_path}, see {log_path}")
 
 
-# ----------------------------------------------------------------------------
-# Decks
-# ----------------------------------------------------------------------------
+def windows(count, hold=HOLD):
+    """Measurement window of each level."""
+    return [(START + k * hold + (SETTLE * hold if k else 0), START + (k + 1) * hold)
+            for k in range(count)]
 
-def deck_text(header, netlist, band, vctrl_source, gate_source, stop, data):
-    bits = [(band >> bit) & 1 for bit in range(3)]
+
+def pwl(levels, hold):
+    """PWL points holding each level for hold after START, with 100 ps changes."""
+    points = [(0.0, levels[0])]
+    time = START
+    for level in levels[1:]:
+        time += hold
+        points += [(time, points[-1][1]), (time + 100e-12, level)]
+    return " ".join(f"{t:.5g} {v:.5g}" for t, v in points)
+
+
+# ----------------------------------------------------------------------------
+# Ring runs
+# ----------------------------------------------------------------------------
+# Every run of one call shares one ngspice session, so the kit loads once.
+# A run is (band, vctrl levels, gate), where gate is None or (unit, levels)
+# and then forces that unit's switch gate through the levels that follow the
+# vctrl levels (vctrl back at VMID). Outside its run the gate source hangs
+# on 1 Pohm and loads nothing.
+
+
+class Run:
+    def __init__(self, band, vctrl, gate=None, speed=1.0):
+        self.band, self.vctrl, self.gate = band, list(vctrl), gate
+        self.hold = HOLD * scale(band)
+        self.step = scale(band) / (STEPS * TOP_HZ) / speed
+        self.count = len(self.vctrl) + (len(gate[1]) if gate else 0)
+        self.stop = START + self.count * self.hold
+
+
+def ring_deck(header, netlist, runs, vdd, data):
+    units = sorted({run.gate[0] for run in runs if run.gate})
+    gates = "\n".join(f"vgate{unit}   pg{unit}  0 dc {vdd}\nrgate{unit}   pg{unit}  xvco.sw{unit} 1e15"
+                      for unit in units)
+    steps = []
+    for index, run in enumerate(runs):
+        bits = [(run.band >> bit) & 1 for bit in range(3)]
+        steps += [f"alter @vband{bit}[dc] = {bits[bit] * vdd}" for bit in range(3)]
+        vctrl = run.vctrl + ([VMID * vdd] * len(run.gate[1]) if run.gate else [])
+        steps.append(f"alter @vctrl[pwl] = [ {pwl(vctrl, run.hold)} ]")
+        for unit in units:
+            if run.gate and run.gate[0] == unit:
+                levels = [vdd] * len(run.vctrl) + list(run.gate[1])
+                steps += [f"alter @vgate{unit}[pwl] = [ {pwl(levels, run.hold)} ]",
+                          f"alter @rgate{unit}[resistance] = 1"]
+            else:
+                steps.append(f"alter @rgate{unit}[resistance] = 1e15")
+        steps += [f"tran 1p {run.stop:.5g} 0 {run.step:.4g}",
+                  f"wrdata {data}{index}.dat v(clk)"]
+    control = "\n".join(steps)
     return f"""oscillator bench
 .include {header}
 .include {netlist}
@@ -60,15 +118,16 @@ def deck_text(header, netlist, band, vctrl_source, gate_source, stop, data):
 * Supply, bias and pins
 * ----------------------------------------------------------------------------
 vdd      vdd   0 {{vdd}}
-{vctrl_source}
-vband0   pb0   0 {{{bits[0]}*vdd}}
-vband1   pb1   0 {{{bits[1]}*vdd}}
-vband2   pb2   0 {{{bits[2]}*vdd}}
+vctrl    vctrl 0 pwl(0 {VMID * vdd:.5g} 1 {VMID * vdd:.5g})
+vband0   pb0   0 dc 0
+vband1   pb1   0 dc 0
+vband2   pb2   0 dc 0
 rband0   pb0   band0     {DRIVE}
 rband1   pb1   band1     {DRIVE}
 rband2   pb2   band2     {DRIVE}
 rfast    band_fast 0     {DRIVE}
 ren      en    vdd       {DRIVE}
+{gates}
 
 * The bias block's other outputs end in resistors to vdd, standing in for the
 * diode loads of their own consumers.
@@ -81,7 +140,6 @@ rcmp     ibias_cmp vdd   50k
 * ----------------------------------------------------------------------------
 xvco     vctrl band0 band1 band2 band_fast en ibias_vco islew clk vdd 0   vco
 xdiv     clk   0     q   qb  vdd 0                                        div2
-{gate_source}
 
 * A perfectly balanced ring starts only from numerical noise, so one node is
 * kicked at the operating point.
@@ -92,73 +150,77 @@ xdiv     clk   0     q   qb  vdd 0                                        div2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop} 0 {MAX_STEP}
-wrdata {data} v(clk) v(vctrl)
+{control}
 .endc
 .end
 """
 
 
-def levels_source(name, node, levels, vdd):
-    """PWL holding each level for HOLD after START, with 100 ps changes."""
-    points = [(0.0, levels[0])]
-    time = START
-    for level in levels[1:]:
-        time += HOLD
-        points += [(time, points[-1][1]), (time + 100e-12, level)]
-    text = " ".join(f"{t:.4g} {v:.5g}" for t, v in points)
-    return f"{name:<8} {node:<5} 0 pwl({text})"
-
-
-def windows(count):
-    """Measurement window of each level."""
-    return [(START + k * HOLD + (SETTLE if k else 0), START + (k + 1) * HOLD)
-            for k in range(count)]
-
-
-def frequencies(tag, band, vctrl_levels, header, netlist, workdir, gate=None):
-    """Ring frequency in Hz at each vctrl level (volts), from one transient.
-
-    gate, if given, is (node, [volts]) and forces that switch gate level by
-    level instead of vctrl (vctrl then holds its first value).
-    """
+def ring_session(tag, runs, header, netlist, workdir):
+    """Frequencies in Hz at every level of every run."""
     os.makedirs(workdir, exist_ok=True)
     vdd = supply(header)
-    count = len(gate[1]) if gate else len(vctrl_levels)
-    vctrl = vctrl_levels if not gate else [vctrl_levels[0]] * count
-    gate_source = levels_source("vgate", gate[0], gate[1], vdd) if gate else ""
-    stop = START + count * HOLD
     deck = os.path.join(workdir, f"{tag}.sp")
-    data = os.path.join(workdir, f"{tag}.dat")
+    data = os.path.join(workdir, f"{tag}_")
+    for index in range(len(runs)):
+        if os.path.exists(f"{data}{index}.dat"):
+            os.remove(f"{data}{index}.dat")
     with open(deck, "w") as handle:
-        handle.write(deck_text(header, netlist, band, levels_source("vctrl", "vctrl", vctrl, vdd),
-                               gate_source, f"{stop:.4g}", data))
-    if os.path.exists(data):
-        os.remove(data)
+        handle.write(ring_deck(header, netlist, runs, vdd, data))
     run(deck, os.path.join(workdir, f"{tag}.log"))
-    table = measure.read_table(data, ["v(clk)"])
-    t, clk = table["time"], table["v(clk)"]
-    if t[-1] < 0.999 * stop:
-        raise BenchError(f"{tag}: transient stopped at {t[-1]:.3g} s of {stop:.3g} s")
-    result = []
-    for start, end in windows(count):
-        inside = (t >= start) & (t <= end)
-        result.append(measure.frequency(t[inside], clk[inside], vdd / 2, skip=1))
-    return result
+
+    results, coarse = [], []
+    for index, item in enumerate(runs):
+        table = measure.read_table(f"{data}{index}.dat", ["v(clk)"])
+        t, clk = table["time"], table["v(clk)"]
+        if t[-1] < 0.999 * item.stop:
+            raise BenchError(f"{tag} run {index}: transient stopped at {t[-1]:.3g} s")
+        freqs, least = [], np.inf
+        for start, end in windows(item.count, item.hold):
+            inside = (t >= start) & (t <= end)
+            freq = measure.frequency(t[inside], clk[inside], vdd / 2, skip=0)
+            freqs.append(freq)
+            least = min(least, inside.sum() / ((end - start) * freq))
+        results.append(freqs)
+        coarse.append(least)
+    return results, coarse
+
+
+def ring_runs(tag, runs, header, netlist, workdir):
+    """ring_session, repeated once with finer steps for runs below MIN_STEPS a cycle."""
+    results, coarse = ring_session(tag, runs, header, netlist, workdir)
+    again = [index for index, least in enumerate(coarse) if least < MIN_STEPS]
+    if again:
+        finer = [Run(runs[i].band, runs[i].vctrl, runs[i].gate, 1.2 * STEPS / coarse[i])
+                 for i in again]
+        redone, coarse_again = ring_session(f"{tag}_fine", finer, header, netlist, workdir)
+        if min(coarse_again) < MIN_STEPS:
+            raise BenchError(f"{tag}: fewer than {MIN_STEPS} steps a cycle after refining")
+        for i, freqs in zip(again, redone):
+            results[i] = freqs
+    return results
 
 
 def frequency(band, vctrl, header, netlist, workdir):
     """Frequency in Hz of one band at one control voltage, from one short transient."""
     tag = f"freq_b{band}_{vctrl:.4f}".replace(".", "p")
-    return frequencies(tag, band, [vctrl], header, netlist, workdir)[0]
+    return ring_runs(tag, [Run(band, [vctrl])], header, netlist, workdir)[0][0]
 
 
-def band_curves(header, netlist, workdir, bands=range(BANDS)):
-    """Frequencies at VL, VMID and VH for every band."""
+def band_curves(header, netlist, workdir, bands=range(BANDS), gates=None):
+    """Frequencies at VL, VMID and VH for every band.
+
+    gates maps a band to (unit, levels); that band's run then goes on to
+    measure at VMID with the unit's gate forced to each level, and the curve
+    gets those frequencies after its three.
+    """
     vdd = supply(header)
     levels = [VL * vdd, VMID * vdd, VH * vdd]
-    return {band: frequencies(f"band{band}", band, levels, header, netlist, workdir)
-            for band in bands}
+    gates = gates or {}
+    bands = list(bands)
+    runs = [Run(band, levels, gates.get(band)) for band in bands]
+    results = ring_runs("bands", runs, header, netlist, workdir)
+    return dict(zip(bands, results))
 
 
 def vctrl_at(target_hz, levels, freqs):
@@ -169,44 +231,31 @@ def vctrl_at(target_hz, levels, freqs):
     return float(np.interp(target_hz, freqs, levels))
 
 
-def lock_point(target_hz, header, netlist, workdir, curves=None):
-    """(band, vctrl) of the band whose control voltage at target lies nearest VMID.
-
-    Without curves, the search starts in the middle band and moves by the
-    nominal 11% band step until the bands on both sides of the best one have
-    been measured or do not exist.
-    """
-    vdd = supply(header)
-    levels = [VL * vdd, VMID * vdd, VH * vdd]
-    curves = dict(curves or {})
-
-    def measured(band):
-        if band not in curves:
-            curves[band] = frequencies(f"band{band}", band, levels, header, netlist, workdir)
-        return curves[band]
-
-    band = BANDS // 2 - 1
-    for _ in range(BANDS):
-        guess = band + round(np.log(target_hz / measured(band)[1]) / np.log(STEP_RATIO))
-        guess = int(min(max(guess, 0), BANDS - 1))
-        if guess == band:
-            break
-        band = guess
-    for neighbour in (band - 1, band + 1):
-        if 0 <= neighbour < BANDS:
-            measured(neighbour)
-
+def nearest_band(target_hz, levels, curves):
+    """(band, vctrl) of the band whose control voltage at target lies nearest VMID."""
     found = []
     for candidate, freqs in curves.items():
-        voltage = vctrl_at(target_hz, levels, freqs)
+        voltage = vctrl_at(target_hz, levels, freqs[:3])
         if voltage is not None:
-            found.append((abs(voltage - VMID * vdd), candidate, voltage))
+            found.append((abs(voltage - levels[1]), candidate, voltage))
     if not found:
         raise BenchError(f"no band reaches {target_hz / 1e6:.1f} MHz in the drift window")
     _, band, voltage = min(found)
+    return band, voltage
+
+
+def lock_point(target_hz, header, netlist, workdir, curves=None):
+    """(band, vctrl) of the band whose control voltage at target lies nearest VMID.
+
+    Without curves every band is measured first, in one session.
+    """
+    vdd = supply(header)
+    levels = [VL * vdd, VMID * vdd, VH * vdd]
+    curves = curves or band_curves(header, netlist, workdir)
+    band, voltage = nearest_band(target_hz, levels, curves)
 
     # One secant step on the chosen band, with the slope of its curve there.
-    freqs = np.asarray(curves[band])
+    freqs = np.asarray(curves[band][:3])
     slope = np.interp(voltage, levels, np.gradient(freqs, levels))
     voltage += (target_hz - frequency(band, voltage, header, netlist, workdir)) / slope
     return band, float(voltage)
@@ -217,74 +266,94 @@ def lock_point(target_hz, header, netlist, workdir, curves=None):
 # ----------------------------------------------------------------------------
 # A slewed band step lasts 8 to 40 us, far too many ring cycles for one
 # transient. The step is built quasi-statically instead. The switch drivers
-# are simulated alone with the ring stopped (en low), which gives the gate of
-# the stepping unit against time. The ring frequency is measured separately
-# at fixed levels of that gate, and f(t) = f(vgate(t)).
-GATE_LEVELS  = (1.0, 0.70, 0.55, 0.48, 0.43, 0.39, 0.35, 0.31, 0.26, 0.18, 0.0)  # x vdd where 1.0
+# are simulated with the ring stopped (en low), which gives the gate of the
+# stepping unit against time. The ring frequency is measured at fixed levels
+# of that gate in the band runs, and f(t) = f(vgate(t)). The ends of the map
+# are the two bands' own frequencies at VMID.
+GATE_LEVELS  = (0.72, 0.54, 0.46, 0.41, 0.35)         # x vdd, around the switch threshold
 STEP_DELAY   = 2e-6
-STEP_STOP    = 150e-6
-STEP_CODES   = (0, 3, 6)             # first code of each measured step
+STEP_STOP    = 400e-6
+STEP_CODES   = (0, 6)                # largest and smallest unit
+FAST_CODE    = 0                     # step also run with band_fast high
 
 
-def driver_deck(header, netlist, code_from, code_to, unit, data):
-    bits_from = [(code_from >> bit) & 1 for bit in range(3)]
-    bits_to = [(code_to >> bit) & 1 for bit in range(3)]
-    pins = "\n".join(
-        f"vband{bit}   pb{bit}   0 pwl(0 {{{bits_from[bit]}*vdd}} {STEP_DELAY:.4g} {{{bits_from[bit]}*vdd}}"
-        f" {STEP_DELAY + 1e-9:.4g} {{{bits_to[bit]}*vdd}})\n"
-        f"rband{bit}   pb{bit}   band{bit}     {DRIVE}" for bit in range(3))
-    return f"""oscillator band step, switch drivers alone
+def gate_plan(vdd):
+    """Forced gate levels for the band runs, keyed by the step's first code."""
+    return {code: (code + 1, [level * vdd for level in GATE_LEVELS]) for code in STEP_CODES}
+
+
+def driver_deck(header, netlist, data):
+    """One stopped oscillator, with its own bias, for every measured step."""
+    cases = [(code, 0) for code in STEP_CODES] + [(FAST_CODE, 1)]
+    blocks, probes = [], []
+    for index, (code, fast) in enumerate(cases):
+        pins = []
+        for bit in range(3):
+            before, after = (code >> bit) & 1, ((code + 1) >> bit) & 1
+            pins.append(f"vb{index}_{bit}  pb{index}_{bit}  0 pwl(0 {{{before}*vdd}} {STEP_DELAY:.4g}"
+                        f" {{{before}*vdd}} {STEP_DELAY + 1e-9:.4g} {{{after}*vdd}})")
+            pins.append(f"rb{index}_{bit}  pb{index}_{bit}  b{index}_{bit}  {DRIVE}")
+        blocks.append("\n".join(pins) + f"""
+rf{index}     f{index}  {"vdd" if fast else "0"}  {DRIVE}
+ren{index}    en{index} 0       {DRIVE}
+xbias{index}  vdd cp{index} ib{index} cmp{index} sl{index} vl{index} vmid{index} vh{index} vdd 0   bias
+rcp{index}    cp{index}  vdd   20k
+rcmp{index}   cmp{index} vdd   50k
+xvco{index}   vctrl b{index}_0 b{index}_1 b{index}_2 f{index} en{index} ib{index} sl{index} clk{index} vdd 0   vco
+xdiv{index}   clk{index} 0 q{index} qb{index} vdd 0   div2""")
+        probes.append(f"v(xvco{index}.sw{code + 1})")
+    body = "\n\n".join(blocks)
+    return cases, probes, f"""oscillator band step, switch drivers alone
 .include {header}
 .include {netlist}
 
 vdd      vdd   0 {{vdd}}
 vctrl    vctrl 0 {{{VMID}*vdd}}
-{pins}
-rfast    band_fast 0     {DRIVE}
-ren      en    0         {DRIVE}
-xbias    vdd ibias_cp ibias_vco ibias_cmp islew vl vmid vh vdd 0   bias
-rcp      ibias_cp  vdd   20k
-rcmp     ibias_cmp vdd   50k
-xvco     vctrl band0 band1 band2 band_fast en ibias_vco islew clk vdd 0   vco
-xdiv     clk   0     q   qb  vdd 0                                        div2
+
+{body}
 
 .options method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n {STEP_STOP:.4g} 0 100n
-wrdata {data} v(xvco.sw{unit})
+tran 10n {STEP_STOP:.4g} 0 300n
+wrdata {data} {" ".join(probes)}
 .endc
 .end
 """
 
 
-def band_step(code, header, netlist, workdir):
-    """10 to 90% time in seconds of the frequency in a step from code to code + 1."""
+def band_steps(curves, header, netlist, workdir):
+    """10 to 90% frequency times in seconds: {code: slow step} and the fast step."""
     vdd = supply(header)
-    unit = code + 1
-    node = f"v(xvco.sw{unit})"
-
-    deck = os.path.join(workdir, f"driver{code}.sp")
-    data = os.path.join(workdir, f"driver{code}.dat")
+    deck = os.path.join(workdir, "driver.sp")
+    data = os.path.join(workdir, "driver.dat")
+    cases, probes, text = driver_deck(header, netlist, data)
     with open(deck, "w") as handle:
-        handle.write(driver_deck(header, netlist, code, code + 1, unit, data))
+        handle.write(text)
     if os.path.exists(data):
         os.remove(data)
-    run(deck, os.path.join(workdir, f"driver{code}.log"))
-    table = measure.read_table(data, [node])
-    t, gate = table["time"], table[node]
-    if gate[0] < 0.9 * vdd or gate[-1] > 0.1 * vdd:
-        raise BenchError(f"step {code}: gate went from {gate[0]:.3f} V to {gate[-1]:.3f} V")
+    run(deck, os.path.join(workdir, "driver.log"))
+    table = measure.read_table(data, probes)
 
-    levels = [level * vdd for level in GATE_LEVELS]
-    freqs = frequencies(f"gate{code}", code, [VMID * vdd], header, netlist, workdir,
-                        gate=(f"xvco.sw{unit}", levels))
-    order = np.argsort(levels)
-    track = np.interp(gate, np.asarray(levels)[order], np.asarray(freqs)[order])
-    print(f"step {code}: {freqs[0] / 1e6:.1f} to {freqs[-1] / 1e6:.1f} MHz")
-    return measure.rise_time_10_90(t, track)
+    slow, fast = {}, None
+    for (code, is_fast), probe in zip(cases, probes):
+        t, gate = table["time"], table[probe]
+        if gate[0] < 0.9 * vdd or gate[-1] > 0.1 * vdd:
+            raise BenchError(f"step {code}: gate went from {gate[0]:.3f} V to {gate[-1]:.3f} V")
+        levels = [vdd] + [level * vdd for level in GATE_LEVELS] + [0.0]
+        freqs = [curves[code][1]] + list(curves[code][3:]) + [curves[code + 1][1]]
+        order = np.argsort(levels)
+        track = np.interp(gate, np.asarray(levels)[order], np.asarray(freqs)[order])
+        time = measure.rise_time_10_90(t, track)
+        if is_fast:
+            fast = time
+        else:
+            slow[code] = time
+            print(f"step {code}: {freqs[0] / 1e6:.1f} to {freqs[-1] / 1e6:.1f} MHz, "
+                  f"{time * 1e6:.2f} us")
+    return slow, fast
 
 
 # ----------------------------------------------------------------------------
@@ -298,9 +367,9 @@ def main():
     vdd = supply(header)
     levels = np.array([VL, VMID, VH]) * vdd
 
-    curves = band_curves(header, netlist, workdir)
+    curves = band_curves(header, netlist, workdir, gates=gate_plan(vdd))
     for band in range(BANDS):
-        low, mid, high = (value / 1e6 for value in curves[band])
+        low, mid, high = (value / 1e6 for value in curves[band][:3])
         print(f"band {band}: {low:.1f} / {mid:.1f} / {high:.1f} MHz at VL / VMID / VH")
 
     ranges = [(curves[band][0], curves[band][2]) for band in range(BANDS)]
@@ -310,16 +379,16 @@ def main():
 
     # Gain in the band that holds 800 MHz nearest VMID, from a parabola
     # through its three levels.
-    target = 800e6
-    band, voltage = lock_point(target, header, netlist, workdir, curves)
-    fit = np.polyfit(levels, curves[band], 2)
+    band, voltage = nearest_band(800e6, list(levels), curves)
+    fit = np.polyfit(levels, curves[band][:3], 2)
     slope = np.polyder(fit)
     print(f"lock: band {band}, vctrl {voltage:.3f} V")
     for name, level in zip(("vl", "vmid", "vh"), levels):
         print(f"kvco_{name}_mhz_per_v = {np.polyval(slope, level) / 1e6:.1f}")
 
-    steps = [band_step(code, header, netlist, workdir) for code in STEP_CODES]
-    print(f"band_step_us = {min(steps) * 1e6:.2f}")
+    slow, fast = band_steps(curves, header, netlist, workdir)
+    print(f"band_fast step {FAST_CODE}: {fast * 1e6:.2f} us")
+    print(f"band_step_us = {min(slow.values()) * 1e6:.2f}")
     return 0
 
 

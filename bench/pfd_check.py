@@ -37,7 +37,7 @@ vdrive  vdrive 0 {{vdd}}
 
 vref_src ref_src 0 pulse(0 {{vdd}} {ref_delay} 50p 50p 9.95n 20n)
 vfb_src  fb_src  0 pulse(0 {{vdd}} {fb_delay} 50p 50p 9.95n 20n)
-ven_src  en_src  0 pulse(0 {{vdd}} {en_time} 50p 50p 1 2)
+ven_src  en_src  0 pwl(0 0 {en_time} 0 {en_end} {{vdd}})
 xref_drv ref_src 0 0 vdrive vdrive ref sky130_fd_sc_hd__clkbuf_1
 xfb_drv  fb_src  0 0 vdrive vdrive fb  sky130_fd_sc_hd__clkbuf_4
 xen_drv  en_src  0 0 vdrive vdrive en  sky130_fd_sc_hd__buf_1
@@ -60,7 +60,7 @@ cl_fbfast  fb_fast  0 13f
 
 .control
 set num_threads=1
-tran 2p {stop}
+tran 2p {stop} 0 10p
 meas tran ref_edge_ns trig v(ref) val={v10} rise=3 targ v(ref) val={v90} rise=3
 meas tran fb_edge_ns  trig v(fb)  val={v10} rise=3 targ v(fb)  val={v90} rise=3
 meas tran t_ref_ns trig v(ref) val={vhalf} rise=3 targ v(x1.ref_dck) val={vhalf} rise=3
@@ -75,6 +75,10 @@ meas tran up_fall_at  when v(up)={vhalf} fall=1 td={window}
 meas tran upb_rise_at when v(upb)={vhalf} rise=1 td={window}
 meas tran dn_rise_at  when v(dn)={vhalf} rise=1 td={window}
 meas tran dnb_fall_at when v(dnb)={vhalf} fall=1 td={window}
+meas tran ref_q_fall when v(x1.ref_q)={vhalf} fall=1 td={window}
+meas tran fb_q_fall  when v(x1.fb_q)={vhalf} fall=1 td={window}
+meas tran ref_dck_at when v(x1.ref_dck)={vhalf} rise=1 td={window}
+meas tran fb_dck_at  when v(x1.fb_dck)={vhalf} rise=1 td={window}
 meas tran ref_fast_v find v(ref_fast) at={sample}
 meas tran fb_fast_v  find v(fb_fast)  at={sample}
 meas tran idle_up_max max v(up) from={idle_from} to={idle_to}
@@ -102,7 +106,7 @@ def run(header, folder, offset_ps, ref_wire=6):
         offset_ps=offset_ps, header=header, cells=os.path.join(folder, "kitcells.spice"),
         pfd=os.path.join(ROOT, "ip", "pfd.spice"), ref_wire=ref_wire,
         ref_delay=FIRST_EDGE, fb_delay=FIRST_EDGE + offset,
-        en_time=FIRST_EDGE + 0.5 * PERIOD - 3e-9,
+        en_time=FIRST_EDGE + 0.5 * PERIOD - 3e-9, en_end=FIRST_EDGE + 0.5 * PERIOD - 2.95e-9,
         stop=MEASURED_EDGE + 1.5 * PERIOD,
         window=MEASURED_EDGE - 0.25 * PERIOD, window_end=MEASURED_EDGE + 0.75 * PERIOD,
         sample=MEASURED_EDGE + 0.7 * PERIOD,
@@ -158,12 +162,16 @@ def main():
     if os.environ.get("PFD_FLAGS", "1") == "1":
         t_ref = lock["t_ref_ns"] * 1e12
         t_fb = lock["t_fb_ns"] * 1e12
-        for label, offset_ps, key in (("ref_fast below T", int(t_ref - 300), "ref_fast_v"),
-                                      ("ref_fast above T", int(t_ref + 300), "ref_fast_v"),
-                                      ("fb_fast below T", -int(t_fb - 300), "fb_fast_v"),
-                                      ("fb_fast above T", -int(t_fb + 300), "fb_fast_v")):
+        # UP stays high for the reset time after the feedback edge, so the
+        # flag switches near T minus that time; the margin is printed.
+        for label, offset_ps, side in (("ref_fast", int(t_ref - 800), "ref"),
+                                       ("ref_fast", int(t_ref - 200), "ref"),
+                                       ("fb_fast", -int(t_fb - 800), "fb"),
+                                       ("fb_fast", -int(t_fb - 200), "fb")):
             f = run(header, folder, offset_ps)
-            print("%s (%d ps): %.2f V" % (label, offset_ps, f[key]))
+            margin = (f[side + "_q_fall"] - f[side + "_dck_at"]) * 1e12
+            print("%s at %d ps: %.2f V, flop output fall minus sampling edge %.0f ps" % (
+                label, offset_ps, f[label + "_v"], margin))
 
 
 if __name__ == "__main__":

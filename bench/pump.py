@@ -11,15 +11,17 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(__file__))
 import kitcells  # noqa: E402
 import measure  # noqa: E402
-
-# The oscillator gain stands at the plan's 300 MHz/V until the oscillator
-# bench supplies it at each corner.
-KVCO_HZ_PER_V = 300e6
+import osc  # noqa: E402
 
 FREF = 50e6
 PERIOD = 1 / FREF
 FIRST_EDGE = 5e-9
-LOCK_POINTS = (("vl", 0.35), ("vmid", 0.50), ("vh", 0.65))
+LOCK_POINTS = (("vl", osc.VL), ("vmid", osc.VMID), ("vh", osc.VH))
+
+# Oscillator gain, from steps of GAIN_STEP either side of each lock point
+# in the band that holds the carrier
+CARRIER = 16 * FREF
+GAIN_STEP = 0.02
 
 # fb source offsets from the ref source, one cycle each. The skew at the
 # pins is measured, so these need only bracket the zero-charge point.
@@ -206,13 +208,65 @@ def lock_point(point, fraction, context):
         t = data["time"]
         window = t >= ref_edges[WARMUP_CYCLES] - PERIOD / 2
         ripple = measure.tone_amplitude(t[window], data["v(vctrl)"][window], FREF)
-        spur = measure.spur_dbc(ripple, KVCO_HZ_PER_V, FREF)
     except ValueError as error:
         fail(f"{point} tone: {error}")
     residual = np.mean(skews[WARMUP_CYCLES:]) - zero_skew
     print(f"{point}_tone_skew_error_ps: {residual * 1e12:.2f}")
     print(f"{point}_ripple_mv: {ripple * 1e3:.4f}")
-    return zero_skew, spur
+    return zero_skew, ripple
+
+
+def carrier_curves(header, netlist, workdir):
+    """Curves of the bands around the carrier, for the oscillator's lock search.
+
+    The middle band gives a first guess at the carrier's band from the
+    nominal band ratio, and only that guess and its neighbours are measured,
+    which saves the search most of the eight band runs.
+    """
+    probe = osc.BANDS // 2
+    curves = osc.band_curves(header, netlist, workdir, bands=[probe])
+    guess = probe + round(np.log(CARRIER / curves[probe][1]) / np.log(osc.STEP_RATIO))
+    guess = int(min(max(guess, 0), osc.BANDS - 1))
+    others = [band for band in (guess - 1, guess, guess + 1)
+              if 0 <= band < osc.BANDS and band not in curves]
+    curves.update(osc.band_curves(header, netlist, os.path.join(workdir, "near"), bands=others))
+    return curves
+
+
+def oscillator_gains(context):
+    """Band that holds the carrier and its gain in Hz/V at each lock point."""
+    header, netlist, vdd = context["header"], context["netlist"], context["vdd"]
+    workdir = os.path.join(context["folder"], "osc")
+
+    try:
+        curves = carrier_curves(header, netlist, workdir)
+        band, vctrl = osc.lock_point(CARRIER, header, netlist, workdir, curves)
+
+        # Every level is a transient of its own that starts from the operating
+        # point at that control voltage. After a control step the ring takes
+        # several ns to settle (near 10 ns at ss, 125 C), longer than a level's
+        # hold, so steps within one transient would read part of the lag as
+        # gain. The time step is set from the band's measured top frequency,
+        # which saves the rerun that a band faster than its plan would need.
+        speed = 1.1 * osc.MIN_STEPS * osc.scale(band) * max(curves[band]) / (osc.STEPS * osc.TOP_HZ)
+        runs = [osc.Run(band, [fraction * vdd + sign * GAIN_STEP], speed=max(speed, 1.0))
+                for _, fraction in LOCK_POINTS for sign in (-1, 1)]
+        freqs = [levels[0] for levels in osc.ring_runs(f"gain_b{band}", runs, header,
+                                                        netlist, workdir)]
+    except (osc.BenchError, ValueError) as error:
+        fail(f"oscillator gain: {error}")
+    print(f"lock_band: {band}")
+    print(f"lock_vctrl_v: {vctrl:.4f}")
+
+    gains = {}
+    for index, (point, _) in enumerate(LOCK_POINTS):
+        low, high = freqs[2 * index], freqs[2 * index + 1]
+        gain = (high - low) / (2 * GAIN_STEP)
+        if not gain > 0:
+            fail(f"oscillator gain at {point}: {low / 1e6:.2f} to {high / 1e6:.2f} MHz")
+        print(f"{point}_kvco_mhz_per_v: {gain / 1e6:.1f}")
+        gains[point] = gain
+    return gains
 
 
 def main():
@@ -230,13 +284,23 @@ def main():
                    folder=os.path.abspath(folder), vdd=vdd,
                    kitcells=kitcells.extract([REF_BUFFER],
                                              os.path.join(os.path.abspath(folder), "kitcells.spice")))
-    print(f"kvco_mhz_per_v: {KVCO_HZ_PER_V / 1e6:.0f} (plan value, not from the oscillator)")
+
+    # A mismatch sample judges the phase offset alone, and the oscillator
+    # search costs minutes a run, so the gain and the spur are left to the
+    # nominal run of each corner.
+    nominal = not os.environ.get("SIGNOFF_SEED")
+    gains = oscillator_gains(context) if nominal else None
 
     results = [lock_point(point, fraction, context) for point, fraction in LOCK_POINTS]
-    for (point, _), (zero_skew, _) in zip(LOCK_POINTS, results):
+    for zero_skew, _ in results:
         print(f"phase_offset_ps = {zero_skew * 1e12:.2f}")
-    for (point, _), (_, spur) in zip(LOCK_POINTS, results):
-        print(f"spur_dbc = {spur:.2f}")
+    if nominal:
+        for (point, _), (_, ripple) in zip(LOCK_POINTS, results):
+            try:
+                spur = measure.spur_dbc(ripple, gains[point], FREF)
+            except ValueError as error:
+                fail(f"{point} spur: {error}")
+            print(f"spur_dbc = {spur:.2f}")
     return 0
 
 

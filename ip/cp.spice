@@ -81,12 +81,15 @@ xbn2    vdum     vdum     nbt      vss      sky130_fd_pr__nfet_01v8_lvt w=16    
 xbn3    nba      nba      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=16    l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58              $ mirror load, long for gain
 xbn4    vdum     nba      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=16    l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58              $ mirror load, long for gain
 
-* PMOS pair, wells tied to the common source against body effect
-xbpt    pbt      ibias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=32    l=2    ad=9.28   as=9.28   pd=64.58  ps=64.58              $ tail, 2x input diode, 20 uA
-xbp1    pba      vcp      pbt      pbt      sky130_fd_pr__pfet_01v8_lvt w=32    l=1    ad=9.28   as=9.28   pd=64.58  ps=64.58              $ input pair, moderate inversion
-xbp2    vdum     vdum     pbt      pbt      sky130_fd_pr__pfet_01v8_lvt w=32    l=1    ad=9.28   as=9.28   pd=64.58  ps=64.58              $ input pair, moderate inversion
-xbp3    pba      pba      vss      vss      sky130_fd_pr__nfet_01v8     w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58              $ mirror load, long for gain
-xbp4    vdum     pba      vss      vss      sky130_fd_pr__nfet_01v8     w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58              $ mirror load, long for gain
+* PMOS pair, wells tied to the common source against body effect. This half
+* works alone near 0.25 vdd. Its loads are low-threshold so that the diode
+* side input device stays saturated there, and its tail is twice the NMOS
+* tail for a lower output resistance.
+xbpt    pbt      ibias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=64    l=2    ad=18.56  as=18.56  pd=128.58 ps=128.58             $ tail, 4x input diode, 40 uA
+xbp1    pba      vcp      pbt      pbt      sky130_fd_pr__pfet_01v8_lvt w=64    l=1    ad=18.56  as=18.56  pd=128.58 ps=128.58             $ input pair, moderate inversion
+xbp2    vdum     vdum     pbt      pbt      sky130_fd_pr__pfet_01v8_lvt w=64    l=1    ad=18.56  as=18.56  pd=128.58 ps=128.58             $ input pair, moderate inversion
+xbp3    pba      pba      vss      vss      sky130_fd_pr__nfet_01v8_lvt w=32    l=4    ad=9.28   as=9.28   pd=64.58  ps=64.58              $ mirror load, long for gain
+xbp4    vdum     pba      vss      vss      sky130_fd_pr__nfet_01v8_lvt w=32    l=4    ad=9.28   as=9.28   pd=64.58  ps=64.58              $ mirror load, long for gain
 
 * Holds vdum through the switching edges while the amplifier is slow.
 xcdum   vdum     vss                        sky130_fd_pr__cap_mim_m3_1  w=22.2  l=22.2                                                     $ 1.0 pF

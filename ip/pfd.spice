@@ -8,8 +8,8 @@
 * ----------------------------------------------------------------------------
 
 * input buffer, identical on ref and fb
-Xin1_refp   ref_n     ref       vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ ratio set for equal delay at 0.05 and 0.2 ns edges
-Xin1_refn   ref_n     ref       vss       vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ ratio set for equal delay at 0.05 and 0.2 ns edges
+Xin1_refp   ref_n     ref       vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ equal widths, least delay change between 0.05 and 0.2 ns edges
+Xin1_refn   ref_n     ref       vss       vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ equal widths, least delay change between 0.05 and 0.2 ns edges
 Xin2_refp   ref_i     ref_n     vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the flop clock and delay line
 Xin2_refn   ref_i     ref_n     vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the flop clock and delay line
 
@@ -84,8 +84,8 @@ Xfo2_refn   ref_fast  ref_fn    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=
 * ----------------------------------------------------------------------------
 
 * input buffer, identical on ref and fb
-Xin1_fbp    fb_n      fb        vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ ratio set for equal delay at 0.05 and 0.2 ns edges
-Xin1_fbn    fb_n      fb        vss       vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ ratio set for equal delay at 0.05 and 0.2 ns edges
+Xin1_fbp    fb_n      fb        vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ equal widths, least delay change between 0.05 and 0.2 ns edges
+Xin1_fbn    fb_n      fb        vss       vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ equal widths, least delay change between 0.05 and 0.2 ns edges
 Xin2_fbp    fb_i      fb_n      vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the flop clock and delay line
 Xin2_fbn    fb_i      fb_n      vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the flop clock and delay line
 
@@ -165,8 +165,7 @@ Xrn2        both_n    fb_q      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=
 Xrn3        both_n    ref_q     rn_x      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand of the two flops
 Xrn4        rn_x      fb_q      vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand of the two flops
 
-* delay of the reset path
-
+* reset delay
 Xrr        both_n    rd_rc     vss       sky130_fd_pr__res_xhigh_po w=0.35 l=0.8 $ falls with temperature, offsets the gates
 
 * reset while both set or disabled

@@ -12,15 +12,50 @@ and 14.0 us (10 to 90%).
 2. Cause
 --------
 
-Each driver sinks about 10 nA (islew divided by 100). The suspected cause is
-that at 125 C the off-state leakage of the minimum-length driver and
-fast-enable PMOS switches, fed by the slow and fast sources behind them,
-reaches that current. The gate then settles where sink and leakage balance.
-This has not yet been confirmed by a simulation of the leakage currents.
+Each driver sinks about 10 nA (islew divided by 100). The off-state leakage of
+the minimum-length driver switch (pfet_01v8 w=1 l=0.15), fed from its source
+node at vdd, reaches that current at 125 C. The gate then settles where sink
+and leakage balance. The leakage was not simulated on its own. The cause is
+inferred from the fix below, which changes nothing but the switch and
+fast-enable devices.
 
-3. Status
+3. Fix
+------
+
+The driver switches are now w=0.42 l=1 on both sides, and each driver carries
+islew divided by 70 into its 0.6 pF capacitor. The per-unit fast source, fast
+sink and their enable switches were removed. band_fast now parks the larger
+part of the slew reference diode instead, so every driver copies 16 times
+more current through the same source and sink. The step now completes at
+125 C, and the results at the final sizes are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Step from code 0
+     - Step from code 6
+     - band_fast step from code 0
+   * - tt, 27 C
+     - 41.7 us
+     - 53.7 us
+     - 2.85 us
+   * - ff, -40 C
+     - 9.2 us
+     - 29.7 us
+     - 0.69 us
+   * - ss, 125 C
+     - 95.7 us
+     - 89.7 us
+     - 6.2 us
+
+4. Status
 ---------
 
-Open. The planned fix is longer driver and enable switches (and a larger slew
-current with a proportionally larger slew capacitor), so that the leakage stays
-well below the slew current at 125 C.
+The band_step_time limit (at least 8 us) holds at the fastest point with
+1.2 us to spare. The slowest step, 95.7 us at ss, 125 C, is longer than the
+40 us that the band plan allows and still shorter than the 164 us that
+drift tracking waits between steps. The frequency of a unit starts to move
+while its gate is still well above the switch threshold, because the switch
+resistance is not small against the unit's reactance. Wider switches would
+narrow that part of the ramp but add off-state capacitance to the top band.
