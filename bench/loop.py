@@ -98,9 +98,13 @@ xcore ref band0 band1 band2 band_fast pump_en pfd_en preset vco_en div_rst out_e
 xload clk_adc 0 0 vbench vbench load_out sky130_fd_sc_hd__clkbuf_8
 cload clk_adc 0 0.5p
 
+* A balanced ring starts only from numerical noise, so one node is kicked.
 .ic v(xcore.vctrl)={vctrl} v(xcore.xfront.vcp)={vctrl} v(xcore.xfront.xlf.nzero)={vctrl}
++ v(xcore.xvco.r1p)={{0.6 * vdd}}
 
-.options method=trap
+* At ss, 125 C, trap stopped with a time step too small in the bias block's
+* slew stack. A 1 Tohm shunt on every node (1 pA at 1 V) lets it through.
+.options method=trap rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
@@ -237,12 +241,26 @@ def lock_figures(table, vdd, enable, name):
     }, offsets
 
 
-def fit_oscillator(header, netlist, workdir, band, vctrl):
-    """Quadratic band curve through three points around the lock point."""
-    levels = [vctrl - FIT_SPAN, vctrl, vctrl + FIT_SPAN]
-    freqs = osc.ring_runs("fit", [osc.Run(band, levels)], header, netlist, workdir)[0]
-    c2, c1, c0 = np.polyfit(levels, freqs, 2)
-    return c0, c1, c2
+def fit_oscillator(header, netlist, workdir, band, vctrl, target):
+    """Quadratic band curve around the lock point, and its control voltage at target.
+
+    Every level is a transient of its own from the operating point there,
+    because the ring takes up to 10 ns to settle after a control step. The
+    fit is taken again around its own root when that lies outside the span.
+    """
+    for attempt in range(2):
+        levels = [vctrl - FIT_SPAN, vctrl, vctrl + FIT_SPAN]
+        runs = [osc.Run(band, [level]) for level in levels]
+        freqs = [run[0] for run in osc.ring_runs(f"fit{attempt}", runs, header, netlist, workdir)]
+        c2, c1, c0 = np.polyfit(levels, freqs, 2)
+        roots = [root.real for root in np.roots([c2, c1, c0 - target]) if abs(root.imag) < 1e-9]
+        if not roots:
+            raise BenchError(f"fitted band {band} never reaches {target / 1e6:.1f} MHz")
+        root = min(roots, key=lambda value: abs(value - vctrl))
+        if abs(root - vctrl) <= FIT_SPAN:
+            return (c0, c1, c2), root
+        vctrl = root
+    return (c0, c1, c2), root
 
 
 def settling_run(header, netlist, kit, workdir, coefficients, vctrl, vdd):
@@ -318,7 +336,7 @@ def main():
 
     # Lock point of the oscillator at this corner
     band, vctrl = osc.lock_point(N_DIV * F_REF, header, netlist, workdir)
-    coefficients = fit_oscillator(header, netlist, workdir, band, vctrl)
+    coefficients, vctrl = fit_oscillator(header, netlist, workdir, band, vctrl, N_DIV * F_REF)
     gain = coefficients[1] + 2 * coefficients[2] * vctrl
     print(f"lock point: band {band}, vctrl {vctrl:.4f} V, gain {gain / 1e6:.0f} MHz/V, "
           f"oscillator bench at {corner}")

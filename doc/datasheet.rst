@@ -108,9 +108,70 @@ several microseconds for it.
 5. Characteristics
 ==================
 
-RESULTS
+The sign-off figures against the specification's rows are tabled in the
+README. The block figures below come from the schematic netlists. The
+oscillator and pump figures are from the first sign-off run (osc and pump
+benches), the others from the development benches named in the last column.
+
+The oscillator's band edges and gain are given in the table below. The gain
+is that of the band that holds 800 MHz nearest VMID, at VL, VMID and VH.
+
+=========== ============ ============ ========================== =============
+Point       fmin (MHz)   fmax (MHz)   Kvco VL/VMID/VH (MHz/V)    Band step (us)
+=========== ============ ============ ========================== =============
+tt, -40 C   498.2        1668.0       307 / 310 / 314            11.4
+tt, 27 C    436.6        1423.0       319 / 337 / 355            41.8
+tt, 125 C   388.2        1206.3       240 / 361 / 483            63.0
+ss, -40 C   358.0        1235.5       285 / 212 / 139            28.2
+ss, 27 C    324.5        1111.3       197 / 293 / 388            62.0
+ss, 125 C   272.5        935.3        178 / 324 / 469            89.6
+ff, -40 C   733.2        2182.2       386 / 361 / 337            9.2
+ff, 27 C    640.9        1869.8       397 / 390 / 384            11.4
+ff, 125 C   573.4        1595.0       349 / 397 / 445            43.3
+=========== ============ ============ ========================== =============
+
+The ss gain figures read part of the ring's settling after each control step
+as gain (doc/notes/loop-lock-point.rst). Measured from separate transients,
+the gain at the lock point at ss, 125 C is 476 MHz/V (pump bench).
+
+The other block figures are given in the table below.
+
+================================= =========================== =========================
+Figure                            Value                       Run
+================================= =========================== =========================
+Pump current (charge slope)       42 / 54 / 66 uA ss/tt/ff    pump bench, VMID
+Dummy node tracking               within +/-14 mV             cp development deck, 5 points
+Pump leakage, en low, 125 C       below 0.02 nA               cp development deck, tt ss ff
+Flag delay T                      4.05 to 8.10 ns             pfd_check, 5 points
+UP and DN overlap in lock         198 to 343 ps               pfd_check, 5 points
+Reference edge at the PFD pin     150 to 198 ps               loop bench, clkbuf_2
+Icp times R spread                -6.7 to +6.9%               bias_check, 5 points
+Comparator hysteresis             0.9 to 16.8 mV              vwin_check, 5 points
+Release to first feedback edge    0.64 to 1.04 ns             div2 development deck
+Converter clock duty cycle        49.91 to 50.34%             divider bench, 20 samples
+================================= =========================== =========================
+
+Known margins that are still thin: T is 4.05 ns at ff, -40 C against the
+4 ns minimum, the overlap pulse spreads beyond the 200 to 300 ps target at
+ss and ff, and the high comparator's hysteresis falls to 0.9 mV at ff,
+125 C. None of these is a row of the specification, and each is recorded in
+its block's note in doc/notes/.
+
+The recorded whole transistor run (``make loop-full``) is given in
+section 6.
 
 6. Verification
 ===============
 
-VERIFICATION
+Every row of the specification is run by ``signoff run`` in CI, on the
+schematic netlists of the blocks with estimated wire loads. The rows that
+need an extracted layout, the loop model, the jitter budget, the logic and
+its flow are not built yet and stand in signoff/pending with their reasons.
+The design review table is doc/design_review.rst, and each design failure
+met so far has a note in doc/notes/.
+
+The transistor loop takes 16 minutes for 255 ns at a 5 ps step on one
+core (doc/notes/loop-rate.rst), so the loop bench uses the two-run form at
+every corner. The whole transistor run is a make target outside CI.
+
+LOOPFULL

@@ -30,7 +30,29 @@ The blocks are listed in the table below, each in its own file under ip/.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/stillock.toml` on the schematic netlists (no block is drawn yet), with the corners of the specification: tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C, low resistors and capacitors). The oscillator bench also runs each corner at -40, 27 and 125 C. Each figure names its bench and run. The worst value over the corners is given, with the point where it occurs.
+
+| Row | Limit | Result | Bench and run | Status |
+|---|---|---|---|---|
+| range_low | at most 680 MHz | 733.2 MHz at ff, -40 C | osc, every band at VL and VH | missed, pending |
+| range_high | at least 920 MHz | 935.3 MHz at ss, 125 C | osc | met |
+| band_overlap | at least 10% | -31.6% at ss, -40 C | osc | missed, pending |
+| band_step_time | at least 8 us | 9.22 us at ff, -40 C | osc, quasi-static f(t) of a slewed step | met |
+| static_phase_error_mismatch | within +/-150 ps | -4.2 to 77.9 ps at ss, 20 samples | pump, zero-charge skew at VL, VMID, VH | met |
+| reference_spur | at most -35 dBc | -85.5 dBc at ff | pump, vctrl ripple with the oscillator's measured gain | met |
+| lock_typical | at most 20 ps | 0.94 ps at tt | loop, settling run | met |
+| lock_corners | at most 20 ps | 12.2 ps at ss | loop, settling run | met |
+| lock_start_error | at least 1000 ps | 1804 ps at ff | loop, settling run | met |
+| transistor_count | 0 | 0 at every corner | loop, ten cycles on transistors | met |
+| transistor_correction | 1 | 1 at every corner | loop, ten cycles on transistors | met |
+| static_phase_error | within +/-150 ps | -26.4 ps at ff | loop, settling run | met on the schematic, open after extraction |
+| power | at most 20 mW | 3.02 mW at tt | loop, ten cycles on transistors | met |
+| duty_cycle (stretch) | 49 to 51% | 49.91 to 50.34% at tt, 20 samples | divider | met |
+| release_to_feedback (own row) | at most 4 ns | 1.90 ns at tt | loop, ten cycles on transistors | met |
+
+The specification holds static_phase_error after extraction of the pump and PFD. The figure above is from the schematic, and the row stays open under the pending part layout-pfdcp until the pfdcp cell is drawn. The loop rows are from `signoff sim signoff/stillock.toml loop`, run after the first full sign-off run at the same commit of the blocks.
+
+The settling run closes the PFD, pump, filter, bias and window comparators on transistors around an oscillator and divider chain fitted to the oscillator bench at the same corner. The ten-cycle run puts every block on transistors. The whole loop on transistors runs at about 255 ns of loop time in 5 minutes at a 20 ps step and in 16 minutes at 5 ps, so the specification's two-run form is used at every corner (doc/notes/loop-rate.rst). The rows that need extraction, the loop model, the logic and its flow are open and listed with their reasons in signoff/pending, which CI prints.
 
 ## 3. Use
 
