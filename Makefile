@@ -32,6 +32,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@echo "signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

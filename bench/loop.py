@@ -51,6 +51,37 @@ xrefbuf ref_src 0 0 {vdd_node} {vdd_node} ref sky130_fd_sc_hd__{REF_BUFFER}
 """
 
 
+def head(title, header, netlist, kit):
+    """Title, models, cells, supplies and the reference of a loop deck."""
+    return f"""{title}
+.include {header}
+.include {netlist}
+.include {kit}
+.include {ROOT}/ip/stillock_core.spice
+
+vdd     vdd    0 {{vdd}}
+vbench  vbench 0 {{vdd}}
+
+* ----------------------------------------------------------------------------
+* Reference, preset codes and sequencer outputs
+* ----------------------------------------------------------------------------
+{reference()}"""
+
+
+def analysis(options, stop, step, data, vectors):
+    return f""".options {options}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop} 0 {step}
+wrdata {data} {vectors}
+quit
+.endc
+.end
+"""
+
+
 def controls(release, enable, band):
     """Preset codes tied through kit buffers, released controls from edges."""
     bits = [(band >> bit) & 1 for bit in range(3)]
@@ -75,19 +106,7 @@ def controls(release, enable, band):
 def transistor_deck(header, netlist, kit, band, vctrl, stop, step, data):
     release = REF_DELAY + RELEASE * PERIOD
     enable = release + PERIOD / 2
-    return f"""stillock closed loop on transistors
-.include {header}
-.include {netlist}
-.include {kit}
-.include {ROOT}/ip/stillock_core.spice
-
-vdd     vdd    0 {{vdd}}
-vbench  vbench 0 {{vdd}}
-
-* ----------------------------------------------------------------------------
-* Reference, preset codes and sequencer outputs
-* ----------------------------------------------------------------------------
-{reference()}
+    return f"""{head("stillock closed loop on transistors", header, netlist, kit)}
 {controls(release, enable, band)}
 
 * ----------------------------------------------------------------------------
@@ -104,17 +123,8 @@ cload clk_adc 0 0.5p
 
 * At ss, 125 C, trap stopped with a time step too small in the bias block's
 * slew stack. A 1 Tohm shunt on every node (1 pA at 1 V) lets it through.
-.options method=trap rshunt=1e12
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 1p {stop} 0 {step}
-wrdata {data} v(ref) v(fb) v(xcore.clk_vco) v(xcore.vctrl) v(div_rst) i(vdd)
-quit
-.endc
-.end
-"""
+{analysis("method=trap rshunt=1e12", stop, step, data,
+          "v(ref) v(fb) v(xcore.clk_vco) v(xcore.vctrl) v(div_rst) i(vdd)")}"""
 
 
 def fitted_deck(header, netlist, kit, coefficients, vctrl, stop, data):
@@ -122,19 +132,7 @@ def fitted_deck(header, netlist, kit, coefficients, vctrl, stop, data):
     enable = REF_DELAY + PERIOD / 2
     c0, c1, c2 = coefficients
     phase0 = -((REF_DELAY + START_LAG) / PERIOD) % 1.0
-    return f"""stillock settling run with a fitted oscillator
-.include {header}
-.include {netlist}
-.include {kit}
-.include {ROOT}/ip/stillock_core.spice
-
-vdd     vdd    0 {{vdd}}
-vbench  vbench 0 {{vdd}}
-
-* ----------------------------------------------------------------------------
-* Reference, preset codes and sequencer outputs
-* ----------------------------------------------------------------------------
-{reference()}
+    return f"""{head("stillock settling run with a fitted oscillator", header, netlist, kit)}
 xpre 0 0 0 vbench vbench preset sky130_fd_sc_hd__clkbuf_1
 ven  en_src  0 pwl(0 0 {enable} 0 {enable + 0.1e-9} {{vdd}})
 xpen en_src  0 0 vbench vbench pfd_en sky130_fd_sc_hd__clkbuf_1
@@ -163,17 +161,7 @@ xfb2    fb_mid 0 0 vbench vbench fb sky130_fd_sc_hd__inv_2
 
 .ic v(vctrl)={vctrl} v(xfront.vcp)={vctrl} v(xfront.xlf.nzero)={vctrl} v(phase)={phase0}
 
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 1p {stop} 0 {STEP_FIT}
-wrdata {data} v(ref) v(fb) v(vctrl) i(vdd)
-quit
-.endc
-.end
-"""
+{analysis("method=trap", stop, STEP_FIT, data, "v(ref) v(fb) v(vctrl) i(vdd)")}"""
 
 
 # ----------------------------------------------------------------------------

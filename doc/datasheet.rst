@@ -174,4 +174,28 @@ The transistor loop takes 16 minutes for 255 ns at a 5 ps step on one
 core (doc/notes/loop-rate.rst), so the loop bench uses the two-run form at
 every corner. The whole transistor run is a make target outside CI.
 
-LOOPFULL
+The whole loop was run once on transistors with ``make loop-full
+CORNER=tt`` at the commit that brought the two-run loop bench (before the
+loop fit and the node shunt were changed). It ran 855 ns of loop time, 40
+reference cycles after enable at a 5 ps largest step, in 4081 s on one core
+of a loaded machine. The results are given in the table below, from the
+schematic netlists at tt.
+
+=================================== =========== ==================================
+Figure                              Whole run   Two-run form (sign-off run)
+=================================== =========== ==================================
+Start error                         1310 ps     1811 ps (settling run)
+Phase error after ten cycles        151 ps      87 ps (settling), 136 ps (ten-cycle)
+Lock wander, last ten cycles        10.3 ps     0.94 ps (settling run)
+Mean offset, last ten cycles        -19.7 ps    -0.25 ps (settling run)
+Cycle count errors                  0           0 (ten-cycle run)
+Power                               2.98 mW     3.02 mW (ten-cycle run)
+=================================== =========== ==================================
+
+After 40 cycles the whole run is still drifting by about 1 ps a cycle
+toward zero, so its wander over the last ten cycles is larger than that of
+the 100-cycle settling run. The whole run also corrects more slowly than the
+settling run, by 0.115 against 0.048 of the start after ten cycles. The
+start errors differ, because the whole run releases the dividers while the
+settling run starts its fitted phase at a set lag. The comparison of model
+and transistors is still open under the model agreement row.

@@ -41,7 +41,7 @@ def tuning(spec, corner, output):
     axes.set_xlabel("vctrl / vdd")
     axes.set_ylabel("frequency (MHz)")
     axes.set_title(f"Oscillator bands at {corner}, schematic (osc bench)")
-    axes.legend()
+    axes.legend(loc="lower right")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

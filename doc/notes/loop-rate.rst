@@ -10,14 +10,16 @@ the machine. The deck holds about 630 MOSFETs: 565 in the core (the
 oscillator alone has 165 after its parallel units were merged, the PFD
 124) and the kit buffers that drive the reference and the control pins.
 
-The measured rates are listed in the table below. Both runs are the
-ten-cycle run of bench/loop.py (255 ns, the dividers released at 25 ns).
+The measured rates are listed in the table below. The first two runs are
+the ten-cycle run of bench/loop.py (255 ns, the dividers released at
+25 ns).
 
 =================== =============== ================= =========================
 Largest time step   Time points     Time on one core  Note
 =================== =============== ================= =========================
 5 ps                51,160          977 s             first oscillator cut
 20 ps               not recorded    296 s             second oscillator cut
+5 ps                not recorded    4081 s            whole run, 855 ns, make loop-full
 =================== =============== ================= =========================
 
 2. Consequence

@@ -50,9 +50,14 @@ The figures below come from `signoff run signoff/stillock.toml` on the schematic
 | duty_cycle (stretch) | 49 to 51% | 49.91 to 50.34% at tt, 20 samples | divider | met |
 | release_to_feedback (own row) | at most 4 ns | 1.90 ns at tt | loop, ten cycles on transistors | met |
 
-The specification holds static_phase_error after extraction of the pump and PFD. The figure above is from the schematic, and the row stays open under the pending part layout-pfdcp until the pfdcp cell is drawn. The loop rows are from `signoff sim signoff/stillock.toml loop`, run after the first full sign-off run at the same commit of the blocks.
+The specification holds static_phase_error after extraction of the pump and PFD. The figure above is from the schematic, and the row stays open under the pending part layout-pfdcp until the pfdcp cell is drawn. Every figure in the table is from one `signoff run` through `.ci/run` in a fresh clone, at the commit that added this table.
 
 The settling run closes the PFD, pump, filter, bias and window comparators on transistors around an oscillator and divider chain fitted to the oscillator bench at the same corner. The ten-cycle run puts every block on transistors. The whole loop on transistors runs at about 255 ns of loop time in 5 minutes at a 20 ps step and in 16 minutes at 5 ps, so the specification's two-run form is used at every corner (doc/notes/loop-rate.rst). The rows that need extraction, the loop model, the logic and its flow are open and listed with their reasons in signoff/pending, which CI prints.
+
+The plots below were made by `make plots` (doc/plots.py) from that run: the band curves at tt for -40, 27 and 125 C, with the 680 to 920 MHz range shaded, and the loop's lock transient at tt.
+
+![Oscillator bands at tt](doc/tuning_tt.png)
+![Lock transient at tt](doc/lock_tt.png)
 
 ## 3. Use
 
