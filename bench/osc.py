@@ -244,14 +244,31 @@ def nearest_band(target_hz, levels, curves):
     return band, voltage
 
 
+def target_curves(target_hz, header, netlist, workdir):
+    """Curves of the bands around target, for the lock search.
+
+    The middle band gives a first guess at the target's band from the
+    nominal band ratio, and only that guess and its neighbours are measured,
+    which saves the search most of the eight band runs.
+    """
+    probe = BANDS // 2
+    curves = band_curves(header, netlist, workdir, bands=[probe])
+    guess = probe + round(np.log(target_hz / curves[probe][1]) / np.log(STEP_RATIO))
+    guess = int(min(max(guess, 0), BANDS - 1))
+    others = [band for band in (guess - 1, guess, guess + 1)
+              if 0 <= band < BANDS and band not in curves]
+    curves.update(band_curves(header, netlist, os.path.join(workdir, "near"), bands=others))
+    return curves
+
+
 def lock_point(target_hz, header, netlist, workdir, curves=None):
     """(band, vctrl) of the band whose control voltage at target lies nearest VMID.
 
-    Without curves every band is measured first, in one session.
+    Without curves the bands around target are measured first.
     """
     vdd = supply(header)
     levels = [VL * vdd, VMID * vdd, VH * vdd]
-    curves = curves or band_curves(header, netlist, workdir)
+    curves = curves or target_curves(target_hz, header, netlist, workdir)
     band, voltage = nearest_band(target_hz, levels, curves)
 
     # One secant step on the chosen band, with the slope of its curve there.

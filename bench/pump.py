@@ -216,30 +216,13 @@ def lock_point(point, fraction, context):
     return zero_skew, ripple
 
 
-def carrier_curves(header, netlist, workdir):
-    """Curves of the bands around the carrier, for the oscillator's lock search.
-
-    The middle band gives a first guess at the carrier's band from the
-    nominal band ratio, and only that guess and its neighbours are measured,
-    which saves the search most of the eight band runs.
-    """
-    probe = osc.BANDS // 2
-    curves = osc.band_curves(header, netlist, workdir, bands=[probe])
-    guess = probe + round(np.log(CARRIER / curves[probe][1]) / np.log(osc.STEP_RATIO))
-    guess = int(min(max(guess, 0), osc.BANDS - 1))
-    others = [band for band in (guess - 1, guess, guess + 1)
-              if 0 <= band < osc.BANDS and band not in curves]
-    curves.update(osc.band_curves(header, netlist, os.path.join(workdir, "near"), bands=others))
-    return curves
-
-
 def oscillator_gains(context):
     """Band that holds the carrier and its gain in Hz/V at each lock point."""
     header, netlist, vdd = context["header"], context["netlist"], context["vdd"]
     workdir = os.path.join(context["folder"], "osc")
 
     try:
-        curves = carrier_curves(header, netlist, workdir)
+        curves = osc.target_curves(CARRIER, header, netlist, workdir)
         band, vctrl = osc.lock_point(CARRIER, header, netlist, workdir, curves)
 
         # Every level is a transient of its own that starts from the operating
