@@ -1,5 +1,9 @@
 * vwin_check.sp    window comparator thresholds, hysteresis, kick and load
-.include /tmp/hdr/tt_27.spice
+* Typical corner from the kit, run from the project root. For another
+* corner, replace these three lines with that corner's models and values.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param vdd=1.8
 .include ip/bias.spice
 .include ip/vwin.spice
 

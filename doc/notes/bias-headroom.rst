@@ -13,3 +13,6 @@ loads, the resistor driver and the current mirrors use the low-threshold PMOS
 (sky130_fd_pr__pfet_01v8_lvt), which sits about 0.8 V below vdd. The same run
 with this change settled to 10.04 uA at ibias_cp, and the five corner and
 temperature points all start within 9.1 us of a 10 us supply ramp.
+
+All figures in this note are from the schematic netlist of bias in the
+development bench bench/bias_check.sp.

@@ -11,3 +11,7 @@ from vdd to bring C1 within 5 mV, almost all of it set by R1 and C1.
 The buffer is not the limit. Settling within 2 us needs either a second preset
 switch on the node between R1 and C1 or a longer preset time before the first
 band trial (the sequencer waits 128 reference cycles, 2.56 us).
+
+All figures in this note are from the schematic netlists of bias and cp in
+the development bench bench/bias_check.sp and in scratch decks that are not
+kept in the project.

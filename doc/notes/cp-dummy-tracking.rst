@@ -67,3 +67,8 @@ less than the full pump current. While only one current reaches vcp for a
 long time (acquisition with a large phase error) the dummy node moves
 towards a rail. Lock is not affected, because in lock both currents are on
 the dummy node except during the reset pulse.
+
+All figures in this note are from the schematic netlist of cp, in DC sweeps
+of vcp with the pump idle, run in scratch decks that are not kept in the
+project (the first table with an ideal 10 uA bias current, the last with the
+bias block in place).

@@ -21,3 +21,6 @@ was held at 0 V and the output of its NAND gate was shorted to ground.
 
 The four switch gate nets were renamed ``gpmain``, ``gpdum``, ``gnmain``
 and ``gndum``. Net names inside ip/ must never be ``gnd`` or ``0``.
+
+The failure was seen on the schematic netlist of cp in a scratch DC deck at
+tt, 27 C, which is not kept in the project.

@@ -20,3 +20,7 @@ below the trip point of the half-latch inverter, so the keeper never released.
 The keeper length was raised to 4 um and the series pull-up widened from 1 to
 1.5 um. The first stage then divides at 2 GHz at ff, -40 C and at 1.5 GHz at
 ss, 125 C, 1.71 V, above the ring's reach at both corners.
+
+All figures in this note are from the schematic netlist of div2 in scratch
+test decks driven through kit clock buffers, which are not kept in the
+project.

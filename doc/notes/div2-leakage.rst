@@ -25,3 +25,7 @@ A half latch holds x low (an inverter on x driving a weak nfet, w=0.42 l=4),
 and a weak inverter from q holds the state node (w=0.42 l=1). With both, the
 chain divides correctly from 200 MHz at ff, 125 C at 1.89 V and 1.71 V, with
 12.5 MHz at q4.
+
+All figures in this note are from the schematic netlist of div2 in scratch
+test decks driven through kit clock buffers, which are not kept in the
+project.

@@ -29,3 +29,6 @@ the loop at the root of the fitted curve, taking the fit again around that
 root once when it lies outside the fitted span. The oscillator bench's
 band curves keep the lag at ss, which biases its gain figures there. That
 bench is open for the band rows anyway.
+
+All figures in this note are from the schematic netlists, in the loop bench
+of the first sign-off run.

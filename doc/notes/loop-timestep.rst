@@ -25,3 +25,6 @@ The transistor decks of the loop bench keep the trapezoidal method and add
 ``rshunt=1e12``, a 1 Tohm shunt from every node to ground. It draws 1 pA at
 1 V, far below the 15 nA that the filter leakage budget allows, and the
 ss run then finished with the same cycle count as the gear run.
+
+All figures in this note are from the schematic netlists, in the loop bench
+of the first sign-off run and in reruns of its ten-cycle deck.

@@ -24,3 +24,6 @@ The resistor was lengthened to 56.5 um, which sets T to 5.68 ns at
 tt, 27 C and 4.05 ns at ff, -40 C. The longest delay is 8.10 ns at ss,
 125 C and 1.71 V, still well inside the 10 ns high time of the
 reference, after which the ramp is discharged.
+
+All figures in this note are from the schematic netlist of pfd in the
+development bench bench/pfd_check.py.

@@ -50,3 +50,6 @@ while the 200 to 300 ps window allows 1.5. The ss corners stay above
 300 ps and ff, -40 C is 2 ps short. The pulse is gate-dominated and the
 kit's resistors and capacitors move with the transistors at these
 corners, so it cannot be pulled into the window with passives alone.
+
+All figures in this note are from the schematic netlist of pfd in the
+development bench bench/pfd_check.py.

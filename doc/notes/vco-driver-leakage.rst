@@ -59,3 +59,7 @@ drift tracking waits between steps. The frequency of a unit starts to move
 while its gate is still well above the switch threshold, because the switch
 resistance is not small against the unit's reactance. Wider switches would
 narrow that part of the ramp but add off-state capacitance to the top band.
+
+All figures in this note are from the schematic netlist of vco, in the band-
+step runs of the osc bench and in scratch decks that are not kept in the
+project.

@@ -101,3 +101,5 @@ only 10 to 18% across the drift window, while adjacent bands lie 16 to 18%
 apart there, so the bands leave gaps. A further attempt needs a V-to-I whose
 gain holds at ss, -40 C without saturating the follower, for example a shift
 that tracks the NMOS threshold, before the band steps can grow further.
+
+All figures in this note are from the schematic netlist of vco.

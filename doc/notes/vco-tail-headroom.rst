@@ -23,3 +23,6 @@ The loads were widened to w=8 (diode) and w=5 (cross-coupled) and the input pair
 to w=8. The common mode rose to about 1.2 V and the tail nodes to 0.3 to 0.6 V
 over a cycle. Band 7 then tuned from 983 to 1218 MHz over the window at tt,
 27 C.
+
+All figures in this note are from the schematic netlist of vco in scratch
+operating-point and transient decks, which are not kept in the project.

@@ -15,3 +15,6 @@ The same steepness makes the hysteresis depend on the corner. At ff, 1.89 V,
 corners and crossings give 8.2 to 16.8 mV. This case is not fixed. A
 hysteresis set by a small current that the output steers into one side of the
 input pair would follow the ratio of two currents instead of a latch margin.
+
+All figures in this note are from the schematic netlist of vwin in the
+development bench bench/vwin_check.sp.
