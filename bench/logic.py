@@ -1,0 +1,179 @@
+# ----------------------------------------------------------------------------
+# logic.py    self-checking bench of the controller around the model
+# ----------------------------------------------------------------------------
+import os
+import re
+import sys
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import sim  # noqa: E402
+
+PARAMS = os.path.join(ROOT, "tests", "cases", "model_params.txt")
+BENCH  = os.path.join(ROOT, "model", "stillock_bench.sv")
+TARGET = 800e6
+
+# Slowest band_fast step met so far, 6.19 us to the end at ss, 125 C
+SLOW_FAST_STEP = 6.19e-6
+
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+def read_bands(path):
+    """Band centre frequencies by band and temperature from a parameter file."""
+    bands = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and fields[0] == "band":
+                band, temp = int(fields[1]), float(fields[2])
+                bands.setdefault(band, []).append((temp, float(fields[4])))
+    if sorted(bands) != list(range(8)):
+        raise ValueError("parameter file %s lacks a band" % path)
+    return bands
+
+
+def centre(records, temp):
+    records = sorted(records)
+    if temp <= records[0][0]:
+        return records[0][1]
+    for (t0, f0), (t1, f1) in zip(records, records[1:]):
+        if temp <= t1:
+            return f0 + (temp - t0) / (t1 - t0) * (f1 - f0)
+    return records[-1][1]
+
+
+def right_band(bands, scale, temp=27.0):
+    """The band whose centre lies nearest the target, by ratio."""
+    def distance(band):
+        ratio = scale * centre(bands[band], temp) / TARGET
+        return max(ratio, 1 / ratio)
+    return min(range(8), key=distance)
+
+
+def slow_profile(path, out_path, duration):
+    """Copy of a parameter file whose band_fast steps take the given time."""
+    import math
+    times = " ".join("%.4g" % (duration / math.pi * math.acos(1 - 2 * k / 10)) for k in range(11))
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and fields[0] == "step_fast":
+                line = "step_fast %s %s\n" % (fields[1], times)
+            lines.append(line)
+    with open(out_path, "w") as handle:
+        handle.writelines(lines)
+    return out_path
+
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+def cases(workdir):
+    bands = read_bands(PARAMS)
+    slow = slow_profile(PARAMS, os.path.join(workdir, "params_slow_fast.txt"), SLOW_FAST_STEP)
+    plan = []
+    for error in (0.002, 0.0125, 0.05):
+        for sign in (1, -1):
+            for seed in (11, 12):
+                scale = 1 + sign * error
+                plan.append(("search_%+.2f%%_seed%d" % (100 * sign * error, seed), PARAMS,
+                             dict(case="search", scale=scale, seed=seed,
+                                  expect_band=right_band(bands, scale))))
+    for temp in (-40, 125):
+        plan.append(("search_%+dC" % temp, PARAMS, dict(case="search", temp_c=temp, seed=15,
+                                                        expect_band=right_band(bands, 1.0, temp))))
+    plan += [
+        ("calfail_top", PARAMS, dict(case="calfail", scale=0.5, expect_band=7)),
+        ("calfail_bottom", PARAMS, dict(case="calfail", scale=2.6, expect_band=0)),
+        ("standby_1us", PARAMS, dict(case="standby", standby_us=1)),
+        ("standby_10us", PARAMS, dict(case="standby", standby_us=10)),
+        ("standby_100us", PARAMS, dict(case="standby", standby_us=100)),
+        ("standby_10us_register", PARAMS, dict(case="standby", standby_us=10, by_register=1)),
+        ("standby_drift_restart", PARAMS, dict(case="standby_drift", drift_scale=0.75)),
+        ("standby_during_search", PARAMS, dict(case="standby_search")),
+        # Targets near band 5 and band 3 make the search cross the target
+        # while a band step is still moving, which a short search wait misreads.
+        ("slow_band_fast_band5_-1.25%", slow, dict(case="search", scale=0.9875 / 1.19, seed=13,
+                                                   expect_band=right_band(bands, 0.9875 / 1.19))),
+        ("slow_band_fast_band3_+1.25%", slow, dict(case="search", scale=1.0125 * 1.19, seed=14,
+                                                   expect_band=right_band(bands, 1.0125 * 1.19))),
+        ("divider_stop_search", PARAMS, dict(case="divstop_search", scale=1.25, stop_hz=900e6,
+                                             expect_band=right_band(bands, 1.25))),
+        ("divider_stop_running", PARAMS, dict(case="divstop_run", scale=1.25, stop_hz=900e6,
+                                              drop_hz=700e6)),
+        ("registers", PARAMS, dict(case="registers")),
+        ("drift_up", PARAMS, dict(case="drift", start_c=27, end_c=125, rate_c_per_ms=50,
+                                  direction=1)),
+        ("drift_down", PARAMS, dict(case="drift", temp_c=125, start_c=125, end_c=-40,
+                                    rate_c_per_ms=50, direction=-1)),
+        ("range_limit", PARAMS, dict(case="range", scale=0.549)),
+        ("manual_band", PARAMS, dict(case="manual")),
+        ("loss_of_lock", PARAMS, dict(case="loss", jump=1.10)),
+    ]
+    return plan
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+def run_case(binary, workdir, name, params, options):
+    """Run one case; returns (errors, notes) or raises on a failed run."""
+    command = [binary, "+params=" + params]
+    for key, value in options.items():
+        command.append("+%s=%s" % (key, value))
+    log = os.path.join(workdir, "logic_%s.log" % re.sub(r"[^A-Za-z0-9_.+-]", "_", name))
+    result = sim.subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    with open(log, "w") as handle:
+        handle.write(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise sim.SimError("run failed with exit %d, see %s" % (result.returncode, log))
+    notes = [line[6:] for line in result.stdout.splitlines() if line.startswith("note: ")]
+    misses = [line[6:] for line in result.stdout.splitlines() if line.startswith("miss: ")]
+    figures = sim.parse_figures("\n".join(line for line in result.stdout.splitlines()
+                                          if not line.startswith(("note: ", "miss: "))))
+    if "case_errors" not in figures:
+        raise sim.SimError("no case_errors line, see %s" % log)
+    if int(figures["case_errors"]) != len(misses):
+        raise sim.SimError("case_errors disagrees with the misses listed, see %s" % log)
+    return misses, notes
+
+
+def main():
+    workdir = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="stillock_logic_")
+    workdir = os.path.abspath(workdir)
+    os.makedirs(workdir, exist_ok=True)
+    try:
+        binary = sim.build(workdir, top="stillock_bench", extra=[BENCH])
+    except sim.SimError as error:
+        print("logic bench: %s" % error)
+        return 1
+
+    failures = 0
+    broken = 0
+    wanted = sys.argv[1:]
+    for name, params, options in cases(workdir):
+        if wanted and not any(re.search(pattern, name) for pattern in wanted):
+            continue
+        try:
+            misses, notes = run_case(binary, workdir, name, params, options)
+        except sim.SimError as error:
+            print("%-28s error  %s" % (name, error))
+            failures += 1
+            broken += 1
+            continue
+        if misses:
+            failures += 1
+            print("%-28s MISS   %s" % (name, "; ".join(misses)))
+        else:
+            print("%-28s pass   %s" % (name, "; ".join(notes)))
+    print("failures = %d" % failures)
+    return 1 if broken else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

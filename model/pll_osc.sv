@@ -1,0 +1,93 @@
+// ----------------------------------------------------------------------------
+// pll_osc.sv    ring oscillator band curves and slewed band steps
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1fs
+module pll_osc (
+    input  logic       tick,
+    input  real        vctrl,
+    input  real        temp_c,
+    input  logic [2:0] band,
+    input  logic       band_fast,
+    input  logic       en,
+    input  real        scale,     // frequency scale of the whole band set
+    output real        freq       // Hz
+);
+    import stillock_model_pkg::*;
+
+    real  curve [BANDS][3];
+    real  curve_temp;
+    real  start_weight [BANDS];
+    real  weight [BANDS];
+    real  profile [11];
+    real  step_start;
+    real  progress;
+    logic [2:0] target;
+    logic       started;
+
+    initial begin
+        curve_temp = -1e9;
+        started    = 1'b0;
+        progress   = 1.0;
+        target     = 3'd0;
+        step_start = 0.0;
+        freq       = 0.0;
+        foreach (weight[b]) begin
+            weight[b]       = 0.0;
+            start_weight[b] = 0.0;
+        end
+    end
+
+    // Share of the step made at time t after the code change
+    function automatic real step_share(input real t);
+        if (t <= profile[0])
+            return 0.0;
+        for (int k = 0; k < 10; k++)
+            if (t < profile[k + 1])
+                return (real'(k) + (t - profile[k]) / (profile[k + 1] - profile[k])) / 10.0;
+        return 1.0;
+    endfunction
+
+    // A code change starts from wherever the last step had got to. With
+    // the ring stopped the new code is taken at once, because the bias and
+    // preset waits outlast the slowest step.
+    always @(band) begin
+        target     = band;
+        step_start = $realtime * 1e-9;
+        if (!started || !en) begin
+            foreach (weight[b]) weight[b] = (b == int'(band)) ? 1.0 : 0.0;
+            progress = 1.0;
+            started  = 1'b1;
+        end else begin
+            start_weight = weight;
+            progress     = 0.0;
+            for (int k = 0; k < 11; k++)
+                profile[k] = band_fast ? lookup(fast_table, k, temp_c) : lookup(slow_table, k, temp_c);
+        end
+        update();
+    end
+
+    always @(tick or vctrl or en) update();
+
+    task automatic update();
+        real f;
+        if (temp_c > curve_temp + 0.01 || temp_c < curve_temp - 0.01) begin
+            curve_temp = temp_c;
+            for (int b = 0; b < BANDS; b++)
+                for (int k = 0; k < 3; k++)
+                    curve[b][k] = lookup(band_table[b], k, temp_c);
+        end
+        if (progress < 1.0) begin
+            progress = step_share($realtime * 1e-9 - step_start);
+            foreach (weight[b])
+                weight[b] = (1.0 - progress) * start_weight[b] + ((b == int'(target)) ? progress : 0.0);
+        end
+        f = 0.0;
+        for (int b = 0; b < BANDS; b++)
+            if (weight[b] > 0.0)
+                f += weight[b] * band_frequency(curve[b][0], curve[b][1], curve[b][2], vctrl);
+        f *= scale;
+        if (f < 1e6)
+            f = 1e6;
+        freq = en ? f : 0.0;
+    endtask
+endmodule

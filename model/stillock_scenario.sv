@@ -1,0 +1,226 @@
+// ----------------------------------------------------------------------------
+// stillock_scenario.sv    model scenarios: coldstart, relock, ramp, step
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1fs
+module stillock_scenario;
+    import stillock_model_pkg::*;
+
+    localparam real PERIOD_NS   = 20.0;
+    localparam int  LOCK_LIMIT  = 100000;   // reference cycles, 2 ms
+    localparam int  WAKE_WINDOW = 2500;     // cycles watched after a wake
+
+    logic       rst_n, standby, reg_we, bypass, bypass_on, load;
+    logic [3:0] reg_addr;
+    logic [7:0] reg_wdata, reg_rdata;
+    logic [2:0] bypass_band;
+    logic       lock, lol;
+    real        step_ns, first_edge, load_v, temp_target, temp_rate, freq_scale, stop_hz;
+    int         seed;
+
+    string      params, scenario;
+    real        temp_c, standby_us, ramp_c_per_ms, vctrl_v, phase_ps;
+    int         band_code, cycles;
+
+    stillock_model model (.*);
+
+    // ------------------------------------------------------------------------
+    // Watchers
+    // ------------------------------------------------------------------------
+    int  losses;        // lock dropped outside standby
+    int  flagged;       // flagged cycles in lock
+    int  band_steps;    // band changes while running
+    real ref_edges [$];
+    real fb_edges [$];
+    logic last_lock;
+    logic [2:0] last_band;
+    logic counting;
+
+    initial begin
+        losses     = 0;
+        flagged    = 0;
+        band_steps = 0;
+        last_lock  = 1'b0;
+        last_band  = 3'd4;
+        counting   = 1'b0;
+    end
+
+    always @(posedge model.clk_ref) begin
+        if (last_lock && !lock && !standby)
+            losses++;
+        if (counting && lock && (model.ref_fast || model.fb_fast))
+            flagged++;
+        if (counting && model.ctrl.running && model.ctrl_band != last_band)
+            band_steps++;
+        last_lock = lock;
+        last_band = model.ctrl_band;
+    end
+
+    // Trace of trials and lock, with +trace
+    logic trace;
+    initial trace = $test$plusargs("trace");
+
+    always @(posedge model.clk_ref) begin
+        if (trace && model.ctrl.seq.trial_done)
+            $display("trace %0.3f us: trial of band %0d, fast %0d slow %0d after %0d cycles, %0.2f MHz",
+                     $realtime / 1000.0, model.ctrl.seq.code, model.ctrl.seq.trial_fast,
+                     model.ctrl.seq.trial_slow, model.ctrl.seq.trial_count, model.freq / 1e6);
+        if (trace && lock != last_lock)
+            $display("trace %0.3f us: lock %0d in band %0d at %0.4f V", $realtime / 1000.0, lock,
+                     model.ctrl_band, model.vctrl);
+        if (trace && model.ctrl.seq.restart)
+            $display("trace %0.3f us: restart", $realtime / 1000.0);
+    end
+
+    always @(posedge model.clk_ref) if (scenario == "step") ref_edges.push_back($realtime);
+    always @(posedge model.fb)      if (scenario == "step") fb_edges.push_back($realtime);
+
+    // ------------------------------------------------------------------------
+    // Helpers
+    // ------------------------------------------------------------------------
+    task automatic cycles_wait(input int n);
+        repeat (n) @(posedge model.clk_ref);
+    endtask
+
+    // Reference cycles until lock, or the limit
+    task automatic wait_lock(output int taken);
+        taken = 0;
+        while (!lock && taken < LOCK_LIMIT) begin
+            @(posedge model.clk_ref);
+            taken++;
+        end
+    endtask
+
+    function automatic real plus_real(input string name, input real fallback);
+        real value;
+        if ($value$plusargs({name, "=%f"}, value))
+            return value;
+        return fallback;
+    endfunction
+
+    task automatic cold_start(output real start_us);
+        int  taken;
+        real released;
+        rst_n = 1'b0;
+        cycles_wait(5);
+        #1 rst_n = 1'b1;
+        released = $realtime;
+        wait_lock(taken);
+        start_us = lock ? ($realtime - released) / 1000.0 : LOCK_LIMIT * PERIOD_NS / 1000.0;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Scenarios
+    // ------------------------------------------------------------------------
+    initial begin
+        real start_us, wake_ns, relock_us, give_up;
+        int  taken, losses_before;
+
+        rst_n       = 1'b0;
+        standby     = 1'b0;
+        reg_we      = 1'b0;
+        reg_addr    = '0;
+        reg_wdata   = '0;
+        bypass      = 1'b0;
+        bypass_on   = 1'b0;
+        bypass_band = 3'd4;
+        load        = 1'b0;
+        load_v      = 0.0;
+        first_edge  = -1.0;
+        temp_rate   = 0.0;
+        freq_scale  = 1.0;
+        stop_hz     = 0.0;
+
+        if (!$value$plusargs("params=%s", params))
+            $fatal(1, "no +params");
+        if (!$value$plusargs("scenario=%s", scenario))
+            $fatal(1, "no +scenario");
+        read_params(params);
+        step_ns       = plus_real("step_ns", 1.0);
+        temp_c        = plus_real("temp_c", 27.0);
+        standby_us    = plus_real("standby_us", 10.0);
+        ramp_c_per_ms = plus_real("ramp_c_per_ms", 20.0);
+        vctrl_v       = plus_real("vctrl_v", vmid);
+        phase_ps      = plus_real("phase_ps", 2000.0);
+        band_code     = int'(plus_real("band", 4.0));
+        cycles        = int'(plus_real("cycles", 100.0));
+        seed          = int'(plus_real("seed", 1.0));
+        temp_target   = temp_c;
+
+        case (scenario)
+            "coldstart": begin
+                cold_start(start_us);
+                $display("cold_start_us = %0.4f", start_us);
+                $display("band = %0d", model.ctrl_band);
+                $display("cal_fail = %0d", model.ctrl.cal_fail);
+                $display("restarts = %0d", model.ctrl.regs.restarts);
+            end
+
+            "relock": begin
+                cold_start(start_us);
+                if (!lock)
+                    $fatal(1, "relock: no lock at the cold start");
+                cycles_wait(500);
+                standby = 1'b1;
+                #(standby_us * 1000.0);
+                standby = 1'b0;
+                wake_ns = $realtime;
+                losses_before = losses;
+                taken = 0;
+                while (!lock && taken < LOCK_LIMIT) begin
+                    @(posedge model.clk_ref);
+                    taken++;
+                end
+                relock_us = lock ? ($realtime - wake_ns) / 1000.0 : LOCK_LIMIT * PERIOD_NS / 1000.0;
+                cycles_wait(WAKE_WINDOW);
+                $display("relock_us = %0.4f", relock_us);
+                $display("lol_after_wake = %0d", losses - losses_before);
+                $display("band = %0d", model.ctrl_band);
+            end
+
+            "ramp": begin
+                temp_target = -40.0;
+                #1;
+                cold_start(start_us);
+                if (!lock)
+                    $fatal(1, "ramp: no lock at the cold start");
+                counting  = 1'b1;
+                last_band = model.ctrl_band;
+                temp_rate = ramp_c_per_ms * 1000.0;
+                give_up   = 165.0 / temp_rate * 1e9;
+                temp_target = 125.0;
+                #(give_up);
+                temp_target = -40.0;
+                #(give_up);
+                cycles_wait(5000);
+                $display("ramp_flags = %0d", flagged);
+                $display("ramp_band_steps = %0d", band_steps);
+                $display("range_limit = %0d", model.ctrl.regs.range_limit);
+                $display("ramp_losses = %0d", losses);
+            end
+
+            "step": begin
+                bypass      = 1'b1;
+                bypass_band = 3'(band_code);
+                first_edge  = 10.0 + phase_ps / 1000.0;
+                if (first_edge < 0.1)
+                    $fatal(1, "step: the feedback may lead by at most 9.9 ns");
+                load_v      = vctrl_v;
+                load        = 1'b1;
+                #(1e-6);
+                load        = 1'b0;
+                bypass_on   = 1'b1;
+                #(10.0 + cycles * PERIOD_NS - 5.0);
+                for (int k = 0; k < cycles; k++) begin
+                    if (k >= ref_edges.size() || k >= fb_edges.size())
+                        $fatal(1, "step: cycle %0d has no feedback edge", k);
+                    $display("phase_ps_%0d = %0.3f", k, (fb_edges[k] - ref_edges[k]) * 1000.0);
+                end
+                $display("vctrl_end_v = %0.6f", model.vctrl);
+            end
+
+            default: $fatal(1, "unknown scenario %s", scenario);
+        endcase
+        $display("assert_failures = %0d", model.failures);
+        $finish;
+    end
+endmodule

@@ -1,0 +1,202 @@
+# ----------------------------------------------------------------------------
+# test_sim.py    model output parsing and logic bench helpers
+# ----------------------------------------------------------------------------
+import os
+import shutil
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+import logic  # noqa: E402
+import reset  # noqa: E402
+import sim    # noqa: E402
+
+PARAMS = os.path.join(ROOT, "tests", "cases", "model_params.txt")
+
+
+# ----------------------------------------------------------------------------
+# Scenario output
+# ----------------------------------------------------------------------------
+def coldstart_text(**changes):
+    figures = dict(cold_start_us="93.8590", band="4", cal_fail="0", restarts="0", assert_failures="0")
+    figures.update(changes)
+    lines = ["trace 41.330 us: trial of band 4, fast 0 slow 0 after 256 cycles, 800.00 MHz"]
+    lines += ["%s = %s" % item for item in figures.items() if item[1] is not None]
+    lines.append("- Verilator: $finish at 94us; walltime 0.159 s; speed 593.540 us/s")
+    return "\n".join(lines)
+
+
+def test_coldstart_figures():
+    figures = sim.check_figures(sim.parse_figures(coldstart_text()), "coldstart", {})
+    assert figures == {"cold_start_us": 93.859, "band": 4.0, "cal_fail": 0.0, "restarts": 0.0}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(sim.SimError, match="missing"):
+        sim.check_figures(sim.parse_figures(coldstart_text(band=None)), "coldstart", {})
+
+
+def test_garbled_value_fails():
+    with pytest.raises(sim.SimError, match="garbled"):
+        sim.parse_figures(coldstart_text(band="four"))
+
+
+def test_garbled_line_fails():
+    with pytest.raises(sim.SimError, match="garbled"):
+        sim.parse_figures(coldstart_text() + "\nrelock us = 3")
+
+
+def test_nan_fails():
+    with pytest.raises(sim.SimError, match="finite"):
+        sim.parse_figures(coldstart_text(cold_start_us="nan"))
+
+
+def test_repeated_figure_fails():
+    with pytest.raises(sim.SimError, match="twice"):
+        sim.parse_figures(coldstart_text() + "\nband = 5")
+
+
+def test_model_assertion_fails():
+    with pytest.raises(sim.SimError, match="assertion"):
+        sim.parse_figures("assertion failed at 104.010 us: lock asserted with the loop open\n"
+                          + coldstart_text())
+    with pytest.raises(sim.SimError, match="assertions failed"):
+        sim.check_figures(sim.parse_figures(coldstart_text(assert_failures="2")), "coldstart", {})
+
+
+def test_simulator_error_fails():
+    with pytest.raises(sim.SimError, match="simulation error"):
+        sim.parse_figures("%Error: model parameters: band 3 is missing\n" + coldstart_text())
+
+
+def test_step_needs_every_cycle():
+    lines = ["phase_ps_%d = %g" % (k, 2000.0 / (k + 1)) for k in range(3)]
+    text = "\n".join(lines + ["vctrl_end_v = 0.9", "assert_failures = 0"])
+    figures = sim.check_figures(sim.parse_figures(text), "step", {"cycles": 3})
+    assert figures["phase_ps_0"] == 2000.0 and figures["phase_ps_2"] == pytest.approx(666.667, abs=1e-3)
+    with pytest.raises(sim.SimError, match="phase_ps_3"):
+        sim.check_figures(sim.parse_figures(text), "step", {"cycles": 4})
+
+
+def test_unknown_option_and_scenario_fail(tmp_path):
+    with pytest.raises(sim.SimError, match="unknown options"):
+        sim.run_scenario(PARAMS, "relock", {"standby": 10}, str(tmp_path))
+    with pytest.raises(sim.SimError, match="unknown scenario"):
+        sim.run_scenario(PARAMS, "warmstart", {}, str(tmp_path))
+    with pytest.raises(sim.SimError, match="no parameter file"):
+        sim.run_scenario(str(tmp_path / "none.txt"), "relock", {}, str(tmp_path))
+
+
+# ----------------------------------------------------------------------------
+# Logic bench helpers
+# ----------------------------------------------------------------------------
+def test_right_band_follows_the_shift():
+    bands = logic.read_bands(PARAMS)
+    assert logic.right_band(bands, 1.0) == 4
+    assert logic.right_band(bands, 1.05) == 4
+    assert logic.right_band(bands, 0.95) == 4
+    # A slower band set needs a higher code, a faster one a lower code
+    assert logic.right_band(bands, 1 / 1.19) == 5
+    assert logic.right_band(bands, 1.19) == 3
+    assert logic.right_band(bands, 1.25) == 3
+    # Hot rings are slower
+    assert logic.right_band(bands, 1.0, temp=125.0) == 5
+
+
+def test_centre_interpolates_in_temperature():
+    records = [(-40.0, 900e6), (27.0, 800e6), (125.0, 700e6)]
+    assert logic.centre(records, 27.0) == 800e6
+    assert logic.centre(records, 76.0) == pytest.approx(750e6)
+    assert logic.centre(list(reversed(records)), -6.5) == pytest.approx(850e6)
+    assert logic.centre(records, 150.0) == 700e6
+
+
+def test_band_file_without_a_band_fails(tmp_path):
+    broken = tmp_path / "params.txt"
+    broken.write_text("".join(line for line in open(PARAMS) if not line.startswith("band     3")))
+    with pytest.raises(ValueError):
+        logic.read_bands(str(broken))
+
+
+def test_slow_profile_copy(tmp_path):
+    out = logic.slow_profile(PARAMS, str(tmp_path / "slow.txt"), 6e-6)
+    rows = [line.split() for line in open(out) if line.startswith("step_fast")]
+    assert len(rows) == 3
+    for row in rows:
+        times = [float(value) for value in row[2:]]
+        assert len(times) == 11 and times[0] == 0.0 and times[-1] == pytest.approx(6e-6)
+        assert times == sorted(times) and times[5] == pytest.approx(3e-6, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Reset test
+# ----------------------------------------------------------------------------
+def reset_text(**counts):
+    values = {name: 0 for name in reset.OUTPUTS}
+    values.update(counts)
+    lines = ["unknown %s = %d" % item for item in values.items() if item[1] is not None]
+    return "\n".join(lines + ["samples = 5210"])
+
+
+def test_reset_counts_outputs_not_samples():
+    assert reset.parse(reset_text())[0] == 0
+    assert reset.parse(reset_text(lock=7))[0] == 1
+    assert reset.parse(reset_text(band=1, lol=300))[0] == 2
+
+
+def test_reset_output_gap_fails():
+    with pytest.raises(ValueError):
+        reset.parse(reset_text(pfd_en=None))
+    with pytest.raises(ValueError):
+        reset.parse(reset_text().replace("samples = 5210", ""))
+
+
+def test_reset_catches_a_flop_without_reset(tmp_path, capsys, monkeypatch):
+    if shutil.which("iverilog") is None:
+        pytest.fail("Icarus is not installed")
+    rtl = tmp_path / "rtl"
+    shutil.copytree(os.path.join(ROOT, "rtl"), rtl)
+    top = rtl / "stillock_ctrl.sv"
+    text = top.read_text()
+    flop = "always_ff @(posedge clk_ref or negedge rst_sync_n) begin\n        if (!rst_sync_n) out_en <= 1'b0;\n        else             out_en"
+    assert flop in text
+    top.write_text(text.replace(flop, "always_ff @(posedge clk_ref) begin\n        out_en"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert reset.main(str(rtl)) == 0
+    assert "unknown_outputs = 1" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Logic bench case runs, with a stand-in simulator
+# ----------------------------------------------------------------------------
+def stand_in(tmp_path, text, code=0):
+    script = tmp_path / "bench"
+    script.write_text("#!/bin/sh\ncat <<'END'\n%s\nEND\nexit %d\n" % (text, code))
+    script.chmod(0o755)
+    return str(script)
+
+
+def test_case_run_reads_misses(tmp_path):
+    binary = stand_in(tmp_path, "note: band 4\nmiss: no step up\nmiss: stepped down\ncase_errors = 2")
+    misses, notes = logic.run_case(binary, str(tmp_path), "drift_up", PARAMS, {"case": "drift"})
+    assert misses == ["no step up", "stepped down"] and notes == ["band 4"]
+    binary = stand_in(tmp_path, "note: band 4\ncase_errors = 0")
+    assert logic.run_case(binary, str(tmp_path), "search", PARAMS, {}) == ([], ["band 4"])
+
+
+def test_case_run_failures_raise(tmp_path):
+    for text, code in (("note: band 4", 0), ("case_errors = 0", 1), ("case_errors = 1", 0),
+                       ("case_errors = one", 0)):
+        binary = stand_in(tmp_path, text, code)
+        with pytest.raises(sim.SimError):
+            logic.run_case(binary, str(tmp_path), "search", PARAMS, {})
+
+
+def test_build_without_verilator_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim.shutil, "which", lambda name: None)
+    with pytest.raises(sim.SimError, match="verilator"):
+        sim.build(str(tmp_path))
