@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# divider.py    converter clock duty cycle testbench
+# divider.py    converter clock duty and divider reach testbench
 # ----------------------------------------------------------------------------
 import os
 import subprocess
@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(__file__))
 import kitcells  # noqa: E402
 import measure   # noqa: E402
+import osc       # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -35,6 +36,23 @@ EN_EDGES    = [(117.30e-9, 0), (131.13e-9, 1), (138.47e-9, 0), (146.02e-9, 1),
 
 # shortest clk_out high or low time accepted while en toggles, of a 5 ns period
 MIN_PHASE   = 2.0e-9
+
+# ----------------------------------------------------------------------------
+# Reach: the chain's highest clock against the ring's fastest band
+# ----------------------------------------------------------------------------
+
+STAGES      = 4
+REACH_LOW   = 1.0e9
+REACH_HIGH  = 6.0e9
+REACH_STEPS = 7              # halvings of the log range, 1.4% resolution
+SETTLE      = 8              # clock cycles after reset release, not judged
+JUDGED      = 64             # clock cycles judged, four periods of the last stage
+POINTS_A_CYCLE = 60
+TOP_BAND    = 7
+PERIOD_TOLERANCE = 0.05
+
+# wire estimates of the core, and the feedback pin's wire
+CHAIN_WIRES = ("8f", "6f", "15f", "6f", "25f")
 
 
 def fail(message):
@@ -154,6 +172,112 @@ def gating_check(t, clk_out, en, level, start):
     return shortest, max(held) if held else 0.0
 
 
+def reach_deck(folder, header, netlist, kit, vdd, freq):
+    period = 1 / freq
+    edge = 0.2 * period
+    release = 3 * period
+    stop = release + (SETTLE + JUDGED + 1) * period
+    clocks = ["clk", "q1", "q2", "q3", "q4"]
+    stages = "\n".join(f"x{k + 1}       {clocks[k]:<4} rst {clocks[k + 1]} qb{k + 1}  vdd 0  div2"
+                        for k in range(STAGES))
+    wires = "\n".join(f"cw_{name:<6} {name:<4} 0  {load}" for name, load in zip(clocks, CHAIN_WIRES))
+    deck = f"""divider reach: four div2 stages at {freq / 1e9:.4f} GHz
+.include {header}
+.include {kit}
+.include {netlist}
+
+vdd      vdd      0  {vdd}
+vrst     rst      0  pwl(0 {vdd} {release:.5g} {vdd} {release + edge:.5g} 0)
+
+* ----------------------------------------------------------------------------
+* clock: kit buffer into a copy of the oscillator's clock gate and driver
+* ----------------------------------------------------------------------------
+vosc     osc      0  pulse(0 {vdd} {period / 2:.5g} {edge:.5g} {edge:.5g} {period / 2 - edge:.5g} {period:.5g})
+xbuf     osc 0 0 vdd vdd oscb  sky130_fd_sc_hd__clkbuf_2
+xgatep0  clkn oscb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgatep1  clkn vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgaten0  clkn oscb gate 0  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgaten1  gate vdd  0   0   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclkp    clk  clkn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xclkn    clk  clkn 0   0   sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* ----------------------------------------------------------------------------
+* chain with the core's wires, converter tap into the output buffer
+* ----------------------------------------------------------------------------
+{stages}
+{wires}
+xout     q2 vdd clk_out vdd 0  outbuf
+cout     clk_out 0  {C_LOAD:.4g}
+
+.options method=trap
+.control
+set num_threads=1
+tran {period / POINTS_A_CYCLE:.4g} {stop:.5g} 0 {period / POINTS_A_CYCLE:.4g}
+set wr_singlescale
+set wr_vecnames
+wrdata {folder}/reach.txt v(clk) v(q1) v(q2) v(q3) v(q4)
+quit
+.endc
+.end
+"""
+    path = os.path.join(folder, "reach.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    return path, release
+
+
+def divides(t, waves, vdd, period, release):
+    """True when every stage toggles at exactly half its clock over the judged cycles."""
+    start = release + SETTLE * period
+    stop = start + JUDGED * period
+    for stage, wave in enumerate(waves, start=1):
+        expected = period * 2 ** stage
+        rising = measure.crossings(t, wave, vdd / 2, +1)
+        rising = rising[(rising >= start) & (rising <= stop)]
+        count = JUDGED // 2 ** stage
+        if not count - 1 <= len(rising) <= count + 1 or len(rising) < 2:
+            return False
+        if np.max(np.abs(np.diff(rising) / expected - 1)) > PERIOD_TOLERANCE:
+            return False
+    return True
+
+
+def chain_runs(folder, header, netlist, kit, vdd, freq):
+    deck, release = reach_deck(folder, header, netlist, kit, vdd, freq)
+    table = os.path.join(folder, "reach.txt")
+    if os.path.exists(table):
+        os.remove(table)
+    result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, "reach.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or "timestep too small" in log.lower() \
+            or any(line.lower().startswith("error") for line in log.splitlines()):
+        raise RuntimeError(f"ngspice failed at {freq / 1e9:.4f} GHz, see {folder}/reach.log")
+    names = [f"v(q{k})" for k in range(1, STAGES + 1)]
+    data = measure.read_table(table, ["time", "v(clk)"] + names)
+    return divides(data["time"], [data[name] for name in names], vdd, 1 / freq, release)
+
+
+def chain_reach(folder, header, netlist, kit, vdd):
+    """Highest clock at which the chain divides, by bisection in log frequency.
+
+    Zero when it fails at the bottom of the range already.
+    """
+    if not chain_runs(folder, header, netlist, kit, vdd, REACH_LOW):
+        return 0.0
+    low, high = REACH_LOW, REACH_HIGH
+    if chain_runs(folder, header, netlist, kit, vdd, high):
+        return high
+    for _ in range(REACH_STEPS):
+        middle = np.sqrt(low * high)
+        if chain_runs(folder, header, netlist, kit, vdd, middle):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
 def main():
     header = setting("SIGNOFF_HEADER", "")
     if not header:
@@ -166,9 +290,9 @@ def main():
     if not netlist:
         netlist = os.path.join(folder, "cells.spice")
         with open(netlist, "w") as handle:
-            for cell in ("div2", "outbuf"):
+            for cell in ("div2", "outbuf", "vco", "bias"):
                 handle.write(f".include {ROOT}/ip/{cell}.spice\n")
-    kit = kitcells.extract(["clkbuf_4", "clkbuf_8"], os.path.join(folder, "kitcells.spice"))
+    kit = kitcells.extract(["clkbuf_2", "clkbuf_4", "clkbuf_8"], os.path.join(folder, "kitcells.spice"))
     deck = write_deck(folder, header, netlist, kit, vdd)
 
     table = os.path.join(folder, "divider.txt")
@@ -209,6 +333,20 @@ def main():
     if held > 0.1 * vdd:
         fail(f"clk_out reached {held:.3f} V with en low")
     print(f"duty_pct = {duty:.3f}")
+
+    # A mismatch sample judges the duty cycle alone; the reach is a corner figure.
+    if setting("SIGNOFF_SEED", ""):
+        return 0
+    try:
+        ring = osc.frequency(TOP_BAND, osc.VH * vdd, header, netlist, os.path.join(folder, "ring"))
+        chain = chain_reach(folder, header, netlist, kit, vdd)
+    except (osc.BenchError, RuntimeError, ValueError) as error:
+        fail(f"reach: {error}")
+    print(f"ring_fmax_mhz: {ring / 1e6:.1f}")
+    print(f"chain_fmax_mhz: {chain / 1e6:.1f}")
+    if chain >= REACH_HIGH:
+        print(f"chain divides at the top of the search, {REACH_HIGH / 1e9:.1f} GHz")
+    print(f"reach_ratio = {chain / ring:.3f}")
     return 0
 
 

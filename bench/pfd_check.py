@@ -3,18 +3,22 @@
 # pfd_check.py    short development testbench of the PFD
 # ----------------------------------------------------------------------------
 """Usage: pfd_check.py HEADER [WORKDIR]
+       pfd_check.py --points [WORKDIR] [--jobs N]
 
 HEADER is a deck fragment with models, .temp and .param vdd. The PFD runs
-at 50 MHz with the reference through a kit clock buffer (0.2 ns edge) and
-the feedback through a strong kit buffer, each into its real load.
+at 50 MHz with the reference through a kit clock buffer (about 0.2 ns edge)
+and the feedback through a strong kit buffer, each into its real load.
+--points runs the locked case alone at the nine corner and temperature points.
 """
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kitcells  # noqa: E402
+import points    # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD = 20e-9
@@ -38,11 +42,11 @@ vdrive  vdrive 0 {{vdd}}
 vref_src ref_src 0 pulse(0 {{vdd}} {ref_delay} 50p 50p 9.95n 20n)
 vfb_src  fb_src  0 pulse(0 {{vdd}} {fb_delay} 50p 50p 9.95n 20n)
 ven_src  en_src  0 pwl(0 0 {en_time} 0 {en_end} {{vdd}})
-xref_drv ref_src 0 0 vdrive vdrive ref sky130_fd_sc_hd__clkbuf_1
+xref_drv ref_src 0 0 vdrive vdrive ref sky130_fd_sc_hd__clkbuf_2
 xfb_drv  fb_src  0 0 vdrive vdrive fb  sky130_fd_sc_hd__clkbuf_4
 xen_drv  en_src  0 0 vdrive vdrive en  sky130_fd_sc_hd__buf_1
 
-* reference pin wire, sized for a 0.2 ns edge from the clock buffer
+* reference pin wire, as in the pump bench
 cw_ref ref 0 {ref_wire}f
 cw_fb  fb  0 10f
 
@@ -74,6 +78,7 @@ meas tran upb_fall_at when v(upb)={vhalf} fall=1 td={window}
 meas tran up_fall_at  when v(up)={vhalf} fall=1 td={window}
 meas tran upb_rise_at when v(upb)={vhalf} rise=1 td={window}
 meas tran dn_rise_at  when v(dn)={vhalf} rise=1 td={window}
+meas tran dn_fall_at  when v(dn)={vhalf} fall=1 td={window}
 meas tran dnb_fall_at when v(dnb)={vhalf} fall=1 td={window}
 meas tran ref_q_fall when v(x1.ref_q)={vhalf} fall=1 td={window}
 meas tran fb_q_fall  when v(x1.fb_q)={vhalf} fall=1 td={window}
@@ -98,41 +103,87 @@ def supply(header):
     return float(match.group(1))
 
 
-def run(header, folder, offset_ps, ref_wire=6):
+def run(header, folder, offset_ps, ref_wire=15, cells=None):
     offset = offset_ps * 1e-12
     vdd = supply(header)
+
+    # The PFD is enabled after the first edge of the lagging input, so the
+    # second edges pair for offsets up to nearly a period either way.
+    enable = FIRST_EDGE + max(0.0, offset) + 2e-9
     values = dict(
         v10=0.1 * vdd, v90=0.9 * vdd, vhalf=0.5 * vdd,
-        offset_ps=offset_ps, header=header, cells=os.path.join(folder, "kitcells.spice"),
+        offset_ps=offset_ps, header=header, cells=cells or os.path.join(folder, "kitcells.spice"),
         pfd=os.path.join(ROOT, "ip", "pfd.spice"), ref_wire=ref_wire,
         ref_delay=FIRST_EDGE, fb_delay=FIRST_EDGE + offset,
-        en_time=FIRST_EDGE + 0.5 * PERIOD - 3e-9, en_end=FIRST_EDGE + 0.5 * PERIOD - 2.95e-9,
+        en_time=enable, en_end=enable + 50e-12,
         stop=MEASURED_EDGE + 1.5 * PERIOD,
         window=MEASURED_EDGE - 0.25 * PERIOD, window_end=MEASURED_EDGE + 0.75 * PERIOD,
         sample=MEASURED_EDGE + 0.7 * PERIOD,
-        idle_from=FIRST_EDGE + 0.5 * PERIOD - 2e-9, idle_to=FIRST_EDGE + PERIOD - 0.3e-9,
+        idle_from=max(enable + 0.5e-9, FIRST_EDGE + 0.5 * PERIOD - 2e-9),
+        idle_to=FIRST_EDGE + PERIOD - 0.3e-9,
     )
     deck = os.path.join(folder, "pfd_%+d.sp" % offset_ps)
     with open(deck, "w") as handle:
         handle.write(DECK.format(**values))
     result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True)
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in (result.stdout + result.stderr).splitlines():
         match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-        if "failed" in line.lower():
+        if "failed" in line.lower() or "timestep too small" in line.lower():
             raise RuntimeError("measurement failed at %d ps: %s" % (offset_ps, line.strip()))
     if result.returncode != 0 or "supply_ua" not in figures:
         raise RuntimeError("ngspice failed at %d ps:\n%s" % (offset_ps, result.stderr[-2000:]))
     return figures
 
 
+def overlap(figures):
+    """Time with UP and DN both high, in seconds."""
+    return (min(figures["up_fall_at"], figures["dn_fall_at"])
+            - max(figures["up_rise_at"], figures["dn_rise_at"]))
+
+
+def nine_points(folder, jobs):
+    cells = kitcells.extract(["clkbuf_2", "clkbuf_4", "buf_1"], os.path.join(folder, "kitcells.spice"))
+
+    def locked(point):
+        process, temp = point
+        header = points.write_header(process, temp, folder)
+        place = os.path.join(folder, f"{process}_{temp}")
+        os.makedirs(place, exist_ok=True)
+        return run(header, place, 0, cells=cells)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(locked, points.POINTS))
+
+    print("point        ref_edge_ps  t_ref_ns  t_fb_ns  up_ps  dn_ps  overlap_ps")
+    for (process, temp), f in zip(points.POINTS, results):
+        print("%-3s %4d C  %12.1f %9.3f %8.3f %6.1f %6.1f %11.1f" % (
+            process, temp, f["ref_edge_ns"] * 1e12, f["t_ref_ns"] * 1e9, f["t_fb_ns"] * 1e9,
+            f["up_width_ps"] * 1e12, f["dn_width_ps"] * 1e12, overlap(f) * 1e12))
+    delays = [min(f["t_ref_ns"], f["t_fb_ns"]) for f in results]
+    overlaps = [overlap(f) for f in results]
+    print("flag_delay_ns = %.3f" % (min(delays) * 1e9))
+    print("overlap_min_ps = %.1f" % (min(overlaps) * 1e12))
+    print("overlap_ps = %.1f" % (max(overlaps) * 1e12))
+
+
 def main():
-    header = os.path.abspath(sys.argv[1])
-    folder = os.path.abspath(sys.argv[2] if len(sys.argv) > 2 else "/tmp/pfd_check")
+    arguments = sys.argv[1:]
+    if arguments and arguments[0] == "--points":
+        jobs = 1
+        if "--jobs" in arguments:
+            jobs = int(arguments[arguments.index("--jobs") + 1])
+            del arguments[arguments.index("--jobs"):arguments.index("--jobs") + 2]
+        folder = os.path.abspath(arguments[1] if len(arguments) > 1 else "/tmp/pfd_check")
+        os.makedirs(folder, exist_ok=True)
+        nine_points(folder, jobs)
+        return
+    header = os.path.abspath(arguments[0])
+    folder = os.path.abspath(arguments[1] if len(arguments) > 1 else "/tmp/pfd_check")
     os.makedirs(folder, exist_ok=True)
-    kitcells.extract(["clkbuf_1", "clkbuf_4", "buf_1"], os.path.join(folder, "kitcells.spice"))
+    kitcells.extract(["clkbuf_2", "clkbuf_4", "buf_1"], os.path.join(folder, "kitcells.spice"))
     offsets = [int(x) for x in os.environ.get("PFD_OFFSETS", "").split()] or OFFSETS_PS
 
     # Phase sweep
@@ -153,6 +204,7 @@ def main():
     print("fb_edge_10_90_ps: %.1f" % (lock["fb_edge_ns"] * 1e12))
     print("flag_delay_ref_ns: %.3f" % (lock["t_ref_ns"] * 1e9))
     print("flag_delay_fb_ns: %.3f" % (lock["t_fb_ns"] * 1e9))
+    print("overlap_ps: %.1f" % (overlap(lock) * 1e12))
     print("reset_pulse_ps: %.1f" % (0.5 * (lock["up_width_ps"] + lock["dn_width_ps"]) * 1e12))
     print("idle_up_max_v: %.3f  idle_dn_max_v: %.3f  idle_upb_min_v: %.3f" % (
         lock["idle_up_max"], lock["idle_dn_max"], lock["idle_upb_min"]))

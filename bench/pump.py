@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
+import cp_track  # noqa: E402
 import kitcells  # noqa: E402
 import measure  # noqa: E402
 import osc  # noqa: E402
@@ -252,6 +253,20 @@ def oscillator_gains(context):
     return gains
 
 
+def dummy_tracking(context):
+    """Dummy node minus vcp at each lock point, idle pump, in volts."""
+    try:
+        level, error = cp_track.tracking(context["header"], context["netlist"],
+                                         os.path.join(context["folder"], "track"), context["vdd"])
+    except (RuntimeError, ValueError) as error_text:
+        fail(f"dummy tracking: {error_text}")
+    marks = cp_track.at_levels(level, error, [fraction * context["vdd"] for _, fraction in LOCK_POINTS])
+    for (point, _), mark in zip(LOCK_POINTS, marks):
+        print(f"{point}_dummy_error_mv: {mark * 1e3:.2f}")
+    print(f"dummy_error_range_mv: {error.min() * 1e3:.2f} to {error.max() * 1e3:.2f}")
+    return max(abs(mark) for mark in marks)
+
+
 def main():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -274,9 +289,11 @@ def main():
     nominal = not os.environ.get("SIGNOFF_SEED")
     gains = oscillator_gains(context) if nominal else None
 
+    tracking = dummy_tracking(context)
     results = [lock_point(point, fraction, context) for point, fraction in LOCK_POINTS]
     for zero_skew, _ in results:
         print(f"phase_offset_ps = {zero_skew * 1e12:.2f}")
+    print(f"dummy_tracking_mv = {tracking * 1e3:.2f}")
     if nominal:
         for (point, _), (_, ripple) in zip(LOCK_POINTS, results):
             try:

@@ -72,24 +72,31 @@ xgnd4   gndumx   en       vss      vss      sky130_fd_pr__nfet_01v8     w=0.84  
 * Two five-transistor amplifiers share the output vdum, one with an NMOS
 * pair for the upper half of the range and one with a PMOS pair for the
 * lower half. Each input pair is low-threshold so that the two ranges still
-* overlap at ss, -40 C and 1.71 V.
+* overlap at ss, -40 C and 1.71 V. The idle difference of the source and sink
+* currents flows through the buffer's output, up to several uA at the ends of
+* the range, so the tails are large to hold vdum within 10 mV of vcp there.
+* The wide input pairs put about 1.4 pF on their gates, so they see vcp
+* through 1 Mohm and the filter sees a resistor above 80 kHz instead of a
+* capacitor beside C2.
+
+xrin    vcp      vcpf     vss      sky130_fd_pr__res_xhigh_po w=0.35 l=175 $ 1 Mohm isolates the filter from the input pairs' gates
 
 * NMOS pair
-xbnt    nbt      nref     vss      vss      sky130_fd_pr__nfet_01v8     w=16    l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58              $ tail, 2x NMOS diode, 20 uA
-xbn1    nba      vcp      nbt      vss      sky130_fd_pr__nfet_01v8_lvt w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58              $ input pair, moderate inversion
-xbn2    vdum     vdum     nbt      vss      sky130_fd_pr__nfet_01v8_lvt w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58              $ input pair, moderate inversion
-xbn3    nba      nba      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=16    l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58              $ mirror load, long for gain
-xbn4    vdum     nba      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=16    l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58              $ mirror load, long for gain
+xbnt    nbt      nref     vss      vss      sky130_fd_pr__nfet_01v8     w=64    l=2    ad=18.56  as=18.56  pd=128.58 ps=128.58             $ tail, 8x NMOS diode, 80 uA
+xbn1    nba      vcpf     nbt      vss      sky130_fd_pr__nfet_01v8_lvt w=128   l=2    ad=37.12  as=37.12  pd=256.58 ps=256.58             $ input pair, weak inversion for gm
+xbn2    vdum     vdum     nbt      vss      sky130_fd_pr__nfet_01v8_lvt w=128   l=2    ad=37.12  as=37.12  pd=256.58 ps=256.58             $ input pair, weak inversion for gm
+xbn3    nba      nba      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=64    l=4    ad=18.56  as=18.56  pd=128.58 ps=128.58             $ mirror load, long for gain
+xbn4    vdum     nba      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=64    l=4    ad=18.56  as=18.56  pd=128.58 ps=128.58             $ mirror load, long for gain
 
 * PMOS pair, wells tied to the common source against body effect. This half
 * works alone near 0.25 vdd. Its loads are low-threshold so that the diode
 * side input device stays saturated there, and its tail is twice the NMOS
 * tail for a lower output resistance.
-xbpt    pbt      ibias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=64    l=2    ad=18.56  as=18.56  pd=128.58 ps=128.58             $ tail, 4x input diode, 40 uA
-xbp1    pba      vcp      pbt      pbt      sky130_fd_pr__pfet_01v8_lvt w=64    l=1    ad=18.56  as=18.56  pd=128.58 ps=128.58             $ input pair, moderate inversion
-xbp2    vdum     vdum     pbt      pbt      sky130_fd_pr__pfet_01v8_lvt w=64    l=1    ad=18.56  as=18.56  pd=128.58 ps=128.58             $ input pair, moderate inversion
-xbp3    pba      pba      vss      vss      sky130_fd_pr__nfet_01v8_lvt w=32    l=4    ad=9.28   as=9.28   pd=64.58  ps=64.58              $ mirror load, long for gain
-xbp4    vdum     pba      vss      vss      sky130_fd_pr__nfet_01v8_lvt w=32    l=4    ad=9.28   as=9.28   pd=64.58  ps=64.58              $ mirror load, long for gain
+xbpt    pbt      ibias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=256   l=2    ad=74.24  as=74.24  pd=512.58 ps=512.58             $ tail, 16x input diode, 160 uA
+xbp1    pba      vcpf     pbt      pbt      sky130_fd_pr__pfet_01v8_lvt w=384   l=2    ad=111.36 as=111.36 pd=768.58 ps=768.58             $ input pair, weak inversion for gm
+xbp2    vdum     vdum     pbt      pbt      sky130_fd_pr__pfet_01v8_lvt w=384   l=2    ad=111.36 as=111.36 pd=768.58 ps=768.58             $ input pair, weak inversion for gm
+xbp3    pba      pba      vss      vss      sky130_fd_pr__nfet_01v8_lvt w=128   l=8    ad=37.12  as=37.12  pd=256.58 ps=256.58             $ mirror load, long for gain
+xbp4    vdum     pba      vss      vss      sky130_fd_pr__nfet_01v8_lvt w=128   l=8    ad=37.12  as=37.12  pd=256.58 ps=256.58             $ mirror load, long for gain
 
 * Holds vdum through the switching edges while the amplifier is slow.
 xcdum   vdum     vss                        sky130_fd_pr__cap_mim_m3_1  w=22.2  l=22.2                                                     $ 1.0 pF

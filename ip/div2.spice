@@ -11,8 +11,11 @@ xn3  x    state vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29 
 
 * half latch on x
 * x floats low through clk high and pfet leakage lifts it at ff, 125 C, so it is held.
-xp16 xk   x     vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper gate only
-xn17 xk   x     vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper gate only
+* The keeper's inverter trips low, so a rising x turns the keeper off early in a
+* short clk-low phase. With a balanced inverter, stage 1 divided by 3 above 2.4 GHz
+* at tt, -40 C.
+xp16 xk   x     vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, low trip point releases the keeper early
+xn17 xk   x     vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ strong, low trip point releases the keeper early
 xn18 x    xk    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, loses to the xp1-xp2 pull-up
 
 * precharge stage

@@ -1,0 +1,177 @@
+# ----------------------------------------------------------------------------
+# test_front.py    short tests of the PFD, comparator, pump and divider benches
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "bench"))
+
+import cp_track      # noqa: E402
+import divider       # noqa: E402
+import pfd_check     # noqa: E402
+import points        # noqa: E402
+import vwin_points   # noqa: E402
+
+VDD = 1.8
+
+
+def square(period, stop, delay=0.0, points_a_cycle=60):
+    """0 to VDD square wave with sharp edges, first rise at delay."""
+    t = np.arange(0.0, stop, period / points_a_cycle)
+    phase = np.mod(t - delay, period) / period
+    return t, np.where((t >= delay) & (phase < 0.5), VDD, 0.0)
+
+
+def chain(period, release, stop, stages=4, fault=None):
+    """Ideal divider outputs; fault = (stage, 'stuck' | 'double')."""
+    waves = []
+    for stage in range(1, stages + 1):
+        divided = period * 2 ** stage
+        if fault and fault[0] == stage and fault[1] == "double":
+            divided /= 2
+        t, wave = square(divided, stop, delay=release + period / 2, points_a_cycle=60 * 2 ** stage)
+        waves.append(np.interp(np.arange(0.0, stop, period / 60), t, wave))
+        if fault and fault[0] == stage and fault[1] == "stuck":
+            waves[-1] = np.zeros_like(waves[-1])
+    return np.arange(0.0, stop, period / 60), waves
+
+
+# ----------------------------------------------------------------------------
+# points
+# ----------------------------------------------------------------------------
+
+def test_header_picks_corner_files():
+    text = points.header_text("ss", -40)
+    assert "parameters_fet_ss.spice" in text
+    assert "res_high__cap_high.spice" in text
+    assert ".temp -40" in text and ".param vdd=1.71" in text
+    fast = points.header_text("ff", 125)
+    assert "res_low__cap_low.spice" in fast and ".param vdd=1.89" in fast
+    assert "parameters_res_nom.spice" in points.header_text("tt", 27)
+
+
+def test_header_refuses_unknown_corner_and_missing_kit(tmp_path):
+    with pytest.raises(ValueError):
+        points.header_text("sf", 27)
+    with pytest.raises(FileNotFoundError):
+        points.header_text("tt", 27, kit=str(tmp_path / "nokit"))
+
+
+def test_nine_points():
+    assert len(points.POINTS) == 9
+    assert ("ff", -40) in points.POINTS and ("ss", 125) in points.POINTS
+
+
+# ----------------------------------------------------------------------------
+# pfd_check
+# ----------------------------------------------------------------------------
+
+def test_overlap_is_both_high_time():
+    figures = dict(up_rise_at=10.0e-9, dn_rise_at=10.05e-9, up_fall_at=10.30e-9, dn_fall_at=10.32e-9)
+    assert pfd_check.overlap(figures) == pytest.approx(0.25e-9)
+    swapped = dict(up_rise_at=10.05e-9, dn_rise_at=10.0e-9, up_fall_at=10.32e-9, dn_fall_at=10.30e-9)
+    assert pfd_check.overlap(swapped) == pytest.approx(0.25e-9)
+
+
+def test_overlap_needs_every_edge():
+    with pytest.raises(KeyError):
+        pfd_check.overlap(dict(up_rise_at=1e-9, dn_rise_at=1e-9, up_fall_at=2e-9))
+
+
+# ----------------------------------------------------------------------------
+# vwin_points
+# ----------------------------------------------------------------------------
+
+def test_point_deck_replaces_corner_lines():
+    text = "title\n.lib /kit/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n.include ip/vwin.spice\n"
+    deck = vwin_points.point_deck(text, "/tmp/header.spice")
+    assert ".include /tmp/header.spice" in deck
+    assert ".lib" not in deck and ".temp" not in deck and ".param vdd" not in deck
+    assert f".include {vwin_points.ROOT}/ip/vwin.spice" in deck
+
+
+def test_point_deck_refuses_deck_without_corner_lines():
+    with pytest.raises(ValueError):
+        vwin_points.point_deck("title\n.temp 27\n.include ip/vwin.spice\n", "/tmp/header.spice")
+
+
+def test_parse_reads_signed_figures_and_fails_on_missing():
+    log = "hi_hys = 1.000000e-02\nlo_hys = 5.500000e-03\nhi_mid = -5.0e-05\nlo_mid = 4.0e-05\n"
+    figures = vwin_points.parse(log)
+    assert figures["hi_hys"] == pytest.approx(0.010)
+    assert figures["lo_hys"] == pytest.approx(0.0055)
+    assert figures["hi_mid"] < 0 < figures["lo_mid"]
+    with pytest.raises(ValueError):
+        vwin_points.parse(log.replace("lo_hys", "lo_hysteresis"))
+
+
+# ----------------------------------------------------------------------------
+# cp_track
+# ----------------------------------------------------------------------------
+
+def test_levels_read_the_error_curve():
+    level = np.linspace(0.45, 1.35, 51)
+    error = 0.01 - 0.02 * (level - 0.45) / 0.9
+    marks = cp_track.at_levels(level, error, [0.45, 0.9, 1.35])
+    assert marks == pytest.approx([0.01, 0.0, -0.01], abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# divider reach
+# ----------------------------------------------------------------------------
+
+PERIOD = 1 / 3e9
+RELEASE = 3 * PERIOD
+STOP = RELEASE + (divider.SETTLE + divider.JUDGED + 1) * PERIOD
+
+
+def test_correct_chain_divides():
+    t, waves = chain(PERIOD, RELEASE, STOP)
+    assert divider.divides(t, waves, VDD, PERIOD, RELEASE)
+
+
+@pytest.mark.parametrize("stage", [1, 2, 3, 4])
+def test_stuck_stage_fails(stage):
+    t, waves = chain(PERIOD, RELEASE, STOP, fault=(stage, "stuck"))
+    assert not divider.divides(t, waves, VDD, PERIOD, RELEASE)
+
+
+@pytest.mark.parametrize("stage", [1, 4])
+def test_stage_at_twice_its_rate_fails(stage):
+    t, waves = chain(PERIOD, RELEASE, STOP, fault=(stage, "double"))
+    assert not divider.divides(t, waves, VDD, PERIOD, RELEASE)
+
+
+def test_chain_judged_at_the_wrong_clock_fails():
+    t, waves = chain(PERIOD, RELEASE, STOP)
+    assert not divider.divides(t, waves, VDD, PERIOD / 2, RELEASE)
+    assert not divider.divides(t, waves, VDD, 2 * PERIOD, RELEASE)
+
+
+def test_reach_bisection(monkeypatch):
+    limit = 3.3e9
+    calls = []
+
+    def fake(folder, header, netlist, kit, vdd, freq):
+        calls.append(freq)
+        return freq <= limit
+
+    monkeypatch.setattr(divider, "chain_runs", fake)
+    reach = divider.chain_reach("", "", "", "", VDD)
+    assert reach <= limit < reach * 1.015
+    assert len(calls) == divider.REACH_STEPS + 2
+
+
+def test_reach_is_zero_when_the_floor_fails(monkeypatch):
+    monkeypatch.setattr(divider, "chain_runs", lambda *arguments: False)
+    assert divider.chain_reach("", "", "", "", VDD) == 0.0
+
+
+def test_reach_stops_at_the_top(monkeypatch):
+    monkeypatch.setattr(divider, "chain_runs", lambda *arguments: True)
+    assert divider.chain_reach("", "", "", "", VDD) == divider.REACH_HIGH
