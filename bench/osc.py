@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------
 # osc.py    oscillator sign-off bench: bands, gain and band step
 # ----------------------------------------------------------------------------
+import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -14,19 +16,24 @@ import measure  # noqa: E402
 # ----------------------------------------------------------------------------
 # Run plan
 # ----------------------------------------------------------------------------
-VL, VMID, VH = 0.35, 0.50, 0.65      # drift window, fractions of vdd
-BANDS        = 8
-STEP_RATIO   = 1.15                  # nominal frequency ratio of adjacent bands
-START        = 3e-9                  # bias and ring start-up before the first level
-HOLD         = 5.5e-9                # time at each level in the top band
-SETTLE       = 0.2                   # part of each hold ignored after a level change
-TOP_HZ       = 2.2e9                 # ceiling of the top band over the corners
-STEPS        = 60                    # time steps a cycle at the band's ceiling
-MIN_STEPS    = 50                    # least time steps a cycle, checked on the data
-DRIVE        = "1k"                  # source resistance of the band and enable pins
+VL, VMID, VH  = 0.35, 0.50, 0.65      # drift window, fractions of vdd
+BANDS         = 8
+STEP_RATIO    = 1.16                  # nominal frequency ratio of adjacent bands
+SETTLE        = 12e-9                 # start-up from the operating point, top band
+WINDOW        = 8e-9                  # measured part at the end of a run, top band
+SETTLE_CYCLES = 12                    # the same in cycles, once the top band is known
+WINDOW_CYCLES = 6
+TOP_HZ        = 2.8e9                 # ceiling of the top band over the corners
+TOP_MARGIN    = 1.15                  # measured top band to the ceiling of its runs
+STEPS         = 52                    # time steps a cycle at the band's ceiling
+MIN_STEPS     = 50                    # least time steps a cycle, checked on the data
+DRIVE         = "1k"                  # source resistance of the band and enable pins
+INJECT        = 6e-6                  # extra current into the tail reference for alpha
+CHECK_LENGTH  = 3                     # run length of the settling check
+TAIL          = "xvco.xmt1.msky130_fd_pr__nfet_01v8"
 
-# Lower bands run slower, so their holds and time steps grow by the band
-# ratio and every level holds about the same number of cycles and points.
+# Lower bands run slower, so their runs and time steps grow by the band
+# ratio and every run holds about the same number of cycles and points.
 
 
 def scale(band):
@@ -55,39 +62,43 @@ def run(deck_path, log_path):
         raise BenchError(f"ngspice failed on {deck_path}, see {log_path}")
 
 
-def windows(count, hold=HOLD):
-    """Measurement window of each level."""
-    return [(START + k * hold + (SETTLE * hold if k else 0), START + (k + 1) * hold)
-            for k in range(count)]
-
-
-def pwl(levels, hold):
-    """PWL points holding each level for hold after START, with 100 ps changes."""
-    points = [(0.0, levels[0])]
-    time = START
-    for level in levels[1:]:
-        time += hold
-        points += [(time, points[-1][1]), (time + 100e-12, level)]
-    return " ".join(f"{t:.5g} {v:.5g}" for t, v in points)
-
-
 # ----------------------------------------------------------------------------
 # Ring runs
 # ----------------------------------------------------------------------------
-# Every run of one call shares one ngspice session, so the kit loads once.
-# A run is (band, vctrl levels, gate), where gate is None or (unit, levels)
-# and then forces that unit's switch gate through the levels that follow the
-# vctrl levels (vctrl back at VMID). Outside its run the gate source hangs
-# on 1 Pohm and loads nothing.
+# A Run is one band at a list of control voltages, optionally followed by a
+# list of forced levels on one unit's switch gate (gate = (unit, levels),
+# vctrl at VMID). Every level is a transient of its own that starts at the
+# operating point of that level, because the ring takes about 10 ns to
+# settle after a control step at ss, and only the end of each transient is
+# read. All transients of one call share one ngspice session, so the kit
+# loads once. Outside its own transients a gate source hangs on 1 Pohm and
+# loads nothing.
 
 
 class Run:
-    def __init__(self, band, vctrl, gate=None, speed=1.0):
+    def __init__(self, band, vctrl, gate=None, speed=1.0, inject=0.0, top=None):
         self.band, self.vctrl, self.gate = band, list(vctrl), gate
-        self.hold = HOLD * scale(band)
-        self.step = scale(band) / (STEPS * TOP_HZ) / speed
-        self.count = len(self.vctrl) + (len(gate[1]) if gate else 0)
-        self.stop = START + self.count * self.hold
+        self.speed, self.inject, self.top = speed, inject, top
+        if top is None:
+            self.settle = SETTLE * scale(band)
+            self.window = WINDOW * scale(band)
+        else:
+            self.settle = SETTLE_CYCLES / top * scale(band)
+            self.window = WINDOW_CYCLES / top * scale(band)
+        self.stop = self.settle + self.window
+        self.step = scale(band) / (STEPS * (top or TOP_HZ)) / speed
+        gated = [(None, level) for level in self.vctrl]
+        if gate:
+            gated += [(level, None) for level in gate[1]]
+        self.points = gated
+        self.count = len(self.points)
+
+    def longer(self, factor):
+        """The same run with its settling time stretched by factor."""
+        other = Run(self.band, self.vctrl, self.gate, self.speed, self.inject, self.top)
+        other.settle = factor * self.stop - self.window
+        other.stop = factor * self.stop
+        return other
 
 
 def ring_deck(header, netlist, runs, vdd, data):
@@ -95,20 +106,23 @@ def ring_deck(header, netlist, runs, vdd, data):
     gates = "\n".join(f"vgate{unit}   pg{unit}  0 dc {vdd}\nrgate{unit}   pg{unit}  xvco.sw{unit} 1e15"
                       for unit in units)
     steps = []
-    for index, run in enumerate(runs):
-        bits = [(run.band >> bit) & 1 for bit in range(3)]
-        steps += [f"alter @vband{bit}[dc] = {bits[bit] * vdd}" for bit in range(3)]
-        vctrl = run.vctrl + ([VMID * vdd] * len(run.gate[1]) if run.gate else [])
-        steps.append(f"alter @vctrl[pwl] = [ {pwl(vctrl, run.hold)} ]")
-        for unit in units:
-            if run.gate and run.gate[0] == unit:
-                levels = [vdd] * len(run.vctrl) + list(run.gate[1])
-                steps += [f"alter @vgate{unit}[pwl] = [ {pwl(levels, run.hold)} ]",
-                          f"alter @rgate{unit}[resistance] = 1"]
-            else:
-                steps.append(f"alter @rgate{unit}[resistance] = 1e15")
-        steps += [f"tran 1p {run.stop:.5g} 0 {run.step:.4g}",
-                  f"wrdata {data}{index}.dat v(clk)"]
+    index = 0
+    for item in runs:
+        bits = [(item.band >> bit) & 1 for bit in range(3)]
+        for gate_level, vctrl in item.points:
+            steps += [f"alter @vband{bit}[dc] = {bits[bit] * vdd}" for bit in range(3)]
+            steps.append(f"alter @vctrl[dc] = {VMID * vdd if vctrl is None else vctrl:.6g}")
+            steps.append(f"alter @iinject[dc] = {item.inject:.6g}")
+            for unit in units:
+                forced = gate_level is not None and item.gate[0] == unit
+                if forced:
+                    steps.append(f"alter @vgate{unit}[dc] = {gate_level:.6g}")
+                steps.append(f"alter @rgate{unit}[resistance] = {1 if forced else 1e15}")
+            steps += [f"tran 1p {item.stop:.5g} {item.stop - item.window:.5g} {item.step:.4g}",
+                      f"wrdata {data}{index}.dat v(clk) v(xvco.tail1) @m.{TAIL}[id]"
+                      f" @m.{TAIL}[vdsat]"]
+            index += 1
+    saves = f"save v(clk) v(xvco.tail1) @m.{TAIL}[id] @m.{TAIL}[vdsat]"
     control = "\n".join(steps)
     return f"""oscillator bench
 .include {header}
@@ -118,7 +132,7 @@ def ring_deck(header, netlist, runs, vdd, data):
 * Supply, bias and pins
 * ----------------------------------------------------------------------------
 vdd      vdd   0 {{vdd}}
-vctrl    vctrl 0 pwl(0 {VMID * vdd:.5g} 1 {VMID * vdd:.5g})
+vctrl    vctrl 0 dc {VMID * vdd:.5g}
 vband0   pb0   0 dc 0
 vband1   pb1   0 dc 0
 vband2   pb2   0 dc 0
@@ -127,6 +141,7 @@ rband1   pb1   band1     {DRIVE}
 rband2   pb2   band2     {DRIVE}
 rfast    band_fast 0     {DRIVE}
 ren      en    vdd       {DRIVE}
+iinject  vdd   xvco.vbn  dc 0
 {gates}
 
 * The bias block's other outputs end in resistors to vdd, standing in for the
@@ -150,75 +165,120 @@ xdiv     clk   0     q   qb  vdd 0                                        div2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+{saves}
 {control}
 .endc
 .end
 """
 
 
+class Reading:
+    """Frequency, mean tail current, tail headroom and steps a cycle of one transient."""
+
+    def __init__(self, freq, tail_amps, headroom, steps):
+        self.freq, self.tail_amps, self.headroom, self.steps = freq, tail_amps, headroom, steps
+
+
+def read_point(path, item, vdd, label):
+    columns = ["v(clk)", "v(xvco.tail1)", f"@m.{TAIL}[id]", f"@m.{TAIL}[vdsat]"]
+    table = measure.read_table(path, columns)
+    t = table["time"]
+    if t[-1] < 0.999 * item.stop:
+        raise BenchError(f"{label}: transient stopped at {t[-1]:.3g} s")
+    inside = t >= item.stop - item.window
+    if inside.sum() < 10:
+        raise BenchError(f"{label}: {inside.sum()} points in the measured window")
+    t = t[inside]
+
+    # Headroom is the mean drain voltage of a stage tail less its mean
+    # saturation voltage over the measured cycles.
+    freq = measure.frequency(t, table["v(clk)"][inside], vdd / 2, skip=0)
+    span = t[-1] - t[0]
+    weights = np.gradient(t)
+    tail = float(np.sum(table[f"@m.{TAIL}[id]"][inside] * weights) / np.sum(weights))
+    drain = float(np.sum(table["v(xvco.tail1)"][inside] * weights) / np.sum(weights))
+    vdsat = float(np.sum(table[f"@m.{TAIL}[vdsat]"][inside] * weights) / np.sum(weights))
+    return Reading(freq, tail, drain - vdsat, len(t) / (span * freq))
+
+
 def ring_session(tag, runs, header, netlist, workdir):
-    """Frequencies in Hz at every level of every run."""
+    """Readings of every point of every run."""
     os.makedirs(workdir, exist_ok=True)
     vdd = supply(header)
     deck = os.path.join(workdir, f"{tag}.sp")
     data = os.path.join(workdir, f"{tag}_")
-    for index in range(len(runs)):
+    total = sum(item.count for item in runs)
+    for index in range(total):
         if os.path.exists(f"{data}{index}.dat"):
             os.remove(f"{data}{index}.dat")
     with open(deck, "w") as handle:
         handle.write(ring_deck(header, netlist, runs, vdd, data))
     run(deck, os.path.join(workdir, f"{tag}.log"))
 
-    results, coarse = [], []
-    for index, item in enumerate(runs):
-        table = measure.read_table(f"{data}{index}.dat", ["v(clk)"])
-        t, clk = table["time"], table["v(clk)"]
-        if t[-1] < 0.999 * item.stop:
-            raise BenchError(f"{tag} run {index}: transient stopped at {t[-1]:.3g} s")
-        freqs, least = [], np.inf
-        for start, end in windows(item.count, item.hold):
-            inside = (t >= start) & (t <= end)
-            freq = measure.frequency(t[inside], clk[inside], vdd / 2, skip=0)
-            freqs.append(freq)
-            least = min(least, inside.sum() / ((end - start) * freq))
-        results.append(freqs)
-        coarse.append(least)
-    return results, coarse
-
-
-def ring_runs(tag, runs, header, netlist, workdir):
-    """ring_session, repeated once with finer steps for runs below MIN_STEPS a cycle."""
-    results, coarse = ring_session(tag, runs, header, netlist, workdir)
-    again = [index for index, least in enumerate(coarse) if least < MIN_STEPS]
-    if again:
-        finer = [Run(runs[i].band, runs[i].vctrl, runs[i].gate, 1.2 * STEPS / coarse[i])
-                 for i in again]
-        redone, coarse_again = ring_session(f"{tag}_fine", finer, header, netlist, workdir)
-        if min(coarse_again) < MIN_STEPS:
-            raise BenchError(f"{tag}: fewer than {MIN_STEPS} steps a cycle after refining")
-        for i, freqs in zip(again, redone):
-            results[i] = freqs
+    results, index = [], 0
+    for number, item in enumerate(runs):
+        readings = []
+        for _ in item.points:
+            readings.append(read_point(f"{data}{index}.dat", item, vdd, f"{tag} run {number}"))
+            index += 1
+        results.append(readings)
     return results
 
 
+def ring_readings(tag, runs, header, netlist, workdir):
+    """ring_session, repeated once with finer steps for runs below MIN_STEPS a cycle."""
+    results = ring_session(tag, runs, header, netlist, workdir)
+    coarse = [min(reading.steps for reading in readings) for readings in results]
+    again = [index for index, least in enumerate(coarse) if least < MIN_STEPS]
+    if again:
+        finer = []
+        for i in again:
+            item = Run(runs[i].band, runs[i].vctrl, runs[i].gate,
+                       runs[i].speed * 1.2 * MIN_STEPS / coarse[i], runs[i].inject, runs[i].top)
+            if runs[i].stop != item.stop:
+                item = item.longer(runs[i].stop / item.stop)
+            finer.append(item)
+        redone = ring_session(f"{tag}_fine", finer, header, netlist, workdir)
+        for i, readings in zip(again, redone):
+            if min(reading.steps for reading in readings) < MIN_STEPS:
+                raise BenchError(f"{tag}: fewer than {MIN_STEPS} steps a cycle after refining")
+            results[i] = readings
+    return results
+
+
+def ring_runs(tag, runs, header, netlist, workdir):
+    """Frequencies in Hz at every level of every run."""
+    results = ring_readings(tag, runs, header, netlist, workdir)
+    return [[reading.freq for reading in readings] for readings in results]
+
+
 def frequency(band, vctrl, header, netlist, workdir):
-    """Frequency in Hz of one band at one control voltage, from one short transient."""
+    """Frequency in Hz of one band at one control voltage, from one transient."""
     tag = f"freq_b{band}_{vctrl:.4f}".replace(".", "p")
     return ring_runs(tag, [Run(band, [vctrl])], header, netlist, workdir)[0][0]
+
+
+def top_frequency(header, netlist, workdir):
+    """Ceiling for the runs of one point: band 7 at VH with margin."""
+    vdd = supply(header)
+    probe = Run(BANDS - 1, [VH * vdd]).longer(2)
+    return TOP_MARGIN * ring_runs("probe", [probe], header, netlist, workdir)[0][0]
 
 
 def band_curves(header, netlist, workdir, bands=range(BANDS), gates=None):
     """Frequencies at VL, VMID and VH for every band.
 
-    gates maps a band to (unit, levels); that band's run then goes on to
-    measure at VMID with the unit's gate forced to each level, and the curve
-    gets those frequencies after its three.
+    gates maps a band to (unit, levels); that band's curve then goes on with
+    its frequencies at VMID with the unit's gate forced to each level. For
+    more than two bands a first run of the top band sets the runs' length
+    and time step.
     """
     vdd = supply(header)
     levels = [VL * vdd, VMID * vdd, VH * vdd]
     gates = gates or {}
     bands = list(bands)
-    runs = [Run(band, levels, gates.get(band)) for band in bands]
+    top = top_frequency(header, netlist, workdir) if len(bands) > 2 else None
+    runs = [Run(band, levels, gates.get(band), top=top) for band in bands]
     results = ring_runs("bands", runs, header, netlist, workdir)
     return dict(zip(bands, results))
 
@@ -279,9 +339,72 @@ def lock_point(target_hz, header, netlist, workdir, curves=None):
 
 
 # ----------------------------------------------------------------------------
+# Band figures
+# ----------------------------------------------------------------------------
+
+def half_range(freqs):
+    """Least share of f(VMID) that a band tunes either way, from f at VL, VMID, VH."""
+    low, mid, high = freqs[:3]
+    if not (0 < low < mid < high):
+        raise ValueError(f"band curve not rising: {low:.4g}, {mid:.4g}, {high:.4g}")
+    return min((high - mid) / mid, (mid - low) / mid)
+
+
+def alpha(freq, freq_more, tail, tail_more):
+    """Exponent of f ~ I^alpha from two tail currents and their frequencies."""
+    if not (freq > 0 and freq_more > 0 and tail > 0 and tail_more > 0):
+        raise ValueError("alpha needs positive frequencies and currents")
+    if abs(tail_more / tail - 1) < 1e-3:
+        raise ValueError("tail currents too close for alpha")
+    return float(np.log(freq_more / freq) / np.log(tail_more / tail))
+
+
+def gains_at(target_hz, levels, curves):
+    """{band: [gain at VL, VMID, VH]} in Hz/V scaled to target, for bands that reach it.
+
+    The gain is target x (df/dv) / f, with the slope of a parabola through
+    the band's three levels, which is the gain the loop sees at target when
+    that level's ratio holds.
+    """
+    found = {}
+    for band, freqs in curves.items():
+        freqs = np.asarray(freqs[:3], dtype=float)
+        if not (freqs.min() <= target_hz <= freqs.max()):
+            continue
+        slope = np.polyder(np.polyfit(levels, freqs, 2))
+        found[band] = [target_hz * np.polyval(slope, level) / freq
+                       for level, freq in zip(levels, freqs)]
+    if not found:
+        raise BenchError(f"no band reaches {target_hz / 1e6:.1f} MHz in the drift window")
+    return found
+
+
+BAND_LINE = re.compile(r"^band (\d+): ([0-9.]+) / ([0-9.]+) / ([0-9.]+) MHz at VL / VMID / VH")
+
+
+def spread(logs):
+    """{band: f(VMID) max over min} over the printed band lines of several bench logs."""
+    centres = {}
+    for path in logs:
+        with open(path) as handle:
+            found = {}
+            for line in handle:
+                match = BAND_LINE.match(line.strip())
+                if match:
+                    found[int(match.group(1))] = float(match.group(3))
+        if sorted(found) != list(range(BANDS)):
+            raise BenchError(f"{path}: band lines for {sorted(found)}, not all {BANDS}")
+        for band, mid in found.items():
+            centres.setdefault(band, []).append(mid)
+    if len(logs) < 2:
+        raise BenchError("spread needs at least two logs")
+    return {band: max(values) / min(values) for band, values in centres.items()}
+
+
+# ----------------------------------------------------------------------------
 # Band step
 # ----------------------------------------------------------------------------
-# A slewed band step lasts 8 to 40 us, far too many ring cycles for one
+# A slewed band step lasts 10 to 60 us, far too many ring cycles for one
 # transient. The step is built quasi-statically instead. The switch drivers
 # are simulated with the ring stopped (en low), which gives the gate of the
 # stepping unit against time. The ring frequency is measured at fixed levels
@@ -341,6 +464,17 @@ wrdata {data} {" ".join(probes)}
 """
 
 
+def step_time(t, gate, vdd, curve, next_centre):
+    """10 to 90% time of f(vgate(t)) through the forced-gate map of one band."""
+    levels = [vdd] + [level * vdd for level in GATE_LEVELS] + [0.0]
+    freqs = [curve[1]] + list(curve[3:3 + len(GATE_LEVELS)]) + [next_centre]
+    if len(freqs) != len(levels):
+        raise BenchError("band curve lacks its forced-gate levels")
+    order = np.argsort(levels)
+    track = np.interp(gate, np.asarray(levels)[order], np.asarray(freqs)[order])
+    return measure.rise_time_10_90(t, track)
+
+
 def band_steps(curves, header, netlist, workdir):
     """10 to 90% frequency times in seconds: {code: slow step} and the fast step."""
     vdd = supply(header)
@@ -359,16 +493,12 @@ def band_steps(curves, header, netlist, workdir):
         t, gate = table["time"], table[probe]
         if gate[0] < 0.9 * vdd or gate[-1] > 0.1 * vdd:
             raise BenchError(f"step {code}: gate went from {gate[0]:.3f} V to {gate[-1]:.3f} V")
-        levels = [vdd] + [level * vdd for level in GATE_LEVELS] + [0.0]
-        freqs = [curves[code][1]] + list(curves[code][3:]) + [curves[code + 1][1]]
-        order = np.argsort(levels)
-        track = np.interp(gate, np.asarray(levels)[order], np.asarray(freqs)[order])
-        time = measure.rise_time_10_90(t, track)
+        time = step_time(t, gate, vdd, curves[code], curves[code + 1][1])
         if is_fast:
             fast = time
         else:
             slow[code] = time
-            print(f"step {code}: {freqs[0] / 1e6:.1f} to {freqs[-1] / 1e6:.1f} MHz, "
+            print(f"step {code}: {curves[code][1] / 1e6:.1f} to {curves[code + 1][1] / 1e6:.1f} MHz, "
                   f"{time * 1e6:.2f} us")
     return slow, fast
 
@@ -377,36 +507,104 @@ def band_steps(curves, header, netlist, workdir):
 # Sign-off figures
 # ----------------------------------------------------------------------------
 
-def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    workdir = os.environ["SIGNOFF_DIR"]
+def plan(header, netlist, workdir):
+    """Runs of one point: every band at the three levels, its forced gate
+    levels, and once more at VH with extra tail current for alpha."""
     vdd = supply(header)
-    levels = np.array([VL, VMID, VH]) * vdd
+    levels = [VL * vdd, VMID * vdd, VH * vdd]
+    top = top_frequency(header, netlist, workdir)
+    gates = gate_plan(vdd)
+    return ([Run(band, levels, gates.get(band), top=top) for band in range(BANDS)]
+            + [Run(band, [levels[2]], inject=INJECT, top=top) for band in range(BANDS)])
 
-    curves = band_curves(header, netlist, workdir, gates=gate_plan(vdd))
+
+def settle_check(header, netlist, workdir):
+    """Largest change in percent of any reading when its transient runs three times as long."""
+    runs = plan(header, netlist, workdir)
+    short = ring_runs("check", runs, header, netlist, workdir)
+    long = ring_runs("check_long", [item.longer(CHECK_LENGTH) for item in runs],
+                     header, netlist, workdir)
+    worst = 0.0
+    for item, freqs, again in zip(runs, short, long):
+        for freq, other in zip(freqs, again):
+            worst = max(worst, abs(other / freq - 1) * 100)
+        print(f"band {item.band}: " + ", ".join(f"{freq / 1e6:.2f}/{other / 1e6:.2f}"
+                                                 for freq, other in zip(freqs, again)) + " MHz")
+    print(f"settle_diff_pct = {worst:.3f}")
+    return worst
+
+
+def sign_off(header, netlist, workdir):
+    vdd = supply(header)
+    levels = [VL * vdd, VMID * vdd, VH * vdd]
+    readings = ring_readings("bands", plan(header, netlist, workdir), header, netlist, workdir)
+    curves = {band: [reading.freq for reading in readings[band]] for band in range(BANDS)}
+
+    shares, alphas, headrooms = [], [], []
     for band in range(BANDS):
-        low, mid, high = (value / 1e6 for value in curves[band][:3])
-        print(f"band {band}: {low:.1f} / {mid:.1f} / {high:.1f} MHz at VL / VMID / VH")
+        high, more = readings[band][2], readings[BANDS + band][0]
+        share = half_range(curves[band])
+        power = alpha(high.freq, more.freq, high.tail_amps, more.tail_amps)
+        low, mid, top = (value / 1e6 for value in curves[band][:3])
+        print(f"band {band}: {low:.1f} / {mid:.1f} / {top:.1f} MHz at VL / VMID / VH")
+        print(f"band {band}: a {share:.4f}, alpha {power:.3f}, tail {high.tail_amps * 1e6:.1f} uA,"
+              f" headroom {high.headroom:.3f} V at VH")
+        shares.append(share)
+        alphas.append(power)
+        headrooms.append(high.headroom)
 
     ranges = [(curves[band][0], curves[band][2]) for band in range(BANDS)]
     print(f"fmin_mhz = {curves[0][0] / 1e6:.1f}")
     print(f"fmax_mhz = {curves[BANDS - 1][2] / 1e6:.1f}")
     print(f"overlap_pct = {measure.band_overlap_pct(ranges):.1f}")
+    print(f"half_range_min = {min(shares):.4f}")
+    print(f"half_range_max = {max(shares):.4f}")
+    print(f"alpha_min = {min(alphas):.3f}")
+    print(f"alpha_max = {max(alphas):.3f}")
+    print(f"tail_headroom_v = {min(headrooms):.3f}")
 
-    # Gain in the band that holds 800 MHz nearest VMID, from a parabola
-    # through its three levels.
-    band, voltage = nearest_band(800e6, list(levels), curves)
-    fit = np.polyfit(levels, curves[band][:3], 2)
-    slope = np.polyder(fit)
-    print(f"lock: band {band}, vctrl {voltage:.3f} V")
-    for name, level in zip(("vl", "vmid", "vh"), levels):
-        print(f"kvco_{name}_mhz_per_v = {np.polyval(slope, level) / 1e6:.1f}")
+    gains = gains_at(800e6, levels, curves)
+    for band, values in sorted(gains.items()):
+        print(f"band {band}: gain at 800 MHz " + " / ".join(f"{value / 1e6:.1f}" for value in values)
+              + " MHz/V at VL / VMID / VH")
+    for index, name in enumerate(("vl", "vmid", "vh")):
+        values = [entry[index] for entry in gains.values()]
+        print(f"kvco800_{name}_min_mhz_per_v = {min(values) / 1e6:.1f}")
+        print(f"kvco800_{name}_max_mhz_per_v = {max(values) / 1e6:.1f}")
 
     slow, fast = band_steps(curves, header, netlist, workdir)
-    print(f"band_fast step {FAST_CODE}: {fast * 1e6:.2f} us")
+    print(f"band_fast_step_us = {fast * 1e6:.2f}")
     print(f"band_step_us = {min(slow.values()) * 1e6:.2f}")
-    return 0
+    print(f"band_step_max_us = {max(slow.values()) * 1e6:.2f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="oscillator bench")
+    parser.add_argument("--settle-check", action="store_true",
+                        help="compare every reading with a run three times as long")
+    parser.add_argument("--spread", nargs="+", metavar="LOG",
+                        help="spread of each band's centre over the logs of several points")
+    options = parser.parse_args()
+
+    if options.spread:
+        spreads = spread(options.spread)
+        for band, value in sorted(spreads.items()):
+            print(f"band {band}: spread {value:.3f}")
+        print(f"spread_max = {max(spreads.values()):.3f}")
+        return 0
+
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    workdir = os.environ["SIGNOFF_DIR"]
+    if options.settle_check:
+        worst = settle_check(header, netlist, workdir)
+        status = 0 if worst <= 0.5 else 1
+    else:
+        sign_off(header, netlist, workdir)
+        status = 0
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    return status
 
 
 if __name__ == "__main__":

@@ -7,65 +7,81 @@
 * ----------------------------------------------------------------------------
 * Enable
 * ----------------------------------------------------------------------------
-XMeninp    enb       en        vdd       vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58    $ logic inverter
-XMeninn    enb       en        vss       vss   sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58    ps=1.58    $ logic inverter
-* With en low the bias diode is pulled to vdd and the tail reference and
-* shifted vctrl to vss, so every tail and mirror is off and the ring nodes
-* rest at vdd.
-XMoffp     ibias     en        vdd       vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58    $ off switch, carries the sunk ibias only
-XMoffn     vbn       enb       vss       vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58    $ off switch for the tail reference
-XMoffs     vls       enb       vss       vss   sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58    ps=1.58    $ parks the level shifter low, V-to-I off
+XMeninp    enb       en        vdd       vdd   sky130_fd_pr__pfet_01v8        w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58    $ logic inverter
+XMeninn    enb       en        vss       vss   sky130_fd_pr__nfet_01v8        w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58    ps=1.58    $ logic inverter
+* With en low the bias diode and the pass gate are pulled to vdd and the tail
+* reference to vss, so every tail and mirror is off and the ring nodes rest
+* at vdd.
+XMoffp     ibias     en        vdd       vdd   sky130_fd_pr__pfet_01v8        w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58    $ off switch, carries the sunk ibias only
+XMoffg     vg        en        vdd       vdd   sky130_fd_pr__pfet_01v8        w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58    $ off switch for the V-to-I pass device
+XMoffn     vbn       enb       vss       vss   sky130_fd_pr__nfet_01v8        w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58    $ off switch for the tail reference
 
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-XMrecv     ibias     ibias     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=2.0   l=1     ad=0.58    as=0.58    pd=4.58    ps=4.58    $ receives 20 uA, long for flicker
-XMfix      vbn       ibias     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=4     l=1     ad=1.16    as=1.16    pd=8.58    ps=8.58    $ fixed tail part, 2.00 x ibias
-XMsfb      vls       ibias     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4     ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ level shifter bias, a few uA
+XMrecv     ibias     ibias     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=2     l=1     ad=0.58    as=0.58    pd=4.58    ps=4.58    $ receives 20 uA, long for flicker
+XMfix      vbn       ibias     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=3.44  l=1     ad=0.9976  as=0.9976  pd=7.46    ps=7.46    $ fixed tail part, 34 uA
+XMapt      ptl       ibias     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=2     l=1     ad=0.58    as=0.58    pd=4.58    ps=4.58    $ PMOS pair tail, 20 uA
+XManb      nbd       ibias     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=1     l=1     ad=0.29    as=0.29    pd=2.58    ps=2.58    $ 10 uA into the NMOS tail diode
+XMand      nbd       nbd       vss       vss   sky130_fd_pr__nfet_01v8        w=2     l=2     ad=0.58    as=0.58    pd=4.58    ps=4.58    $ NMOS tail diode
+XMant      ntl       nbd       vss       vss   sky130_fd_pr__nfet_01v8        w=8     l=2     ad=2.32    as=2.32    pd=16.58   ps=16.58   $ NMOS pair tail, 40 uA
 
 * ----------------------------------------------------------------------------
 * V-to-I
 * ----------------------------------------------------------------------------
-* vctrl sits too close to the NMOS threshold at VL (ss, -40 C), so it is first
-* shifted up by a PMOS follower in weak inversion. Its body is tied to its
-* source to keep the follower gain near one.
-XMsf       vss       vctrl     vls       vls   sky130_fd_pr__pfet_01v8_lvt  w=20    l=0.5   ad=5.8     as=5.8     pd=40.58   ps=40.58   $ level shifter, weak inversion, only gate on vctrl
-XMvi       vvi       vls       vsi       vss   sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.5   ad=2.9     as=2.9     pd=20.58   ps=20.58   $ V-to-I input, wide for low overdrive
-XRvi       vsi       vss       vss       sky130_fd_pr__res_high_po  w=1 l=62   $ degeneration, sets Kvco
-XMvid      vvi       vvi       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.5   ad=4.64    as=4.64    pd=32.58   ps=32.58   $ V-to-I load diode, wide for headroom at VH
-XMvim      vbn       vvi       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=32    l=0.5   ad=9.28    as=9.28    pd=64.58   ps=64.58   $ copies the V-to-I current 2:1
+* The amplifier holds vs at vctrl, so the pass device carries vctrl / rvi,
+* set by a resistor of the bias reference's kind. The NMOS pair covers the
+* upper part of the window and the PMOS pair the lower part, with low-threshold
+* pairs so that both overlap at ss, -40 C and 1.71 V. The PMOS pair's currents
+* are folded through NMOS mirrors, because a PMOS drain on vg would clamp it to
+* the pair's source near VL at ff, 125 C.
+XMan1      amn       vs        ntl       vss   sky130_fd_pr__nfet_01v8_lvt    w=8     l=1     ad=2.32    as=2.32    pd=16.58   ps=16.58   $ input pair, long for offset
+XMan2      vg        vctrl     ntl       vss   sky130_fd_pr__nfet_01v8_lvt    w=8     l=1     ad=2.32    as=2.32    pd=16.58   ps=16.58   $ input pair, vctrl side
+XMan3      amn       amn       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=4     l=1     ad=1.16    as=1.16    pd=8.58    ps=8.58    $ mirror load diode
+XMan4      vg        amn       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=4     l=1     ad=1.16    as=1.16    pd=8.58    ps=8.58    $ mirror load
+XMap1      bpd       vs        ptl       ptl   sky130_fd_pr__pfet_01v8_lvt    w=16    l=1     ad=4.64    as=4.64    pd=32.58   ps=32.58   $ input pair, feedback side
+XMap2      apd       vctrl     ptl       ptl   sky130_fd_pr__pfet_01v8_lvt    w=16    l=1     ad=4.64    as=4.64    pd=32.58   ps=32.58   $ input pair, vctrl side
+XMap3      apd       apd       vss       vss   sky130_fd_pr__nfet_01v8_lvt    w=4     l=2     ad=1.16    as=1.16    pd=8.58    ps=8.58    $ folding diode
+XMap4      amn       apd       vss       vss   sky130_fd_pr__nfet_01v8_lvt    w=4     l=2     ad=1.16    as=1.16    pd=8.58    ps=8.58    $ folds into the NMOS half's load
+XMap5      bpd       bpd       vss       vss   sky130_fd_pr__nfet_01v8_lvt    w=4     l=2     ad=1.16    as=1.16    pd=8.58    ps=8.58    $ folding diode
+XMap6      vg        bpd       vss       vss   sky130_fd_pr__nfet_01v8_lvt    w=4     l=2     ad=1.16    as=1.16    pd=8.58    ps=8.58    $ folds onto the output
+XMvp       vs        vg        vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=10    l=1     ad=2.9     as=2.9     pd=20.58   ps=20.58   $ pass device, carries vctrl / rvi
+XRvi       vs        vss       vss   sky130_fd_pr__res_high_po w=1 l=82.3   $ about 27 kohm, sets the tuning part
+XMvc       vbn       vg        vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=20    l=1     ad=5.8     as=5.8     pd=40.58   ps=40.58   $ copies the pass current 2:1 into the tail reference
+* Miller compensation of the two-stage loop
+XCc        vg        vz        sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73   $ 3 pF, settles a step at ff, 125 C
+XRz        vz        vs        vss   sky130_fd_pr__res_high_po w=1 l=10   $ about 3.3 kohm, near 1/gm of the pass device
 
 * ----------------------------------------------------------------------------
 * Tail reference
 * ----------------------------------------------------------------------------
-XMref      vbn       vbn       vss       vss   sky130_fd_pr__nfet_01v8      w=12    l=1     ad=3.48    as=3.48    pd=24.58   ps=24.58   $ tail reference diode, long for flicker
-XMt1       tail1     vbn       vss       vss   sky130_fd_pr__nfet_01v8      w=30    l=1     ad=8.7     as=8.7     pd=60.58   ps=60.58   $ stage tail, 2.5 x the reference
-XMt2       tail2     vbn       vss       vss   sky130_fd_pr__nfet_01v8      w=30    l=1     ad=8.7     as=8.7     pd=60.58   ps=60.58   $ stage tail, 2.5 x the reference
-XMt3       tail3     vbn       vss       vss   sky130_fd_pr__nfet_01v8      w=30    l=1     ad=8.7     as=8.7     pd=60.58   ps=60.58   $ stage tail, 2.5 x the reference
+XMref      vbn       vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=16    l=0.5   ad=4.64    as=4.64    pd=32.58   ps=32.58   $ tail reference diode, short to keep the tail nodes light
+XMt1       tail1     vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=40    l=0.5   ad=11.6    as=11.6    pd=80.58   ps=80.58   $ stage tail, 2.5 x the reference, headroom at ss, -40 C
+XMt2       tail2     vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=40    l=0.5   ad=11.6    as=11.6    pd=80.58   ps=80.58   $ stage tail, 2.5 x the reference, headroom at ss, -40 C
+XMt3       tail3     vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=40    l=0.5   ad=11.6    as=11.6    pd=80.58   ps=80.58   $ stage tail, 2.5 x the reference, headroom at ss, -40 C
 
 * ----------------------------------------------------------------------------
 * Ring
 * ----------------------------------------------------------------------------
-XMd1p      r1n       r3n       tail1     vss   sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ input pair, speed
-XMd1n      r1p       r3p       tail1     vss   sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ input pair, speed
-XMl1p      r1p       r1p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ diode load, sets the swing
-XMl1n      r1n       r1n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ diode load, sets the swing
-XMx1p      r1p       r1n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=5     l=0.35  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ cross-coupled, below the diode to avoid latch
-XMx1n      r1n       r1p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=5     l=0.35  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ cross-coupled, below the diode to avoid latch
-XMd2p      r2n       r1p       tail2     vss   sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ input pair, speed
-XMd2n      r2p       r1n       tail2     vss   sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ input pair, speed
-XMl2p      r2p       r2p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ diode load, sets the swing
-XMl2n      r2n       r2n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ diode load, sets the swing
-XMx2p      r2p       r2n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=5     l=0.35  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ cross-coupled, below the diode to avoid latch
-XMx2n      r2n       r2p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=5     l=0.35  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ cross-coupled, below the diode to avoid latch
-XMd3p      r3n       r2p       tail3     vss   sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ input pair, speed
-XMd3n      r3p       r2n       tail3     vss   sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ input pair, speed
-XMl3p      r3p       r3p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ diode load, sets the swing
-XMl3n      r3n       r3n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ diode load, sets the swing
-XMx3p      r3p       r3n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=5     l=0.35  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ cross-coupled, below the diode to avoid latch
-XMx3n      r3n       r3p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=5     l=0.35  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ cross-coupled, below the diode to avoid latch
+XMd1p      r1n       r3n       tail1     vss   sky130_fd_pr__nfet_01v8_lvt    w=12    l=0.15  ad=3.48    as=3.48    pd=24.58   ps=24.58   $ input pair, wide for tail headroom
+XMd1n      r1p       r3p       tail1     vss   sky130_fd_pr__nfet_01v8_lvt    w=12    l=0.15  ad=3.48    as=3.48    pd=24.58   ps=24.58   $ input pair, wide for tail headroom
+XMl1p      r1p       r1p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=8     l=0.35  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ diode load, sets the swing
+XMl1n      r1n       r1n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=8     l=0.35  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ diode load, sets the swing
+XMx1p      r1p       r1n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=5     l=0.35  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ cross-coupled, below the diode to avoid latch
+XMx1n      r1n       r1p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=5     l=0.35  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ cross-coupled, below the diode to avoid latch
+XMd2p      r2n       r1p       tail2     vss   sky130_fd_pr__nfet_01v8_lvt    w=12    l=0.15  ad=3.48    as=3.48    pd=24.58   ps=24.58   $ input pair, wide for tail headroom
+XMd2n      r2p       r1n       tail2     vss   sky130_fd_pr__nfet_01v8_lvt    w=12    l=0.15  ad=3.48    as=3.48    pd=24.58   ps=24.58   $ input pair, wide for tail headroom
+XMl2p      r2p       r2p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=8     l=0.35  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ diode load, sets the swing
+XMl2n      r2n       r2n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=8     l=0.35  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ diode load, sets the swing
+XMx2p      r2p       r2n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=5     l=0.35  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ cross-coupled, below the diode to avoid latch
+XMx2n      r2n       r2p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=5     l=0.35  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ cross-coupled, below the diode to avoid latch
+XMd3p      r3n       r2p       tail3     vss   sky130_fd_pr__nfet_01v8_lvt    w=12    l=0.15  ad=3.48    as=3.48    pd=24.58   ps=24.58   $ input pair, wide for tail headroom
+XMd3n      r3p       r2n       tail3     vss   sky130_fd_pr__nfet_01v8_lvt    w=12    l=0.15  ad=3.48    as=3.48    pd=24.58   ps=24.58   $ input pair, wide for tail headroom
+XMl3p      r3p       r3p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=8     l=0.35  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ diode load, sets the swing
+XMl3n      r3n       r3n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=8     l=0.35  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ diode load, sets the swing
+XMx3p      r3p       r3n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=5     l=0.35  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ cross-coupled, below the diode to avoid latch
+XMx3n      r3n       r3p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=5     l=0.35  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ cross-coupled, below the diode to avoid latch
 
-* ----------------------------------------------------------------------------
 * Band decoder
 * ----------------------------------------------------------------------------
 * Thermometer code ge<k> = (band >= k), built from the inverted pins.
@@ -133,137 +149,140 @@ XMsln      vsn       vsn       vss       vss   sky130_fd_pr__nfet_01v8      w=42
 * Each unit gate is charged and discharged by islew / 70 into its own MIM
 * capacitor, so it crosses the switch threshold over several microseconds.
 * The switches are long to keep their off-state leakage far below that
-* current at 125 C.
+* current at 125 C. The capacitors taper from unit 1 to unit 7, because a
+* unit that steps a faster band needs its switch further on before the
+* frequency moves, and equal capacitors would slow the upper steps.
 XMs1ps     sp1       islew     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=8     ad=0.174   as=0.174   pd=1.78    ps=1.78    $ starved source, islew / 70
 XMs1p      sw1       ge1       sp1       vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ driver switch, long for leakage
 XMs1n      sw1       ge1       sn1       vss   sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ driver switch, long for leakage
 XMs1ns     sn1       vsn       vss       vss   sky130_fd_pr__nfet_01v8      w=0.6   l=8     ad=0.174   as=0.174   pd=1.78    ps=1.78    $ starved sink, islew / 70
-XCs1       sw1       vss       sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32   $ slew capacitor
+XCs1       sw1       vss       sky130_fd_pr__cap_mim_m3_1 w=23.24 l=23.24   $ slew capacitor, 1.08 pF
 XMs2ps     sp2       islew     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=8     ad=0.174   as=0.174   pd=1.78    ps=1.78    $ starved source, islew / 70
 XMs2p      sw2       ge2       sp2       vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ driver switch, long for leakage
 XMs2n      sw2       ge2       sn2       vss   sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ driver switch, long for leakage
 XMs2ns     sn2       vsn       vss       vss   sky130_fd_pr__nfet_01v8      w=0.6   l=8     ad=0.174   as=0.174   pd=1.78    ps=1.78    $ starved sink, islew / 70
-XCs2       sw2       vss       sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32   $ slew capacitor
+XCs2       sw2       vss       sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23   $ slew capacitor, 0.99 pF
 XMs3ps     sp3       islew     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=8     ad=0.174   as=0.174   pd=1.78    ps=1.78    $ starved source, islew / 70
 XMs3p      sw3       ge3       sp3       vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ driver switch, long for leakage
 XMs3n      sw3       ge3       sn3       vss   sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ driver switch, long for leakage
 XMs3ns     sn3       vsn       vss       vss   sky130_fd_pr__nfet_01v8      w=0.6   l=8     ad=0.174   as=0.174   pd=1.78    ps=1.78    $ starved sink, islew / 70
-XCs3       sw3       vss       sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32   $ slew capacitor
+XCs3       sw3       vss       sky130_fd_pr__cap_mim_m3_1 w=21.27 l=21.27   $ slew capacitor, 0.90 pF
 XMs4ps     sp4       islew     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=8     ad=0.174   as=0.174   pd=1.78    ps=1.78    $ starved source, islew / 70
 XMs4p      sw4       ge4       sp4       vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ driver switch, long for leakage
 XMs4n      sw4       ge4       sn4       vss   sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ driver switch, long for leakage
 XMs4ns     sn4       vsn       vss       vss   sky130_fd_pr__nfet_01v8      w=0.6   l=8     ad=0.174   as=0.174   pd=1.78    ps=1.78    $ starved sink, islew / 70
-XCs4       sw4       vss       sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32   $ slew capacitor
+XCs4       sw4       vss       sky130_fd_pr__cap_mim_m3_1 w=20.35 l=20.35   $ slew capacitor, 0.83 pF
 XMs5ps     sp5       islew     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=8     ad=0.174   as=0.174   pd=1.78    ps=1.78    $ starved source, islew / 70
 XMs5p      sw5       ge5       sp5       vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ driver switch, long for leakage
 XMs5n      sw5       ge5       sn5       vss   sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ driver switch, long for leakage
 XMs5ns     sn5       vsn       vss       vss   sky130_fd_pr__nfet_01v8      w=0.6   l=8     ad=0.174   as=0.174   pd=1.78    ps=1.78    $ starved sink, islew / 70
-XCs5       sw5       vss       sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32   $ slew capacitor
+XCs5       sw5       vss       sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47   $ slew capacitor, 0.76 pF
 XMs6ps     sp6       islew     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=8     ad=0.174   as=0.174   pd=1.78    ps=1.78    $ starved source, islew / 70
 XMs6p      sw6       ge6       sp6       vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ driver switch, long for leakage
 XMs6n      sw6       ge6       sn6       vss   sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ driver switch, long for leakage
 XMs6ns     sn6       vsn       vss       vss   sky130_fd_pr__nfet_01v8      w=0.6   l=8     ad=0.174   as=0.174   pd=1.78    ps=1.78    $ starved sink, islew / 70
-XCs6       sw6       vss       sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32   $ slew capacitor
+XCs6       sw6       vss       sky130_fd_pr__cap_mim_m3_1 w=18.63 l=18.63   $ slew capacitor, 0.69 pF
 XMs7ps     sp7       islew     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=8     ad=0.174   as=0.174   pd=1.78    ps=1.78    $ starved source, islew / 70
 XMs7p      sw7       ge7       sp7       vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ driver switch, long for leakage
 XMs7n      sw7       ge7       sn7       vss   sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ driver switch, long for leakage
 XMs7ns     sn7       vsn       vss       vss   sky130_fd_pr__nfet_01v8      w=0.6   l=8     ad=0.174   as=0.174   pd=1.78    ps=1.78    $ starved sink, islew / 70
-XCs7       sw7       vss       sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32   $ slew capacitor
+XCs7       sw7       vss       sky130_fd_pr__cap_mim_m3_1 w=17.82 l=17.82   $ slew capacitor, 0.64 pF
 
 * ----------------------------------------------------------------------------
 * Band capacitors
 * ----------------------------------------------------------------------------
-* Unit k is switched in while band < k. Its size is set for equal 15% steps.
-XCb11p     r1p       x11p      sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41   $ unit 1
-XMb11p     x11p      sw1       vss       vss   sky130_fd_pr__nfet_01v8      w=5.8   l=0.15  ad=1.682   as=1.682   pd=12.18   ps=12.18   $ unit switch, on-resistance well under 1/(w C)
-XCb11n     r1n       x11n      sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41   $ unit 1
-XMb11n     x11n      sw1       vss       vss   sky130_fd_pr__nfet_01v8      w=5.8   l=0.15  ad=1.682   as=1.682   pd=12.18   ps=12.18   $ unit switch, on-resistance well under 1/(w C)
-XCb12p     r2p       x12p      sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41   $ unit 1
-XMb12p     x12p      sw1       vss       vss   sky130_fd_pr__nfet_01v8      w=5.8   l=0.15  ad=1.682   as=1.682   pd=12.18   ps=12.18   $ unit switch, on-resistance well under 1/(w C)
-XCb12n     r2n       x12n      sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41   $ unit 1
-XMb12n     x12n      sw1       vss       vss   sky130_fd_pr__nfet_01v8      w=5.8   l=0.15  ad=1.682   as=1.682   pd=12.18   ps=12.18   $ unit switch, on-resistance well under 1/(w C)
-XCb13p     r3p       x13p      sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41   $ unit 1
-XMb13p     x13p      sw1       vss       vss   sky130_fd_pr__nfet_01v8      w=5.8   l=0.15  ad=1.682   as=1.682   pd=12.18   ps=12.18   $ unit switch, on-resistance well under 1/(w C)
-XCb13n     r3n       x13n      sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41   $ unit 1
-XMb13n     x13n      sw1       vss       vss   sky130_fd_pr__nfet_01v8      w=5.8   l=0.15  ad=1.682   as=1.682   pd=12.18   ps=12.18   $ unit switch, on-resistance well under 1/(w C)
-XCb21p     r1p       x21p      sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18   $ unit 2
-XMb21p     x21p      sw2       vss       vss   sky130_fd_pr__nfet_01v8      w=5.05  l=0.15  ad=1.4645  as=1.4645  pd=10.68   ps=10.68   $ unit switch, on-resistance well under 1/(w C)
-XCb21n     r1n       x21n      sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18   $ unit 2
-XMb21n     x21n      sw2       vss       vss   sky130_fd_pr__nfet_01v8      w=5.05  l=0.15  ad=1.4645  as=1.4645  pd=10.68   ps=10.68   $ unit switch, on-resistance well under 1/(w C)
-XCb22p     r2p       x22p      sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18   $ unit 2
-XMb22p     x22p      sw2       vss       vss   sky130_fd_pr__nfet_01v8      w=5.05  l=0.15  ad=1.4645  as=1.4645  pd=10.68   ps=10.68   $ unit switch, on-resistance well under 1/(w C)
-XCb22n     r2n       x22n      sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18   $ unit 2
-XMb22n     x22n      sw2       vss       vss   sky130_fd_pr__nfet_01v8      w=5.05  l=0.15  ad=1.4645  as=1.4645  pd=10.68   ps=10.68   $ unit switch, on-resistance well under 1/(w C)
-XCb23p     r3p       x23p      sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18   $ unit 2
-XMb23p     x23p      sw2       vss       vss   sky130_fd_pr__nfet_01v8      w=5.05  l=0.15  ad=1.4645  as=1.4645  pd=10.68   ps=10.68   $ unit switch, on-resistance well under 1/(w C)
-XCb23n     r3n       x23n      sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18   $ unit 2
-XMb23n     x23n      sw2       vss       vss   sky130_fd_pr__nfet_01v8      w=5.05  l=0.15  ad=1.4645  as=1.4645  pd=10.68   ps=10.68   $ unit switch, on-resistance well under 1/(w C)
-XCb31p     r1p       x31p      sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97   $ unit 3
-XMb31p     x31p      sw3       vss       vss   sky130_fd_pr__nfet_01v8      w=4.42  l=0.15  ad=1.2818  as=1.2818  pd=9.42    ps=9.42    $ unit switch, on-resistance well under 1/(w C)
-XCb31n     r1n       x31n      sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97   $ unit 3
-XMb31n     x31n      sw3       vss       vss   sky130_fd_pr__nfet_01v8      w=4.42  l=0.15  ad=1.2818  as=1.2818  pd=9.42    ps=9.42    $ unit switch, on-resistance well under 1/(w C)
-XCb32p     r2p       x32p      sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97   $ unit 3
-XMb32p     x32p      sw3       vss       vss   sky130_fd_pr__nfet_01v8      w=4.42  l=0.15  ad=1.2818  as=1.2818  pd=9.42    ps=9.42    $ unit switch, on-resistance well under 1/(w C)
-XCb32n     r2n       x32n      sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97   $ unit 3
-XMb32n     x32n      sw3       vss       vss   sky130_fd_pr__nfet_01v8      w=4.42  l=0.15  ad=1.2818  as=1.2818  pd=9.42    ps=9.42    $ unit switch, on-resistance well under 1/(w C)
-XCb33p     r3p       x33p      sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97   $ unit 3
-XMb33p     x33p      sw3       vss       vss   sky130_fd_pr__nfet_01v8      w=4.42  l=0.15  ad=1.2818  as=1.2818  pd=9.42    ps=9.42    $ unit switch, on-resistance well under 1/(w C)
-XCb33n     r3n       x33n      sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97   $ unit 3
-XMb33n     x33n      sw3       vss       vss   sky130_fd_pr__nfet_01v8      w=4.42  l=0.15  ad=1.2818  as=1.2818  pd=9.42    ps=9.42    $ unit switch, on-resistance well under 1/(w C)
-XCb41p     r1p       x41p      sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77   $ unit 4
-XMb41p     x41p      sw4       vss       vss   sky130_fd_pr__nfet_01v8      w=3.85  l=0.15  ad=1.1165  as=1.1165  pd=8.28    ps=8.28    $ unit switch, on-resistance well under 1/(w C)
-XCb41n     r1n       x41n      sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77   $ unit 4
-XMb41n     x41n      sw4       vss       vss   sky130_fd_pr__nfet_01v8      w=3.85  l=0.15  ad=1.1165  as=1.1165  pd=8.28    ps=8.28    $ unit switch, on-resistance well under 1/(w C)
-XCb42p     r2p       x42p      sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77   $ unit 4
-XMb42p     x42p      sw4       vss       vss   sky130_fd_pr__nfet_01v8      w=3.85  l=0.15  ad=1.1165  as=1.1165  pd=8.28    ps=8.28    $ unit switch, on-resistance well under 1/(w C)
-XCb42n     r2n       x42n      sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77   $ unit 4
-XMb42n     x42n      sw4       vss       vss   sky130_fd_pr__nfet_01v8      w=3.85  l=0.15  ad=1.1165  as=1.1165  pd=8.28    ps=8.28    $ unit switch, on-resistance well under 1/(w C)
-XCb43p     r3p       x43p      sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77   $ unit 4
-XMb43p     x43p      sw4       vss       vss   sky130_fd_pr__nfet_01v8      w=3.85  l=0.15  ad=1.1165  as=1.1165  pd=8.28    ps=8.28    $ unit switch, on-resistance well under 1/(w C)
-XCb43n     r3n       x43n      sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77   $ unit 4
-XMb43n     x43n      sw4       vss       vss   sky130_fd_pr__nfet_01v8      w=3.85  l=0.15  ad=1.1165  as=1.1165  pd=8.28    ps=8.28    $ unit switch, on-resistance well under 1/(w C)
-XCb51p     r1p       x51p      sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59   $ unit 5
-XMb51p     x51p      sw5       vss       vss   sky130_fd_pr__nfet_01v8      w=3.35  l=0.15  ad=0.9715  as=0.9715  pd=7.28    ps=7.28    $ unit switch, on-resistance well under 1/(w C)
-XCb51n     r1n       x51n      sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59   $ unit 5
-XMb51n     x51n      sw5       vss       vss   sky130_fd_pr__nfet_01v8      w=3.35  l=0.15  ad=0.9715  as=0.9715  pd=7.28    ps=7.28    $ unit switch, on-resistance well under 1/(w C)
-XCb52p     r2p       x52p      sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59   $ unit 5
-XMb52p     x52p      sw5       vss       vss   sky130_fd_pr__nfet_01v8      w=3.35  l=0.15  ad=0.9715  as=0.9715  pd=7.28    ps=7.28    $ unit switch, on-resistance well under 1/(w C)
-XCb52n     r2n       x52n      sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59   $ unit 5
-XMb52n     x52n      sw5       vss       vss   sky130_fd_pr__nfet_01v8      w=3.35  l=0.15  ad=0.9715  as=0.9715  pd=7.28    ps=7.28    $ unit switch, on-resistance well under 1/(w C)
-XCb53p     r3p       x53p      sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59   $ unit 5
-XMb53p     x53p      sw5       vss       vss   sky130_fd_pr__nfet_01v8      w=3.35  l=0.15  ad=0.9715  as=0.9715  pd=7.28    ps=7.28    $ unit switch, on-resistance well under 1/(w C)
-XCb53n     r3n       x53n      sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59   $ unit 5
-XMb53n     x53n      sw5       vss       vss   sky130_fd_pr__nfet_01v8      w=3.35  l=0.15  ad=0.9715  as=0.9715  pd=7.28    ps=7.28    $ unit switch, on-resistance well under 1/(w C)
-XCb61p     r1p       x61p      sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42   $ unit 6
-XMb61p     x61p      sw6       vss       vss   sky130_fd_pr__nfet_01v8      w=2.92  l=0.15  ad=0.8468  as=0.8468  pd=6.42    ps=6.42    $ unit switch, on-resistance well under 1/(w C)
-XCb61n     r1n       x61n      sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42   $ unit 6
-XMb61n     x61n      sw6       vss       vss   sky130_fd_pr__nfet_01v8      w=2.92  l=0.15  ad=0.8468  as=0.8468  pd=6.42    ps=6.42    $ unit switch, on-resistance well under 1/(w C)
-XCb62p     r2p       x62p      sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42   $ unit 6
-XMb62p     x62p      sw6       vss       vss   sky130_fd_pr__nfet_01v8      w=2.92  l=0.15  ad=0.8468  as=0.8468  pd=6.42    ps=6.42    $ unit switch, on-resistance well under 1/(w C)
-XCb62n     r2n       x62n      sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42   $ unit 6
-XMb62n     x62n      sw6       vss       vss   sky130_fd_pr__nfet_01v8      w=2.92  l=0.15  ad=0.8468  as=0.8468  pd=6.42    ps=6.42    $ unit switch, on-resistance well under 1/(w C)
-XCb63p     r3p       x63p      sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42   $ unit 6
-XMb63p     x63p      sw6       vss       vss   sky130_fd_pr__nfet_01v8      w=2.92  l=0.15  ad=0.8468  as=0.8468  pd=6.42    ps=6.42    $ unit switch, on-resistance well under 1/(w C)
-XCb63n     r3n       x63n      sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42   $ unit 6
-XMb63n     x63n      sw6       vss       vss   sky130_fd_pr__nfet_01v8      w=2.92  l=0.15  ad=0.8468  as=0.8468  pd=6.42    ps=6.42    $ unit switch, on-resistance well under 1/(w C)
-XCb71p     r1p       x71p      sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26   $ unit 7
-XMb71p     x71p      sw7       vss       vss   sky130_fd_pr__nfet_01v8      w=2.55  l=0.15  ad=0.7395  as=0.7395  pd=5.68    ps=5.68    $ unit switch, on-resistance well under 1/(w C)
-XCb71n     r1n       x71n      sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26   $ unit 7
-XMb71n     x71n      sw7       vss       vss   sky130_fd_pr__nfet_01v8      w=2.55  l=0.15  ad=0.7395  as=0.7395  pd=5.68    ps=5.68    $ unit switch, on-resistance well under 1/(w C)
-XCb72p     r2p       x72p      sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26   $ unit 7
-XMb72p     x72p      sw7       vss       vss   sky130_fd_pr__nfet_01v8      w=2.55  l=0.15  ad=0.7395  as=0.7395  pd=5.68    ps=5.68    $ unit switch, on-resistance well under 1/(w C)
-XCb72n     r2n       x72n      sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26   $ unit 7
-XMb72n     x72n      sw7       vss       vss   sky130_fd_pr__nfet_01v8      w=2.55  l=0.15  ad=0.7395  as=0.7395  pd=5.68    ps=5.68    $ unit switch, on-resistance well under 1/(w C)
-XCb73p     r3p       x73p      sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26   $ unit 7
-XMb73p     x73p      sw7       vss       vss   sky130_fd_pr__nfet_01v8      w=2.55  l=0.15  ad=0.7395  as=0.7395  pd=5.68    ps=5.68    $ unit switch, on-resistance well under 1/(w C)
-XCb73n     r3n       x73n      sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26   $ unit 7
-XMb73n     x73n      sw7       vss       vss   sky130_fd_pr__nfet_01v8      w=2.55  l=0.15  ad=0.7395  as=0.7395  pd=5.68    ps=5.68    $ unit switch, on-resistance well under 1/(w C)
-XCf1p      r1p       vss       sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94   $ fixed load, top band
-XCf1n      r1n       vss       sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94   $ fixed load, top band
-XCf2p      r2p       vss       sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94   $ fixed load, top band
-XCf2n      r2n       vss       sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94   $ fixed load, top band
-XCf3p      r3p       vss       sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94   $ fixed load, top band
-XCf3n      r3n       vss       sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94   $ fixed load, top band
+* Unit k is switched in while band < k. Units are sized for equal steps of
+* about 17%, with 0.08 um of switch a femtofarad to keep the open units light.
+XCb11p     r1p       x11p      sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9   $ unit 1
+XMb11p     x11p      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=2.91  l=0.15  ad=0.8439  as=0.8439  pd=6.4     ps=6.4     $ unit switch, on-resistance well under 1/(w C)
+XCb11n     r1n       x11n      sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9   $ unit 1
+XMb11n     x11n      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=2.91  l=0.15  ad=0.8439  as=0.8439  pd=6.4     ps=6.4     $ unit switch, on-resistance well under 1/(w C)
+XCb12p     r2p       x12p      sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9   $ unit 1
+XMb12p     x12p      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=2.91  l=0.15  ad=0.8439  as=0.8439  pd=6.4     ps=6.4     $ unit switch, on-resistance well under 1/(w C)
+XCb12n     r2n       x12n      sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9   $ unit 1
+XMb12n     x12n      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=2.91  l=0.15  ad=0.8439  as=0.8439  pd=6.4     ps=6.4     $ unit switch, on-resistance well under 1/(w C)
+XCb13p     r3p       x13p      sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9   $ unit 1
+XMb13p     x13p      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=2.91  l=0.15  ad=0.8439  as=0.8439  pd=6.4     ps=6.4     $ unit switch, on-resistance well under 1/(w C)
+XCb13n     r3n       x13n      sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9   $ unit 1
+XMb13n     x13n      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=2.91  l=0.15  ad=0.8439  as=0.8439  pd=6.4     ps=6.4     $ unit switch, on-resistance well under 1/(w C)
+XCb21p     r1p       x21p      sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66   $ unit 2
+XMb21p     x21p      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=2.58  l=0.15  ad=0.7482  as=0.7482  pd=5.74    ps=5.74    $ unit switch, on-resistance well under 1/(w C)
+XCb21n     r1n       x21n      sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66   $ unit 2
+XMb21n     x21n      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=2.58  l=0.15  ad=0.7482  as=0.7482  pd=5.74    ps=5.74    $ unit switch, on-resistance well under 1/(w C)
+XCb22p     r2p       x22p      sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66   $ unit 2
+XMb22p     x22p      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=2.58  l=0.15  ad=0.7482  as=0.7482  pd=5.74    ps=5.74    $ unit switch, on-resistance well under 1/(w C)
+XCb22n     r2n       x22n      sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66   $ unit 2
+XMb22n     x22n      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=2.58  l=0.15  ad=0.7482  as=0.7482  pd=5.74    ps=5.74    $ unit switch, on-resistance well under 1/(w C)
+XCb23p     r3p       x23p      sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66   $ unit 2
+XMb23p     x23p      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=2.58  l=0.15  ad=0.7482  as=0.7482  pd=5.74    ps=5.74    $ unit switch, on-resistance well under 1/(w C)
+XCb23n     r3n       x23n      sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66   $ unit 2
+XMb23n     x23n      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=2.58  l=0.15  ad=0.7482  as=0.7482  pd=5.74    ps=5.74    $ unit switch, on-resistance well under 1/(w C)
+XCb31p     r1p       x31p      sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42   $ unit 3
+XMb31p     x31p      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=2.29  l=0.15  ad=0.6641  as=0.6641  pd=5.16    ps=5.16    $ unit switch, on-resistance well under 1/(w C)
+XCb31n     r1n       x31n      sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42   $ unit 3
+XMb31n     x31n      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=2.29  l=0.15  ad=0.6641  as=0.6641  pd=5.16    ps=5.16    $ unit switch, on-resistance well under 1/(w C)
+XCb32p     r2p       x32p      sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42   $ unit 3
+XMb32p     x32p      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=2.29  l=0.15  ad=0.6641  as=0.6641  pd=5.16    ps=5.16    $ unit switch, on-resistance well under 1/(w C)
+XCb32n     r2n       x32n      sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42   $ unit 3
+XMb32n     x32n      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=2.29  l=0.15  ad=0.6641  as=0.6641  pd=5.16    ps=5.16    $ unit switch, on-resistance well under 1/(w C)
+XCb33p     r3p       x33p      sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42   $ unit 3
+XMb33p     x33p      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=2.29  l=0.15  ad=0.6641  as=0.6641  pd=5.16    ps=5.16    $ unit switch, on-resistance well under 1/(w C)
+XCb33n     r3n       x33n      sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42   $ unit 3
+XMb33n     x33n      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=2.29  l=0.15  ad=0.6641  as=0.6641  pd=5.16    ps=5.16    $ unit switch, on-resistance well under 1/(w C)
+XCb41p     r1p       x41p      sky130_fd_pr__cap_mim_m3_1 w=3.19 l=3.19   $ unit 4
+XMb41p     x41p      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=2.02  l=0.15  ad=0.5858  as=0.5858  pd=4.62    ps=4.62    $ unit switch, on-resistance well under 1/(w C)
+XCb41n     r1n       x41n      sky130_fd_pr__cap_mim_m3_1 w=3.19 l=3.19   $ unit 4
+XMb41n     x41n      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=2.02  l=0.15  ad=0.5858  as=0.5858  pd=4.62    ps=4.62    $ unit switch, on-resistance well under 1/(w C)
+XCb42p     r2p       x42p      sky130_fd_pr__cap_mim_m3_1 w=3.19 l=3.19   $ unit 4
+XMb42p     x42p      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=2.02  l=0.15  ad=0.5858  as=0.5858  pd=4.62    ps=4.62    $ unit switch, on-resistance well under 1/(w C)
+XCb42n     r2n       x42n      sky130_fd_pr__cap_mim_m3_1 w=3.19 l=3.19   $ unit 4
+XMb42n     x42n      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=2.02  l=0.15  ad=0.5858  as=0.5858  pd=4.62    ps=4.62    $ unit switch, on-resistance well under 1/(w C)
+XCb43p     r3p       x43p      sky130_fd_pr__cap_mim_m3_1 w=3.19 l=3.19   $ unit 4
+XMb43p     x43p      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=2.02  l=0.15  ad=0.5858  as=0.5858  pd=4.62    ps=4.62    $ unit switch, on-resistance well under 1/(w C)
+XCb43n     r3n       x43n      sky130_fd_pr__cap_mim_m3_1 w=3.19 l=3.19   $ unit 4
+XMb43n     x43n      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=2.02  l=0.15  ad=0.5858  as=0.5858  pd=4.62    ps=4.62    $ unit switch, on-resistance well under 1/(w C)
+XCb51p     r1p       x51p      sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97   $ unit 5
+XMb51p     x51p      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=1.78  l=0.15  ad=0.5162  as=0.5162  pd=4.14    ps=4.14    $ unit switch, on-resistance well under 1/(w C)
+XCb51n     r1n       x51n      sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97   $ unit 5
+XMb51n     x51n      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=1.78  l=0.15  ad=0.5162  as=0.5162  pd=4.14    ps=4.14    $ unit switch, on-resistance well under 1/(w C)
+XCb52p     r2p       x52p      sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97   $ unit 5
+XMb52p     x52p      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=1.78  l=0.15  ad=0.5162  as=0.5162  pd=4.14    ps=4.14    $ unit switch, on-resistance well under 1/(w C)
+XCb52n     r2n       x52n      sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97   $ unit 5
+XMb52n     x52n      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=1.78  l=0.15  ad=0.5162  as=0.5162  pd=4.14    ps=4.14    $ unit switch, on-resistance well under 1/(w C)
+XCb53p     r3p       x53p      sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97   $ unit 5
+XMb53p     x53p      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=1.78  l=0.15  ad=0.5162  as=0.5162  pd=4.14    ps=4.14    $ unit switch, on-resistance well under 1/(w C)
+XCb53n     r3n       x53n      sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97   $ unit 5
+XMb53n     x53n      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=1.78  l=0.15  ad=0.5162  as=0.5162  pd=4.14    ps=4.14    $ unit switch, on-resistance well under 1/(w C)
+XCb61p     r1p       x61p      sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76   $ unit 6
+XMb61p     x61p      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=1.56  l=0.15  ad=0.4524  as=0.4524  pd=3.7     ps=3.7     $ unit switch, on-resistance well under 1/(w C)
+XCb61n     r1n       x61n      sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76   $ unit 6
+XMb61n     x61n      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=1.56  l=0.15  ad=0.4524  as=0.4524  pd=3.7     ps=3.7     $ unit switch, on-resistance well under 1/(w C)
+XCb62p     r2p       x62p      sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76   $ unit 6
+XMb62p     x62p      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=1.56  l=0.15  ad=0.4524  as=0.4524  pd=3.7     ps=3.7     $ unit switch, on-resistance well under 1/(w C)
+XCb62n     r2n       x62n      sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76   $ unit 6
+XMb62n     x62n      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=1.56  l=0.15  ad=0.4524  as=0.4524  pd=3.7     ps=3.7     $ unit switch, on-resistance well under 1/(w C)
+XCb63p     r3p       x63p      sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76   $ unit 6
+XMb63p     x63p      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=1.56  l=0.15  ad=0.4524  as=0.4524  pd=3.7     ps=3.7     $ unit switch, on-resistance well under 1/(w C)
+XCb63n     r3n       x63n      sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76   $ unit 6
+XMb63n     x63n      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=1.56  l=0.15  ad=0.4524  as=0.4524  pd=3.7     ps=3.7     $ unit switch, on-resistance well under 1/(w C)
+XCb71p     r1p       x71p      sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56   $ unit 7
+XMb71p     x71p      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=1.36  l=0.15  ad=0.3944  as=0.3944  pd=3.3     ps=3.3     $ unit switch, on-resistance well under 1/(w C)
+XCb71n     r1n       x71n      sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56   $ unit 7
+XMb71n     x71n      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=1.36  l=0.15  ad=0.3944  as=0.3944  pd=3.3     ps=3.3     $ unit switch, on-resistance well under 1/(w C)
+XCb72p     r2p       x72p      sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56   $ unit 7
+XMb72p     x72p      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=1.36  l=0.15  ad=0.3944  as=0.3944  pd=3.3     ps=3.3     $ unit switch, on-resistance well under 1/(w C)
+XCb72n     r2n       x72n      sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56   $ unit 7
+XMb72n     x72n      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=1.36  l=0.15  ad=0.3944  as=0.3944  pd=3.3     ps=3.3     $ unit switch, on-resistance well under 1/(w C)
+XCb73p     r3p       x73p      sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56   $ unit 7
+XMb73p     x73p      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=1.36  l=0.15  ad=0.3944  as=0.3944  pd=3.3     ps=3.3     $ unit switch, on-resistance well under 1/(w C)
+XCb73n     r3n       x73n      sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56   $ unit 7
+XMb73n     x73n      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=1.36  l=0.15  ad=0.3944  as=0.3944  pd=3.3     ps=3.3     $ unit switch, on-resistance well under 1/(w C)
+XCf1p      r1p       vss       sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26   $ fixed load, top band
+XCf1n      r1n       vss       sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26   $ fixed load, top band
+XCf2p      r2p       vss       sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26   $ fixed load, top band
+XCf2n      r2n       vss       sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26   $ fixed load, top band
+XCf3p      r3p       vss       sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26   $ fixed load, top band
+XCf3n      r3n       vss       sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26   $ fixed load, top band
 
 * ----------------------------------------------------------------------------
 * Output buffer
@@ -272,7 +291,7 @@ XMod_p     bo1       r3p       btail     vss   sky130_fd_pr__nfet_01v8      w=2 
 XMod_n     bo        r3n       btail     vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ buffer pair
 XMoml      bo1       bo1       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ mirror load diode
 XMomo      bo        bo1       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ mirror load
-XMobt      btail     vbn       vss       vss   sky130_fd_pr__nfet_01v8      w=12    l=1     ad=3.48    as=3.48    pd=24.58   ps=24.58   $ buffer tail, 1.0 x the reference
+XMobt      btail     vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=16    l=0.5   ad=4.64    as=4.64    pd=32.58   ps=32.58   $ buffer tail, 1.0 x the reference
 XMob1p     bi1       bo        vdd       vdd   sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ first inverter
 XMob1n     bi1       bo        vss       vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58    $ first inverter
 XMna_p0    bi2       bi1       vdd       vdd   sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ clock gate nand
@@ -283,3 +302,4 @@ XMob3p     clk       bi2       vdd       vdd   sky130_fd_pr__pfet_01v8      w=3 
 XMob3n     clk       bi2       vss       vss   sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58    ps=3.58    $ drives the divider clock and wire
 
 .ends vco
+

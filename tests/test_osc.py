@@ -1,0 +1,194 @@
+# ----------------------------------------------------------------------------
+# test_osc.py    short tests of the oscillator bench's figures
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "bench"))
+
+import osc  # noqa: E402
+
+VDD = 1.8
+LEVELS = [osc.VL * VDD, osc.VMID * VDD, osc.VH * VDD]
+
+
+# ----------------------------------------------------------------------------
+# half range and alpha
+# ----------------------------------------------------------------------------
+
+def test_half_range_takes_the_lower_side():
+    assert osc.half_range([90e6, 100e6, 115e6]) == pytest.approx(0.10)
+    assert osc.half_range([85e6, 100e6, 108e6]) == pytest.approx(0.08)
+
+
+def test_half_range_ignores_gate_levels():
+    assert osc.half_range([90e6, 100e6, 115e6, 1e6, 2e6]) == pytest.approx(0.10)
+
+
+def test_half_range_refuses_a_falling_curve():
+    with pytest.raises(ValueError):
+        osc.half_range([115e6, 100e6, 90e6])
+
+
+def test_alpha_of_a_power_law():
+    tail, more = 200e-6, 212e-6
+    freq, faster = 1e9, 1e9 * (more / tail) ** 0.6
+    assert osc.alpha(freq, faster, tail, more) == pytest.approx(0.6, rel=1e-9)
+    assert osc.alpha(faster, freq, more, tail) == pytest.approx(0.6, rel=1e-9)
+
+
+def test_alpha_refuses_bad_currents():
+    with pytest.raises(ValueError):
+        osc.alpha(1e9, 1.01e9, 200e-6, 200e-6)
+    with pytest.raises(ValueError):
+        osc.alpha(1e9, 1.01e9, -200e-6, 210e-6)
+
+
+# ----------------------------------------------------------------------------
+# gain at 800 MHz
+# ----------------------------------------------------------------------------
+
+def test_gains_at_scale_the_slope_to_the_target():
+    slope = 500e6                                   # Hz/V, straight band
+    start = 700e6
+    freqs = [start + slope * (level - LEVELS[0]) for level in LEVELS]
+    far = [2e9, 2.1e9, 2.2e9]
+    gains = osc.gains_at(800e6, LEVELS, {3: freqs, 7: far})
+    assert list(gains) == [3]
+    for level, freq, gain in zip(LEVELS, freqs, gains[3]):
+        assert gain == pytest.approx(800e6 * slope / freq, rel=1e-6)
+    assert gains[3][0] > gains[3][2]
+
+
+def test_gains_at_fail_when_no_band_reaches_the_target():
+    with pytest.raises(osc.BenchError):
+        osc.gains_at(800e6, LEVELS, {0: [500e6, 550e6, 600e6]})
+
+
+def test_nearest_band_prefers_the_centre():
+    curves = {2: [700e6, 760e6, 810e6], 3: [750e6, 800e6, 850e6]}
+    band, voltage = osc.nearest_band(800e6, LEVELS, curves)
+    assert band == 3
+    assert voltage == pytest.approx(LEVELS[1])
+    curves = {2: [750e6, 800e6, 850e6], 3: [790e6, 860e6, 930e6]}
+    assert osc.nearest_band(800e6, LEVELS, curves)[0] == 2
+
+
+# ----------------------------------------------------------------------------
+# spread over the points
+# ----------------------------------------------------------------------------
+
+def band_log(path, centres):
+    with open(path, "w") as handle:
+        for band, mid in enumerate(centres):
+            handle.write(f"band {band}: {0.9 * mid:.1f} / {mid:.1f} / {1.1 * mid:.1f} MHz at VL / VMID / VH\n")
+        handle.write("fmin_mhz = 1.0\n")
+
+
+def test_spread_is_largest_over_smallest(tmp_path):
+    slow = [300.0 * 1.18 ** band for band in range(osc.BANDS)]
+    fast = [750.0 * 1.18 ** band for band in range(osc.BANDS)]
+    typical = [500.0 * 1.18 ** band for band in range(osc.BANDS)]
+    paths = []
+    for name, centres in (("a", fast), ("b", slow), ("c", typical)):
+        band_log(tmp_path / name, centres)
+        paths.append(str(tmp_path / name))
+    spreads = osc.spread(paths)
+    assert spreads[0] == pytest.approx(2.5, rel=1e-3)
+    assert osc.spread(paths[::-1])[7] == pytest.approx(2.5, rel=1e-3)
+
+
+def test_spread_fails_on_a_missing_band(tmp_path):
+    band_log(tmp_path / "a", [500.0] * osc.BANDS)
+    band_log(tmp_path / "b", [600.0] * (osc.BANDS - 1))
+    with pytest.raises(osc.BenchError):
+        osc.spread([str(tmp_path / "a"), str(tmp_path / "b")])
+    with pytest.raises(osc.BenchError):
+        osc.spread([str(tmp_path / "a")])
+
+
+# ----------------------------------------------------------------------------
+# band step map
+# ----------------------------------------------------------------------------
+
+def test_step_time_of_a_linear_map():
+    ramp = 10e-6
+    t = np.linspace(0, 20e-6, 2001)
+    gate = np.clip(VDD * (1 - (t - 2e-6) / ramp), 0, VDD)
+    low, high = 600e6, 700e6
+
+    def freq(level):
+        return high + (low - high) * level / VDD
+    curve = [0, freq(VDD), 0] + [freq(level * VDD) for level in osc.GATE_LEVELS]
+    assert osc.step_time(t, gate, VDD, curve, high) == pytest.approx(0.8 * ramp, rel=1e-3)
+
+
+def test_step_time_needs_the_gate_levels():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(osc.BenchError):
+        osc.step_time(t, np.linspace(VDD, 0, 11), VDD, [1, 2, 3], 4)
+
+
+# ----------------------------------------------------------------------------
+# ring deck and readings
+# ----------------------------------------------------------------------------
+
+def test_every_level_is_a_transient_of_its_own():
+    runs = [osc.Run(3, LEVELS), osc.Run(0, [LEVELS[1]], gate=(1, [0.9, 0.7])),
+            osc.Run(5, [LEVELS[2]], inject=osc.INJECT)]
+    deck = osc.ring_deck("header.spice", "cells.spice", runs, VDD, "data_")
+    assert deck.count("\ntran ") == 7
+    assert deck.count("wrdata data_") == 7
+    for level in LEVELS:
+        assert f"alter @vctrl[dc] = {level:.6g}" in deck
+    assert "alter @vgate1[dc] = 0.7" in deck
+    assert f"alter @iinject[dc] = {osc.INJECT:.6g}" in deck
+
+
+def test_a_longer_run_keeps_its_window():
+    item = osc.Run(7, [1.0], top=1e9)
+    other = item.longer(3)
+    assert other.stop == pytest.approx(3 * item.stop)
+    assert other.window == pytest.approx(item.window)
+    assert other.step == pytest.approx(item.step)
+
+
+def write_point(path, item, freq, drain=0.35, vdsat=0.15, tail=2e-4):
+    t = np.arange(0, item.stop * 1.0001, 1 / (80 * freq))
+    clk = VDD / 2 * (1 + np.sin(2 * np.pi * freq * t))
+    names = ["time", "v(clk)", "v(xvco.tail1)", f"@m.{osc.TAIL}[id]", f"@m.{osc.TAIL}[vdsat]"]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for time, value in zip(t, clk):
+            handle.write(f"{time:.9e} {value:.6e} {drain} {tail} {vdsat}\n")
+
+
+def test_read_point_gives_frequency_current_and_headroom(tmp_path):
+    item = osc.Run(7, [0.9], top=1e9)
+    path = tmp_path / "point.dat"
+    write_point(path, item, 1.3e9)
+    reading = osc.read_point(str(path), item, VDD, "test")
+    assert reading.freq == pytest.approx(1.3e9, rel=1e-4)
+    assert reading.tail_amps == pytest.approx(2e-4)
+    assert reading.headroom == pytest.approx(0.20)
+    assert reading.steps == pytest.approx(80, rel=0.05)
+
+
+def test_read_point_refuses_a_short_transient(tmp_path):
+    item = osc.Run(7, [0.9], top=1e9)
+    path = tmp_path / "point.dat"
+    write_point(path, osc.Run(7, [0.9], top=2e9), 1.3e9)
+    with pytest.raises(osc.BenchError):
+        osc.read_point(str(path), item, VDD, "test")
+
+
+def test_read_point_refuses_a_missing_column(tmp_path):
+    path = tmp_path / "point.dat"
+    path.write_text("time v(clk)\n0 0\n1e-9 1\n")
+    with pytest.raises(ValueError):
+        osc.read_point(str(path), osc.Run(7, [0.9]), VDD, "test")
