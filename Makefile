@@ -10,7 +10,7 @@ CORNER  ?= tt
 
 export PDK_ROOT
 
-.PHONY: all netlists test check signoff sim loop-full plots clean
+.PHONY: all netlists test check signoff sim loop-full osc-settle osc-spread front-points crossings plots clean
 
 all: netlists
 
@@ -48,6 +48,25 @@ sim:
 loop-full:
 	@mkdir -p build
 	signoff sim signoff/stillock.toml loopfull --corner $(CORNER) 2>&1 | tee build/loopfull-$(CORNER).txt
+
+# Oscillator readings against runs three times as long at ss, about 15 CPU minutes a temperature
+osc-settle:
+	@mkdir -p build
+	signoff sim signoff/stillock.toml oscsettle --corner ss 2>&1 | tee build/oscsettle-ss.txt
+
+# Spread of each band's centre over the nine points of the last sign-off run
+osc-spread:
+	$(PYTHON) bench/osc.py --spread build/signoff/stillock/spec/osc/*_temp_*/command.log
+
+# PFD, comparator and dummy-node development benches at the nine points
+front-points:
+	$(PYTHON) bench/pfd_check.py --points build/pfd_points --jobs 2
+	$(PYTHON) bench/vwin_points.py build/vwin_points --jobs 2
+	$(PYTHON) bench/cp_track.py build/cp_track --jobs 2
+
+# Block benches at the crossings of the corners, results in doc/crossings.rst
+crossings:
+	$(PYTHON) bench/crossings.py --jobs 4 --write doc/crossings.rst
 
 # Datasheet plots from the last sign-off run
 plots:
