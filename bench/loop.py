@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kitcells  # noqa: E402
 import measure   # noqa: E402
+import model     # noqa: E402
 import osc       # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -24,13 +25,15 @@ N_DIV       = 16
 PERIOD      = 1 / F_REF
 REF_DELAY   = 5e-9      # first reference edge at the source
 RELEASE     = 1         # reference edge that releases the dividers
-SETTLE      = 100       # reference cycles of the settling run after enable
+SETTLE      = tuple(range(100, 401, 25))  # drift checks, reference cycles after enable
+DRIFT_LIMIT = 0.2e-12   # settled when the last cycles drift less, s a cycle
 SHORT       = 10        # reference cycles of the transistor run after enable
 WINDOW      = 10        # last cycles judged for lock
-START_LAG   = 1.8e-9    # feedback lag at the first paired edge of the settling run
+START_LAG   = 2.0e-9    # feedback lag at the first paired edge of the settling run
 STEP_FULL   = 5e-12     # largest step of the whole run, about 250 a ring cycle
 STEP_SHORT  = 20e-12    # largest step of the ten-cycle run, about 60 a ring cycle
 STEP_FIT    = 50e-12    # largest step with the fitted oscillator
+SETTLE_VECTORS = "v(ref) v(fb) v(vctrl) i(vdd)"
 REF_BUFFER  = "clkbuf_2"  # with the core's reference wire, a 0.2 ns edge at ss
 VCO_INPUT   = "30f"     # gate load of the ring's control input
 FIT_SPAN    = 0.03      # control voltage steps of the oscillator fit
@@ -81,6 +84,13 @@ quit
 """
 
 
+def paused_analysis(options, stop, step):
+    return f""".options {options}
+.tran 1p {stop} 0 {step}
+.end
+"""
+
+
 def controls(release, enable, band):
     """Preset codes tied through kit buffers, released controls from edges."""
     bits = [(band >> bit) & 1 for bit in range(3)]
@@ -126,8 +136,11 @@ cload clk_adc 0 0.5p
           "v(ref) v(fb) v(xcore.clk_vco) v(xcore.vctrl) v(div_rst) i(vdd)")}"""
 
 
-def fitted_deck(header, netlist, kit, coefficients, vctrl, stop, data):
-    """Front end on transistors, oscillator and dividers as a fitted phase model."""
+def fitted_deck(header, netlist, kit, coefficients, vctrl, stop, data, paused=False):
+    """Front end on transistors, oscillator and dividers as a fitted phase model.
+
+    A paused deck leaves the transient to a pipe session (Session).
+    """
     enable = REF_DELAY + PERIOD / 2
     c0, c1, c2 = coefficients
     phase0 = -((REF_DELAY + START_LAG) / PERIOD) % 1.0
@@ -160,7 +173,8 @@ xfb2    fb_mid 0 0 vbench vbench fb sky130_fd_sc_hd__inv_2
 
 .ic v(vctrl)={vctrl} v(xfront.vcp)={vctrl} v(xfront.xlf.nzero)={vctrl} v(phase)={phase0}
 
-{analysis("method=trap", stop, STEP_FIT, data, "v(ref) v(fb) v(vctrl) i(vdd)")}"""
+{paused_analysis("method=trap", stop, STEP_FIT) if paused else
+ analysis("method=trap", stop, STEP_FIT, data, SETTLE_VECTORS)}"""
 
 
 # ----------------------------------------------------------------------------
@@ -250,20 +264,172 @@ def fit_oscillator(header, netlist, workdir, band, vctrl, target):
     return (c0, c1, c2), root
 
 
-def settling_run(header, netlist, kit, workdir, coefficients, vctrl, vdd):
-    stop = REF_DELAY + (SETTLE + 1) * PERIOD
+class Session:
+    """ngspice in pipe mode, so that one transient can be paused and resumed."""
+
+    def __init__(self, deck_path, log_path):
+        self.log = open(log_path, "w")
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", deck_path], cwd=os.path.dirname(deck_path),
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+
+    def command(self, text):
+        """Send one command and return its output, up to a marker echoed after it."""
+        self.count += 1
+        marker = f"pipe_mark_{self.count}"
+        self.process.stdin.write(f"{text}\necho {marker}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise BenchError(f"ngspice ended during '{text}', see {self.log.name}")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        lowered = output.lower()
+        if any(hazard in lowered for hazard in ("timestep too small", "error", "no such command")):
+            self.close()
+            raise BenchError(f"ngspice failed during '{text}', see {self.log.name}")
+        return output
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait()
+        self.log.close()
+
+
+def settling_run(header, netlist, kit, workdir, coefficients, vctrl, vdd, rounds=SETTLE):
+    """One settling transient, paused at each count of rounds, that goes on
+    until the last WINDOW cycles drift less than DRIFT_LIMIT a cycle."""
+    end = REF_DELAY + (rounds[-1] + 1.5) * PERIOD
     data = os.path.join(workdir, "settle.data")
-    elapsed = simulate(os.path.join(workdir, "settle.sp"),
-                       fitted_deck(header, netlist, kit, coefficients, vctrl, stop, data),
-                       os.path.join(workdir, "settle.log"), data)
-    table = measure.read_table(data, ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)"])
-    figures, offsets = lock_figures(table, vdd, REF_DELAY + PERIOD / 2, "settling run")
+    deck = os.path.join(workdir, "settle.sp")
+    with open(deck, "w") as handle:
+        handle.write(fitted_deck(header, netlist, kit, coefficients, vctrl, end, data, paused=True))
+    start = time.time()
+    session = Session(deck, os.path.join(workdir, "settle.log"))
+    try:
+        for command in ("set num_threads=1", "set wr_singlescale", "set wr_vecnames"):
+            session.command(command)
+        for index, cycles in enumerate(rounds):
+            stop = REF_DELAY + (cycles + 1) * PERIOD
+            session.command("delete all")
+            session.command(f"stop when time > {stop:.6g}")
+            session.command("run" if index == 0 else "resume")
+            if os.path.exists(data):
+                os.remove(data)
+            session.command(f"wrdata {data} {SETTLE_VECTORS}")
+            table = measure.read_table(data, SETTLE_VECTORS.split())
+            if table["time"][-1] < stop:
+                raise BenchError(f"settling run stopped at {table['time'][-1] * 1e9:.1f} ns")
+            figures, offsets = lock_figures(table, vdd, REF_DELAY + PERIOD / 2, "settling run")
+            slope = drift(offsets)
+            if abs(slope) < DRIFT_LIMIT:
+                break
+    finally:
+        session.close()
+    elapsed = time.time() - start
+
     t = table["time"]
     settled = float(np.mean(table["v(vctrl)"][t > t[-1] - WINDOW * PERIOD]))
     edge = measure.crossings(t, table["v(ref)"], vdd / 2)[4]
     near = (t > edge - 0.5e-9) & (t < edge + 0.5e-9)
     figures["reference_edge_ps"] = measure.rise_time_10_90(t[near], table["v(ref)"][near]) * 1e12
-    return figures, offsets, settled, elapsed, stop
+    return figures, offsets, settled, elapsed, stop, cycles, slope
+
+
+def drift(offsets, window=WINDOW):
+    """Slope of the phase error over the last window cycles, s a cycle."""
+    offsets = np.asarray(offsets, dtype=float)
+    if len(offsets) < window or window < 2 or not np.all(np.isfinite(offsets)):
+        raise BenchError(f"drift needs {window} finite cycles, got {len(offsets)}")
+    return float(np.polyfit(np.arange(window), offsets[-window:], 1)[0])
+
+
+# ----------------------------------------------------------------------------
+# Model agreement
+# ----------------------------------------------------------------------------
+
+def settled_offset(offsets, window=WINDOW):
+    offsets = np.asarray(offsets, dtype=float)
+    if len(offsets) < window:
+        raise BenchError(f"{len(offsets)} cycles, {window} needed for a settled offset")
+    return float(np.mean(offsets[-window:]))
+
+
+def model_error_pct(reference, model_run, reference_settled, model_settled):
+    """Largest difference of two phase-error sequences, each less its settled
+    offset, over the cycles both hold, in percent of the reference's step."""
+    reference = np.asarray(reference, dtype=float)
+    model_run = np.asarray(model_run, dtype=float)
+    count = min(len(reference), len(model_run))
+    if count < 2:
+        raise BenchError(f"only {count} shared cycles to compare")
+    values = np.concatenate([reference[:count], model_run[:count],
+                             [reference_settled, model_settled]])
+    if not np.all(np.isfinite(values)):
+        raise BenchError("NaN in a phase-error sequence")
+    step = reference[0] - reference_settled
+    if step == 0:
+        raise BenchError("reference run starts at its settled offset")
+    difference = (reference[:count] - reference_settled) - (model_run[:count] - model_settled)
+    return float(100 * np.max(np.abs(difference)) / abs(step))
+
+
+def model_sequence(result, cycles):
+    """phase_ps_0 ... of a model step run, in s. A missing cycle raises."""
+    values = []
+    for index in range(cycles):
+        value = result.get(f"phase_ps_{index}")
+        if not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise BenchError(f"model step run has no phase_ps_{index}")
+        values.append(value * 1e-12)
+    return np.array(values)
+
+
+def model_parameters(header, netlist, workdir, vdd, temp, band, coefficients):
+    """Parameter file of the model at this corner's temperature.
+
+    Every record comes from the model bench's own runs at this temperature,
+    except the record of the locked band, which is the fitted oscillator's
+    curve that the settling run used.
+    """
+    kit = kitcells.extract(model.KIT_CELLS, os.path.join(workdir, "model_kit.spice"))
+    folder = os.path.join(workdir, "model_blocks")
+    _, figures, curves, steps = model.measure_temperature(header, netlist, kit, folder, vdd, temp,
+                                                          leak=True)
+    c0, c1, c2 = coefficients
+    levels = [fraction * vdd for _, fraction in model.LEVELS]
+    bands = {(code, temp): freqs for code, freqs in curves.items()}
+    bands[(band, temp)] = [c0 + c1 * level + c2 * level * level for level in levels]
+    lines = model.parameter_lines(vdd, {temp: figures}, bands, model.worst_leak(figures["pump"]),
+                                  {temp: steps})
+    return model.write_parameters(os.path.join(workdir, "loop.params"), lines), figures
+
+
+def model_step(params, workdir, tag, band, vctrl, start, cycles):
+    options = {"band": band, "vctrl_v": round(vctrl, 6), "phase_ps": round(start * 1e12, 3),
+               "cycles": cycles}
+    result = model.scenario(params, "step", options, workdir, ["vctrl_end_v"])
+    return model_sequence(result, cycles)
+
+
+def model_agreement(params, workdir, tag, band, vctrl, reference, reference_settled):
+    """model_error_pct of a transistor sequence, and the model's own sequence.
+
+    The model runs to the settling run's longest count, so that its settled
+    offset is read from a settled tail.
+    """
+    cycles = max(SETTLE[-1], len(reference))
+    sequence = model_step(params, workdir, tag, band, vctrl, reference[0], cycles)
+    return model_error_pct(reference, sequence, reference_settled, settled_offset(sequence)), sequence
 
 
 def transistor_run(header, netlist, kit, workdir, band, vctrl, vdd, cycles, tag, step):
@@ -344,11 +510,14 @@ def main():
         return 0
 
     # Settling run: front end on transistors, fitted oscillator and dividers
-    figures, offsets, settled, elapsed, stop = settling_run(header, netlist, kit, workdir,
-                                                            coefficients, vctrl, vdd)
+    figures, offsets, settled, elapsed, stop, cycles, slope = settling_run(
+        header, netlist, kit, workdir, coefficients, vctrl, vdd)
     print(f"run settle: pfd, cp, lf, bias and vwin on transistors, oscillator and dividers "
           f"fitted to the oscillator bench at {corner}, schematic netlists, "
           f"{stop * 1e9:.0f} ns in {elapsed:.0f} s")
+    print(f"settle ran {cycles} reference cycles, drift over the last {WINDOW} "
+          f"{slope * 1e12:.3f} ps a cycle against {DRIFT_LIMIT * 1e12:.1f}"
+          + ("" if abs(slope) < DRIFT_LIMIT else ", still drifting at the last round"))
     for name in ("start_error_ps", "lock_wander_ps", "static_phase_error_ps"):
         print(f"{name} = {figures[name]:.2f}")
     print("settle phase error by cycle (ps): " + " ".join(f"{x * 1e12:.0f}" for x in offsets))
@@ -368,12 +537,32 @@ def main():
     print(f"power_mw = {run['power_mw']:.3f}")
     print("short phase error by cycle (ps): " + " ".join(f"{x * 1e12:.0f}" for x in run["offsets"]))
     print(f"short vctrl moved: {run['moved'] * 1e3:.2f} mV")
+
+    # Model against both runs, from the same band, control voltage and start
+    temp = int(round(float(os.environ.get("SIGNOFF_TEMP", "27"))))
+    params, blocks = model_parameters(header, netlist, workdir, vdd, temp, band, coefficients)
+    print(f"model parameters at {temp:g} C: Icp {model.pump_mean(blocks['pump']['VMID']) * 1e6:.2f} uA, "
+          f"R1 {blocks['filter']['r1'] / 1e3:.3f} kohm, band {band} from the fitted oscillator, "
+          f"{params}")
+    settle_settled = settled_offset(offsets)
+    runs = (("settle", offsets, vctrl, settle_settled),
+            ("short", run["offsets"], settled, settle_settled))
+    for tag, reference, start_vctrl, reference_settled in runs:
+        error, sequence = model_agreement(params, workdir, tag, band, start_vctrl, reference,
+                                          reference_settled)
+        shared = min(len(reference), len(sequence))
+        print(f"model against run {tag}: {shared} cycles from {reference[0] * 1e12:.0f} ps at "
+              f"{start_vctrl:.4f} V, settled offsets {reference_settled * 1e12:.1f} ps "
+              f"(transistors) and {settled_offset(sequence) * 1e12:.1f} ps (model)")
+        print(f"{tag} model phase error by cycle (ps): "
+              + " ".join(f"{x * 1e12:.0f}" for x in sequence[:shared]))
+        print(f"model_error_pct = {error:.2f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, osc.BenchError, ValueError) as error:
+    except (BenchError, model.BenchError, osc.BenchError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,6 +2,7 @@
 # test_loop.py    loop bench measurements on known signals
 # ----------------------------------------------------------------------------
 import os
+import shutil
 import sys
 
 import numpy as np
@@ -25,10 +26,10 @@ def clock(t, rising_edges, period, ramp=50e-12):
     return np.interp(t, times, levels)
 
 
-def table_with_offsets(offsets):
+def table_with_offsets(offsets, resolution=5e-12):
     """Reference and feedback clocks whose feedback lags by offsets[k] in cycle k."""
     period = loop.PERIOD
-    t = np.arange(0, (len(offsets) + 1) * period, 5e-12)
+    t = np.arange(0, (len(offsets) + 1) * period, resolution)
     ref_edges = [2e-9 + k * period for k in range(len(offsets))]
     fb_edges = [edge + offset for edge, offset in zip(ref_edges, offsets)]
     return {"time": t, "v(ref)": clock(t, ref_edges, period),
@@ -90,3 +91,257 @@ def test_fitted_deck_counts_phase_in_feedback_cycles():
     text = loop.fitted_deck("h", "n", "k", (1e8, 8e8, -1e8), 0.9, 1e-6, "d")
     assert f"/ {loop.N_DIV}" in text
     assert ".ic v(vctrl)=0.9" in text
+
+
+# ----------------------------------------------------------------------------
+# settling drift
+# ----------------------------------------------------------------------------
+
+def test_drift_known_slope_and_sign():
+    offsets = np.concatenate([np.linspace(2e-9, 50e-12, 40), 30e-12 - 0.5e-12 * np.arange(10)])
+    assert loop.drift(offsets) == pytest.approx(-0.5e-12, rel=1e-9)
+    assert loop.drift(-offsets) == pytest.approx(0.5e-12, rel=1e-9)
+    ripple = 40e-12 + 3e-12 * (-1) ** np.arange(30)
+    assert abs(loop.drift(ripple)) < loop.DRIFT_LIMIT
+
+
+def test_drift_too_short_or_garbled_fails():
+    with pytest.raises(loop.BenchError):
+        loop.drift(np.zeros(loop.WINDOW - 1))
+    with pytest.raises(loop.BenchError):
+        loop.drift(np.array([1e-12] * 5 + [np.nan] * 10))
+
+
+class FakeSession:
+    """Stands in for ngspice: writes ref and fb clocks up to each stop time,
+    with the feedback lag falling as 2 ns e^(-k/25)."""
+
+    def __init__(self, deck_path, log_path):
+        self.stop = 0.0
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        words = text.split()
+        if words[:3] == ["stop", "when", "time"]:
+            self.stop = float(words[-1])
+        if words and words[0] == "wrdata":
+            cycles = int(self.stop / loop.PERIOD) + 1
+            offsets = 2e-9 * np.exp(-np.arange(cycles) / 25.0)
+            table = table_with_offsets(offsets, resolution=20e-12)
+            keep = table["time"] <= self.stop + 1e-9
+            columns = [table["time"][keep], table["v(ref)"][keep], table["v(fb)"][keep],
+                       np.full(keep.sum(), 0.9), np.full(keep.sum(), -1e-3)]
+            with open(words[1], "w") as handle:
+                handle.write("time v(ref) v(fb) v(vctrl) i(vdd)\n")
+                for row in zip(*columns):
+                    handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+        return ""
+
+    def close(self):
+        pass
+
+
+def test_settling_run_goes_on_until_the_drift_is_small(monkeypatch, tmp_path):
+    sessions = []
+    monkeypatch.setattr(loop, "Session", lambda *args: sessions.append(FakeSession(*args))
+                        or sessions[-1])
+    result = loop.settling_run("h", "n", "k", str(tmp_path), (0, 8e8, 0), 0.9, VDD,
+                               rounds=(50, 100, 150, 200, 250, 300))
+    cycles, slope = result[-2], result[-1]
+    # 2 ns e^(-k/25) falls less than 0.2 ps a cycle from k = 25 ln 400 = 150 on,
+    # so the window that ends at 150 still drifts and the one at 200 does not.
+    assert cycles == 200
+    assert abs(slope) < loop.DRIFT_LIMIT
+    runs = [command for command in sessions[0].commands if command in ("run", "resume")]
+    assert runs == ["run"] + ["resume"] * 3
+
+
+def test_settling_run_stops_at_the_last_round(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "Session", FakeSession)
+    result = loop.settling_run("h", "n", "k", str(tmp_path), (0, 8e8, 0), 0.9, VDD,
+                               rounds=(50, 100))
+    cycles, slope = result[-2], result[-1]
+    assert cycles == 100 and abs(slope) > loop.DRIFT_LIMIT
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_session_pauses_and_resumes_one_transient(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text("rc step\nv1 in 0 pulse(0 1 0 1n 1n 10n 20n)\nr1 in out 1k\nc1 out 0 1p\n"
+                    ".tran 0.1n 100n\n.end\n")
+    session = loop.Session(str(deck), str(tmp_path / "rc.log"))
+    data = str(tmp_path / "rc.dat")
+    session.command("set wr_vecnames")
+    session.command("stop when time > 30n")
+    session.command("run")
+    session.command(f"wrdata {data} v(out)")
+    first = loop.measure.read_table(data, ["v(out)"])["time"][-1]
+    session.command("delete all")
+    session.command("stop when time > 60n")
+    session.command("resume")
+    session.command(f"wrdata {data} v(out)")
+    table = loop.measure.read_table(data, ["v(out)"])
+    session.close()
+    assert first == pytest.approx(30e-9, abs=0.2e-9)
+    assert table["time"][-1] == pytest.approx(60e-9, abs=0.2e-9)
+    assert table["time"][0] == 0
+
+
+def test_session_reports_a_failed_command(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("bad\nr1 a 0 1k\n.end\n")
+    session = loop.Session(str(deck), str(tmp_path / "bad.log"))
+    with pytest.raises(loop.BenchError):
+        session.command("nosuchcommand_here")
+    session.close()
+
+
+# ----------------------------------------------------------------------------
+# model agreement metric
+# ----------------------------------------------------------------------------
+
+def test_model_error_removes_each_settled_offset():
+    k = np.arange(60)
+    reference = 2e-9 * np.exp(-k / 8) + 100e-12
+    model_run = 2e-9 * np.exp(-k / 8)
+    assert loop.model_error_pct(reference, model_run, 100e-12, 0.0) == pytest.approx(0, abs=1e-9)
+
+
+def test_model_error_known_answer_and_sign():
+    k = np.arange(40)
+    reference = 2e-9 * np.exp(-k / 8)
+    late = 2e-9 * np.exp(-k / 8) + 300e-12 * (k == 5)
+    assert loop.model_error_pct(reference, late, 0.0, 0.0) == pytest.approx(15.0)
+    early = reference - 300e-12 * (k == 5)
+    assert loop.model_error_pct(reference, early, 0.0, 0.0) == pytest.approx(15.0)
+    # the step is taken from the reference less its settled offset
+    assert loop.model_error_pct(reference + 1e-9, late + 1e-9, 1e-9, 1e-9) == pytest.approx(15.0)
+    assert loop.model_error_pct(-reference, -late, 0.0, 0.0) == pytest.approx(15.0)
+
+
+def test_model_error_uses_shared_cycles_only():
+    reference = np.array([2e-9, 1e-9, 0.5e-9])
+    model_run = np.array([2e-9, 1e-9, 0.5e-9, 5e-9, 5e-9])
+    assert loop.model_error_pct(reference, model_run, 0.0, 0.0) == pytest.approx(0.0)
+
+
+def test_model_error_of_a_slow_model_is_large():
+    # A loop whose gain is halved decays at about half the rate.
+    k = np.arange(60)
+    reference = 2e-9 * 0.80 ** k
+    slow = 2e-9 * 0.90 ** k
+    assert loop.model_error_pct(reference, slow, 0.0, 0.0) > 20
+
+
+def test_model_error_garbled_input_fails():
+    with pytest.raises(loop.BenchError):
+        loop.model_error_pct([2e-9], [2e-9], 0.0, 0.0)
+    with pytest.raises(loop.BenchError):
+        loop.model_error_pct([2e-9, np.nan], [2e-9, 1e-9], 0.0, 0.0)
+    with pytest.raises(loop.BenchError):
+        loop.model_error_pct([1e-9, 1e-9], [2e-9, 1e-9], 1e-9, 0.0)
+
+
+def test_model_sequence_reads_every_cycle():
+    result = {"phase_ps_0": 2000.0, "phase_ps_1": 1500.0, "phase_ps_2": -20.0, "vctrl_end_v": 0.9}
+    assert np.allclose(loop.model_sequence(result, 3), [2e-9, 1.5e-9, -20e-12])
+    with pytest.raises(loop.BenchError):
+        loop.model_sequence(result, 4)
+    with pytest.raises(loop.BenchError):
+        loop.model_sequence({"phase_ps_0": float("nan")}, 1)
+
+
+# ----------------------------------------------------------------------------
+# model agreement with the real step scenario
+# ----------------------------------------------------------------------------
+# settle_tt.txt holds a settling run of the loop bench at tt and
+# loop_tt.params the parameter file that the same run wrote for the model.
+# A model whose pump current or oscillator gain is off by a factor of 2
+# must fail the 20% row against that sequence.
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+AGREEMENT_LIMIT = 20
+
+
+def settle_case():
+    values = {}
+    with open(os.path.join(CASES, "settle_tt.txt")) as handle:
+        for line in handle:
+            words = line.split()
+            if words and not words[0].startswith("#"):
+                values[words[0]] = words[1:]
+    return {"band": int(values["band"][0]), "vctrl": float(values["vctrl"][0]),
+            "offsets": np.array([float(word) for word in values["offsets_ps"]]) * 1e-12}
+
+
+def scaled_parameters(source, target, band, vctrl, icp=1.0, kvco=1.0):
+    """The case's parameter file with Icp scaled, and the locked band's gain
+    scaled about its frequency at the starting control voltage."""
+    lines = []
+    with open(source) as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0] == "icp":
+                line = f"icp {words[1]} {float(words[2]) * icp:.6g}\n"
+            elif words and words[0] == "band" and int(words[1]) == band:
+                levels = [float(value) for value in open_window(source)]
+                freqs = [float(word) for word in words[3:6]]
+                centre = np.polyval(np.polyfit(levels, freqs, 2), vctrl)
+                freqs = [centre + kvco * (freq - centre) for freq in freqs]
+                line = f"band {words[1]} {words[2]} " + " ".join(f"{f:.6g}" for f in freqs) + "\n"
+            lines.append(line)
+    with open(target, "w") as handle:
+        handle.writelines(lines)
+    return target
+
+
+def open_window(path):
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0] == "window":
+                return words[1:4]
+    raise ValueError(f"{path}: no window record")
+
+
+@pytest.fixture(scope="module")
+def model_folder(tmp_path_factory):
+    """One folder for every step run, so that the model is built once."""
+    return str(tmp_path_factory.mktemp("model"))
+
+
+def step_error(params, case, workdir):
+    """model_error_pct of a parameter file against the recorded settling run,
+    through the loop bench's own step runs."""
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import sim  # noqa: F401  a missing model fails here, it is never skipped
+
+    offsets = case["offsets"]
+    error, _ = loop.model_agreement(params, workdir, "case", case["band"], case["vctrl"], offsets,
+                                    loop.settled_offset(offsets))
+    return error
+
+
+@pytest.mark.parametrize("icp, kvco", [(2.0, 1.0), (0.5, 1.0), (1.0, 2.0), (1.0, 0.5)])
+def test_model_off_by_two_fails_the_agreement_row(tmp_path, model_folder, icp, kvco):
+    case = settle_case()
+    params = scaled_parameters(os.path.join(CASES, "loop_tt.params"), str(tmp_path / "p.params"),
+                               case["band"], case["vctrl"], icp, kvco)
+    assert step_error(params, case, model_folder) > AGREEMENT_LIMIT
+
+
+def test_measured_model_meets_the_agreement_row(model_folder):
+    case = settle_case()
+    assert step_error(os.path.join(CASES, "loop_tt.params"), case, model_folder) <= AGREEMENT_LIMIT
+
+
+def test_scaled_parameters_keep_the_lock_frequency(tmp_path):
+    source = tmp_path / "s.params"
+    source.write_text("vdd 1.8\nwindow 0.63 0.9 1.17\nicp 27 5e-05\n"
+                      "band 3 27 7e+08 8e+08 9.2e+08\nband 4 27 8e+08 9e+08 1e+09\n")
+    target = scaled_parameters(str(source), str(tmp_path / "t.params"), 3, 0.9, icp=2, kvco=2)
+    records = [line.split() for line in open(target)]
+    assert records[2] == ["icp", "27", "0.0001"]
+    assert [float(x) for x in records[3][3:]] == pytest.approx([6e8, 8e8, 10.4e8])
+    assert records[4] == ["band", "4", "27", "8e+08", "9e+08", "1e+09"]

@@ -1,0 +1,769 @@
+# ----------------------------------------------------------------------------
+# model.py    loop model bench: block figures, model runs, jitter
+# ----------------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import equations  # noqa: E402
+import kitcells   # noqa: E402
+import measure    # noqa: E402
+import osc        # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Run plan
+# ----------------------------------------------------------------------------
+TEMPS       = (-40, 27, 125)
+LEAK_TEMP   = 125
+LEVELS      = (("VL", osc.VL), ("VMID", osc.VMID), ("VH", osc.VH))
+CARRIER     = equations.F_OUT
+PERIOD      = 1 / equations.F_REF
+STANDBY_US  = (1, 10, 100)
+RAMP_RATE   = 20                     # C per ms
+KIT_CELLS   = ["clkbuf_1", "clkbuf_2", "clkbuf_4", "buf_1"]
+
+# Filter fit
+AC_START, AC_STOP, AC_POINTS = 1e3, 1e8, 5      # points a decade
+LOAD_FREQ   = 1e6                    # frequency of the vctrl load reading
+
+# PFD flag delay
+FLAG_EDGE   = 5e-9
+FLAG_LAG    = 1e-9                   # feedback lag, keeps the two edges apart
+FLAG_CYCLE  = 3                      # reference edge measured
+
+# Window comparators, vctrl at 2 mV/us through each threshold
+HYST_SPAN   = 0.03
+HYST_RATE   = 2e3                    # V/s
+HYST_START  = 20e-6
+
+# Band step profiles
+PROFILE_LOW, PROFILE_HIGH = 0.005, 0.995        # shares taken as 0% and 100%
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+def temperature_header(header, temp, workdir):
+    """The corner's header with this bench's own temperature after it."""
+    vdd = osc.supply(header)
+    path = os.path.join(workdir, f"header_{temp:+d}.spice".replace("+", "p").replace("-", "m"))
+    with open(path, "w") as handle:
+        handle.write(f"* corner header at {temp} C\n.include {os.path.abspath(header)}\n"
+                     f".temp {temp}\n.param vdd={vdd}\n")
+    return path
+
+
+def simulate(deck_path, text):
+    """Run one deck, return its log. A failed or stopped run raises."""
+    with open(deck_path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", deck_path], cwd=os.path.dirname(deck_path),
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(deck_path[:-3] + ".log", "w") as handle:
+        handle.write(log)
+    lowered = log.lower()
+    for hazard in ("timestep too small", "simulation interrupted", "error", "failed",
+                   "singular matrix", "no convergence"):
+        if hazard in lowered:
+            raise BenchError(f"ngspice: '{hazard}' in {deck_path[:-3]}.log")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exit {result.returncode} on {deck_path}")
+    return log
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def printed(log, names):
+    """Values of 'name = number' lines. A missing or repeated name raises."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})(?:\s|$)", log, re.M)
+        if len(found) != 1:
+            raise BenchError(f"{len(found)} values of {name} in the log, expected 1")
+        values[name] = float(found[0])
+    return values
+
+
+def deck_head(title, header, netlist, kit, vdd):
+    return f"""{title}
+.include {header}
+.include {netlist}
+.include {kit}
+
+vdd     vdd    0 {vdd}
+vbench  vbench 0 {vdd}
+"""
+
+
+def pin(name, high, tag=""):
+    """A static logic level through a kit buffer."""
+    return (f"xpin_{name}{tag} {'vbench' if high else '0'} 0 0 vbench vbench {name}{tag} "
+            "sky130_fd_sc_hd__clkbuf_1")
+
+
+def bias(tag):
+    return (f"xbias{tag} vdd ibcp{tag} ibvco{tag} ibcmp{tag} islew{tag} vl{tag} vmid{tag} vh{tag} "
+            f"vdd 0 bias")
+
+
+# ----------------------------------------------------------------------------
+# Pump current and filter-node leakage
+# ----------------------------------------------------------------------------
+# Each pump is held at the window level by a sense source from vset. The
+# leakage copy is the standby state: pump disabled, oscillator stopped, the
+# window comparators on, all fed by their own bias block.
+
+def pump_copy(tag, up, dn):
+    lines = [bias(tag),
+             f"rvco{tag}  ibvco{tag} vdd 20k", f"rcmp{tag}  ibcmp{tag} vdd 50k",
+             f"rslew{tag} islew{tag} vdd 200k",
+             pin("up", up, tag), pin("upb", not up, tag), pin("dn", dn, tag),
+             pin("dnb", not dn, tag), pin("en", True, tag), pin("pre", False, tag),
+             f"xcp{tag} up{tag} upb{tag} dn{tag} dnb{tag} en{tag} pre{tag} vmid{tag} ibcp{tag} "
+             f"vcp{tag} vdd 0 cp",
+             f"vam{tag} vset vcp{tag} 0"]
+    return "\n".join(lines)
+
+
+def leak_copy():
+    tag = "_leak"
+    lines = [bias(tag),
+             pin("up", False, tag), pin("upb", True, tag), pin("dn", False, tag),
+             pin("dnb", True, tag), pin("en", False, tag), pin("pre", False, tag),
+             pin("b0", False, tag), pin("b1", False, tag), pin("b2", False, tag),
+             pin("bf", False, tag), pin("ven", False, tag),
+             f"xcp{tag} up{tag} upb{tag} dn{tag} dnb{tag} en{tag} pre{tag} vmid{tag} ibcp{tag} "
+             f"vcp{tag} vdd 0 cp",
+             f"xlf{tag} vcp{tag} vctrl{tag} 0 lf",
+             f"xvco{tag} vctrl{tag} b0{tag} b1{tag} b2{tag} bf{tag} ven{tag} ibvco{tag} islew{tag} "
+             f"clk{tag} vdd 0 vco",
+             f"xwin{tag} vctrl{tag} vl{tag} vh{tag} ibcmp{tag} vdd hi{tag} lo{tag} vdd 0 vwin",
+             f"vam{tag} vset vcp{tag} 0"]
+    return "\n".join(lines)
+
+
+def pump_deck(header, netlist, kit, vdd, leak):
+    steps = []
+    for name, fraction in LEVELS:
+        label = name.lower()
+        steps += [f"alter vset dc = {fraction * vdd:.6g}", "op",
+                  f"let src_{label} = -i(vam_src)", f"let snk_{label} = i(vam_snk)",
+                  f"print src_{label} snk_{label}"]
+        if leak:
+            steps += [f"let leak_{label} = -i(vam_leak)", f"print leak_{label}"]
+    return f"""{deck_head("model bench, pump current and leakage", header, netlist, kit, vdd)}
+vset    vset   0 dc {0.5 * vdd:.6g}
+
+{pump_copy("_src", True, False)}
+
+{pump_copy("_snk", False, True)}
+
+{leak_copy() if leak else ""}
+
+.control
+set num_threads=1
+{chr(10).join(steps)}
+quit
+.endc
+.end
+"""
+
+
+def pump_figures(header, netlist, kit, workdir, vdd, leak=False):
+    """Source and sink current in A at each level, and the leakage when asked."""
+    tag = os.path.basename(header)[:-6]
+    log = simulate(os.path.join(workdir, f"pump_{tag}.sp"),
+                   pump_deck(header, netlist, kit, vdd, leak))
+    names = [f"{kind}_{name.lower()}" for name, _ in LEVELS
+             for kind in (("src", "snk", "leak") if leak else ("src", "snk"))]
+    values = printed(log, names)
+    figures = {name: {"source": values[f"src_{name.lower()}"], "sink": values[f"snk_{name.lower()}"]}
+               for name, _ in LEVELS}
+    for name, currents in figures.items():
+        for kind, value in currents.items():
+            if not 10e-6 < value < 200e-6:
+                raise BenchError(f"pump {kind} at {name}: {value * 1e6:.2f} uA is not a pump current")
+        if leak:
+            currents["leak"] = values[f"leak_{name.lower()}"]
+    return figures
+
+
+def pump_mean(currents):
+    return 0.5 * (currents["source"] + currents["sink"])
+
+
+def mismatch(currents):
+    return (currents["sink"] - currents["source"]) / pump_mean(currents)
+
+
+def worst_leak(figures):
+    """The leakage of largest size over the window levels, with its sign."""
+    values = [figures[name]["leak"] for name, _ in LEVELS]
+    return max(values, key=abs)
+
+
+# ----------------------------------------------------------------------------
+# Loop filter
+# ----------------------------------------------------------------------------
+# The lf cell is driven at vcp with vctrl open. v(nzero) / v(vcp) gives R1 C1
+# and v(vctrl) / v(vcp) gives R3 C3, after which the input admittance is
+# linear in C1, C2 and C3. The oscillator and comparator inputs that load
+# vctrl are read apart, running at VMID, and added to C3.
+
+def filter_deck(header, netlist, kit, vdd, data):
+    vmid = 0.5 * vdd
+    tag = "_load"
+    return f"""{deck_head("model bench, loop filter", header, netlist, kit, vdd)}
+vac     vcp    0 dc {vmid:.6g} ac 1
+xlf     vcp    vctrl 0 lf
+
+vacl    vin{tag} 0 dc {vmid:.6g} ac 1
+{bias(tag)}
+rcp{tag}  ibcp{tag} vdd 20k
+{pin("b0", False, tag)}
+{pin("b1", False, tag)}
+{pin("b2", False, tag)}
+{pin("bf", False, tag)}
+{pin("ven", True, tag)}
+xvco{tag} vin{tag} b0{tag} b1{tag} b2{tag} bf{tag} ven{tag} ibvco{tag} islew{tag} clk{tag} vdd 0 vco
+xwin{tag} vin{tag} vl{tag} vh{tag} ibcmp{tag} vdd hi{tag} lo{tag} vdd 0 vwin
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}
+let yr = real(-i(vac))
+let yi = imag(-i(vac))
+let zr = real(v(xlf.nzero))
+let zi = imag(v(xlf.nzero))
+let cr = real(v(vctrl))
+let ci = imag(v(vctrl))
+let lr = real(-i(vacl))
+let li = imag(-i(vacl))
+wrdata {data} yr yi zr zi cr ci lr li
+quit
+.endc
+.end
+"""
+
+
+def time_constant(f, ratio):
+    """tau of 1 / (1 + j w tau) from its samples, weighted to where it turns."""
+    w = 2 * np.pi * np.asarray(f)
+    inverse = 1 / np.asarray(ratio) - 1
+    taus = inverse.imag / w
+    weights = np.abs(inverse) / (1 + np.abs(inverse)) ** 2
+    if not np.all(np.isfinite(taus)) or weights.sum() <= 0:
+        raise BenchError("filter: time constant not readable")
+    tau = float(np.sum(weights * taus) / weights.sum())
+    if tau <= 0:
+        raise BenchError(f"filter: time constant {tau:.3g} s")
+    return tau
+
+
+def fit_filter(f, admittance, to_zero, to_vctrl):
+    """R1, C1, C2, R3, C3 of the filter from its input admittance and node ratios."""
+    f = np.asarray(f, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if len(f) < 4 or len(admittance) != len(f):
+        raise BenchError("filter: too few frequency points")
+    tau1 = time_constant(f, to_zero)
+    tau3 = time_constant(f, to_vctrl)
+    s = 2j * np.pi * f
+    columns = [s / (1 + s * tau1), s, s / (1 + s * tau3)]
+
+    # Every point weighs the same relative error.
+    scale = 1 / np.abs(admittance)
+    matrix = np.vstack([np.concatenate([(c * scale).real, (c * scale).imag]) for c in columns]).T
+    target = np.concatenate([(admittance * scale).real, (admittance * scale).imag])
+    (c1, c2, c3), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if min(c1, c2, c3) <= 0:
+        raise BenchError(f"filter fit: C1 {c1:.3g}, C2 {c2:.3g}, C3 {c3:.3g} F")
+    model = sum(c * value for c, value in zip(columns, (c1, c2, c3)))
+    residual = float(np.max(np.abs(model / admittance - 1)))
+    if residual > 0.02:
+        raise BenchError(f"filter fit leaves {residual * 100:.1f}% of the admittance")
+    return {"r1": tau1 / c1, "c1": c1, "c2": c2, "r3": tau3 / c3, "c3": c3}
+
+
+def filter_figures(header, netlist, kit, workdir, vdd):
+    """Filter values with C3 holding the vctrl load, and that load alone."""
+    tag = os.path.basename(header)[:-6]
+    data = os.path.join(workdir, f"filter_{tag}.dat")
+    if os.path.exists(data):
+        os.remove(data)
+    simulate(os.path.join(workdir, f"filter_{tag}.sp"), filter_deck(header, netlist, kit, vdd, data))
+    table = measure.read_table(data, ["yr", "yi", "zr", "zi", "cr", "ci", "lr", "li"])
+    f = table["frequency"]
+    values = fit_filter(f, table["yr"] + 1j * table["yi"], table["zr"] + 1j * table["zi"],
+                        table["cr"] + 1j * table["ci"])
+    load = np.interp(LOAD_FREQ, f, table["li"]) / (2 * np.pi * LOAD_FREQ)
+    if not 0 < load < 1e-12:
+        raise BenchError(f"vctrl load {load:.3g} F")
+    values["c3_cell"] = values["c3"]
+    values["c3"] += load
+    values["load"] = load
+    return values
+
+
+# ----------------------------------------------------------------------------
+# PFD flag delay and window hysteresis
+# ----------------------------------------------------------------------------
+
+def flag_deck(header, netlist, kit, vdd):
+    stop = FLAG_EDGE + (FLAG_CYCLE - 0.5) * PERIOD
+    half = 0.5 * vdd
+    return f"""{deck_head("model bench, PFD flag delay", header, netlist, kit, vdd)}
+vref_src ref_src 0 pulse(0 {vdd} {FLAG_EDGE} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
+vfb_src  fb_src  0 pulse(0 {vdd} {FLAG_EDGE + FLAG_LAG} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
+ven_src  en_src  0 pwl(0 0 2n 0 2.05n {vdd})
+xref_drv ref_src 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_2
+xfb_drv  fb_src  0 0 vbench vbench fb  sky130_fd_sc_hd__clkbuf_4
+xen_drv  en_src  0 0 vbench vbench en  sky130_fd_sc_hd__buf_1
+cw_ref   ref     0 15f
+cw_fb    fb      0 25f
+
+xpfd ref fb en up upb dn dnb ref_fast fb_fast vdd 0 pfd
+cl_up      up       0 15f
+cl_upb     upb      0 15f
+cl_dn      dn       0 15f
+cl_dnb     dnb      0 15f
+cl_reffast ref_fast 0 13f
+cl_fbfast  fb_fast  0 13f
+
+.options method=trap
+.control
+set num_threads=1
+tran 5p {stop:.6g} 0 20p
+meas tran t_ref trig v(ref) val={half} rise={FLAG_CYCLE} targ v(xpfd.ref_dck) val={half} rise={FLAG_CYCLE}
+meas tran t_fb  trig v(fb)  val={half} rise={FLAG_CYCLE} targ v(xpfd.fb_dck)  val={half} rise={FLAG_CYCLE}
+quit
+.endc
+.end
+"""
+
+
+def flag_delay(header, netlist, kit, workdir, vdd):
+    """Flag delays of the reference and feedback sides, s."""
+    tag = os.path.basename(header)[:-6]
+    log = simulate(os.path.join(workdir, f"flag_{tag}.sp"), flag_deck(header, netlist, kit, vdd))
+    values = printed(log, ["t_ref", "t_fb"])
+    for name, value in values.items():
+        if not 1e-9 < value < PERIOD / 2:
+            raise BenchError(f"flag delay {name} = {value * 1e9:.3f} ns")
+    return values
+
+
+def hysteresis_wave(vdd):
+    """PWL points of vctrl up and down through VH, then down and up through VL."""
+    ramp = 2 * HYST_SPAN / HYST_RATE
+    high, low = osc.VH * vdd, osc.VL * vdd
+    points = [(0, high - HYST_SPAN), (HYST_START, high - HYST_SPAN)]
+    t = HYST_START
+    for level in (high + HYST_SPAN, high - HYST_SPAN):
+        t += ramp
+        points.append((t, level))
+    t += 5e-6
+    points.append((t, low + HYST_SPAN))
+    t += 5e-6
+    points.append((t, low + HYST_SPAN))
+    for level in (low - HYST_SPAN, low + HYST_SPAN):
+        t += ramp
+        points.append((t, level))
+    return points
+
+
+def hysteresis_deck(header, netlist, kit, vdd):
+    points = hysteresis_wave(vdd)
+    wave = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    half = 0.5 * vdd
+    start = HYST_START
+    return f"""{deck_head("model bench, window comparator hysteresis", header, netlist, kit, vdd)}
+{bias("")}
+rcp     ibcp    vdd 20k
+rvco    ibvco   vdd 20k
+rslew   islew   vdd 200k
+vvctrl  vctrl   0 pwl({wave})
+xwin    vctrl vl vh ibcmp vdd hi lo vdd 0 vwin
+cwhi    hi      0 20f
+cwlo    lo      0 20f
+
+.options method=trap
+.control
+set num_threads=1
+tran 20n {points[-1][0]:.6g} 0 50n
+meas tran hi_up find v(vctrl) when v(hi)={half} rise=1 td={start}
+meas tran hi_dn find v(vctrl) when v(hi)={half} fall=1 td={start}
+meas tran lo_dn find v(vctrl) when v(lo)={half} rise=1 td={start}
+meas tran lo_up find v(vctrl) when v(lo)={half} fall=1 td={start}
+meas tran vh_level avg v(vh) from={start} to={points[3][0]:.6g}
+meas tran vl_level avg v(vl) from={points[4][0]:.6g} to={points[-1][0]:.6g}
+quit
+.endc
+.end
+"""
+
+
+def hysteresis(header, netlist, kit, workdir, vdd):
+    """Hysteresis of the hi and lo comparators, V."""
+    tag = os.path.basename(header)[:-6]
+    log = simulate(os.path.join(workdir, f"hyst_{tag}.sp"), hysteresis_deck(header, netlist, kit, vdd))
+    values = printed(log, ["hi_up", "hi_dn", "lo_dn", "lo_up", "vh_level", "vl_level"])
+    return {"hi": values["hi_up"] - values["hi_dn"], "lo": values["lo_up"] - values["lo_dn"],
+            "hi_offset": 0.5 * (values["hi_up"] + values["hi_dn"]) - values["vh_level"],
+            "lo_offset": 0.5 * (values["lo_up"] + values["lo_dn"]) - values["vl_level"]}
+
+
+# ----------------------------------------------------------------------------
+# Oscillator
+# ----------------------------------------------------------------------------
+
+def carrier_gains(curves, vdd, carrier=CARRIER):
+    """{band: [Kvco at the carrier at VL, VMID, VH]} for bands that hold the carrier.
+
+    A band holds the carrier when its VL to VH range covers it. The slope is
+    that of the parabola through the band's three levels, scaled to the
+    carrier by the frequency at each level.
+    """
+    levels = np.array([fraction for _, fraction in LEVELS]) * vdd
+    found = {}
+    for band, freqs in sorted(curves.items()):
+        freqs = np.asarray(freqs[:3], dtype=float)
+        if not (np.all(np.isfinite(freqs)) and np.all(freqs > 0)):
+            raise BenchError(f"band {band}: curve {freqs}")
+        if not freqs[0] <= carrier <= freqs[2]:
+            continue
+        slope = np.polyder(np.polyfit(levels, freqs, 2))
+        found[band] = [equations.kvco_at_carrier(freq, np.polyval(slope, level), carrier)
+                       for level, freq in zip(levels, freqs)]
+    return found
+
+
+def step_profile(t, track, start):
+    """Times after start at which track has made 0, 10, ..., 100% of its change.
+
+    The ends are read at PROFILE_LOW and PROFILE_HIGH of the change, because
+    the track only nears them.
+    """
+    t, track = np.asarray(t, dtype=float), np.asarray(track, dtype=float)
+    if len(t) < 3 or len(t) != len(track) or not np.all(np.isfinite(track)):
+        raise BenchError("step profile: bad track")
+    change = track[-1] - track[0]
+    if change == 0:
+        raise BenchError("step profile: no change")
+    direction = 1 if change > 0 else -1
+    shares = [PROFILE_LOW] + [k / 10 for k in range(1, 10)] + [PROFILE_HIGH]
+    times = []
+    for share in shares:
+        edges = measure.crossings(t, track, track[0] + share * change, direction)
+        if len(edges) == 0:
+            raise BenchError(f"step profile: no {share * 100:.1f}% crossing")
+        times.append(float(edges[0]) - start)
+    if times[0] < 0 or np.any(np.diff(times) < 0):
+        raise BenchError(f"step profile out of order: {times}")
+    return times
+
+
+def step_profiles(curves, header, netlist, workdir, vdd):
+    """0 to 100% profiles of the fastest tracking step and of the fast step.
+
+    osc.band_steps runs the switch drivers and writes their gates to
+    driver.dat in workdir. The same gate record is mapped to frequency here
+    through the band runs' forced gate levels, as osc does for its 10 to 90%
+    times.
+    """
+    slow, fast = osc.band_steps(curves, header, netlist, workdir)
+    codes = list(osc.STEP_CODES)
+    cases = [(code, False) for code in codes] + [(osc.FAST_CODE, True)]
+    probes = [f"v(xvco{index}.sw{code + 1})" for index, (code, _) in enumerate(cases)]
+    table = measure.read_table(os.path.join(workdir, "driver.dat"), probes)
+    profiles = {}
+    for (code, is_fast), probe in zip(cases, probes):
+        levels = [vdd] + [level * vdd for level in osc.GATE_LEVELS] + [0.0]
+        freqs = ([curves[code][1]] + list(curves[code][3:3 + len(osc.GATE_LEVELS)])
+                 + [curves[code + 1][1]])
+        if len(freqs) != len(levels):
+            raise BenchError(f"step {code}: {len(freqs)} frequencies for {len(levels)} gate levels")
+        order = np.argsort(levels)
+        track = np.interp(table[probe], np.asarray(levels)[order], np.asarray(freqs)[order])
+        profile = step_profile(table["time"], track, osc.STEP_DELAY)
+        if is_fast:
+            profiles["fast"] = profile
+        else:
+            profiles.setdefault("slow", []).append((profile[9] - profile[1], code, profile))
+    duration, code, profile = min(profiles["slow"])
+    return {"slow": profile, "slow_code": code, "fast": profiles["fast"],
+            "slow_10_90": slow, "fast_10_90": fast}
+
+
+# ----------------------------------------------------------------------------
+# Block figures at one temperature
+# ----------------------------------------------------------------------------
+
+def blocks(header, netlist, kit, workdir, vdd, leak=False):
+    """Pump, filter, flag delay and hysteresis at the header's temperature."""
+    return {"pump": pump_figures(header, netlist, kit, workdir, vdd, leak),
+            "filter": filter_figures(header, netlist, kit, workdir, vdd),
+            "flag": flag_delay(header, netlist, kit, workdir, vdd),
+            "hyst": hysteresis(header, netlist, kit, workdir, vdd)}
+
+
+def measure_temperature(header, netlist, kit, workdir, vdd, temp, leak=False):
+    """Header, block figures, band curves and step profiles at one temperature."""
+    folder = os.path.join(workdir, f"t{temp:+d}")
+    os.makedirs(folder, exist_ok=True)
+    theader = temperature_header(header, temp, folder)
+    figures = blocks(theader, netlist, kit, folder, vdd, leak)
+    curves = osc.band_curves(theader, netlist, os.path.join(folder, "osc"), gates=osc.gate_plan(vdd))
+    steps = step_profiles(curves, theader, netlist, os.path.join(folder, "osc"), vdd)
+    return theader, figures, curves, steps
+
+
+def loop_at(figures, level, kvco):
+    values = figures["filter"]
+    return equations.Loop(pump_mean(figures["pump"][level]), values["r1"], values["c1"],
+                          values["c2"], values["r3"], values["c3"], kvco)
+
+
+# ----------------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------------
+
+def parameter_lines(vdd, by_temp, bands=None, leak=None, steps=None):
+    """Records of the model's parameter file.
+
+    by_temp maps a temperature to its block figures, bands maps (band, temp)
+    to the frequencies at VL, VMID and VH, and steps maps a temperature to
+    its step profiles.
+    """
+    lines = [f"vdd      {vdd:.6g}",
+             "window   " + " ".join(f"{fraction * vdd:.6g}" for _, fraction in LEVELS)]
+    temps = sorted(by_temp)
+    middle = temps[len(temps) // 2]
+    lines.append(f"mismatch {mismatch(by_temp[middle]['pump']['VMID']):.6g}")
+    lines.append("hyst     %.6g" % min(min(by_temp[temp]["hyst"]["hi"], by_temp[temp]["hyst"]["lo"])
+                                    for temp in temps))
+    if leak is not None:
+        lines.append(f"leak     {leak:.6g}")
+    for temp in temps:
+        figures = by_temp[temp]
+        values = figures["filter"]
+        lines.append(f"icp      {temp} {pump_mean(figures['pump']['VMID']):.6g}")
+        lines.append(f"filter   {temp} " + " ".join(f"{values[key]:.6g}"
+                                                    for key in ("r1", "c1", "c2", "r3", "c3")))
+        lines.append(f"t_flag   {temp} {min(figures['flag'].values()):.6g}")
+    for (band, temp), freqs in sorted((bands or {}).items()):
+        lines.append(f"band     {band} {temp} " + " ".join(f"{value:.6g}" for value in freqs[:3]))
+    for temp, profiles in sorted((steps or {}).items()):
+        lines.append(f"step_slow {temp} " + " ".join(f"{value:.6g}" for value in profiles["slow"]))
+        lines.append(f"step_fast {temp} " + " ".join(f"{value:.6g}" for value in profiles["fast"]))
+    return lines
+
+
+def write_parameters(path, lines):
+    with open(path, "w") as handle:
+        handle.write("# stillock loop model parameters, SI units\n")
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Model and jitter budget
+# ----------------------------------------------------------------------------
+
+def simulator():
+    try:
+        import sim
+    except ImportError as error:
+        raise BenchError(f"model/sim.py cannot be imported ({error})") from None
+    return sim
+
+
+def scenario(params, name, options, workdir, expected):
+    """One model run. Every run shares one folder, so the model is built once,
+    and its log is kept under the run's own name."""
+    folder = os.path.join(workdir, "model")
+    os.makedirs(folder, exist_ok=True)
+    try:
+        result = simulator().run_scenario(params, name, options, folder)
+    except RuntimeError as error:
+        raise BenchError(f"model {name} {options}: {error}") from None
+    tag = name + "".join(f"_{key}{value}" for key, value in sorted(options.items()))
+    log = os.path.join(folder, f"model_{name}.log")
+    if os.path.exists(log):
+        os.replace(log, os.path.join(folder, f"{tag}.log"))
+    for key in expected:
+        value = result.get(key) if isinstance(result, dict) else None
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"model {name}: no figure {key} in {result!r}")
+    return result
+
+
+def lock_gain(curves, vdd, carrier=CARRIER):
+    """(band, vctrl, Kvco) of the band that holds the carrier nearest VMID."""
+    levels = [fraction * vdd for _, fraction in LEVELS]
+    band, vctrl = osc.nearest_band(carrier, levels, curves)
+    fit = np.polyfit(levels, curves[band][:3], 2)
+    return band, vctrl, equations.kvco_at_carrier(np.polyval(fit, vctrl),
+                                                  np.polyval(np.polyder(fit), vctrl), carrier)
+
+
+def jitter(header, netlist, workdir, vdd, temp, figures, curves):
+    """Jitter budget at the lock point of this temperature: sources and total, ps."""
+    try:
+        import budget
+        estimate = budget.estimate
+    except (ImportError, AttributeError) as error:
+        raise BenchError(f"the jitter budget cannot be run ({error})") from None
+    band, vctrl, kvco = lock_gain(curves, vdd)
+    values = figures["filter"]
+    loop = {key: values[key] for key in ("r1", "c1", "c2", "r3", "c3")}
+    loop.update(icp=pump_mean(figures["pump"]["VMID"]), kvco=kvco, n=equations.N_DIV,
+                f_ref=equations.F_REF, temp=temp, band=band, vctrl=vctrl)
+    folder = os.path.join(workdir, "budget")
+    os.makedirs(folder, exist_ok=True)
+    try:
+        result = estimate(header, netlist, folder, loop)
+    except RuntimeError as error:
+        raise BenchError(f"jitter budget: {error}") from None
+    total = result.get("rj_ps") if isinstance(result, dict) else None
+    if not isinstance(total, (int, float)) or not math.isfinite(total) or total <= 0:
+        raise BenchError(f"jitter budget gave no total: {result!r}")
+    return band, vctrl, kvco, result
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    workdir = os.path.abspath(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    os.makedirs(workdir, exist_ok=True)
+    vdd = osc.supply(header)
+    kit = kitcells.extract(KIT_CELLS, os.path.join(workdir, "kit.spice"))
+    started = cpu_seconds()
+
+    # Blocks and oscillator at each temperature
+    by_temp, curves_by_temp, steps, headers = {}, {}, {}, {}
+    for temp in TEMPS:
+        (headers[temp], by_temp[temp], curves_by_temp[temp],
+         steps[temp]) = measure_temperature(header, netlist, kit, workdir, vdd, temp,
+                                            leak=(temp == LEAK_TEMP))
+    measured = cpu_seconds()
+
+    for temp in TEMPS:
+        figures = by_temp[temp]
+        values = figures["filter"]
+        print(f"blocks at {temp} C ({corner}): Icp source / sink at "
+              + ", ".join(f"{name} {figures['pump'][name]['source'] * 1e6:.2f} / "
+                          f"{figures['pump'][name]['sink'] * 1e6:.2f} uA" for name, _ in LEVELS))
+        print(f"filter at {temp} C, from ac runs of the lf cell: R1 {values['r1'] / 1e3:.3f} kohm, "
+              f"C1 {values['c1'] * 1e12:.2f} pF, C2 {values['c2'] * 1e12:.3f} pF, "
+              f"R3 {values['r3'] / 1e3:.3f} kohm, C3 {values['c3'] * 1e12:.3f} pF "
+              f"({values['c3_cell'] * 1e12:.3f} pF in the cell, {values['load'] * 1e15:.1f} fF "
+              "of oscillator and comparator inputs)")
+        print(f"flag delay at {temp} C: ref {figures['flag']['t_ref'] * 1e9:.3f} ns, "
+              f"fb {figures['flag']['t_fb'] * 1e9:.3f} ns")
+        print(f"hysteresis at {temp} C: hi {figures['hyst']['hi'] * 1e3:.2f} mV, "
+              f"lo {figures['hyst']['lo'] * 1e3:.2f} mV")
+        for band in sorted(curves_by_temp[temp]):
+            low, mid, high = (value / 1e6 for value in curves_by_temp[temp][band][:3])
+            print(f"band {band} at {temp} C: {low:.1f} / {mid:.1f} / {high:.1f} MHz at VL / VMID / VH")
+        print(f"tracking step {steps[temp]['slow_code']} at {temp} C, 0-100%: "
+              + " ".join(f"{value * 1e6:.2f}" for value in steps[temp]["slow"]) + " us")
+        print(f"fast step at {temp} C, 0-100%: "
+              + " ".join(f"{value * 1e6:.3f}" for value in steps[temp]["fast"]) + " us")
+    leak = worst_leak(by_temp[LEAK_TEMP]["pump"])
+    print(f"filter-node leakage at {LEAK_TEMP} C, pump disabled: "
+          + ", ".join(f"{name} {by_temp[LEAK_TEMP]['pump'][name]['leak'] * 1e9:.3f} nA"
+                      for name, _ in LEVELS))
+
+    # Parameter file
+    bands = {(band, temp): freqs for temp in TEMPS for band, freqs in curves_by_temp[temp].items()}
+    params = write_parameters(os.path.join(workdir, "stillock.params"),
+                              parameter_lines(vdd, by_temp, bands, leak, steps))
+    print(f"model parameters: {params}")
+
+    # Bandwidth and phase margin
+    missing = []
+    for temp in TEMPS:
+        gains = carrier_gains(curves_by_temp[temp], vdd)
+        if not gains:
+            missing.append(temp)
+            print(f"no band holds {CARRIER / 1e6:.0f} MHz between VL and VH at {temp} C")
+        for band, kvcos in gains.items():
+            for (name, _), kvco in zip(LEVELS, kvcos):
+                loop = loop_at(by_temp[temp], name, kvco)
+                figures = equations.figures(loop)
+                gain = equations.loop_gain(loop.icp, loop.r1, kvco)
+                print(f"band {band} at {name}, {temp} C: Kvco {kvco / 1e6:.1f} MHz/V, "
+                      f"Icp {loop.icp * 1e6:.2f} uA, loop gain {gain:.3f} (window 0.84 to 1.44), "
+                      f"crossover {figures['crossover'] / 1e6:.3f} MHz")
+                print(f"bw_mhz = {figures['bandwidth'] / 1e6:.3f}")
+                print(f"pm_deg = {figures['phase_margin']:.2f}")
+    print(f"cpu: {measured - started:.0f} s for the block and oscillator runs")
+
+    # Model scenarios
+    for standby in STANDBY_US:
+        result = scenario(params, "relock", {"standby_us": standby}, workdir, ["relock_us"])
+        print(f"relock after {standby} us of standby, band {result.get('band')}, "
+              f"{result.get('lol_after_wake')} loss-of-lock events after wake")
+        print(f"relock_us = {result['relock_us']:.3f}")
+    result = scenario(params, "coldstart", {}, workdir, ["cold_start_us"])
+    print(f"cold start: band {result.get('band')}, cal_fail {result.get('cal_fail')}, "
+          f"restarts {result.get('restarts')}")
+    print(f"cold_start_us = {result['cold_start_us']:.3f}")
+    result = scenario(params, "ramp", {"ramp_c_per_ms": RAMP_RATE}, workdir,
+                      ["ramp_flags", "ramp_band_steps", "cpu_s"])
+    print(f"ramp at {RAMP_RATE} C/ms: range_limit {result.get('range_limit')}, "
+          f"{result['cpu_s']:.1f} s of CPU")
+    print(f"ramp_flags = {result['ramp_flags']:.0f}")
+    print(f"ramp_band_steps = {result['ramp_band_steps']:.0f}")
+    print(f"cpu: {cpu_seconds() - started:.0f} s for the bench up to the jitter budget")
+
+    # Jitter budget at the corner's own temperature
+    temp = int(round(float(os.environ.get("SIGNOFF_TEMP", "27"))))
+    if temp not in by_temp:
+        raise BenchError(f"corner temperature {temp} C is not one of {TEMPS}")
+    band, vctrl, kvco, result = jitter(headers[temp], netlist, workdir, vdd, temp, by_temp[temp],
+                                       curves_by_temp[temp])
+    print(f"jitter budget at {temp} C, band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V: "
+          + ", ".join(f"{name} {value:.3f} ps" for name, value in sorted(result.get("sources", {}).items())
+                      if isinstance(value, (int, float))))
+    print(f"rj_ps = {result['rj_ps']:.3f}")
+    print(f"cpu: {cpu_seconds() - started:.0f} s in all")
+    if missing:
+        raise BenchError("no band holds the carrier at " + ", ".join(f"{t} C" for t in missing))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, osc.BenchError, ValueError, KeyError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

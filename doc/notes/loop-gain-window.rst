@@ -1,0 +1,73 @@
+Loop gain outside its window at the slow and fast corners
+=========================================================
+
+1. Failure
+----------
+
+The model bench at ss (1.71 V, high resistors and capacitors) evaluates
+bandwidth and phase margin at VL, VMID and VH at -40, 27 and 125 C in every
+band that holds 800 MHz across the window. Five of the fifteen points miss
+the 1.5 MHz bandwidth row, as listed in the table below, while every phase
+margin lies between 60.5 and 66.5 degrees. At tt all eighteen points pass
+(1.54 to 2.69 MHz, 61.7 to 65.6 degrees).
+
+=========== ==== ===== ================ ========= =========
+Temperature Band Level Kvco at 800 MHz  Loop gain Bandwidth
+=========== ==== ===== ================ ========= =========
+-40 C       4    VMID  224 MHz/V        0.722     1.31 MHz
+-40 C       4    VH    139 MHz/V        0.446     0.79 MHz
+27 C        5    VL    232 MHz/V        0.733     1.33 MHz
+125 C       6    VL    243 MHz/V        0.764     1.40 MHz
+125 C       7    VL    185 MHz/V        0.581     1.03 MHz
+=========== ==== ===== ================ ========= =========
+
+2. Cause
+--------
+
+Icp times R1 holds within 6% of its nominal product (44.0 uA and 8.96 kohm
+at -40 C, 39.7 uA and 9.76 kohm at 125 C), so the shortfall is the
+oscillator's gain. The band curves that the bench read at ss bend over
+within the window: band 4 at -40 C runs 693, 757 and 802 MHz at VL, VMID
+and VH, so its gain at VH is 40% of its gain at VL. The loop gain then spans
+0.45 to 1.26 across the points, a ratio near 2.8 against the 1.71 that the
+window allows.
+
+These band curves come from the oscillator bench's functions as they stood
+for this run, which measure the three levels of a band in one transient.
+That method reads part of the ring's settling as gain at ss (the
+oscillator's slow-corner review finding), so the figures in the table are
+provisional until the band curves are taken from separate transients.
+
+3. Fast corner
+--------------
+
+At ff (1.89 V, low resistors and capacitors), with the revised oscillator
+netlist and bench functions, the loop gain spans 1.06 to 1.68 over the
+fifteen points and every phase margin lies between 61.0 and 64.6 degrees.
+Four points exceed the 3 MHz bandwidth row, all at VL, as listed below.
+
+=========== ==== ===== ================ ========= =========
+Temperature Band Level Kvco at 800 MHz  Loop gain Bandwidth
+=========== ==== ===== ================ ========= =========
+-40 C       1    VL    474 MHz/V        1.678     3.45 MHz
+-40 C       2    VL    470 MHz/V        1.662     3.41 MHz
+27 C        2    VL    469 MHz/V        1.639     3.35 MHz
+125 C       2    VL    436 MHz/V        1.514     3.06 MHz
+=========== ==== ===== ================ ========= =========
+
+Icp is 57 to 64 uA and R1 6.9 to 7.5 kohm there, so Icp times R1 is 5 to
+7% over its nominal product, and the rest is the oscillator's gain at VL.
+The span of 1.58 to 1 fits the window's 1.71 to 1, but it sits too high.
+
+4. Fix
+------
+
+None in the loop. The plan's fix is in the oscillator (half-range a
+between 0.10 and 0.13 in every band at every point) with Icp trimmed to
+centre the gain span in the window. The slow corner is run again with the
+revised oscillator, which measures each level in a transient of its own.
+
+All figures in this note are from the schematic netlists, in the model
+bench runs with ``signoff sim signoff/stillock.toml model --corner ss``,
+``--corner ff`` and ``--corner tt``. The ss and tt runs used the oscillator
+before its revision.

@@ -1,0 +1,302 @@
+# ----------------------------------------------------------------------------
+# test_model_bench.py    model bench measurements on known inputs
+# ----------------------------------------------------------------------------
+import math
+import os
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import model  # noqa: E402
+
+VDD = 1.8
+FILTER = {"r1": 8.2e3, "c1": 100e-12, "c2": 2.6e-12, "r3": 9.3e3, "c3": 0.38e-12}
+
+
+# ----------------------------------------------------------------------------
+# Printed values
+# ----------------------------------------------------------------------------
+
+def test_printed_reads_print_and_meas_lines():
+    log = ("src_vl = 5.047315e-05\n"
+           "t_ref               =  5.671322e-09 targ=  5.08e-08 trig=  4.51e-08\n"
+           "hi_up = -1.25\n")
+    values = model.printed(log, ["src_vl", "t_ref", "hi_up"])
+    assert values == {"src_vl": 5.047315e-05, "t_ref": 5.671322e-09, "hi_up": -1.25}
+
+
+def test_printed_missing_repeated_or_garbled_fails():
+    with pytest.raises(model.BenchError):
+        model.printed("t_ref = 1e-9\n", ["t_fb"])
+    with pytest.raises(model.BenchError):
+        model.printed("t_ref = 1e-9\nt_ref = 2e-9\n", ["t_ref"])
+    with pytest.raises(model.BenchError):
+        model.printed("t_ref = failed\n", ["t_ref"])
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_simulate_garbled_deck_fails(tmp_path):
+    deck = tmp_path / "bad.sp"
+    with pytest.raises(model.BenchError):
+        model.simulate(str(deck), "garbled\nx1 a b nosuchcell\n.op\n.end\n")
+
+
+def test_ngspice_is_installed():
+    assert shutil.which("ngspice") is not None
+
+
+# ----------------------------------------------------------------------------
+# Pump figures
+# ----------------------------------------------------------------------------
+
+def test_pump_mean_and_mismatch():
+    currents = {"source": 48e-6, "sink": 52e-6}
+    assert model.pump_mean(currents) == pytest.approx(50e-6)
+    assert model.mismatch(currents) == pytest.approx(0.08)
+    assert model.mismatch({"source": 52e-6, "sink": 48e-6}) == pytest.approx(-0.08)
+
+
+def test_worst_leak_keeps_sign_in_either_order():
+    a = {"VL": {"leak": 2e-9}, "VMID": {"leak": -5e-9}, "VH": {"leak": 1e-9}}
+    b = {"VL": {"leak": -1e-9}, "VMID": {"leak": 3e-9}, "VH": {"leak": -7e-9}}
+    assert model.worst_leak(a) == -5e-9
+    assert model.worst_leak(b) == -7e-9
+
+
+# ----------------------------------------------------------------------------
+# Filter fit
+# ----------------------------------------------------------------------------
+
+def filter_response(values, f):
+    s = 2j * np.pi * np.asarray(f)
+    zero = s * values["c1"] / (1 + s * values["r1"] * values["c1"])
+    ripple = s * values["c3"] / (1 + s * values["r3"] * values["c3"])
+    admittance = zero + s * values["c2"] + ripple
+    return (admittance, 1 / (1 + s * values["r1"] * values["c1"]),
+            1 / (1 + s * values["r3"] * values["c3"]))
+
+
+FREQS = np.logspace(3, 8, 26)
+
+
+def test_fit_filter_recovers_known_values():
+    fitted = model.fit_filter(FREQS, *filter_response(FILTER, FREQS))
+    for name, value in FILTER.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_fit_filter_tells_a_factor_of_two():
+    for name in FILTER:
+        changed = dict(FILTER, **{name: 2 * FILTER[name]})
+        fitted = model.fit_filter(FREQS, *filter_response(changed, FREQS))
+        assert fitted[name] == pytest.approx(2 * FILTER[name], rel=1e-6), name
+
+
+def test_fit_filter_garbled_input_fails():
+    admittance, zero, vctrl = filter_response(FILTER, FREQS)
+    with pytest.raises(model.BenchError):
+        model.fit_filter(FREQS[:3], admittance[:3], zero[:3], vctrl[:3])
+    with pytest.raises(model.BenchError):
+        model.fit_filter(FREQS, -admittance, zero, vctrl)
+    with pytest.raises(model.BenchError):
+        model.fit_filter(FREQS, admittance, np.conj(zero), vctrl)
+    noisy = admittance * (1 + 0.2 * np.cos(np.arange(len(FREQS))))
+    with pytest.raises(model.BenchError):
+        model.fit_filter(FREQS, noisy, zero, vctrl)
+
+
+# ----------------------------------------------------------------------------
+# Oscillator gain at the carrier
+# ----------------------------------------------------------------------------
+
+def test_carrier_gains_from_a_known_parabola():
+    levels = np.array([0.35, 0.5, 0.65]) * VDD
+
+    # f = 700 MHz + 370 MHz/V (v - VL) + 50 MHz/V^2 (v - VL)^2
+    def curve(v):
+        return 700e6 + 370e6 * (v - levels[0]) + 50e6 * (v - levels[0]) ** 2
+
+    curves = {3: [curve(v) for v in levels], 0: [400e6, 450e6, 500e6], 6: [1.2e9, 1.3e9, 1.4e9]}
+    gains = model.carrier_gains(curves, VDD)
+    assert list(gains) == [3]
+    for level, gain in zip(levels, gains[3]):
+        slope = 370e6 + 100e6 * (level - levels[0])
+        assert gain == pytest.approx(800e6 * slope / curve(level), rel=1e-9)
+
+
+def test_carrier_gains_band_order_and_falling_curve():
+    curves = {5: [760e6, 820e6, 880e6], 4: [700e6, 790e6, 850e6]}
+    gains = model.carrier_gains(curves, VDD)
+    assert sorted(gains) == [4, 5]
+    assert gains[5][1] == pytest.approx(800e6 * 60e6 / (0.15 * VDD) / 820e6, rel=1e-9)
+    falling = model.carrier_gains({2: [880e6, 820e6, 760e6]}, VDD)
+    assert falling == {}
+
+
+def test_carrier_gains_garbled_curve_fails():
+    with pytest.raises(model.BenchError):
+        model.carrier_gains({1: [700e6, float("nan"), 900e6]}, VDD)
+    with pytest.raises(model.BenchError):
+        model.carrier_gains({1: [0.0, 800e6, 900e6]}, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Band step profile
+# ----------------------------------------------------------------------------
+
+def test_step_profile_of_a_linear_ramp():
+    # 700 to 830 MHz, linear from 3 us to 13 us, code change at 2 us
+    t = np.linspace(0, 20e-6, 2001)
+    track = np.interp(t, [0, 3e-6, 13e-6, 20e-6], [700e6, 700e6, 830e6, 830e6])
+    times = model.step_profile(t, track, 2e-6)
+    assert times[0] == pytest.approx(1e-6 + model.PROFILE_LOW * 10e-6, abs=1e-9)
+    for k in range(1, 10):
+        assert times[k] == pytest.approx(1e-6 + k * 1e-6, abs=1e-9)
+    assert times[10] == pytest.approx(1e-6 + model.PROFILE_HIGH * 10e-6, abs=1e-9)
+
+
+def test_step_profile_falling_and_exponential():
+    t = np.linspace(0, 50e-6, 50001)
+    tau = 4e-6
+    track = 900e6 - 130e6 * (1 - np.exp(-t / tau))
+    times = model.step_profile(t, track, 0.0)
+    assert times[5] == pytest.approx(tau * math.log(2), rel=1e-3)
+    assert times[9] - times[1] == pytest.approx(tau * math.log(9), rel=1e-3)
+
+
+def test_step_profile_bad_input_fails():
+    t = np.linspace(0, 1e-6, 100)
+    with pytest.raises(model.BenchError):
+        model.step_profile(t, np.full(100, 800e6), 0.0)
+    with pytest.raises(model.BenchError):
+        model.step_profile(t, np.linspace(700e6, 800e6, 100), 0.5e-6)
+    with pytest.raises(model.BenchError):
+        model.step_profile(t[:2], np.array([1.0, 2.0]), 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Window hysteresis stimulus
+# ----------------------------------------------------------------------------
+
+def test_hysteresis_wave_crosses_both_thresholds_both_ways():
+    points = model.hysteresis_wave(VDD)
+    times = [t for t, _ in points]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    t = np.linspace(0, times[-1], 20001)
+    wave = np.interp(t, times, [v for _, v in points])
+    for level in (0.35 * VDD, 0.65 * VDD):
+        rising = np.count_nonzero((wave[:-1] < level) & (wave[1:] >= level))
+        falling = np.count_nonzero((wave[:-1] > level) & (wave[1:] <= level))
+        assert rising == 1 and falling == 1
+
+
+# ----------------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------------
+
+def block_figures(icp, hyst):
+    pump = {name: {"source": icp, "sink": 1.02 * icp} for name, _ in model.LEVELS}
+    return {"pump": pump, "filter": dict(FILTER), "flag": {"t_ref": 5.6e-9, "t_fb": 5.4e-9},
+            "hyst": {"hi": hyst, "lo": hyst + 2e-3}}
+
+
+def test_parameter_lines_follow_the_records():
+    by_temp = {27: block_figures(50e-6, 9e-3), -40: block_figures(45e-6, 7e-3)}
+    bands = {(3, 27): [700e6, 800e6, 900e6]}
+    steps = {27: {"slow": [1e-6 * k for k in range(11)], "fast": [1e-7 * k for k in range(11)]}}
+    lines = model.parameter_lines(VDD, by_temp, bands, -2e-9, steps)
+    records = {}
+    for line in lines:
+        words = line.split()
+        records.setdefault(words[0], []).append([float(word) for word in words[1:]])
+    assert records["vdd"] == [[1.8]]
+    assert records["window"] == [[0.63, 0.9, 1.17]]
+    assert records["hyst"] == [[7e-3]]
+    assert records["leak"] == [[-2e-9]]
+    assert records["icp"] == [[-40, pytest.approx(45.45e-6)], [27, pytest.approx(50.5e-6)]]
+    assert records["mismatch"][0][0] == pytest.approx(0.02 / 1.01)
+    assert records["filter"][1] == [27, 8.2e3, 100e-12, 2.6e-12, 9.3e3, 0.38e-12]
+    assert records["t_flag"][1] == [27, 5.4e-9]
+    assert records["band"] == [[3, 27, 700e6, 800e6, 900e6]]
+    assert len(records["step_slow"][0]) == 12 and len(records["step_fast"][0]) == 12
+
+
+# ----------------------------------------------------------------------------
+# Model and jitter budget
+# ----------------------------------------------------------------------------
+
+def test_lock_gain_at_the_carrier():
+    levels = np.array([0.35, 0.5, 0.65]) * VDD
+    # f = 800 MHz + 300 MHz/V (v - 0.95) + 100 MHz/V^2 (v - 0.95)^2
+    curves = {4: [800e6 + 300e6 * (v - 0.95) + 100e6 * (v - 0.95) ** 2 for v in levels],
+              2: [500e6, 560e6, 620e6]}
+    band, vctrl, kvco = model.lock_gain(curves, VDD)
+    assert band == 4
+    assert vctrl == pytest.approx(0.95, abs=0.01)
+    assert kvco == pytest.approx(300e6 + 200e6 * (vctrl - 0.95), rel=0.01)
+
+
+class FakeBudget:
+    def __init__(self, result):
+        self.result, self.loop = result, None
+
+    def estimate(self, header, netlist, workdir, loop):
+        self.loop = loop
+        if isinstance(self.result, Exception):
+            raise self.result
+        return self.result
+
+
+def test_jitter_passes_the_measured_loop(monkeypatch, tmp_path):
+    figures = block_figures(50e-6, 9e-3)
+    curves = {4: [700e6, 800e6, 900e6]}
+    fake = FakeBudget({"rj_ps": 6.5, "sources": {"oscillator": 6.0}})
+    monkeypatch.setitem(sys.modules, "budget", fake)
+    band, vctrl, kvco, result = model.jitter("h", "n", str(tmp_path), VDD, 27, figures, curves)
+    assert result["rj_ps"] == 6.5
+    assert fake.loop["icp"] == pytest.approx(50.5e-6)
+    assert fake.loop["r1"] == FILTER["r1"] and fake.loop["c3"] == FILTER["c3"]
+    assert fake.loop["band"] == 4 and fake.loop["temp"] == 27
+    assert fake.loop["vctrl"] == pytest.approx(0.9, abs=1e-3)
+    assert fake.loop["kvco"] == pytest.approx(100e6 / 0.27, rel=1e-3)
+
+
+def test_jitter_without_a_total_fails(monkeypatch, tmp_path):
+    figures = block_figures(50e-6, 9e-3)
+    curves = {4: [700e6, 800e6, 900e6]}
+    for result in ({"sources": {}}, {"rj_ps": float("nan")}, {"rj_ps": -1.0}, None,
+                   RuntimeError("no ring")):
+        monkeypatch.setitem(sys.modules, "budget", FakeBudget(result))
+        with pytest.raises(model.BenchError):
+            model.jitter("h", "n", str(tmp_path), VDD, 27, figures, curves)
+    monkeypatch.setitem(sys.modules, "budget", object())
+    with pytest.raises(model.BenchError):
+        model.jitter("h", "n", str(tmp_path), VDD, 27, figures, curves)
+
+
+class FakeSimulator:
+    def __init__(self, result):
+        self.result = result
+
+    def run_scenario(self, params, scenario, options, workdir):
+        if isinstance(self.result, Exception):
+            raise self.result
+        return self.result
+
+
+def test_scenario_without_its_figure_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "simulator", lambda: FakeSimulator({"band": 3.0}))
+    with pytest.raises(model.BenchError):
+        model.scenario("p", "relock", {"standby_us": 1}, str(tmp_path), ["relock_us"])
+    monkeypatch.setattr(model, "simulator", lambda: FakeSimulator({"relock_us": float("nan")}))
+    with pytest.raises(model.BenchError):
+        model.scenario("p", "relock", {"standby_us": 1}, str(tmp_path), ["relock_us"])
+    monkeypatch.setattr(model, "simulator", lambda: FakeSimulator(RuntimeError("model run failed")))
+    with pytest.raises(model.BenchError):
+        model.scenario("p", "relock", {"standby_us": 1}, str(tmp_path), ["relock_us"])
+    monkeypatch.setattr(model, "simulator", lambda: FakeSimulator({"relock_us": 1.5}))
+    assert model.scenario("p", "relock", {"standby_us": 1}, str(tmp_path),
+                          ["relock_us"])["relock_us"] == 1.5
