@@ -24,7 +24,7 @@ F_REF       = 50e6
 N_DIV       = 16
 PERIOD      = 1 / F_REF
 REF_DELAY   = 5e-9      # first reference edge at the source
-RELEASE     = 1         # reference edge that releases the dividers
+RELEASE     = 3         # reference edge that releases the dividers, once the ring has settled
 SETTLE      = tuple(range(100, 401, 25))  # drift checks, reference cycles after enable
 DRIFT_LIMIT = 0.2e-12   # settled when the last cycles drift less, s a cycle
 SHORT       = 10        # reference cycles of the transistor run after enable
@@ -122,7 +122,7 @@ def transistor_deck(header, netlist, kit, band, vctrl, stop, step, data):
 * Core and converter clock load
 * ----------------------------------------------------------------------------
 xcore ref band0 band1 band2 band_fast pump_en pfd_en preset vco_en div_rst out_en
-+ clk_adc fb ref_fast fb_fast vctrl_hi vctrl_lo vdd 0 stillock_core
++ clk_adc fb fb_half ref_fast fb_fast vctrl_hi vctrl_lo vdd 0 stillock_core
 xload clk_adc 0 0 vbench vbench load_out sky130_fd_sc_hd__clkbuf_8
 cload clk_adc 0 0.5p
 

@@ -9,7 +9,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORE_PINS = ("ref band0 band1 band2 band_fast pump_en pfd_en preset vco_en div_rst out_en "
-             "clk_adc fb ref_fast fb_fast vctrl_hi vctrl_lo vdd 0")
+             "clk_adc fb fb_half ref_fast fb_fast vctrl_hi vctrl_lo vdd 0")
 
 
 def main(folder, cells):

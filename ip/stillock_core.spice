@@ -45,7 +45,7 @@ cw_lo        vctrl_lo  vss 10f
 .ends stillock_front
 
 .subckt stillock_core ref band0 band1 band2 band_fast pump_en pfd_en preset
-+ vco_en div_rst out_en clk_adc fb ref_fast fb_fast vctrl_hi vctrl_lo vdd vss
++ vco_en div_rst out_en clk_adc fb fb_half ref_fast fb_fast vctrl_hi vctrl_lo vdd vss
 
 xfront  ref fb pump_en pfd_en preset vctrl ibias_vco islew
 +       ref_fast fb_fast vctrl_hi vctrl_lo vdd vss                         stillock_front
@@ -58,6 +58,8 @@ xdiv400 clk_vco div_rst q400 q400b vdd vss                                 div2
 xdiv200 q400 div_rst q200 q200b vdd vss                                    div2
 xdiv100 q200 div_rst q100 q100b vdd vss                                    div2
 xdiv50  q100 div_rst fb fbb vdd vss                                        div2
+* The controller watches fb_half to tell a stopped divider from a slow ring.
+xdiv25  fb div_rst fb_half fb_halfb vdd vss                                div2
 xout    q200 out_en clk_adc vdd vss                                        outbuf
 
 * ----------------------------------------------------------------------------
@@ -70,4 +72,5 @@ cw_q400      q400      vss 6f
 cw_q200      q200      vss 15f
 cw_q100      q100      vss 6f
 cw_clk_adc   clk_adc   vss 20f
+cw_fb_half   fb_half   vss 10f
 .ends stillock_core

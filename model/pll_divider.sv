@@ -78,7 +78,9 @@ module pll_divider (
             adc_cycles = ring / 4.0;
             if (!pending && freq > 0.0 && !(stop_hz > 0.0 && freq > stop_hz)) begin
                 edge_delay = (next_toggle - ring) / freq * 1e9;
-                if (edge_delay <= 0.0) begin
+                // A delay under the 1 fs time step would round to #0, which
+                // the scheduler refuses, so such an edge is taken now.
+                if (edge_delay < 1e-6) begin
                     toggle();
                 end else if (edge_delay <= step_ns) begin
                     pending = 1'b1;
