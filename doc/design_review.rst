@@ -8,6 +8,8 @@ stillock design review of the plan
 The plan of record was reviewed before any circuit was designed, by reviewers
 who had only the specification and the plan and who worked by hand analysis
 and arithmetic. A second review of the plan added the cases R2-1 and R2-2.
+The first loop was reviewed after it landed (RV-01 to RV-07), and the plan
+revised for it was reviewed once more (DR-12 to DR-16).
 Each fault is listed below with its severity, the fix taken into the design
 and the test or run that covers it now. Severity is high where the fault
 breaks a binding row at some corner, medium where it costs margin.
@@ -31,31 +33,33 @@ The table below holds one row for each fault.
      - The slew is specified on frequency (10 to 90% in 8 to 40 us), the
        units are sized for equal 11% steps and the flag delay is at least
        4 ns.
-     - osc bench band_step_us at nine points. The model's temperature ramp
-       is not built yet.
+     - osc bench band_step_us at nine points. model bench ramp_flags over
+       the temperature ramp at every corner.
    * - DR-02
      - The V-to-I input is cut off at VL at ss, -40 C, 1.71 V, so Kvco and
        the bandwidth collapse at the bottom of the window.
      - high
      - The V-to-I input is level-shifted to stay in strong inversion over the
        window.
-     - osc bench kvco figures at VL, VMID and VH at nine points. The model's
-       bandwidth and phase margin rows are not built yet.
+     - osc bench gains at VL, VMID and VH at nine points. model bench bw_mhz
+       and pm_deg at VL, VMID and VH at three temperatures a corner.
    * - DR-03
      - A flag tally gives the wrong sign of a small frequency error, code 000
        is never tested and the search lands on the floor band.
      - high
      - Each trial times the first flag after a release on a reference edge,
        the neighbour band is tried and the final code is measured.
-     - Open: the logic is not built yet (pending).
+     - logic bench cases with errors of 0.2, 1.25 and 5% of either sign at
+       random starting phase, and the cannot-calibrate cases at both ends of
+       the code.
    * - DR-04
      - Standby keeps lock asserted and every wake raises a false loss of
        lock.
      - high
      - Standby clears lock, and wake releases the dividers on a rising
        reference edge and enables PFD and pump on the next falling edge.
-     - The loop bench uses the same release order. The logic cases are open
-       (pending).
+     - logic bench standby cases of 1, 10 and 100 us (lock low in standby, no
+       loss of lock at wake). model bench relock_us at every corner.
    * - DR-05
      - The band envelope was asserted, and the kit's resistor spread alone
        can shift the band set by -26% to +35%.
@@ -82,13 +86,15 @@ The table below holds one row for each fault.
      - medium
      - R3 is 9.3 kohm with C3 0.45 pF, and both filter resistors are in the
        budget.
-     - Open: the jitter budget is not built yet (pending).
+     - model bench rj_ps, with R1 and R3 listed by name in the budget's
+       output.
    * - DR-09
      - The loop-gain window held only at nominal passives and without the
        loads on vctrl.
      - high
      - The filter is re-derived with every load on vctrl counted in C3.
-     - lf sizes C3 for its loads. The model rows are not built yet (pending).
+     - model bench bw_mhz and pm_deg with the filter values measured at each
+       corner and temperature, C3 with its measured load.
    * - DR-10
      - The closed transistor loop may take an hour a corner.
      - medium
@@ -101,8 +107,8 @@ The table below holds one row for each fault.
      - high
      - Leakage into the filter node at most 15 nA at every process corner at
        125 C.
-     - Pump leakage checked on the cp development runs. The relock row and
-       the crossing runs are open (pending).
+     - model bench relock_us with the filter-node leakage measured at 125 C,
+       and the crossing run at ff, 125 C, 1.71 V (make crossings).
    * - R2-1
      - After a long standby the oscillator has drifted out of the kept band,
        the pump cannot reach the new control voltage and nothing restarts the
@@ -111,7 +117,7 @@ The table below holds one row for each fault.
      - The sequencer restarts the preset and band search when lock is not
        declared within a set count after the pump is enabled, or stays lost
        that long, and wake without a finished search starts there.
-     - Open: the logic is not built yet (pending).
+     - logic bench cases standby_drift_restart and standby_during_search.
    * - R2-2
      - A search trial starts with ref_fast already set, and a divider chain
        clocked from qb gives the first feedback edge 10 ns after release.
@@ -120,4 +126,106 @@ The table below holds one row for each fault.
        first feedback edge follows one oscillator cycle after release. The
        PFD is enabled on the falling reference edge after release and flags
        are ignored until the synchronisers flush.
-     - loop bench release_fb_ns row. The logic part is open (pending).
+     - loop bench release_fb_ns row. The logic's release order is used by
+       every search case of the logic bench.
+   * - RV-01
+     - The oscillator bench read every band at VL, VMID and VH in one
+       transient, with 5.5 to 14.6 ns a level, while the ring takes about
+       10 ns to settle at ss. Only the first level read true.
+     - high
+     - Every band and level is a transient of its own, started at the
+       operating point of that level and read after the ring has settled.
+       The osc, pump, loop and model benches share that one function.
+     - osc bench at nine points. The settling check of doc/notes/vco-envelope.rst
+       compares every reading at ss, -40 C and ss, 125 C with a transient
+       three times as long.
+   * - RV-02
+     - The loop gain sat at 1.13 to 1.80, above the 0.84 to 1.44 that holds
+       bandwidth and phase margin, and the V-to-I level shifter ran out of
+       headroom near VH at ss, -40 C.
+     - high
+     - V-to-I with a resistor-set transconductance inside a loop with a
+       complementary-input amplifier, half-range a between 0.10 and 0.13,
+       and the pump current trimmed to the window.
+     - osc bench range, overlap, a and gains at nine points. model bench
+       bw_mhz and pm_deg at VL, VMID and VH at three temperatures a corner.
+   * - RV-03
+     - The band search waited 2.56 us after each band_fast step, while the
+       step takes up to 6.19 us at ss, 125 C.
+     - high
+     - The trial wait is a register setting, 512 cycles by default, and the
+       model follows the measured band_fast profile of its corner.
+     - logic bench case with the slowest band_fast profile. model bench
+       cold start at every corner.
+   * - RV-04
+     - Thin margins at a corner: flag delay 4.05 ns, comparator hysteresis
+       0.9 mV, top band 1.6% over 920 MHz and a PFD overlap of 343 ps.
+     - medium
+     - T at least 4.5 ns, hysteresis at least 5 mV and overlap at most
+       300 ps at all nine points, and the top band with 3% margin.
+     - pfd and vwin development benches at nine points, recorded in
+       doc/notes. The crossing runs.
+   * - RV-05
+     - The slow-corner settling run was still drifting when lock was judged.
+     - medium
+     - The settling run goes on until the drift over the last ten cycles is
+       under 0.2 ps a cycle, up to a set count, and prints the count.
+     - loop bench lock_wander_ps at every corner.
+   * - RV-06
+     - The divider may stop below the ring's fastest band, and a stopped
+       divider reads as a slow oscillator, so the search locks up at the top
+       band.
+     - high
+     - The chain toggles at 1.1 times the ring's highest frequency at every
+       point. The logic reads no feedback edge for 8 cycles as too fast and
+       steps the band down.
+     - divider bench reach_ratio at nine points (project row). logic bench
+       case with a divider that stops above a set frequency.
+   * - RV-07
+     - The ring stops following its tail current at ss, -40 C because the
+       stage tails leave saturation, so no current-tuned V-to-I reaches the
+       half-range needed for overlap there.
+     - high
+     - The ring keeps alpha between 0.5 and 0.65 with the tails at least
+       0.1 V above saturation at ss, -40 C, 1.71 V.
+     - osc bench prints alpha and the tail headroom for every band at every
+       point.
+   * - DR-12
+     - At a loop gain of 0.80 the bandwidth is 1.46 MHz, under the 1.5 MHz
+       limit.
+     - high
+     - The gain window is 0.84 to 1.44 and a is held between 0.10 and 0.13
+       at every point.
+     - model bench bw_mhz and pm_deg at VL, VMID and VH, at -40, 27 and
+       125 C, at every corner.
+   * - DR-13
+     - Steps of 16% leave the top of the range uncovered at the measured
+       spread.
+     - high
+     - Steps near 19%, at most (1 + 0.8a)/(1 - a), multiplying to at least
+       3.18 over the seven steps.
+     - osc bench fmin_mhz, fmax_mhz and overlap_pct at nine points, with S
+       recorded in doc/notes/vco-envelope.rst.
+   * - DR-14
+     - A full transient of one slewed band step takes one to seven hours of
+       CPU.
+     - medium
+     - f(t) of a step is built quasi-statically from the driver alone and
+       the ring at fixed gate levels.
+     - osc bench band_step_us at nine points.
+   * - DR-15
+     - The static phase error budget used typical numbers and left less
+       margin than the extraction line.
+     - medium
+     - The budget is worked at 42 uA with the overlap held to 300 ps and
+       the dummy tracking to 10 mV.
+     - pump bench phase_offset_ps with mismatch samples at ss. The loop
+       bench after extraction is open until pfdcp is drawn.
+   * - DR-16
+     - The model-agreement metric counted the pump's static offset as model
+       error.
+     - medium
+     - Each run's settled offset is subtracted before the two sequences are
+       compared, and the start error is about 2 ns.
+     - loop bench model_error_pct at every corner, and a test in which a
+       model with its pump current off by a factor of 2 fails the row.
