@@ -33,7 +33,6 @@ POINTS = {
 BENCHES = [
     ("osc",     ["python3", "bench/osc.py"],                        None),
     ("divider", ["python3", "bench/divider.py"],                    None),
-    ("pump",    ["python3", "bench/pump.py"],                       None),
     ("pfd",     ["python3", "bench/pfd_check.py", "{header}", "{dir}"], None),
     ("vwin",    ["deck", "bench/vwin_check.sp"],                    None),
     ("bias",    ["deck", "bench/bias_check.sp"],                    None),

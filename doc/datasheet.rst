@@ -9,16 +9,24 @@ stillock is a type-II charge-pump PLL for SKY130A at 1.8 V. It locks a
 three-stage differential ring oscillator at 800 MHz to a 50 MHz reference
 (N = 16) and gives the 200 MHz sampling clock of a 9-bit pipelined ADC. The
 ring is tuned by a 3-bit band code, decoded to seven slewed capacitor units,
-and by the control voltage through a level-shifted V-to-I converter. The
-charge pump is differential. Its source and sink stay on at all times, and
-the PFD outputs only steer their currents between the loop filter and a
-dummy node, which a complementary-input buffer holds at the filter voltage.
-Because the sources never switch off, the filter sees neither their turn-on
-transient nor the charge sharing of a floating source node.
+and by the control voltage through a V-to-I converter whose transconductance
+is set by a kit resistor inside an amplifier loop. The charge pump is
+differential. Its source and sink stay on at all times, and the PFD outputs
+only steer their currents between the loop filter and a dummy node, which a
+complementary-input buffer holds at the filter voltage. Because the sources
+never switch off, the filter sees neither their turn-on transient nor the
+charge sharing of a floating source node.
 
 One chain of four TSPC divide-by-2 stages gives the 400, 200, 100 and
 50 MHz clocks. The 200 MHz tap drives the output buffer, and the 50 MHz
-output is the feedback to the PFD.
+output is the feedback to the PFD. A fifth stage divides the feedback by
+two for the controller, which uses it to tell a stopped divider from a slow
+ring.
+
+The control logic (rtl/) runs on the reference. It brings the loop up,
+searches the band, declares lock and loss of lock, tracks temperature drift
+by stepping the band, and holds the band code and the filter charge through
+standby.
 
 2. Pins
 =======
@@ -40,6 +48,7 @@ div_rst      in     holds every divider stage with q low
 out_en       in     converter clock enable, glitch-free
 clk_adc      out    200 MHz converter clock
 fb           out    50 MHz feedback at the PFD input
+fb_half      out    feedback divided by two, for the controller
 ref_fast     out    UP still high a delay T after the reference edge
 fb_fast      out    DN still high a delay T after the feedback edge
 vctrl_hi     out    control voltage above VH (0.65 vdd)
@@ -47,30 +56,57 @@ vctrl_lo     out    control voltage below VL (0.35 vdd)
 vdd, vss     supply 1.8 V +/-5%
 ============ ====== ===========================================================
 
+The controller (rtl/stillock_ctrl.sv) has the pins in the table below. Every
+input from the analog core passes a two-flop synchroniser.
+
+======================== ====== ===============================================
+Pin                      Dir.   Function
+======================== ====== ===============================================
+clk_ref                  in     reference clock
+rst_n                    in     reset, asserted asynchronously, released
+                                synchronously
+standby                  in     standby request, ORed with the register bit
+reg_addr[3:0]            in     register address
+reg_wdata[7:0], reg_we   in     register write data and strobe
+reg_rdata[7:0]           out    register read data, one cycle after the address
+ref_fast, fb_fast        in     PFD flags
+vctrl_hi, vctrl_lo       in     window comparators
+fb_half                  in     feedback divided by two
+band[2:0], band_fast     out    band code and search slew
+pump_en, pfd_en, preset  out    pump, PFD and preset controls
+vco_en, div_rst, out_en  out    oscillator, divider and output controls
+lock, lol                out    lock and sticky loss of lock
+======================== ====== ===============================================
+
 3. Blocks
 =========
 
-Each block is one subcircuit of kit devices in ip/. The first-cut targets
-of each block are given in the table below.
+Each block is one subcircuit of kit devices in ip/. Their design is given in
+the table below. Each block's design failures and their fixes are in
+doc/notes/.
 
 ======= ======================================================================
 Block   Design
 ======= ======================================================================
-pfd     Tri-state PFD of dynamic resettable flops, reset through a delay for
-        a 200 to 300 ps overlap pulse. Identical two-inverter input buffers.
-        The flags sample UP and DN on the reference and feedback edges
-        delayed by T (kit RC with fast discharge), at least 4 ns.
-cp      50 uA source and sink, l = 2 um, mirrored from the 10 uA bias
+pfd     Tri-state PFD of dynamic resettable flops with a reset delay (no
+        dead zone). Identical two-inverter input buffers. The flags sample
+        UP and DN on the reference and feedback edges delayed by T, an n+
+        diffusion resistor into a PMOS gate with fast discharge.
+cp      43.6 uA source and sink, l = 2 um, mirrored from the 10 uA bias
         current. Minimum-length steering switches. Two five-transistor
-        followers with NMOS and PMOS inputs hold the dummy node at vcp from
-        0.25 to 0.75 vdd. Enable gating inside, preset transmission gate.
-lf      C1 100 pF in series with R1 8.2 kohm, C2 2.6 pF, R3 9.3 kohm and
+        followers with NMOS and PMOS inputs, 2 um long, hold the dummy node
+        at vcp from 0.25 to 0.75 vdd and see vcp through 1 Mohm. Enable
+        gating inside, preset transmission gate.
+lf      C1 45 pF in series with R1 8.2 kohm, C2 1.0 pF, R3 9.3 kohm and
         C3 0.45 pF including the oscillator input, both comparator inputs and
         the wire. MIM capacitors and high_po resistors.
 vco     Three differential stages with diode and cross-coupled PMOS loads.
-        Tail current is a fixed part from bias plus a degenerated V-to-I on
-        vctrl behind a PMOS level shifter. Seven MIM units on each ring node
-        with current-starved, slewed switch drivers.
+        The tail current is a fixed part (34 uA) plus a tuning part (66 uA
+        at VMID), both from the bias block's 20 uA. In the V-to-I an amplifier
+        with a complementary input pair holds the top of a 27 kohm high_po
+        resistor at vctrl, so the tail moves about 20% either way across the
+        window. Seven MIM units a node (36 to 17 fF) with current-starved,
+        slewed switch drivers.
 div2    TSPC divide-by-2 with an asynchronous reset, a half latch and an
         output keeper against leakage in long clock phases. Each stage is
         clocked from the q of the stage before.
@@ -78,8 +114,9 @@ bias    An amplifier forces 0.65 vdd across a high_po resistor, so the pump
         current times R1 holds over process and temperature. Start-up branch,
         long NMOS output mirrors, high_po ladder for VL, VMID and VH, with a
         buffered vmid.
-vwin    Two comparators with cross-coupled loads for about 10 mV of
-        hysteresis, NMOS input for VH and low-threshold PMOS input for VL.
+vwin    Two comparators with cross-coupled standard-threshold PMOS loads,
+        2 um long, for about 10 mV of hysteresis, NMOS input for VH and
+        low-threshold PMOS input for VL.
 outbuf  A latch passes en while clk is low, a NAND gates the clock, and an
         inverter chain drives the converter's clock input.
 ======= ======================================================================
@@ -87,80 +124,160 @@ outbuf  A latch passes en while clk is low, a NAND gates the clock, and an
 4. Operation
 ============
 
-After reset the control logic waits for the bias, presets vctrl to vmid with
-the pump disabled, and searches the band with the PFD running and the pump
-off. It then enables the pump and declares lock after 32 reference cycles
-without a flag. The dividers are released on a rising reference edge, and
-the PFD and pump are enabled on the following falling edge, so that the first
-reference and feedback edges pair. The first feedback edge follows the
-release by one oscillator cycle and four stage delays.
+After reset the controller waits 1024 reference cycles for the bias,
+presets vctrl to vmid with the pump disabled for 512 cycles, and searches
+the band by successive approximation. Each trial waits for the band_fast
+step (the search wait, 512 cycles by default), releases the dividers on a
+rising reference edge with the pump off, enables the PFD on the following
+falling edge, ignores the flags while the synchronisers flush, and times the
+first flag. Its kind gives the sign of the frequency error and the cycles
+before it give the size. After three steps the neighbouring code is tried as
+well, and the code with the slower drift is kept. The pump is then enabled,
+and lock is declared after 32 reference cycles without a flag.
 
 In lock, drift tracking steps the band by one code when vctrl_hi or
-vctrl_lo has held for 64 cycles. The band units slew over 8 to 40 us, so a
-step moves the feedback phase by far less than T. Standby disables the pump
-and the PFD, stops the oscillator and holds the dividers in reset, while the
-band code and the filter charge are kept.
+vctrl_lo has held for 64 cycles, and then waits 8192 cycles. A tracking step
+slews over 12 to 49 us (10 to 90% of the frequency change), so it moves the
+feedback phase by far less than T. Loss of lock is 4 flagged cycles in 16.
+When lock is not declared within 4096 cycles of the pump's enable, the
+sequencer goes back to preset and search. Feedback that stops for 8 cycles
+(fb_half unchanged) reads as a ring too fast for the divider, and the band
+steps down.
 
-The preset settles with the filter's own R1 C1 time constant through the
-transmission gate, about 1.7 us at ss, 125 C, so the sequencer must allow
-several microseconds for it.
+Standby clears lock, disables the pump and the PFD, stops the oscillator and
+holds the dividers in reset, while the band code and the filter charge are
+kept. Wake starts the oscillator, releases the dividers on a rising
+reference edge and enables the PFD and pump on the following falling edge,
+so that the first reference and feedback edges pair. A wake before any
+search has finished starts at the preset.
 
-5. Characteristics
+5. Control logic
+================
+
+5.1 Sequencer
+-------------
+
+The sequencer states are listed in the table below. The state field of the
+status register shows the code in the second column.
+
+========= ==== ==============================================================
+State     Code Action and exit
+========= ==== ==============================================================
+OFF       0    Everything off. Enable high goes to BIAS.
+BIAS      0    Bias start-up, 1024 cycles, oscillator off.
+PRESET    0    Oscillator on, vctrl preset to VMID with the pump off, band 4
+               (or the override) with band_fast, 512 cycles.
+TRIAL     1    Search wait, dividers released, PFD enabled on the falling
+               edge, 4 flush cycles, first flag timed over at most 256 cycles.
+DECIDE    1    Next code of the successive approximation, then the neighbour,
+               then the code with the slower drift.
+SETTLE    1    Kept band settles with band_fast for the search wait.
+RELEASE   2    Dividers released, preset off, PFD and pump enabled on the
+               falling edge after.
+RUN       2    Closed loop with lock detection, drift tracking and the
+               feedback sense. No lock for 4096 cycles restarts at PRESET.
+STANDBY   3    Oscillator off, dividers in reset, pump and PFD off, lock
+               cleared, band and filter charge kept.
+WAKE      3    Oscillator on for 2 cycles, then RELEASE, or PRESET when no
+               search has finished.
+========= ==== ==============================================================
+
+5.2 Registers
+-------------
+
+The registers are listed in the table below. The read port is registered,
+so reg_rdata shows the register addressed on the previous rising edge.
+Addresses 4 to 15 read 0 and ignore writes, and unlisted bits read 0.
+
+======= ======== ===== ====== ===============================================
+Address Name     Bits  Access Field
+======= ======== ===== ====== ===============================================
+0       control  0     RW     enable, reset 1
+                 1     RW     standby, reset 0 (ORed with the pin)
+                 2     RW     manual band, reset 0
+                 3     RW     drift enable, reset 1
+                 4     RW     output enable, reset 1
+1       band     2:0   RW     override value, reset 4
+                 6:4   R      current band
+                 7     R/W1C  no feedback seen
+2       status   0     R      lock
+                 1     R/W1C  loss of lock, sticky (also the lol pin)
+                 2     R      calibration failure, cleared by a new search
+                 3     R/W1C  range limit, cleared by a new search
+                 5:4   R      state code
+                 7:6   R/W1C  restarts, saturating at 3
+3       detector 1:0   RW     search wait 512, 1024, 2048, 256 cycles
+                 3:2   RW     lock count 32, 64, 128, 16 cycles
+                 5:4   RW     loss threshold 4, 5, 6, 8 of 16 cycles
+======= ======== ===== ====== ===============================================
+
+6. Characteristics
 ==================
 
+6.1 Oscillator
+--------------
+
 The sign-off figures against the specification's rows are tabled in the
-README. The block figures below come from the schematic netlists. The
-oscillator and pump figures are from the first sign-off run (osc and pump
-benches), the others from the development benches named in the last column.
+README. The oscillator figures below come from the osc bench at the nine
+corner and temperature points on the schematic netlists, in the run
+recorded in doc/notes/vco-envelope.rst (third band set). Least a is the
+smallest half-range over the eight bands, and the gain at 800 MHz is the
+largest over the bands that reach 800 MHz in the window.
 
-The oscillator's band edges and gain are given in the table below. The gain
-is that of the band that holds 800 MHz nearest VMID, at VL, VMID and VH.
+=========== ====== ======= ======= ====== ==================== ====== ======
+Point       fmin   fmax    Overlap Least  Gain at 800 MHz      Step   Fast
+            (MHz)  (MHz)   (%)     a      VL/VMID/VH (MHz/V)   (us)   (us)
+=========== ====== ======= ======= ====== ==================== ====== ======
+tt, -40 C   362.8  1528.1  37.2    0.114  493 / 392 / 318      21.96  1.70
+tt, 27 C    339.2  1364.9  42.7    0.121  501 / 403 / 333      21.28  1.55
+tt, 125 C   332.0  1237.0  45.1    0.121  476 / 391 / 328      30.59  2.06
+ss, -40 C   247.3  1161.5  25.6    0.102  517 / 388 / 294      39.38  2.88
+ss, 27 C    231.5  1045.3  35.6    0.119  522 / 409 / 328      44.06  3.12
+ss, 125 C   227.9  950.2   41.4    0.124  516 / 416 / 344      41.11  2.64
+ff, -40 C   557.6  2035.5  45.6    0.114  479 / 384 / 314      12.33  0.94
+ff, 27 C    518.5  1828.9  48.9    0.120  470 / 382 / 318      16.93  1.22
+ff, 125 C   501.4  1651.6  48.2    0.117  436 / 360 / 304      19.79  1.42
+=========== ====== ======= ======= ====== ==================== ====== ======
 
-=========== ============ ============ ========================== =============
-Point       fmin (MHz)   fmax (MHz)   Kvco VL/VMID/VH (MHz/V)    Band step (us)
-=========== ============ ============ ========================== =============
-tt, -40 C   498.2        1668.0       307 / 310 / 314            11.4
-tt, 27 C    436.6        1423.0       319 / 337 / 355            41.8
-tt, 125 C   388.2        1206.3       240 / 361 / 483            63.0
-ss, -40 C   358.0        1235.5       285 / 212 / 139            28.2
-ss, 27 C    324.5        1111.3       197 / 293 / 388            62.0
-ss, 125 C   272.5        935.3        178 / 324 / 469            89.6
-ff, -40 C   733.2        2182.2       386 / 361 / 337            9.2
-ff, 27 C    640.9        1869.8       397 / 390 / 384            11.4
-ff, 125 C   573.4        1595.0       349 / 397 / 445            43.3
-=========== ============ ============ ========================== =============
+Step is the shortest tracking step (10 to 90% of the frequency change) and
+Fast the band_fast step, both from the quasi-static map of the osc bench.
+The spread of one band's centre over the nine points is 2.16 to 2.44. The
+half-range a exceeds the plan's 0.13 at seven points (up to 0.138), and the
+ring's alpha spans 0.475 to 0.712 against the plan's 0.5 to 0.65
+(doc/notes/vco-alpha.rst). The gain at 800 MHz spans 1.88 to 1 over the
+nine points, wider than the 1.71 to 1 that the plan's filter allows. The
+filter's zero was therefore moved up (C1 45 pF, C2 1.0 pF) and the pump
+current set to 43.6 uA (doc/notes/loop-gain-window.rst).
 
-The ss gain figures read part of the ring's settling after each control step
-as gain (doc/notes/loop-lock-point.rst). Measured from separate transients,
-the gain at the lock point at ss, 125 C is 476 MHz/V (pump bench).
+6.2 Other blocks
+----------------
 
-The other block figures are given in the table below.
+The block figures in the table below come from the development benches at
+the nine points on the schematic netlists (``make front-points``), unless
+the last column names another run.
 
-================================= =========================== =========================
+================================= =========================== ==================================
 Figure                            Value                       Run
-================================= =========================== =========================
-Pump current (charge slope)       42 / 54 / 66 uA ss/tt/ff    pump bench, VMID
-Dummy node tracking               within +/-14 mV             cp development deck, 5 points
-Pump leakage, en low, 125 C       below 0.02 nA               cp development deck, tt ss ff
-Flag delay T                      4.05 to 8.10 ns             pfd_check, 5 points
-UP and DN overlap in lock         198 to 343 ps               pfd_check, 5 points
-Reference edge at the PFD pin     150 to 198 ps               loop bench, clkbuf_2
-Icp times R spread                -6.7 to +6.9%               bias_check, 5 points
-Comparator hysteresis             0.9 to 16.8 mV              vwin_check, 5 points
-Release to first feedback edge    0.64 to 1.04 ns             div2 development deck
-Converter clock duty cycle        49.91 to 50.34%             divider bench, 20 samples
-================================= =========================== =========================
+================================= =========================== ==================================
+Flag delay T                      4.60 to 7.30 ns             bench/pfd_check.py --points
+UP and DN overlap in lock         170 to 286 ps               bench/pfd_check.py --points
+Comparator hysteresis             8.1 to 19.5 mV              bench/vwin_points.py
+Dummy node error, 0.25 to 0.75 vdd -7.5 to +7.7 mV            bench/cp_track.py
+Dummy node error, 20 samples, ss  3.1 to 6.6 mV at VL to VH   pump bench, mismatch samples
+Divider chain highest clock       2.52 to 4.60 GHz            divider bench, nine points
+Divider reach over the top band   1.99 to 2.89                divider bench, nine points
+Pump leakage, en low, 125 C       about -5 pA                 model bench, tt
+Converter clock duty cycle        49.58 to 50.40%             divider bench, nine points
+================================= =========================== ==================================
 
-Known margins that are still thin: T is 4.05 ns at ff, -40 C against the
-4 ns minimum, the overlap pulse spreads beyond the 200 to 300 ps target at
-ss and ff, and the high comparator's hysteresis falls to 0.9 mV at ff,
-125 C. None of these is a row of the specification, and each is recorded in
-its block's note in doc/notes/.
+The overlap falls to 170 to 183 ps at ff, under the 200 ps end of the
+plan's window. A skew sweep at ff, -40 C showed no dead zone, with the net
+pump pulse following the pin skew at unit slope
+(doc/notes/pfd-reset-pulse.rst). In one of the 20 mismatch samples at ss
+the dummy node error reaches -10.0 mV at 0.75 vdd, outside the drift
+window and on the 10 mV limit.
 
-The recorded whole transistor run (``make loop-full``) is given in
-section 6.
-
-6. Verification
+7. Verification
 ===============
 
 Every row of the specification is run by ``signoff run`` in CI, on the
