@@ -20,7 +20,15 @@ XMoffn     vbn       enb       vss       vss   sky130_fd_pr__nfet_01v8        w=
 * Bias
 * ----------------------------------------------------------------------------
 XMrecv     ibias     ibias     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=2     l=1     ad=0.58    as=0.58    pd=4.58    ps=4.58    $ receives 20 uA, long for flicker
-XMfix      vbn       ibias     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=3.44  l=1     ad=0.9976  as=0.9976  pd=7.46    ps=7.46    $ fixed tail part, 34 uA
+* The fixed part's gate is filtered near 90 kHz, because the bias block's
+* mirror noise would otherwise reach the tails. In standby the hold switch
+* opens so that the filter keeps its charge and a wake does not wait for it,
+* and the drain switch stops the fixed part's current.
+XMhold     ibias     enb       ibh       vdd   sky130_fd_pr__pfet_01v8_lvt    w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ hold switch, low threshold to pass about 0.9 V at ss, -40 C, long for leakage
+XRfb       ibh       ibf       vss   sky130_fd_pr__res_xhigh_po w=0.35 l=34   $ about 250 kohm with the capacitor below
+XMcap      vdd       ibf       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=110   l=8     ad=31.9    as=31.9    pd=220.58  ps=220.58  $ filter capacitor, about 7 pF
+XMfix      fixd      ibf       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=3.44  l=1     ad=0.9976  as=0.9976  pd=7.46    ps=7.46    $ fixed tail part, 34 uA
+XMfsw      vbn       enb       fixd      fixd  sky130_fd_pr__pfet_01v8_lvt    w=8     l=0.35  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ drain switch in its own well, against body effect
 XMapt      ptl       ibias     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=2     l=1     ad=0.58    as=0.58    pd=4.58    ps=4.58    $ PMOS pair tail, 20 uA
 XManb      nbd       ibias     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=1     l=1     ad=0.29    as=0.29    pd=2.58    ps=2.58    $ 10 uA into the NMOS tail diode
 XMand      nbd       nbd       vss       vss   sky130_fd_pr__nfet_01v8        w=2     l=2     ad=0.58    as=0.58    pd=4.58    ps=4.58    $ NMOS tail diode
@@ -55,32 +63,38 @@ XRz        vz        vs        vss   sky130_fd_pr__res_high_po w=1 l=10   $ abou
 * ----------------------------------------------------------------------------
 * Tail reference
 * ----------------------------------------------------------------------------
-XMref      vbn       vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=16    l=0.5   ad=4.64    as=4.64    pd=32.58   ps=32.58   $ tail reference diode, short to keep the tail nodes light
-XMt1       tail1     vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=40    l=0.5   ad=11.6    as=11.6    pd=80.58   ps=80.58   $ stage tail, 2.5 x the reference, headroom at ss, -40 C
-XMt2       tail2     vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=40    l=0.5   ad=11.6    as=11.6    pd=80.58   ps=80.58   $ stage tail, 2.5 x the reference, headroom at ss, -40 C
-XMt3       tail3     vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=40    l=0.5   ad=11.6    as=11.6    pd=80.58   ps=80.58   $ stage tail, 2.5 x the reference, headroom at ss, -40 C
+* The tail reference is four l=0.5 devices in series, so that it follows the
+* tails' short-channel threshold over the corners while its gate area is
+* eighteen times that of a single diode, against flicker.
+XMref1     vbn       vbn       vbr1      vss   sky130_fd_pr__nfet_01v8        w=72    l=0.5   ad=20.88   as=20.88   pd=144.58  ps=144.58  $ tail reference stack, diode end
+XMref2     vbr1      vbn       vbr2      vss   sky130_fd_pr__nfet_01v8        w=72    l=0.5   ad=20.88   as=20.88   pd=144.58  ps=144.58  $ tail reference stack, series unit
+XMref3     vbr2      vbn       vbr3      vss   sky130_fd_pr__nfet_01v8        w=72    l=0.5   ad=20.88   as=20.88   pd=144.58  ps=144.58  $ tail reference stack, series unit
+XMref4     vbr3      vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=72    l=0.5   ad=20.88   as=20.88   pd=144.58  ps=144.58  $ tail reference stack, series unit
+XMt1       tail1     vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=80    l=0.5   ad=23.2    as=23.2    pd=160.58  ps=160.58  $ stage tail, 5 x the reference, headroom at ss, -40 C
+XMt2       tail2     vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=80    l=0.5   ad=23.2    as=23.2    pd=160.58  ps=160.58  $ stage tail, 5 x the reference, headroom at ss, -40 C
+XMt3       tail3     vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=80    l=0.5   ad=23.2    as=23.2    pd=160.58  ps=160.58  $ stage tail, 5 x the reference, headroom at ss, -40 C
 
 * ----------------------------------------------------------------------------
 * Ring
 * ----------------------------------------------------------------------------
-XMd1p      r1n       r3n       tail1     vss   sky130_fd_pr__nfet_01v8_lvt    w=12    l=0.15  ad=3.48    as=3.48    pd=24.58   ps=24.58   $ input pair, wide for tail headroom
-XMd1n      r1p       r3p       tail1     vss   sky130_fd_pr__nfet_01v8_lvt    w=12    l=0.15  ad=3.48    as=3.48    pd=24.58   ps=24.58   $ input pair, wide for tail headroom
-XMl1p      r1p       r1p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=8     l=0.35  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ diode load, sets the swing
-XMl1n      r1n       r1n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=8     l=0.35  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ diode load, sets the swing
-XMx1p      r1p       r1n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=5     l=0.35  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ cross-coupled, below the diode to avoid latch
-XMx1n      r1n       r1p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=5     l=0.35  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ cross-coupled, below the diode to avoid latch
-XMd2p      r2n       r1p       tail2     vss   sky130_fd_pr__nfet_01v8_lvt    w=12    l=0.15  ad=3.48    as=3.48    pd=24.58   ps=24.58   $ input pair, wide for tail headroom
-XMd2n      r2p       r1n       tail2     vss   sky130_fd_pr__nfet_01v8_lvt    w=12    l=0.15  ad=3.48    as=3.48    pd=24.58   ps=24.58   $ input pair, wide for tail headroom
-XMl2p      r2p       r2p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=8     l=0.35  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ diode load, sets the swing
-XMl2n      r2n       r2n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=8     l=0.35  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ diode load, sets the swing
-XMx2p      r2p       r2n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=5     l=0.35  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ cross-coupled, below the diode to avoid latch
-XMx2n      r2n       r2p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=5     l=0.35  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ cross-coupled, below the diode to avoid latch
-XMd3p      r3n       r2p       tail3     vss   sky130_fd_pr__nfet_01v8_lvt    w=12    l=0.15  ad=3.48    as=3.48    pd=24.58   ps=24.58   $ input pair, wide for tail headroom
-XMd3n      r3p       r2n       tail3     vss   sky130_fd_pr__nfet_01v8_lvt    w=12    l=0.15  ad=3.48    as=3.48    pd=24.58   ps=24.58   $ input pair, wide for tail headroom
-XMl3p      r3p       r3p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=8     l=0.35  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ diode load, sets the swing
-XMl3n      r3n       r3n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=8     l=0.35  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ diode load, sets the swing
-XMx3p      r3p       r3n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=5     l=0.35  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ cross-coupled, below the diode to avoid latch
-XMx3n      r3n       r3p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=5     l=0.35  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ cross-coupled, below the diode to avoid latch
+XMd1p      r1n       r3n       tail1     vss   sky130_fd_pr__nfet_01v8_lvt    w=24    l=0.15  ad=6.96    as=6.96    pd=48.58   ps=48.58   $ input pair, wide for tail headroom
+XMd1n      r1p       r3p       tail1     vss   sky130_fd_pr__nfet_01v8_lvt    w=24    l=0.15  ad=6.96    as=6.96    pd=48.58   ps=48.58   $ input pair, wide for tail headroom
+XMl1p      r1p       r1p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=16    l=0.35  ad=4.64    as=4.64    pd=32.58   ps=32.58   $ diode load, sets the swing
+XMl1n      r1n       r1n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=16    l=0.35  ad=4.64    as=4.64    pd=32.58   ps=32.58   $ diode load, sets the swing
+XMx1p      r1p       r1n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=10    l=0.35  ad=2.9     as=2.9     pd=20.58   ps=20.58   $ cross-coupled, below the diode to avoid latch
+XMx1n      r1n       r1p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=10    l=0.35  ad=2.9     as=2.9     pd=20.58   ps=20.58   $ cross-coupled, below the diode to avoid latch
+XMd2p      r2n       r1p       tail2     vss   sky130_fd_pr__nfet_01v8_lvt    w=24    l=0.15  ad=6.96    as=6.96    pd=48.58   ps=48.58   $ input pair, wide for tail headroom
+XMd2n      r2p       r1n       tail2     vss   sky130_fd_pr__nfet_01v8_lvt    w=24    l=0.15  ad=6.96    as=6.96    pd=48.58   ps=48.58   $ input pair, wide for tail headroom
+XMl2p      r2p       r2p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=16    l=0.35  ad=4.64    as=4.64    pd=32.58   ps=32.58   $ diode load, sets the swing
+XMl2n      r2n       r2n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=16    l=0.35  ad=4.64    as=4.64    pd=32.58   ps=32.58   $ diode load, sets the swing
+XMx2p      r2p       r2n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=10    l=0.35  ad=2.9     as=2.9     pd=20.58   ps=20.58   $ cross-coupled, below the diode to avoid latch
+XMx2n      r2n       r2p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=10    l=0.35  ad=2.9     as=2.9     pd=20.58   ps=20.58   $ cross-coupled, below the diode to avoid latch
+XMd3p      r3n       r2p       tail3     vss   sky130_fd_pr__nfet_01v8_lvt    w=24    l=0.15  ad=6.96    as=6.96    pd=48.58   ps=48.58   $ input pair, wide for tail headroom
+XMd3n      r3p       r2n       tail3     vss   sky130_fd_pr__nfet_01v8_lvt    w=24    l=0.15  ad=6.96    as=6.96    pd=48.58   ps=48.58   $ input pair, wide for tail headroom
+XMl3p      r3p       r3p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=16    l=0.35  ad=4.64    as=4.64    pd=32.58   ps=32.58   $ diode load, sets the swing
+XMl3n      r3n       r3n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=16    l=0.35  ad=4.64    as=4.64    pd=32.58   ps=32.58   $ diode load, sets the swing
+XMx3p      r3p       r3n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=10    l=0.35  ad=2.9     as=2.9     pd=20.58   ps=20.58   $ cross-coupled, below the diode to avoid latch
+XMx3n      r3n       r3p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=10    l=0.35  ad=2.9     as=2.9     pd=20.58   ps=20.58   $ cross-coupled, below the diode to avoid latch
 
 * Band decoder
 * ----------------------------------------------------------------------------
@@ -193,96 +207,96 @@ XCs7       sw7       vss       sky130_fd_pr__cap_mim_m3_1 w=17.82 l=17.82   $ sl
 * ----------------------------------------------------------------------------
 * Unit k is switched in while band < k. Units are sized for equal steps of
 * about 17%, with 0.08 um of switch a femtofarad to keep the open units light.
-XCb11p     r1p       x11p      sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9   $ unit 1
-XMb11p     x11p      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=2.91  l=0.15  ad=0.8439  as=0.8439  pd=6.4     ps=6.4     $ unit switch, on-resistance well under 1/(w C)
-XCb11n     r1n       x11n      sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9   $ unit 1
-XMb11n     x11n      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=2.91  l=0.15  ad=0.8439  as=0.8439  pd=6.4     ps=6.4     $ unit switch, on-resistance well under 1/(w C)
-XCb12p     r2p       x12p      sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9   $ unit 1
-XMb12p     x12p      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=2.91  l=0.15  ad=0.8439  as=0.8439  pd=6.4     ps=6.4     $ unit switch, on-resistance well under 1/(w C)
-XCb12n     r2n       x12n      sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9   $ unit 1
-XMb12n     x12n      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=2.91  l=0.15  ad=0.8439  as=0.8439  pd=6.4     ps=6.4     $ unit switch, on-resistance well under 1/(w C)
-XCb13p     r3p       x13p      sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9   $ unit 1
-XMb13p     x13p      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=2.91  l=0.15  ad=0.8439  as=0.8439  pd=6.4     ps=6.4     $ unit switch, on-resistance well under 1/(w C)
-XCb13n     r3n       x13n      sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9   $ unit 1
-XMb13n     x13n      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=2.91  l=0.15  ad=0.8439  as=0.8439  pd=6.4     ps=6.4     $ unit switch, on-resistance well under 1/(w C)
-XCb21p     r1p       x21p      sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66   $ unit 2
-XMb21p     x21p      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=2.58  l=0.15  ad=0.7482  as=0.7482  pd=5.74    ps=5.74    $ unit switch, on-resistance well under 1/(w C)
-XCb21n     r1n       x21n      sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66   $ unit 2
-XMb21n     x21n      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=2.58  l=0.15  ad=0.7482  as=0.7482  pd=5.74    ps=5.74    $ unit switch, on-resistance well under 1/(w C)
-XCb22p     r2p       x22p      sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66   $ unit 2
-XMb22p     x22p      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=2.58  l=0.15  ad=0.7482  as=0.7482  pd=5.74    ps=5.74    $ unit switch, on-resistance well under 1/(w C)
-XCb22n     r2n       x22n      sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66   $ unit 2
-XMb22n     x22n      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=2.58  l=0.15  ad=0.7482  as=0.7482  pd=5.74    ps=5.74    $ unit switch, on-resistance well under 1/(w C)
-XCb23p     r3p       x23p      sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66   $ unit 2
-XMb23p     x23p      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=2.58  l=0.15  ad=0.7482  as=0.7482  pd=5.74    ps=5.74    $ unit switch, on-resistance well under 1/(w C)
-XCb23n     r3n       x23n      sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66   $ unit 2
-XMb23n     x23n      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=2.58  l=0.15  ad=0.7482  as=0.7482  pd=5.74    ps=5.74    $ unit switch, on-resistance well under 1/(w C)
-XCb31p     r1p       x31p      sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42   $ unit 3
-XMb31p     x31p      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=2.29  l=0.15  ad=0.6641  as=0.6641  pd=5.16    ps=5.16    $ unit switch, on-resistance well under 1/(w C)
-XCb31n     r1n       x31n      sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42   $ unit 3
-XMb31n     x31n      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=2.29  l=0.15  ad=0.6641  as=0.6641  pd=5.16    ps=5.16    $ unit switch, on-resistance well under 1/(w C)
-XCb32p     r2p       x32p      sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42   $ unit 3
-XMb32p     x32p      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=2.29  l=0.15  ad=0.6641  as=0.6641  pd=5.16    ps=5.16    $ unit switch, on-resistance well under 1/(w C)
-XCb32n     r2n       x32n      sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42   $ unit 3
-XMb32n     x32n      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=2.29  l=0.15  ad=0.6641  as=0.6641  pd=5.16    ps=5.16    $ unit switch, on-resistance well under 1/(w C)
-XCb33p     r3p       x33p      sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42   $ unit 3
-XMb33p     x33p      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=2.29  l=0.15  ad=0.6641  as=0.6641  pd=5.16    ps=5.16    $ unit switch, on-resistance well under 1/(w C)
-XCb33n     r3n       x33n      sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42   $ unit 3
-XMb33n     x33n      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=2.29  l=0.15  ad=0.6641  as=0.6641  pd=5.16    ps=5.16    $ unit switch, on-resistance well under 1/(w C)
-XCb41p     r1p       x41p      sky130_fd_pr__cap_mim_m3_1 w=3.19 l=3.19   $ unit 4
-XMb41p     x41p      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=2.02  l=0.15  ad=0.5858  as=0.5858  pd=4.62    ps=4.62    $ unit switch, on-resistance well under 1/(w C)
-XCb41n     r1n       x41n      sky130_fd_pr__cap_mim_m3_1 w=3.19 l=3.19   $ unit 4
-XMb41n     x41n      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=2.02  l=0.15  ad=0.5858  as=0.5858  pd=4.62    ps=4.62    $ unit switch, on-resistance well under 1/(w C)
-XCb42p     r2p       x42p      sky130_fd_pr__cap_mim_m3_1 w=3.19 l=3.19   $ unit 4
-XMb42p     x42p      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=2.02  l=0.15  ad=0.5858  as=0.5858  pd=4.62    ps=4.62    $ unit switch, on-resistance well under 1/(w C)
-XCb42n     r2n       x42n      sky130_fd_pr__cap_mim_m3_1 w=3.19 l=3.19   $ unit 4
-XMb42n     x42n      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=2.02  l=0.15  ad=0.5858  as=0.5858  pd=4.62    ps=4.62    $ unit switch, on-resistance well under 1/(w C)
-XCb43p     r3p       x43p      sky130_fd_pr__cap_mim_m3_1 w=3.19 l=3.19   $ unit 4
-XMb43p     x43p      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=2.02  l=0.15  ad=0.5858  as=0.5858  pd=4.62    ps=4.62    $ unit switch, on-resistance well under 1/(w C)
-XCb43n     r3n       x43n      sky130_fd_pr__cap_mim_m3_1 w=3.19 l=3.19   $ unit 4
-XMb43n     x43n      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=2.02  l=0.15  ad=0.5858  as=0.5858  pd=4.62    ps=4.62    $ unit switch, on-resistance well under 1/(w C)
-XCb51p     r1p       x51p      sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97   $ unit 5
-XMb51p     x51p      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=1.78  l=0.15  ad=0.5162  as=0.5162  pd=4.14    ps=4.14    $ unit switch, on-resistance well under 1/(w C)
-XCb51n     r1n       x51n      sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97   $ unit 5
-XMb51n     x51n      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=1.78  l=0.15  ad=0.5162  as=0.5162  pd=4.14    ps=4.14    $ unit switch, on-resistance well under 1/(w C)
-XCb52p     r2p       x52p      sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97   $ unit 5
-XMb52p     x52p      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=1.78  l=0.15  ad=0.5162  as=0.5162  pd=4.14    ps=4.14    $ unit switch, on-resistance well under 1/(w C)
-XCb52n     r2n       x52n      sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97   $ unit 5
-XMb52n     x52n      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=1.78  l=0.15  ad=0.5162  as=0.5162  pd=4.14    ps=4.14    $ unit switch, on-resistance well under 1/(w C)
-XCb53p     r3p       x53p      sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97   $ unit 5
-XMb53p     x53p      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=1.78  l=0.15  ad=0.5162  as=0.5162  pd=4.14    ps=4.14    $ unit switch, on-resistance well under 1/(w C)
-XCb53n     r3n       x53n      sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97   $ unit 5
-XMb53n     x53n      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=1.78  l=0.15  ad=0.5162  as=0.5162  pd=4.14    ps=4.14    $ unit switch, on-resistance well under 1/(w C)
-XCb61p     r1p       x61p      sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76   $ unit 6
-XMb61p     x61p      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=1.56  l=0.15  ad=0.4524  as=0.4524  pd=3.7     ps=3.7     $ unit switch, on-resistance well under 1/(w C)
-XCb61n     r1n       x61n      sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76   $ unit 6
-XMb61n     x61n      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=1.56  l=0.15  ad=0.4524  as=0.4524  pd=3.7     ps=3.7     $ unit switch, on-resistance well under 1/(w C)
-XCb62p     r2p       x62p      sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76   $ unit 6
-XMb62p     x62p      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=1.56  l=0.15  ad=0.4524  as=0.4524  pd=3.7     ps=3.7     $ unit switch, on-resistance well under 1/(w C)
-XCb62n     r2n       x62n      sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76   $ unit 6
-XMb62n     x62n      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=1.56  l=0.15  ad=0.4524  as=0.4524  pd=3.7     ps=3.7     $ unit switch, on-resistance well under 1/(w C)
-XCb63p     r3p       x63p      sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76   $ unit 6
-XMb63p     x63p      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=1.56  l=0.15  ad=0.4524  as=0.4524  pd=3.7     ps=3.7     $ unit switch, on-resistance well under 1/(w C)
-XCb63n     r3n       x63n      sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76   $ unit 6
-XMb63n     x63n      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=1.56  l=0.15  ad=0.4524  as=0.4524  pd=3.7     ps=3.7     $ unit switch, on-resistance well under 1/(w C)
-XCb71p     r1p       x71p      sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56   $ unit 7
-XMb71p     x71p      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=1.36  l=0.15  ad=0.3944  as=0.3944  pd=3.3     ps=3.3     $ unit switch, on-resistance well under 1/(w C)
-XCb71n     r1n       x71n      sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56   $ unit 7
-XMb71n     x71n      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=1.36  l=0.15  ad=0.3944  as=0.3944  pd=3.3     ps=3.3     $ unit switch, on-resistance well under 1/(w C)
-XCb72p     r2p       x72p      sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56   $ unit 7
-XMb72p     x72p      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=1.36  l=0.15  ad=0.3944  as=0.3944  pd=3.3     ps=3.3     $ unit switch, on-resistance well under 1/(w C)
-XCb72n     r2n       x72n      sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56   $ unit 7
-XMb72n     x72n      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=1.36  l=0.15  ad=0.3944  as=0.3944  pd=3.3     ps=3.3     $ unit switch, on-resistance well under 1/(w C)
-XCb73p     r3p       x73p      sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56   $ unit 7
-XMb73p     x73p      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=1.36  l=0.15  ad=0.3944  as=0.3944  pd=3.3     ps=3.3     $ unit switch, on-resistance well under 1/(w C)
-XCb73n     r3n       x73n      sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56   $ unit 7
-XMb73n     x73n      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=1.36  l=0.15  ad=0.3944  as=0.3944  pd=3.3     ps=3.3     $ unit switch, on-resistance well under 1/(w C)
-XCf1p      r1p       vss       sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26   $ fixed load, top band
-XCf1n      r1n       vss       sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26   $ fixed load, top band
-XCf2p      r2p       vss       sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26   $ fixed load, top band
-XCf2n      r2n       vss       sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26   $ fixed load, top band
-XCf3p      r3p       vss       sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26   $ fixed load, top band
-XCf3n      r3n       vss       sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26   $ fixed load, top band
+XCb11p     r1p       x11p      sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58   $ unit 1
+XMb11p     x11p      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=5.82  l=0.15  ad=1.6878  as=1.6878  pd=12.22   ps=12.22   $ unit switch, on-resistance well under 1/(w C)
+XCb11n     r1n       x11n      sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58   $ unit 1
+XMb11n     x11n      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=5.82  l=0.15  ad=1.6878  as=1.6878  pd=12.22   ps=12.22   $ unit switch, on-resistance well under 1/(w C)
+XCb12p     r2p       x12p      sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58   $ unit 1
+XMb12p     x12p      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=5.82  l=0.15  ad=1.6878  as=1.6878  pd=12.22   ps=12.22   $ unit switch, on-resistance well under 1/(w C)
+XCb12n     r2n       x12n      sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58   $ unit 1
+XMb12n     x12n      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=5.82  l=0.15  ad=1.6878  as=1.6878  pd=12.22   ps=12.22   $ unit switch, on-resistance well under 1/(w C)
+XCb13p     r3p       x13p      sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58   $ unit 1
+XMb13p     x13p      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=5.82  l=0.15  ad=1.6878  as=1.6878  pd=12.22   ps=12.22   $ unit switch, on-resistance well under 1/(w C)
+XCb13n     r3n       x13n      sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58   $ unit 1
+XMb13n     x13n      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=5.82  l=0.15  ad=1.6878  as=1.6878  pd=12.22   ps=12.22   $ unit switch, on-resistance well under 1/(w C)
+XCb21p     r1p       x21p      sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24   $ unit 2
+XMb21p     x21p      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=5.16  l=0.15  ad=1.4964  as=1.4964  pd=10.9    ps=10.9    $ unit switch, on-resistance well under 1/(w C)
+XCb21n     r1n       x21n      sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24   $ unit 2
+XMb21n     x21n      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=5.16  l=0.15  ad=1.4964  as=1.4964  pd=10.9    ps=10.9    $ unit switch, on-resistance well under 1/(w C)
+XCb22p     r2p       x22p      sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24   $ unit 2
+XMb22p     x22p      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=5.16  l=0.15  ad=1.4964  as=1.4964  pd=10.9    ps=10.9    $ unit switch, on-resistance well under 1/(w C)
+XCb22n     r2n       x22n      sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24   $ unit 2
+XMb22n     x22n      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=5.16  l=0.15  ad=1.4964  as=1.4964  pd=10.9    ps=10.9    $ unit switch, on-resistance well under 1/(w C)
+XCb23p     r3p       x23p      sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24   $ unit 2
+XMb23p     x23p      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=5.16  l=0.15  ad=1.4964  as=1.4964  pd=10.9    ps=10.9    $ unit switch, on-resistance well under 1/(w C)
+XCb23n     r3n       x23n      sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24   $ unit 2
+XMb23n     x23n      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=5.16  l=0.15  ad=1.4964  as=1.4964  pd=10.9    ps=10.9    $ unit switch, on-resistance well under 1/(w C)
+XCb31p     r1p       x31p      sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9   $ unit 3
+XMb31p     x31p      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=4.58  l=0.15  ad=1.3282  as=1.3282  pd=9.74    ps=9.74    $ unit switch, on-resistance well under 1/(w C)
+XCb31n     r1n       x31n      sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9   $ unit 3
+XMb31n     x31n      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=4.58  l=0.15  ad=1.3282  as=1.3282  pd=9.74    ps=9.74    $ unit switch, on-resistance well under 1/(w C)
+XCb32p     r2p       x32p      sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9   $ unit 3
+XMb32p     x32p      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=4.58  l=0.15  ad=1.3282  as=1.3282  pd=9.74    ps=9.74    $ unit switch, on-resistance well under 1/(w C)
+XCb32n     r2n       x32n      sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9   $ unit 3
+XMb32n     x32n      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=4.58  l=0.15  ad=1.3282  as=1.3282  pd=9.74    ps=9.74    $ unit switch, on-resistance well under 1/(w C)
+XCb33p     r3p       x33p      sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9   $ unit 3
+XMb33p     x33p      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=4.58  l=0.15  ad=1.3282  as=1.3282  pd=9.74    ps=9.74    $ unit switch, on-resistance well under 1/(w C)
+XCb33n     r3n       x33n      sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9   $ unit 3
+XMb33n     x33n      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=4.58  l=0.15  ad=1.3282  as=1.3282  pd=9.74    ps=9.74    $ unit switch, on-resistance well under 1/(w C)
+XCb41p     r1p       x41p      sky130_fd_pr__cap_mim_m3_1 w=4.57 l=4.57   $ unit 4
+XMb41p     x41p      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=4.04  l=0.15  ad=1.1716  as=1.1716  pd=8.66    ps=8.66    $ unit switch, on-resistance well under 1/(w C)
+XCb41n     r1n       x41n      sky130_fd_pr__cap_mim_m3_1 w=4.57 l=4.57   $ unit 4
+XMb41n     x41n      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=4.04  l=0.15  ad=1.1716  as=1.1716  pd=8.66    ps=8.66    $ unit switch, on-resistance well under 1/(w C)
+XCb42p     r2p       x42p      sky130_fd_pr__cap_mim_m3_1 w=4.57 l=4.57   $ unit 4
+XMb42p     x42p      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=4.04  l=0.15  ad=1.1716  as=1.1716  pd=8.66    ps=8.66    $ unit switch, on-resistance well under 1/(w C)
+XCb42n     r2n       x42n      sky130_fd_pr__cap_mim_m3_1 w=4.57 l=4.57   $ unit 4
+XMb42n     x42n      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=4.04  l=0.15  ad=1.1716  as=1.1716  pd=8.66    ps=8.66    $ unit switch, on-resistance well under 1/(w C)
+XCb43p     r3p       x43p      sky130_fd_pr__cap_mim_m3_1 w=4.57 l=4.57   $ unit 4
+XMb43p     x43p      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=4.04  l=0.15  ad=1.1716  as=1.1716  pd=8.66    ps=8.66    $ unit switch, on-resistance well under 1/(w C)
+XCb43n     r3n       x43n      sky130_fd_pr__cap_mim_m3_1 w=4.57 l=4.57   $ unit 4
+XMb43n     x43n      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=4.04  l=0.15  ad=1.1716  as=1.1716  pd=8.66    ps=8.66    $ unit switch, on-resistance well under 1/(w C)
+XCb51p     r1p       x51p      sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26   $ unit 5
+XMb51p     x51p      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=3.56  l=0.15  ad=1.0324  as=1.0324  pd=7.7     ps=7.7     $ unit switch, on-resistance well under 1/(w C)
+XCb51n     r1n       x51n      sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26   $ unit 5
+XMb51n     x51n      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=3.56  l=0.15  ad=1.0324  as=1.0324  pd=7.7     ps=7.7     $ unit switch, on-resistance well under 1/(w C)
+XCb52p     r2p       x52p      sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26   $ unit 5
+XMb52p     x52p      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=3.56  l=0.15  ad=1.0324  as=1.0324  pd=7.7     ps=7.7     $ unit switch, on-resistance well under 1/(w C)
+XCb52n     r2n       x52n      sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26   $ unit 5
+XMb52n     x52n      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=3.56  l=0.15  ad=1.0324  as=1.0324  pd=7.7     ps=7.7     $ unit switch, on-resistance well under 1/(w C)
+XCb53p     r3p       x53p      sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26   $ unit 5
+XMb53p     x53p      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=3.56  l=0.15  ad=1.0324  as=1.0324  pd=7.7     ps=7.7     $ unit switch, on-resistance well under 1/(w C)
+XCb53n     r3n       x53n      sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26   $ unit 5
+XMb53n     x53n      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=3.56  l=0.15  ad=1.0324  as=1.0324  pd=7.7     ps=7.7     $ unit switch, on-resistance well under 1/(w C)
+XCb61p     r1p       x61p      sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97   $ unit 6
+XMb61p     x61p      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=3.12  l=0.15  ad=0.9048  as=0.9048  pd=6.82    ps=6.82    $ unit switch, on-resistance well under 1/(w C)
+XCb61n     r1n       x61n      sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97   $ unit 6
+XMb61n     x61n      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=3.12  l=0.15  ad=0.9048  as=0.9048  pd=6.82    ps=6.82    $ unit switch, on-resistance well under 1/(w C)
+XCb62p     r2p       x62p      sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97   $ unit 6
+XMb62p     x62p      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=3.12  l=0.15  ad=0.9048  as=0.9048  pd=6.82    ps=6.82    $ unit switch, on-resistance well under 1/(w C)
+XCb62n     r2n       x62n      sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97   $ unit 6
+XMb62n     x62n      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=3.12  l=0.15  ad=0.9048  as=0.9048  pd=6.82    ps=6.82    $ unit switch, on-resistance well under 1/(w C)
+XCb63p     r3p       x63p      sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97   $ unit 6
+XMb63p     x63p      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=3.12  l=0.15  ad=0.9048  as=0.9048  pd=6.82    ps=6.82    $ unit switch, on-resistance well under 1/(w C)
+XCb63n     r3n       x63n      sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97   $ unit 6
+XMb63n     x63n      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=3.12  l=0.15  ad=0.9048  as=0.9048  pd=6.82    ps=6.82    $ unit switch, on-resistance well under 1/(w C)
+XCb71p     r1p       x71p      sky130_fd_pr__cap_mim_m3_1 w=3.68 l=3.68   $ unit 7
+XMb71p     x71p      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=2.72  l=0.15  ad=0.7888  as=0.7888  pd=6.02    ps=6.02    $ unit switch, on-resistance well under 1/(w C)
+XCb71n     r1n       x71n      sky130_fd_pr__cap_mim_m3_1 w=3.68 l=3.68   $ unit 7
+XMb71n     x71n      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=2.72  l=0.15  ad=0.7888  as=0.7888  pd=6.02    ps=6.02    $ unit switch, on-resistance well under 1/(w C)
+XCb72p     r2p       x72p      sky130_fd_pr__cap_mim_m3_1 w=3.68 l=3.68   $ unit 7
+XMb72p     x72p      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=2.72  l=0.15  ad=0.7888  as=0.7888  pd=6.02    ps=6.02    $ unit switch, on-resistance well under 1/(w C)
+XCb72n     r2n       x72n      sky130_fd_pr__cap_mim_m3_1 w=3.68 l=3.68   $ unit 7
+XMb72n     x72n      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=2.72  l=0.15  ad=0.7888  as=0.7888  pd=6.02    ps=6.02    $ unit switch, on-resistance well under 1/(w C)
+XCb73p     r3p       x73p      sky130_fd_pr__cap_mim_m3_1 w=3.68 l=3.68   $ unit 7
+XMb73p     x73p      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=2.72  l=0.15  ad=0.7888  as=0.7888  pd=6.02    ps=6.02    $ unit switch, on-resistance well under 1/(w C)
+XCb73n     r3n       x73n      sky130_fd_pr__cap_mim_m3_1 w=3.68 l=3.68   $ unit 7
+XMb73n     x73n      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=2.72  l=0.15  ad=0.7888  as=0.7888  pd=6.02    ps=6.02    $ unit switch, on-resistance well under 1/(w C)
+XCf1p      r1p       vss       sky130_fd_pr__cap_mim_m3_1 w=4.67 l=4.67   $ fixed load, top band
+XCf1n      r1n       vss       sky130_fd_pr__cap_mim_m3_1 w=4.67 l=4.67   $ fixed load, top band
+XCf2p      r2p       vss       sky130_fd_pr__cap_mim_m3_1 w=4.67 l=4.67   $ fixed load, top band
+XCf2n      r2n       vss       sky130_fd_pr__cap_mim_m3_1 w=4.67 l=4.67   $ fixed load, top band
+XCf3p      r3p       vss       sky130_fd_pr__cap_mim_m3_1 w=4.67 l=4.67   $ fixed load, top band
+XCf3n      r3n       vss       sky130_fd_pr__cap_mim_m3_1 w=4.67 l=4.67   $ fixed load, top band
 
 * ----------------------------------------------------------------------------
 * Output buffer

@@ -423,7 +423,9 @@ def delay_against(window, kicked, reference, period):
 def kick_plan(grid, first):
     """Kick centre times, SPACING cycles apart and stepping through the cycle."""
     period, anchor, _ = grid
-    start = anchor + math.ceil((first - anchor) / period) * period
+    # Half a kick step after the crossing, so that no kick window starts
+    # and ends on a crossing, where a few ps of period drift lose both.
+    start = anchor + math.ceil((first - anchor) / period) * period + 0.5 / KICKS * period
     return [start + k * (SPACING + 1.0 / KICKS) * period for k in range(KICKS)]
 
 
