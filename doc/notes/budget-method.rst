@@ -228,7 +228,8 @@ for the revised oscillator.
 The total misses the 10 ps row by a wide margin at every corner with either
 oscillator, and the oscillator alone explains it. The failure is described in the note on the
 oscillator's phase noise (budget-oscillator-noise). The phase noise by source
-at tt, 27 C with the revised oscillator is plotted in doc/phase_noise_tt.png.
+at tt, 27 C with the oscillator of the second noise attempt is plotted in
+doc/phase_noise_tt.png.
 
 4. Checks of the method
 -----------------------

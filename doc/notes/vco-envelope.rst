@@ -6,6 +6,11 @@ Oscillator band envelope over the corners
 
 The third band set (attempt 3) keeps the three-stage differential ring with
 diode and cross-coupled loads and changes its tail, its V-to-I and its units.
+The sizes below are those of attempt 3. The second phase-noise attempt later
+doubled the ring at the same frequency (tails w=80, input pairs w=24, twice
+the unit and fixed capacitance), stacked the tail reference and filtered the
+fixed tail part. Its nine-point figures are in the note on the oscillator's
+phase noise (section 4.2), and the sign-off figures in the datasheet.
 
 The tail current is a fixed part plus a tuning part, both from the bias
 block's resistor-defined 20 uA. The fixed part is a copy of that current
