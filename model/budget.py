@@ -20,6 +20,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 import equations  # noqa: E402
 import measure  # noqa: E402
+import points  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Constants
@@ -818,36 +819,18 @@ def _children_cpu():
 # ----------------------------------------------------------------------------
 # Development entry
 # ----------------------------------------------------------------------------
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
-CORNERS = {
-    "tt": ("tt", 1.80, "nom", "nom", "res_typical__cap_typical", 27),
-    "ss": ("ss", 1.71, "high", "high", "res_high__cap_high", 125),
-    "ff": ("ff", 1.89, "low", "low", "res_low__cap_low", -40),
-}
+SIGNOFF_TEMPS = {"tt": 27, "ss": 125, "ff": -40}
 CELLS = ("vco", "bias", "div2", "cp", "lf")
 ICP = 50e-6
 
 
 def kit_header(corner, temp, path):
-    process, vdd, res, cap, rescap, _ = CORNERS[corner]
-    lines = [f"* {corner} temp={temp}"]
-    lines += [f".param {name}={value}" for name, value in
-              (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
-               ("process_mc_factor", 1), ("mismatch_factor", 1))]
-    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
-             f"continuous/parameters_cap_{cap}.spice"]
-    files += [f"continuous/models_{kind}.spice"
-              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
-    for name in files:
-        full = os.path.join(KIT, name)
-        if not os.path.exists(full):
-            raise BudgetError(f"kit file {full} is missing")
-        lines.append(f".include {full}")
-    lines += [".option seed=1", f".temp {temp}", f".param vdd={vdd}"]
+    try:
+        text = points.header_text(corner, temp)
+    except (ValueError, FileNotFoundError) as error:
+        raise BudgetError(str(error)) from None
     with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+        handle.write(text + ".option seed=1\n")
     return path
 
 
@@ -929,7 +912,7 @@ def lock_loop(header, netlist, workdir):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="jitter budget at one corner")
-    parser.add_argument("--corner", choices=sorted(CORNERS), required=True)
+    parser.add_argument("--corner", choices=sorted(SIGNOFF_TEMPS), required=True)
     parser.add_argument("--temp", type=float, help="C, the corner's sign-off temperature by default")
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--linearity", action="store_true",
@@ -938,7 +921,7 @@ def main(argv=None):
     parser.add_argument("--vctrl", type=float)
     parser.add_argument("--kvco", type=float, help="Hz/V at the carrier")
     args = parser.parse_args(argv)
-    temp = args.temp if args.temp is not None else CORNERS[args.corner][5]
+    temp = args.temp if args.temp is not None else SIGNOFF_TEMPS[args.corner]
     label = f"{args.corner}_{temp:g}C"
     workdir = os.path.abspath(args.workdir or os.path.join("build", "budget", label))
     os.makedirs(workdir, exist_ok=True)
