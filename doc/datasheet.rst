@@ -281,38 +281,60 @@ window and on the 10 mV limit.
 ===============
 
 Every row of the specification is run by ``signoff run`` in CI, on the
-schematic netlists of the blocks with estimated wire loads. The rows that
-need an extracted layout, the loop model, the jitter budget, the logic and
-its flow are not built yet and stand in signoff/pending with their reasons.
-The design review table is doc/design_review.rst, and each design failure
-met so far has a note in doc/notes/.
+schematic netlists of the blocks with estimated wire loads, at tt, ss and
+ff. The oscillator, divider and model benches run each corner at -40, 27 and
+125 C as well. The rows and the runs that give them are listed in the README
+with their figures. The rows that need an extracted layout or the logic's
+flow, and the rows still missed, stand in signoff/pending with their reasons
+and best figures. The design review table is doc/design_review.rst, and each
+design failure met has a note in doc/notes/.
 
-The transistor loop takes 16 minutes for 255 ns at a 5 ps step on one
-core (doc/notes/loop-rate.rst), so the loop bench uses the two-run form at
-every corner. The whole transistor run is a make target outside CI.
+The benches are listed in the table below.
+
+=========== ====================== ===========================================
+Bench       Script                 What it runs
+=========== ====================== ===========================================
+osc         bench/osc.py           every band at VL, VMID and VH, each level a
+                                   transient of its own, and the quasi-static
+                                   band-step map
+pump        bench/pump.py          PFD, pump, filter and ring at VL, VMID and
+                                   VH, with 20 mismatch samples at ss
+divider     bench/divider.py       converter clock duty cycle and the chain's
+                                   highest clock against the ring's top band
+model       bench/model.py         block parameters at -40, 27 and 125 C, loop
+                                   equations, real-number model runs and the
+                                   jitter budget
+loop        bench/loop.py          settling run, ten cycles on transistors and
+                                   the model's runs from the same starts
+logic       bench/logic.py         self-checking bench of the controller
+                                   around the model, 32 cases
+reset       bench/reset.py         Icarus reset test of the controller
+=========== ====================== ===========================================
+
+The loop bench uses the specification's two-run form at every corner,
+because the whole loop on transistors takes about an hour for 3 us
+(doc/notes/loop-rate.rst). The settling run closes the PFD, pump, filter,
+bias and comparators on transistors around an oscillator and divider chain
+fitted to the oscillator at the same corner, and runs until the phase error
+drifts less than 0.2 ps a cycle over ten cycles, up to 400 cycles. The
+ten-cycle run puts every block on transistors, started at the settled
+control voltage.
+
+The model is the set of real-number blocks in model/ around the controller
+of rtl/, built with Verilator. It takes its parameters from the model
+bench's own block runs at the same corner: the pump current at VL, VMID and
+VH, the filter values fitted to small-signal runs of the lf cell, the flag
+delay, the comparator hysteresis, the filter-node leakage at 125 C, every
+band at VL, VMID and VH and the band-step profiles at -40, 27 and 125 C.
+The temperature ramp from -40 to 125 C and back at 20 C per ms takes about
+25 s of CPU. The jitter figure is an estimate from simulated sensitivities
+and device noise (model/budget.py): the impulse sensitivity function from
+20 charge kicks on one ring node, device noise from .noise at 20 snapshots
+of the ring's cycle, and the loop's transfer functions.
 
 The whole loop was run once on transistors with ``make loop-full
-CORNER=tt`` at the commit that brought the two-run loop bench (before the
-loop fit and the node shunt were changed). It ran 855 ns of loop time, 40
-reference cycles after enable at a 5 ps largest step, in 4081 s on one core
-of a loaded machine. The results are given in the table below, from the
-schematic netlists at tt.
+CORNER=tt`` with the first-loop netlists, before the present oscillator,
+filter and pump current. It ran 855 ns of loop time, 40 reference cycles
+after enable at a 5 ps largest step, in 4081 s on one core, and locked with
+no cycle count error. It has not been run on the present netlists.
 
-=================================== =========== ==================================
-Figure                              Whole run   Two-run form (sign-off run)
-=================================== =========== ==================================
-Start error                         1310 ps     1811 ps (settling run)
-Phase error after ten cycles        151 ps      87 ps (settling), 136 ps (ten-cycle)
-Lock wander, last ten cycles        10.3 ps     0.94 ps (settling run)
-Mean offset, last ten cycles        -19.7 ps    -0.25 ps (settling run)
-Cycle count errors                  0           0 (ten-cycle run)
-Power                               2.98 mW     3.02 mW (ten-cycle run)
-=================================== =========== ==================================
-
-After 40 cycles the whole run is still drifting by about 1 ps a cycle
-toward zero, so its wander over the last ten cycles is larger than that of
-the 100-cycle settling run. The whole run also corrects more slowly than the
-settling run, by 0.115 against 0.048 of the start after ten cycles. The
-start errors differ, because the whole run releases the dividers while the
-settling run starts its fitted phase at a set lag. The comparison of model
-and transistors is still open under the model agreement row.
