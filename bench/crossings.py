@@ -39,7 +39,8 @@ BENCHES = [
     ("model",   ["python3", "bench/model.py"],                      ["fast_hot_low"]),
 ]
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+# Benches print figures as "name = value", the development benches also as "name: value".
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*(?:=|:)\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
 class CrossingError(RuntimeError):
@@ -102,10 +103,27 @@ def run_one(point, bench, out):
     start = time.time()
     result = subprocess.run(argv, cwd=ROOT, env=environment, capture_output=True, text=True)
     log = result.stdout + result.stderr
+    seconds = time.time() - start
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(log)
+    with open(os.path.join(folder, "exit"), "w") as handle:
+        handle.write(f"{result.returncode} {seconds:.0f}\n")
     return {"point": point, "bench": name, "code": result.returncode,
-            "seconds": time.time() - start, "figures": figures(result.stdout)}
+            "seconds": seconds, "figures": figures(result.stdout)}
+
+
+def logged(point, bench, out):
+    """Result of an earlier run, from its log and exit record."""
+    folder = os.path.join(out, point, bench[0])
+    try:
+        with open(os.path.join(folder, "run.log")) as handle:
+            text = handle.read()
+        with open(os.path.join(folder, "exit")) as handle:
+            code, seconds = handle.read().split()
+    except (OSError, ValueError) as error:
+        raise CrossingError(f"{folder}: no complete earlier run ({error})") from None
+    return {"point": point, "bench": bench[0], "code": int(code), "seconds": float(seconds),
+            "figures": figures(text)}
 
 
 def report(results):
@@ -130,12 +148,17 @@ def main():
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--only", nargs="*", help="bench names to run")
     parser.add_argument("--write", help="write the results as reStructuredText here")
+    parser.add_argument("--report", action="store_true",
+                        help="report the logs of the last run without running again")
     args = parser.parse_args()
 
     plan = [(point, bench) for bench in BENCHES for point in POINTS
             if (bench[2] is None or point in bench[2]) and (not args.only or bench[0] in args.only)]
-    with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda item: run_one(item[0], item[1], args.out), plan))
+    if args.report:
+        results = [logged(point, bench, args.out) for point, bench in plan]
+    else:
+        with ThreadPoolExecutor(args.jobs) as pool:
+            results = list(pool.map(lambda item: run_one(item[0], item[1], args.out), plan))
     text = report(results)
     print(text)
     if args.write:
