@@ -1,67 +1,85 @@
 # stillock
 
-stillock is a type-II charge-pump ring PLL for SKY130A at 1.8 V. It multiplies a 50 MHz reference by 16 to 800 MHz in a three-stage differential ring oscillator and divides the ring by 4 to the 200 MHz sampling clock of a 9-bit pipelined ADC. Its charge pump is differential, with a complementary dummy branch whose current sources never switch off, so the pump's sources never see a switching transient and the filter sees only the steering switches' small charge. The IP is delivered as hand-written SPICE subcircuits of kit devices, with ngspice benches and a sign-off configuration.
+stillock is a type-II charge-pump ring PLL for SKY130A at 1.8 V. It multiplies a 50 MHz reference by 16 to 800 MHz in a three-stage differential ring oscillator and divides the ring by 4 to the 200 MHz sampling clock of a 9-bit pipelined ADC, and it stays locked while the die drifts from -40 to 125 C. Its charge pump is differential, with a complementary dummy branch whose current sources never switch off, so the pump's sources never see a switching transient and the filter sees only the steering switches' small charge. The IP is delivered as hand-written SPICE subcircuits of kit devices, a controller in synthesisable SystemVerilog, a real-number model of the loop around that controller, ngspice benches and a sign-off configuration. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
-The block diagram below shows the analog core (ip/stillock_core.spice) and its interface to the control logic.
+The block diagram below shows the analog core (ip/stillock_core.spice) and the controller (rtl/stillock_ctrl.sv).
 
 ```
+         +----------------- stillock_ctrl (rtl/, 50 MHz reference domain) ------------------+
+         | sequencer, band search, drift tracking, lock and loss-of-lock detection, registers |
+         +--^ref_fast/fb_fast/fb_half--^vctrl_hi/lo--v band, band_fast--v pump_en, pfd_en, preset, vco_en, div_rst, out_en
+            |                          |
  ref 50 MHz --> pfd ==up/upb/dn/dnb==> cp --vcp--> lf --vctrl--+--> vco 800 MHz --> div2 --> div2 --+--> outbuf --> clk_adc 200 MHz
-                ^  \__ ref_fast, fb_fast           ^             |     (7 band units)   (400)    (200) |
-                |                            preset/vmid        vwin --> vctrl_hi, vctrl_lo          v
+                ^                      ^                       |     (7 band units)   (400)    (200) |
+                |                 preset/vmid                vwin                                    v
                 +------------------------- fb 50 MHz <---------------------------- div2 <-- div2 <---+
-                                                                                  (50)     (100)
+                                              |                                  (50)     (100)
+                                              +--> div2 --> fb_half 25 MHz
  bias: pump, oscillator, comparator and slew currents from a resistor-defined reference; ladder taps vl, vmid, vh
 ```
 
-The blocks are listed in the table below, each in its own file under ip/.
+The blocks are listed in the table below, each in its own file.
 
 | Block | File | Function |
 |---|---|---|
 | pfd | ip/pfd.spice | tri-state PFD with reset delay, matched input buffers and delayed loss-of-lock flags |
-| cp | ip/cp.spice | differential pump, 50 uA, with complementary dummy branch and tracking buffer |
+| cp | ip/cp.spice | differential pump, 43.6 uA, with complementary dummy branch and tracking buffer |
 | lf | ip/lf.spice | third-order passive filter of kit MIM capacitors and high_po resistors |
-| vco | ip/vco.spice | three-stage differential ring with cross-coupled loads, V-to-I tuning and 7 slewed band units |
-| div2 | ip/div2.spice | TSPC divide-by-2 with reset, four in a chain |
+| vco | ip/vco.spice | three-stage differential ring with cross-coupled loads, resistor-set V-to-I and 7 slewed band units |
+| div2 | ip/div2.spice | TSPC divide-by-2 with reset, five in a chain |
 | bias | ip/bias.spice | resistor-defined current reference with start-up and ladder taps |
 | vwin | ip/vwin.spice | control-voltage window comparators with hysteresis |
 | outbuf | ip/outbuf.spice | glitch-free clock gate and driver for the converter clock |
+| controller | rtl/*.sv | sequencer, band search, lock detection, drift tracking, standby and registers |
+| model | model/*.sv, model/*.py | real-number loop model around the controller, loop equations and jitter budget |
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/stillock.toml` on the schematic netlists (no block is drawn yet), with the corners of the specification: tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C, low resistors and capacitors). The oscillator bench also runs each corner at -40, 27 and 125 C. Each figure names its bench and run. The worst value over the corners is given, with the point where it occurs.
+The table below holds every row of the specification and the project's own rows, with the worst figure over the corners and the point where it occurs. The figures come from one `signoff run signoff/stillock.toml` through `.ci/run` in a fresh clone, on the schematic netlists of every block (no block is drawn yet), at tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C, low resistors and capacitors). The osc, divider and model benches also run each corner at -40, 27 and 125 C. The random jitter is an estimate from simulated sensitivities and device noise (model/budget.py), not the jitter of a simulation.
 
-| Row | Limit | Result | Bench and run | Status |
+| Row | Limit | Worst figure | Bench and source | Status |
 |---|---|---|---|---|
-| range_low | at most 680 MHz | 733.2 MHz at ff, -40 C | osc, every band at VL and VH | missed, pending |
-| range_high | at least 920 MHz | 935.3 MHz at ss, 125 C | osc | met |
-| band_overlap | at least 10% | -31.6% at ss, -40 C | osc | missed, pending |
-| band_step_time | at least 8 us | 9.22 us at ff, -40 C | osc, quasi-static f(t) of a slewed step | met |
-| static_phase_error_mismatch | within +/-150 ps | -4.2 to 77.9 ps at ss, 20 samples | pump, zero-charge skew at VL, VMID, VH | met |
-| reference_spur | at most -35 dBc | -85.5 dBc at ff | pump, vctrl ripple with the oscillator's measured gain | met |
-| lock_typical | at most 20 ps | 0.94 ps at tt | loop, settling run | met |
-| lock_corners | at most 20 ps | 12.2 ps at ss | loop, settling run | met |
-| lock_start_error | at least 1000 ps | 1804 ps at ff | loop, settling run | met |
-| transistor_count | 0 | 0 at every corner | loop, ten cycles on transistors | met |
-| transistor_correction | 1 | 1 at every corner | loop, ten cycles on transistors | met |
-| static_phase_error | within +/-150 ps | -26.4 ps at ff | loop, settling run | met on the schematic, open after extraction |
-| power | at most 20 mW | 3.02 mW at tt | loop, ten cycles on transistors | met |
-| duty_cycle (stretch) | 49 to 51% | 49.91 to 50.34% at tt, 20 samples | divider | met |
-| release_to_feedback (own row) | at most 4 ns | 1.90 ns at tt | loop, ten cycles on transistors | met |
+| range_low | at most 680 MHz | 560.8 MHz at ff, -40 C | osc, schematic | met |
+| range_high | at least 920 MHz | 995.1 MHz at ss, 125 C | osc, schematic | met |
+| band_overlap | at least 10% | 25.2% at ss, -40 C | osc, schematic | met |
+| band_step_time | at least 8 us | 14.1 us at ff, -40 C | osc, quasi-static step map, schematic | met |
+| static_phase_error_mismatch | within +/-150 ps | 94.4 ps at ss, 20 samples | pump, schematic | met |
+| reference_spur | at most -35 dBc | -82.3 dBc at ff | pump with the oscillator's gain, schematic | met |
+| lock_typical | at most 20 ps | 1.49 ps at tt | loop, settling run, schematic | met |
+| lock_corners | at most 20 ps | 1.49 ps at tt | loop, settling run, schematic | met |
+| lock_start_error | at least 1000 ps | 2011 ps at ff | loop, settling run, schematic | met |
+| static_phase_error | within +/-150 ps | 40.5 ps at ss | loop, settling run, schematic | met on the schematic, open until pfdcp is drawn and extracted |
+| power | at most 20 mW | 5.05 mW at tt | loop, ten cycles on transistors, schematic | met |
+| transistor_count | 0 | 0 at every corner | loop, ten cycles on transistors, schematic | met |
+| transistor_correction | 1 | 1 at every corner | loop, ten cycles on transistors, schematic | met |
+| model_agreement | at most 20% | 1.48 to 1.90% against the settling run, 30.6 to 48.1% against the ten-cycle run | loop, model against schematic | missed, pending |
+| bandwidth | 1.5 to 3 MHz | 1.45 to 3.04 MHz at ss, 1.78 to 2.98 at tt, 1.85 to 2.94 at ff | model, loop equations with block figures | missed at ss, pending |
+| phase_margin | at least 55 deg | 55.4 deg at ff | model, loop equations with block figures | met |
+| jitter | at most 10 ps | 13.6 to 14.6 ps | model, estimate from the jitter budget | missed, pending |
+| jitter_stretch (stretch) | at most 7 ps | 14.6 ps at tt | model, estimate | missed |
+| relock | at most 3 us | 0.76 us at every corner | model | met |
+| temperature_ramp | 0 flags | 0 at every corner | model | met |
+| ramp_tracking | at least 1 step | 0 at tt, 1 at ss and ff | model | missed at tt, pending |
+| duty_cycle (stretch) | 49 to 51% | 49.90 to 50.33%, 20 samples at tt | divider, schematic | met |
+| logic_bench | 0 failures | 0 | logic, controller around the model | met |
+| reset_unknowns | 0 | 0 | reset, Icarus | met |
+| flow_setup_slack, flow_hold_slack, flow_route | no negative slack, no violation | not run | flow | pending, the flow script is not written yet |
+| release_to_feedback (own row) | at most 4 ns | 1.74 ns at tt | loop, ten cycles on transistors, schematic | met |
+| divider_reach (own row) | at least 1.1 | 2.13 at ss, -40 C | divider, schematic | met |
 
-The specification holds static_phase_error after extraction of the pump and PFD. The figure above is from the schematic, and the row stays open under the pending part layout-pfdcp until the pfdcp cell is drawn. Every figure in the table is from one `signoff run` through `.ci/run` in a fresh clone, at the commit that added this table.
+Every row that is missed stands in signoff/pending with its best figure and its recorded attempts, and CI prints that list. The faults check plants three faults in copies of the project: a narrow clocked pull-up in div2 (divider_reach), R1 drawn at half its length (bandwidth) and drift tracking stepping the wrong way (logic_bench).
 
-The settling run closes the PFD, pump, filter, bias and window comparators on transistors around an oscillator and divider chain fitted to the oscillator bench at the same corner. The ten-cycle run puts every block on transistors. The whole loop on transistors runs at about 255 ns of loop time in 5 minutes at a 20 ps step and in 16 minutes at 5 ps, so the specification's two-run form is used at every corner (doc/notes/loop-rate.rst). The rows that need extraction, the loop model, the logic and its flow are open and listed with their reasons in signoff/pending, which CI prints.
-
-The plots below were made by `make plots` (doc/plots.py) from that run: the band curves at tt for -40, 27 and 125 C, with the 680 to 920 MHz range shaded, and the loop's lock transient at tt.
+The plots below were made from that run: the band curves at tt for -40, 27 and 125 C with the 680 to 920 MHz range shaded, and the lock transient at tt (`make plots`, doc/plots.py), and the phase noise by source at tt, 27 C from the jitter budget (doc/phase_noise.py, an estimate from simulated sensitivities and device noise). The ten-cycle run on transistors falls faster than the settling run in its first cycle, which is the model-agreement miss (doc/notes/loop-model-agreement.rst).
 
 ![Oscillator bands at tt](doc/tuning_tt.png)
 ![Lock transient at tt](doc/lock_tt.png)
+![Phase noise by source at tt](doc/phase_noise_tt.png)
 
 ## 3. Use
 
-The project needs the tools of its machine: ngspice, the SKY130A kit under $PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failed item stands on the pending list, signoff/pending, which CI prints.
+The project needs the tools of its machine: ngspice, the SKY130A kit under $PDK_ROOT, Verilator and Icarus Verilog, Python 3 with numpy, matplotlib and pytest, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failed item stands on the pending list, signoff/pending, which CI prints.
 
 Set up and build:
 
@@ -76,4 +94,4 @@ Test (unit tests, then `signoff run` on each configuration in signoff/):
 make check
 ```
 
-One bench at one corner while designing: `make sim BENCH=osc CORNER=tt`.
+One bench at one corner while designing: `make sim BENCH=osc CORNER=tt`. Longer runs are make targets whose results are recorded in doc/: `make crossings` (block benches at the crossings of the corners), `make front-points` (PFD, comparator and dummy-node figures at nine points), `make osc-settle` (oscillator readings against runs three times as long) and `make loop-full` (the whole loop on transistors).
