@@ -218,36 +218,43 @@ Address Name     Bits  Access Field
 --------------
 
 The sign-off figures against the specification's rows are tabled in the
-README. The oscillator figures below come from the osc bench at the nine
-corner and temperature points on the schematic netlists, in the run
-recorded in doc/notes/vco-envelope.rst (third band set). Least a is the
-smallest half-range over the eight bands, and the gain at 800 MHz is the
-largest over the bands that reach 800 MHz in the window.
+README. The oscillator figures below come from the osc bench of that
+sign-off run at the nine corner and temperature points, on the schematic
+netlists. Least a is the smallest half-range over the eight bands, and the
+gain at 800 MHz is the largest over the bands that reach 800 MHz in the
+window.
 
 =========== ====== ======= ======= ====== ==================== ====== ======
 Point       fmin   fmax    Overlap Least  Gain at 800 MHz      Step   Fast
             (MHz)  (MHz)   (%)     a      VL/VMID/VH (MHz/V)   (us)   (us)
 =========== ====== ======= ======= ====== ==================== ====== ======
-tt, -40 C   362.8  1528.1  37.2    0.114  493 / 392 / 318      21.96  1.70
-tt, 27 C    339.2  1364.9  42.7    0.121  501 / 403 / 333      21.28  1.55
-tt, 125 C   332.0  1237.0  45.1    0.121  476 / 391 / 328      30.59  2.06
-ss, -40 C   247.3  1161.5  25.6    0.102  517 / 388 / 294      39.38  2.88
-ss, 27 C    231.5  1045.3  35.6    0.119  522 / 409 / 328      44.06  3.12
-ss, 125 C   227.9  950.2   41.4    0.124  516 / 416 / 344      41.11  2.64
-ff, -40 C   557.6  2035.5  45.6    0.114  479 / 384 / 314      12.33  0.94
-ff, 27 C    518.5  1828.9  48.9    0.120  470 / 382 / 318      16.93  1.22
-ff, 125 C   501.4  1651.6  48.2    0.117  436 / 360 / 304      19.79  1.42
+tt, -40 C   370.7  1557.9  35.5    0.110  497 / 391 / 314      22.73  1.66
+tt, 27 C    348.2  1406.4  42.4    0.120  511 / 402 / 325      23.34  1.59
+tt, 125 C   342.2  1292.2  46.6    0.122  502 / 403 / 331      30.09  2.02
+ss, -40 C   254.7  1182.4  25.2    0.100  518 / 381 / 283      41.09  2.65
+ss, 27 C    239.9  1079.4  35.5    0.117  521 / 405 / 321      41.49  2.89
+ss, 125 C   236.7  995.1   43.6    0.127  543 / 429 / 347      40.60  2.61
+ff, -40 C   560.8  2066.8  43.5    0.112  472 / 376 / 306      14.10  1.09
+ff, 27 C    526.9  1875.2  47.8    0.117  477 / 382 / 312      16.69  1.21
+ff, 125 C   515.1  1720.7  49.4    0.117  452 / 368 / 307      20.96  1.55
 =========== ====== ======= ======= ====== ==================== ====== ======
 
 Step is the shortest tracking step (10 to 90% of the frequency change) and
 Fast the band_fast step, both from the quasi-static map of the osc bench.
-The spread of one band's centre over the nine points is 2.16 to 2.44. The
-half-range a exceeds the plan's 0.13 at seven points (up to 0.138), and the
-ring's alpha spans 0.475 to 0.712 against the plan's 0.5 to 0.65
-(doc/notes/vco-alpha.rst). The gain at 800 MHz spans 1.88 to 1 over the
-nine points, wider than the 1.71 to 1 that the plan's filter allows. The
-filter's zero was therefore moved up (C1 45 pF, C2 1.0 pF) and the pump
-current set to 43.6 uA (doc/notes/loop-gain-window.rst).
+The map reads a half-on unit switch as a ring faster than the next band
+(doc/notes/vco-step-overshoot.rst), and the full transient of one step that
+would check it has not been run. The half-range a falls to 0.0995 at
+ss, -40 C, just under the plan's 0.10, and the ring's alpha spans about 0.44
+to 0.70 against the plan's 0.5 to 0.65 (doc/notes/vco-alpha.rst). The gain
+at 800 MHz spans about 1.9 to 1 over the nine points, wider than the 1.71 to
+1 that the plan's filter allows. The filter's zero was therefore moved up
+(C1 45 pF, C2 1.0 pF) and the pump current set to 43.6 uA
+(doc/notes/loop-gain-window.rst).
+
+The oscillator's free-running phase noise at 800 MHz is -86.9 dBc/Hz at
+1 MHz offset at tt, 27 C, an estimate from simulated sensitivities and
+device noise (doc/notes/budget-oscillator-noise.rst). The ring's tails and
+input pairs set most of it.
 
 6.2 Other blocks
 ----------------
@@ -256,19 +263,20 @@ The block figures in the table below come from the development benches at
 the nine points on the schematic netlists (``make front-points``), unless
 the last column names another run.
 
-================================= =========================== ==================================
-Figure                            Value                       Run
-================================= =========================== ==================================
-Flag delay T                      4.60 to 7.30 ns             bench/pfd_check.py --points
-UP and DN overlap in lock         170 to 286 ps               bench/pfd_check.py --points
-Comparator hysteresis             8.1 to 19.5 mV              bench/vwin_points.py
-Dummy node error, 0.25 to 0.75 vdd -7.5 to +7.7 mV            bench/cp_track.py
-Dummy node error, 20 samples, ss  3.1 to 6.6 mV at VL to VH   pump bench, mismatch samples
-Divider chain highest clock       2.52 to 4.60 GHz            divider bench, nine points
-Divider reach over the top band   1.99 to 2.89                divider bench, nine points
-Pump leakage, en low, 125 C       about -5 pA                 model bench, tt
-Converter clock duty cycle        49.58 to 50.40%             divider bench, nine points
-================================= =========================== ==================================
+====================================== =========================== ================================
+Figure                                 Value                       Run
+====================================== =========================== ================================
+Flag delay T                           4.60 to 7.30 ns             bench/pfd_check.py --points
+UP and DN overlap in lock              170 to 286 ps               bench/pfd_check.py --points
+Comparator hysteresis                  8.1 to 19.5 mV              bench/vwin_points.py
+Dummy node error, 0.25 to 0.75 vdd     -7.5 to +7.7 mV             bench/cp_track.py
+Dummy node error, 20 samples at ss     3.1 to 6.6 mV, VL to VH     pump bench, mismatch samples
+Divider chain highest clock            2.52 to 4.60 GHz            divider bench, nine points
+Divider reach over the top band        2.13 to 2.89                divider bench, sign-off run
+Filter-node leakage, pump off, 125 C   -3 to -6 pA at ff           model bench, sign-off run
+Converter clock duty cycle             49.90 to 50.33%             divider bench, sign-off run
+Supply power in lock                   5.05 mW at tt               loop bench, sign-off run
+====================================== =========================== ================================
 
 The overlap falls to 170 to 183 ps at ff, under the 200 ps end of the
 plan's window. A skew sweep at ff, -40 C showed no dead zone, with the net
@@ -276,6 +284,30 @@ pump pulse following the pin skew at unit slope
 (doc/notes/pfd-reset-pulse.rst). In one of the 20 mismatch samples at ss
 the dummy node error reaches -10.0 mV at 0.75 vdd, outside the drift
 window and on the 10 mV limit.
+
+6.3 Loop
+--------
+
+The loop figures in the table below come from the model and loop benches of
+the sign-off run. Bandwidth and phase margin are evaluated at VL, VMID and
+VH at -40, 27 and 125 C in every band that holds 800 MHz in the window,
+from the pump current, filter values and oscillator gain measured at that
+point. The jitter is an estimate from simulated sensitivities and device
+noise.
+
+=============================== ================ ================ ================
+Figure                          tt               ss               ff
+=============================== ================ ================ ================
+Bandwidth (MHz)                 1.78 to 2.98     1.45 to 3.04     1.85 to 2.94
+Phase margin (deg)              58.8 to 60.8     59.9 to 61.9     55.4 to 59.1
+Random jitter, 10 kHz to 25 MHz 14.6 ps          14.6 ps          13.6 ps
+Relock after 1 to 100 us        0.76 us          0.76 us          0.76 us
+Cold start, reset to lock       84.0 us          84.0 us          84.0 us
+Band steps over the ramp        0                1                1
+Settled offset, settling run    22.9 ps          40.5 ps          17.2 ps
+Model error, settling run       1.48%            1.90%            1.48%
+Model error, ten-cycle run      46.5%            48.1%            30.6%
+=============================== ================ ================ ================
 
 7. Verification
 ===============

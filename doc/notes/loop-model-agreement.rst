@@ -65,3 +65,24 @@ measured model gives 1.65%.
 
 All figures in this note are from the schematic netlists, in two loop bench
 runs at tt, each made with ``signoff sim signoff/stillock.toml loop --corner tt``.
+
+5. Sign-off run and what was ruled out
+--------------------------------------
+
+The sign-off run of the final netlists (oscillator of the second noise
+attempt, filter with C1 45 pF and C2 1.0 pF, pump at 43.6 uA) gives
+1.48 to 1.90% against the settling run and 30.6 to 48.1% against the
+ten-cycle run at tt, ss and ff, so the row stays open. This is the first
+recorded attempt.
+
+Two causes were checked on the ten-cycle deck of a loop bench run at tt
+(attempt-3 oscillator) and ruled out. Releasing the dividers two reference
+cycles later, after the ring and its V-to-I have settled, left the first
+cycle's fall unchanged (1777 to 1087 ps). The same deck with the pump held
+off showed the ring at 799.86 MHz from 20 ns on, within 0.02% of the fitted
+curve. With the pump on, the ring ran at 844 MHz over the 10 ns after the
+first UP pulse while vctrl rose by 18 mV, about six times the frequency
+step that the ring's static gain of 375 MHz/V gives. The ring therefore
+answers the filter's fast ripple more strongly than its static curve, which
+the fitted settling run and the model both take as instantaneous. The
+V-to-I loop's step response is the next thing to measure.
