@@ -364,6 +364,18 @@ and device noise (model/budget.py): the impulse sensitivity function from
 20 charge kicks on one ring node, device noise from .noise at 20 snapshots
 of the ring's cycle, and the loop's transfer functions.
 
+The block benches were run once at the crossings of the corners with
+``make crossings``: ss at -40 C and 1.71 V with high passives, ff at
+125 C and 1.71 V with low passives, ss devices with low passives and ff
+devices with high passives. The osc, divider, pfd, vwin and bias benches ran
+at each, and the model bench at ff, 125 C, 1.71 V for the relock case. The
+results are in doc/crossings.rst. Every block worked and held its rows
+there, and relock took 0.76 us at the fast-hot crossing. The one miss is the
+temperature ramp without a band step at the fast-hot crossing, as at tt
+(signoff/pending). The pump bench was not run at the crossings, and the
+dummy-node tracking there comes from its development bench
+(doc/notes/cp-dummy-tracking.rst).
+
 The whole loop was run once on transistors with ``make loop-full
 CORNER=tt`` with the first-loop netlists, before the present oscillator,
 filter and pump current. It ran 855 ns of loop time, 40 reference cycles
