@@ -343,6 +343,13 @@ logic       bench/logic.py         self-checking bench of the controller
 reset       bench/reset.py         Icarus reset test of the controller
 =========== ====================== ===========================================
 
+The whole of ``.ci/run`` took 77 minutes in a fresh clone on 8 cores, with
+``make crossings`` running beside it on two cores for its first 47 minutes.
+The spec check took 36 minutes and the faults check 38 minutes, most of it
+in the model bench, which takes about 18 minutes of CPU a corner and is run
+again at every corner for the filter fault. This is over the 30 minutes
+aimed at.
+
 The loop bench uses the specification's two-run form at every corner,
 because the whole loop on transistors takes about an hour for 3 us
 (doc/notes/loop-rate.rst). The settling run closes the PFD, pump, filter,

@@ -69,7 +69,7 @@ The table below holds every row of the specification and the project's own rows,
 | release_to_feedback (own row) | at most 4 ns | 1.74 ns at tt | loop, ten cycles on transistors, schematic | met |
 | divider_reach (own row) | at least 1.1 | 2.13 at ss, -40 C | divider, schematic | met |
 
-Every row that is missed stands in signoff/pending with its best figure and its recorded attempts, and CI prints that list. The faults check plants three faults in copies of the project: a narrow clocked pull-up in div2 (divider_reach), R1 drawn at half its length (bandwidth) and drift tracking stepping the wrong way (logic_bench).
+Every row that is missed stands in signoff/pending with its best figure and its recorded attempts, and CI prints that list. The faults check plants three faults in copies of the project: a narrow clocked pull-up in div2 (divider_reach) and drift tracking stepping the wrong way (logic_bench) are caught. R1 drawn at half its length takes the bandwidth to 1.04 to 1.94 MHz, but signoff counts no catch while the bandwidth row fails at ss without the fault, so that fault stands in signoff/pending too.
 
 The plots below were made from that run: the band curves at tt for -40, 27 and 125 C with the 680 to 920 MHz range shaded, and the lock transient at tt (`make plots`, doc/plots.py), and the phase noise by source at tt, 27 C from the jitter budget (doc/phase_noise.py, an estimate from simulated sensitivities and device noise). The ten-cycle run on transistors falls faster than the settling run in its first cycle, which is the model-agreement miss (doc/notes/loop-model-agreement.rst).
 
