@@ -105,13 +105,6 @@ module stillock_bench;
             taken = -1;
     endtask
 
-    function automatic real plus_real(input string name, input real fallback);
-        real value;
-        if ($value$plusargs({name, "=%f"}, value))
-            return value;
-        return fallback;
-    endfunction
-
     // Cold start to lock, checked
     task automatic start_locked(output bit ok);
         int taken;

@@ -248,4 +248,12 @@ package stillock_model_pkg;
         return f_mid + b * x + a * x * x;
     endfunction
 
+    // Real plusarg, or the fallback when it is not given
+    function automatic real plus_real(input string name, input real fallback);
+        real value;
+        if ($value$plusargs({name, "=%f"}, value))
+            return value;
+        return fallback;
+    endfunction
+
 endpackage

@@ -90,13 +90,6 @@ module stillock_scenario;
         end
     endtask
 
-    function automatic real plus_real(input string name, input real fallback);
-        real value;
-        if ($value$plusargs({name, "=%f"}, value))
-            return value;
-        return fallback;
-    endfunction
-
     task automatic cold_start(output real start_us);
         int  taken;
         real released;
