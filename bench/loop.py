@@ -6,6 +6,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -37,6 +38,7 @@ SETTLE_VECTORS = "v(ref) v(fb) v(vctrl) i(vdd)"
 REF_BUFFER  = "clkbuf_2"  # with the core's reference wire, a 0.2 ns edge at ss
 VCO_INPUT   = "30f"     # gate load of the ring's control input
 FIT_SPAN    = 0.03      # control voltage steps of the oscillator fit
+RING_JOBS   = 3         # ngspice sessions of the band runs
 
 
 class BenchError(RuntimeError):
@@ -252,7 +254,8 @@ def fit_oscillator(header, netlist, workdir, band, vctrl, target):
     for attempt in range(2):
         levels = [vctrl - FIT_SPAN, vctrl, vctrl + FIT_SPAN]
         runs = [osc.Run(band, [level]) for level in levels]
-        freqs = [run[0] for run in osc.ring_runs(f"fit{attempt}", runs, header, netlist, workdir)]
+        freqs = [run[0] for run in osc.ring_runs(f"fit{attempt}", runs, header, netlist, workdir,
+                                                   len(runs))]
         c2, c1, c0 = np.polyfit(levels, freqs, 2)
         roots = [root.real for root in np.roots([c2, c1, c0 - target]) if abs(root.imag) < 1e-9]
         if not roots:
@@ -394,24 +397,20 @@ def model_sequence(result, cycles):
     return np.array(values)
 
 
-def model_parameters(header, netlist, workdir, vdd, temp, band, coefficients):
+def model_parameters(workdir, vdd, temp, band, coefficients, blocks, curves, steps):
     """Parameter file of the model at this corner's temperature.
 
     Every record comes from the model bench's own runs at this temperature,
     except the record of the locked band, which is the fitted oscillator's
     curve that the settling run used.
     """
-    kit = kitcells.extract(model.KIT_CELLS, os.path.join(workdir, "model_kit.spice"))
-    folder = os.path.join(workdir, "model_blocks")
-    _, figures, curves, steps = model.measure_temperature(header, netlist, kit, folder, vdd, temp,
-                                                          leak=True)
     c0, c1, c2 = coefficients
     levels = [fraction * vdd for _, fraction in model.LEVELS]
     bands = {(code, temp): freqs for code, freqs in curves.items()}
     bands[(band, temp)] = [c0 + c1 * level + c2 * level * level for level in levels]
-    lines = model.parameter_lines(vdd, {temp: figures}, bands, model.worst_leak(figures["pump"]),
+    lines = model.parameter_lines(vdd, {temp: blocks}, bands, model.worst_leak(blocks["pump"]),
                                   {temp: steps})
-    return model.write_parameters(os.path.join(workdir, "loop.params"), lines), figures
+    return model.write_parameters(os.path.join(workdir, "loop.params"), lines)
 
 
 def model_step(params, workdir, tag, band, vctrl, start, cycles):
@@ -487,9 +486,19 @@ def main():
     vdd = osc.supply(header)
     kit = kitcells.extract(["clkbuf_1", REF_BUFFER, "clkbuf_8", "inv_2"], os.path.join(workdir, "kit.spice"))
 
-    # Lock point of the oscillator at this corner
-    band, vctrl = osc.lock_point(N_DIV * F_REF, header, netlist, workdir)
-    coefficients, vctrl = fit_oscillator(header, netlist, workdir, band, vctrl, N_DIV * F_REF)
+    # Band curves and block figures at this corner's temperature, for the
+    # lock point and for the model
+    target = N_DIV * F_REF
+    temp = int(round(float(os.environ.get("SIGNOFF_TEMP", "27"))))
+    if args.full:
+        band, vctrl = osc.lock_point(target, header, netlist, workdir)
+    else:
+        model_kit = kitcells.extract(model.KIT_CELLS, os.path.join(workdir, "model_kit.spice"))
+        _, blocks, curves, steps = model.measure_temperature(
+            header, netlist, model_kit, os.path.join(workdir, "model_blocks"), vdd, temp, leak=True,
+            jobs=RING_JOBS)
+        band, vctrl = osc.lock_point(target, header, netlist, workdir, curves)
+    coefficients, vctrl = fit_oscillator(header, netlist, workdir, band, vctrl, target)
     gain = coefficients[1] + 2 * coefficients[2] * vctrl
     print(f"lock point: band {band}, vctrl {vctrl:.4f} V, gain {gain / 1e6:.0f} MHz/V, "
           f"oscillator bench at {corner}")
@@ -509,9 +518,14 @@ def main():
         print("full phase error by cycle (ps): " + " ".join(f"{x * 1e12:.0f}" for x in offsets))
         return 0
 
-    # Settling run: front end on transistors, fitted oscillator and dividers
-    figures, offsets, settled, elapsed, stop, cycles, slope = settling_run(
-        header, netlist, kit, workdir, coefficients, vctrl, vdd)
+    # Settling run (front end on transistors, fitted oscillator and dividers)
+    # beside ten cycles with every block on transistors, both from the lock point
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settle_job = pool.submit(settling_run, header, netlist, kit, workdir, coefficients, vctrl, vdd)
+        short_job = pool.submit(transistor_run, header, netlist, kit, workdir, band, vctrl, vdd,
+                                SHORT, "short", STEP_SHORT)
+        figures, offsets, settled, elapsed, stop, cycles, slope = settle_job.result()
+        run = short_job.result()
     print(f"run settle: pfd, cp, lf, bias and vwin on transistors, oscillator and dividers "
           f"fitted to the oscillator bench at {corner}, schematic netlists, "
           f"{stop * 1e9:.0f} ns in {elapsed:.0f} s")
@@ -524,9 +538,6 @@ def main():
     print(f"settle vctrl in lock: {settled:.4f} V")
     print(f"settle reference edge at the PFD pin, 10-90%: {figures['reference_edge_ps']:.0f} ps")
 
-    # Ten cycles on transistors, started at the settled control voltage
-    run = transistor_run(header, netlist, kit, workdir, band, settled, vdd, SHORT, "short",
-                         STEP_SHORT)
     correction = correction_sign(run["moved"], gain, run["offsets"][0])
     print(f"run short: every block on transistors, schematic netlists, {corner}, "
           f"{SHORT} reference cycles after enable, {run['stop'] * 1e9:.0f} ns in "
@@ -539,14 +550,13 @@ def main():
     print(f"short vctrl moved: {run['moved'] * 1e3:.2f} mV")
 
     # Model against both runs, from the same band, control voltage and start
-    temp = int(round(float(os.environ.get("SIGNOFF_TEMP", "27"))))
-    params, blocks = model_parameters(header, netlist, workdir, vdd, temp, band, coefficients)
+    params = model_parameters(workdir, vdd, temp, band, coefficients, blocks, curves, steps)
     print(f"model parameters at {temp:g} C: Icp {model.pump_mean(blocks['pump']['VMID']) * 1e6:.2f} uA, "
           f"R1 {blocks['filter']['r1'] / 1e3:.3f} kohm, band {band} from the fitted oscillator, "
           f"{params}")
     settle_settled = settled_offset(offsets)
     runs = (("settle", offsets, vctrl, settle_settled),
-            ("short", run["offsets"], settled, settle_settled))
+            ("short", run["offsets"], vctrl, settle_settled))
     for tag, reference, start_vctrl, reference_settled in runs:
         error, sequence = model_agreement(params, workdir, tag, band, start_vctrl, reference,
                                           reference_settled)

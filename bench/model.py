@@ -6,6 +6,8 @@ import os
 import re
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -27,6 +29,8 @@ LEVELS      = (("VL", osc.VL), ("VMID", osc.VMID), ("VH", osc.VH))
 CARRIER     = equations.F_OUT
 PERIOD      = 1 / equations.F_REF
 STANDBY_US  = (1, 10, 100)
+CORNER_JOBS = 4                      # band-run sessions at the corner temperature
+OTHER_JOBS  = 2                      # and at the other two
 RAMP_RATE   = 20                     # C per ms
 KIT_CELLS   = ["clkbuf_1", "clkbuf_2", "clkbuf_4", "buf_1"]
 
@@ -480,19 +484,17 @@ def step_profile(t, track, start):
     return times
 
 
-def step_profiles(curves, header, netlist, workdir, vdd):
+def step_profiles(curves, header, netlist, workdir, vdd, table):
     """0 to 100% profiles of the fastest tracking step and of the fast step.
 
-    osc.band_steps runs the switch drivers and writes their gates to
-    driver.dat in workdir. The same gate record is mapped to frequency here
-    through the band runs' forced gate levels, as osc does for its 10 to 90%
-    times.
+    table is the record of osc.driver_table, the switch gates against time.
+    It is mapped to frequency through the band runs' forced gate levels, as
+    osc does for its 10 to 90% times.
     """
-    slow, fast = osc.band_steps(curves, header, netlist, workdir)
+    slow, fast = osc.band_steps(curves, header, netlist, workdir, table)
     codes = list(osc.STEP_CODES)
     cases = [(code, False) for code in codes] + [(osc.FAST_CODE, True)]
     probes = [f"v(xvco{index}.sw{code + 1})" for index, (code, _) in enumerate(cases)]
-    table = measure.read_table(os.path.join(workdir, "driver.dat"), probes)
     profiles = {}
     for (code, is_fast), probe in zip(cases, probes):
         levels = [vdd] + [level * vdd for level in osc.GATE_LEVELS] + [0.0]
@@ -524,14 +526,22 @@ def blocks(header, netlist, kit, workdir, vdd, leak=False):
             "hyst": hysteresis(header, netlist, kit, workdir, vdd)}
 
 
-def measure_temperature(header, netlist, kit, workdir, vdd, temp, leak=False):
-    """Header, block figures, band curves and step profiles at one temperature."""
+def measure_temperature(header, netlist, kit, workdir, vdd, temp, leak=False, jobs=1):
+    """Header, block figures, band curves and step profiles at one temperature.
+
+    The block runs and the switch-driver run go beside the band runs, which
+    take jobs ngspice sessions of their own.
+    """
     folder = os.path.join(workdir, f"t{temp:+d}")
-    os.makedirs(folder, exist_ok=True)
+    oscdir = os.path.join(folder, "osc")
+    os.makedirs(oscdir, exist_ok=True)
     theader = temperature_header(header, temp, folder)
-    figures = blocks(theader, netlist, kit, folder, vdd, leak)
-    curves = osc.band_curves(theader, netlist, os.path.join(folder, "osc"), gates=osc.gate_plan(vdd))
-    steps = step_profiles(curves, theader, netlist, os.path.join(folder, "osc"), vdd)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        driver = pool.submit(osc.driver_table, theader, netlist, oscdir)
+        block_figures = pool.submit(blocks, theader, netlist, kit, folder, vdd, leak)
+        curves = osc.band_curves(theader, netlist, oscdir, gates=osc.gate_plan(vdd), jobs=jobs)
+        figures, table = block_figures.result(), driver.result()
+    steps = step_profiles(curves, theader, netlist, oscdir, vdd, table)
     return theader, figures, curves, steps
 
 
@@ -665,15 +675,23 @@ def main():
     os.makedirs(workdir, exist_ok=True)
     vdd = osc.supply(header)
     kit = kitcells.extract(KIT_CELLS, os.path.join(workdir, "kit.spice"))
-    started = cpu_seconds()
+    started, began = cpu_seconds(), time.monotonic()
 
-    # Blocks and oscillator at each temperature
+    # Blocks and oscillator at each temperature, the corner's own first
+    temp = int(round(float(os.environ.get("SIGNOFF_TEMP", "27"))))
+    if temp not in TEMPS:
+        raise BenchError(f"corner temperature {temp} C is not one of {TEMPS}")
+    order = [temp] + [other for other in TEMPS if other != temp]
+    pool = ThreadPoolExecutor(max_workers=len(TEMPS) + 1)
+    runs = {point: pool.submit(measure_temperature, header, netlist, kit, workdir, vdd, point,
+                               point == LEAK_TEMP, CORNER_JOBS if point == temp else OTHER_JOBS)
+            for point in order}
     by_temp, curves_by_temp, steps, headers = {}, {}, {}, {}
-    for temp in TEMPS:
-        (headers[temp], by_temp[temp], curves_by_temp[temp],
-         steps[temp]) = measure_temperature(header, netlist, kit, workdir, vdd, temp,
-                                            leak=(temp == LEAK_TEMP))
-    measured = cpu_seconds()
+    for point in order:
+        headers[point], by_temp[point], curves_by_temp[point], steps[point] = runs[point].result()
+        if point == temp:
+            budget_run = pool.submit(jitter, headers[temp], netlist, workdir, vdd, temp,
+                                     by_temp[temp], curves_by_temp[temp])
 
     for temp in TEMPS:
         figures = by_temp[temp]
@@ -725,7 +743,6 @@ def main():
                       f"crossover {figures['crossover'] / 1e6:.3f} MHz")
                 print(f"bw_mhz = {figures['bandwidth'] / 1e6:.3f}")
                 print(f"pm_deg = {figures['phase_margin']:.2f}")
-    print(f"cpu: {measured - started:.0f} s for the block and oscillator runs")
 
     # Model scenarios
     for standby in STANDBY_US:
@@ -743,19 +760,16 @@ def main():
           f"{result['cpu_s']:.1f} s of CPU")
     print(f"ramp_flags = {result['ramp_flags']:.0f}")
     print(f"ramp_band_steps = {result['ramp_band_steps']:.0f}")
-    print(f"cpu: {cpu_seconds() - started:.0f} s for the bench up to the jitter budget")
 
     # Jitter budget at the corner's own temperature
-    temp = int(round(float(os.environ.get("SIGNOFF_TEMP", "27"))))
-    if temp not in by_temp:
-        raise BenchError(f"corner temperature {temp} C is not one of {TEMPS}")
-    band, vctrl, kvco, result = jitter(headers[temp], netlist, workdir, vdd, temp, by_temp[temp],
-                                       curves_by_temp[temp])
+    band, vctrl, kvco, result = budget_run.result()
+    pool.shutdown()
     print(f"jitter budget at {temp} C, band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V: "
           + ", ".join(f"{name} {value:.3f} ps" for name, value in sorted(result.get("sources", {}).items())
                       if isinstance(value, (int, float))))
     print(f"rj_ps = {result['rj_ps']:.3f}")
-    print(f"cpu: {cpu_seconds() - started:.0f} s in all")
+    print(f"cpu: {cpu_seconds() - started:.0f} s of simulation in all, "
+          f"{time.monotonic() - began:.0f} s of wall time")
     if missing:
         raise BenchError("no band holds the carrier at " + ", ".join(f"{t} C" for t in missing))
     return 0

@@ -7,6 +7,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -31,6 +32,7 @@ DRIVE         = "1k"                  # source resistance of the band and enable
 INJECT        = 6e-6                  # extra current into the tail reference for alpha
 CHECK_LENGTH  = 3                     # run length of the settling check
 TAIL          = "xvco.xmt1.msky130_fd_pr__nfet_01v8"
+JOBS          = 2                     # ngspice sessions of one point at once
 
 # Lower bands run slower, so their runs and time steps grow by the band
 # ratio and every run holds about the same number of cycles and points.
@@ -201,33 +203,67 @@ def read_point(path, item, vdd, label):
     return Reading(freq, tail, drain - vdsat, len(t) / (span * freq))
 
 
-def ring_session(tag, runs, header, netlist, workdir):
-    """Readings of every point of every run."""
+def chunks(runs, jobs):
+    """runs split into at most jobs contiguous parts of about equal point counts."""
+    jobs = max(1, min(jobs, len(runs)))
+    total = sum(item.count for item in runs)
+    parts, part, held = [], [], 0
+    for item in runs:
+        part.append(item)
+        held += item.count
+        if len(parts) < jobs - 1 and held >= total * (len(parts) + 1) / jobs:
+            parts.append(part)
+            part = []
+    if part:
+        parts.append(part)
+    return parts
+
+
+def ring_session(tag, runs, header, netlist, workdir, jobs=1):
+    """Readings of every point of every run.
+
+    With jobs above one, the runs are split into that many ngspice sessions
+    that run at once. Every point is a transient from its own operating
+    point, so the split does not change a reading.
+    """
     os.makedirs(workdir, exist_ok=True)
     vdd = supply(header)
-    deck = os.path.join(workdir, f"{tag}.sp")
-    data = os.path.join(workdir, f"{tag}_")
-    total = sum(item.count for item in runs)
-    for index in range(total):
-        if os.path.exists(f"{data}{index}.dat"):
-            os.remove(f"{data}{index}.dat")
-    with open(deck, "w") as handle:
-        handle.write(ring_deck(header, netlist, runs, vdd, data))
-    run(deck, os.path.join(workdir, f"{tag}.log"))
+    parts = chunks(runs, jobs)
+    names = [tag if len(parts) == 1 else f"{tag}{number}" for number in range(len(parts))]
+    for name, part in zip(names, parts):
+        data = os.path.join(workdir, f"{name}_")
+        for index in range(sum(item.count for item in part)):
+            if os.path.exists(f"{data}{index}.dat"):
+                os.remove(f"{data}{index}.dat")
+        with open(os.path.join(workdir, f"{name}.sp"), "w") as handle:
+            handle.write(ring_deck(header, netlist, part, vdd, data))
 
-    results, index = [], 0
-    for number, item in enumerate(runs):
-        readings = []
-        for _ in item.points:
-            readings.append(read_point(f"{data}{index}.dat", item, vdd, f"{tag} run {number}"))
-            index += 1
-        results.append(readings)
+    def session(name):
+        run(os.path.join(workdir, f"{name}.sp"), os.path.join(workdir, f"{name}.log"))
+
+    if len(parts) == 1:
+        session(names[0])
+    else:
+        with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+            for done in [pool.submit(session, name) for name in names]:
+                done.result()
+
+    results = []
+    for name, part in zip(names, parts):
+        data, index = os.path.join(workdir, f"{name}_"), 0
+        for item in part:
+            readings = []
+            for _ in item.points:
+                readings.append(read_point(f"{data}{index}.dat", item, vdd,
+                                           f"{name} run {len(results)}"))
+                index += 1
+            results.append(readings)
     return results
 
 
-def ring_readings(tag, runs, header, netlist, workdir):
+def ring_readings(tag, runs, header, netlist, workdir, jobs=1):
     """ring_session, repeated once with finer steps for runs below MIN_STEPS a cycle."""
-    results = ring_session(tag, runs, header, netlist, workdir)
+    results = ring_session(tag, runs, header, netlist, workdir, jobs)
     coarse = [min(reading.steps for reading in readings) for readings in results]
     again = [index for index, least in enumerate(coarse) if least < MIN_STEPS]
     if again:
@@ -238,7 +274,7 @@ def ring_readings(tag, runs, header, netlist, workdir):
             if runs[i].stop != item.stop:
                 item = item.longer(runs[i].stop / item.stop)
             finer.append(item)
-        redone = ring_session(f"{tag}_fine", finer, header, netlist, workdir)
+        redone = ring_session(f"{tag}_fine", finer, header, netlist, workdir, jobs)
         for i, readings in zip(again, redone):
             if min(reading.steps for reading in readings) < MIN_STEPS:
                 raise BenchError(f"{tag}: fewer than {MIN_STEPS} steps a cycle after refining")
@@ -246,9 +282,9 @@ def ring_readings(tag, runs, header, netlist, workdir):
     return results
 
 
-def ring_runs(tag, runs, header, netlist, workdir):
+def ring_runs(tag, runs, header, netlist, workdir, jobs=1):
     """Frequencies in Hz at every level of every run."""
-    results = ring_readings(tag, runs, header, netlist, workdir)
+    results = ring_readings(tag, runs, header, netlist, workdir, jobs)
     return [[reading.freq for reading in readings] for readings in results]
 
 
@@ -265,7 +301,7 @@ def top_frequency(header, netlist, workdir):
     return TOP_MARGIN * ring_runs("probe", [probe], header, netlist, workdir)[0][0]
 
 
-def band_curves(header, netlist, workdir, bands=range(BANDS), gates=None):
+def band_curves(header, netlist, workdir, bands=range(BANDS), gates=None, jobs=1):
     """Frequencies at VL, VMID and VH for every band.
 
     gates maps a band to (unit, levels); that band's curve then goes on with
@@ -279,7 +315,7 @@ def band_curves(header, netlist, workdir, bands=range(BANDS), gates=None):
     bands = list(bands)
     top = top_frequency(header, netlist, workdir) if len(bands) > 2 else None
     runs = [Run(band, levels, gates.get(band), top=top) for band in bands]
-    results = ring_runs("bands", runs, header, netlist, workdir)
+    results = ring_runs("bands", runs, header, netlist, workdir, jobs)
     return dict(zip(bands, results))
 
 
@@ -475,18 +511,29 @@ def step_time(t, gate, vdd, curve, next_centre):
     return measure.rise_time_10_90(t, track)
 
 
-def band_steps(curves, header, netlist, workdir):
-    """10 to 90% frequency times in seconds: {code: slow step} and the fast step."""
-    vdd = supply(header)
+def driver_table(header, netlist, workdir):
+    """Switch gates against time of every measured step, from the driver run."""
     deck = os.path.join(workdir, "driver.sp")
     data = os.path.join(workdir, "driver.dat")
+    os.makedirs(workdir, exist_ok=True)
     cases, probes, text = driver_deck(header, netlist, data)
     with open(deck, "w") as handle:
         handle.write(text)
     if os.path.exists(data):
         os.remove(data)
     run(deck, os.path.join(workdir, "driver.log"))
-    table = measure.read_table(data, probes)
+    return measure.read_table(data, probes)
+
+
+def band_steps(curves, header, netlist, workdir, table=None):
+    """10 to 90% frequency times in seconds: {code: slow step} and the fast step.
+
+    table is the driver run's record when it has been run already.
+    """
+    vdd = supply(header)
+    if table is None:
+        table = driver_table(header, netlist, workdir)
+    cases, probes, _ = driver_deck(header, netlist, "")
 
     slow, fast = {}, None
     for (code, is_fast), probe in zip(cases, probes):
@@ -498,8 +545,6 @@ def band_steps(curves, header, netlist, workdir):
             fast = time
         else:
             slow[code] = time
-            print(f"step {code}: {curves[code][1] / 1e6:.1f} to {curves[code + 1][1] / 1e6:.1f} MHz, "
-                  f"{time * 1e6:.2f} us")
     return slow, fast
 
 
@@ -521,9 +566,9 @@ def plan(header, netlist, workdir):
 def settle_check(header, netlist, workdir):
     """Largest change in percent of any reading when its transient runs three times as long."""
     runs = plan(header, netlist, workdir)
-    short = ring_runs("check", runs, header, netlist, workdir)
+    short = ring_runs("check", runs, header, netlist, workdir, JOBS)
     long = ring_runs("check_long", [item.longer(CHECK_LENGTH) for item in runs],
-                     header, netlist, workdir)
+                     header, netlist, workdir, JOBS)
     worst = 0.0
     for item, freqs, again in zip(runs, short, long):
         for freq, other in zip(freqs, again):
@@ -537,7 +582,11 @@ def settle_check(header, netlist, workdir):
 def sign_off(header, netlist, workdir):
     vdd = supply(header)
     levels = [VL * vdd, VMID * vdd, VH * vdd]
-    readings = ring_readings("bands", plan(header, netlist, workdir), header, netlist, workdir)
+    runs = plan(header, netlist, workdir)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        driver = pool.submit(driver_table, header, netlist, workdir)
+        readings = ring_readings("bands", runs, header, netlist, workdir, JOBS)
+        table = driver.result()
     curves = {band: [reading.freq for reading in readings[band]] for band in range(BANDS)}
 
     shares, alphas, headrooms = [], [], []
@@ -572,7 +621,10 @@ def sign_off(header, netlist, workdir):
         print(f"kvco800_{name}_min_mhz_per_v = {min(values) / 1e6:.1f}")
         print(f"kvco800_{name}_max_mhz_per_v = {max(values) / 1e6:.1f}")
 
-    slow, fast = band_steps(curves, header, netlist, workdir)
+    slow, fast = band_steps(curves, header, netlist, workdir, table)
+    for code, time in sorted(slow.items()):
+        print(f"step {code}: {curves[code][1] / 1e6:.1f} to {curves[code + 1][1] / 1e6:.1f} MHz, "
+              f"{time * 1e6:.2f} us")
     print(f"band_fast_step_us = {fast * 1e6:.2f}")
     print(f"band_step_us = {min(slow.values()) * 1e6:.2f}")
     print(f"band_step_max_us = {max(slow.values()) * 1e6:.2f}")

@@ -165,7 +165,7 @@ def pin_edge(data, pin, vdd):
     return measure.rise_time_10_90(t[window], v[window])
 
 
-def lock_point(point, fraction, context):
+def lock_point(point, fraction, context, nominal=True):
     vdd = context["vdd"]
     vlock = fraction * vdd
 
@@ -201,7 +201,9 @@ def lock_point(point, fraction, context):
     print(f"{point}_sweep_skews_ps: " + " ".join("%.1f" % (s * 1e12) for s in skews[used]))
     print(f"{point}_sweep_charges_fc: " + " ".join("%.3f" % (q * 1e15) for q in charges[used]))
 
-    # Ripple at the zero-charge skew
+    # Ripple at the zero-charge skew, for the spur of the nominal run alone
+    if not nominal:
+        return zero_skew, None
     offsets = [zero_skew - delay] * (WARMUP_CYCLES + TONE_CYCLES)
     data = simulate(f"tone_{point}", point, vlock, offsets, context)
     try:
@@ -290,7 +292,7 @@ def main():
     gains = oscillator_gains(context) if nominal else None
 
     tracking = dummy_tracking(context)
-    results = [lock_point(point, fraction, context) for point, fraction in LOCK_POINTS]
+    results = [lock_point(point, fraction, context, nominal) for point, fraction in LOCK_POINTS]
     for zero_skew, _ in results:
         print(f"phase_offset_ps = {zero_skew * 1e12:.2f}")
     print(f"dummy_tracking_mv = {tracking * 1e3:.2f}")

@@ -356,8 +356,8 @@ because the whole loop on transistors takes about an hour for 3 us
 bias and comparators on transistors around an oscillator and divider chain
 fitted to the oscillator at the same corner, and runs until the phase error
 drifts less than 0.2 ps a cycle over ten cycles, up to 400 cycles. The
-ten-cycle run puts every block on transistors, started at the settled
-control voltage.
+ten-cycle run puts every block on transistors, started at the fitted
+oscillator's lock point, and runs beside the settling run.
 
 The model is the set of real-number blocks in model/ around the controller
 of rtl/, built with Verilator. It takes its parameters from the model

@@ -192,3 +192,29 @@ def test_read_point_refuses_a_missing_column(tmp_path):
     path.write_text("time v(clk)\n0 0\n1e-9 1\n")
     with pytest.raises(ValueError):
         osc.read_point(str(path), osc.Run(7, [0.9]), VDD, "test")
+
+
+# ----------------------------------------------------------------------------
+# session split
+# ----------------------------------------------------------------------------
+
+def split_counts(counts, jobs):
+    runs = [osc.Run(0, [0.9] * count) for count in counts]
+    parts = osc.chunks(runs, jobs)
+    assert [item for part in parts for item in part] == runs
+    return [sum(item.count for item in part) for part in parts]
+
+
+def test_chunks_keep_every_run_in_order():
+    assert split_counts([3, 3, 3, 3, 3, 3], 2) == [9, 9]
+    assert split_counts([3, 3, 3, 3, 3, 3], 3) == [6, 6, 6]
+
+
+def test_chunks_balance_unequal_runs():
+    assert split_counts([8, 3, 3, 3, 3], 2) == [11, 9]
+    assert split_counts([3, 3, 3, 3, 8], 2) == [12, 8]
+
+
+def test_chunks_never_exceed_the_runs():
+    assert split_counts([3, 3], 4) == [3, 3]
+    assert split_counts([3, 3, 3], 1) == [9]

@@ -35,8 +35,9 @@ uses the specification's two-run form at every corner:
   through three points 30 mV apart around the lock point, integrated as a
   phase in feedback cycles), and gives start_error_ps, lock_wander_ps and
   static_phase_error_ps;
-* the ten-cycle run puts every block on transistors, starts at the control
-  voltage where the settling run locked, releases the dividers on a
+* the ten-cycle run puts every block on transistors, starts at the fitted
+  oscillator's lock point (beside the settling run, which used to set its
+  start until the two runs were put side by side), releases the dividers on a
   reference edge and enables the PFD and pump on the next falling edge. It
   gives count_error, correction_sign, release_fb_ns and power_mw.
 
