@@ -5,6 +5,7 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -295,6 +296,15 @@ def main():
     kit = kitcells.extract(["clkbuf_2", "clkbuf_4", "clkbuf_8"], os.path.join(folder, "kitcells.spice"))
     deck = write_deck(folder, header, netlist, kit, vdd)
 
+    # The reach runs go beside the duty run; a mismatch sample judges the
+    # duty cycle alone, and the reach is a corner figure.
+    sample = bool(setting("SIGNOFF_SEED", ""))
+    pool = ThreadPoolExecutor(max_workers=2)
+    if not sample:
+        ring_run = pool.submit(osc.frequency, TOP_BAND, osc.VH * vdd, header, netlist,
+                               os.path.join(folder, "ring"))
+        chain_run = pool.submit(chain_reach, folder, header, netlist, kit, vdd)
+
     table = os.path.join(folder, "divider.txt")
     if os.path.exists(table):
         os.remove(table)
@@ -334,14 +344,13 @@ def main():
         fail(f"clk_out reached {held:.3f} V with en low")
     print(f"duty_pct = {duty:.3f}")
 
-    # A mismatch sample judges the duty cycle alone; the reach is a corner figure.
-    if setting("SIGNOFF_SEED", ""):
+    if sample:
         return 0
     try:
-        ring = osc.frequency(TOP_BAND, osc.VH * vdd, header, netlist, os.path.join(folder, "ring"))
-        chain = chain_reach(folder, header, netlist, kit, vdd)
+        ring, chain = ring_run.result(), chain_run.result()
     except (osc.BenchError, RuntimeError, ValueError) as error:
         fail(f"reach: {error}")
+    pool.shutdown()
     print(f"ring_fmax_mhz: {ring / 1e6:.1f}")
     print(f"chain_fmax_mhz: {chain / 1e6:.1f}")
     if chain >= REACH_HIGH:
