@@ -56,9 +56,12 @@ XMap6      vg        bpd       vss       vss   sky130_fd_pr__nfet_01v8_lvt    w=
 XMvp       vs        vg        vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=10    l=1     ad=2.9     as=2.9     pd=20.58   ps=20.58   $ pass device, carries vctrl / rvi
 XRvi       vs        vss       vss   sky130_fd_pr__res_high_po w=1 l=82.3   $ about 27 kohm, sets the tuning part
 XMvc       vbn       vg        vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=20    l=1     ad=5.8     as=5.8     pd=40.58   ps=40.58   $ copies the pass current 2:1 into the tail reference
-* Miller compensation of the two-stage loop
-XCc        vg        vz        sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73   $ 3 pF, settles a step at ff, 125 C
-XRz        vz        vs        vss   sky130_fd_pr__res_high_po w=1 l=10   $ about 3.3 kohm, near 1/gm of the pass device
+* Dominant pole of the loop, at the pass gate
+* The capacitor goes from vg to vdd and not across the pass device to vs.
+* A Miller capacitor's current flows through the pass device, so the tail
+* copy would carry the amplifier's output current on top of vctrl / rvi, and
+* the tuning gain would rise to 7 to 18 times its static value at 20 to 65 MHz.
+XMcg       vdd       vg        vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=60    l=20    ad=17.4    as=17.4    pd=120.58  ps=120.58  $ about 8 pF, loop crossing 15 to 50 MHz with 76 degrees or more
 
 * ----------------------------------------------------------------------------
 * Tail reference
@@ -146,12 +149,12 @@ XMg7n2     ge7       nb2       vss       vss   sky130_fd_pr__nfet_01v8      w=0.
 * Slew reference
 * ----------------------------------------------------------------------------
 * islew is copied down 70:1 into every driver. With band_fast high the large
-* part of the reference diode is parked off, so every copy carries 16 times more.
+* part of the reference diode is parked off, so every copy carries 48 times more.
 * Diodes and copies share one long length so that the ratios hold over the corners.
 XMbfip     nbf       band_fast vdd       vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58    $ logic inverter
 XMbfin     nbf       band_fast vss       vss   sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58    ps=1.58    $ logic inverter
-XMslr      islew     islew     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=2.62  l=8     ad=0.7598  as=0.7598  pd=5.82    ps=5.82    $ reference diode, fast part
-XMslrb     islew     gpb       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=39.38 l=8     ad=11.4202 as=11.4202 pd=79.34   ps=79.34   $ reference diode, slow part
+XMslr      islew     islew     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.87  l=8     ad=0.2523  as=0.2523  pd=2.32    ps=2.32    $ reference diode, fast part, band_fast at ss inside a third of the search wait
+XMslrb     islew     gpb       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=41.13 l=8     ad=11.9277 as=11.9277 pd=82.84   ps=82.84   $ reference diode, slow part, 42 um with the fast part
 XMslrs     gpb       band_fast islew     vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58    $ joins the slow part
 XMslro     gpb       nbf       vdd       vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58    $ parks the slow part
 XMslm      vsn       islew     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt  w=42    l=8     ad=12.18   as=12.18   pd=84.58   ps=84.58   $ copies islew into the N reference

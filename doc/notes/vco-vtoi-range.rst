@@ -35,5 +35,10 @@ went to 3 pF and its series resistor to about 3.3 kohm. A 20 mV step then
 settles within 5 mV by 20 ns at ff, 125 C and within 1% by about 30 ns at
 ss, -40 C.
 
+The Miller capacitor was later replaced by a PMOS capacitor from the pass
+gate to vdd, because its current ran through the pass device into the tail
+copy and gave the ring a fast path (doc/notes/loop-model-agreement.rst,
+section 6).
+
 All figures in this note are from the schematic netlist of vco, in the osc
 bench and in scratch DC and step decks that are not kept in the project.
