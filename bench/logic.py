@@ -54,6 +54,12 @@ def right_band(bands, scale, temp=27.0):
     return min(range(8), key=distance)
 
 
+def midway(bands, low, temp=27.0):
+    """Scale that puts the target at the geometric midpoint of two band centres."""
+    product = centre(bands[low], temp) * centre(bands[low + 1], temp)
+    return TARGET / product ** 0.5
+
+
 def slow_profile(path, out_path, duration):
     """Copy of a parameter file whose band_fast steps take the given time."""
     import math
@@ -87,6 +93,10 @@ def cases(workdir):
     for temp in (-40, 125):
         plan.append(("search_%+dC" % temp, PARAMS, dict(case="search", temp_c=temp, seed=15,
                                                         expect_band=right_band(bands, 1.0, temp))))
+    # Equal frequency errors either side: the band above locks nearer VMID
+    for seed in (11, 13):
+        plan.append(("search_midway_seed%d" % seed, PARAMS,
+                     dict(case="search", scale=midway(bands, 3), seed=seed, expect_band=4)))
     plan += [
         ("calfail_top", PARAMS, dict(case="calfail", scale=0.5, expect_band=7)),
         ("calfail_bottom", PARAMS, dict(case="calfail", scale=2.6, expect_band=0)),

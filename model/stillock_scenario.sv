@@ -101,11 +101,52 @@ module stillock_scenario;
         start_us = lock ? ($realtime - released) / 1000.0 : LOCK_LIMIT * PERIOD_NS / 1000.0;
     endtask
 
+    // Search and lock at one end of the range, then ramp to the other end
+    // and back. The judged ramp starts cold. A second ramp starts hot, and its
+    // flags count too, because lock must hold whichever end the die starts at.
+    localparam real RAMP_ENDS [2] = '{-40.0, 125.0};
+    int ramp_losses = 0;
+
+    task automatic ramp_from(input real start_c, input real end_c, inout int range_hits,
+                             output int steps_taken);
+        real start_us, leg_ns, lock_v;
+        int  steps_before, flags_before, losses_before, kept;
+
+        temp_rate   = 0.0;
+        temp_target = start_c;
+        #1;
+        cold_start(start_us);
+        if (!lock)
+            $fatal(1, "ramp: no lock at the cold start at %0.0f C", start_c);
+        kept          = model.ctrl_band;
+        lock_v        = model.vctrl;
+        steps_before  = band_steps;
+        flags_before  = flagged;
+        losses_before = losses;
+        counting      = 1'b1;
+        last_band     = model.ctrl_band;
+
+        temp_rate   = ramp_c_per_ms * 1000.0;
+        leg_ns      = (end_c > start_c ? end_c - start_c : start_c - end_c) / temp_rate * 1e9;
+        temp_target = end_c;
+        #(leg_ns);
+        temp_target = start_c;
+        #(leg_ns);
+        cycles_wait(5000);
+
+        counting     = 1'b0;
+        ramp_losses += losses - losses_before;
+        range_hits  += int'(model.ctrl.regs.range_limit);
+        steps_taken = band_steps - steps_before;
+        $display("ramp from %0.0f C: lock in band %0d at %0.3f V, %0d band steps, %0d flagged cycles",
+                 start_c, kept, lock_v, steps_taken, flagged - flags_before);
+    endtask
+
     // ------------------------------------------------------------------------
     // Scenarios
     // ------------------------------------------------------------------------
     initial begin
-        real start_us, wake_ns, relock_us, give_up;
+        real start_us, wake_ns, relock_us;
         int  taken, losses_before;
 
         rst_n       = 1'b0;
@@ -171,24 +212,17 @@ module stillock_scenario;
             end
 
             "ramp": begin
-                temp_target = -40.0;
-                #1;
-                cold_start(start_us);
-                if (!lock)
-                    $fatal(1, "ramp: no lock at the cold start");
-                counting  = 1'b1;
-                last_band = model.ctrl_band;
-                temp_rate = ramp_c_per_ms * 1000.0;
-                give_up   = 165.0 / temp_rate * 1e9;
-                temp_target = 125.0;
-                #(give_up);
-                temp_target = -40.0;
-                #(give_up);
-                cycles_wait(5000);
+                int  range_hits;
+                int  ramp_steps [2];
+                range_hits = 0;
+                foreach (RAMP_ENDS[k]) begin
+                    ramp_from(RAMP_ENDS[k], RAMP_ENDS[1 - k], range_hits, ramp_steps[k]);
+                end
                 $display("ramp_flags = %0d", flagged);
-                $display("ramp_band_steps = %0d", band_steps);
-                $display("range_limit = %0d", model.ctrl.regs.range_limit);
-                $display("ramp_losses = %0d", losses);
+                $display("ramp_band_steps = %0d", ramp_steps[0]);
+                $display("ramp_hot_band_steps = %0d", ramp_steps[1]);
+                $display("range_limit = %0d", range_hits);
+                $display("ramp_losses = %0d", ramp_losses);
             end
 
             "step": begin

@@ -83,6 +83,18 @@ module stillock_seq (
         .count         (trial_count)
     );
 
+    // Final choice between the bands either side of the target. Equal
+    // counts mean equal frequency errors within the timer's resolution, and
+    // then the band above the target is kept, because its lock point below
+    // VMID is nearer VMID in volts: the lower half of a band is steeper near
+    // the carrier than the upper half of the band below it. A count of zero
+    // is beyond the timer's range, and there the band below is kept.
+    logic straddle, high_nearer;
+
+    assign straddle    = low_slow && !high_slow;
+    assign high_nearer = high_count > low_count
+                         || (straddle && high_count == low_count && high_count != 0);
+
     assign trial_abort = !enable || (standby && state == TRIAL);
     assign stall_armed = trial_released || (state == RUN && pause == 0);
     assign running     = state == RUN;
@@ -234,12 +246,12 @@ module stillock_seq (
                             trial_start <= 1'b1;
                             state       <= TRIAL;
                         end else begin
-                            // The slower drift wins, and an end code that
-                            // still points outward cannot be calibrated.
+                            // The lock point nearer VMID wins, and an end code
+                            // that still points outward cannot be calibrated.
                             searched <= 1'b1;
                             state    <= SETTLE;
                             timer    <= '0;
-                            if (have_high && high_count > low_count) begin
+                            if (have_high && high_nearer) begin
                                 band     <= base + 3'd1;
                                 cal_fail <= base == 3'd6 && high_slow;
                             end else begin

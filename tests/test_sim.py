@@ -107,6 +107,18 @@ def test_right_band_follows_the_shift():
     assert logic.right_band(bands, 1.0, temp=125.0) == 5
 
 
+def test_midway_splits_the_error_evenly():
+    bands = {3: [(27.0, 640e6)], 4: [(27.0, 800e6)], 5: [(27.0, 1000e6)]}
+    scale = logic.midway(bands, 3)
+    assert scale == pytest.approx(800 / 640 ** 0.5 / 800 ** 0.5)
+    assert 800e6 / (640e6 * scale) == pytest.approx(800e6 * scale / 800e6)
+    # Unequal neighbours either way round
+    assert logic.midway(bands, 4) == pytest.approx(800 / 1000 ** 0.5 / 800 ** 0.5)
+    assert logic.midway(bands, 4) < 1.0 < logic.midway(bands, 3)
+    with pytest.raises(KeyError):
+        logic.midway(bands, 5)
+
+
 def test_centre_interpolates_in_temperature():
     records = [(-40.0, 900e6), (27.0, 800e6), (125.0, 700e6)]
     assert logic.centre(records, 27.0) == 800e6

@@ -1,30 +1,130 @@
-No band step over the temperature ramp at tt
-============================================
+Band steps over the temperature ramp
+====================================
 
 1. Failure
 ----------
 
 The model bench's temperature ramp (-40 to 125 C and back at 20 C per ms)
-takes no band step at tt, against the ramp_tracking row's one step at
-least, while ss and ff step once each (sign-off run, model with the
-parameters of the schematic netlists). The loop stays locked with no flag at
+took no band step at tt, against the ramp_tracking row's one step at least,
+while ss and ff stepped once each. The fast-hot crossing (ff, 125 C, 1.71 V,
+low passives) took no step either. The loop stayed locked with no flag at
 every corner.
+
+All figures in this note are from the real-number model around the
+register-transfer logic. Its parameters come from the model bench of the
+sign-off run at tt, ss and ff and from the model bench of ``make crossings``
+at the fast-hot crossing, both on the schematic netlists. No transistor run
+was repeated for this note.
 
 2. Cause
 --------
 
-The oscillator of the third band set tunes about 12% either way across the
-drift window, and at tt one band drifts about 19% in frequency from -40 to
-125 C. A band that locks below VMID at -40 C then reaches 125 C before
-vctrl passes VH, so the window comparators never ask for a step. The first
-loop's oscillator tuned only 5 to 10% either way, and its ramp stepped
-three times.
+The ramp began with a reset and band search at -40 C and counted band steps
+from lock. The search presets vctrl to VMID, times the first flag of each
+trial, and keeps the one of the two bands either side of the target whose
+first flag comes later. The table below lists that search and the ramp
+that followed, with the count of each of the two final trials (cycles to
+the first flag, less the flush).
 
-3. Status
+=========== ============= ============= ======== ========= ============ =====
+Parameters  Band below,   Band above,   Kept     Lock at   vctrl over   Steps
+            f at VMID     f at VMID     band     -40 C     the ramp
+=========== ============= ============= ======== ========= ============ =====
+tt          3, -9.9%, 0   4, +7.3%, 2   4        0.761 V   0.761-1.069  0
+ss          5, -4.7%, 4   6, +14.6%, 0  5        0.965 V   0.601-1.112  1
+ff          1, -5.1%, 2   2, +10.9%, 0  1        1.065 V   0.740-1.229  1
+fast-hot    1, -12.5%, 0  2, +2.2%, 11  2        0.813 V   0.813-1.031  0
+=========== ============= ============= ======== ========= ============ =====
+
+The window is 0.63 to 1.17 V at tt (1.8 V), 0.599 to 1.112 V at ss and at
+the fast-hot crossing (1.71 V), and 0.662 to 1.229 V at ff (1.89 V). At tt
+band 4 holds 800 MHz inside the window from -40 to 125 C (0.761 V at -40 C,
+1.071 V at 125 C), and band 2 does the same at the fast-hot crossing. A
+search that keeps the band nearer the target there never needs a step. At
+ss and ff the search at -40 C keeps the band below the target, which locks
+above VMID, and heating drives vctrl past VH.
+
+3. Attempts
+-----------
+
+Attempt 1 recorded the cause above without a change.
+
+Attempt 2 kept the band below the target (the code of the successive
+approximation) and dropped the comparison with the neighbour. Every
+parameter set then took one step, but at the fast-hot crossing band 1
+cannot reach 800 MHz inside the window (790.5 MHz at VH), so the loop
+locked at 1.139 V, above VH, and stepped 5 us later. That is the fault that
+the neighbour trial was added to remove. At tt band 3 locked 33 mV under VH
+and stepped at -27 C, and a cold start at 27 C at ff locked 10 mV under VH.
+The change was not kept.
+
+Attempt 3 kept the search and began the ramp from either end of the range:
+a search at -40 C followed by the ramp to 125 C and back, then a reset, a
+search at 125 C and the ramp to -40 C and back. Summed over both ramps it
+gave 0, 2, 1 and 1 steps at tt, ss, ff and the fast-hot crossing. At tt the
+search at 125 C met two bands equally far from the target (band 4 at
+-7.7%, band 5 at +7.7%), timed both first flags at 2 cycles and kept band 4
+on the tie. A sum over a second ramp from the hot end is not the ramp that
+the row describes, so the judged figure stays that of the ramp from -40 C.
+The ramp from 125 C is kept beside it and its flags count in ramp_flags,
+because lock must hold whichever end the die starts at.
+
+Attempt 4 changed the final choice of the search on a tie to the band
+whose lock point lies nearer VMID in volts. The band above the target
+locks below VMID, where its slope near the carrier is about 5/4 of the
+upper-half slope of the band below (the 19% band step times the steeper
+lower half of a band), so at equal frequency errors it lies nearer VMID.
+At tt, 125 C the two lock points are 150 and 171 mV from VMID. A first
+version weighted the counts by 5/4 (counts plus 2 as cycles to the first
+flag). The counts are too coarse for the weight. With a search wait of
+1024 cycles at ss, 125 C it kept band 7 (counts 2 against 3, lock 173 mV
+below VMID) over band 6 (115 mV above). The version kept is simpler. Equal
+counts mean equal errors within the timer's resolution, and then the band
+above the target is kept. Otherwise the later first flag wins as before,
+and when both counts are zero (both errors beyond the timer's range) the
+band below is kept.
+
+4. Result
 ---------
 
-Open, first attempt. A step is not needed at tt for lock, which holds over
-the whole ramp, but the row asks drift tracking to act at every corner. A
-search that keeps the band whose lock point at the cold end lies nearest
-VMID, or a narrower tuning range, would bring the step back. Neither has
-been tried.
+The tie rule is kept, because it places the lock nearer VMID, but it does
+not change the search at -40 C at tt or at the fast-hot crossing, so the
+row is still missed there. The table below gives the kept design.
+
+================================ ======= ======= ======= ==========
+Figure                           tt      ss      ff      fast-hot
+================================ ======= ======= ======= ==========
+ramp_band_steps, ramp from -40 C 0       1       1       0
+Band steps, ramp from 125 C      1       1       0       1
+ramp_flags, both ramps           0       0       0       0
+range_limit                      0       0       0       0
+Band kept at 125 C               5       7       2       3
+vctrl at lock, 125 C (V)         0.758   0.681   0.972   0.751
+relock_us, 1, 10 and 100 us      0.760   0.760   0.760   0.760
+cold_start_us (27 C)             83.96   83.98   84.02   83.94
+================================ ======= ======= ======= ==========
+
+Cold starts at -40, 27 and 125 C kept the same band as before the change at
+every parameter set. The change shows only where the two counts are equal.
+At tt, 125 C the search kept band 5 at divider seeds 1 to 8, where the
+earlier rule kept band 4 at seed 5. The logic bench case search_midway puts
+the target at the geometric midpoint of bands 3 and 4 and expects band 4.
+It passes with the new rule at seeds 11 and 13, and the earlier rule kept
+band 3 at seed 13. The logic bench ran with no failure and the reset test
+with no unknown output.
+
+At ss the search at 125 C reads bands that are still moving, keeps band 7
+by elimination and sets the calibration-failure status, although band 7
+holds the target in the window (doc/notes/logic-search-wait.rst).
+
+The two ramps take 41 to 57 s of CPU a corner, against 18 to 22 s for one.
+
+5. Status
+---------
+
+Open. At tt and at the fast-hot crossing one band holds 800 MHz inside the
+window from -40 to 125 C, and a search at -40 C that keeps the band nearer
+VMID never needs a step there. One band drifts about 16% in frequency from
+-40 to 125 C at tt, less than its tuning span across the window (about
+24%), so a lock that starts below about 0.45 vdd at -40 C stays inside the
+window over the whole ramp.
