@@ -10,7 +10,7 @@ CORNER  ?= tt
 
 export PDK_ROOT
 
-.PHONY: all netlists test check signoff sim loop-full osc-settle osc-spread front-points crossings plots clean
+.PHONY: all netlists test check signoff sim loop-full osc-settle osc-spread ring-step front-points crossings plots clean
 
 all: netlists
 
@@ -53,6 +53,10 @@ loop-full:
 osc-settle:
 	@mkdir -p build
 	signoff sim signoff/stillock.toml oscsettle --corner ss 2>&1 | tee build/oscsettle-ss.txt
+
+# The ring's step response at the lock point, fast part and lag of the V-to-I
+ring-step:
+	signoff sim signoff/stillock.toml ringstep --corner $(CORNER)
 
 # Spread of each band's centre over the nine points of the last sign-off run
 osc-spread:

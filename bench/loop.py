@@ -183,6 +183,10 @@ xfb2    fb_mid 0 0 vbench vbench fb sky130_fd_sc_hd__inv_2
 # Runs and figures
 # ----------------------------------------------------------------------------
 
+class StepTooSmall(BenchError):
+    pass
+
+
 def simulate(deck_path, text, log_path, data):
     with open(deck_path, "w") as handle:
         handle.write(text)
@@ -196,8 +200,10 @@ def simulate(deck_path, text, log_path, data):
     with open(log_path, "w") as handle:
         handle.write(log)
     lowered = log.lower()
+    if "timestep too small" in lowered:
+        raise StepTooSmall(f"timestep too small in {deck_path}, see {log_path}")
     if (result.returncode != 0 or not os.path.exists(data)
-            or "timestep too small" in lowered or "simulation interrupted" in lowered):
+            or "simulation interrupted" in lowered):
         raise BenchError(f"ngspice failed on {deck_path}, see {log_path}")
     return elapsed
 
@@ -436,9 +442,19 @@ def transistor_run(header, netlist, kit, workdir, band, vctrl, vdd, cycles, tag,
     enable = release + PERIOD / 2
     stop = enable + (cycles + 1) * PERIOD
     data = os.path.join(workdir, f"{tag}.data")
-    elapsed = simulate(os.path.join(workdir, f"{tag}.sp"),
-                       transistor_deck(header, netlist, kit, band, vctrl, stop, step, data),
-                       os.path.join(workdir, f"{tag}.log"), data)
+
+    # ngspice can stall on a step of the V-to-I's folding device at one
+    # largest step and run through at a slightly smaller one, so the run is
+    # taken once more at 95% of the step before it counts as failed.
+    try:
+        elapsed = simulate(os.path.join(workdir, f"{tag}.sp"),
+                           transistor_deck(header, netlist, kit, band, vctrl, stop, step, data),
+                           os.path.join(workdir, f"{tag}.log"), data)
+    except StepTooSmall as error:
+        print(f"run {tag}: {error}; run again with a largest step of {0.95 * step * 1e12:.1f} ps")
+        elapsed = simulate(os.path.join(workdir, f"{tag}_again.sp"),
+                           transistor_deck(header, netlist, kit, band, vctrl, stop, 0.95 * step, data),
+                           os.path.join(workdir, f"{tag}_again.log"), data)
     table = measure.read_table(data, ["v(ref)", "v(fb)", "v(xcore.clk_vco)", "v(xcore.vctrl)",
                                       "v(div_rst)", "i(vdd)"])
     t = table["time"]

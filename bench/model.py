@@ -19,6 +19,7 @@ import equations  # noqa: E402
 import kitcells   # noqa: E402
 import measure    # noqa: E402
 import osc        # noqa: E402
+import ringstep   # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run plan
@@ -545,10 +546,23 @@ def measure_temperature(header, netlist, kit, workdir, vdd, temp, leak=False, jo
     return theader, figures, curves, steps
 
 
-def loop_at(figures, level, kvco):
+def loop_at(figures, level, kvco, tuning=None):
     values = figures["filter"]
+    tuning = tuning or {}
     return equations.Loop(pump_mean(figures["pump"][level]), values["r1"], values["c1"],
-                          values["c2"], values["r3"], values["c3"], kvco)
+                          values["c2"], values["r3"], values["c3"], kvco,
+                          fast=tuning.get("fast", 0.0), lag=tuning.get("lag", 0.0))
+
+
+def tuning_response(header, netlist, workdir, vdd, curves):
+    """The ring's answer to a control step at the lock point: band, vctrl, fast part and lag."""
+    band, vctrl, _ = lock_gain(curves, vdd)
+    fit = ringstep.ring_step(header, netlist, os.path.join(workdir, "ringstep"), band, vctrl)
+    fast, lag = fit["fast_ratio"], fit["tau_s"]
+    if not (math.isfinite(fast) and fast >= 0 and math.isfinite(lag) and lag >= 0):
+        raise BenchError(f"ring step at band {band}, {vctrl:.4f} V: fast part {fast!r}, lag {lag!r}")
+    return {"band": band, "vctrl": vctrl, "fast": fast, "lag": lag,
+            "gain": fit["gain_hz_per_v"]}
 
 
 # ----------------------------------------------------------------------------
@@ -634,8 +648,11 @@ def lock_gain(curves, vdd, carrier=CARRIER):
                                                   np.polyval(np.polyder(fit), vctrl), carrier)
 
 
-def jitter(header, netlist, workdir, vdd, temp, figures, curves):
-    """Jitter budget at the lock point of this temperature: sources and total, ps."""
+def jitter(header, netlist, workdir, vdd, temp, figures, curves, response):
+    """Jitter budget at the lock point of this temperature: sources and total, ps.
+
+    response is the future of this temperature's tuning_response.
+    """
     try:
         import budget
         estimate = budget.estimate
@@ -646,6 +663,8 @@ def jitter(header, netlist, workdir, vdd, temp, figures, curves):
     loop = {key: values[key] for key in ("r1", "c1", "c2", "r3", "c3")}
     loop.update(icp=pump_mean(figures["pump"]["VMID"]), kvco=kvco, n=equations.N_DIV,
                 f_ref=equations.F_REF, temp=temp, band=band, vctrl=vctrl)
+    tuning = response.result()
+    loop.update(fast=tuning["fast"], lag=tuning["lag"])
     folder = os.path.join(workdir, "budget")
     os.makedirs(folder, exist_ok=True)
     try:
@@ -678,20 +697,23 @@ def main():
     started, began = cpu_seconds(), time.monotonic()
 
     # Blocks and oscillator at each temperature, the corner's own first
-    temp = int(round(float(os.environ.get("SIGNOFF_TEMP", "27"))))
-    if temp not in TEMPS:
-        raise BenchError(f"corner temperature {temp} C is not one of {TEMPS}")
-    order = [temp] + [other for other in TEMPS if other != temp]
-    pool = ThreadPoolExecutor(max_workers=len(TEMPS) + 1)
+    own = int(round(float(os.environ.get("SIGNOFF_TEMP", "27"))))
+    if own not in TEMPS:
+        raise BenchError(f"corner temperature {own} C is not one of {TEMPS}")
+    order = [own] + [other for other in TEMPS if other != own]
+    pool = ThreadPoolExecutor(max_workers=2 * len(TEMPS) + 1)
     runs = {point: pool.submit(measure_temperature, header, netlist, kit, workdir, vdd, point,
-                               point == LEAK_TEMP, CORNER_JOBS if point == temp else OTHER_JOBS)
+                               point == LEAK_TEMP, CORNER_JOBS if point == own else OTHER_JOBS)
             for point in order}
-    by_temp, curves_by_temp, steps, headers = {}, {}, {}, {}
+    by_temp, curves_by_temp, steps, headers, responses = {}, {}, {}, {}, {}
     for point in order:
         headers[point], by_temp[point], curves_by_temp[point], steps[point] = runs[point].result()
-        if point == temp:
-            budget_run = pool.submit(jitter, headers[temp], netlist, workdir, vdd, temp,
-                                     by_temp[temp], curves_by_temp[temp])
+        responses[point] = pool.submit(tuning_response, headers[point], netlist,
+                                       os.path.join(workdir, f"t{point:+d}"), vdd, curves_by_temp[point])
+        if point == own:
+            budget_run = pool.submit(jitter, headers[own], netlist, workdir, vdd, own,
+                                     by_temp[own], curves_by_temp[own], responses[own])
+    tunings = {point: responses[point].result() for point in order}
 
     for temp in TEMPS:
         figures = by_temp[temp]
@@ -733,9 +755,13 @@ def main():
         if not gains:
             missing.append(temp)
             print(f"no band holds {CARRIER / 1e6:.0f} MHz between VL and VH at {temp} C")
+        tuning = tunings[temp]
+        print(f"V-to-I at {temp} C, band {tuning['band']} at {tuning['vctrl']:.4f} V: "
+              f"gain {tuning['gain'] / 1e6:.1f} MHz/V, fast part {tuning['fast']:.3f}, "
+              f"lag {tuning['lag'] * 1e9:.2f} ns")
         for band, kvcos in gains.items():
             for (name, _), kvco in zip(LEVELS, kvcos):
-                loop = loop_at(by_temp[temp], name, kvco)
+                loop = loop_at(by_temp[temp], name, kvco, tuning)
                 figures = equations.figures(loop)
                 gain = equations.loop_gain(loop.icp, loop.r1, kvco)
                 print(f"band {band} at {name}, {temp} C: Kvco {kvco / 1e6:.1f} MHz/V, "
@@ -756,15 +782,17 @@ def main():
     print(f"cold_start_us = {result['cold_start_us']:.3f}")
     result = scenario(params, "ramp", {"ramp_c_per_ms": RAMP_RATE}, workdir,
                       ["ramp_flags", "ramp_band_steps", "cpu_s"])
-    print(f"ramp at {RAMP_RATE} C/ms: range_limit {result.get('range_limit')}, "
+    print(f"ramp at {RAMP_RATE} C/ms from -40 C and from 125 C: range_limit {result.get('range_limit')}, "
           f"{result['cpu_s']:.1f} s of CPU")
+    print(f"ramp from 125 C and back, flags counted with the judged ramp: "
+          f"{result.get('ramp_hot_band_steps', float('nan')):.0f} band steps")
     print(f"ramp_flags = {result['ramp_flags']:.0f}")
     print(f"ramp_band_steps = {result['ramp_band_steps']:.0f}")
 
     # Jitter budget at the corner's own temperature
     band, vctrl, kvco, result = budget_run.result()
     pool.shutdown()
-    print(f"jitter budget at {temp} C, band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V: "
+    print(f"jitter budget at {own} C, band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V: "
           + ", ".join(f"{name} {value:.3f} ps" for name, value in sorted(result.get("sources", {}).items())
                       if isinstance(value, (int, float))))
     print(f"rj_ps = {result['rj_ps']:.3f}")

@@ -105,8 +105,11 @@ vco     Three differential stages with diode and cross-coupled PMOS loads.
         at VMID), both from the bias block's 20 uA. In the V-to-I an amplifier
         with a complementary input pair holds the top of a 27 kohm high_po
         resistor at vctrl, so the tail moves about 20% either way across the
-        window. Seven MIM units a node (36 to 17 fF) with current-starved,
-        slewed switch drivers.
+        window. The V-to-I loop is compensated by an 8 pF PMOS capacitor
+        from the pass gate to vdd, so the tail follows vctrl with a lag of 4
+        to 8 ns and no fast path. Seven MIM units a node (36 to 17 fF) with
+        current-starved, slewed switch drivers, 48 times faster with
+        band_fast high.
 div2    TSPC divide-by-2 with an asynchronous reset, a half latch and an
         output keeper against leakage in long clock phases. Each stage is
         clocked from the q of the stage before.

@@ -22,21 +22,28 @@ F_LOW, F_HIGH = 1e3, 1e9             # search span of crossover and bandwidth
 
 
 class Loop:
-    """Pump current (A), filter (ohm, F), oscillator gain (Hz/V) and divider."""
+    """Pump current (A), filter (ohm, F), oscillator gain (Hz/V) and divider.
 
-    def __init__(self, icp, r1, c1, c2, r3, c3, kvco, n=N_DIV, delay=DELAY):
+    The oscillator follows vctrl through its V-to-I as
+    fast + (1 - fast) / (1 + s lag), 1 when both are zero.
+    """
+
+    def __init__(self, icp, r1, c1, c2, r3, c3, kvco, n=N_DIV, delay=DELAY, fast=0.0, lag=0.0):
         values = dict(icp=icp, r1=r1, c1=c1, c2=c2, r3=r3, c3=c3, kvco=kvco, n=n)
         for name, value in values.items():
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"loop value {name} = {value!r} must be positive and finite")
-        if not (math.isfinite(delay) and delay >= 0):
-            raise ValueError(f"sampling delay {delay!r} must be finite and not negative")
+        for name, value in dict(delay=delay, fast=fast, lag=lag).items():
+            if not (math.isfinite(value) and value >= 0):
+                raise ValueError(f"loop value {name} = {value!r} must be finite and not negative")
         self.icp, self.r1, self.c1, self.c2 = icp, r1, c1, c2
         self.r3, self.c3, self.kvco, self.n, self.delay = r3, c3, kvco, n, delay
+        self.fast, self.lag = fast, lag
 
     def __repr__(self):
         return (f"Loop(icp={self.icp:.4g}, r1={self.r1:.4g}, c1={self.c1:.4g}, c2={self.c2:.4g}, "
-                f"r3={self.r3:.4g}, c3={self.c3:.4g}, kvco={self.kvco:.4g}, n={self.n})")
+                f"r3={self.r3:.4g}, c3={self.c3:.4g}, kvco={self.kvco:.4g}, n={self.n}, "
+                f"fast={self.fast:.3g}, lag={self.lag:.3g})")
 
 
 def plan_loop(**changes):
@@ -100,10 +107,16 @@ def resistor_to_vctrl(f, loop):
 # Transfer functions
 # ----------------------------------------------------------------------------
 
+def tuning(f, loop):
+    """Oscillator frequency over its static gain times vctrl, the V-to-I's response."""
+    s = _s(f)
+    return loop.fast + (1 - loop.fast) / (1 + s * loop.lag)
+
+
 def open_loop(f, loop):
     """Open-loop gain of the phase loop, with the sampling delay."""
     s = _s(f)
-    return (loop.icp * loop.kvco * filter_impedance(f, loop) / (loop.n * s)
+    return (loop.icp * loop.kvco * tuning(f, loop) * filter_impedance(f, loop) / (loop.n * s)
             * np.exp(-s * loop.delay))
 
 
@@ -126,7 +139,7 @@ def pump_transfer(f, loop):
 def resistor_transfers(f, loop):
     """Output phase at the carrier over the R1 and R3 noise voltages, rad/V."""
     s = _s(f)
-    oscillator = 2 * np.pi * loop.kvco / s * error_transfer(f, loop)
+    oscillator = 2 * np.pi * loop.kvco * tuning(f, loop) / s * error_transfer(f, loop)
     from_r1, from_r3 = resistor_to_vctrl(f, loop)
     return oscillator * from_r1, oscillator * from_r3
 

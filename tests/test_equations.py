@@ -140,3 +140,21 @@ def test_loop_without_crossover_fails():
     loop = equations.plan_loop(icp=1e-30)
     with pytest.raises(ValueError):
         equations.crossover(loop)
+
+
+def test_tuning_lag_costs_its_phase_at_crossover():
+    plain = equations.plan_loop()
+    lagged = equations.plan_loop(lag=8e-9)
+    crossing = equations.crossover(plain)
+    cost = math.degrees(math.atan(2 * math.pi * crossing * 8e-9))
+    assert equations.phase_margin(plain) - equations.phase_margin(lagged) == pytest.approx(cost, rel=0.1)
+
+
+def test_tuning_fast_part_and_no_lag_are_plain():
+    plain = equations.plan_loop()
+    assert equations.phase_margin(equations.plan_loop(fast=1.0, lag=8e-9)) \
+        == pytest.approx(equations.phase_margin(plain))
+    assert equations.tuning(1e6, equations.plan_loop(fast=2.0, lag=1e-6)) \
+        == pytest.approx(2.0 + (1 - 2.0) / (1 + 2j * math.pi * 1e6 * 1e-6))
+    with pytest.raises(ValueError):
+        equations.plan_loop(lag=-1e-9)

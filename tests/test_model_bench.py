@@ -250,18 +250,33 @@ class FakeBudget:
         return self.result
 
 
+class Ready:
+    """A finished future of a tuning response."""
+
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+TUNING = Ready({"band": 4, "vctrl": 0.9, "fast": 0.0, "lag": 6e-9, "gain": 370e6})
+
+
 def test_jitter_passes_the_measured_loop(monkeypatch, tmp_path):
     figures = block_figures(50e-6, 9e-3)
     curves = {4: [700e6, 800e6, 900e6]}
     fake = FakeBudget({"rj_ps": 6.5, "sources": {"oscillator": 6.0}})
     monkeypatch.setitem(sys.modules, "budget", fake)
-    band, vctrl, kvco, result = model.jitter("h", "n", str(tmp_path), VDD, 27, figures, curves)
+    band, vctrl, kvco, result = model.jitter("h", "n", str(tmp_path), VDD, 27, figures, curves,
+                                             TUNING)
     assert result["rj_ps"] == 6.5
     assert fake.loop["icp"] == pytest.approx(50.5e-6)
     assert fake.loop["r1"] == FILTER["r1"] and fake.loop["c3"] == FILTER["c3"]
     assert fake.loop["band"] == 4 and fake.loop["temp"] == 27
     assert fake.loop["vctrl"] == pytest.approx(0.9, abs=1e-3)
     assert fake.loop["kvco"] == pytest.approx(100e6 / 0.27, rel=1e-3)
+    assert fake.loop["lag"] == 6e-9 and fake.loop["fast"] == 0.0
 
 
 def test_jitter_without_a_total_fails(monkeypatch, tmp_path):
@@ -271,10 +286,10 @@ def test_jitter_without_a_total_fails(monkeypatch, tmp_path):
                    RuntimeError("no ring")):
         monkeypatch.setitem(sys.modules, "budget", FakeBudget(result))
         with pytest.raises(model.BenchError):
-            model.jitter("h", "n", str(tmp_path), VDD, 27, figures, curves)
+            model.jitter("h", "n", str(tmp_path), VDD, 27, figures, curves, TUNING)
     monkeypatch.setitem(sys.modules, "budget", object())
     with pytest.raises(model.BenchError):
-        model.jitter("h", "n", str(tmp_path), VDD, 27, figures, curves)
+        model.jitter("h", "n", str(tmp_path), VDD, 27, figures, curves, TUNING)
 
 
 class FakeSimulator:
@@ -300,3 +315,29 @@ def test_scenario_without_its_figure_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(model, "simulator", lambda: FakeSimulator({"relock_us": 1.5}))
     assert model.scenario("p", "relock", {"standby_us": 1}, str(tmp_path),
                           ["relock_us"])["relock_us"] == 1.5
+
+
+def test_tuning_response_takes_the_fit_at_the_lock_point(monkeypatch, tmp_path):
+    curves = {4: [700e6, 800e6, 900e6]}
+    seen = {}
+
+    def fit(header, netlist, workdir, band, vctrl):
+        seen.update(band=band, vctrl=vctrl)
+        return {"fast_ratio": 0.0, "tau_s": 5e-9, "gain_hz_per_v": 380e6}
+
+    monkeypatch.setattr(model.ringstep, "ring_step", fit)
+    tuning = model.tuning_response("h", "n", str(tmp_path), VDD, curves)
+    assert seen["band"] == 4 and seen["vctrl"] == pytest.approx(0.9, abs=1e-3)
+    assert tuning["lag"] == 5e-9 and tuning["fast"] == 0.0
+    loop = model.loop_at(block_figures(50e-6, 9e-3), "VMID", 300e6, tuning)
+    assert loop.lag == 5e-9
+
+
+def test_tuning_response_refuses_a_broken_fit(monkeypatch, tmp_path):
+    curves = {4: [700e6, 800e6, 900e6]}
+    for fast, lag in ((0.0, float("nan")), (-0.5, 5e-9), (0.0, -1e-9)):
+        monkeypatch.setattr(model.ringstep, "ring_step",
+                            lambda *args, f=fast, t=lag: {"fast_ratio": f, "tau_s": t,
+                                                          "gain_hz_per_v": 380e6})
+        with pytest.raises(model.BenchError):
+            model.tuning_response("h", "n", str(tmp_path), VDD, curves)
