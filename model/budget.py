@@ -11,6 +11,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -44,6 +45,7 @@ STEP_MARGIN   = 1.02                 # ring may run this much above the carrier
 SPAN_MARGIN   = 1.04                 # and this much below it
 
 NOISE_SWEEP   = "dec 2 1k 100meg"    # .noise points, the top one is the white floor
+NOISE_DECKS   = 2                    # ring noise decks that run side by side
 REF_FLOOR_DBC = -150.0               # crystal-class reference at 50 MHz, flat
 OVERLAP       = 300e-12              # PFD reset overlap, pump noise reaches the filter
 PUMP_WHITE_AT = 10e6                 # the pump's output node rolls off above this
@@ -304,8 +306,12 @@ wrdata {data} {probes}
     return text
 
 
-def noise_deck(header, netlist, loop, vdd, snapshots, prefix):
-    """Ring held at each snapshot, then the tuning path with the tail bias free."""
+def noise_deck(header, netlist, loop, vdd, snapshots, prefix, first_index=0, tuning=True):
+    """Ring held at each snapshot, then the tuning path with the tail bias free.
+
+    Snapshots are numbered from first_index in the file names, so that a
+    long list can be split over several decks.
+    """
     bias_net = loop["_bias_net"]
     text = _circuit(header, netlist, loop, vdd, "device noise at the ring's bias points")
     first = snapshots[0]
@@ -332,7 +338,7 @@ set num_threads=1
 set filetype=binary
 """
     plot = 0
-    for index, snapshot in enumerate(snapshots):
+    for index, snapshot in enumerate(snapshots, start=first_index):
         for node in RING:
             text += f"alter @vf_{node}[dc] = {snapshot[node]:.6f}\n"
         text += f"alter @vf_bias[dc] = {snapshot[bias_net]:.6f}\n"
@@ -340,10 +346,11 @@ set filetype=binary
             text += f"noise v(sense_{side}) vctrl {NOISE_SWEEP} 1\n"
             plot += 1
             text += f"setplot noise{2 * plot - 1}\nwrite {prefix}_ring{index}{side}.raw\n"
-    text += "alter @rf_bias[resistance] = 1e15\n"
-    text += f"noise v(xvco.{bias_net}) vctrl {NOISE_SWEEP} 1\n"
-    plot += 1
-    text += f"setplot noise{2 * plot - 1}\nwrite {prefix}_tuning.raw\n"
+    if tuning:
+        text += "alter @rf_bias[resistance] = 1e15\n"
+        text += f"noise v(xvco.{bias_net}) vctrl {NOISE_SWEEP} 1\n"
+        plot += 1
+        text += f"setplot noise{2 * plot - 1}\nwrite {prefix}_tuning.raw\n"
     text += ".endc\n.end\n"
     return text
 
@@ -548,6 +555,23 @@ def differential(offsets, frequency, phases, h, own, mate, both, copies):
     return {name: (parts[0][index], parts[1][index]) for index, name in enumerate(names)}
 
 
+def tuning_gain(tuning):
+    """Gain from vctrl to the tail bias net, at the lowest frequency of the sweep.
+
+    The ring follows its tail bias at once, so the bias net's noise reaches
+    the frequency through Kvco over this gain at every offset. The gain at
+    each offset would not do, because a compensation current through the
+    pass device can raise it well above its low-frequency value in the band.
+    """
+    frequency = tuning["frequency"]
+    if frequency[0] > 0.2 * BAND_LOW:
+        raise BudgetError(f"tuning sweep starts at {frequency[0]:.3g} Hz, not below the band")
+    gain = tuning["onoise_spectrum"][0] / tuning["inoise_spectrum"][0]
+    if not (np.isfinite(gain) and gain > 0):
+        raise BudgetError(f"gain from vctrl to the tail bias net is {gain}")
+    return float(gain)
+
+
 def l_dbc(s_phi):
     """Single-sideband phase noise from S_phi, dBc/Hz."""
     return 10 * np.log10(np.asarray(s_phi) / 2)
@@ -591,7 +615,8 @@ def _at(frequency, power, offsets):
 def _loop(loop):
     return equations.Loop(icp=loop["icp"], r1=loop["r1"], c1=loop["c1"], c2=loop["c2"],
                           r3=loop["r3"], c3=loop["c3"], kvco=loop["kvco"], n=loop["n"],
-                          delay=0.5 / loop["f_ref"])
+                          delay=0.5 / loop["f_ref"], fast=loop.get("fast", 0.0),
+                          lag=loop.get("lag", 0.0))
 
 
 def ring_runs(header, netlist, workdir, loop, vdd, charge, tag):
@@ -604,33 +629,43 @@ def ring_runs(header, netlist, workdir, loop, vdd, charge, tag):
     columns = [f"v(xvco.{node})" for node in RING + (loop["_bias_net"],)]
 
     # Both runs share one deck, step and stop, and differ by the kicks alone.
-    def transient(name, kicks):
+    def transient(name, kicks, end=stop):
         deck = os.path.join(workdir, f"ring_{name}.sp")
         data = os.path.join(workdir, f"ring_{name}.dat")
         with open(deck, "w") as handle:
-            handle.write(ring_deck(header, netlist, loop, vdd, stop, step, kicks, charge, data))
+            handle.write(ring_deck(header, netlist, loop, vdd, end, step, kicks, charge, data))
         run(deck, os.path.join(workdir, f"ring_{name}.log"))
         waves = read_wave(data, columns)
-        if waves["time"][-1] < 0.999 * stop:
+        if waves["time"][-1] < 0.999 * end:
             raise BudgetError(f"{name} run stopped at {waves['time'][-1] * 1e9:.2f} ns")
         return waves
 
-    free = transient("free", [])
+    def grid_of(waves):
+        t = waves["time"]
+        diff = waves["v(xvco.r1p)"] - waves["v(xvco.r1n)"]
+        grid = reference_grid(t[t < first], diff[t < first])
+        if not nominal / STEP_MARGIN < grid[0] < nominal * SPAN_MARGIN:
+            raise BudgetError(f"ring runs at {1e-6 / grid[0]:.1f} MHz, over "
+                              f"{100 * (STEP_MARGIN - 1):.0f}% above or "
+                              f"{100 * (1 - 1 / SPAN_MARGIN):.0f}% below the carrier")
+        return grid
+
+    # The kicks are placed from a run of the start-up alone, so that the
+    # free and kicked runs can go side by side.
+    kicks = kick_plan(grid_of(transient("start", [], first)), first)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        free_run = pool.submit(transient, "free", [])
+        kicked = transient(tag, kicks)
+        free = free_run.result()
     t = free["time"]
     diff = free["v(xvco.r1p)"] - free["v(xvco.r1n)"]
-    grid = reference_grid(t[t < first], diff[t < first])
+    grid = grid_of(free)
     period, anchor = grid[0], grid[1]
-    if not nominal / STEP_MARGIN < period < nominal * SPAN_MARGIN:
-        raise BudgetError(f"ring runs at {1e-6 / period:.1f} MHz, over "
-                          f"{100 * (STEP_MARGIN - 1):.0f}% above or "
-                          f"{100 * (1 - 1 / SPAN_MARGIN):.0f}% below the carrier")
     node = f"v(xvco.{KICK_NODE})"
     swing = float(np.ptp(free[node][(t > anchor - period) & (t < first)]))
-    kicks = kick_plan(grid, first)
     if kicks[-1] + (SPACING + 0.5) * period > stop:
         raise BudgetError("the runs end before the last kick has settled")
 
-    kicked = transient(tag, kicks)
     tk = kicked["time"]
     bias = f"v(xvco.{loop['_bias_net']})"
     settled_free = free[bias][(t > anchor) & (t < kicks[0])].mean()
@@ -689,18 +724,28 @@ def estimate(header, netlist, workdir, loop):
     # Impulse sensitivity and snapshots
     ring = ring_runs(header, netlist, workdir, loop, vdd, KICK_CHARGE, "kicked")
 
-    # Device noise at the snapshots, the tuning path and the pump
+    # Device noise at the snapshots, the tuning path and the pump, in
+    # NOISE_DECKS ring decks and a pump deck that run side by side
     prefix = os.path.join(workdir, "noise")
-    deck = prefix + ".sp"
     for name in os.listdir(workdir):
         if name.startswith("noise_") and name.endswith(".raw"):
             os.remove(os.path.join(workdir, name))
-    with open(deck, "w") as handle:
-        handle.write(noise_deck(header, netlist, loop, vdd, ring["snapshots"], prefix))
-    run(deck, prefix + ".log")
+    snapshots = ring["snapshots"]
+    share = math.ceil(len(snapshots) / NOISE_DECKS)
+    decks = []
+    for part in range(NOISE_DECKS):
+        first = part * share
+        deck = f"{prefix}{part}.sp"
+        with open(deck, "w") as handle:
+            handle.write(noise_deck(header, netlist, loop, vdd, snapshots[first:first + share], prefix,
+                                    first_index=first, tuning=(part == NOISE_DECKS - 1)))
+        decks.append(deck)
     with open(prefix + "_pump.sp", "w") as handle:
         handle.write(pump_deck(header, netlist, loop, vdd, prefix))
-    run(prefix + "_pump.sp", prefix + "_pump.log")
+    decks.append(prefix + "_pump.sp")
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        for done in [pool.submit(run, deck, deck[:-3] + ".log") for deck in decks]:
+            done.result()
 
     count = len(ring["snapshots"])
     tables = {side: [device_noise(read_raw(f"{prefix}_ring{index}{side}.raw"))
@@ -717,8 +762,8 @@ def estimate(header, netlist, workdir, loop):
     white_phi, flicker_phi = white_dev.sum(axis=0), flicker_dev.sum(axis=0)
 
     tuning = read_raw(f"{prefix}_tuning.raw")
-    referred = (tuning["inoise_spectrum"] / tuning["onoise_spectrum"]) ** 2
-    tuning_dev = {name: loop["kvco"] ** 2 * _at(tuning["frequency"], total * referred, offsets)
+    per_volt = loop["kvco"] / tuning_gain(tuning)
+    tuning_dev = {name: per_volt ** 2 * _at(tuning["frequency"], total, offsets)
                   / offsets ** 2 for name, (total, _) in device_noise(tuning).items()}
     tuning_phi = sum(tuning_dev.values())
 

@@ -165,6 +165,29 @@ def test_cycle_weights():
         budget.cycle_weights([0.1, 0.1, 0.5])
 
 
+def test_tuning_path_is_referred_with_its_low_frequency_gain():
+    # the gain peaks by 8 inside the band, as a compensation current would make it
+    frequency = np.array([1e3, 1e5, 1e7, 1e8])
+    gain = np.array([0.07, 0.07, 0.56, 0.3])
+    output = np.full(4, 1e-8)
+    tuning = {"frequency": frequency, "onoise_spectrum": output, "inoise_spectrum": output / gain}
+    assert budget.tuning_gain(tuning) == pytest.approx(0.07)
+    tuning["inoise_spectrum"] = output / gain[::-1]
+    assert budget.tuning_gain(tuning) == pytest.approx(0.3)
+
+
+def test_tuning_gain_refuses_a_late_sweep_or_no_gain():
+    output = np.full(2, 1e-8)
+    late = {"frequency": np.array([1e5, 1e7]), "onoise_spectrum": output,
+            "inoise_spectrum": output / 0.07}
+    with pytest.raises(budget.BudgetError):
+        budget.tuning_gain(late)
+    dead = {"frequency": np.array([1e3, 1e7]), "onoise_spectrum": 0 * output,
+            "inoise_spectrum": output}
+    with pytest.raises(budget.BudgetError):
+        budget.tuning_gain(dead)
+
+
 # ----------------------------------------------------------------------------
 # Impulse sensitivity from crossings
 # ----------------------------------------------------------------------------

@@ -39,7 +39,8 @@ The Hajimiri-Lee conversion adds white noise over the whole cycle through the
 effective ISF and flicker noise only through its cycle mean. The partner
 output's ISF is taken as the kicked node's half a cycle on, and the three
 stages as equal copies. The tuning path is a second .noise with the tail bias
-free: its noise at the tail bias net, referred to vctrl, times Kvco gives the
+free: its noise at the tail bias net, referred to vctrl with the gain from
+vctrl to that net at the sweep's lowest frequency, times Kvco gives the
 frequency noise of the tail reference, the V-to-I converter and the bias
 block.
 

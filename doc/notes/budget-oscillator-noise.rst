@@ -6,12 +6,13 @@ Oscillator phase noise over its budget
 
 The jitter budget puts the random jitter of the 200 MHz clock at 28.06 ps
 at tt, 27 C, 35.18 ps at ss, 125 C and 27.85 ps at ff, -40 C, against
-the 10 ps row (budget runs tt_27C, ss_125C and ff_-40C of model/budget.py,
-schematic, estimates from simulated sensitivities and device noise). The
-plan allows 6.8 ps to the oscillator with L(1 MHz) at most -97 dBc/Hz at
-800 MHz. The free-running oscillator reaches -81.7 dBc/Hz at tt, 27 C.
-The filter resistors (1.41 ps together) and the pump (1.07 ps) sit close to
-their plan figures of 1.3 and 1.0 ps, at a loop gain of 1.18.
+the 10 ps row (budget runs ``tt_27C``, ``ss_125C`` and ``ff_-40C`` of
+model/budget.py, schematic, estimates from simulated sensitivities and
+device noise). The plan allows 6.8 ps to the oscillator with L(1 MHz) at
+most -97 dBc/Hz at 800 MHz. The free-running oscillator reaches -81.7
+dBc/Hz at tt, 27 C. The filter resistors (1.41 ps together) and the pump
+(1.07 ps) sit close to their plan figures of 1.3 and 1.0 ps, at a loop
+gain of 1.18.
 
 2. Cause
 --------
@@ -313,8 +314,8 @@ and up to 2.37 mW above it at ff, 125 C. Almost all of it is the doubled
 ring current. A alone raised the tail current by 1.5 to 9% over the nine
 points.
 
-5. Status
----------
+5. Status after the second attempt
+----------------------------------
 
 A, B and C are in the oscillator netlist. They lower the estimate to
 13.3 to 15.4 ps, which still misses the 10 ps row. The standby hold of B
@@ -334,3 +335,436 @@ The figures point at these next steps.
 All figures in this section are from the schematic netlists, in runs made
 on copies of the leaf netlists in a scratch folder.
 
+6. Budget correction
+--------------------
+
+The budget referred the tuning path's noise at the tail bias net to vctrl
+through the gain from vctrl to that net at each offset, and then applied
+Kvco. That gain is not flat inside the band. In an ac run of the oscillator
+bench's circuit (tt, 27 C, band 4, vctrl 0.944 V, ring at rest) it is 0.0684
+up to 100 kHz and rises to 0.078 at 1 MHz, 0.116 at 2.5 MHz, 0.369 at 10 MHz
+and 0.867 at 40 MHz. The pass device XMvp carries the current of the Miller
+capacitor XCc as well as vctrl / rvi, and the copy device XMvc passes that
+current on to the tail reference. The ring follows its tail bias at once, so
+the bias net's noise reaches the frequency through Kvco over the low-
+frequency gain at every offset. Dividing by the larger gain at high offsets
+counted too little of it.
+
+The budget now refers the tuning path with the gain at the lowest point of
+the .noise sweep (1 kHz), and a short test covers the referral. The change
+raises the second attempt's estimate at tt, 27 C from 14.59 to 16.47 ps,
+with oscillator_tuning going from 7.20 to 10.50 ps. The first pair of
+figures is recomputed from a stored run with the loop values of section 7.2,
+the second comes from run ``D0_tt_27C``.
+
+The same rise means that the oscillator's gain from vctrl is 14% above Kvco
+at 1 MHz and 70% above it at 2.5 MHz, near the loop's crossover, where the
+loop model takes Kvco as flat. This belongs to the V-to-I converter's
+compensation, which has since been revised (section 7.4).
+
+7. Third attempt
+----------------
+
+7.1 Change
+~~~~~~~~~~
+
+The third attempt scales the oscillator's current-carrying core by four at
+the same frequency and keeps every ratio. The split of the second attempt's
+netlist at tt, 27 C (run ``D0_tt_27C``) shows why no single device can close
+the row. The table gives each group's jitter contribution after the loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Second attempt (D0)
+     - Third attempt (D)
+   * - Ring tails XMt1 to XMt3
+     - 10.14 ps
+     - 5.02 ps
+   * - Ring input pairs
+     - 5.81 ps
+     - 2.89 ps
+   * - Ring loads and cross-coupled devices
+     - 4.28 ps
+     - 2.17 ps
+   * - Tail reference stack XMref1 to XMref4
+     - 6.66 ps
+     - 3.40 ps
+   * - Pass device XMvp
+     - 5.39 ps
+     - 2.51 ps
+   * - Copy device XMvc
+     - 3.49 ps
+     - 1.78 ps
+   * - V-to-I amplifier
+     - 3.76 ps
+     - 1.71 ps
+   * - Resistor XRvi
+     - 2.10 ps
+     - 0.94 ps
+   * - Fixed tail part XMfix
+     - 1.91 ps
+     - 1.06 ps
+   * - Bias block and others
+     - 1.55 ps
+     - 0.99 ps
+   * - Ring, all devices
+     - 12.45 ps
+     - 6.19 ps
+   * - Tuning path, all devices
+     - 10.50 ps
+     - 5.19 ps
+
+The tails lead, with white noise (8.41 ps) ahead of flicker (5.67 ps). More
+overdrive or source degeneration in the tails would lower their noise for
+the same current, but at ss, -40 C, VH and 1.71 V the balanced ring's tails
+sit only 0.03 V above saturation in an operating-point run (0.16 V averaged
+over a cycle in the oscillator bench), so neither fits. Tails and reference
+units at l=1 with the same ratios, on top of a threefold ring, were tried in
+run D3. The lock point moved to 0.79 V with 442 MHz/V, 13% above D0, and the
+budget stopped because the ring's period still drifted after the start-up,
+with about 25 pF on the tail bias net. That route was dropped.
+
+The change D is made up of four parts.
+
+- Ring: every tail, input pair, load and cross-coupled device and every unit
+  switch four times as wide, every unit and fixed capacitor four times the
+  capacitance.
+- Tail reference: the stack XMref1 to XMref4, the fixed tail part XMfix with
+  its drain switch XMfsw, and the copy device XMvc four times as wide. The
+  tails stay at five times the reference, the fixed and tuning parts keep
+  their shares, and the tail bias net keeps its voltage, so the output
+  buffer's tail XMobt keeps its current unchanged.
+- V-to-I output: XMvp four times as wide, XRvi and XRz a quarter as long.
+  The pass device carries four times the current (134 uA at 0.944 V) at the
+  same gm times rvi, and the noise of the pass device and resistor referred
+  to vctrl, about 4kT rvi (1 + gamma gm rvi), falls by four. XMvc keeps its
+  2:1 copy ratio, and the amplifier and XCc are unchanged.
+- Unit switches: each is built from four devices of the former width in
+  parallel. A single switch four times as wide gave NaN drain noise with the
+  switch on at ff, -40 C, which stopped the budget (run ``D5_ff_-40C``, the
+  same change with single switches).
+
+The steps on the way are listed in the next table, all at tt, 27 C. D1 and
+D2 figures come from runs made before the correction of section 6 and are
+recomputed here from their stored noise data with the corrected referral and
+the loop values of the other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Ring and reference scale
+     - V-to-I output scale
+     - rj_ps
+   * - D0 (second attempt)
+     - 1
+     - 1
+     - 16.47 ps
+   * - D1
+     - 2
+     - 1
+     - 12.76 ps
+   * - D2
+     - 3
+     - 2
+     - 9.91 ps
+   * - D4
+     - 3
+     - 4
+     - 9.48 ps
+   * - D5 (single unit switches)
+     - 4
+     - 4
+     - 8.43 ps
+   * - D
+     - 4
+     - 4
+     - 8.43 ps
+
+7.2 Jitter
+~~~~~~~~~~
+
+The budget was run with its development entry on copies of the leaf
+netlists, at each corner's sign-off temperature with its own lock search.
+Icp and the outside part of C3 were set to the model bench's measured
+values, because the development entry otherwise takes 50 uA and 70 fF. They
+are 43.94 uA and 26.7 fF from the model bench run that gave 14.63 ps at tt,
+27 C, and 34.70 uA at ss, 125 C and 55.60 uA at ff, -40 C from other recent
+model bench runs. With these values and the former referral, the second
+attempt's stored run at tt, 27 C gives 14.59 ps, against the model bench's
+14.63 ps. Every figure below is an estimate from simulated sensitivities and
+device noise on the schematic netlists, with the corrected referral. The
+next table gives the sources before (D0) and after (D) the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - D0, tt, 27 C
+     - D, tt, 27 C
+     - D0, ss, 125 C
+     - D, ss, 125 C
+     - D0, ff, -40 C
+     - D, ff, -40 C
+   * - oscillator_ring
+     - 12.45 ps
+     - 6.19 ps
+     - 11.89 ps
+     - 5.61 ps
+     - 11.57 ps
+     - 6.15 ps
+   * - oscillator_tuning
+     - 10.50 ps
+     - 5.19 ps
+     - 13.22 ps
+     - 6.94 ps
+     - 8.23 ps
+     - 4.44 ps
+   * - filter_r1
+     - 1.04 ps
+     - 1.02 ps
+     - 1.33 ps
+     - 1.50 ps
+     - 0.75 ps
+     - 0.84 ps
+   * - filter_r3
+     - 1.14 ps
+     - 1.12 ps
+     - 1.48 ps
+     - 1.67 ps
+     - 0.82 ps
+     - 0.92 ps
+   * - pump
+     - 1.14 ps
+     - 1.12 ps
+     - 1.24 ps
+     - 1.30 ps
+     - 0.89 ps
+     - 1.02 ps
+   * - reference
+     - 0.26 ps
+     - 0.25 ps
+     - 0.24 ps
+     - 0.27 ps
+     - 0.25 ps
+     - 0.28 ps
+   * - dividers_pfd_buffer
+     - 1.50 ps
+     - 1.50 ps
+     - 1.50 ps
+     - 1.50 ps
+     - 1.50 ps
+     - 1.50 ps
+   * - rj_ps
+     - 16.47 ps
+     - 8.43 ps
+     - 18.00 ps
+     - 9.41 ps
+     - 14.35 ps
+     - 7.91 ps
+   * - L(1 MHz) free-running at 800 MHz
+     - -86.5 dBc/Hz
+     - -92.5 dBc/Hz
+     - -86.7 dBc/Hz
+     - -91.4 dBc/Hz
+     - -87.5 dBc/Hz
+     - -92.2 dBc/Hz
+   * - Lock point (band, vctrl)
+     - 4, 0.944 V
+     - 4, 0.984 V
+     - 6, 0.969 V
+     - 7, 0.713 V
+     - 1, 1.060 V
+     - 2, 0.789 V
+   * - Kvco at 800 MHz
+     - 392.0 MHz/V
+     - 379.4 MHz/V
+     - 387.2 MHz/V
+     - 480.2 MHz/V
+     - 343.3 MHz/V
+     - 413.1 MHz/V
+
+The runs are ``D0_tt_27C``, ``D_tt_27C``, ``D0_ss_125C``, ``D_ss_125C``,
+``D0_ff_-40C`` and ``D_ff_-40C``. Both oscillator parts fall to about half,
+as the fourfold scaling predicts, and the estimate meets the 10 ps row at
+all three corners. The margin is
+smallest at ss, 125 C (9.41 ps), where the ring is slower than before and
+the lock point moves from band 6 at 0.969 V to band 7 at 0.713 V. Kvco there
+is 24% higher, so the tuning path (6.94 ps) outweighs the ring. Its largest
+parts are the tail reference stack (3.97 ps), XMvp (3.31 ps) and the V-to-I
+amplifier (3.21 ps). The 7 ps stretch is not met at any corner.
+
+7.3 Oscillator rows, power and area
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The oscillator bench (bench/osc.py as committed) was run on change D with
+the div2 and bias netlists and headers from bench/points.py. Dm differs from
+D only in the V-to-I compensation and the slew reference's fast part, which
+enter neither the band curves nor the slow band step. The figures are given
+below next to the second attempt's figures of section 4.2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - fmin_mhz
+     - fmax_mhz
+     - overlap_pct
+     - band_step_us
+     - Least a
+     - Gain at VMID (MHz/V)
+   * - tt, 27 C, D
+     - 342.3
+     - 1366.9
+     - 42.4
+     - 26.56
+     - 0.1185
+     - 390.9 to 399.8
+   * - tt, 27 C, D0
+     - 348.2
+     - 1406.4
+     - 42.4
+     - 23.34
+     - 0.1201
+     - 394.4 to 402.4
+   * - ss, -40 C, D
+     - 256.2
+     - 1139.6
+     - 26.5
+     - 46.54
+     - 0.0970
+     - 355.6 to 373.8
+   * - ss, -40 C, D0
+     - 254.7
+     - 1182.4
+     - 25.2
+     - 41.09
+     - 0.0995
+     - 367.6 to 381.4
+   * - ss, 125 C, D
+     - 235.3
+     - 973.8
+     - 44.7
+     - 45.37
+     - 0.1261
+     - 413.3 to 428.2
+   * - ss, 125 C, D0
+     - 236.7
+     - 995.1
+     - 43.6
+     - 40.60
+     - 0.1267
+     - 415.1 to 429.2
+   * - ff, -40 C, D
+     - 545.7
+     - 2003.5
+     - 42.3
+     - 16.29
+     - 0.1098
+     - 366.8 to 370.9
+   * - ff, -40 C, D0
+     - 560.8
+     - 2066.8
+     - 43.5
+     - 14.10
+     - 0.1119
+     - 371.7 to 375.5
+
+The four rows hold at these points. The top of the range is up to 3.6% lower
+than before, the least half-range a falls by up to 0.0025 (to 0.0970 at ss,
+-40 C) and the gain at 800 MHz at VMID by up to 3.3%, which lowers the loop
+gain by as much. band_step_us rises because the switches' gates load the
+slewed drivers more. At ss, 125 C the carrier sits about 0.14 V from VMID in
+both band 6 (near 1.0 V) and band 7 (near 0.71 V), and the budget's lock
+search took band 7, hence the lock point of section 7.2.
+
+An operating-point run of the oscillator bench's circuit (bias, vco and
+divider, tt, 27 C, band 4, vctrl 0.944 V, ring at rest) draws 6.99 mA with D
+against 2.03 mA with D0. The extra 4.96 mA adds about 8.9 mW, which puts the
+power row near 14 mW at tt against its 20 mW limit, from the 5.05 mW of the
+last loop run (estimate, the loop bench was not run). The band and fixed
+capacitors take 4280 um2 of MIM against 1036 um2, and the ring and tail
+reference transistors 1361 um2 of gate against 340 um2.
+
+7.4 On the revised V-to-I converter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While this attempt ran, the oscillator netlist's V-to-I converter was given
+a gate capacitor at the pass device (XMcg) in place of the Miller capacitor
+and its resistor, and the slew reference's fast part was resized. Change D
+was applied to that netlist as well (runs Dm, with no XRz left to shorten).
+Its gain from vctrl to the tail bias net in the tuning run is flat to 10 MHz
+(0.0662 at 1 kHz and 1 MHz, 0.0646 at 10 MHz), so the correction of section
+6 no longer moves its figure. The next table gives its estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 27 C
+     - ss, 125 C
+     - ff, -40 C
+   * - oscillator_ring
+     - 6.19 ps
+     - 5.61 ps
+     - 6.15 ps
+   * - oscillator_tuning
+     - 5.10 ps
+     - 6.65 ps
+     - 4.39 ps
+   * - rj_ps
+     - 8.38 ps
+     - 9.21 ps
+     - 7.88 ps
+
+The runs are ``Dm_tt_27C``, ``Dm_ss_125C`` and ``Dm_ff_-40C``. The revised
+netlist without D gives 15.67 ps at tt, 27 C (oscillator_ring 12.28 ps,
+oscillator_tuning 9.43 ps, run ``Dr_tt_27C``), so D alone takes the estimate
+from 15.67 to 8.38 ps there.
+
+The loop filter (C1 from 45 to 55 pF, C2 from 1.0 to 0.8 pF) and the pump
+(about 8% less Icp) were also changed while these runs went on. Only
+``Dr_tt_27C`` and ``D0_ff_-40C`` ran with the new filter, and none with the
+new pump. Recomputing the stored ``Dm`` runs with the new filter values and
+8% less Icp gives 8.64, 9.42 and 8.13 ps at tt, 27 C, ss, 125 C and ff,
+-40 C, still under the row. These three figures reuse the stored noise of
+the old pump.
+
+In an ac run of the oscillator bench's circuit (tt, 27 C, band 4, vctrl
+0.944 V, ring at rest) the gain from vctrl to the tail bias net with Dm is
+2.5% down at 10 MHz and 29% down at 40 MHz, against 0.1% and 14% without D,
+because the wider XMvp and XMvc add gate capacitance at the pass gate. Near
+the loop's crossover this adds about one degree of lag.
+
+8. Status
+---------
+
+Change D brings the estimate under the 10 ps row at tt, 27 C, ss, 125 C and
+ff, -40 C. On the revised V-to-I converter (Dm) the estimates are 8.38, 9.21
+and 7.88 ps, or 8.64, 9.42 and 8.13 ps with the new filter and pump, so the
+margin at ss, 125 C is about 0.6 ps. The oscillator rows hold at the points
+run, and the power rises to about 14 mW.
+
+Dm is not in the product yet. Its 168 unit-switch devices, four for every
+former switch, raise the cost of every ring transient. Three band runs of
+the oscillator bench at tt, 27 C took 34.3 s with Dm against 20.3 s with the
+present netlist, run side by side on the same machine, and the ring runs
+take most of the sign-off run's time. One switch of the fourfold width drawn
+as four fingers (nf=4), which keeps each finger at the former width, is the
+next thing to try against the NaN noise, because it costs no more to
+simulate than one device. The following was not run and remains to be done
+before the row can be called closed.
+
+- The model bench at every corner with Dm. Its loop gains, bandwidth and
+  phase margin move with the gain changes of section 7.3, and the loop gain
+  at ss, -40 C, VH was already below the window with D0.
+- The oscillator bench at the remaining points, its settling check and the
+  loop bench's power row.
+- The V-to-I converter's loop with the fourfold pass device, in a step or
+  loop-gain run at the corners.
+- Wake from standby with the larger tail bias net and fixed-part filter.
+
+All figures in sections 6 and 7 are from the schematic netlists, in runs
+made on copies of the leaf netlists in a scratch folder.
