@@ -92,12 +92,12 @@ pfd     Tri-state PFD of dynamic resettable flops with a reset delay (no
         dead zone). Identical two-inverter input buffers. The flags sample
         UP and DN on the reference and feedback edges delayed by T, an n+
         diffusion resistor into a PMOS gate with fast discharge.
-cp      43.6 uA source and sink, l = 2 um, mirrored from the 10 uA bias
+cp      40.2 uA source and sink, l = 2 um, mirrored from the 10 uA bias
         current. Minimum-length steering switches. Two five-transistor
         followers with NMOS and PMOS inputs, 2 um long, hold the dummy node
         at vcp from 0.25 to 0.75 vdd and see vcp through 1 Mohm. Enable
         gating inside, preset transmission gate.
-lf      C1 45 pF in series with R1 8.2 kohm, C2 1.0 pF, R3 9.3 kohm and
+lf      C1 55 pF in series with R1 8.2 kohm, C2 0.8 pF, R3 9.3 kohm and
         C3 0.45 pF including the oscillator input, both comparator inputs and
         the wire. MIM capacitors and high_po resistors.
 vco     Three differential stages with diode and cross-coupled PMOS loads.
@@ -250,8 +250,9 @@ would check it has not been run. The half-range a falls to 0.0995 at
 ss, -40 C, just under the plan's 0.10, and the ring's alpha spans about 0.44
 to 0.70 against the plan's 0.5 to 0.65 (doc/notes/vco-alpha.rst). The gain
 at 800 MHz spans about 1.9 to 1 over the nine points, wider than the 1.71 to
-1 that the plan's filter allows. The filter's zero was therefore moved up
-(C1 45 pF, C2 1.0 pF) and the pump current set to 43.6 uA
+1 that the plan's filter allows. The ring also follows vctrl with a lag of
+3 to 11 ns through its V-to-I, which the loop equations hold. The filter is
+therefore C1 55 pF and C2 0.8 pF, and the pump current is 40.2 uA
 (doc/notes/loop-gain-window.rst).
 
 The oscillator's free-running phase noise at 800 MHz is -86.9 dBc/Hz at

@@ -15,14 +15,14 @@
 xpin    ibias    ibias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=16    l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58              $ 10 uA at about 0.2 V overdrive
 
 * source
-xpsrc   nsrc     ibias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=69.8  l=2    ad=20.242 as=20.242 pd=140.18 ps=140.18             $ 4.36x input, 43.6 uA, centres the loop gain in its window
+xpsrc   nsrc     ibias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=64.32 l=2    ad=18.653 as=18.653 pd=129.22 ps=129.22             $ 4.02x input, 40.2 uA, centres the loop gain in its window
 
 * sink reference
 xpref   nref     ibias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=16    l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58              $ 1x input, 10 uA into the NMOS diode
 xnref   nref     nref     vss      vss      sky130_fd_pr__nfet_01v8     w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58              $ NMOS diode, 10 uA
 
 * sink
-xnsnk   nsnk     nref     vss      vss      sky130_fd_pr__nfet_01v8     w=33.68 l=2    ad=9.767  as=9.767  pd=67.94  ps=67.94              $ 4.36x NMOS diode less 3.5%, trimmed to the source at mid-rail
+xnsnk   nsnk     nref     vss      vss      sky130_fd_pr__nfet_01v8     w=31.04 l=2    ad=9.002  as=9.002  pd=62.66  ps=62.66              $ 4.02x NMOS diode less 3.5%, trimmed to the source at mid-rail
 
 * ----------------------------------------------------------------------------
 * Steering switches

@@ -25,7 +25,7 @@ The blocks are listed in the table below, each in its own file.
 | Block | File | Function |
 |---|---|---|
 | pfd | ip/pfd.spice | tri-state PFD with reset delay, matched input buffers and delayed loss-of-lock flags |
-| cp | ip/cp.spice | differential pump, 43.6 uA, with complementary dummy branch and tracking buffer |
+| cp | ip/cp.spice | differential pump, 40.2 uA, with complementary dummy branch and tracking buffer |
 | lf | ip/lf.spice | third-order passive filter of kit MIM capacitors and high_po resistors |
 | vco | ip/vco.spice | three-stage differential ring with cross-coupled loads, resistor-set V-to-I and 7 slewed band units |
 | div2 | ip/div2.spice | TSPC divide-by-2 with reset, five in a chain |
