@@ -135,7 +135,10 @@ rising reference edge with the pump off, enables the PFD on the following
 falling edge, ignores the flags while the synchronisers flush, and times the
 first flag. Its kind gives the sign of the frequency error and the cycles
 before it give the size. After three steps the neighbouring code is tried as
-well, and the code with the slower drift is kept. The pump is then enabled,
+well, and the code whose first flag comes later is kept. When both first
+flags come after the same nonzero count, the code above the target is kept,
+because its lock point below VMID lies nearer VMID in volts. The pump is
+then enabled,
 and lock is declared after 32 reference cycles without a flag.
 
 In lock, drift tracking steps the band by one code when vctrl_hi or
@@ -173,7 +176,8 @@ PRESET    0    Oscillator on, vctrl preset to VMID with the pump off, band 4
 TRIAL     1    Search wait, dividers released, PFD enabled on the falling
                edge, 4 flush cycles, first flag timed over at most 256 cycles.
 DECIDE    1    Next code of the successive approximation, then the neighbour,
-               then the code with the slower drift.
+               then the code with the later first flag (the code above the
+               target on equal counts).
 SETTLE    1    Kept band settles with band_fast for the search wait.
 RELEASE   2    Dividers released, preset off, PFD and pump enabled on the
                falling edge after.
@@ -231,15 +235,15 @@ window.
 Point       fmin   fmax    Overlap Least  Gain at 800 MHz      Step   Fast
             (MHz)  (MHz)   (%)     a      VL/VMID/VH (MHz/V)   (us)   (us)
 =========== ====== ======= ======= ====== ==================== ====== ======
-tt, -40 C   370.7  1557.9  35.5    0.110  497 / 391 / 314      22.73  1.66
-tt, 27 C    348.2  1406.4  42.4    0.120  511 / 402 / 325      23.34  1.59
-tt, 125 C   342.2  1292.2  46.6    0.122  502 / 403 / 331      30.09  2.02
-ss, -40 C   254.7  1182.4  25.2    0.100  518 / 381 / 283      41.09  2.65
-ss, 27 C    239.9  1079.4  35.5    0.117  521 / 405 / 321      41.49  2.89
-ss, 125 C   236.7  995.1   43.6    0.127  543 / 429 / 347      40.60  2.61
-ff, -40 C   560.8  2066.8  43.5    0.112  472 / 376 / 306      14.10  1.09
-ff, 27 C    526.9  1875.2  47.8    0.117  477 / 382 / 312      16.69  1.21
-ff, 125 C   515.1  1720.7  49.4    0.117  452 / 368 / 307      20.96  1.55
+tt, -40 C   370.7  1557.9  35.5    0.110  497 / 391 / 314      22.63  0.46
+tt, 27 C    348.2  1406.4  42.4    0.120  510 / 402 / 324      23.27  0.66
+tt, 125 C   342.2  1292.2  46.6    0.122  502 / 403 / 331      30.07  0.63
+ss, -40 C   254.7  1182.5  25.2    0.100  518 / 381 / 283      40.98  0.77
+ss, 27 C    239.9  1079.4  35.5    0.117  521 / 405 / 320      41.37  0.82
+ss, 125 C   236.7  995.1   43.6    0.127  543 / 429 / 347      40.57  0.82
+ff, -40 C   560.8  2066.8  43.5    0.112  472 / 375 / 306      14.04  0.42
+ff, 27 C    526.9  1875.2  47.8    0.117  477 / 382 / 312      16.64  0.42
+ff, 125 C   515.1  1720.7  49.4    0.117  452 / 368 / 307      20.94  0.64
 =========== ====== ======= ======= ====== ==================== ====== ======
 
 Step is the shortest tracking step (10 to 90% of the frequency change) and
@@ -302,15 +306,16 @@ noise.
 =============================== ================ ================ ================
 Figure                          tt               ss               ff
 =============================== ================ ================ ================
-Bandwidth (MHz)                 1.78 to 2.98     1.45 to 3.04     1.85 to 2.94
-Phase margin (deg)              58.8 to 60.8     59.9 to 61.9     55.4 to 59.1
-Random jitter, 10 kHz to 25 MHz 14.6 ps          14.6 ps          13.6 ps
+Bandwidth (MHz)                 1.62 to 2.91     1.31 to 2.99     1.73 to 2.76
+Phase margin (deg)              58.2 to 61.7     59.3 to 63.4     56.9 to 60.2
+V-to-I lag, -40/27/125 C (ns)   4.1 / 5.4 / 10.5 3.7 / 6.3 / 8.5  3.3 / 5.4 / 8.0
+Random jitter, 10 kHz to 25 MHz 16.8 ps          17.6 ps          15.0 ps
 Relock after 1 to 100 us        0.76 us          0.76 us          0.76 us
-Cold start, reset to lock       84.0 us          84.0 us          84.0 us
+Cold start, reset to lock       84.0 us          84.2 us          84.0 us
 Band steps over the ramp        0                1                1
-Settled offset, settling run    22.9 ps          40.5 ps          17.2 ps
-Model error, settling run       1.48%            1.90%            1.48%
-Model error, ten-cycle run      46.5%            48.1%            30.6%
+Settled offset, settling run    -3.7 ps          40.3 ps          10.5 ps
+Model error, settling run       2.40%            1.87%            2.04%
+Model error, ten-cycle run      5.76%            4.10%            4.58%
 =============================== ================ ================ ================
 
 7. Verification
@@ -369,8 +374,12 @@ bench's own block runs at the same corner: the pump current at VL, VMID and
 VH, the filter values fitted to small-signal runs of the lf cell, the flag
 delay, the comparator hysteresis, the filter-node leakage at 125 C, every
 band at VL, VMID and VH and the band-step profiles at -40, 27 and 125 C.
-The temperature ramp from -40 to 125 C and back at 20 C per ms takes about
-25 s of CPU. The jitter figure is an estimate from simulated sensitivities
+The temperature ramp runs twice at 20 C per ms, from a search at -40 C to
+125 C and back, which is the judged ramp, and from a search at 125 C to
+-40 C and back, whose flags count as well. Both take 41 to 57 s of CPU a
+corner. Bandwidth and phase margin carry the V-to-I's lag, which the ring
+step bench (bench/ringstep.py) fits at the lock point of each temperature;
+the real-number oscillator follows vctrl at once. The jitter figure is an estimate from simulated sensitivities
 and device noise (model/budget.py): the impulse sensitivity function from
 20 charge kicks on one ring node, device noise from .noise at 20 snapshots
 of the ring's cycle, and the loop's transfer functions.

@@ -50,8 +50,8 @@ The table below holds one row for each fault.
      - Each trial times the first flag after a release on a reference edge,
        the neighbour band is tried and the final code is measured.
      - logic bench cases with errors of 0.2, 1.25 and 5% of either sign at
-       random starting phase, and the cannot-calibrate cases at both ends of
-       the code.
+       random starting phase, the cannot-calibrate cases at both ends of the
+       code, and search_midway with the target midway between two bands.
    * - DR-04
      - Standby keeps lock asserted and every wake raises a false loss of
        lock.
@@ -154,7 +154,9 @@ The table below holds one row for each fault.
        step takes up to 6.19 us at ss, 125 C.
      - high
      - The trial wait is a register setting, 512 cycles by default, and the
-       model follows the measured band_fast profile of its corner.
+       model follows the measured band_fast profile of its corner. The
+       band_fast current was later raised so that the slowest step, 3.7 us
+       at ss, 125 C, stays inside a third of the wait.
      - logic bench case with the slowest band_fast profile. model bench
        cold start at every corner.
    * - RV-04

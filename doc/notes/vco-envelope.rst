@@ -48,7 +48,10 @@ window, with the slope of a parabola through its three levels.
 
 With ``--settle-check`` the bench runs every reading again with a transient
 three times as long. The largest difference was 0.234% at ss, -40 C and
-0.179% at ss, 125 C, against 0.5%. The bench took 292 to 332 s of CPU a point
+0.179% at ss, 125 C, against 0.5%, on the attempt-3 ring. On the present
+ring (second noise attempt, V-to-I compensated at the pass gate, faster
+band_fast) ``make osc-settle`` and the same bench at ss, -40 C gave 0.142%
+at both temperatures. The bench took 292 to 332 s of CPU a point
 on one core, and the settling check about 13 to 15 minutes a point.
 
 3. Attempts
