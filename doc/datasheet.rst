@@ -352,12 +352,20 @@ logic       bench/logic.py         self-checking bench of the controller
 reset       bench/reset.py         Icarus reset test of the controller
 =========== ====================== ===========================================
 
-The whole of ``.ci/run`` took 77 minutes in a fresh clone on 8 cores, with
-``make crossings`` running beside it on two cores for its first 47 minutes.
-The spec check took 36 minutes and the faults check 38 minutes, most of it
-in the model bench, which takes about 18 minutes of CPU a corner and is run
-again at every corner for the filter fault. This is over the 30 minutes
-aimed at.
+The whole of ``.ci/run`` took 45 minutes (2711 s) in a fresh clone on 8
+cores, of which the spec check took 37 minutes (2228 s) and the faults check
+7 minutes. In that run the filter fault's patch did not apply, so its three
+model bench runs, about 16 minutes of wall time with two corners at once,
+were not made; with them the run would take about an hour. The benches run
+their independent simulations side by side: the band runs of one point in
+several ngspice sessions, the model bench's three temperatures at once and
+the loop bench's settling and ten-cycle runs together. That cut the model
+bench from about 21 to 16 minutes of wall time a corner in the sign-off
+run and the loop bench from 23 to 11 minutes in a run at tt alone, while the ring step fits, the second temperature ramp
+and a longer settling run at ss were added. The spec check stayed at 37
+minutes against 36 before, because it is bound by the CPU time of the ring
+runs over all benches, so the 30 minutes aimed at need fewer or cheaper ring
+runs.
 
 The loop bench uses the specification's two-run form at every corner,
 because the whole loop on transistors takes about an hour for 3 us

@@ -224,3 +224,15 @@ oscillator figures come from runs of ``signoff sim signoff/stillock.toml loop``
 at tt, ss and ff and ``osc`` at tt (27 C only), on a scratch copy of the
 project whose benches ran fewer ngspice sessions at once, which does not
 change a reading.
+
+7. Status
+---------
+
+Met. With the loop filter of C1 55 pF and C2 0.8 pF and the pump at
+40.2 uA, the sign-off run gives 2.40, 1.87 and 2.04% against the settling
+run and 5.76, 4.10 and 4.58% against the ten-cycle run at tt, ss and ff. The
+loop bench now takes the ten-cycle run once more at 95% of its largest step
+when ngspice stops with a time step too small; the sign-off run did not
+need it. The real-number oscillator still follows vctrl at once, while the
+loop equations of the model bench hold the V-to-I's lag from the ring step
+bench.

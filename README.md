@@ -44,23 +44,23 @@ The table below holds every row of the specification and the project's own rows,
 | range_low | at most 680 MHz | 560.8 MHz at ff, -40 C | osc, schematic | met |
 | range_high | at least 920 MHz | 995.1 MHz at ss, 125 C | osc, schematic | met |
 | band_overlap | at least 10% | 25.2% at ss, -40 C | osc, schematic | met |
-| band_step_time | at least 8 us | 14.1 us at ff, -40 C | osc, quasi-static step map, schematic | met |
-| static_phase_error_mismatch | within +/-150 ps | 94.4 ps at ss, 20 samples | pump, schematic | met |
-| reference_spur | at most -35 dBc | -82.3 dBc at ff | pump with the oscillator's gain, schematic | met |
-| lock_typical | at most 20 ps | 1.49 ps at tt | loop, settling run, schematic | met |
-| lock_corners | at most 20 ps | 1.49 ps at tt | loop, settling run, schematic | met |
-| lock_start_error | at least 1000 ps | 2011 ps at ff | loop, settling run, schematic | met |
-| static_phase_error | within +/-150 ps | 40.5 ps at ss | loop, settling run, schematic | met on the schematic, open until pfdcp is drawn and extracted |
-| power | at most 20 mW | 5.05 mW at tt | loop, ten cycles on transistors, schematic | met |
+| band_step_time | at least 8 us | 14.04 us at ff, -40 C | osc, quasi-static step map, schematic | met |
+| static_phase_error_mismatch | within +/-150 ps | 94.5 ps at ss, 20 samples | pump, schematic | met |
+| reference_spur | at most -35 dBc | -80.4 dBc at ff | pump with the oscillator's gain, schematic | met |
+| lock_typical | at most 20 ps | 1.05 ps at tt | loop, settling run, schematic | met |
+| lock_corners | at most 20 ps | 2.68 ps at ff | loop, settling run, schematic | met |
+| lock_start_error | at least 1000 ps | 2010 ps at ff | loop, settling run, schematic | met |
+| static_phase_error | within +/-150 ps | 40.3 ps at ss | loop, settling run, schematic | met on the schematic, open until pfdcp is drawn and extracted |
+| power | at most 20 mW | 5.04 mW at tt | loop, ten cycles on transistors, schematic | met |
 | transistor_count | 0 | 0 at every corner | loop, ten cycles on transistors, schematic | met |
 | transistor_correction | 1 | 1 at every corner | loop, ten cycles on transistors, schematic | met |
-| model_agreement | at most 20% | 1.48 to 1.90% against the settling run, 30.6 to 48.1% against the ten-cycle run | loop, model against schematic | missed, pending |
-| bandwidth | 1.5 to 3 MHz | 1.45 to 3.04 MHz at ss, 1.78 to 2.98 at tt, 1.85 to 2.94 at ff | model, loop equations with block figures | missed at ss, pending |
-| phase_margin | at least 55 deg | 55.4 deg at ff | model, loop equations with block figures | met |
-| jitter | at most 10 ps | 13.6 to 14.6 ps | model, estimate from the jitter budget | missed, pending |
-| jitter_stretch (stretch) | at most 7 ps | 14.6 ps at tt | model, estimate | missed |
+| model_agreement | at most 20% | 5.76% at tt (ten-cycle run), 1.87 to 2.40% against the settling run | loop, model against schematic | met |
+| bandwidth | 1.5 to 3 MHz | 1.31 to 2.99 MHz at ss, 1.62 to 2.91 at tt, 1.73 to 2.76 at ff | model, loop equations with block figures and the V-to-I's lag | missed at ss, pending |
+| phase_margin | at least 55 deg | 56.9 deg at ff | model, loop equations with block figures and the V-to-I's lag | met |
+| jitter | at most 10 ps | 15.0 to 17.6 ps | model, estimate from the jitter budget | missed, pending |
+| jitter_stretch (stretch) | at most 7 ps | 17.6 ps at ss | model, estimate | missed |
 | relock | at most 3 us | 0.76 us at every corner | model | met |
-| temperature_ramp | 0 flags | 0 at every corner | model | met |
+| temperature_ramp | 0 flags | 0 at every corner, ramps from both ends | model | met |
 | ramp_tracking | at least 1 step | 0 at tt, 1 at ss and ff | model | missed at tt, pending |
 | duty_cycle (stretch) | 49 to 51% | 49.90 to 50.33%, 20 samples at tt | divider, schematic | met |
 | logic_bench | 0 failures | 0 | logic, controller around the model | met |
@@ -69,9 +69,9 @@ The table below holds every row of the specification and the project's own rows,
 | release_to_feedback (own row) | at most 4 ns | 1.74 ns at tt | loop, ten cycles on transistors, schematic | met |
 | divider_reach (own row) | at least 1.1 | 2.13 at ss, -40 C | divider, schematic | met |
 
-Every row that is missed stands in signoff/pending with its best figure and its recorded attempts, and CI prints that list. The faults check plants three faults in copies of the project: a narrow clocked pull-up in div2 (divider_reach) and drift tracking stepping the wrong way (logic_bench) are caught. R1 drawn at half its length takes the bandwidth to 1.04 to 1.94 MHz, but signoff counts no catch while the bandwidth row fails at ss without the fault, so that fault stands in signoff/pending too.
+Every row that is missed stands in signoff/pending with its best figure and its recorded attempts, and CI prints that list. The faults check plants three faults in copies of the project: a narrow clocked pull-up in div2 (divider_reach), drift tracking stepping the wrong way (logic_bench) and R1 drawn at half its length (phase_margin). In the sign-off run the first two were caught and the filter fault's patch did not apply to the eleven-unit C1; with the mended patch, the model bench at tt on a patched copy gave 40.4 to 47.7 degrees of phase margin against 58.2 degrees at least clean, and tests/test_faults.py now checks that every patch applies.
 
-The plots below were made from that run: the band curves at tt for -40, 27 and 125 C with the 680 to 920 MHz range shaded, and the lock transient at tt (`make plots`, doc/plots.py), and the phase noise by source at tt, 27 C from the jitter budget (doc/phase_noise.py, an estimate from simulated sensitivities and device noise). The ten-cycle run on transistors falls faster than the settling run in its first cycle, which is the model-agreement miss (doc/notes/loop-model-agreement.rst).
+The plots below were made from that run: the band curves at tt for -40, 27 and 125 C with the 680 to 920 MHz range shaded, and the lock transient at tt (`make plots`, doc/plots.py), and the phase noise by source at tt, 27 C from the jitter budget (doc/phase_noise.py, an estimate from simulated sensitivities and device noise). The ten-cycle run on transistors follows the settling run since the V-to-I was compensated at its pass gate (doc/notes/loop-model-agreement.rst).
 
 ![Oscillator bands at tt](doc/tuning_tt.png)
 ![Lock transient at tt](doc/lock_tt.png)
