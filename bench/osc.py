@@ -103,6 +103,25 @@ class Run:
         return other
 
 
+# Bias, ring and divider load of every ring deck
+RING_BLOCK = """* The bias block's other outputs end in resistors to vdd, standing in for the
+* diode loads of their own consumers.
+xbias    vdd ibias_cp ibias_vco ibias_cmp islew vl vmid vh vdd 0   bias
+rcp      ibias_cp  vdd   20k
+rcmp     ibias_cmp vdd   50k
+
+* ----------------------------------------------------------------------------
+* Oscillator and its divider load
+* ----------------------------------------------------------------------------
+xvco     vctrl band0 band1 band2 band_fast en ibias_vco islew clk vdd 0   vco
+xdiv     clk   0     q   qb  vdd 0                                        div2
+
+* A perfectly balanced ring starts only from numerical noise, so one node is
+* kicked at the operating point.
+.ic v(xvco.r1p)={0.6*vdd}
+"""
+
+
 def ring_deck(header, netlist, runs, vdd, data):
     units = sorted({run.gate[0] for run in runs if run.gate})
     gates = "\n".join(f"vgate{unit}   pg{unit}  0 dc {vdd}\nrgate{unit}   pg{unit}  xvco.sw{unit} 1e15"
@@ -146,22 +165,7 @@ ren      en    vdd       {DRIVE}
 iinject  vdd   xvco.vbn  dc 0
 {gates}
 
-* The bias block's other outputs end in resistors to vdd, standing in for the
-* diode loads of their own consumers.
-xbias    vdd ibias_cp ibias_vco ibias_cmp islew vl vmid vh vdd 0   bias
-rcp      ibias_cp  vdd   20k
-rcmp     ibias_cmp vdd   50k
-
-* ----------------------------------------------------------------------------
-* Oscillator and its divider load
-* ----------------------------------------------------------------------------
-xvco     vctrl band0 band1 band2 band_fast en ibias_vco islew clk vdd 0   vco
-xdiv     clk   0     q   qb  vdd 0                                        div2
-
-* A perfectly balanced ring starts only from numerical noise, so one node is
-* kicked at the operating point.
-.ic v(xvco.r1p)={{0.6*vdd}}
-
+{RING_BLOCK}
 .options method=trap
 .control
 set num_threads=1

@@ -56,18 +56,7 @@ vstep    vsrc  0 pwl(0 {vctrl:.6g} {at:.6g} {vctrl:.6g} {at + EDGE:.6g} {vctrl +
 rsource  vsrc  vctrl   {SOURCE_R:.6g}
 csource  vctrl 0       {SOURCE_C:.6g}
 
-xbias    vdd ibias_cp ibias_vco ibias_cmp islew vl vmid vh vdd 0   bias
-rcp      ibias_cp  vdd   20k
-rcmp     ibias_cmp vdd   50k
-
-* ----------------------------------------------------------------------------
-* Oscillator and its divider load
-* ----------------------------------------------------------------------------
-xvco     vctrl band0 band1 band2 band_fast en ibias_vco islew clk vdd 0   vco
-xdiv     clk   0     q   qb  vdd 0                                        div2
-
-.ic v(xvco.r1p)={{0.6*vdd}}
-
+{osc.RING_BLOCK}
 .options method=trap
 .control
 set num_threads=1
