@@ -965,6 +965,8 @@ def main(argv=None):
     parser.add_argument("--band", type=int, help="skip the lock search (needs --vctrl and --kvco)")
     parser.add_argument("--vctrl", type=float)
     parser.add_argument("--kvco", type=float, help="Hz/V at the carrier")
+    parser.add_argument("--icp", type=float, default=ICP, help="pump current, A")
+    parser.add_argument("--lag", type=float, default=0.0, help="V-to-I lag, s")
     args = parser.parse_args(argv)
     temp = args.temp if args.temp is not None else SIGNOFF_TEMPS[args.corner]
     label = f"{args.corner}_{temp:g}C"
@@ -996,10 +998,10 @@ def main(argv=None):
         if args.vctrl is None or args.kvco is None:
             parser.error("--band needs --vctrl and --kvco")
         band, vctrl, kvco = args.band, args.vctrl, args.kvco
-    loop = dict(filter_loop, icp=ICP, kvco=kvco, n=equations.N_DIV, f_ref=equations.F_REF,
-                temp=temp, band=band, vctrl=vctrl)
+    loop = dict(filter_loop, icp=args.icp, kvco=kvco, n=equations.N_DIV, f_ref=equations.F_REF,
+                temp=temp, band=band, vctrl=vctrl, lag=args.lag)
     print("loop: " + ", ".join(f"{key} {value:.4g}" for key, value in loop.items()))
-    print(f"loop gain {equations.loop_gain(ICP, loop['r1'], kvco):.3f}, bandwidth "
+    print(f"loop gain {equations.loop_gain(args.icp, loop['r1'], kvco):.3f}, bandwidth "
           f"{equations.bandwidth(_loop(loop)) / 1e6:.2f} MHz")
 
     result = estimate(header, netlist, workdir, loop)
