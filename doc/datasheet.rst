@@ -259,10 +259,12 @@ at 800 MHz spans about 1.9 to 1 over the nine points, wider than the 1.71 to
 therefore C1 55 pF and C2 0.8 pF, and the pump current is 40.2 uA
 (doc/notes/loop-gain-window.rst).
 
-The oscillator's free-running phase noise at 800 MHz is -86.9 dBc/Hz at
-1 MHz offset at tt, 27 C, an estimate from simulated sensitivities and
-device noise (doc/notes/budget-oscillator-noise.rst). The ring's tails and
-input pairs set most of it.
+The oscillator's free-running phase noise at 800 MHz is -86.6 dBc/Hz at
+1 MHz offset at tt, 27 C (-88.7 from the ring's devices, -91.0 from the tail
+bias and V-to-I), an estimate from simulated sensitivities and device noise
+in a run of model/budget.py at the sign-off run's lock point, pump current
+and lag (doc/notes/budget-oscillator-noise.rst). The ring's tails and input
+pairs set most of it.
 
 6.2 Other blocks
 ----------------

@@ -71,7 +71,7 @@ The table below holds every row of the specification and the project's own rows,
 
 Every row that is missed stands in signoff/pending with its best figure and its recorded attempts, and CI prints that list. The faults check plants three faults in copies of the project: a narrow clocked pull-up in div2 (divider_reach), drift tracking stepping the wrong way (logic_bench) and R1 drawn at half its length (phase_margin). In the sign-off run the first two were caught and the filter fault's patch did not apply to the eleven-unit C1; with the mended patch, the model bench at tt on a patched copy gave 40.4 to 47.7 degrees of phase margin against 58.2 degrees at least clean, and tests/test_faults.py now checks that every patch applies.
 
-The plots below were made from that run: the band curves at tt for -40, 27 and 125 C with the 680 to 920 MHz range shaded, and the lock transient at tt (`make plots`, doc/plots.py), and the phase noise by source at tt, 27 C from the jitter budget (doc/phase_noise.py, an estimate from simulated sensitivities and device noise). The ten-cycle run on transistors follows the settling run since the V-to-I was compensated at its pass gate (doc/notes/loop-model-agreement.rst).
+The plots below were made from that run: the band curves at tt for -40, 27 and 125 C with the 680 to 920 MHz range shaded, and the lock transient at tt (`make plots`, doc/plots.py), and the phase noise by source at tt, 27 C from a run of model/budget.py at the sign-off run's lock point, pump current and V-to-I lag (doc/phase_noise.py, an estimate from simulated sensitivities and device noise, 16.85 ps against 16.79 ps in the model bench). The ten-cycle run on transistors follows the settling run since the V-to-I was compensated at its pass gate (doc/notes/loop-model-agreement.rst).
 
 ![Oscillator bands at tt](doc/tuning_tt.png)
 ![Lock transient at tt](doc/lock_tt.png)
