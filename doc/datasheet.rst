@@ -271,7 +271,8 @@ pairs set most of it.
 
 The block figures in the table below come from the development benches at
 the nine points on the schematic netlists (``make front-points``), unless
-the last column names another run.
+the last column names another run. ``make front-points`` ran with the pump
+at 43.6 uA and was not run again after its trim to 40.2 uA.
 
 ====================================== =========================== ================================
 Figure                                 Value                       Run
