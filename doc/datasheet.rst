@@ -286,7 +286,7 @@ Divider chain highest clock            2.52 to 4.60 GHz            divider bench
 Divider reach over the top band        2.13 to 2.89                divider bench, sign-off run
 Filter-node leakage, pump off, 125 C   -3 to -6 pA at ff           model bench, sign-off run
 Converter clock duty cycle             49.90 to 50.33%             divider bench, sign-off run
-Supply power in lock                   5.05 mW at tt               loop bench, sign-off run
+Supply power in lock                   5.04 mW at tt               loop bench, sign-off run
 ====================================== =========================== ================================
 
 The overlap falls to 170 to 183 ps at ff, under the 200 ps end of the
