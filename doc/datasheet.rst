@@ -355,11 +355,10 @@ logic       bench/logic.py         self-checking bench of the controller
 reset       bench/reset.py         Icarus reset test of the controller
 =========== ====================== ===========================================
 
-The whole of ``.ci/run`` took 45 minutes (2711 s) in a fresh clone on 8
-cores, of which the spec check took 37 minutes (2228 s) and the faults check
-7 minutes. In that run the filter fault's patch did not apply, so its three
-model bench runs, about 16 minutes of wall time with two corners at once,
-were not made; with them the run would take about an hour. The benches run
+The whole of ``.ci/run`` took 54 minutes (3265 s) in a fresh clone on 8
+cores at the final netlists, of which the spec check took 37 minutes
+(2242 s) and the faults check 16 minutes (939 s), most of it the filter
+fault's three model bench runs. The benches run
 their independent simulations side by side: the band runs of one point in
 several ngspice sessions, the model bench's three temperatures at once and
 the loop bench's settling and ten-cycle runs together. That cut the model
