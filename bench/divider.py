@@ -263,19 +263,23 @@ def chain_runs(folder, header, netlist, kit, vdd, freq):
 def chain_reach(folder, header, netlist, kit, vdd):
     """Highest clock at which the chain divides, by bisection in log frequency.
 
-    Zero when it fails at the bottom of the range already.
+    Zero when it fails at the bottom of the range already. The ends of the
+    range are run only where the bisection leaves them open: the bottom
+    when the first midpoint fails, the top when every midpoint divides.
     """
-    if not chain_runs(folder, header, netlist, kit, vdd, REACH_LOW):
-        return 0.0
     low, high = REACH_LOW, REACH_HIGH
-    if chain_runs(folder, header, netlist, kit, vdd, high):
-        return high
-    for _ in range(REACH_STEPS):
+    divided = []
+    for step in range(REACH_STEPS):
         middle = np.sqrt(low * high)
-        if chain_runs(folder, header, netlist, kit, vdd, middle):
+        divided.append(chain_runs(folder, header, netlist, kit, vdd, middle))
+        if step == 0 and not divided[0] and not chain_runs(folder, header, netlist, kit, vdd, low):
+            return 0.0
+        if divided[-1]:
             low = middle
         else:
             high = middle
+    if all(divided) and chain_runs(folder, header, netlist, kit, vdd, REACH_HIGH):
+        return REACH_HIGH
     return low
 
 

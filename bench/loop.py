@@ -250,16 +250,17 @@ def lock_figures(table, vdd, enable, name):
     }, offsets
 
 
-def fit_oscillator(header, netlist, workdir, band, vctrl, target):
+def fit_oscillator(header, netlist, workdir, band, vctrl, target, top):
     """Quadratic band curve around the lock point, and its control voltage at target.
 
     Every level is a transient of its own from the operating point there,
-    because the ring takes up to 10 ns to settle after a control step. The
-    fit is taken again around its own root when that lies outside the span.
+    because the ring takes up to 10 ns to settle after a control step, with
+    the length and time step of the band runs (ceiling top). The fit is
+    taken again around its own root when that lies outside the span.
     """
     for attempt in range(2):
         levels = [vctrl - FIT_SPAN, vctrl, vctrl + FIT_SPAN]
-        runs = [osc.Run(band, [level]) for level in levels]
+        runs = [osc.Run(band, [level], top=top) for level in levels]
         freqs = [run[0] for run in osc.ring_runs(f"fit{attempt}", runs, header, netlist, workdir,
                                                    len(runs))]
         c2, c1, c0 = np.polyfit(levels, freqs, 2)
@@ -403,19 +404,20 @@ def model_sequence(result, cycles):
     return np.array(values)
 
 
-def model_parameters(workdir, vdd, temp, band, coefficients, blocks, curves, steps):
+def model_parameters(workdir, vdd, temp, band, coefficients, blocks, curves):
     """Parameter file of the model at this corner's temperature.
 
-    Every record comes from the model bench's own runs at this temperature,
-    except the record of the locked band, which is the fitted oscillator's
-    curve that the settling run used.
+    Every record comes from this bench's own runs of the model bench's
+    functions at this temperature, except the record of the locked band,
+    which is the fitted oscillator's curve that the settling run used. Only
+    the bands around the carrier are held, and no band step profile: the
+    model's oscillator stops on a band or a step that its file lacks.
     """
     c0, c1, c2 = coefficients
     levels = [fraction * vdd for _, fraction in model.LEVELS]
     bands = {(code, temp): freqs for code, freqs in curves.items()}
     bands[(band, temp)] = [c0 + c1 * level + c2 * level * level for level in levels]
-    lines = model.parameter_lines(vdd, {temp: blocks}, bands, model.worst_leak(blocks["pump"]),
-                                  {temp: steps})
+    lines = model.parameter_lines(vdd, {temp: blocks}, bands, model.worst_leak(blocks["pump"]))
     return model.write_parameters(os.path.join(workdir, "loop.params"), lines)
 
 
@@ -507,14 +509,22 @@ def main():
     target = N_DIV * F_REF
     temp = int(round(float(os.environ.get("SIGNOFF_TEMP", "27"))))
     if args.full:
-        band, vctrl = osc.lock_point(target, header, netlist, workdir)
+        curves, top = osc.target_curves(target, header, netlist, workdir, jobs=RING_JOBS)
     else:
+        # The bands around the carrier beside the pump, filter, flag and
+        # hysteresis runs. The model holds the locked band alone (bypass), so
+        # the other bands and the band step profiles are not measured here.
         model_kit = kitcells.extract(model.KIT_CELLS, os.path.join(workdir, "model_kit.spice"))
-        _, blocks, curves, steps = model.measure_temperature(
-            header, netlist, model_kit, os.path.join(workdir, "model_blocks"), vdd, temp, leak=True,
-            jobs=RING_JOBS)
-        band, vctrl = osc.lock_point(target, header, netlist, workdir, curves)
-    coefficients, vctrl = fit_oscillator(header, netlist, workdir, band, vctrl, target)
+        folder = os.path.join(workdir, "model_blocks")
+        os.makedirs(folder, exist_ok=True)
+        theader = model.temperature_header(header, temp, folder)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            blocks_job = pool.submit(model.blocks, theader, netlist, model_kit, folder, vdd, True)
+            curves, top = osc.target_curves(target, theader, netlist, os.path.join(folder, "osc"),
+                                            jobs=RING_JOBS)
+            blocks = blocks_job.result()
+    band, vctrl = osc.lock_point(target, header, netlist, workdir, curves, top)
+    coefficients, vctrl = fit_oscillator(header, netlist, workdir, band, vctrl, target, top)
     gain = coefficients[1] + 2 * coefficients[2] * vctrl
     print(f"lock point: band {band}, vctrl {vctrl:.4f} V, gain {gain / 1e6:.0f} MHz/V, "
           f"oscillator bench at {corner}")
@@ -566,7 +576,7 @@ def main():
     print(f"short vctrl moved: {run['moved'] * 1e3:.2f} mV")
 
     # Model against both runs, from the same band, control voltage and start
-    params = model_parameters(workdir, vdd, temp, band, coefficients, blocks, curves, steps)
+    params = model_parameters(workdir, vdd, temp, band, coefficients, blocks, curves)
     print(f"model parameters at {temp:g} C: Icp {model.pump_mean(blocks['pump']['VMID']) * 1e6:.2f} uA, "
           f"R1 {blocks['filter']['r1'] / 1e3:.3f} kohm, band {band} from the fitted oscillator, "
           f"{params}")

@@ -30,8 +30,9 @@ LEVELS      = (("VL", osc.VL), ("VMID", osc.VMID), ("VH", osc.VH))
 CARRIER     = equations.F_OUT
 PERIOD      = 1 / equations.F_REF
 STANDBY_US  = (1, 10, 100)
-CORNER_JOBS = 4                      # band-run sessions at the corner temperature
-OTHER_JOBS  = 2                      # and at the other two
+RAMP_ENDS   = (-40, 125)                 # the judged ramp starts cold, the second hot
+CORNER_JOBS = 8                      # band-run sessions at the corner temperature
+OTHER_JOBS  = 3                      # and at the other two
 RAMP_RATE   = 20                     # C per ms
 KIT_CELLS   = ["clkbuf_1", "clkbuf_2", "clkbuf_4", "buf_1"]
 
@@ -621,17 +622,13 @@ def simulator():
 
 def scenario(params, name, options, workdir, expected):
     """One model run. Every run shares one folder, so the model is built once,
-    and its log is kept under the run's own name."""
+    and its log is kept under the run's own name (model_NAME_OPTIONS.log)."""
     folder = os.path.join(workdir, "model")
     os.makedirs(folder, exist_ok=True)
     try:
         result = simulator().run_scenario(params, name, options, folder)
     except RuntimeError as error:
         raise BenchError(f"model {name} {options}: {error}") from None
-    tag = name + "".join(f"_{key}{value}" for key, value in sorted(options.items()))
-    log = os.path.join(folder, f"model_{name}.log")
-    if os.path.exists(log):
-        os.replace(log, os.path.join(folder, f"{tag}.log"))
     for key in expected:
         value = result.get(key) if isinstance(result, dict) else None
         if not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -663,12 +660,12 @@ def jitter(header, netlist, workdir, vdd, temp, figures, curves, response):
     loop = {key: values[key] for key in ("r1", "c1", "c2", "r3", "c3")}
     loop.update(icp=pump_mean(figures["pump"]["VMID"]), kvco=kvco, n=equations.N_DIV,
                 f_ref=equations.F_REF, temp=temp, band=band, vctrl=vctrl)
-    tuning = response.result()
-    loop.update(fast=tuning["fast"], lag=tuning["lag"])
     folder = os.path.join(workdir, "budget")
     os.makedirs(folder, exist_ok=True)
     try:
-        result = estimate(header, netlist, folder, loop)
+        # The ring and noise runs go beside the ring step fit, whose fast
+        # part and lag the loop shaping takes at the end
+        result = estimate(header, netlist, folder, loop, tuning=response.result)
     except RuntimeError as error:
         raise BenchError(f"jitter budget: {error}") from None
     total = result.get("rj_ps") if isinstance(result, dict) else None
@@ -713,6 +710,21 @@ def main():
         if point == own:
             budget_run = pool.submit(jitter, headers[own], netlist, workdir, vdd, own,
                                      by_temp[own], curves_by_temp[own], responses[own])
+
+    # Parameter file, and the model scenarios side by side from it, beside
+    # the ring steps and the jitter budget
+    leak = worst_leak(by_temp[LEAK_TEMP]["pump"])
+    bands = {(band, temp): freqs for temp in TEMPS for band, freqs in curves_by_temp[temp].items()}
+    params = write_parameters(os.path.join(workdir, "stillock.params"),
+                              parameter_lines(vdd, by_temp, bands, leak, steps))
+    scenarios = ThreadPoolExecutor(max_workers=len(STANDBY_US) + 1 + len(RAMP_ENDS))
+    relock_runs = [scenarios.submit(scenario, params, "relock", {"standby_us": standby}, workdir,
+                                    ["relock_us"]) for standby in STANDBY_US]
+    cold_run = scenarios.submit(scenario, params, "coldstart", {}, workdir, ["cold_start_us"])
+    ramp_runs = [scenarios.submit(scenario, params, "ramp",
+                                  {"ramp_c_per_ms": RAMP_RATE, "ramp_start_c": end}, workdir,
+                                  ["ramp_flags", "ramp_band_steps", "range_limit", "cpu_s"])
+                 for end in RAMP_ENDS]
     tunings = {point: responses[point].result() for point in order}
 
     for temp in TEMPS:
@@ -737,15 +749,9 @@ def main():
               + " ".join(f"{value * 1e6:.2f}" for value in steps[temp]["slow"]) + " us")
         print(f"fast step at {temp} C, 0-100%: "
               + " ".join(f"{value * 1e6:.3f}" for value in steps[temp]["fast"]) + " us")
-    leak = worst_leak(by_temp[LEAK_TEMP]["pump"])
     print(f"filter-node leakage at {LEAK_TEMP} C, pump disabled: "
           + ", ".join(f"{name} {by_temp[LEAK_TEMP]['pump'][name]['leak'] * 1e9:.3f} nA"
                       for name, _ in LEVELS))
-
-    # Parameter file
-    bands = {(band, temp): freqs for temp in TEMPS for band, freqs in curves_by_temp[temp].items()}
-    params = write_parameters(os.path.join(workdir, "stillock.params"),
-                              parameter_lines(vdd, by_temp, bands, leak, steps))
     print(f"model parameters: {params}")
 
     # Bandwidth and phase margin
@@ -771,23 +777,24 @@ def main():
                 print(f"pm_deg = {figures['phase_margin']:.2f}")
 
     # Model scenarios
-    for standby in STANDBY_US:
-        result = scenario(params, "relock", {"standby_us": standby}, workdir, ["relock_us"])
+    for standby, run in zip(STANDBY_US, relock_runs):
+        result = run.result()
         print(f"relock after {standby} us of standby, band {result.get('band')}, "
               f"{result.get('lol_after_wake')} loss-of-lock events after wake")
         print(f"relock_us = {result['relock_us']:.3f}")
-    result = scenario(params, "coldstart", {}, workdir, ["cold_start_us"])
+    result = cold_run.result()
     print(f"cold start: band {result.get('band')}, cal_fail {result.get('cal_fail')}, "
           f"restarts {result.get('restarts')}")
     print(f"cold_start_us = {result['cold_start_us']:.3f}")
-    result = scenario(params, "ramp", {"ramp_c_per_ms": RAMP_RATE}, workdir,
-                      ["ramp_flags", "ramp_band_steps", "cpu_s"])
-    print(f"ramp at {RAMP_RATE} C/ms from -40 C and from 125 C: range_limit {result.get('range_limit')}, "
-          f"{result['cpu_s']:.1f} s of CPU")
-    print(f"ramp from 125 C and back, flags counted with the judged ramp: "
-          f"{result.get('ramp_hot_band_steps', float('nan')):.0f} band steps")
-    print(f"ramp_flags = {result['ramp_flags']:.0f}")
-    print(f"ramp_band_steps = {result['ramp_band_steps']:.0f}")
+    cold, hot = (run.result() for run in ramp_runs)
+    scenarios.shutdown()
+    print(f"ramp at {RAMP_RATE} C/ms from {RAMP_ENDS[0]} C and from {RAMP_ENDS[1]} C, side by side: "
+          f"range_limit {cold['range_limit'] + hot['range_limit']:.0f}, "
+          f"{cold['cpu_s']:.1f} and {hot['cpu_s']:.1f} s of CPU")
+    print(f"ramp from {RAMP_ENDS[1]} C and back, flags counted with the judged ramp: "
+          f"{hot['ramp_band_steps']:.0f} band steps")
+    print(f"ramp_flags = {cold['ramp_flags'] + hot['ramp_flags']:.0f}")
+    print(f"ramp_band_steps = {cold['ramp_band_steps']:.0f}")
 
     # Jitter budget at the corner's own temperature
     band, vctrl, kvco, result = budget_run.result()

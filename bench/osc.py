@@ -22,14 +22,16 @@ BANDS         = 8
 STEP_RATIO    = 1.16                  # nominal frequency ratio of adjacent bands
 SETTLE        = 12e-9                 # start-up from the operating point, top band
 WINDOW        = 8e-9                  # measured part at the end of a run, top band
-SETTLE_CYCLES = 12                    # the same in cycles, once the top band is known
+SETTLE_CYCLES = 8                     # the same in cycles, once the top band is known
 WINDOW_CYCLES = 6
 TOP_HZ        = 2.8e9                 # ceiling of the top band over the corners
 TOP_MARGIN    = 1.15                  # measured top band to the ceiling of its runs
 STEPS         = 52                    # time steps a cycle at the band's ceiling
 MIN_STEPS     = 50                    # least time steps a cycle, checked on the data
 DRIVE         = "1k"                  # source resistance of the band and enable pins
-INJECT        = 6e-6                  # extra current into the tail reference for alpha
+INJECT        = 20e-6                 # extra tail reference current for alpha, 4%, so that
+                                      # 0.03% of reading noise moves alpha by under 0.01
+ALPHA_BANDS   = (0, 4, 7)             # alpha falls with the band, so the ends bound it
 CHECK_LENGTH  = 3                     # run length of the settling check
 TAIL          = "xvco.xmt1.msky130_fd_pr__nfet_01v8"
 JOBS          = 2                     # ngspice sessions of one point at once
@@ -292,32 +294,34 @@ def ring_runs(tag, runs, header, netlist, workdir, jobs=1):
     return [[reading.freq for reading in readings] for readings in results]
 
 
-def frequency(band, vctrl, header, netlist, workdir):
-    """Frequency in Hz of one band at one control voltage, from one transient."""
+def frequency(band, vctrl, header, netlist, workdir, top=None):
+    """Frequency in Hz of one band at one control voltage, from one transient,
+    whose length and time step follow top when it is given."""
     tag = f"freq_b{band}_{vctrl:.4f}".replace(".", "p")
-    return ring_runs(tag, [Run(band, [vctrl])], header, netlist, workdir)[0][0]
+    return ring_runs(tag, [Run(band, [vctrl], top=top)], header, netlist, workdir)[0][0]
 
 
 def top_frequency(header, netlist, workdir):
     """Ceiling for the runs of one point: band 7 at VH with margin."""
     vdd = supply(header)
-    probe = Run(BANDS - 1, [VH * vdd]).longer(2)
+    probe = Run(BANDS - 1, [VH * vdd])
     return TOP_MARGIN * ring_runs("probe", [probe], header, netlist, workdir)[0][0]
 
 
-def band_curves(header, netlist, workdir, bands=range(BANDS), gates=None, jobs=1):
+def band_curves(header, netlist, workdir, bands=range(BANDS), gates=None, jobs=1, top=None):
     """Frequencies at VL, VMID and VH for every band.
 
     gates maps a band to (unit, levels); that band's curve then goes on with
-    its frequencies at VMID with the unit's gate forced to each level. For
-    more than two bands a first run of the top band sets the runs' length
-    and time step.
+    its frequencies at VMID with the unit's gate forced to each level. The
+    runs' length and time step follow top, the ceiling of top_frequency;
+    without it, for more than two bands, a first run of the top band sets it.
     """
     vdd = supply(header)
     levels = [VL * vdd, VMID * vdd, VH * vdd]
     gates = gates or {}
     bands = list(bands)
-    top = top_frequency(header, netlist, workdir) if len(bands) > 2 else None
+    if top is None and len(bands) > 2:
+        top = top_frequency(header, netlist, workdir)
     runs = [Run(band, levels, gates.get(band), top=top) for band in bands]
     results = ring_runs("bands", runs, header, netlist, workdir, jobs)
     return dict(zip(bands, results))
@@ -344,37 +348,44 @@ def nearest_band(target_hz, levels, curves):
     return band, voltage
 
 
-def target_curves(target_hz, header, netlist, workdir):
-    """Curves of the bands around target, for the lock search.
+def target_curves(target_hz, header, netlist, workdir, jobs=1):
+    """Curves of the bands around target, for the lock search, and the ceiling
+    that set their runs.
 
     The middle band gives a first guess at the target's band from the
     nominal band ratio, and only that guess and its neighbours are measured,
-    which saves the search most of the eight band runs.
+    which saves the search most of the eight band runs. Every run follows the
+    ceiling of top_frequency, as the oscillator bench's own band runs do.
     """
+    top = top_frequency(header, netlist, workdir)
     probe = BANDS // 2
-    curves = band_curves(header, netlist, workdir, bands=[probe])
+    curves = band_curves(header, netlist, workdir, bands=[probe], jobs=jobs, top=top)
     guess = probe + round(np.log(target_hz / curves[probe][1]) / np.log(STEP_RATIO))
     guess = int(min(max(guess, 0), BANDS - 1))
     others = [band for band in (guess - 1, guess, guess + 1)
               if 0 <= band < BANDS and band not in curves]
-    curves.update(band_curves(header, netlist, os.path.join(workdir, "near"), bands=others))
-    return curves
+    if others:
+        curves.update(band_curves(header, netlist, os.path.join(workdir, "near"), bands=others,
+                                  jobs=jobs, top=top))
+    return curves, top
 
 
-def lock_point(target_hz, header, netlist, workdir, curves=None):
+def lock_point(target_hz, header, netlist, workdir, curves=None, top=None):
     """(band, vctrl) of the band whose control voltage at target lies nearest VMID.
 
-    Without curves the bands around target are measured first.
+    Without curves the bands around target are measured first. top is the
+    ceiling that the curves' runs followed, for the secant step's run.
     """
     vdd = supply(header)
     levels = [VL * vdd, VMID * vdd, VH * vdd]
-    curves = curves or target_curves(target_hz, header, netlist, workdir)
+    if curves is None:
+        curves, top = target_curves(target_hz, header, netlist, workdir)
     band, voltage = nearest_band(target_hz, levels, curves)
 
     # One secant step on the chosen band, with the slope of its curve there.
     freqs = np.asarray(curves[band][:3])
     slope = np.interp(voltage, levels, np.gradient(freqs, levels))
-    voltage += (target_hz - frequency(band, voltage, header, netlist, workdir)) / slope
+    voltage += (target_hz - frequency(band, voltage, header, netlist, workdir, top)) / slope
     return band, float(voltage)
 
 
@@ -558,13 +569,14 @@ def band_steps(curves, header, netlist, workdir, table=None):
 
 def plan(header, netlist, workdir):
     """Runs of one point: every band at the three levels, its forced gate
-    levels, and once more at VH with extra tail current for alpha."""
+    levels, and the bands of ALPHA_BANDS once more at VH with extra tail
+    current for alpha."""
     vdd = supply(header)
     levels = [VL * vdd, VMID * vdd, VH * vdd]
     top = top_frequency(header, netlist, workdir)
     gates = gate_plan(vdd)
     return ([Run(band, levels, gates.get(band), top=top) for band in range(BANDS)]
-            + [Run(band, [levels[2]], inject=INJECT, top=top) for band in range(BANDS)])
+            + [Run(band, [levels[2]], inject=INJECT, top=top) for band in ALPHA_BANDS])
 
 
 def settle_check(header, netlist, workdir):
@@ -594,16 +606,19 @@ def sign_off(header, netlist, workdir):
     curves = {band: [reading.freq for reading in readings[band]] for band in range(BANDS)}
 
     shares, alphas, headrooms = [], [], []
+    more = dict(zip(ALPHA_BANDS, readings[BANDS:]))
     for band in range(BANDS):
-        high, more = readings[band][2], readings[BANDS + band][0]
+        high = readings[band][2]
         share = half_range(curves[band])
-        power = alpha(high.freq, more.freq, high.tail_amps, more.tail_amps)
         low, mid, top = (value / 1e6 for value in curves[band][:3])
         print(f"band {band}: {low:.1f} / {mid:.1f} / {top:.1f} MHz at VL / VMID / VH")
-        print(f"band {band}: a {share:.4f}, alpha {power:.3f}, tail {high.tail_amps * 1e6:.1f} uA,"
+        power = ""
+        if band in more:
+            alphas.append(alpha(high.freq, more[band][0].freq, high.tail_amps, more[band][0].tail_amps))
+            power = f", alpha {alphas[-1]:.3f}"
+        print(f"band {band}: a {share:.4f}{power}, tail {high.tail_amps * 1e6:.1f} uA,"
               f" headroom {high.headroom:.3f} V at VH")
         shares.append(share)
-        alphas.append(power)
         headrooms.append(high.headroom)
 
     ranges = [(curves[band][0], curves[band][2]) for band in range(BANDS)]

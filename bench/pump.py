@@ -23,6 +23,7 @@ LOCK_POINTS = (("vl", osc.VL), ("vmid", osc.VMID), ("vh", osc.VH))
 # in the band that holds the carrier
 CARRIER = 16 * FREF
 GAIN_STEP = 0.02
+RING_JOBS = 2                 # ngspice sessions of the oscillator runs
 
 # fb source offsets from the ref source, one cycle each. The skew at the
 # pins is measured, so these need only bracket the zero-charge point.
@@ -225,20 +226,18 @@ def oscillator_gains(context):
     workdir = os.path.join(context["folder"], "osc")
 
     try:
-        curves = osc.target_curves(CARRIER, header, netlist, workdir)
-        band, vctrl = osc.lock_point(CARRIER, header, netlist, workdir, curves)
+        curves, top = osc.target_curves(CARRIER, header, netlist, workdir, jobs=RING_JOBS)
+        band, vctrl = osc.lock_point(CARRIER, header, netlist, workdir, curves, top)
 
         # Every level is a transient of its own that starts from the operating
         # point at that control voltage. After a control step the ring takes
         # several ns to settle (near 10 ns at ss, 125 C), longer than a level's
         # hold, so steps within one transient would read part of the lag as
-        # gain. The time step is set from the band's measured top frequency,
-        # which saves the rerun that a band faster than its plan would need.
-        speed = 1.1 * osc.MIN_STEPS * osc.scale(band) * max(curves[band]) / (osc.STEPS * osc.TOP_HZ)
-        runs = [osc.Run(band, [fraction * vdd + sign * GAIN_STEP], speed=max(speed, 1.0))
+        # gain. Length and time step follow the ceiling of the band runs.
+        runs = [osc.Run(band, [fraction * vdd + sign * GAIN_STEP], top=top)
                 for _, fraction in LOCK_POINTS for sign in (-1, 1)]
         freqs = [levels[0] for levels in osc.ring_runs(f"gain_b{band}", runs, header,
-                                                        netlist, workdir)]
+                                                        netlist, workdir, RING_JOBS)]
     except (osc.BenchError, ValueError) as error:
         fail(f"oscillator gain: {error}")
     print(f"lock_band: {band}")

@@ -700,14 +700,17 @@ def ring_runs(header, netlist, workdir, loop, vdd, charge, tag):
     }
 
 
-def estimate(header, netlist, workdir, loop):
+def estimate(header, netlist, workdir, loop, tuning=None):
     """Random jitter of the 200 MHz clock by source.
 
     loop holds icp (A), r1, r3 (ohm), c1, c2, c3 (F), kvco (Hz/V at the
     carrier), n, f_ref (Hz), temp (C), band (code) and vctrl (V), and
-    optionally overlap (s). Returns the sources and total in ps rms, the
-    offsets and each source's phase noise at the 200 MHz output (dBc/Hz),
-    with the oscillator's own figures under "oscillator".
+    optionally overlap (s), fast and lag (the V-to-I's fast part and lag).
+    tuning, when given, is called before the loop shaping and returns fast
+    and lag, so that the ring and noise runs need not wait for the ring step
+    fit. Returns the sources and total in ps rms, the offsets and each
+    source's phase noise at the 200 MHz output (dBc/Hz), with the
+    oscillator's own figures under "oscillator".
     """
     started = time.process_time() + _children_cpu()
     for key in ("icp", "r1", "c1", "c2", "r3", "c3", "kvco", "n", "f_ref", "temp", "band", "vctrl"):
@@ -784,6 +787,9 @@ def estimate(header, netlist, workdir, loop):
     devices = [(name, float(100 * value / free_running[at])) for name, value in ranked]
 
     # Loop shaping, all at the carrier
+    if tuning is not None:
+        response = tuning()
+        loop.update(fast=response["fast"], lag=response["lag"])
     model = _loop(loop)
     error = np.abs(equations.error_transfer(offsets, model)) ** 2
     from_r1, from_r3 = equations.resistor_transfers(offsets, model)

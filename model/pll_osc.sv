@@ -58,6 +58,8 @@ module pll_osc (
             progress = 1.0;
             started  = 1'b1;
         end else begin
+            if (slow_table.count == 0)
+                $fatal(1, "pll_osc: a band step to %0d with no step profile in the parameter file", band);
             start_weight = weight;
             progress     = 0.0;
             for (int k = 0; k < 11; k++)
@@ -74,7 +76,7 @@ module pll_osc (
             curve_temp = temp_c;
             for (int b = 0; b < BANDS; b++)
                 for (int k = 0; k < 3; k++)
-                    curve[b][k] = lookup(band_table[b], k, temp_c);
+                    curve[b][k] = (band_table[b].count == 0) ? 0.0 : lookup(band_table[b], k, temp_c);
         end
         if (progress < 1.0) begin
             progress = step_share($realtime * 1e-9 - step_start);
@@ -83,8 +85,11 @@ module pll_osc (
         end
         f = 0.0;
         for (int b = 0; b < BANDS; b++)
-            if (weight[b] > 0.0)
+            if (weight[b] > 0.0) begin
+                if (en && band_table[b].count == 0)
+                    $fatal(1, "pll_osc: band %0d runs with no curve in the parameter file", b);
                 f += weight[b] * band_frequency(curve[b][0], curve[b][1], curve[b][2], vctrl);
+            end
         f *= scale;
         if (f < 1e6)
             f = 1e6;

@@ -5,9 +5,10 @@ import hashlib
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
+import tempfile
+import threading
 
 MODEL = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(MODEL)
@@ -29,8 +30,8 @@ EXPECTED = {
     "step":      ["vctrl_end_v"],
 }
 
-OPTIONS = {"temp_c", "standby_us", "ramp_c_per_ms", "band", "vctrl_v", "phase_ps", "cycles",
-           "step_ns", "seed"}
+OPTIONS = {"temp_c", "standby_us", "ramp_c_per_ms", "ramp_start_c", "band", "vctrl_v", "phase_ps",
+           "cycles", "step_ns", "seed"}
 
 VERILATOR = ["verilator", "--binary", "--timing", "--assert", "-j", "1", "-O3",
              "-CFLAGS", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
@@ -46,8 +47,19 @@ class SimError(RuntimeError):
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
+BUILD_LOCK = threading.Lock()
+
+
 def build(workdir, top="stillock_scenario", extra=()):
-    """Compile the model with the given top into workdir, once per source set."""
+    """Compile the model with the given top into workdir, once per source set.
+
+    Runs that go side by side in threads wait for one build.
+    """
+    with BUILD_LOCK:
+        return build_once(workdir, top, extra)
+
+
+def build_once(workdir, top, extra):
     sources = list(SOURCES) + list(extra)
     if top == "stillock_scenario":
         sources.append(os.path.join(MODEL, "stillock_scenario.sv"))
@@ -111,6 +123,8 @@ def parse_figures(text):
 
 def check_figures(figures, scenario, options):
     expected = list(EXPECTED[scenario])
+    if scenario == "ramp" and "ramp_start_c" in options:
+        expected.remove("ramp_hot_band_steps")
     if scenario == "step":
         expected += ["phase_ps_%d" % k for k in range(int(options.get("cycles", 100)))]
     missing = [name for name in expected + ["assert_failures"] if name not in figures]
@@ -136,14 +150,28 @@ def run_scenario(params_path, scenario, options, workdir):
     binary = build(workdir)
     command = [binary, "+params=" + os.path.abspath(params_path), "+scenario=" + scenario]
     command += ["+%s=%s" % (name, repr(float(value))) for name, value in sorted(options.items())]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(command, cwd=os.path.abspath(workdir), capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(os.path.join(workdir, "model_%s.log" % scenario), "w") as handle:
-        handle.write(" ".join(command) + "\n" + result.stdout + result.stderr)
-    if result.returncode != 0:
+    code, stdout, stderr, cpu_s = run_timed(command, os.path.abspath(workdir))
+    tag = scenario + "".join("_%s%s" % (key, value) for key, value in sorted(options.items()))
+    with open(os.path.join(workdir, "model_%s.log" % tag), "w") as handle:
+        handle.write(" ".join(command) + "\n" + stdout + stderr)
+    if code != 0:
         raise SimError("model run %s failed (exit %d): %s" % (
-            scenario, result.returncode, (result.stderr or result.stdout)[-400:]))
-    figures = check_figures(parse_figures(result.stdout + "\n" + result.stderr), scenario, options)
-    figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+            scenario, code, (stderr or stdout)[-400:]))
+    figures = check_figures(parse_figures(stdout + "\n" + stderr), scenario, options)
+    figures["cpu_s"] = cpu_s
     return figures
+
+
+def run_timed(command, cwd):
+    """Exit code, output, error output and CPU seconds of one run.
+
+    The CPU time is that of this child alone (wait4), so that runs may go
+    side by side in threads.
+    """
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=err, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        return process.returncode, out.read(), err.read(), usage.ru_utime + usage.ru_stime

@@ -161,14 +161,14 @@ package stillock_model_pkg;
         end
         $fclose(fd);
 
-        // Every record present
+        // Every record present. Bands and step profiles may be left out of a
+        // file for a run that holds one band; the oscillator stops on any
+        // use of one that is missing.
         if (!seen_vdd || !seen_window || !seen_hyst || !seen_leak || icp_table.count == 0
-            || filter_table.count == 0 || flag_table.count == 0 || slow_table.count == 0
-            || fast_table.count == 0)
+            || filter_table.count == 0 || flag_table.count == 0)
             $fatal(1, "model parameters: a record is missing in %s", path);
-        for (int b = 0; b < BANDS; b++)
-            if (band_table[b].count == 0)
-                $fatal(1, "model parameters: band %0d is missing in %s", b, path);
+        if ((slow_table.count == 0) != (fast_table.count == 0))
+            $fatal(1, "model parameters: step_slow and step_fast come together in %s", path);
         if (!(vl < vmid && vmid < vh))
             $fatal(1, "model parameters: window edges out of order");
     endfunction

@@ -104,7 +104,10 @@ module stillock_scenario;
     // Search and lock at one end of the range, then ramp to the other end
     // and back. The judged ramp starts cold. A second ramp starts hot, and its
     // flags count too, because lock must hold whichever end the die starts at.
+    // With +ramp_start_c one ramp alone runs, from that end, so that the two
+    // can run side by side; each starts from reset, as in the joint run.
     localparam real RAMP_ENDS [2] = '{-40.0, 125.0};
+    real ramp_start_c;
     int ramp_losses = 0;
 
     task automatic ramp_from(input real start_c, input real end_c, inout int range_hits,
@@ -215,12 +218,23 @@ module stillock_scenario;
                 int  range_hits;
                 int  ramp_steps [2];
                 range_hits = 0;
-                foreach (RAMP_ENDS[k]) begin
-                    ramp_from(RAMP_ENDS[k], RAMP_ENDS[1 - k], range_hits, ramp_steps[k]);
+                if ($value$plusargs("ramp_start_c=%f", ramp_start_c)) begin
+                    if (ramp_start_c == RAMP_ENDS[0])
+                        ramp_from(RAMP_ENDS[0], RAMP_ENDS[1], range_hits, ramp_steps[0]);
+                    else if (ramp_start_c == RAMP_ENDS[1])
+                        ramp_from(RAMP_ENDS[1], RAMP_ENDS[0], range_hits, ramp_steps[0]);
+                    else
+                        $fatal(1, "ramp: +ramp_start_c=%0.1f is not an end of the range", ramp_start_c);
+                    $display("ramp_flags = %0d", flagged);
+                    $display("ramp_band_steps = %0d", ramp_steps[0]);
+                end else begin
+                    foreach (RAMP_ENDS[k]) begin
+                        ramp_from(RAMP_ENDS[k], RAMP_ENDS[1 - k], range_hits, ramp_steps[k]);
+                    end
+                    $display("ramp_flags = %0d", flagged);
+                    $display("ramp_band_steps = %0d", ramp_steps[0]);
+                    $display("ramp_hot_band_steps = %0d", ramp_steps[1]);
                 end
-                $display("ramp_flags = %0d", flagged);
-                $display("ramp_band_steps = %0d", ramp_steps[0]);
-                $display("ramp_hot_band_steps = %0d", ramp_steps[1]);
                 $display("range_limit = %0d", range_hits);
                 $display("ramp_losses = %0d", ramp_losses);
             end

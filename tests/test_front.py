@@ -164,7 +164,22 @@ def test_reach_bisection(monkeypatch):
     monkeypatch.setattr(divider, "chain_runs", fake)
     reach = divider.chain_reach("", "", "", "", VDD)
     assert reach <= limit < reach * 1.015
-    assert len(calls) == divider.REACH_STEPS + 2
+    assert len(calls) == divider.REACH_STEPS
+
+
+@pytest.mark.parametrize("limit", [1.2e9, 1.02e9, 5.9e9, 2.4e9, 2.5e9])
+def test_reach_bisection_runs_an_end_only_when_left_open(monkeypatch, limit):
+    calls = []
+
+    def fake(folder, header, netlist, kit, vdd, freq):
+        calls.append(freq)
+        return freq <= limit
+
+    monkeypatch.setattr(divider, "chain_runs", fake)
+    reach = divider.chain_reach("", "", "", "", VDD)
+    assert reach <= limit < reach * 1.015
+    assert (divider.REACH_LOW in calls) == (limit < calls[0])
+    assert divider.REACH_HIGH not in calls
 
 
 def test_reach_is_zero_when_the_floor_fails(monkeypatch):

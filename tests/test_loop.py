@@ -345,3 +345,37 @@ def test_scaled_parameters_keep_the_lock_frequency(tmp_path):
     assert records[2] == ["icp", "27", "0.0001"]
     assert [float(x) for x in records[3][3:]] == pytest.approx([6e8, 8e8, 10.4e8])
     assert records[4] == ["band", "4", "27", "8e+08", "9e+08", "1e+09"]
+
+
+def locked_band_only(source, target, band):
+    """The case's parameter file with the locked band alone and no step profile,
+    as the loop bench writes it."""
+    with open(source) as handle:
+        kept = [line for line in handle
+                if not line.startswith("step_")
+                and not (line.startswith("band") and int(line.split()[1]) != band)]
+    with open(target, "w") as handle:
+        handle.writelines(kept)
+    return target
+
+
+def test_locked_band_alone_gives_the_same_step_run(tmp_path, model_folder):
+    case = settle_case()
+    full = os.path.join(CASES, "loop_tt.params")
+    alone = locked_band_only(full, str(tmp_path / "alone.params"), case["band"])
+    start = case["offsets"][0]
+    assert np.array_equal(loop.model_step(full, model_folder, "full", case["band"], case["vctrl"],
+                                          start, 50),
+                          loop.model_step(alone, model_folder, "alone", case["band"], case["vctrl"],
+                                          start, 50))
+
+
+def test_search_into_a_missing_band_stops_the_model(tmp_path, model_folder):
+    case = settle_case()
+    alone = locked_band_only(os.path.join(CASES, "loop_tt.params"), str(tmp_path / "alone.params"),
+                             case["band"])
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import sim
+
+    with pytest.raises(sim.SimError, match="no curve"):
+        sim.run_scenario(alone, "coldstart", {}, os.path.join(model_folder, "model"))

@@ -38,8 +38,9 @@ range_high row allows.
 The oscillator bench (bench/osc.py) reads every band at VL, VMID and VH, and
 every forced gate level of the band-step map, from a transient of its own that
 starts at the operating point of that level. A first run of band 7 at VH sets
-the length and time step of the others, so that each run holds about 12 cycles
-of start-up and 6 measured cycles, with at least 50 time steps a cycle. alpha
+the length and time step of the others, so that each run holds about 8 cycles
+of start-up and 6 measured cycles of that band (fewer for a band that runs
+below its nominal ratio), with at least 50 time steps a cycle. alpha
 is taken from a second run of each band at VH with 6 uA more in the tail
 reference, and the tail headroom is the stage tail's mean drain voltage less
 its mean saturation voltage over the measured cycles at VH. The gain at
@@ -51,8 +52,18 @@ three times as long. The largest difference was 0.234% at ss, -40 C and
 0.179% at ss, 125 C, against 0.5%, on the attempt-3 ring. On the present
 ring (second noise attempt, V-to-I compensated at the pass gate, faster
 band_fast) ``make osc-settle`` and the same bench at ss, -40 C gave 0.142%
-at both temperatures. The bench took 292 to 332 s of CPU a point
-on one core, and the settling check about 13 to 15 minutes a point.
+at both temperatures with 12 cycles of start-up. The bench took 292 to 332 s
+of CPU a point on one core, and the settling check about 13 to 15 minutes a
+point.
+
+The start-up was then cut from 12 to 8 cycles of the top band, to bring the
+sign-off run's time down (every ring run of the osc, model, loop and pump
+benches follows this plan). The settling check on the same ring, with
+``signoff sim signoff/stillock.toml oscsettle --corner ss --at temp=-40`` and
+``--at temp=125``, gave 0.160% at -40 C and 0.091% at 125 C against 0.5%
+(751 and 727 s of CPU). The largest single differences were band 6 at VL
+(799.77 against 798.88 MHz at -40 C) and one forced gate level of band 6
+(1063.28 against 1062.28 MHz).
 
 3. Attempts
 -----------
