@@ -42,7 +42,7 @@ DECK = """pump bench, lock at {point} ({vlock:.4f} V)
 .include {header}
 .include {netlist}
 .include {kitcells}
-* The charge per cycle moves by about 1 fC (20 ps of skew) with the time
+{includes}* The charge per cycle moves by about 1 fC (20 ps of skew) with the time
 * step at the default reltol, and settles at 1e-4.
 .options method=trap reltol=1e-4
 
@@ -65,8 +65,7 @@ cw_fb     fb      0 25f
 * Bias, PFD, pump and filter
 * ----------------------------------------------------------------------------
 xbias     vdd ibias_cp vdd vdd vdd vl vmid vh vdd 0 bias
-xpfd      ref fb vdd up upb dn dnb ref_fast fb_fast vdd 0 pfd
-xcp       up upb dn dnb vdd 0 vmid ibias_cp vcp_out vdd 0 cp
+{front}
 vsense    vcp_out vcp 0
 xlf       vcp vctrl 0 lf
 
@@ -76,10 +75,6 @@ cl_vctrl  vctrl   0 70f
 
 cw_ibias  ibias_cp 0 20f
 cw_vmid   vmid     0 15f
-cw_up     up       0 8f
-cw_upb    upb      0 8f
-cw_dn     dn       0 8f
-cw_dnb    dnb      0 8f
 cw_vcp    vcp      0 10f
 cw_rfast  ref_fast 0 10f
 cw_ffast  fb_fast  0 10f
@@ -95,6 +90,26 @@ wrdata {table} i(vsense) v(ref) v(fb) v(vctrl)
 .endc
 .end
 """
+
+
+# PFD and pump as two cells with the core's wire estimates between them, or
+# as the drawn pfdcp, whose extraction holds that wiring
+FRONT_SPLIT = """xpfd      ref fb vdd up upb dn dnb ref_fast fb_fast vdd 0 pfd
+xcp       up upb dn dnb vdd 0 vmid ibias_cp vcp_out vdd 0 cp
+cw_up     up       0 8f
+cw_upb    upb      0 8f
+cw_dn     dn       0 8f
+cw_dnb    dnb      0 8f"""
+FRONT_JOINED = "xpfdcp    ref fb vdd vdd 0 vmid ibias_cp vcp_out ref_fast fb_fast vdd 0 pfdcp"
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def missing_blocks(netlist, names):
+    """ip/ files of the blocks that the cells netlist does not define, to include."""
+    with open(netlist) as handle:
+        text = handle.read().lower()
+    return [os.path.join(ROOT, "ip", f"{name}.spice") for name in names
+            if f".subckt {name} " not in text]
 
 
 def fail(message):
@@ -121,6 +136,8 @@ def simulate(name, point, vlock, offsets, context):
         handle.write(DECK.format(
             point=point, vlock=vlock, vdd=context["vdd"], header=context["header"],
             netlist=context["netlist"], kitcells=context["kitcells"],
+            includes="".join(f".include {path}\n" for path in context.get("includes", [])),
+            front=context.get("front", FRONT_SPLIT),
             ref_delay=FIRST_EDGE, ref_buffer=REF_BUFFER, ref_wire=REF_WIRE_F,
             fb_pwl=fb_pwl(offsets, context["vdd"]),
             stop=FIRST_EDGE + (cycles - 0.5) * PERIOD + 2e-9, table=table))
@@ -283,6 +300,15 @@ def main():
                    folder=os.path.abspath(folder), vdd=vdd,
                    kitcells=kitcells.extract([REF_BUFFER],
                                              os.path.join(os.path.abspath(folder), "kitcells.spice")))
+
+    # The drawn block alone, with the filter as its load: phase offsets only
+    if "--offset" in sys.argv[1:]:
+        context["front"] = FRONT_JOINED
+        context["includes"] = missing_blocks(context["netlist"], ("pfdcp", "bias", "lf"))
+        for point, fraction in LOCK_POINTS:
+            zero_skew, _ = lock_point(point, fraction, context, nominal=False)
+            print(f"phase_offset_ps = {zero_skew * 1e12:.2f}")
+        return 0
 
     # A mismatch sample judges the phase offset alone, and the oscillator
     # search costs minutes a run, so the gain and the spur are left to the

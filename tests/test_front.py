@@ -15,6 +15,7 @@ import cp_track      # noqa: E402
 import divider       # noqa: E402
 import pfd_check     # noqa: E402
 import points        # noqa: E402
+import pump          # noqa: E402
 import vwin_points   # noqa: E402
 
 VDD = 1.8
@@ -190,3 +191,19 @@ def test_reach_is_zero_when_the_floor_fails(monkeypatch):
 def test_reach_stops_at_the_top(monkeypatch):
     monkeypatch.setattr(divider, "chain_runs", lambda *arguments: True)
     assert divider.chain_reach("", "", "", "", VDD) == divider.REACH_HIGH
+
+
+# ----------------------------------------------------------------------------
+# pump bench on the drawn block
+# ----------------------------------------------------------------------------
+def test_blocks_missing_from_the_cells_are_included(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* extracted\n.SUBCKT pfdcp ref fb pfd_en\n.ends\n.subckt lfx a b\n.ends\n")
+    paths = pump.missing_blocks(str(cells), ("pfdcp", "bias", "lf"))
+    assert [os.path.basename(path) for path in paths] == ["bias.spice", "lf.spice"]
+    assert all(os.path.isfile(path) for path in paths)
+
+
+def test_joined_front_drops_the_wire_estimates_that_extraction_holds():
+    assert "pfdcp" in pump.FRONT_JOINED and "cw_up" not in pump.FRONT_JOINED
+    assert all(f"cw_{net} " in pump.FRONT_SPLIT for net in ("up", "upb", "dn", "dnb"))

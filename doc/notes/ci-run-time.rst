@@ -1,0 +1,80 @@
+Sign-off run over its time
+==========================
+
+1. Failure
+----------
+
+``.ci/run`` took 54 minutes (3265 s) in a fresh clone on 8 cores, against
+45 at most: the spec check 2242 s, the faults check 939 s (the filter
+fault's three model bench runs), the rest 84 s. The spec check keeps every
+core busy, so its length is the CPU time of all its benches over 8.
+
+2. Cause
+--------
+
+Ring transients are most of that CPU time. Every bench that needs the
+oscillator measures it again (benches share no results): the osc bench at
+nine points, the model bench at three temperatures a corner, the loop and
+pump benches for their lock points, and the model bench three times more in
+the faults check. Bench CPU at tt in runs on this machine (``signoff sim``,
+several benches side by side): osc 438 s a point, model 1643 s, loop 1117 s,
+pump 331 s, divider 151 s a point. Four things cost more than they gave:
+
+- Every ring run started up over 12 cycles of the top band, where the
+  settling check showed 0.142% against the 0.5% allowed.
+- The loop bench measured every band at its temperature, with the step
+  profiles, only to find the lock point: about 40 ring runs. The lock
+  searches of the loop and pump benches ran without a ceiling, at a time step
+  set for 2.8 GHz and 20 ns of each band's nominal cycles, three times the
+  cost of a planned run. The pump bench ran them in one session.
+- The divider's reach bisection ran both ends of its range (1 and 6 GHz)
+  first, nine runs a point where seven decide it.
+- The model bench ran its scenarios one after another and held the jitter
+  budget until the ring step fit was done, so that at a corner alone it left
+  cores idle for minutes (367 s of wall time at ff), which the faults check
+  pays three times.
+
+3. Fix
+------
+
+- Start-up of 8 top-band cycles. The settling check on the present ring
+  gave 0.160% at ss, -40 C and 0.091% at ss, 125 C (doc/notes/vco-envelope.rst,
+  section 2). One ss, -40 C session of 20 band runs took 105 s against 146 s.
+- The loop bench measures the probe band and the three bands around the
+  carrier on the band-run plan (a first run of the top band sets its
+  ceiling), beside the block runs, and its model file holds those bands and
+  no step profile: the model's oscillator stops with an error if a run uses
+  a band or a band step that its file lacks (tests/test_loop.py shows that a
+  file with the locked band alone gives the same step run and that a cold
+  start on it stops). The oscillator fit around the lock point uses the same
+  plan. At tt its gain was 380.2 MHz/V against 389.8 with the old plan and
+  381.2 with runs twice as long at half the step, so the planned runs read
+  the gain closer, and model_error_pct fell from 5.76 to 4.73% in the
+  ten-cycle comparison.
+- The pump bench's lock search and gain runs follow the same plan in two
+  sessions: 171 s of CPU at tt against 331 s, with the same phase offsets.
+  Its gain at VMID read 404.8 against 391.0 MHz/V (the 20 mV steps make the
+  gain sensitive to reading noise of 0.05%); the gain feeds only the spur
+  estimate, which moved by 0.3 dB.
+- The reach bisection runs the bottom of its range only when its first
+  midpoint fails and the top only when every midpoint divides: seven runs a
+  point, with the same figure (2.541 at tt, 27 C as in the sign-off run).
+- The model bench writes its parameter file as soon as the three
+  temperatures are measured and runs the relock, cold start and two
+  temperature ramps side by side (the hot ramp in its own process, with the
+  same figures), uses 8 and 3 band-run sessions at its own and the other
+  temperatures, and starts the jitter budget's ring and noise runs before
+  the ring step fit, whose fast part and lag the loop shaping takes at the
+  end. At ff alone it took 321 s against 367 s of wall time. A model run's
+  CPU time is now that of its own process: the 200 s printed for the ramp at
+  tt before held the budget's ngspice runs that ended at the same time; the
+  ramp itself took 53 s.
+- alpha is read at bands 0, 4 and 7 (it falls with the band, 0.649 to 0.567
+  at tt, 27 C over all eight in the sign-off run, 0.649 to 0.563 over the
+  three), with 20 uA more in the tail reference instead of 6 uA, so that
+  reading noise moves it less (band 0 at ss, -40 C read 0.566 and 0.612 in two
+  runs with 6 uA). The top-band probe runs once as long as a planned run
+  instead of twice.
+
+The sign-off run's time after the fix is recorded in the datasheet
+(section on the benches), from the run that made it.
