@@ -2,6 +2,7 @@
 # Makefile    build, test and sign-off targets
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS   := pfd cp lf vco div2 bias vwin outbuf
@@ -10,7 +11,7 @@ CORNER  ?= tt
 
 export PDK_ROOT
 
-.PHONY: all netlists test check signoff sim loop-full osc-settle osc-spread ring-step front-points crossings plots clean
+.PHONY: all netlists layout layout-plot test check signoff sim loop-full osc-settle osc-spread ring-step front-points crossings plots clean
 
 all: netlists
 
@@ -26,19 +27,41 @@ build/netlists.ok: $(addprefix ip/,$(addsuffix .spice,$(CELLS))) ip/stillock_cor
 	@touch $@
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+layout: build/gds/pfdcp.gds
+
+build/gds/pfdcp.gds: layout/pfdcp.py ip/pfd.spice ip/cp.spice
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/pfdcp.py $@
+
+# Datasheet picture of the drawn block
+layout-plot: build/gds/pfdcp.gds
+	$(KLAYOUT_PYTHON) layout/plot.py $< doc/layout_pfdcp.png
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# The configurations run side by side, each into its own log, printed in turn
+signoff: layout
 	@echo "signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'
+	@mkdir -p build/ci
 	@for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.rc ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config"; cat build/ci/$$name.log; \
+	    [ "$$(cat build/ci/$$name.rc)" = 0 ] || status=1; \
+	done; exit $$status
 
-check: test signoff
+# Tests beside the sign-off runs, which print their logs once all have ended
+check:
+	@$(MAKE) --no-print-directory -j2 test signoff
 
 # One bench at one corner while designing
 sim:
