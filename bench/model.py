@@ -665,7 +665,7 @@ def jitter(header, netlist, workdir, vdd, temp, figures, curves, response):
     try:
         # The ring and noise runs go beside the ring step fit, whose fast
         # part and lag the loop shaping takes at the end
-        result = estimate(header, netlist, folder, loop, tuning=response.result)
+        result = estimate(header, netlist, folder, loop, tuning_fit=response.result)
     except RuntimeError as error:
         raise BenchError(f"jitter budget: {error}") from None
     total = result.get("rj_ps") if isinstance(result, dict) else None

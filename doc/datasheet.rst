@@ -321,7 +321,79 @@ Model error, settling run       2.40%            1.87%            2.04%
 Model error, ten-cycle run      5.76%            4.10%            4.58%
 =============================== ================ ================ ================
 
-7. Verification
+7. Layout
+=========
+
+The PFD and the pump are drawn as one block, pfdcp (ip/pfdcp.spice), because
+the pump's steering switches and the PFD drivers that switch them set the
+static phase error together. The layout is written by layout/pfdcp.py, a
+klayout.db script run by ``make layout``, which writes build/gds/pfdcp.gds.
+Devices are placed in explicit rows, and each terminal rises in metal 1 to
+its net's metal-2 track in the channel above its row, with one metal-3
+column for a net that spans rows. The picture below is made by
+``make layout-plot`` (layout/plot.py) from that GDS.
+
+.. image:: layout_pfdcp.png
+   :width: 60%
+
+The rows are the PFD's flops and drivers at the top, the pump's switch
+drivers, steering switches and mirrors below, the dummy branch's tracking
+buffer at the bottom and its 1 pF capacitor at the left. The PFD's ref and
+fb halves are mirror images about the block's axis. The source mirror
+(xpin, xpref, xpsrc) and the sink mirror (xnref, xnsnk) are common-centroid
+rows of one-finger units at least 7 um wide, so that every unit uses the
+schematic device's model bin (doc/notes/pfdcp-mirror-bins.rst), with a dummy
+unit at each end. Each steering switch sits beside its dummy twin, between
+its mirror and its gate drivers. The filter nets, the mirror outputs and
+the bias nets keep an empty track and 2 um from the clock and switch-gate
+nets.
+
+The block's figures are given in the table below. They come from one
+``signoff run signoff/pfdcp.toml``, whose DRC (the kit's KLayout deck and
+Magic's rules), LVS (Magic and netgen) and capacitance extraction passed.
+
+=================================== =====================================
+Figure                              Value
+=================================== =====================================
+Size                                134.2 x 153.8 um (20639 um2)
+Wiring capacitance, vcp             52.0 fF
+Wiring capacitance, nsrc / nsnk     29.3 / 16.9 fF
+Wiring capacitance, up / dn         20.9 / 19.9 fF
+Wiring capacitance, upb / dnb       23.1 / 22.5 fF
+Phase offset, schematic             6.8 to 50.5 ps over tt, ss and ff
+Phase offset, extracted             -31.0 to +47.0 ps over tt, ss and ff
+=================================== =====================================
+
+The phase offset is the offset bench's zero-charge skew at VL, VMID and VH
+(the pump bench's method, with the loop filter as load), against
+-150 to +150 ps. The schematic figures come from
+``signoff sim signoff/pfdcp.toml offset --schematic``. The first layout gave
+122.6 to 273.4 ps after extraction, because slow switch-gate edges left
+both switches of a pair partly off while the current was steered, and the
+mirror output node then took its charge from the filter. Moving each switch
+pair between its mirror and its drivers halved the gate nets' wiring
+(doc/notes/pfdcp-extracted-offset.rst). The PFD's reset path still carries
+enough wiring to stretch the up and dn overlap to about 1 ns at tt.
+
+The ports are labelled on metal 2 at the positions below, in um from the
+block's lower left corner.
+
+========= ================ ========= ================
+Port      Position         Port      Position
+========= ================ ========= ================
+ref       74.0, 140.0      vmid      72.0, 106.0
+fb        87.0, 140.0      ibias     43.0, 92.0
+pfd_en    84.0, 142.0      vcp       17.0, 30.0
+pump_en   75.0, 104.0      ref_fast  32.0, 140.0
+preset    70.0, 105.0      fb_fast   129.0, 140.0
+vdd       43.0, 91.0       vss       39.0, 29.0
+========= ================ ========= ================
+
+The models configuration still simulates pfd and cp from their schematics
+with estimated wire loads, so the loop's static phase error in section 6.3
+is a schematic figure (signoff/pending).
+
+8. Verification
 ===============
 
 Every row of the specification is run by ``signoff run`` in CI, on the

@@ -700,15 +700,15 @@ def ring_runs(header, netlist, workdir, loop, vdd, charge, tag):
     }
 
 
-def estimate(header, netlist, workdir, loop, tuning=None):
+def estimate(header, netlist, workdir, loop, tuning_fit=None):
     """Random jitter of the 200 MHz clock by source.
 
     loop holds icp (A), r1, r3 (ohm), c1, c2, c3 (F), kvco (Hz/V at the
     carrier), n, f_ref (Hz), temp (C), band (code) and vctrl (V), and
     optionally overlap (s), fast and lag (the V-to-I's fast part and lag).
-    tuning, when given, is called before the loop shaping and returns fast
-    and lag, so that the ring and noise runs need not wait for the ring step
-    fit. Returns the sources and total in ps rms, the offsets and each
+    tuning_fit, when given, is called before the loop shaping and returns
+    fast and lag, so that the ring and noise runs need not wait for the ring
+    step fit. Returns the sources and total in ps rms, the offsets and each
     source's phase noise at the 200 MHz output (dBc/Hz), with the
     oscillator's own figures under "oscillator".
     """
@@ -787,8 +787,8 @@ def estimate(header, netlist, workdir, loop, tuning=None):
     devices = [(name, float(100 * value / free_running[at])) for name, value in ranked]
 
     # Loop shaping, all at the carrier
-    if tuning is not None:
-        response = tuning()
+    if tuning_fit is not None:
+        response = tuning_fit()
         loop.update(fast=response["fast"], lag=response["lag"])
     model = _loop(loop)
     error = np.abs(equations.error_transfer(offsets, model)) ** 2

@@ -243,13 +243,13 @@ class FakeBudget:
     def __init__(self, result):
         self.result, self.loop = result, None
 
-    def estimate(self, header, netlist, workdir, loop, tuning=None):
+    def estimate(self, header, netlist, workdir, loop, tuning_fit=None):
         """Takes the tuning at the end, as the real budget's loop shaping does."""
         self.loop = dict(loop)
         if isinstance(self.result, Exception):
             raise self.result
-        if tuning is not None:
-            response = tuning()
+        if tuning_fit is not None:
+            response = tuning_fit()
             self.loop.update(fast=response["fast"], lag=response["lag"])
         return self.result
 

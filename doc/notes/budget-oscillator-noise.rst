@@ -768,3 +768,283 @@ before the row can be called closed.
 
 All figures in sections 6 and 7 are from the schematic netlists, in runs
 made on copies of the leaf netlists in a scratch folder.
+
+9. Fourth attempt
+-----------------
+
+9.1 Change
+~~~~~~~~~~
+
+The fourth attempt is change D of section 7 on the present netlist (Dm),
+with each unit switch drawn as one device of four fingers (nf=4) at four
+times the second attempt's width, in place of four devices in parallel. The
+fingers keep the second attempt's width, and the oscillator keeps the 240
+devices of the present netlist. The drain takes the two inner diffusion
+strips and the source the two outer strips and the middle one, each 0.29 um
+long, so that ad = 0.58 wf, as = 0.87 wf, pd = 4 wf + 1.16 and
+ps = 6 wf + 1.74 (wf the finger width in um). The model takes the gate edge
+of every finger off pd and ps. The drain junction on the unit's node is half
+that of four separate devices.
+
+Under ngbehavior=hsa, which the sign-off command, the benches and the budget
+set, ngspice picks the kit's model bin of a fingered device by its finger
+width. Without that setting it picks the bin by the total width.
+
+9.2 Noise with the switches on
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drain noise of the unit switches was read in .noise at ff, -40 C with
+every unit on (band 0), the ring nodes held at the bias points of a D5
+snapshot. The table below gives the result for each form of the switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Setting
+     - Model bin of XMb31p
+     - Drain noise of the seven p-side switches
+   * - One finger of the full width (as in D5)
+     - ngbehavior=hsa
+     - W 7 to 1010 um
+     - NaN at every point
+   * - Four fingers
+     - ngbehavior=hsa
+     - that of its 4.58 um fingers
+     - finite at every point
+   * - Four fingers
+     - none
+     - W 7 to 1010 um
+     - NaN at every point
+
+The budget at ff, -40 C locked in band 2, with units 3 to 7 on, and all 62
+noise files of that run (``F_ff_-40C``) hold finite values only.
+
+9.3 Cost of a ring transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One band transient of the oscillator bench's plan (vctrl at VMID, the
+ceiling of the present netlist's probe, 1617.9 MHz) was run at tt, 27 C with
+the present netlist, the fourth attempt and Dm, one run at a time. The next
+table gives the CPU time of each ngspice run and its time points. The present
+netlist and the fourth attempt were run three times each, Dm once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Time points (all three)
+     - Present netlist
+     - Fourth attempt
+     - Dm, split switches
+   * - 0
+     - 741
+     - 6.13, 6.50, 6.11 s
+     - 7.30, 8.06, 6.93 s
+     - 12.46 s
+   * - 4
+     - 741
+     - 5.74, 6.73, 6.89 s
+     - 6.40, 7.21, 6.06 s
+     - 10.92 s
+   * - 7
+     - 740
+     - 5.52, 6.25, 7.01 s
+     - 7.26, 6.32, 6.96 s
+     - 11.47 s
+
+Over the three bands the fourth attempt takes 20.8 s against 19.0 s for the
+present netlist (means of three runs), about 10% more, which is near the
+spread between repeated runs. Dm took 34.9 s, twice the present netlist's
+17.4 s in the same series.
+
+9.4 Jitter
+~~~~~~~~~~
+
+The budget's development entry was run on a copy of the repository that
+held the fourth attempt, at each corner's sign-off temperature with its own
+lock search. Icp, the outside part of C3 and the V-to-I lag were those of
+the model bench on the present netlist (41.75 uA, 26.6 fF and 5.37 ns at tt,
+27 C, 32.97 uA, 27.1 fF and 8.49 ns at ss, 125 C, 52.90 uA, 25.3 fF and
+3.30 ns at ff, -40 C). The next table gives the sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt, 27 C
+     - ss, 125 C
+     - ff, -40 C
+   * - oscillator_ring
+     - 6.52 ps
+     - 6.21 ps
+     - 6.37 ps
+   * - oscillator_tuning
+     - 5.38 ps
+     - 6.57 ps
+     - 4.59 ps
+   * - filter_r1, filter_r3
+     - 1.08, 1.17 ps
+     - 1.42, 1.55 ps
+     - 0.87, 0.95 ps
+   * - pump
+     - 1.09 ps
+     - 1.22 ps
+     - 0.97 ps
+   * - reference, dividers_pfd_buffer
+     - 0.25, 1.50 ps
+     - 0.24, 1.50 ps
+     - 0.27, 1.50 ps
+   * - rj_ps
+     - 8.80 ps
+     - 9.49 ps
+     - 8.16 ps
+   * - L(1 MHz) free-running at 800 MHz
+     - -92.3 dBc/Hz
+     - -92.2 dBc/Hz
+     - -92.1 dBc/Hz
+   * - Lock point (band, vctrl)
+     - 4, 0.945 V
+     - 6, 0.930 V
+     - 2, 0.776 V
+   * - Kvco at 800 MHz
+     - 389.3 MHz/V
+     - 397.3 MHz/V
+     - 416.9 MHz/V
+
+The runs are ``F_tt_27C``, ``F_ss_125C`` and ``F_ff_-40C``. The stage tails
+give 40 to 44% of the free-running noise at 1 MHz, as with D. At ss, 125 C
+the lock point is band 6 near VMID, where Dm locked in band 7 at 0.713 V, so
+Kvco there is 397 MHz/V against 480.
+
+In the revision that was copied, the estimate function of model/budget.py
+stops in every call with "'dict' object is not callable", because the tuning
+run's data is read into the name of its tuning argument. The runs above and
+the model bench runs below were made with the local name of that data
+changed in the copy, which leaves the computation as it was.
+
+9.5 Oscillator and model rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The osc bench and the model bench were run with ``signoff sim`` on the copy.
+Their figures are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Point
+     - Fourth attempt
+     - D (section 7.3)
+   * - range_low (fmin_mhz)
+     - ss, -40 C
+     - 256.3 MHz
+     - 256.2 MHz
+   * - range_high (fmax_mhz)
+     - ss, -40 C
+     - 1181.5 MHz
+     - 1139.6 MHz
+   * - band_overlap (overlap_pct)
+     - ss, -40 C
+     - 22.5%
+     - 26.5%
+   * - band_step_time (band_step_us)
+     - ss, -40 C
+     - 46.18 us
+     - 46.54 us
+   * - Tail headroom, least half-range a
+     - ss, -40 C
+     - 0.173 V, 0.0963
+     - 0.173 V, 0.0970
+   * - range_low (fmin_mhz)
+     - ff, -40 C
+     - 545.6 MHz
+     - 545.7 MHz
+   * - range_high (fmax_mhz)
+     - ff, -40 C
+     - 2067.6 MHz
+     - 2003.5 MHz
+   * - band_overlap (overlap_pct)
+     - ff, -40 C
+     - 40.2%
+     - 42.3%
+   * - band_step_time (band_step_us)
+     - ff, -40 C
+     - 15.55 us
+     - 16.29 us
+   * - Tail headroom, least half-range a
+     - ff, -40 C
+     - 0.471 V, 0.1085
+     - 0.474 V, 0.1098
+
+The top of the range is higher than with D because the open units carry half
+the drain junction. The model bench was run at all three corners. Its
+figures are given below next to those of the sign-off run on the present
+netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Bandwidth, fourth attempt
+     - 1.616 to 2.905 MHz
+     - 1.380 to 3.045 MHz
+     - 1.731 to 2.765 MHz
+   * - Bandwidth, sign-off run
+     - 1.62 to 2.91 MHz
+     - 1.31 to 2.99 MHz
+     - 1.73 to 2.76 MHz
+   * - Phase margin, fourth attempt
+     - 57.88 to 61.29 deg
+     - 58.65 to 63.05 deg
+     - 56.68 to 59.35 deg
+   * - Phase margin, sign-off run
+     - 58.2 to 61.7 deg
+     - 59.3 to 63.4 deg
+     - 56.9 to 60.2 deg
+   * - rj_ps, fourth attempt
+     - 8.948 ps
+     - 9.679 ps
+     - 8.347 ps
+   * - rj_ps, sign-off run
+     - 16.8 ps
+     - 17.6 ps
+     - 15.0 ps
+   * - V-to-I lag at -40, 27 and 125 C, fourth attempt
+     - 4.90, 6.07, 11.17 ns
+     - 4.48, 7.29, 9.59 ns
+     - 4.61, 5.71, 8.49 ns
+   * - V-to-I lag, sign-off run
+     - 4.1, 5.4, 10.5 ns
+     - 3.7, 6.3, 8.5 ns
+     - 3.3, 5.4, 8.0 ns
+   * - Budget lock point (band, vctrl), Kvco
+     - 4, 0.947 V, 386.0 MHz/V
+     - 6, 0.932 V, 401.0 MHz/V
+     - 2, 0.780 V, 415.3 MHz/V
+   * - Band steps over the ramp
+     - 0
+     - 2
+     - 0
+
+The jitter row is met at the three corners, and the 7 ps stretch at none.
+At ss the bandwidth leaves the window at both ends, 1.380 MHz at band 5,
+VH, -40 C and 3.045 MHz at band 6, VL, 125 C (Kvco 546.0 MHz/V, loop gain
+1.382). The sign-off run already fell below it at 1.31 MHz. The larger pass
+device adds 0.4 to 0.8 ns of lag at most points, and the phase margin falls
+by up to 0.9 degrees. The runs are ``model_tt``, ``model_ss`` and
+``model_ff``.
+
+9.6 Status
+~~~~~~~~~~
+
+The four-finger switches remove the NaN of D5 under ngbehavior=hsa, and a
+ring transient costs about what it costs with the present netlist. The
+estimate is 8.3 to 9.7 ps at the three corners in the model bench. The loop
+bench, the oscillator bench at the other seven points, its settling check,
+the power row and a wake from standby were not run with the fourth attempt.
+All figures of this section are from the schematic netlists, estimates where
+they concern jitter.

@@ -26,6 +26,7 @@ The blocks are listed in the table below, each in its own file.
 |---|---|---|
 | pfd | ip/pfd.spice | tri-state PFD with reset delay, matched input buffers and delayed loss-of-lock flags |
 | cp | ip/cp.spice | differential pump, 40.2 uA, with complementary dummy branch and tracking buffer |
+| pfdcp | ip/pfdcp.spice, layout/pfdcp.py | pfd and cp as one drawn block, 134 x 154 um, signed off alone by signoff/pfdcp.toml |
 | lf | ip/lf.spice | third-order passive filter of kit MIM capacitors and high_po resistors |
 | vco | ip/vco.spice | three-stage differential ring with cross-coupled loads, resistor-set V-to-I and 7 slewed band units |
 | div2 | ip/div2.spice | TSPC divide-by-2 with reset, five in a chain |
@@ -79,7 +80,7 @@ The plots below were made from that run: the band curves at tt for -40, 27 and 1
 
 ## 3. Use
 
-The project needs the tools of its machine: ngspice, the SKY130A kit under $PDK_ROOT, Verilator and Icarus Verilog, Python 3 with numpy, matplotlib and pytest, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failed item stands on the pending list, signoff/pending, which CI prints.
+The project needs the tools of its machine: ngspice, the SKY130A kit under $PDK_ROOT, Verilator and Icarus Verilog, Python 3 with numpy, matplotlib and pytest, a Python with KLayout's module ($PYTHON_EXE) for the layout, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failed item stands on the pending list, signoff/pending, which CI prints.
 
 Set up and build:
 
@@ -88,7 +89,9 @@ python3 -m pip install -r requirements.txt
 make
 ```
 
-Test (unit tests, then `signoff run` on each configuration in signoff/):
+Draw the PFD and pump block (build/gds/pfdcp.gds, never committed): `make layout`.
+
+Test (unit tests beside `signoff run` on each configuration in signoff/, stillock.toml for the PLL and pfdcp.toml for the drawn block):
 
 ```
 make check
