@@ -235,24 +235,27 @@ window.
 Point       fmin   fmax    Overlap Least  Gain at 800 MHz      Step   Fast
             (MHz)  (MHz)   (%)     a      VL/VMID/VH (MHz/V)   (us)   (us)
 =========== ====== ======= ======= ====== ==================== ====== ======
-tt, -40 C   370.7  1557.9  35.5    0.110  497 / 391 / 314      22.63  0.46
-tt, 27 C    348.2  1406.4  42.4    0.120  510 / 402 / 324      23.27  0.66
-tt, 125 C   342.2  1292.2  46.6    0.122  502 / 403 / 331      30.07  0.63
-ss, -40 C   254.7  1182.5  25.2    0.100  518 / 381 / 283      40.98  0.77
-ss, 27 C    239.9  1079.4  35.5    0.117  521 / 405 / 320      41.37  0.82
-ss, 125 C   236.7  995.1   43.6    0.127  543 / 429 / 347      40.57  0.82
-ff, -40 C   560.8  2066.8  43.5    0.112  472 / 375 / 306      14.04  0.42
-ff, 27 C    526.9  1875.2  47.8    0.117  477 / 382 / 312      16.64  0.42
-ff, 125 C   515.1  1720.7  49.4    0.117  452 / 368 / 307      20.94  0.64
+tt, -40 C   370.5  1558.5  35.3    0.110  488 / 390 / 318      22.50  0.47
+tt, 27 C    348.4  1406.3  42.3    0.119  507 / 404 / 330      23.35  0.66
+tt, 125 C   342.3  1292.0  46.7    0.122  500 / 402 / 331      29.96  0.63
+ss, -40 C   255.1  1182.6  24.8    0.099  507 / 381 / 289      41.55  0.78
+ss, 27 C    239.9  1079.4  35.5    0.117  520 / 404 / 321      41.22  0.84
+ss, 125 C   236.8  995.2   43.8    0.126  548 / 430 / 346      40.62  0.83
+ff, -40 C   560.9  2068.6  43.3    0.112  465 / 377 / 312      13.92  0.41
+ff, 27 C    526.5  1876.0  48.2    0.116  475 / 384 / 320      16.77  0.42
+ff, 125 C   515.0  1721.1  49.6    0.114  455 / 370 / 307      20.99  0.64
 =========== ====== ======= ======= ====== ==================== ====== ======
 
 Step is the shortest tracking step (10 to 90% of the frequency change) and
 Fast the band_fast step, both from the quasi-static map of the osc bench.
 The map reads a half-on unit switch as a ring faster than the next band
 (doc/notes/vco-step-overshoot.rst), and the full transient of one step that
-would check it has not been run. The half-range a falls to 0.0995 at
-ss, -40 C, just under the plan's 0.10, and the ring's alpha spans about 0.44
-to 0.70 against the plan's 0.5 to 0.65 (doc/notes/vco-alpha.rst). The gain
+would check it has not been run. The half-range a falls to 0.0994 at
+ss, -40 C, just under the plan's 0.10. The ring's alpha, read at bands 0, 4
+and 7 with 20 uA more in the tail reference, spans 0.52 to 0.65 at every
+point but ss, -40 C, where it falls to 0.49 in band 4 and 0.40 in band 7,
+with the tails 0.16 to 0.19 V above saturation, against the plan's 0.5 to
+0.65 (doc/notes/vco-alpha.rst). The gain
 at 800 MHz spans about 1.9 to 1 over the nine points, wider than the 1.71 to
 1 that the plan's filter allows. The ring also follows vctrl with a lag of
 3 to 11 ns through its V-to-I, which the loop equations hold. The filter is
@@ -281,8 +284,9 @@ Flag delay T                           4.60 to 7.30 ns             bench/pfd_che
 UP and DN overlap in lock              170 to 286 ps               bench/pfd_check.py --points
 Comparator hysteresis                  8.1 to 19.5 mV              bench/vwin_points.py
 Dummy node error, 0.25 to 0.75 vdd     -7.5 to +7.7 mV             bench/cp_track.py
-Dummy node error, 20 samples at ss     3.1 to 6.6 mV, VL to VH     pump bench, mismatch samples
-Divider chain highest clock            2.52 to 4.60 GHz            divider bench, nine points
+Dummy node error, 20 samples at ss     at most 2.9 to 6.2 mV a     pump bench, sign-off run
+                                       sample at VL, VMID and VH
+Divider chain highest clock            2.52 to 4.60 GHz            divider bench, sign-off run
 Divider reach over the top band        2.13 to 2.89                divider bench, sign-off run
 Filter-node leakage, pump off, 125 C   -3 to -6 pA at ff           model bench, sign-off run
 Converter clock duty cycle             49.90 to 50.33%             divider bench, sign-off run
@@ -292,9 +296,9 @@ Supply power in lock                   5.04 mW at tt               loop bench, s
 The overlap falls to 170 to 183 ps at ff, under the 200 ps end of the
 plan's window. A skew sweep at ff, -40 C showed no dead zone, with the net
 pump pulse following the pin skew at unit slope
-(doc/notes/pfd-reset-pulse.rst). In one of the 20 mismatch samples at ss
-the dummy node error reaches -10.0 mV at 0.75 vdd, outside the drift
-window and on the 10 mV limit.
+(doc/notes/pfd-reset-pulse.rst). Over 0.25 to 0.75 vdd the dummy node error of
+the 20 mismatch samples at ss spans -9.3 to +5.7 mV, the largest outside
+the drift window.
 
 6.3 Loop
 --------
@@ -309,16 +313,16 @@ noise.
 =============================== ================ ================ ================
 Figure                          tt               ss               ff
 =============================== ================ ================ ================
-Bandwidth (MHz)                 1.62 to 2.91     1.31 to 2.99     1.73 to 2.76
-Phase margin (deg)              58.2 to 61.7     59.3 to 63.4     56.9 to 60.2
-V-to-I lag, -40/27/125 C (ns)   4.1 / 5.4 / 10.5 3.7 / 6.3 / 8.5  3.3 / 5.4 / 8.0
-Random jitter, 10 kHz to 25 MHz 16.8 ps          17.6 ps          15.0 ps
+Bandwidth (MHz)                 1.62 to 2.90     1.32 to 3.03     1.73 to 2.75
+Phase margin (deg)              58.2 to 61.7     59.2 to 63.4     56.8 to 60.2
+V-to-I lag, -40/27/125 C (ns)   4.1 / 5.2 / 10.5 3.7 / 6.3 / 8.5  3.2 / 5.4 / 8.2
+Random jitter, 10 kHz to 25 MHz 16.7 ps          17.6 ps          15.0 ps
 Relock after 1 to 100 us        0.76 us          0.76 us          0.76 us
 Cold start, reset to lock       84.0 us          84.2 us          84.0 us
 Band steps over the ramp        0                1                1
-Settled offset, settling run    -3.7 ps          40.3 ps          10.5 ps
-Model error, settling run       2.40%            1.87%            2.04%
-Model error, ten-cycle run      5.76%            4.10%            4.58%
+Settled offset, settling run    -7.4 ps          40.3 ps          10.5 ps
+Model error, settling run       2.73%            1.86%            1.60%
+Model error, ten-cycle run      3.99%            4.14%            2.86%
 =============================== ================ ================ ================
 
 7. Layout
@@ -427,19 +431,21 @@ logic       bench/logic.py         self-checking bench of the controller
 reset       bench/reset.py         Icarus reset test of the controller
 =========== ====================== ===========================================
 
-The whole of ``.ci/run`` took 54 minutes (3265 s) in a fresh clone on 8
-cores at the final netlists, of which the spec check took 37 minutes
-(2242 s) and the faults check 16 minutes (939 s), most of it the filter
-fault's three model bench runs. The benches run
-their independent simulations side by side: the band runs of one point in
-several ngspice sessions, the model bench's three temperatures at once and
-the loop bench's settling and ten-cycle runs together. That cut the model
-bench from about 21 to 16 minutes of wall time a corner in the sign-off
-run and the loop bench from 23 to 11 minutes in a run at tt alone, while the ring step fits, the second temperature ramp
-and a longer settling run at ss were added. The spec check stayed at 37
-minutes against 36 before, because it is bound by the CPU time of the ring
-runs over all benches, so the 30 minutes aimed at need fewer or cheaper ring
-runs.
+The whole of ``.ci/run`` took 47 minutes (2832 s) in a fresh clone on 8
+cores, against the 45 allowed. The two configurations run side by side
+beside the unit tests: pfdcp.toml took about 6 minutes, and stillock.toml's
+spec check 32 minutes (1949 s) and its faults check 14 minutes (840 s). The
+spec check keeps every core busy, and ring transients are most of its CPU
+time, because every bench that needs the oscillator measures it again. The
+benches run their independent simulations side by side, every ring run
+starts up over 8 top-band cycles, and the lock searches of the loop and
+pump benches measure only the bands around the carrier
+(doc/notes/ci-run-time.rst). That cut the spec check from 37 and the faults
+check from 16 minutes. The loop benches are now the spec check's tail:
+they start after the osc benches and the pump's mismatch samples, and their
+settling and ten-cycle runs took 880 to 1040 s each in the sign-off run.
+The faults check is set by the filter fault's three model bench runs and
+the div2 fault's nine divider runs, about 14 minutes each.
 
 The loop bench uses the specification's two-run form at every corner,
 because the whole loop on transistors takes about an hour for 3 us
@@ -458,7 +464,7 @@ delay, the comparator hysteresis, the filter-node leakage at 125 C, every
 band at VL, VMID and VH and the band-step profiles at -40, 27 and 125 C.
 The temperature ramp runs twice at 20 C per ms, from a search at -40 C to
 125 C and back, which is the judged ramp, and from a search at 125 C to
--40 C and back, whose flags count as well. Both take 41 to 57 s of CPU a
+-40 C and back, whose flags count as well. They run side by side and take 25 to 29 s of CPU each a
 corner. Bandwidth and phase margin carry the V-to-I's lag, which the ring
 step bench (bench/ringstep.py) fits at the lock point of each temperature;
 the real-number oscillator follows vctrl at once. The jitter figure is an estimate from simulated sensitivities

@@ -221,8 +221,10 @@ The table below holds one row for each fault.
      - medium
      - The budget is worked at 42 uA with the overlap held to 300 ps and
        the dummy tracking to 10 mV.
-     - pump bench phase_offset_ps with mismatch samples at ss. The loop
-       bench after extraction is open until pfdcp is drawn.
+     - pump bench phase_offset_ps with mismatch samples at ss, and the
+       offset bench of signoff/pfdcp.toml on the extracted pfdcp at tt, ss
+       and ff (-31.0 to +47.0 ps). The pump and loop benches of the models
+       configuration on the extracted block are open (signoff/pending).
    * - DR-16
      - The model-agreement metric counted the pump's static offset as model
        error.

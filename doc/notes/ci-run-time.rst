@@ -76,5 +76,17 @@ pump 331 s, divider 151 s a point. Four things cost more than they gave:
   runs with 6 uA). The top-band probe runs once as long as a planned run
   instead of twice.
 
-The sign-off run's time after the fix is recorded in the datasheet
-(section on the benches), from the run that made it.
+4. Result
+---------
+
+``.ci/run`` on a fresh clone after the fix, with the drawn pfdcp's own
+configuration added beside stillock.toml, took 47 minutes (2832 s): the
+spec check 1949 s (from 2242 s), the faults check 840 s (from 939 s). It is
+still over the 45 minutes allowed. The loop benches set the end of the spec
+check: they start after the nine osc points and the pump's mismatch samples
+(about 590 s in), and their settling and ten-cycle runs took 880 to 1040 s
+each with every core busy. The faults check is set by two faults of about
+14 minutes each, the filter fault's three model bench runs (836 s) and the
+div2 fault's nine divider runs (807 s); the reach bisection now runs two
+transients where the first midpoint and the bottom both fail, against one
+before.
