@@ -8,10 +8,6 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS   := pfd cp lf vco div2 bias vwin outbuf
 BENCH   ?= loop
 CORNER  ?= tt
-# Bench slots of a sign-off run. The benches are CPU-bound and uneven, so
-# more slots than cores let the long loop benches and all three filter-fault
-# corners start early instead of waiting behind the short ones.
-SIGNOFF_JOBS ?= 12
 
 export PDK_ROOT
 
@@ -55,7 +51,7 @@ signoff: layout
 	@mkdir -p build/ci
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    ( signoff run -j $(SIGNOFF_JOBS) $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.rc ) & \
+	    ( signoff run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.rc ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

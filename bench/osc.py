@@ -29,8 +29,8 @@ TOP_MARGIN    = 1.15                  # measured top band to the ceiling of its 
 STEPS         = 52                    # time steps a cycle at the band's ceiling
 MIN_STEPS     = 50                    # least time steps a cycle, checked on the data
 DRIVE         = "1k"                  # source resistance of the band and enable pins
-INJECT        = 20e-6                 # extra tail reference current for alpha, 4%, so that
-                                      # 0.03% of reading noise moves alpha by under 0.01
+INJECT        = 20e-6                 # extra tail reference current for alpha, large enough
+                                      # that reading noise moves alpha little
 ALPHA_BANDS   = (0, 4, 7)             # alpha falls with the band, so the ends bound it
 CHECK_LENGTH  = 3                     # run length of the settling check
 TAIL          = "xvco.xmt1.msky130_fd_pr__nfet_01v8"

@@ -90,3 +90,11 @@ each with every core busy. The faults check is set by two faults of about
 div2 fault's nine divider runs (807 s); the reach bisection now runs two
 transients where the first midpoint and the bottom both fail, against one
 before.
+
+A second run of the same commit with twelve bench slots on the 8 cores
+(``signoff run -j 12``), so that the loop benches and the filter fault's
+three corners would start earlier, took 50 minutes (2983 s): the spec check
+about 2030 s and the faults check 875 s. Every bench ran longer side by side,
+and the loop benches started at 556 s against 588 s, so the slots were left
+at the default.
+
