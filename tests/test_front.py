@@ -154,8 +154,8 @@ def test_chain_judged_at_the_wrong_clock_fails():
     assert not divider.divides(t, waves, VDD, 2 * PERIOD, RELEASE)
 
 
-def test_reach_bisection(monkeypatch):
-    limit = 3.3e9
+def bisect_against(monkeypatch, limit):
+    """The reach search against a chain that divides up to limit, and its runs."""
     calls = []
 
     def fake(folder, header, netlist, kit, vdd, freq):
@@ -163,21 +163,18 @@ def test_reach_bisection(monkeypatch):
         return freq <= limit
 
     monkeypatch.setattr(divider, "chain_runs", fake)
-    reach = divider.chain_reach("", "", "", "", VDD)
-    assert reach <= limit < reach * 1.015
+    return divider.chain_reach("", "", "", "", VDD), calls
+
+
+def test_reach_bisection(monkeypatch):
+    reach, calls = bisect_against(monkeypatch, 3.3e9)
+    assert reach <= 3.3e9 < reach * 1.015
     assert len(calls) == divider.REACH_STEPS
 
 
 @pytest.mark.parametrize("limit", [1.2e9, 1.02e9, 5.9e9, 2.4e9, 2.5e9])
 def test_reach_bisection_runs_an_end_only_when_left_open(monkeypatch, limit):
-    calls = []
-
-    def fake(folder, header, netlist, kit, vdd, freq):
-        calls.append(freq)
-        return freq <= limit
-
-    monkeypatch.setattr(divider, "chain_runs", fake)
-    reach = divider.chain_reach("", "", "", "", VDD)
+    reach, calls = bisect_against(monkeypatch, limit)
     assert reach <= limit < reach * 1.015
     assert (divider.REACH_LOW in calls) == (limit < calls[0])
     assert divider.REACH_HIGH not in calls

@@ -65,7 +65,11 @@ pump 331 s, divider 151 s a point. Four things cost more than they gave:
   same figures), uses 8 and 3 band-run sessions at its own and the other
   temperatures, and starts the jitter budget's ring and noise runs before
   the ring step fit, whose fast part and lag the loop shaping takes at the
-  end. At ff alone it took 321 s against 367 s of wall time. A model run's
+  end. At ff alone it took 321 s against 367 s of wall time. The first
+  version of this stopped every estimate at the loop shaping, because the
+  budget read its tuning noise into the name of the new argument; a model
+  bench run at ss showed it before the sign-off run, and the argument is now
+  tuning_fit. A model run's
   CPU time is now that of its own process: the 200 s printed for the ramp at
   tt before held the budget's ngspice runs that ended at the same time; the
   ramp itself took 53 s.
