@@ -265,7 +265,7 @@ therefore C1 55 pF and C2 0.8 pF, and the pump current is 40.2 uA
 The oscillator's free-running phase noise at 800 MHz is -86.6 dBc/Hz at
 1 MHz offset at tt, 27 C (-88.7 from the ring's devices, -91.0 from the tail
 bias and V-to-I), an estimate from simulated sensitivities and device noise
-in a run of model/budget.py at the sign-off run's lock point, pump current
+in a run of model/budget.py at the previous sign-off run's lock point, pump current
 and lag (doc/notes/budget-oscillator-noise.rst). The ring's tails and input
 pairs set most of it.
 
@@ -352,9 +352,11 @@ its mirror and its gate drivers. The filter nets, the mirror outputs and
 the bias nets keep an empty track and 2 um from the clock and switch-gate
 nets.
 
-The block's figures are given in the table below. They come from one
-``signoff run signoff/pfdcp.toml``, whose DRC (the kit's KLayout deck and
-Magic's rules), LVS (Magic and netgen) and capacitance extraction passed.
+The block's figures are given in the table below. They come from
+``signoff run signoff/pfdcp.toml`` in the sign-off run, whose DRC (the kit's
+KLayout deck and Magic's rules), LVS (Magic and netgen) and capacitance
+extraction passed, and the wiring capacitances from the extracted netlist
+that ``signoff extract`` writes for the same GDS.
 
 =================================== =====================================
 Figure                              Value
