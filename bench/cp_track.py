@@ -15,8 +15,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import measure  # noqa: E402
-import points   # noqa: E402
+import measure   # noqa: E402
+import netlists  # noqa: E402
+import points    # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LOW, HIGH, STEPS = 0.25, 0.75, 50
@@ -29,17 +30,17 @@ vdd      vdd     0  {vdd}
 vvcp     vcp     0  {low:.5g}
 
 * ----------------------------------------------------------------------------
-* idle pump: both currents steered to the dummy node
+* idle pump: the PFD held in reset, both currents on the dummy node
 * ----------------------------------------------------------------------------
 xbias    vdd ibias_cp vdd vdd vdd vl vmid vh vdd 0  bias
-xcp      0 vdd 0 vdd vdd 0 vmid ibias_cp vcp vdd 0  cp
+xpfdcp   0 0 0 vdd 0 vmid ibias_cp vcp ref_fast fb_fast vdd 0  pfdcp
 
 .control
 set num_threads=1
 dc vvcp {low:.5g} {high:.5g} {step:.5g}
 set wr_singlescale
 set wr_vecnames
-wrdata {table} v(xcp.vdum)
+wrdata {table} v({dummy})
 quit
 .endc
 .end
@@ -53,8 +54,9 @@ def tracking(header, netlist, folder, vdd):
     table = os.path.join(folder, "track.txt")
     if os.path.exists(table):
         os.remove(table)
+    dummy = netlists.inner_net(netlist, "xpfdcp", "xcp", "vdum")
     with open(deck, "w") as handle:
-        handle.write(DECK.format(header=header, netlist=netlist, vdd=vdd, table=table,
+        handle.write(DECK.format(header=header, netlist=netlist, vdd=vdd, table=table, dummy=dummy,
                                  low=LOW * vdd, high=HIGH * vdd,
                                  step=(HIGH - LOW) * vdd / STEPS))
     result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
@@ -63,11 +65,11 @@ def tracking(header, netlist, folder, vdd):
         handle.write(log)
     if result.returncode != 0 or any(line.lower().startswith("error") for line in log.splitlines()):
         raise RuntimeError(f"ngspice failed on {deck}")
-    data = measure.read_table(table, ["v-sweep", "v(xcp.vdum)"])
+    data = measure.read_table(table, ["v-sweep", f"v({dummy})"])
     level = data["v-sweep"]
     if len(level) < STEPS or abs(level[0] - LOW * vdd) > 1e-6 or abs(level[-1] - HIGH * vdd) > 1e-6:
         raise ValueError(f"{table}: the sweep did not cover {LOW} to {HIGH} vdd")
-    return level, data["v(xcp.vdum)"] - level
+    return level, data[f"v({dummy})"] - level
 
 
 def at_levels(level, error, voltages):
@@ -84,7 +86,7 @@ def main():
     os.makedirs(folder, exist_ok=True)
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
-        for cell in ("cp", "bias"):
+        for cell in ("pfdcp", "pfd", "cp", "bias"):
             handle.write(f".include {ROOT}/ip/{cell}.spice\n")
 
     def one(point):

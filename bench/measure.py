@@ -117,6 +117,25 @@ def edge_offsets(ref_edges, fb_edges):
     return np.where(np.abs(early) < np.abs(late), early, late)
 
 
+def both_high_time(t, first, second, level, start, end):
+    """Time in start..end with first and second both above level, s.
+
+    Both waves must be low at the window's ends, so that every pulse is whole.
+    """
+    t, first = _vectors(t, first)
+    _, second = _vectors(t, second)
+    if not t[0] <= start < end <= t[-1]:
+        raise ValueError("window outside the waveform")
+    grid = np.unique(np.concatenate(([start, end], t[(t > start) & (t < end)])))
+    both = np.minimum(np.interp(grid, t, first), np.interp(grid, t, second))
+    if both[0] >= level or both[-1] >= level:
+        raise ValueError("a pulse is cut by the window")
+    rises = crossings(grid, both, level, +1)
+    falls = crossings(grid, both, level, -1)
+    if len(rises) != len(falls) or np.any(falls < rises):
+        raise ValueError("unpaired edges in the window")
+    return float(np.sum(falls - rises))
+
 # ----------------------------------------------------------------------------
 # oscillator bands
 # ----------------------------------------------------------------------------

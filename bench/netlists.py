@@ -12,6 +12,22 @@ CORE_PINS = ("ref band0 band1 band2 band_fast pump_en pfd_en preset vco_en div_r
              "clk_adc fb fb_half ref_fast fb_fast vctrl_hi vctrl_lo vdd 0")
 
 
+def inner_net(netlist, instance, *path):
+    """Probe name of a net inside an instance of pfdcp or another parent.
+
+    An extracted parent is flat, with x1/n written x1_n, while its schematic
+    keeps the hierarchy. A child instance is named x and its subcircuit's
+    name, so the cells file tells which of the two it holds.
+    """
+    with open(netlist) as handle:
+        text = handle.read().lower()
+    if not path:
+        raise ValueError("no net named")
+    parents = path[:-1]
+    hierarchical = all(f".subckt {parent[1:]} " in text for parent in parents)
+    return instance + "." + ("." if hierarchical else "_").join(path)
+
+
 def main(folder, cells):
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)

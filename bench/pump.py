@@ -65,7 +65,7 @@ cw_fb     fb      0 25f
 * Bias, PFD, pump and filter
 * ----------------------------------------------------------------------------
 xbias     vdd ibias_cp vdd vdd vdd vl vmid vh vdd 0 bias
-{front}
+xpfdcp    ref fb vdd vdd 0 vmid ibias_cp vcp_out ref_fast fb_fast vdd 0 pfdcp
 vsense    vcp_out vcp 0
 xlf       vcp vctrl 0 lf
 
@@ -86,21 +86,11 @@ set num_threads=1
 tran 5p {stop} 0 100p
 set wr_singlescale
 set wr_vecnames
-wrdata {table} i(vsense) v(ref) v(fb) v(vctrl)
+wrdata {table} i(vsense) v(ref) v(fb) v(vctrl) v(xpfdcp.up) v(xpfdcp.dn)
 .endc
 .end
 """
 
-
-# PFD and pump as two cells with the core's wire estimates between them, or
-# as the drawn pfdcp, whose extraction holds that wiring
-FRONT_SPLIT = """xpfd      ref fb vdd up upb dn dnb ref_fast fb_fast vdd 0 pfd
-xcp       up upb dn dnb vdd 0 vmid ibias_cp vcp_out vdd 0 cp
-cw_up     up       0 8f
-cw_upb    upb      0 8f
-cw_dn     dn       0 8f
-cw_dnb    dnb      0 8f"""
-FRONT_JOINED = "xpfdcp    ref fb vdd vdd 0 vmid ibias_cp vcp_out ref_fast fb_fast vdd 0 pfdcp"
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -137,7 +127,6 @@ def simulate(name, point, vlock, offsets, context):
             point=point, vlock=vlock, vdd=context["vdd"], header=context["header"],
             netlist=context["netlist"], kitcells=context["kitcells"],
             includes="".join(f".include {path}\n" for path in context.get("includes", [])),
-            front=context.get("front", FRONT_SPLIT),
             ref_delay=FIRST_EDGE, ref_buffer=REF_BUFFER, ref_wire=REF_WIRE_F,
             fb_pwl=fb_pwl(offsets, context["vdd"]),
             stop=FIRST_EDGE + (cycles - 0.5) * PERIOD + 2e-9, table=table))
@@ -149,7 +138,8 @@ def simulate(name, point, vlock, offsets, context):
     if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
         fail(f"ngspice failed on {deck}, see {name}.log")
     try:
-        data = measure.read_table(table, ["i(vsense)", "v(ref)", "v(fb)", "v(vctrl)"])
+        data = measure.read_table(table, ["i(vsense)", "v(ref)", "v(fb)", "v(vctrl)",
+                                          "v(xpfdcp.up)", "v(xpfdcp.dn)"])
     except ValueError as error:
         fail(str(error))
     return data
@@ -175,6 +165,14 @@ def cycle_charges(data, vdd, count):
     return ref_edges, skews, charges, inside
 
 
+def overlaps(data, vdd, ref_edges):
+    """Time with UP and DN both high around each reference edge, s."""
+    return np.array([measure.both_high_time(data["time"], data["v(xpfdcp.up)"],
+                                            data["v(xpfdcp.dn)"], vdd / 2,
+                                            edge - PERIOD / 2, edge + PERIOD / 2)
+                     for edge in ref_edges])
+
+
 def pin_edge(data, pin, vdd):
     t = data["time"]
     v = data[f"v({pin})"]
@@ -193,11 +191,11 @@ def lock_point(point, fraction, context, nominal=True):
         offsets += [offset * 1e-12] * SWEEP_CYCLES
     data = simulate(f"sweep_{point}", point, vlock, offsets, context)
     try:
-        _, skews, charges, inside = cycle_charges(data, vdd, len(offsets))
+        ref_edges, skews, charges, inside = cycle_charges(data, vdd, len(offsets))
+        used = (np.arange(len(offsets)) >= WARMUP_CYCLES) & inside
+        overlap = overlaps(data, vdd, ref_edges[used])
     except ValueError as error:
         fail(f"{point} sweep: {error}")
-    used = np.arange(len(offsets)) >= WARMUP_CYCLES
-    used &= inside
     if used.sum() < 3:
         fail(f"{point} sweep: only {used.sum()} whole cycles")
     slope, intercept = np.polyfit(skews[used], charges[used], 1)
@@ -209,6 +207,7 @@ def lock_point(point, fraction, context, nominal=True):
     zero_skew = -intercept / slope
     delay = np.mean(skews[used] - np.array(offsets)[used])
     print(f"{point}_charge_slope_ua: {slope * 1e6:.2f}")
+    print(f"{point}_overlap_ps: {overlap.mean() * 1e12:.1f}")
     if point == LOCK_POINTS[0][0]:
         for pin in ("ref", "fb"):
             try:
@@ -302,9 +301,8 @@ def main():
                                              os.path.join(os.path.abspath(folder), "kitcells.spice")))
 
     # The drawn block alone, with the filter as its load: phase offsets only
+    context["includes"] = missing_blocks(context["netlist"], ("pfdcp", "bias", "lf"))
     if "--offset" in sys.argv[1:]:
-        context["front"] = FRONT_JOINED
-        context["includes"] = missing_blocks(context["netlist"], ("pfdcp", "bias", "lf"))
         for point, fraction in LOCK_POINTS:
             zero_skew, _ = lock_point(point, fraction, context, nominal=False)
             print(f"phase_offset_ps = {zero_skew * 1e12:.2f}")

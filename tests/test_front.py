@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "bench"))
 
 import cp_track      # noqa: E402
 import divider       # noqa: E402
+import netlists      # noqa: E402
 import pfd_check     # noqa: E402
 import points        # noqa: E402
 import pump          # noqa: E402
@@ -201,6 +202,25 @@ def test_blocks_missing_from_the_cells_are_included(tmp_path):
     assert all(os.path.isfile(path) for path in paths)
 
 
-def test_joined_front_drops_the_wire_estimates_that_extraction_holds():
-    assert "pfdcp" in pump.FRONT_JOINED and "cw_up" not in pump.FRONT_JOINED
-    assert all(f"cw_{net} " in pump.FRONT_SPLIT for net in ("up", "upb", "dn", "dnb"))
+def test_pump_deck_holds_the_drawn_block_without_wire_estimates():
+    assert "pfdcp" in pump.DECK
+    assert not any(f"cw_{net} " in pump.DECK for net in ("up", "upb", "dn", "dnb"))
+
+
+@pytest.mark.parametrize("text, name", [
+    (".subckt pfdcp a b\nxpfd a b pfd\n.ends\n.subckt pfd a b\n.ends\n.subckt cp a\n.ends\n",
+     "xpfdcp.xcp.vdum"),
+    ("* pfdcp, extracted by Magic\n.subckt pfdcp a b\nX0 a xcp_vdum b b nfet\n.ends\n",
+     "xpfdcp.xcp_vdum")])
+def test_inner_net_follows_the_hierarchy_of_the_cells(tmp_path, text, name):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(text)
+    assert netlists.inner_net(str(cells), "xpfdcp", "xcp", "vdum") == name
+    assert netlists.inner_net(str(cells), "xpfdcp", "up") == "xpfdcp.up"
+
+
+def test_inner_net_needs_a_net(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt pfdcp a\n.ends\n")
+    with pytest.raises(ValueError):
+        netlists.inner_net(str(cells), "xpfdcp")

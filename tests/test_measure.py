@@ -139,6 +139,47 @@ def test_edge_offsets_empty(ref, fb):
 
 
 # ----------------------------------------------------------------------------
+# both_high_time
+# ----------------------------------------------------------------------------
+
+def pulse(t, rise, fall):
+    """1.8 V pulse from rise to fall with 20 ps edges."""
+    return 1.8 * np.clip(np.minimum((t - rise) / 20e-12, (fall - t) / 20e-12) + 0.5, 0, 1)
+
+
+@pytest.mark.parametrize("early, late", [((1.0e-9, 1.5e-9), (1.2e-9, 1.45e-9)),
+                                         ((1.2e-9, 1.45e-9), (1.0e-9, 1.5e-9))])
+def test_both_high_time_either_order(early, late):
+    t = np.linspace(0, 4e-9, 4001)
+    overlap = measure.both_high_time(t, pulse(t, *early), pulse(t, *late), 0.9, 0.2e-9, 3e-9)
+    assert overlap == pytest.approx(0.25e-9, abs=2e-12)
+
+
+def test_both_high_time_adds_pulses_and_ignores_lone_ones():
+    t = np.linspace(0, 10e-9, 10001)
+    first = pulse(t, 1e-9, 1.3e-9) + pulse(t, 5e-9, 5.2e-9) + pulse(t, 8e-9, 8.5e-9)
+    second = pulse(t, 1.1e-9, 1.4e-9) + pulse(t, 4.9e-9, 5.3e-9)
+    assert measure.both_high_time(t, first, second, 0.9, 0.5e-9, 9.5e-9) == \
+        pytest.approx(0.4e-9, abs=3e-12)
+
+
+@pytest.mark.parametrize("start, end", [(1.1e-9, 3e-9), (0.2e-9, 1.2e-9), (0.2e-9, 5e-9)])
+def test_both_high_time_cut_pulse_or_bad_window(start, end):
+    t = np.linspace(0, 4e-9, 4001)
+    wave = pulse(t, 1e-9, 1.5e-9)
+    with pytest.raises(ValueError):
+        measure.both_high_time(t, wave, wave, 0.9, start, end)
+
+
+def test_both_high_time_garbled_input():
+    t = np.linspace(0, 4e-9, 11)
+    wave = np.zeros(11)
+    wave[4] = np.nan
+    with pytest.raises(ValueError):
+        measure.both_high_time(t, wave, np.zeros(11), 0.9, 0.5e-9, 3e-9)
+
+
+# ----------------------------------------------------------------------------
 # band_overlap_pct
 # ----------------------------------------------------------------------------
 
