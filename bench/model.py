@@ -18,6 +18,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import equations  # noqa: E402
 import kitcells   # noqa: E402
 import measure    # noqa: E402
+import netlists   # noqa: E402
 import osc        # noqa: E402
 import ringstep   # noqa: E402
 
@@ -131,17 +132,23 @@ def bias(tag):
 # Pump current and filter-node leakage
 # ----------------------------------------------------------------------------
 # Each pump is held at the window level by a sense source from vset. The
-# leakage copy is the standby state: pump disabled, oscillator stopped, the
-# window comparators on, all fed by their own bias block.
+# drawn block's PFD has no static state with one switch on, so its switch
+# drives are exposed as ports and held by sources that override the disabled
+# PFD's own output stages.
+# The leakage copy is the standby state: pump and PFD disabled, oscillator
+# stopped, the window comparators on, all fed by their own bias block.
+SWITCH_DRIVES = ("up", "upb", "dn", "dnb")
+
 
 def pump_copy(tag, up, dn):
     lines = [bias(tag),
              f"rvco{tag}  ibvco{tag} vdd 20k", f"rcmp{tag}  ibcmp{tag} vdd 50k",
              f"rslew{tag} islew{tag} vdd 200k",
-             pin("up", up, tag), pin("upb", not up, tag), pin("dn", dn, tag),
-             pin("dnb", not dn, tag), pin("en", True, tag), pin("pre", False, tag),
-             f"xcp{tag} up{tag} upb{tag} dn{tag} dnb{tag} en{tag} pre{tag} vmid{tag} ibcp{tag} "
-             f"vcp{tag} vdd 0 cp",
+             pin("pre", False, tag)]
+    levels = {"up": up, "upb": not up, "dn": dn, "dnb": not dn}
+    lines += [f"vhold_{net}{tag} {net}{tag} {'vdd' if levels[net] else '0'} 0" for net in SWITCH_DRIVES]
+    lines += [f"xpfdcp{tag} 0 0 0 vbench pre{tag} vmid{tag} ibcp{tag} vcp{tag} rf{tag} ff{tag} vdd 0 "
+             + " ".join(f"{net}{tag}" for net in SWITCH_DRIVES) + " pfdcp_exposed",
              f"vam{tag} vset vcp{tag} 0"]
     return "\n".join(lines)
 
@@ -149,12 +156,12 @@ def pump_copy(tag, up, dn):
 def leak_copy():
     tag = "_leak"
     lines = [bias(tag),
-             pin("up", False, tag), pin("upb", True, tag), pin("dn", False, tag),
-             pin("dnb", True, tag), pin("en", False, tag), pin("pre", False, tag),
+             pin("ref", False, tag), pin("fb", False, tag), pin("en", False, tag),
+             pin("pre", False, tag),
              pin("b0", False, tag), pin("b1", False, tag), pin("b2", False, tag),
              pin("bf", False, tag), pin("ven", False, tag),
-             f"xcp{tag} up{tag} upb{tag} dn{tag} dnb{tag} en{tag} pre{tag} vmid{tag} ibcp{tag} "
-             f"vcp{tag} vdd 0 cp",
+             f"xpfdcp{tag} ref{tag} fb{tag} en{tag} en{tag} pre{tag} vmid{tag} ibcp{tag} vcp{tag} "
+             f"rf{tag} ff{tag} vdd 0 pfdcp",
              f"xlf{tag} vcp{tag} vctrl{tag} 0 lf",
              f"xvco{tag} vctrl{tag} b0{tag} b1{tag} b2{tag} bf{tag} ven{tag} ibvco{tag} islew{tag} "
              f"clk{tag} vdd 0 vco",
@@ -163,7 +170,7 @@ def leak_copy():
     return "\n".join(lines)
 
 
-def pump_deck(header, netlist, kit, vdd, leak):
+def pump_deck(header, netlist, exposed, kit, vdd, leak):
     steps = []
     for name, fraction in LEVELS:
         label = name.lower()
@@ -173,6 +180,7 @@ def pump_deck(header, netlist, kit, vdd, leak):
         if leak:
             steps += [f"let leak_{label} = -i(vam_leak)", f"print leak_{label}"]
     return f"""{deck_head("model bench, pump current and leakage", header, netlist, kit, vdd)}
+.include {exposed}
 vset    vset   0 dc {0.5 * vdd:.6g}
 
 {pump_copy("_src", True, False)}
@@ -193,8 +201,13 @@ quit
 def pump_figures(header, netlist, kit, workdir, vdd, leak=False):
     """Source and sink current in A at each level, and the leakage when asked."""
     tag = os.path.basename(header)[:-6]
+    try:
+        exposed = netlists.expose(netlist, "pfdcp", SWITCH_DRIVES,
+                                  os.path.join(workdir, f"pfdcp_exposed_{tag}.spice"))
+    except (OSError, ValueError) as error:
+        raise BenchError(f"pump: {error}") from None
     log = simulate(os.path.join(workdir, f"pump_{tag}.sp"),
-                   pump_deck(header, netlist, kit, vdd, leak))
+                   pump_deck(header, netlist, exposed, kit, vdd, leak))
     names = [f"{kind}_{name.lower()}" for name, _ in LEVELS
              for kind in (("src", "snk", "leak") if leak else ("src", "snk"))]
     values = printed(log, names)
@@ -335,6 +348,8 @@ def filter_figures(header, netlist, kit, workdir, vdd):
 def flag_deck(header, netlist, kit, vdd):
     stop = FLAG_EDGE + (FLAG_CYCLE - 0.5) * PERIOD
     half = 0.5 * vdd
+    ref_clock = netlists.inner_net(netlist, "xpfdcp", "xpfd", "ref_dck")
+    fb_clock = netlists.inner_net(netlist, "xpfdcp", "xpfd", "fb_dck")
     return f"""{deck_head("model bench, PFD flag delay", header, netlist, kit, vdd)}
 vref_src ref_src 0 pulse(0 {vdd} {FLAG_EDGE} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
 vfb_src  fb_src  0 pulse(0 {vdd} {FLAG_EDGE + FLAG_LAG} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
@@ -345,11 +360,12 @@ xen_drv  en_src  0 0 vbench vbench en  sky130_fd_sc_hd__buf_1
 cw_ref   ref     0 15f
 cw_fb    fb      0 25f
 
-xpfd ref fb en up upb dn dnb ref_fast fb_fast vdd 0 pfd
-cl_up      up       0 15f
-cl_upb     upb      0 15f
-cl_dn      dn       0 15f
-cl_dnb     dnb      0 15f
+{bias("")}
+rvco     ibvco   vdd 20k
+rcmp     ibcmp   vdd 50k
+rslew    islew   vdd 200k
+vvcp     vcp     0 {half}
+xpfdcp ref fb en vbench 0 vmid ibcp vcp ref_fast fb_fast vdd 0 pfdcp
 cl_reffast ref_fast 0 13f
 cl_fbfast  fb_fast  0 13f
 
@@ -357,8 +373,8 @@ cl_fbfast  fb_fast  0 13f
 .control
 set num_threads=1
 tran 5p {stop:.6g} 0 20p
-meas tran t_ref trig v(ref) val={half} rise={FLAG_CYCLE} targ v(xpfd.ref_dck) val={half} rise={FLAG_CYCLE}
-meas tran t_fb  trig v(fb)  val={half} rise={FLAG_CYCLE} targ v(xpfd.fb_dck)  val={half} rise={FLAG_CYCLE}
+meas tran t_ref trig v(ref) val={half} rise={FLAG_CYCLE} targ v({ref_clock}) val={half} rise={FLAG_CYCLE}
+meas tran t_fb  trig v(fb)  val={half} rise={FLAG_CYCLE} targ v({fb_clock})  val={half} rise={FLAG_CYCLE}
 quit
 .endc
 .end

@@ -2,6 +2,7 @@
 # netlists.py    parse check of the leaf netlists and the core
 # ----------------------------------------------------------------------------
 import os
+import re
 import subprocess
 import sys
 
@@ -27,6 +28,39 @@ def inner_net(netlist, instance, *path):
     hierarchical = all(f".subckt {parent[1:]} " in text for parent in parents)
     return instance + "." + ("." if hierarchical else "_").join(path)
 
+
+def expose(netlist, cell, nets, path):
+    """Write a copy of cell, named cell_exposed, with inner nets as extra ports.
+
+    A DC reading can then hold nets that a dynamic stage drives, such as the
+    PFD's outputs, which have no defined level at an operating point.
+    """
+    with open(netlist) as handle:
+        lines = handle.read().splitlines()
+    body, inside, header = [], False, 0
+    for line in lines:
+        words = line.split()
+        if not inside and len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            inside = True
+            line = " ".join([words[0], cell + "_exposed"] + words[2:])
+        if inside:
+            body.append(line)
+            if len(body) == header + 1 and (header == 0 or line.startswith("+")):
+                header += 1
+            if words and words[0].lower() == ".ends":
+                break
+    if not inside or not body[-1].lower().startswith(".ends"):
+        raise ValueError(f"{netlist}: no whole subcircuit {cell}")
+
+    # new ports go after the last line of the header, which may continue
+    body[header - 1] += " " + " ".join(nets)
+    text = "\n".join(body[header:]).lower()
+    for net in nets:
+        if not re.search(rf"(^|\s){re.escape(net)}(\s|$)", text, re.M):
+            raise ValueError(f"{netlist}: {cell} has no net {net}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(body) + "\n")
+    return path
 
 def main(folder, cells):
     folder = os.path.abspath(folder)
