@@ -5,7 +5,7 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS   := pfd cp lf vco div2 bias vwin outbuf
+CELLS   := pfdcp pfd cp lf vco div2 bias vwin outbuf
 BENCH   ?= loop
 CORNER  ?= tt
 

@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import points  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ["pfd", "cp", "lf", "vco", "div2", "bias", "vwin", "outbuf"]
+CELLS = ["pfdcp", "pfd", "cp", "lf", "vco", "div2", "bias", "vwin", "outbuf"]
 
 # ----------------------------------------------------------------------------
 # Crossing points

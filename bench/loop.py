@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kitcells  # noqa: E402
 import measure   # noqa: E402
 import model     # noqa: E402
+import netlists  # noqa: E402
 import osc       # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -502,6 +503,7 @@ def main():
     workdir = os.environ.get("SIGNOFF_DIR", os.getcwd())
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = osc.supply(header)
+    view = netlists.described(netlist)
     kit = kitcells.extract(["clkbuf_1", REF_BUFFER, "clkbuf_8", "inv_2"], os.path.join(workdir, "kit.spice"))
 
     # Band curves and block figures at this corner's temperature, for the
@@ -534,7 +536,7 @@ def main():
                              STEP_FULL)
         offsets = run["offsets"]
         last = offsets[-WINDOW:]
-        print(f"run full: every block on transistors, schematic netlists, {corner}, "
+        print(f"run full: every block on transistors, {view}, {corner}, "
               f"{run['stop'] * 1e9:.0f} ns in {run['elapsed']:.0f} s")
         print(f"start_error_ps = {offsets[0] * 1e12:.1f}")
         print(f"lock_wander_ps = {(last.max() - last.min()) * 1e12:.2f}")
@@ -552,8 +554,8 @@ def main():
                                 SHORT, "short", STEP_SHORT)
         figures, offsets, settled, elapsed, stop, cycles, slope = settle_job.result()
         run = short_job.result()
-    print(f"run settle: pfd, cp, lf, bias and vwin on transistors, oscillator and dividers "
-          f"fitted to the oscillator bench at {corner}, schematic netlists, "
+    print(f"run settle: pfdcp, lf, bias and vwin on transistors, oscillator and dividers "
+          f"fitted to the oscillator bench at {corner}, {view}, "
           f"{stop * 1e9:.0f} ns in {elapsed:.0f} s")
     print(f"settle ran {cycles} reference cycles, drift over the last {WINDOW} "
           f"{slope * 1e12:.3f} ps a cycle against {DRIFT_LIMIT * 1e12:.1f}"
@@ -565,7 +567,7 @@ def main():
     print(f"settle reference edge at the PFD pin, 10-90%: {figures['reference_edge_ps']:.0f} ps")
 
     correction = correction_sign(run["moved"], gain, run["offsets"][0])
-    print(f"run short: every block on transistors, schematic netlists, {corner}, "
+    print(f"run short: every block on transistors, {view}, {corner}, "
           f"{SHORT} reference cycles after enable, {run['stop'] * 1e9:.0f} ns in "
           f"{run['elapsed']:.0f} s")
     print(f"count_error = {run['count_error']}")

@@ -29,6 +29,16 @@ def inner_net(netlist, instance, *path):
     return instance + "." + ("." if hierarchical else "_").join(path)
 
 
+def described(netlist):
+    """Words for the runs' logs: which view of the drawn pfdcp the cells hold."""
+    with open(netlist) as handle:
+        text = handle.read().lower()
+    if ".subckt pfdcp " not in text:
+        raise ValueError(f"{netlist}: no pfdcp")
+    if ".subckt pfd " in text:
+        return "schematic netlists"
+    return "pfdcp extracted, the other blocks schematic"
+
 def expose(netlist, cell, nets, path):
     """Write a copy of cell, named cell_exposed, with inner nets as extra ports.
 

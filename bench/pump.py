@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.dirname(__file__))
 import cp_track  # noqa: E402
 import kitcells  # noqa: E402
 import measure  # noqa: E402
+import netlists  # noqa: E402
 import osc  # noqa: E402
 
 FREF = 50e6
@@ -302,6 +303,10 @@ def main():
 
     # The drawn block alone, with the filter as its load: phase offsets only
     context["includes"] = missing_blocks(context["netlist"], ("pfdcp", "bias", "lf"))
+    try:
+        print(f"pfdcp view: {netlists.described(context['netlist'])}")
+    except (OSError, ValueError) as error:
+        fail(str(error))
     if "--offset" in sys.argv[1:]:
         for point, fraction in LOCK_POINTS:
             zero_skew, _ = lock_point(point, fraction, context, nominal=False)

@@ -2,7 +2,8 @@
 * stillock_core.spice    stillock analog core, leaf blocks wired
 * ----------------------------------------------------------------------------
 * The leaves come from ip/<block>.spice. Every net between blocks carries an
-* estimated wire load (about 0.2 fF/um of routed length). The front end is a
+* estimated wire load (about 0.2 fF/um of routed length). The PFD's switch
+* drives run inside the drawn pfdcp, whose extraction gives their wiring. The front end is a
 * subcircuit of its own so that a loop run can close it on a fitted
 * oscillator and divider.
 
@@ -18,8 +19,8 @@ xwin    vctrl vl vh ibias_cmp vdd vctrl_hi vctrl_lo vdd vss                vwin
 * ----------------------------------------------------------------------------
 * Phase detector, pump and filter
 * ----------------------------------------------------------------------------
-xpfd    ref fb pfd_en up upb dn dnb ref_fast fb_fast vdd vss               pfd
-xcp     up upb dn dnb pump_en preset vmid ibias_cp vcp vdd vss             cp
+xpfdcp  ref fb pfd_en pump_en preset vmid ibias_cp vcp ref_fast fb_fast
++       vdd vss                                                            pfdcp
 xlf     vcp vctrl vss                                                      lf
 
 * ----------------------------------------------------------------------------
@@ -31,10 +32,6 @@ cw_ibias_cmp ibias_cmp vss 20f
 cw_vl        vl        vss 10f
 cw_vmid      vmid      vss 15f
 cw_vh        vh        vss 10f
-cw_up        up        vss 8f
-cw_upb       upb       vss 8f
-cw_dn        dn        vss 8f
-cw_dnb       dnb       vss 8f
 cw_vcp       vcp       vss 10f
 cw_ref       ref       vss 15f
 cw_fb        fb        vss 25f

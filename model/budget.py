@@ -21,6 +21,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 import equations  # noqa: E402
 import measure  # noqa: E402
+import netlists  # noqa: E402
 import points  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -355,15 +356,18 @@ set filetype=binary
     return text
 
 
-def pump_deck(header, netlist, loop, vdd, prefix):
+def pump_deck(header, netlist, exposed, loop, vdd, prefix):
     """Pump with both switches on and its output held at vctrl.
 
     It has a deck of its own because the pump and a second bias block in
-    the ring's deck send every operating point through gmin stepping.
+    the ring's deck send every operating point through gmin stepping. The
+    drawn block's switch drives are exposed and held on, with its PFD
+    disabled, because a PFD has no static state with both on.
     """
     return f"""pump noise with both sources on the filter
 .include {header}
 .include {netlist}
+.include {exposed}
 
 vdd      vdd   0 {vdd:.6g}
 vin      vin   0 dc 0 ac 1
@@ -372,7 +376,11 @@ xbias    vdd ibias_cp ibias_vco ibias_cmp islew vl vmid vh vdd 0   bias
 rvco     ibias_vco vdd   20k
 rcmp     ibias_cmp vdd   50k
 rslew    islew     vdd   200k
-xcp      vdd 0 vdd 0 vdd 0 vmid ibias_cp out vdd 0   cp
+vhold_up  up  vdd 0
+vhold_upb upb 0   0
+vhold_dn  dn  vdd 0
+vhold_dnb dnb 0   0
+xpfdcp   0 0 0 vdd 0 vmid ibias_cp out ref_fast fb_fast vdd 0 up upb dn dnb   pfdcp_exposed
 vs_pump  f_pump out 0
 vf_pump  f_pump 0 dc {loop["vctrl"]:.6g}
 hpump    sense 0 vs_pump 1
@@ -743,8 +751,13 @@ def estimate(header, netlist, workdir, loop, tuning_fit=None):
             handle.write(noise_deck(header, netlist, loop, vdd, snapshots[first:first + share], prefix,
                                     first_index=first, tuning=(part == NOISE_DECKS - 1)))
         decks.append(deck)
+    try:
+        exposed = netlists.expose(netlist, "pfdcp", ("up", "upb", "dn", "dnb"),
+                                  prefix + "_pfdcp_exposed.spice")
+    except (OSError, ValueError) as error:
+        raise BudgetError(f"pump noise: {error}") from None
     with open(prefix + "_pump.sp", "w") as handle:
-        handle.write(pump_deck(header, netlist, loop, vdd, prefix))
+        handle.write(pump_deck(header, netlist, exposed, loop, vdd, prefix))
     decks.append(prefix + "_pump.sp")
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
         for done in [pool.submit(run, deck, deck[:-3] + ".log") for deck in decks]:
@@ -871,7 +884,7 @@ def _children_cpu():
 # Development entry
 # ----------------------------------------------------------------------------
 SIGNOFF_TEMPS = {"tt": 27, "ss": 125, "ff": -40}
-CELLS = ("vco", "bias", "div2", "cp", "lf")
+CELLS = ("vco", "bias", "div2", "pfdcp", "pfd", "cp", "lf")
 ICP = 50e-6
 
 

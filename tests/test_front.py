@@ -224,3 +224,41 @@ def test_inner_net_needs_a_net(tmp_path):
     cells.write_text(".subckt pfdcp a\n.ends\n")
     with pytest.raises(ValueError):
         netlists.inner_net(str(cells), "xpfdcp")
+
+
+@pytest.mark.parametrize("text, words", [
+    (".subckt pfdcp a\nxpfd a pfd\n.ends\n.subckt pfd a\n.ends\n", "schematic netlists"),
+    ("* pfdcp, extracted by Magic\n.subckt pfdcp a\nX0 a b c d nfet\n.ends\n",
+     "pfdcp extracted, the other blocks schematic")])
+def test_described_names_the_view_of_pfdcp(tmp_path, text, words):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(text)
+    assert netlists.described(str(cells)) == words
+
+
+def test_described_fails_without_pfdcp(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt pfd a\n.ends\n")
+    with pytest.raises(ValueError):
+        netlists.described(str(cells))
+
+
+def test_expose_adds_ports_after_a_continued_header(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* x\n.subckt lf a\n.ends\n.subckt pfdcp ref fb\n+ vdd vss\n"
+                     "X0 up ref dn vss nfet\n.ends pfdcp\n.subckt cp a\n.ends\n")
+    path = netlists.expose(str(cells), "pfdcp", ("up", "dn"), str(tmp_path / "exposed.spice"))
+    lines = open(path).read().splitlines()
+    assert lines[:2] == [".subckt pfdcp_exposed ref fb", "+ vdd vss up dn"]
+    assert lines[-1] == ".ends pfdcp" and len(lines) == 4
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt pfdcp ref fb\nX0 up ref fb fb nfet\n.ends\n",
+    ".subckt pfdcp ref fb\nX0 up ref dn fb nfet\n",
+    ".subckt cp ref fb\nX0 up ref dn fb nfet\n.ends\n"])
+def test_expose_fails_on_a_missing_net_or_cell(tmp_path, text):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(text)
+    with pytest.raises(ValueError):
+        netlists.expose(str(cells), "pfdcp", ("up", "dn"), str(tmp_path / "exposed.spice"))
