@@ -74,6 +74,28 @@ def read_table(path, columns):
 
 
 # ----------------------------------------------------------------------------
+# ngspice logs
+# ----------------------------------------------------------------------------
+
+def ngspice_error(log):
+    """The first error line of an ngspice log that the run did not recover from.
+
+    A kit resistor's behavioural body can overflow a power inside a dynamic
+    gmin step. ngspice then drops that step and finishes the operating point
+    by true gmin stepping, so such a line counts only if no stepping completed
+    after it. Every other error line counts.
+    """
+    lines = log.splitlines()
+    for number, line in enumerate(lines):
+        if "error" not in line.lower():
+            continue
+        recovered = "out of range for ^" in line and any(
+            "gmin stepping completed" in later.lower() for later in lines[number + 1:])
+        if not recovered:
+            return line.strip()
+    return None
+
+# ----------------------------------------------------------------------------
 # edges and frequency
 # ----------------------------------------------------------------------------
 

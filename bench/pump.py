@@ -136,7 +136,7 @@ def simulate(name, point, vlock, offsets, context):
     result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+    if result.returncode != 0 or measure.ngspice_error(result.stdout + result.stderr):
         fail(f"ngspice failed on {deck}, see {name}.log")
     try:
         data = measure.read_table(table, ["i(vsense)", "v(ref)", "v(fb)", "v(vctrl)",

@@ -308,3 +308,29 @@ def test_mean_power_rc_charge():
 def test_mean_power_bad_input(t, current, vdd):
     with pytest.raises(ValueError):
         measure.mean_power(t, current, vdd)
+
+
+# ----------------------------------------------------------------------------
+# ngspice_error
+# ----------------------------------------------------------------------------
+
+OVERFLOW = "Error: 1.02654e+162, 2 out of range for ^\n    in line b.x1.x0.brbody\n"
+
+
+def test_ngspice_error_passes_an_overflow_that_gmin_stepping_recovered():
+    log = ("Note: Starting dynamic gmin stepping\n" + OVERFLOW + "Warning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    assert measure.ngspice_error(log) is None
+
+
+@pytest.mark.parametrize("log", [
+    "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n" + OVERFLOW,
+    OVERFLOW + "Warning: gmin stepping failed\n",
+    "Error: no such vector v(x1.up)\nNote: True gmin stepping completed\n",
+    "ERROR: fatal error in ngspice, exit(1)\n"])
+def test_ngspice_error_keeps_every_other_error(log):
+    assert measure.ngspice_error(log)
+
+
+def test_ngspice_error_clean_log():
+    assert measure.ngspice_error("Note: Starting true gmin stepping\nNo. of Data Rows : 12\n") is None
