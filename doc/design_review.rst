@@ -9,7 +9,12 @@ The plan of record was reviewed before any circuit was designed, by reviewers
 who had only the specification and the plan and who worked by hand analysis
 and arithmetic. A second review of the plan added the cases R2-1 and R2-2.
 The first loop was reviewed after it landed (RV-01 to RV-07), and the plan
-revised for it was reviewed once more (DR-12 to DR-16).
+revised for it was reviewed once more (DR-12 to DR-16). The control logic,
+the model, the corners and the drawn pfdcp were reviewed after they landed
+(RV2-01 to RV2-09), and the plan revised for that review was reviewed again
+(DR-17 to DR-19). Where a row's fix is not built yet, its last column says
+so, and the rows of the specification that it leaves unmet stand in
+signoff/pending.
 Each fault is listed below with its severity, the fix taken into the design
 and the test or run that covers it now. Severity is high where the fault
 breaks a binding row at some corner, medium where it costs margin.
@@ -233,3 +238,104 @@ The table below holds one row for each fault.
        compared, and the start error is about 2 ns.
      - loop bench model_error_pct at every corner, and a test in which a
        model with its pump current off by a factor of 2 fails the row.
+   * - RV2-01
+     - The extracted pfdcp held UP and DN on together for about 1 ns a cycle
+       at tt against 0.23 ns on the schematic, which would take the static
+       phase error budget to about 198 ps at ss. The pump bench ran the
+       schematic pfd and cp, so no bench showed it.
+     - high
+     - RV2-01-FIX
+     - offset bench of signoff/pfdcp.toml prints the overlap at VL, VMID and
+       VH at tt, ss and ff on the extracted block. pump bench
+       phase_offset_ps with 20 mismatch samples at ss and loop bench
+       static_phase_error_ps at every corner, both on the extracted pfdcp.
+   * - RV2-02
+     - The ring's internal nets carry no wire load, so range_high's margin
+       at ss, 125 C is unproven.
+     - high
+     - Not built yet. Estimated wire loads on the internal nets of every
+       undrawn leaf, from a floorplan sketch, and the bands re-centred.
+     - Not covered yet. Planned: osc bench range_high and
+       band_overlap at nine points.
+   * - RV2-03
+     - The model's band step keeps only the crossings from 0.5% to 99.5% and
+       drops the overshoot of a half-on unit switch, so the temperature ramp
+       cannot show the excursion.
+     - medium
+     - Not built yet. The whole f(t) of a step passes to the model by step
+       direction, and a full transient of one step checks the map.
+     - Not covered yet. Planned: model ramp with the measured
+       profiles, recorded full-step runs at ss, -40 C and ff, -40 C.
+   * - RV2-04
+     - Standby clears the V-to-I pass gate and tail reference, so the ring
+       wakes slower than the model's, which restarts at full frequency.
+     - medium
+     - Not built yet. The dividers are released once the ring has settled,
+       and the model's wake follows a transistor run of the ring.
+     - Not covered yet. Planned: wake_ns in the model bench
+       and relock from that wake.
+   * - RV2-05
+     - The search compares the first-flag counts of two bands, and on a tie
+       keeps the band above, which can lock near or below VL.
+     - medium
+     - Not built yet. The neighbour is chosen by a frequency count (DR-19).
+     - Not covered yet. Planned: logic bench case with bands
+       at -6% and +11.9% at the ff flag delay.
+   * - RV2-06
+     - A linear V-to-I current makes a concave tuning curve, and with the
+       V-to-I's lag the loop gain spans 0.70 to 1.39 at ss, so bandwidth runs
+       1.32 to 3.03 MHz.
+     - high
+     - Not built yet. The tuning current is shaped so that ln f rises
+       evenly across the window, with a lag of at most 2 ns (DR-18).
+     - model bench bw_mhz and pm_deg at 27 points a corner. bandwidth stands
+       in signoff/pending.
+   * - RV2-07
+     - The free-running oscillator gives about -86.6 dBc/Hz at 1 MHz, so the
+       jitter estimate is 15.0 to 17.6 ps against 10 ps.
+     - high
+     - Not built yet. A fourfold ring, then the tails and the tuning path
+       designed for -95 dBc/Hz within 12 mW (DR-17).
+     - model bench rj_ps at every corner with each source printed. jitter
+       stands in signoff/pending.
+   * - RV2-08
+     - The ramp from the search's lock at tt starts low in the window and
+       never needs a band step, so tracking is never exercised at tt.
+     - medium
+     - Not built yet. A second ramp from a lock placed by the manual band at
+       the window's end that leaves the least room.
+     - Not covered yet. Planned: model ramp_band_steps.
+       ramp_tracking stands in signoff/pending.
+   * - RV2-09
+     - The budget adds a stated 1.5 ps for the dividers, PFD and output
+       buffer.
+     - medium
+     - Not built yet. That source from the blocks' device noise at their
+       switching points.
+     - Not covered yet. Planned: the budget prints it by
+       name.
+   * - DR-17
+     - The oscillator's power line and noise line could not both hold at the
+       first pass's figure of merit.
+     - high
+     - The oscillator target is -95 dBc/Hz at 1 MHz within 12 mW, with the
+       tails' and tuning path's noise removed before power is added.
+     - Not covered yet. Planned: jitter row at every
+       corner, power row at tt.
+   * - DR-18
+     - A straight tuning curve still spans (1 + a)/(1 - a) of loop gain
+       across the window, more than the bandwidth window holds.
+     - high
+     - The tuning current is shaped for an even slope of ln f, with the
+       gain at VL within 1.1 times that at VH.
+     - Not covered yet. Planned: the osc bench's gain
+       ratio at nine points, model bandwidth at 27 points a corner.
+   * - DR-19
+     - The neighbour trial's first-flag counts resolve too little and carry
+       the release offset, so the wrong band is kept in a few percent of
+       searches.
+     - high
+     - The neighbour is chosen by a frequency count of feedback edges over
+       256 reference cycles.
+     - Not covered yet. Planned: logic bench cases with T of
+       4.0 and 5.5 ns and d0 of 1.0 and 1.7 ns.
