@@ -44,15 +44,17 @@ Xoy_refn    ref_t2    ref_c2    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=
 
 * flag delay
 * T is the ramp's RC time to the detecting inverter. Diffusion and gate oxide
-* hold T within 4.6 to 7.3 ns, where high_po and MIM spread it over 2 to 1.
+* hold T within 4.6 to 6.0 ns on the schematic and 5.5 to 7.3 ns extracted.
+* The detector trips near the NMOS threshold, whose fall with temperature
+* offsets the resistor's rise.
 Xdl_refp    ref_ck_n  ref_i     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the ramp switches
 Xdl_refn    ref_ck_n  ref_i     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the ramp switches
 Xdc_ref     ref_rt    ref_ck_n  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charge switch, small against the resistor
-Xdr_ref     ref_rt    ref_ramp  vss       sky130_fd_pr__res_generic_nd w=0.42 l=168 $ n+ diffusion, 10% corners against 14% for high_po
-Xdk_ref     vdd       ref_ramp  vdd       vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate capacitor, inverted over the ramp, oxide has no corner
+Xdr_ref     ref_rt    ref_ramp  vss       sky130_fd_pr__res_generic_nd w=0.42 l=74 $ n+ diffusion, 10% corners against 14% for high_po, length sets T
+Xdk_ref     vdd       ref_ramp  vdd       vdd  sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gate capacitor, inverted over the ramp, oxide has no corner, large against the ramp wiring
 Xdd_ref     ref_ramp  ref_ck_n  vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast discharge while the clock is low
-Xds_refp    ref_d1    ref_ramp  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow ramp input, long channel limits crowbar current
-Xds_refn    ref_d1    ref_ramp  vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow ramp input, long channel limits crowbar current
+Xds_refp    ref_d1    ref_ramp  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak and long, trip near the NMOS threshold, limits crowbar current
+Xds_refn    ref_d1    ref_ramp  vss       vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.5  ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ wide, trips near its threshold and drives its wiring
 Xdt_refp    ref_dck   ref_d1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sampling clock
 Xdt_refn    ref_dck   ref_d1    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sampling clock
 Xdu_refp    ref_dckb  ref_dck   vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sampling clock complement
@@ -124,11 +126,11 @@ Xoy_fbn     fb_t2     fb_c2     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=
 Xdl_fbp     fb_ck_n   fb_i      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the ramp switches
 Xdl_fbn     fb_ck_n   fb_i      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the ramp switches
 Xdc_fb      fb_rt     fb_ck_n   vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charge switch, small against the resistor
-Xdr_fb      fb_rt     fb_ramp   vss       sky130_fd_pr__res_generic_nd w=0.42 l=168 $ n+ diffusion, 10% corners against 14% for high_po
-Xdk_fb      vdd       fb_ramp   vdd       vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate capacitor, inverted over the ramp, oxide has no corner
+Xdr_fb      fb_rt     fb_ramp   vss       sky130_fd_pr__res_generic_nd w=0.42 l=74 $ n+ diffusion, 10% corners against 14% for high_po, length sets T
+Xdk_fb      vdd       fb_ramp   vdd       vdd  sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gate capacitor, inverted over the ramp, oxide has no corner, large against the ramp wiring
 Xdd_fb      fb_ramp   fb_ck_n   vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast discharge while the clock is low
-Xds_fbp     fb_d1     fb_ramp   vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow ramp input, long channel limits crowbar current
-Xds_fbn     fb_d1     fb_ramp   vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow ramp input, long channel limits crowbar current
+Xds_fbp     fb_d1     fb_ramp   vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak and long, trip near the NMOS threshold, limits crowbar current
+Xds_fbn     fb_d1     fb_ramp   vss       vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.5  ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ wide, trips near its threshold and drives its wiring
 Xdt_fbp     fb_dck    fb_d1     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sampling clock
 Xdt_fbn     fb_dck    fb_d1     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sampling clock
 Xdu_fbp     fb_dckb   fb_dck    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sampling clock complement

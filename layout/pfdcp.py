@@ -236,9 +236,10 @@ def poly_resistor(name, x0, y0, row, segments):
 FINGERS = {
     "xbp3": 5, "xbp4": 5, "xbn1": 5, "xbn2": 5, "xbnt": 3,
     "xbp1": 15, "xbp2": 15, "xbpt": 10, "xbn3": 3, "xbn4": 3,
+    "Xdk_ref": 3, "Xdk_fb": 3, "Xds_refn": 2, "Xds_fbn": 2,
 }
 UNITS = {"xpsrc": 8, "xpin": 2, "xpref": 2, "xnsnk": 4, "xnref": 1, "xdummyp": 2, "xdummyn": 2}
-SEGMENTS = {"xrin": 8, "Xrr": 1, "Xdr_ref": 14, "Xdr_fb": 14}
+SEGMENTS = {"xrin": 8, "Xrr": 1, "Xdr_ref": 16, "Xdr_fb": 16}
 
 
 def item(name, flip=False):
@@ -267,13 +268,24 @@ def twin(net):
     return None
 
 
+# The flag delay's drivers, ramp devices and detector come first, beside the
+# ramp resistor at the row's outer end. Wiring on the ramp adds to its
+# capacitor, and load on the detector output slows the slow-input stage. The
+# gate capacitor and the charge switch are turned so that the ramp's gate
+# contact meets the switch's resistor side, not its clock.
+RAMP_FIRST = ["Xdl_refn", "Xdd_ref", "Xds_refn", "Xdt_refn", "Xdu_refn",
+              "Xdk_ref", "Xdc_ref", "Xdl_refp", "Xds_refp", "Xdt_refp", "Xdu_refp"]
+RAMP_FLIPPED = {"Xdk_ref", "Xdc_ref"}
+
+
 def pfd_half(kind):
     names = [name for name, device in devices.items()
              if name.startswith("X") and "_ref" in name and "res" not in device["model"]
              and (kind == "p") == ("pfet" in device["model"])]
     names.reverse()
-    left = [item(name) for name in names]
-    right = [item(name.replace("_ref", "_fb"), True) for name in reversed(names)]
+    names.sort(key=lambda name: RAMP_FIRST.index(name) if name in RAMP_FIRST else len(RAMP_FIRST))
+    left = [item(name, name in RAMP_FLIPPED) for name in names]
+    right = [item(name.replace("_ref", "_fb"), name not in RAMP_FLIPPED) for name in reversed(names)]
     return left, right
 
 
