@@ -14,33 +14,33 @@ Xin2_refp   ref_i     ref_n     vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=
 Xin2_refn   ref_i     ref_n     vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the flop clock and delay line
 
 * resettable flop, D tied high
-Xfa1_ref    ref_a1    rst       vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge of a, stack of two
-Xfa2_ref    ref_a     ref_i     ref_a1    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge of a, stack of two
-Xfa3_ref    ref_a     rst       vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ reset discharges a, sets pulse tail
-Xfb1_ref    ref_b     ref_a     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ pulls b high on reset
-Xfb2_ref    ref_b     ref_i     ref_b1    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock edge discharges b, stack of two
-Xfb3_ref    ref_b1    ref_a     vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock edge discharges b, stack of two
-Xfq_refp    ref_q     ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ internal UP for reset and flag
-Xfq_refn    ref_q     ref_b     vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ internal UP for reset and flag
+Xfa1_ref    ref_a1    ref_r     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ precharge of a, stack of two, off the reset path
+Xfa2_ref    ref_a     ref_i     ref_a1    vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ precharge of a, stack of two, off the reset path
+Xfa3_ref    ref_a     ref_r     vss       vss  sky130_fd_pr__nfet_01v8 w=11.34 l=0.15 ad=3.289 as=3.289 pd=23.26 ps=23.26 $ discharges a and its wire on reset, its gate is the delay capacitor
+Xfb1_ref    ref_b     ref_a     vdd       vdd  sky130_fd_pr__pfet_01v8 w=16.8 l=0.15 ad=4.872 as=4.872 pd=34.18 ps=34.18 $ pulls b and its wire high on reset
+Xfb2_ref    ref_b     ref_i     ref_b1    vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ clock edge discharges b and its wire, stack of two
+Xfb3_ref    ref_b1    ref_a     vss       vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ clock edge discharges b and its wire, stack of two
+Xfq_refp    ref_q     ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ internal UP for the flag flop, off the reset loop
+Xfq_refn    ref_q     ref_b     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ internal UP for the flag flop, off the reset loop
 
 * complementary outputs
-Xoa_refp    ref_t1    ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ true path, matches the pass gate
-Xoa_refn    ref_t1    ref_b     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ true path, matches the pass gate
-Xob_refp    ref_t2    ref_t1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ true path
-Xob_refn    ref_t2    ref_t1    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ true path
-Xoc_refp    up        ref_t2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives 15 fF of switch gate and wire
-Xoc_refn    up        ref_t2    vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives 15 fF of switch gate and wire
-Xog_refn    ref_c1    vdd       ref_b     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always-on pass gate, delay of one inverter
-Xog_refp    ref_c1    vss       ref_b     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always-on pass gate, delay of one inverter
-Xod_refp    ref_c2    ref_c1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complement path
-Xod_refn    ref_c2    ref_c1    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ complement path
-Xoe_refp    upb       ref_c2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives 15 fF of switch gate and wire
-Xoe_refn    upb       ref_c2    vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives 15 fF of switch gate and wire
+Xoa_refp    ref_t1    ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ true path, matches the pass gate, strong enough for 200 ps pulses on its wire
+Xoa_refn    ref_t1    ref_b     vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ true path, matches the pass gate, strong enough for 200 ps pulses on its wire
+Xob_refp    ref_t2    ref_t1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ true path, strong enough for 200 ps pulses on its wire
+Xob_refn    ref_t2    ref_t1    vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ true path, strong enough for 200 ps pulses on its wire
+Xoc_refp    up        ref_t2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ drives 15 fF of switch gate and wire
+Xoc_refn    up        ref_t2    vss       vss  sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ drives 15 fF of switch gate and wire
+Xog_refn    ref_c1    vdd       ref_b     vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ always-on pass gate, delay of one inverter
+Xog_refp    ref_c1    vss       ref_b     vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ always-on pass gate, delay of one inverter
+Xod_refp    ref_c2    ref_c1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ complement path, wide pull-up brings the complement's leading edge level with the true path's
+Xod_refn    ref_c2    ref_c1    vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ complement path
+Xoe_refp    upb       ref_c2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ drives 15 fF of switch gate and wire
+Xoe_refn    upb       ref_c2    vss       vss  sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ drives 15 fF of switch gate and wire
 * cross-coupled pair aligns the two paths
-Xox_refp    ref_c2    ref_t2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns edges without fighting
-Xox_refn    ref_c2    ref_t2    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns edges without fighting
-Xoy_refp    ref_t2    ref_c2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns edges without fighting
-Xoy_refn    ref_t2    ref_c2    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns edges without fighting
+Xox_refp    ref_c2    ref_t2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.3  ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ weak, aligns edges without fighting
+Xox_refn    ref_c2    ref_t2    vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.3  ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ weak, aligns edges without fighting
+Xoy_refp    ref_t2    ref_c2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.3  ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ weak, aligns edges without fighting
+Xoy_refn    ref_t2    ref_c2    vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.3  ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ weak, aligns edges without fighting
 
 * flag delay
 * T is the ramp's RC time to the detecting inverter. Diffusion and gate oxide
@@ -92,33 +92,33 @@ Xin2_fbp    fb_i      fb_n      vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=
 Xin2_fbn    fb_i      fb_n      vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the flop clock and delay line
 
 * resettable flop, D tied high
-Xfa1_fb     fb_a1     rst       vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge of a, stack of two
-Xfa2_fb     fb_a      fb_i      fb_a1     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge of a, stack of two
-Xfa3_fb     fb_a      rst       vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ reset discharges a, sets pulse tail
-Xfb1_fb     fb_b      fb_a      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ pulls b high on reset
-Xfb2_fb     fb_b      fb_i      fb_b1     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock edge discharges b, stack of two
-Xfb3_fb     fb_b1     fb_a      vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock edge discharges b, stack of two
-Xfq_fbp     fb_q      fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ internal DN for reset and flag
-Xfq_fbn     fb_q      fb_b      vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ internal DN for reset and flag
+Xfa1_fb     fb_a1     fb_r      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ precharge of a, stack of two, off the reset path
+Xfa2_fb     fb_a      fb_i      fb_a1     vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ precharge of a, stack of two, off the reset path
+Xfa3_fb     fb_a      fb_r      vss       vss  sky130_fd_pr__nfet_01v8 w=11.34 l=0.15 ad=3.289 as=3.289 pd=23.26 ps=23.26 $ discharges a and its wire on reset, its gate is the delay capacitor
+Xfb1_fb     fb_b      fb_a      vdd       vdd  sky130_fd_pr__pfet_01v8 w=16.8 l=0.15 ad=4.872 as=4.872 pd=34.18 ps=34.18 $ pulls b and its wire high on reset
+Xfb2_fb     fb_b      fb_i      fb_b1     vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ clock edge discharges b and its wire, stack of two
+Xfb3_fb     fb_b1     fb_a      vss       vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ clock edge discharges b and its wire, stack of two
+Xfq_fbp     fb_q      fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ internal DN for the flag flop, off the reset loop
+Xfq_fbn     fb_q      fb_b      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ internal DN for the flag flop, off the reset loop
 
 * complementary outputs
-Xoa_fbp     fb_t1     fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ true path, matches the pass gate
-Xoa_fbn     fb_t1     fb_b      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ true path, matches the pass gate
-Xob_fbp     fb_t2     fb_t1     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ true path
-Xob_fbn     fb_t2     fb_t1     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ true path
-Xoc_fbp     dn        fb_t2     vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives 15 fF of switch gate and wire
-Xoc_fbn     dn        fb_t2     vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives 15 fF of switch gate and wire
-Xog_fbn     fb_c1     vdd       fb_b      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always-on pass gate, delay of one inverter
-Xog_fbp     fb_c1     vss       fb_b      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always-on pass gate, delay of one inverter
-Xod_fbp     fb_c2     fb_c1     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complement path
-Xod_fbn     fb_c2     fb_c1     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ complement path
-Xoe_fbp     dnb       fb_c2     vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives 15 fF of switch gate and wire
-Xoe_fbn     dnb       fb_c2     vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives 15 fF of switch gate and wire
+Xoa_fbp     fb_t1     fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ true path, matches the pass gate, strong enough for 200 ps pulses on its wire
+Xoa_fbn     fb_t1     fb_b      vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ true path, matches the pass gate, strong enough for 200 ps pulses on its wire
+Xob_fbp     fb_t2     fb_t1     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ true path, strong enough for 200 ps pulses on its wire
+Xob_fbn     fb_t2     fb_t1     vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ true path, strong enough for 200 ps pulses on its wire
+Xoc_fbp     dn        fb_t2     vdd       vdd  sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ drives 15 fF of switch gate and wire
+Xoc_fbn     dn        fb_t2     vss       vss  sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ drives 15 fF of switch gate and wire
+Xog_fbn     fb_c1     vdd       fb_b      vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ always-on pass gate, delay of one inverter
+Xog_fbp     fb_c1     vss       fb_b      vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ always-on pass gate, delay of one inverter
+Xod_fbp     fb_c2     fb_c1     vdd       vdd  sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ complement path, wide pull-up brings the complement's leading edge level with the true path's
+Xod_fbn     fb_c2     fb_c1     vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ complement path
+Xoe_fbp     dnb       fb_c2     vdd       vdd  sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ drives 15 fF of switch gate and wire
+Xoe_fbn     dnb       fb_c2     vss       vss  sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ drives 15 fF of switch gate and wire
 * cross-coupled pair aligns the two paths
-Xox_fbp     fb_c2     fb_t2     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns edges without fighting
-Xox_fbn     fb_c2     fb_t2     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns edges without fighting
-Xoy_fbp     fb_t2     fb_c2     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns edges without fighting
-Xoy_fbn     fb_t2     fb_c2     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns edges without fighting
+Xox_fbp     fb_c2     fb_t2     vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.3  ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ weak, aligns edges without fighting
+Xox_fbn     fb_c2     fb_t2     vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.3  ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ weak, aligns edges without fighting
+Xoy_fbp     fb_t2     fb_c2     vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.3  ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ weak, aligns edges without fighting
+Xoy_fbn     fb_t2     fb_c2     vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.3  ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ weak, aligns edges without fighting
 
 * flag delay
 Xdl_fbp     fb_ck_n   fb_i      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the ramp switches
@@ -161,19 +161,21 @@ Xfo2_fbn    fb_fast   fb_fn     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=
 * reset
 * ----------------------------------------------------------------------------
 
-* both set
-Xrn1        both_n    ref_q     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand of the two flops
-Xrn2        both_n    fb_q      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand of the two flops
-Xrn3        both_n    ref_q     rn_x      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand of the two flops
-Xrn4        rn_x      fb_q      vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand of the two flops
+* reset while both set or disabled, rst = not((ref_b or fb_b) and en)
+* The two pull-up stacks take the inputs in opposite order, so that the pulse
+* does not depend on which input comes last.
+Xre1        ref_y     ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ series pull-up drives rst and its wire fast
+Xre2        rst       fb_b      ref_y     vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ series pull-up drives rst and its wire fast
+Xre3        fb_y      fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ series pull-up drives rst and its wire fast
+Xre4        rst       ref_b     fb_y      vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ series pull-up drives rst and its wire fast
+Xre5        rst       en        vdd       vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds reset while disabled
+Xre6        rst       ref_b     re_x      vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ releases rst after either flop clears
+Xre7        rst       fb_b      re_x      vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ releases rst after either flop clears
+Xre8        re_x      en        vss       vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ enable at the rail end, so rst does not charge re_x
 
-* reset delay
-Xrr        both_n    rd_rc     vss       sky130_fd_pr__res_xhigh_po w=0.35 l=0.8 $ overlap under 300 ps at ss, -40 C
-
-* reset while both set or disabled
-Xre1        rst       rd_rc     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ nand with enable
-Xre2        rst       en        vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ nand with enable
-Xre3        rst       rd_rc     re_x      vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ nand with enable
-Xre4        re_x      en        vss       vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ nand with enable
+* reset delay at each flop, after the two flops' states have met in the
+* reset gate, so that the delay does not depend on their skew
+Xrd_ref     rst       ref_r     vss       sky130_fd_pr__res_generic_nd w=0.42 l=17 $ with the reset devices' gates sets most of the pulse, n+ diffusion moves least over the corners
+Xrd_fb      rst       fb_r      vss       sky130_fd_pr__res_generic_nd w=0.42 l=17 $ with the reset devices' gates sets most of the pulse, n+ diffusion moves least over the corners
 
 .ends pfd

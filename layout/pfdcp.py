@@ -237,8 +237,15 @@ FINGERS = {
     "xbp3": 5, "xbp4": 5, "xbn1": 5, "xbn2": 5, "xbnt": 3,
     "xbp1": 15, "xbp2": 15, "xbpt": 10, "xbn3": 3, "xbn4": 3,
 }
+# PFD devices wider than 2.1 um, in fingers of 1.26 to 2.1 um so that the
+# PFD rows stay low and their stubs short
+FINGERS.update({name % side: count for side in ("ref", "fb") for name, count in (
+    ("Xfa1_%s", 2), ("Xfa2_%s", 2), ("Xfa3_%s", 6), ("Xfb1_%s", 8), ("Xfb2_%s", 2), ("Xfb3_%s", 2),
+    ("Xoa_%sp", 2), ("Xob_%sp", 2), ("Xoc_%sp", 3), ("Xoc_%sn", 2), ("Xod_%sp", 3), ("Xoe_%sp", 3),
+    ("Xoe_%sn", 2), ("Xdk_%s", 2))})
+FINGERS.update({"Xre1": 12, "Xre2": 12, "Xre3": 12, "Xre4": 12, "Xre5": 2, "Xre6": 3, "Xre7": 3, "Xre8": 5})
 UNITS = {"xpsrc": 8, "xpin": 2, "xpref": 2, "xnsnk": 4, "xnref": 1, "xdummyp": 2, "xdummyn": 2}
-SEGMENTS = {"xrin": 8, "Xrr": 1, "Xdr_ref": 14, "Xdr_fb": 14}
+SEGMENTS = {"xrin": 8, "Xrd_ref": 8, "Xrd_fb": 8, "Xdr_ref": 14, "Xdr_fb": 14}
 
 
 def item(name, flip=False):
@@ -267,13 +274,26 @@ def twin(net):
     return None
 
 
-def pfd_half(kind):
-    names = [name for name, device in devices.items()
-             if name.startswith("X") and "_ref" in name and "res" not in device["model"]
-             and (kind == "p") == ("pfet" in device["model"])]
-    names.reverse()
-    left = [item(name) for name in names]
-    right = [item(name.replace("_ref", "_fb"), True) for name in reversed(names)]
+# PFD halves, ref side from the outer end to the axis, the fb side mirrored.
+# The flop sits beside the reset gate and the output chain beside the flop,
+# so the reset loop's nets stay short. A flipped entry turns its gate or the
+# delay resistor's flop end towards the axis.
+PFD_N = ["Xfo2_refn", "Xfo1_refn", "Xsf4_ref", "Xsf3_ref", "Xsi_refn", "Xsa_refn", "Xmf4_ref",
+         "Xmf3_ref", "Xmi_refn", "Xma_refn", "Xdu_refn", "Xdt_refn", "Xds_refn", "Xdd_ref", "Xdl_refn",
+         "Xin1_refn", "Xin2_refn", "Xoy_refn", "Xox_refn", "Xoe_refn", "Xod_refn", "Xog_refn",
+         "Xoc_refn", "Xob_refn", "Xoa_refn", "Xfq_refn", "Xfb2_ref", "Xfb3_ref", ("Xfa3_ref", True),
+         ("Xrd_ref", True)]
+PFD_P = ["Xfo2_refp", "Xfo1_refp", "Xsf2_ref", "Xsf1_ref", "Xsi_refp", "Xsa_refp", "Xmf2_ref",
+         "Xmf1_ref", "Xmi_refp", "Xma_refp", "Xdu_refp", "Xdt_refp", "Xds_refp", "Xdk_ref", "Xdc_ref",
+         "Xdl_refp", "Xin1_refp", "Xin2_refp", "Xoy_refp", "Xox_refp", "Xoe_refp", "Xod_refp",
+         "Xog_refp", "Xoc_refp", "Xob_refp", "Xoa_refp", "Xfq_refp", "Xfb1_ref", "Xfa2_ref",
+         ("Xfa1_ref", True)]
+
+
+def pfd_half(names):
+    entries = [entry if isinstance(entry, tuple) else (entry, False) for entry in names]
+    left = [item(name, flip) for name, flip in entries]
+    right = [item(name.replace("_ref", "_fb"), not flip) for name, flip in reversed(entries)]
     return left, right
 
 
@@ -287,13 +307,17 @@ MIRROR_P = ["xdummyp/0", "xpsrc/0", "xpsrc/1", "xpin/0", "xpsrc/2", "xpref/0", "
             "xpsrc/4", "xpref/1", "xpsrc/5", "xpin/1", "xpsrc/6", "xpsrc/7", "xdummyp/1"]
 MIRROR_N = ["xdummyn/0", "xnsnk/0", "xnsnk/1", "xnref/0", "xnsnk/2", "xnsnk/3", "xdummyn/1"]
 
-ref_n, fb_n = pfd_half("n")
-ref_p, fb_p = pfd_half("p")
+ref_n, fb_n = pfd_half(PFD_N)
+ref_p, fb_p = pfd_half(PFD_P)
 
 # Rows from the bottom. The axis entry names the pair whose gap, the item
 # or the span that sits on the block's mirror axis. Each steering pair sits
 # between its mirror and its gate drivers: the wiring capacitance of the
 # mirror outputs and switch gates moves the phase offset by more than 100 ps.
+# The 13 um ramp resistors have a row of their own at the top, over their
+# ramp devices. In the PFD's n row they set the row's height, and every stub
+# of the reset loop then climbed 12 um to its channel.
+RAMP_SPACE = 80.0
 ROWS = [
     dict(kind="n", tap="vss", axis=("span",),
          items=[item("xrin"), item("xbn1"), item("xbnt"), item("xbn2", True),
@@ -312,11 +336,21 @@ ROWS = [
          + [item(name) for name in ("xgpm1", "xgpm2", "xgpd1", "xgpd2", "xenp")]
          + [item(name, True) for name in ("xgnm2", "xgnm1", "xgnd2", "xgnd1")]),
     dict(kind="n", tap="vss", axis=("span",), symmetric=True,
-         items=[item("Xdr_ref")] + ref_n + [item(name) for name in ("Xrn3", "Xrn4")] + [item("Xrr")]
-         + [item(name) for name in ("Xre3", "Xre4")] + fb_n + [item("Xdr_fb", True)]),
+         items=ref_n + [item("Xre6"), item("Xre8"), item("Xre7", True)] + fb_n),
     dict(kind="p", tap="vdd", axis=("span",), symmetric=True,
-         items=ref_p + [item(name) for name in ("Xrn1", "Xrn2", "Xre1", "Xre2")] + fb_p),
+         items=ref_p + [item("Xre1"), item("Xre4"), item("Xre5"), item("Xre2", True), item("Xre3", True)]
+         + fb_p),
+    dict(kind="n", tap="vss", axis=("span",), symmetric=True,
+         items=[item("Xdr_ref"), dict(name=None, kind="space", width=RAMP_SPACE, flip=True),
+                item("Xdr_fb", True)]),
 ]
+
+# every schematic device placed once, the MIM capacitor apart
+placed = [entry["name"] for row in ROWS for entry in row["items"] if entry["name"]]
+single = [name for name in placed if "/" not in name]
+missing = sorted(set(devices) - {name.split("/")[0] for name in placed} - {"xcdum"})
+if missing or len(single) != len(set(single)):
+    raise RuntimeError("devices missing or placed twice: %s" % ", ".join(missing))
 
 # ----------------------------------------------------------------------------
 # Rows
@@ -332,6 +366,9 @@ for row_number, row in enumerate(ROWS):
     places = {}
     for entry in row["items"]:
         name = entry["name"]
+        if entry["kind"] == "space":
+            x += entry["width"]
+            continue
         precise = entry["kind"] == "res" and "xhigh" in devices[name]["model"]
         x += RES_GAP if precise else (GAP_FACING if previous_flip and not entry["flip"] else GAP)
         if entry["kind"] == "mos":
@@ -499,6 +536,10 @@ for net in sorted(net_rows, key=lambda name: (twin(name) not in net_rows, -len(n
 # One m2 track a net above each row, packed from the left. In the mirrored
 # rows twins share a track and other nets are widened to be symmetric; the
 # pump's gate rows pair only the PFD's outputs.
+# The reset loop's nets take the lowest tracks, where their stubs are
+# shortest. The delay resistors' flop ends come first: each fF there adds
+# about 6 ps to the overlap of UP and DN at tt.
+LOOP_TRACKS = ["ref_r", "fb_r", "rst", "ref_b", "fb_b", "ref_a", "fb_a"]
 track_y = {}
 row_y = []
 y = 0.0
@@ -546,7 +587,11 @@ for row_number, row in enumerate(ROWS):
                         return False
         return True
 
-    for unit in sorted(units, key=lambda unit: min(intervals[net][0] for net in unit)):
+    def order(unit):
+        ranks = [LOOP_TRACKS.index(net) for net in unit if net in LOOP_TRACKS]
+        return (min(ranks) if ranks else len(LOOP_TRACKS), min(intervals[net][0] for net in unit))
+
+    for unit in sorted(units, key=order):
         number = 0
         while not fits(unit, number):
             number += 1
