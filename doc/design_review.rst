@@ -244,7 +244,12 @@ The table below holds one row for each fault.
        phase error budget to about 198 ps at ss. The pump bench ran the
        schematic pfd and cp, so no bench showed it.
      - high
-     - RV2-01-FIX
+     - The reset gate reads both flops directly, its delay sits at each
+       flop's reset devices and the loop is drawn around the block's axis,
+       so the extracted overlap is 214 to 296 ps at tt, ss and ff. pfdcp
+       replaces pfd and cp in the models configuration. Its small-signal
+       gain near lock is still 1.5 to 2.4 times the DC pump current
+       (signoff/pending).
      - offset bench of signoff/pfdcp.toml prints the overlap at VL, VMID and
        VH at tt, ss and ff on the extracted block. pump bench
        phase_offset_ps with 20 mismatch samples at ss and loop bench

@@ -223,10 +223,53 @@ The overlap on the schematic is 156.5 to 233.7 ps and T is at least
 
 ``signoff run signoff/pfdcp.toml`` ends in SIGNOFF PASS (DRC, LVS, pex, the
 offset row at tt, ss and ff, and the planted fault), and
-``python3 -m pytest -q tests`` passes. The configuration signoff/stillock.toml
-was not run on the new pfd schematic, so its pump, model and loop benches
-have not seen the new reset path. Its pump bench at tt stops in the dummy
-tracking deck, which instantiates pfdcp without including it, whatever the
-PFD holds. The crossings and the other front-end point benches were
-not run either. The datasheet's PFD figures (170 to 286 ps on the
-schematic, about 1 ns after extraction, 134 x 154 um) predate this change.
+``python3 -m pytest -q tests`` passes. The crossings and the other
+front-end point benches were not run on the new reset path.
+
+5. With the flag delay fix
+--------------------------
+
+The shorter flag-delay ramp (doc/notes/pfd-flag-delay-extracted.rst) was
+drawn at the same time, and the two were joined in one layout script. The
+figures of the joined cell, 167.5 x 154.1 um, from
+``signoff sim signoff/pfdcp.toml offset --corner tt,ss,ff`` on the extracted
+netlist, are given in the table below.
+
+======  ============  ======================  ======================
+Corner  Overlap (ps)  Offset VL/VMID/VH (ps)  Charge slope (uA)
+======  ============  ======================  ======================
+tt      251.4         -12.7 to +24.0          68.7, 74.8, 70.8
+ss      295.5         +12.1 to +61.7          68.6, 74.4, 72.2
+ff      213.9         -30.0 to +0.1           75.1, 83.8, 79.8
+======  ============  ======================  ======================
+
+The joined cell is what the models configuration now simulates. Its pump
+bench gave -18.6 to +88.1 ps over the 20 mismatch samples at ss (sigma
+24.9 ps), against -82.3 to +254.6 ps on the first drawn cell with its 1.2 ns
+overlap at ss (``signoff sim signoff/stillock.toml pump --corner ss``). The
+loop bench at tt gave a static phase error of -18.5 ps and a model error of
+6.48 and 6.99% against 2.47 and 5.04% on the first drawn cell, because the
+transistor loop now settles faster than the model near lock. The flag delay
+of the joined cell is 5.67 to 7.51 ns extracted and 4.59 to 5.98 ns on the
+schematic at the nine points (``python3 bench/flag_points.py``).
+
+6. Open
+-------
+
+The charge slope near lock remains 1.5 to 2.4 times the pump's DC current
+(40.2 uA at tt, 31.5 uA at ss, 125 C), and stands in signoff/pending. A
+longer reset delay forms the pulses fully but costs static phase error in
+proportion. Two scratch copies of the joined cell with Xrd lengthened, run
+with ``signoff sim signoff/pfdcp.toml offset --corner tt``, are compared in
+the table below. They are not kept in the project.
+
+===========  ============  =================
+Xrd (um)     Overlap (ps)  Charge slope (uA)
+===========  ============  =================
+17 (kept)    251.4         68.7 to 74.8
+30           363.4         50.3 to 54.4
+45           505.8         44.8 to 46.9
+===========  ============  =================
+
+Faster switch-gate drivers in the pump, which would let 250 ps pulses
+form, were not tried.
