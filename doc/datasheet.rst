@@ -88,10 +88,13 @@ doc/notes/.
 ======= ======================================================================
 Block   Design
 ======= ======================================================================
-pfd     Tri-state PFD of dynamic resettable flops with a reset delay (no
-        dead zone). Identical two-inverter input buffers. The flags sample
-        UP and DN on the reference and feedback edges delayed by T, an n+
-        diffusion resistor into a PMOS gate with fast discharge.
+pfd     Tri-state PFD of dynamic resettable flops. One reset gate reads
+        both flops and drives each flop's reset devices through a 17 um n+
+        diffusion resistor, which sets the overlap (no dead zone). Identical
+        two-inverter input buffers. The flags sample UP and DN on the
+        reference and feedback edges delayed by T, a 74 um n+ diffusion
+        resistor into a 12 x 4 um PMOS gate, read by an inverter that trips
+        near the NMOS threshold.
 cp      40.2 uA source and sink, l = 2 um, mirrored from the 10 uA bias
         current. Minimum-length steering switches. Two five-transistor
         followers with NMOS and PMOS inputs, 2 um long, hold the dummy node
@@ -280,8 +283,9 @@ at 43.6 uA and was not run again after its trim to 40.2 uA.
 ====================================== =========================== ================================
 Figure                                 Value                       Run
 ====================================== =========================== ================================
-Flag delay T                           4.60 to 7.30 ns             bench/pfd_check.py --points
-UP and DN overlap in lock              170 to 286 ps               bench/pfd_check.py --points
+Flag delay T, schematic                4.59 to 5.98 ns             bench/flag_points.py
+Flag delay T, extracted pfdcp          5.67 to 7.51 ns             bench/flag_points.py
+UP and DN overlap in lock              157 to 234 ps               bench/pfd_check.py --points
 Comparator hysteresis                  8.1 to 19.5 mV              bench/vwin_points.py
 Dummy node error, 0.25 to 0.75 vdd     -7.5 to +7.7 mV             bench/cp_track.py
 Dummy node error, 20 samples at ss     at most 2.9 to 6.2 mV a     pump bench, sign-off run
@@ -290,13 +294,16 @@ Divider chain highest clock            2.52 to 4.60 GHz            divider bench
 Divider reach over the top band        2.13 to 2.89                divider bench, sign-off run
 Filter-node leakage, pump off, 125 C   -3 to -6 pA at ff           model bench, sign-off run
 Converter clock duty cycle             49.90 to 50.33%             divider bench, sign-off run
-Supply power in lock                   5.04 mW at tt               loop bench, sign-off run
+Supply power in lock                   5.26 mW at tt               loop bench, sign-off run
 ====================================== =========================== ================================
 
-The overlap falls to 170 to 183 ps at ff, under the 200 ps end of the
-plan's window. A skew sweep at ff, -40 C showed no dead zone, with the net
-pump pulse following the pin skew at unit slope
-(doc/notes/pfd-reset-pulse.rst). Over 0.25 to 0.75 vdd the dummy node error of
+The overlap on the schematic falls to 157 to 173 ps at ff, under the 200 ps
+end of the plan's window, and is 214 to 296 ps on the extracted pfdcp
+(section 7). A skew sweep at ff, -40 C on the earlier PFD showed no dead
+zone, with the net pump pulse following the pin skew at unit slope
+(doc/notes/pfd-reset-pulse.rst). The flag delay is 5.67 to 7.51 ns on the
+extracted pfdcp, well inside the 10 ns half period
+(doc/notes/pfd-flag-delay-extracted.rst). Over 0.25 to 0.75 vdd the dummy node error of
 the 20 mismatch samples at ss spans -9.3 to +5.7 mV, the largest outside
 the drift window.
 
@@ -313,17 +320,27 @@ noise.
 =============================== ================ ================ ================
 Figure                          tt               ss               ff
 =============================== ================ ================ ================
-Bandwidth (MHz)                 1.62 to 2.90     1.32 to 3.03     1.73 to 2.75
-Phase margin (deg)              58.2 to 61.7     59.2 to 63.4     56.8 to 60.2
+Bandwidth (MHz)                 1.61 to 2.87     1.30 to 2.97     1.72 to 2.74
+Phase margin (deg)              58.3 to 61.7     59.4 to 63.4     56.8 to 60.2
 V-to-I lag, -40/27/125 C (ns)   4.1 / 5.2 / 10.5 3.7 / 6.3 / 8.5  3.2 / 5.4 / 8.2
-Random jitter, 10 kHz to 25 MHz 16.7 ps          17.6 ps          15.0 ps
+Random jitter, 10 kHz to 25 MHz 16.8 ps          17.8 ps          15.0 ps
 Relock after 1 to 100 us        0.76 us          0.76 us          0.76 us
-Cold start, reset to lock       84.0 us          84.2 us          84.0 us
+Cold start, reset to lock       84.0 us          84.2 us          84.1 us
 Band steps over the ramp        0                1                1
-Settled offset, settling run    -7.4 ps          40.3 ps          10.5 ps
-Model error, settling run       2.73%            1.86%            1.60%
-Model error, ten-cycle run      3.99%            4.14%            2.86%
+Settled offset, settling run    -18.5 ps         -1.9 ps          -19.4 ps
+Model error, settling run       6.48%            9.29%            4.54%
+Model error, ten-cycle run      6.99%            14.59%           5.31%
 =============================== ================ ================ ================
+
+The pump, settling and ten-cycle runs hold the extracted pfdcp. The model
+error rose from at most 4.14% with the schematic pfd and cp, because the
+transistor loop now settles faster than the model near lock, where the
+extracted block's gain is 1.5 to 2.4 times the DC pump current that the
+model uses (section 7). The benches drive the reference pin through a
+clkbuf_2 and 15 fF of wire, which with the extracted pin load gives an edge
+of 0.21 ns at tt and 0.25 ns at ss, slower than the 0.2 ns that the pin
+requires, so the offsets are given for a slower reference edge than a
+conforming one.
 
 7. Layout
 =========
@@ -355,31 +372,44 @@ nets.
 The block's figures are given in the table below. They come from
 ``signoff run signoff/pfdcp.toml`` in the sign-off run, whose DRC (the kit's
 KLayout deck and Magic's rules), LVS (Magic and netgen) and capacitance
-extraction passed, and the wiring capacitances from the extracted netlist
-that ``signoff extract`` writes for the same GDS.
+extraction passed, from the wiring capacitances of the extracted netlist
+that ``signoff extract`` writes for the same GDS, and from
+``signoff sim signoff/pfdcp.toml offset`` for the overlap.
 
 =================================== =====================================
 Figure                              Value
 =================================== =====================================
-Size                                134.2 x 153.8 um (20639 um2)
-Wiring capacitance, vcp             52.0 fF
-Wiring capacitance, nsrc / nsnk     29.3 / 16.9 fF
-Wiring capacitance, up / dn         20.9 / 19.9 fF
-Wiring capacitance, upb / dnb       23.1 / 22.5 fF
-Phase offset, schematic             6.8 to 50.5 ps over tt, ss and ff
-Phase offset, extracted             -31.0 to +47.0 ps over tt, ss and ff
+Size                                167.5 x 154.1 um (25808 um2)
+Wiring capacitance, vcp             51.6 fF
+Wiring capacitance, nsrc / nsnk     29.3 / 17.6 fF
+Wiring capacitance, up / dn         22.0 / 21.8 fF
+Wiring capacitance, upb / dnb       27.7 / 26.3 fF
+Wiring capacitance, rst             33.2 fF
+UP and DN overlap, extracted        251 ps at tt, 296 ps at ss, 214 ps at ff
+Phase offset, schematic             5.2 to 20.4 ps at tt
+Phase offset, extracted             -30.0 to +61.7 ps over tt, ss and ff
 =================================== =====================================
 
 The phase offset is the offset bench's zero-charge skew at VL, VMID and VH
 (the pump bench's method, with the loop filter as load), against
--150 to +150 ps. The schematic figures come from
-``signoff sim signoff/pfdcp.toml offset --schematic``. The first layout gave
-122.6 to 273.4 ps after extraction, because slow switch-gate edges left
-both switches of a pair partly off while the current was steered, and the
-mirror output node then took its charge from the filter. Moving each switch
-pair between its mirror and its drivers halved the gate nets' wiring
-(doc/notes/pfdcp-extracted-offset.rst). The PFD's reset path still carries
-enough wiring to stretch the up and dn overlap to about 1 ns at tt.
+-150 to +150 ps. The schematic figure comes from
+``signoff sim signoff/pfdcp.toml offset --schematic --corner tt``. The first
+layout gave 122.6 to 273.4 ps after extraction, because slow switch-gate
+edges left both switches of a pair partly off while the current was
+steered, and the mirror output node then took its charge from the filter.
+Moving each switch pair between its mirror and its drivers halved the gate
+nets' wiring (doc/notes/pfdcp-extracted-offset.rst). The first layout's
+reset loop then held UP and DN on together for about 1 ns at tt and 1.2 ns
+at ss, which cost up to 255 ps of static phase error under mismatch. The
+reset gate now reads both flops directly, and the loop is drawn around the
+block's axis with its nets on the lowest tracks
+(doc/notes/pfdcp-reset-loop.rst).
+
+The short reset pulses reach the pump's switch gates as runts, so near lock
+the extracted block delivers 69 to 84 uA of charge per unit of skew against
+its DC current of 31.5 to 51 uA. The loop's gain near lock is therefore
+about 1.5 to 2.4 times the gain that the loop equations and the model use.
+This stands open in signoff/pending.
 
 The ports are labelled on metal 2 at the positions below, in um from the
 block's lower left corner.
@@ -387,26 +417,26 @@ block's lower left corner.
 ========= ================ ========= ================
 Port      Position         Port      Position
 ========= ================ ========= ================
-ref       74.0, 140.0      vmid      72.0, 106.0
-fb        87.0, 140.0      ibias     43.0, 92.0
-pfd_en    84.0, 142.0      vcp       17.0, 30.0
-pump_en   75.0, 104.0      ref_fast  32.0, 140.0
-preset    70.0, 105.0      fb_fast   129.0, 140.0
-vdd       43.0, 91.0       vss       39.0, 29.0
+ref       45.1, 131.7      vmid      75.5, 105.8
+fb        122.2, 131.7     ibias     45.8, 92.0
+pfd_en    82.0, 130.7      vcp       20.4, 29.6
+pump_en   78.3, 104.3      ref_fast  22.2, 130.2
+preset    73.4, 105.3      fb_fast   145.1, 130.2
+vdd       46.4, 91.5       vss       41.8, 29.1
 ========= ================ ========= ================
 
-The models configuration still simulates pfd and cp from their schematics
-with estimated wire loads, so the loop's static phase error in section 6.3
-is a schematic figure (signoff/pending).
+The models configuration simulates this block from its extracted netlist
+in the pump, model and loop benches, and every other block from its
+schematic with estimated wire loads.
 
 8. Verification
 ===============
 
 Every row of the specification is run by ``signoff run`` in CI, on the
-schematic netlists of the blocks with estimated wire loads, at tt, ss and
-ff. The oscillator, divider and model benches run each corner at -40, 27 and
+extracted netlist of the drawn pfdcp and the schematic netlists of the other
+blocks with estimated wire loads, at tt, ss and ff. The oscillator, divider and model benches run each corner at -40, 27 and
 125 C as well. The rows and the runs that give them are listed in the README
-with their figures. The rows that need an extracted layout or the logic's
+with their figures. The rows that need the logic's
 flow, and the rows still missed, stand in signoff/pending with their reasons
 and best figures. The design review table is doc/design_review.rst, and each
 design failure met has a note in doc/notes/.
@@ -419,8 +449,8 @@ Bench       Script                 What it runs
 osc         bench/osc.py           every band at VL, VMID and VH, each level a
                                    transient of its own, and the quasi-static
                                    band-step map
-pump        bench/pump.py          PFD, pump, filter and ring at VL, VMID and
-                                   VH, with 20 mismatch samples at ss
+pump        bench/pump.py          extracted pfdcp, filter and ring at VL, VMID
+                                   and VH, with 20 mismatch samples at ss
 divider     bench/divider.py       converter clock duty cycle and the chain's
                                    highest clock against the ring's top band
 model       bench/model.py         block parameters at -40, 27 and 125 C, loop
@@ -452,11 +482,11 @@ the div2 fault's nine divider runs, about 14 minutes each.
 The loop bench uses the specification's two-run form at every corner,
 because the whole loop on transistors takes about an hour for 3 us
 (doc/notes/loop-rate.rst). The settling run closes the PFD, pump, filter,
-bias and comparators on transistors around an oscillator and divider chain
-fitted to the oscillator at the same corner, and runs until the phase error
-drifts less than 0.2 ps a cycle over ten cycles, up to 400 cycles. The
-ten-cycle run puts every block on transistors, started at the fitted
-oscillator's lock point, and runs beside the settling run.
+bias and comparators on transistors (pfdcp extracted) around an oscillator
+and divider chain fitted to the oscillator at the same corner, and runs
+until the phase error drifts less than 0.2 ps a cycle over ten cycles, up
+to 400 cycles. The ten-cycle run puts every block on transistors, started
+at the fitted oscillator's lock point, and runs beside the settling run.
 
 The model is the set of real-number blocks in model/ around the controller
 of rtl/, built with Verilator. It takes its parameters from the model

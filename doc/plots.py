@@ -63,7 +63,7 @@ def lock(spec, corner, output):
     axes.axhline(0, color="0.5", linewidth=0.5)
     axes.set_xlabel("reference cycle after enable")
     axes.set_ylabel("feedback lag at the PFD (ps)")
-    axes.set_title(f"Lock transient at {corner}, schematic (loop bench)")
+    axes.set_title(f"Lock transient at {corner}, pfdcp extracted (loop bench)")
     axes.legend()
     figure.tight_layout()
     figure.savefig(output, dpi=90)

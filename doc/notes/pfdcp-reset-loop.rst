@@ -257,7 +257,7 @@ schematic at the nine points (``python3 bench/flag_points.py``).
 -------
 
 The charge slope near lock remains 1.5 to 2.4 times the pump's DC current
-(40.2 uA at tt, 31.5 uA at ss, 125 C), and stands in signoff/pending. A
+(40.2 uA at tt, 31.5 uA at ss and 51 uA at ff), and stands in signoff/pending. A
 longer reset delay forms the pulses fully but costs static phase error in
 proportion. Two scratch copies of the joined cell with Xrd lengthened, run
 with ``signoff sim signoff/pfdcp.toml offset --corner tt``, are compared in

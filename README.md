@@ -24,9 +24,9 @@ The blocks are listed in the table below, each in its own file.
 
 | Block | File | Function |
 |---|---|---|
-| pfd | ip/pfd.spice | tri-state PFD with reset delay, matched input buffers and delayed loss-of-lock flags |
+| pfd | ip/pfd.spice | tri-state PFD with one reset gate on both flops, matched input buffers and delayed loss-of-lock flags |
 | cp | ip/cp.spice | differential pump, 40.2 uA, with complementary dummy branch and tracking buffer |
-| pfdcp | ip/pfdcp.spice, layout/pfdcp.py | pfd and cp as one drawn block, 134 x 154 um, signed off alone by signoff/pfdcp.toml |
+| pfdcp | ip/pfdcp.spice, layout/pfdcp.py | pfd and cp as one drawn block, 168 x 154 um, simulated extracted by signoff/stillock.toml and signed off alone by signoff/pfdcp.toml |
 | lf | ip/lf.spice | third-order passive filter of kit MIM capacitors and high_po resistors |
 | vco | ip/vco.spice | three-stage differential ring with cross-coupled loads, resistor-set V-to-I and 7 slewed band units |
 | div2 | ip/div2.spice | TSPC divide-by-2 with reset, five in a chain |
@@ -38,7 +38,7 @@ The blocks are listed in the table below, each in its own file.
 
 ## 2. Results
 
-The table below holds every row of the specification and the project's own rows, with the worst figure over the corners and the point where it occurs. The figures come from one run of `.ci/run` in a fresh clone, which runs `signoff run signoff/stillock.toml` on the schematic netlists of every block and `signoff run signoff/pfdcp.toml` on the drawn PFD and pump, at tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C, low resistors and capacitors). The osc, divider and model benches also run each corner at -40, 27 and 125 C. The random jitter is an estimate from simulated sensitivities and device noise (model/budget.py), not the jitter of a simulation.
+The table below holds every row of the specification and the project's own rows, with the worst figure over the corners and the point where it occurs. The figures come from one run of `.ci/run` in a fresh clone, which runs `signoff run signoff/stillock.toml` on the extracted netlist of the drawn PFD and pump (pfdcp) and the schematic netlists of the other blocks, and `signoff run signoff/pfdcp.toml` on the drawn block alone, at tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C, low resistors and capacitors). The osc, divider and model benches also run each corner at -40, 27 and 125 C. The random jitter is an estimate from simulated sensitivities and device noise (model/budget.py), not the jitter of a simulation.
 
 | Row | Limit | Worst figure | Bench and source | Status |
 |---|---|---|---|---|
@@ -46,20 +46,20 @@ The table below holds every row of the specification and the project's own rows,
 | range_high | at least 920 MHz | 995.2 MHz at ss, 125 C | osc, schematic | met |
 | band_overlap | at least 10% | 24.8% at ss, -40 C | osc, schematic | met |
 | band_step_time | at least 8 us | 13.92 us at ff, -40 C | osc, quasi-static step map, schematic | met |
-| static_phase_error_mismatch | within +/-150 ps | 94.5 ps at ss, 20 samples | pump, schematic | met |
-| reference_spur | at most -35 dBc | -80.7 dBc at ff | pump with the oscillator's gain, schematic | met |
-| lock_typical | at most 20 ps | 0.52 ps at tt | loop, settling run, schematic | met |
-| lock_corners | at most 20 ps | 2.58 ps at ff | loop, settling run, schematic | met |
-| lock_start_error | at least 1000 ps | 2010 ps at ff | loop, settling run, schematic | met |
-| static_phase_error | within +/-150 ps | 40.3 ps at ss | loop, settling run, schematic | met on the schematic, open until the loop runs on the extracted pfdcp |
-| power | at most 20 mW | 5.04 mW at tt | loop, ten cycles on transistors, schematic | met |
-| transistor_count | 0 | 0 at every corner | loop, ten cycles on transistors, schematic | met |
-| transistor_correction | 1 | 1 at every corner | loop, ten cycles on transistors, schematic | met |
-| model_agreement | at most 20% | 4.14% at ss (ten-cycle run), 1.60 to 2.73% against the settling run | loop, model against schematic | met |
-| bandwidth | 1.5 to 3 MHz | 1.32 to 3.03 MHz at ss, 1.62 to 2.90 at tt, 1.73 to 2.75 at ff | model, loop equations with block figures and the V-to-I's lag | missed at ss, pending |
-| phase_margin | at least 55 deg | 56.8 deg at ff | model, loop equations with block figures and the V-to-I's lag | met |
-| jitter | at most 10 ps | 15.0 to 17.6 ps | model, estimate from the jitter budget | missed, pending |
-| jitter_stretch (stretch) | at most 7 ps | 17.6 ps at ss | model, estimate | missed |
+| static_phase_error_mismatch | within +/-150 ps | 88.1 ps at ss, 20 samples | pump, extracted pfdcp | met |
+| reference_spur | at most -35 dBc | -78.5 dBc at tt | pump with the oscillator's gain, extracted pfdcp | met at tt and ss; at ff the bench timed out in this run (see below) |
+| lock_typical | at most 20 ps | 0.30 ps at tt | loop, settling run, extracted pfdcp | met |
+| lock_corners | at most 20 ps | 7.24 ps at ff | loop, settling run, extracted pfdcp | met |
+| lock_start_error | at least 1000 ps | 2007 ps at ff | loop, settling run, extracted pfdcp | met |
+| static_phase_error | within +/-150 ps | -19.4 ps at ff (-1.9 ps at ss) | loop, settling run, extracted pfdcp | met |
+| power | at most 20 mW | 5.26 mW at tt | loop, ten cycles on transistors, extracted pfdcp | met |
+| transistor_count | 0 | 0 at every corner | loop, ten cycles on transistors, extracted pfdcp | met |
+| transistor_correction | 1 | 1 at every corner | loop, ten cycles on transistors, extracted pfdcp | met |
+| model_agreement | at most 20% | 14.59% at ss (ten-cycle run), 4.54 to 9.29% against the settling run | loop, model against transistors with pfdcp extracted | met |
+| bandwidth | 1.5 to 3 MHz | 1.30 to 2.97 MHz at ss, 1.61 to 2.87 at tt, 1.72 to 2.74 at ff | model, loop equations with block figures and the V-to-I's lag | missed at ss, pending |
+| phase_margin | at least 55 deg | 56.8 deg at ff | model, loop equations with block figures and the V-to-I's lag | met, with the DC pump current (signoff/pending, pfdcp-pump-gain) |
+| jitter | at most 10 ps | 15.0 to 17.8 ps | model, estimate from the jitter budget | missed, pending |
+| jitter_stretch (stretch) | at most 7 ps | 17.8 ps at ss | model, estimate | missed |
 | relock | at most 3 us | 0.76 us at every corner | model | met |
 | temperature_ramp | 0 flags | 0 at every corner, ramps from both ends | model | met |
 | ramp_tracking | at least 1 step | 0 at tt, 1 at ss and ff | model | missed at tt, pending |
@@ -67,13 +67,13 @@ The table below holds every row of the specification and the project's own rows,
 | logic_bench | 0 failures | 0 | logic, controller around the model | met |
 | reset_unknowns | 0 | 0 | reset, Icarus | met |
 | flow_setup_slack, flow_hold_slack, flow_route | no negative slack, no violation | not run | flow | pending, the flow script is not written yet |
-| release_to_feedback (own row) | at most 4 ns | 1.68 ns at tt | loop, ten cycles on transistors, schematic | met |
+| release_to_feedback (own row) | at most 4 ns | 1.69 ns at tt | loop, ten cycles on transistors, extracted pfdcp | met |
 | divider_reach (own row) | at least 1.1 | 2.13 at ss, -40 C | divider, schematic | met |
-| pfdcp_phase_offset (pfdcp.toml) | within +/-150 ps | -31.0 to +47.0 ps over tt, ss and ff | offset, extracted layout of pfdcp | met |
+| pfdcp_phase_offset (pfdcp.toml) | within +/-150 ps | -30.0 to +61.7 ps over tt, ss and ff | offset, extracted layout of pfdcp | met |
 
-Every row that is missed stands in signoff/pending with its best figure and its recorded attempts, and CI prints that list. signoff/pfdcp.toml passed DRC, LVS, extraction, its row and its fault (SIGNOFF PASS); the models configuration does not yet simulate the extracted block, which is pending. The faults check of stillock.toml plants three faults in copies of the project, a narrow clocked pull-up in div2 (divider_reach), drift tracking stepping the wrong way (logic_bench) and R1 drawn at half its length (phase_margin), and all three were caught.
+Every row that is missed stands in signoff/pending with its best figure and its recorded attempts, and CI prints that list. signoff/pfdcp.toml passed DRC, LVS, extraction, its row and its fault (SIGNOFF PASS), and the pump, model and loop benches of stillock.toml simulate the same extracted block. Near lock that block delivers 69 to 84 uA of charge per unit of skew against a DC pump current of 31.5 to 51 uA, because its 214 to 296 ps reset pulses reach the pump's switch gates as runts, while the loop equations and the model use the DC current. This stands open in signoff/pending (pfdcp-pump-gain). The faults check of stillock.toml plants three faults in copies of the project, a narrow clocked pull-up in div2 (divider_reach), drift tracking stepping the wrong way (logic_bench) and R1 drawn at half its length (phase_margin), and all three were caught.
 
-The band curves at tt for -40, 27 and 125 C, with the 680 to 920 MHz range shaded, and the lock transient at tt were made from that run (`make plots`, doc/plots.py). The phase noise by source at tt, 27 C comes from a run of model/budget.py at the previous sign-off run's lock point, pump current and V-to-I lag (doc/phase_noise.py, an estimate from simulated sensitivities and device noise, 16.85 ps, against 16.74 ps in this run's model bench). The picture of the pfdcp layout is made by `make layout-plot` from the GDS that `make layout` writes.
+The band curves at tt for -40, 27 and 125 C, with the 680 to 920 MHz range shaded, and the lock transient at tt were made from that run (`make plots`, doc/plots.py). The phase noise by source at tt, 27 C comes from a run of model/budget.py at the previous sign-off run's lock point, pump current and V-to-I lag (doc/phase_noise.py, an estimate from simulated sensitivities and device noise, 16.85 ps, against 16.81 ps in this run's model bench). The picture of the pfdcp layout is made by `make layout-plot` from the GDS that `make layout` writes.
 
 ![Oscillator bands at tt](doc/tuning_tt.png)
 ![Lock transient at tt](doc/lock_tt.png)
