@@ -463,21 +463,13 @@ logic       bench/logic.py         self-checking bench of the controller
 reset       bench/reset.py         Icarus reset test of the controller
 =========== ====================== ===========================================
 
-The whole of ``.ci/run`` took 47 minutes (2832 s) in a fresh clone on 8
-cores, against the 45 allowed. The two configurations run side by side
-beside the unit tests: pfdcp.toml took about 6 minutes, and stillock.toml's
-spec check 32 minutes (1949 s) and its faults check 14 minutes (840 s). The
-spec check keeps every core busy, and ring transients are most of its CPU
-time, because every bench that needs the oscillator measures it again. The
-benches run their independent simulations side by side, every ring run
-starts up over 8 top-band cycles, and the lock searches of the loop and
-pump benches measure only the bands around the carrier
-(doc/notes/ci-run-time.rst). That cut the spec check from 37 and the faults
-check from 16 minutes. The loop benches are now the spec check's tail:
-they start after the osc benches and the pump's mismatch samples, and their
-settling and ten-cycle runs took 880 to 1040 s each in the sign-off run.
-The faults check is set by the filter fault's three model bench runs and
-the div2 fault's nine divider runs, about 14 minutes each.
+The last whole ``.ci/run`` before the extracted pfdcp entered the models
+configuration took 47 minutes (2832 s) in a fresh clone on 8 cores. With
+the extracted block, the spec check of stillock.toml took about 55 minutes,
+because the loop benches' settling and ten-cycle runs took 1375 to 1916 s
+each with every core busy, and the pump bench at ff passed its 20 minute
+limit in that run. The limit is now 45 minutes, and a whole run with it was
+not made before this datasheet was written (doc/notes/ci-run-time.rst).
 
 The loop bench uses the specification's two-run form at every corner,
 because the whole loop on transistors takes about an hour for 3 us
