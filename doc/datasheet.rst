@@ -465,10 +465,10 @@ reset       bench/reset.py         Icarus reset test of the controller
 
 The last whole ``.ci/run`` before the extracted pfdcp entered the models
 configuration took 47 minutes (2832 s) in a fresh clone on 8 cores. With
-the extracted block, the spec check of stillock.toml took about 55 minutes,
-because the loop benches' settling and ten-cycle runs took 1375 to 1916 s
-each with every core busy, and the pump bench at ff passed its 20 minute
-limit in that run. The limit is now 45 minutes, and a whole run with it was
+the extracted block it took 83 minutes (4956 s), the spec check of
+stillock.toml 3385 s and its faults check 1532 s, because the loop
+benches' settling and ten-cycle runs took 1375 to 1916 s each with every
+core busy. The pump bench at ff passed its 20 minute limit in that run. The limit is now 45 minutes, and a whole run with it was
 not made before this datasheet was written (doc/notes/ci-run-time.rst).
 
 The loop bench uses the specification's two-run form at every corner,

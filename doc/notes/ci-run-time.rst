@@ -108,13 +108,16 @@ at the default.
 
 Once the models configuration simulated the extracted pfdcp, ``.ci/run`` on
 a fresh clone with shared/ beside it, at commit 24fd468, ran the spec
-check of stillock.toml for about 55 minutes, against 32 before. The loop benches took 34 to 41 minutes a corner, their settling
+check of stillock.toml for about 55 minutes, against 32 before. The loop
+benches took 34 to 41 minutes a corner, their settling
 runs 1755 to 1916 s and their ten-cycle runs 1375 to 1463 s with every core
 busy, against 880 to 1040 s on the schematic pfd and cp. The pump benches
 took 15 minutes at tt and ss, and at ff the bench passed its 20 minute limit
 and was stopped before its last sweep, so reference_spur was not measured at
 ff and the spec check of stillock.toml failed. signoff/pfdcp.toml
-passed (SIGNOFF PASS). The pump bench's limit is now 45 minutes. The faults
-check had run for more than 20 minutes when this note was written, beside a
-separate pump bench run at ff, and its end was not seen. A whole
-``.ci/run`` with the new limit was not run before this note was written.
+passed (SIGNOFF PASS). The whole run took 83 minutes (4956 s): the spec
+check 3385 s, in which 20 of 27 items passed (the six pending rows and
+reference_spur at ff), and the faults check 1532 s with 3 of 3 faults
+caught, which ran beside a separate pump bench run at ff. The pump bench's
+limit is now 45 minutes. A whole ``.ci/run`` with the new limit was not run
+before this note was written.
