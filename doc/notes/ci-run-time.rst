@@ -120,4 +120,7 @@ check 3385 s, in which 20 of 27 items passed (the six pending rows and
 reference_spur at ff), and the faults check 1532 s with 3 of 3 faults
 caught, which ran beside a separate pump bench run at ff. The pump bench's
 limit is now 45 minutes. A whole ``.ci/run`` with the new limit was not run
-before this note was written.
+before this note was written. A separate
+``signoff sim signoff/stillock.toml pump --corner ff`` with the new limit,
+run beside the faults check, took 30 minutes with its 20 mismatch samples
+and gave a reference spur of -85.3 to -70.2 dBc at ff.

@@ -47,7 +47,7 @@ The table below holds every row of the specification and the project's own rows,
 | band_overlap | at least 10% | 24.8% at ss, -40 C | osc, schematic | met |
 | band_step_time | at least 8 us | 13.92 us at ff, -40 C | osc, quasi-static step map, schematic | met |
 | static_phase_error_mismatch | within +/-150 ps | 88.1 ps at ss, 20 samples | pump, extracted pfdcp | met |
-| reference_spur | at most -35 dBc | -78.5 dBc at tt | pump with the oscillator's gain, extracted pfdcp | met at tt and ss; not measured at ff, where the pump bench passed its time limit in this run (doc/notes/ci-run-time.rst) |
+| reference_spur | at most -35 dBc | -78.5 dBc at tt; -70.2 dBc at ff from `signoff sim signoff/stillock.toml pump --corner ff` after this run | pump with the oscillator's gain, extracted pfdcp | met at tt and ss in this run, where the pump bench at ff passed its time limit (doc/notes/ci-run-time.rst); met at ff in the separate run |
 | lock_typical | at most 20 ps | 0.30 ps at tt | loop, settling run, extracted pfdcp | met |
 | lock_corners | at most 20 ps | 7.24 ps at ff | loop, settling run, extracted pfdcp | met |
 | lock_start_error | at least 1000 ps | 2007 ps at ff | loop, settling run, extracted pfdcp | met |
