@@ -44,7 +44,7 @@ Xoy_refn    ref_t2    ref_c2    vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=
 
 * flag delay
 * T is the ramp's RC time to the detecting inverter. Diffusion and gate oxide
-* hold T within 4.6 to 6.0 ns on the schematic and 5.5 to 7.3 ns extracted.
+* hold T within 4.6 to 6.0 ns on the schematic and 5.7 to 7.5 ns extracted.
 * The detector trips near the NMOS threshold, whose fall with temperature
 * offsets the resistor's rise.
 Xdl_refp    ref_ck_n  ref_i     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the ramp switches
