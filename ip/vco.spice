@@ -27,8 +27,8 @@ XMrecv     ibias     ibias     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=
 XMhold     ibias     enb       ibh       vdd   sky130_fd_pr__pfet_01v8_lvt    w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ hold switch, low threshold to pass about 0.9 V at ss, -40 C, long for leakage
 XRfb       ibh       ibf       vss   sky130_fd_pr__res_xhigh_po w=0.35 l=34   $ about 250 kohm with the capacitor below
 XMcap      vdd       ibf       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=110   l=8     ad=31.9    as=31.9    pd=220.58  ps=220.58  $ filter capacitor, about 7 pF
-XMfix      fixd      ibf       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=3.44  l=1     ad=0.9976  as=0.9976  pd=7.46    ps=7.46    $ fixed tail part, 34 uA
-XMfsw      vbn       enb       fixd      fixd  sky130_fd_pr__pfet_01v8_lvt    w=8     l=0.35  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ drain switch in its own well, against body effect
+XMfix      fixd      ibf       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=13.76 l=1     ad=3.9904  as=3.9904  pd=28.1    ps=28.1    $ fixed tail part, 136 uA
+XMfsw      vbn       enb       fixd      fixd  sky130_fd_pr__pfet_01v8_lvt    w=32    l=0.35  ad=9.28    as=9.28    pd=64.58   ps=64.58   $ drain switch in its own well, against body effect
 XMapt      ptl       ibias     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=2     l=1     ad=0.58    as=0.58    pd=4.58    ps=4.58    $ PMOS pair tail, 20 uA
 XManb      nbd       ibias     vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=1     l=1     ad=0.29    as=0.29    pd=2.58    ps=2.58    $ 10 uA into the NMOS tail diode
 XMand      nbd       nbd       vss       vss   sky130_fd_pr__nfet_01v8        w=2     l=2     ad=0.58    as=0.58    pd=4.58    ps=4.58    $ NMOS tail diode
@@ -53,9 +53,9 @@ XMap3      apd       apd       vss       vss   sky130_fd_pr__nfet_01v8_lvt    w=
 XMap4      amn       apd       vss       vss   sky130_fd_pr__nfet_01v8_lvt    w=4     l=2     ad=1.16    as=1.16    pd=8.58    ps=8.58    $ folds into the NMOS half's load
 XMap5      bpd       bpd       vss       vss   sky130_fd_pr__nfet_01v8_lvt    w=4     l=2     ad=1.16    as=1.16    pd=8.58    ps=8.58    $ folding diode
 XMap6      vg        bpd       vss       vss   sky130_fd_pr__nfet_01v8_lvt    w=4     l=2     ad=1.16    as=1.16    pd=8.58    ps=8.58    $ folds onto the output
-XMvp       vs        vg        vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=10    l=1     ad=2.9     as=2.9     pd=20.58   ps=20.58   $ pass device, carries vctrl / rvi
-XRvi       vs        vss       vss   sky130_fd_pr__res_high_po w=1 l=82.3   $ about 27 kohm, sets the tuning part
-XMvc       vbn       vg        vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=20    l=1     ad=5.8     as=5.8     pd=40.58   ps=40.58   $ copies the pass current 2:1 into the tail reference
+XMvp       vs        vg        vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=40    l=1     ad=11.6    as=11.6    pd=80.58   ps=80.58   $ pass device, carries vctrl / rvi
+XRvi       vs        vss       vss   sky130_fd_pr__res_high_po w=1 l=20.575   $ about 6.8 kohm, sets the tuning part
+XMvc       vbn       vg        vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=80    l=1     ad=23.2    as=23.2    pd=160.58  ps=160.58  $ copies the pass current 2:1 into the tail reference
 * Dominant pole of the loop, at the pass gate
 * The capacitor goes from vg to vdd and not across the pass device to vs.
 * A Miller capacitor's current flows through the pass device, so the tail
@@ -69,35 +69,35 @@ XMcg       vdd       vg        vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=
 * The tail reference is four l=0.5 devices in series, so that it follows the
 * tails' short-channel threshold over the corners while its gate area is
 * eighteen times that of a single diode, against flicker.
-XMref1     vbn       vbn       vbr1      vss   sky130_fd_pr__nfet_01v8        w=72    l=0.5   ad=20.88   as=20.88   pd=144.58  ps=144.58  $ tail reference stack, diode end
-XMref2     vbr1      vbn       vbr2      vss   sky130_fd_pr__nfet_01v8        w=72    l=0.5   ad=20.88   as=20.88   pd=144.58  ps=144.58  $ tail reference stack, series unit
-XMref3     vbr2      vbn       vbr3      vss   sky130_fd_pr__nfet_01v8        w=72    l=0.5   ad=20.88   as=20.88   pd=144.58  ps=144.58  $ tail reference stack, series unit
-XMref4     vbr3      vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=72    l=0.5   ad=20.88   as=20.88   pd=144.58  ps=144.58  $ tail reference stack, series unit
-XMt1       tail1     vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=80    l=0.5   ad=23.2    as=23.2    pd=160.58  ps=160.58  $ stage tail, 5 x the reference, headroom at ss, -40 C
-XMt2       tail2     vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=80    l=0.5   ad=23.2    as=23.2    pd=160.58  ps=160.58  $ stage tail, 5 x the reference, headroom at ss, -40 C
-XMt3       tail3     vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=80    l=0.5   ad=23.2    as=23.2    pd=160.58  ps=160.58  $ stage tail, 5 x the reference, headroom at ss, -40 C
+XMref1     vbn       vbn       vbr1      vss   sky130_fd_pr__nfet_01v8        w=288   l=0.5   ad=83.52   as=83.52   pd=576.58  ps=576.58  $ tail reference stack, diode end
+XMref2     vbr1      vbn       vbr2      vss   sky130_fd_pr__nfet_01v8        w=288   l=0.5   ad=83.52   as=83.52   pd=576.58  ps=576.58  $ tail reference stack, series unit
+XMref3     vbr2      vbn       vbr3      vss   sky130_fd_pr__nfet_01v8        w=288   l=0.5   ad=83.52   as=83.52   pd=576.58  ps=576.58  $ tail reference stack, series unit
+XMref4     vbr3      vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=288   l=0.5   ad=83.52   as=83.52   pd=576.58  ps=576.58  $ tail reference stack, series unit
+XMt1       tail1     vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=320   l=0.5   ad=92.8    as=92.8    pd=640.58  ps=640.58  $ stage tail, 5 x the reference, headroom at ss, -40 C
+XMt2       tail2     vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=320   l=0.5   ad=92.8    as=92.8    pd=640.58  ps=640.58  $ stage tail, 5 x the reference, headroom at ss, -40 C
+XMt3       tail3     vbn       vss       vss   sky130_fd_pr__nfet_01v8        w=320   l=0.5   ad=92.8    as=92.8    pd=640.58  ps=640.58  $ stage tail, 5 x the reference, headroom at ss, -40 C
 
 * ----------------------------------------------------------------------------
 * Ring
 * ----------------------------------------------------------------------------
-XMd1p      r1n       r3n       tail1     vss   sky130_fd_pr__nfet_01v8_lvt    w=24    l=0.15  ad=6.96    as=6.96    pd=48.58   ps=48.58   $ input pair, wide for tail headroom
-XMd1n      r1p       r3p       tail1     vss   sky130_fd_pr__nfet_01v8_lvt    w=24    l=0.15  ad=6.96    as=6.96    pd=48.58   ps=48.58   $ input pair, wide for tail headroom
-XMl1p      r1p       r1p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=16    l=0.35  ad=4.64    as=4.64    pd=32.58   ps=32.58   $ diode load, sets the swing
-XMl1n      r1n       r1n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=16    l=0.35  ad=4.64    as=4.64    pd=32.58   ps=32.58   $ diode load, sets the swing
-XMx1p      r1p       r1n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=10    l=0.35  ad=2.9     as=2.9     pd=20.58   ps=20.58   $ cross-coupled, below the diode to avoid latch
-XMx1n      r1n       r1p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=10    l=0.35  ad=2.9     as=2.9     pd=20.58   ps=20.58   $ cross-coupled, below the diode to avoid latch
-XMd2p      r2n       r1p       tail2     vss   sky130_fd_pr__nfet_01v8_lvt    w=24    l=0.15  ad=6.96    as=6.96    pd=48.58   ps=48.58   $ input pair, wide for tail headroom
-XMd2n      r2p       r1n       tail2     vss   sky130_fd_pr__nfet_01v8_lvt    w=24    l=0.15  ad=6.96    as=6.96    pd=48.58   ps=48.58   $ input pair, wide for tail headroom
-XMl2p      r2p       r2p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=16    l=0.35  ad=4.64    as=4.64    pd=32.58   ps=32.58   $ diode load, sets the swing
-XMl2n      r2n       r2n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=16    l=0.35  ad=4.64    as=4.64    pd=32.58   ps=32.58   $ diode load, sets the swing
-XMx2p      r2p       r2n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=10    l=0.35  ad=2.9     as=2.9     pd=20.58   ps=20.58   $ cross-coupled, below the diode to avoid latch
-XMx2n      r2n       r2p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=10    l=0.35  ad=2.9     as=2.9     pd=20.58   ps=20.58   $ cross-coupled, below the diode to avoid latch
-XMd3p      r3n       r2p       tail3     vss   sky130_fd_pr__nfet_01v8_lvt    w=24    l=0.15  ad=6.96    as=6.96    pd=48.58   ps=48.58   $ input pair, wide for tail headroom
-XMd3n      r3p       r2n       tail3     vss   sky130_fd_pr__nfet_01v8_lvt    w=24    l=0.15  ad=6.96    as=6.96    pd=48.58   ps=48.58   $ input pair, wide for tail headroom
-XMl3p      r3p       r3p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=16    l=0.35  ad=4.64    as=4.64    pd=32.58   ps=32.58   $ diode load, sets the swing
-XMl3n      r3n       r3n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=16    l=0.35  ad=4.64    as=4.64    pd=32.58   ps=32.58   $ diode load, sets the swing
-XMx3p      r3p       r3n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=10    l=0.35  ad=2.9     as=2.9     pd=20.58   ps=20.58   $ cross-coupled, below the diode to avoid latch
-XMx3n      r3n       r3p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=10    l=0.35  ad=2.9     as=2.9     pd=20.58   ps=20.58   $ cross-coupled, below the diode to avoid latch
+XMd1p      r1n       r3n       tail1     vss   sky130_fd_pr__nfet_01v8_lvt    w=96    l=0.15  ad=27.84   as=27.84   pd=192.58  ps=192.58  $ input pair, wide for tail headroom
+XMd1n      r1p       r3p       tail1     vss   sky130_fd_pr__nfet_01v8_lvt    w=96    l=0.15  ad=27.84   as=27.84   pd=192.58  ps=192.58  $ input pair, wide for tail headroom
+XMl1p      r1p       r1p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=64    l=0.35  ad=18.56   as=18.56   pd=128.58  ps=128.58  $ diode load, sets the swing
+XMl1n      r1n       r1n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=64    l=0.35  ad=18.56   as=18.56   pd=128.58  ps=128.58  $ diode load, sets the swing
+XMx1p      r1p       r1n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=40    l=0.35  ad=11.6    as=11.6    pd=80.58   ps=80.58   $ cross-coupled, below the diode to avoid latch
+XMx1n      r1n       r1p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=40    l=0.35  ad=11.6    as=11.6    pd=80.58   ps=80.58   $ cross-coupled, below the diode to avoid latch
+XMd2p      r2n       r1p       tail2     vss   sky130_fd_pr__nfet_01v8_lvt    w=96    l=0.15  ad=27.84   as=27.84   pd=192.58  ps=192.58  $ input pair, wide for tail headroom
+XMd2n      r2p       r1n       tail2     vss   sky130_fd_pr__nfet_01v8_lvt    w=96    l=0.15  ad=27.84   as=27.84   pd=192.58  ps=192.58  $ input pair, wide for tail headroom
+XMl2p      r2p       r2p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=64    l=0.35  ad=18.56   as=18.56   pd=128.58  ps=128.58  $ diode load, sets the swing
+XMl2n      r2n       r2n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=64    l=0.35  ad=18.56   as=18.56   pd=128.58  ps=128.58  $ diode load, sets the swing
+XMx2p      r2p       r2n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=40    l=0.35  ad=11.6    as=11.6    pd=80.58   ps=80.58   $ cross-coupled, below the diode to avoid latch
+XMx2n      r2n       r2p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=40    l=0.35  ad=11.6    as=11.6    pd=80.58   ps=80.58   $ cross-coupled, below the diode to avoid latch
+XMd3p      r3n       r2p       tail3     vss   sky130_fd_pr__nfet_01v8_lvt    w=96    l=0.15  ad=27.84   as=27.84   pd=192.58  ps=192.58  $ input pair, wide for tail headroom
+XMd3n      r3p       r2n       tail3     vss   sky130_fd_pr__nfet_01v8_lvt    w=96    l=0.15  ad=27.84   as=27.84   pd=192.58  ps=192.58  $ input pair, wide for tail headroom
+XMl3p      r3p       r3p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=64    l=0.35  ad=18.56   as=18.56   pd=128.58  ps=128.58  $ diode load, sets the swing
+XMl3n      r3n       r3n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=64    l=0.35  ad=18.56   as=18.56   pd=128.58  ps=128.58  $ diode load, sets the swing
+XMx3p      r3p       r3n       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=40    l=0.35  ad=11.6    as=11.6    pd=80.58   ps=80.58   $ cross-coupled, below the diode to avoid latch
+XMx3n      r3n       r3p       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt    w=40    l=0.35  ad=11.6    as=11.6    pd=80.58   ps=80.58   $ cross-coupled, below the diode to avoid latch
 
 * Band decoder
 * ----------------------------------------------------------------------------
@@ -210,96 +210,98 @@ XCs7       sw7       vss       sky130_fd_pr__cap_mim_m3_1 w=17.82 l=17.82   $ sl
 * ----------------------------------------------------------------------------
 * Unit k is switched in while band < k. Units are sized for equal steps of
 * about 17%, with 0.08 um of switch a femtofarad to keep the open units light.
-XCb11p     r1p       x11p      sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58   $ unit 1
-XMb11p     x11p      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=5.82  l=0.15  ad=1.6878  as=1.6878  pd=12.22   ps=12.22   $ unit switch, on-resistance well under 1/(w C)
-XCb11n     r1n       x11n      sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58   $ unit 1
-XMb11n     x11n      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=5.82  l=0.15  ad=1.6878  as=1.6878  pd=12.22   ps=12.22   $ unit switch, on-resistance well under 1/(w C)
-XCb12p     r2p       x12p      sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58   $ unit 1
-XMb12p     x12p      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=5.82  l=0.15  ad=1.6878  as=1.6878  pd=12.22   ps=12.22   $ unit switch, on-resistance well under 1/(w C)
-XCb12n     r2n       x12n      sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58   $ unit 1
-XMb12n     x12n      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=5.82  l=0.15  ad=1.6878  as=1.6878  pd=12.22   ps=12.22   $ unit switch, on-resistance well under 1/(w C)
-XCb13p     r3p       x13p      sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58   $ unit 1
-XMb13p     x13p      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=5.82  l=0.15  ad=1.6878  as=1.6878  pd=12.22   ps=12.22   $ unit switch, on-resistance well under 1/(w C)
-XCb13n     r3n       x13n      sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58   $ unit 1
-XMb13n     x13n      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=5.82  l=0.15  ad=1.6878  as=1.6878  pd=12.22   ps=12.22   $ unit switch, on-resistance well under 1/(w C)
-XCb21p     r1p       x21p      sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24   $ unit 2
-XMb21p     x21p      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=5.16  l=0.15  ad=1.4964  as=1.4964  pd=10.9    ps=10.9    $ unit switch, on-resistance well under 1/(w C)
-XCb21n     r1n       x21n      sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24   $ unit 2
-XMb21n     x21n      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=5.16  l=0.15  ad=1.4964  as=1.4964  pd=10.9    ps=10.9    $ unit switch, on-resistance well under 1/(w C)
-XCb22p     r2p       x22p      sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24   $ unit 2
-XMb22p     x22p      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=5.16  l=0.15  ad=1.4964  as=1.4964  pd=10.9    ps=10.9    $ unit switch, on-resistance well under 1/(w C)
-XCb22n     r2n       x22n      sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24   $ unit 2
-XMb22n     x22n      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=5.16  l=0.15  ad=1.4964  as=1.4964  pd=10.9    ps=10.9    $ unit switch, on-resistance well under 1/(w C)
-XCb23p     r3p       x23p      sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24   $ unit 2
-XMb23p     x23p      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=5.16  l=0.15  ad=1.4964  as=1.4964  pd=10.9    ps=10.9    $ unit switch, on-resistance well under 1/(w C)
-XCb23n     r3n       x23n      sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24   $ unit 2
-XMb23n     x23n      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=5.16  l=0.15  ad=1.4964  as=1.4964  pd=10.9    ps=10.9    $ unit switch, on-resistance well under 1/(w C)
-XCb31p     r1p       x31p      sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9   $ unit 3
-XMb31p     x31p      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=4.58  l=0.15  ad=1.3282  as=1.3282  pd=9.74    ps=9.74    $ unit switch, on-resistance well under 1/(w C)
-XCb31n     r1n       x31n      sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9   $ unit 3
-XMb31n     x31n      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=4.58  l=0.15  ad=1.3282  as=1.3282  pd=9.74    ps=9.74    $ unit switch, on-resistance well under 1/(w C)
-XCb32p     r2p       x32p      sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9   $ unit 3
-XMb32p     x32p      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=4.58  l=0.15  ad=1.3282  as=1.3282  pd=9.74    ps=9.74    $ unit switch, on-resistance well under 1/(w C)
-XCb32n     r2n       x32n      sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9   $ unit 3
-XMb32n     x32n      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=4.58  l=0.15  ad=1.3282  as=1.3282  pd=9.74    ps=9.74    $ unit switch, on-resistance well under 1/(w C)
-XCb33p     r3p       x33p      sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9   $ unit 3
-XMb33p     x33p      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=4.58  l=0.15  ad=1.3282  as=1.3282  pd=9.74    ps=9.74    $ unit switch, on-resistance well under 1/(w C)
-XCb33n     r3n       x33n      sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9   $ unit 3
-XMb33n     x33n      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=4.58  l=0.15  ad=1.3282  as=1.3282  pd=9.74    ps=9.74    $ unit switch, on-resistance well under 1/(w C)
-XCb41p     r1p       x41p      sky130_fd_pr__cap_mim_m3_1 w=4.57 l=4.57   $ unit 4
-XMb41p     x41p      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=4.04  l=0.15  ad=1.1716  as=1.1716  pd=8.66    ps=8.66    $ unit switch, on-resistance well under 1/(w C)
-XCb41n     r1n       x41n      sky130_fd_pr__cap_mim_m3_1 w=4.57 l=4.57   $ unit 4
-XMb41n     x41n      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=4.04  l=0.15  ad=1.1716  as=1.1716  pd=8.66    ps=8.66    $ unit switch, on-resistance well under 1/(w C)
-XCb42p     r2p       x42p      sky130_fd_pr__cap_mim_m3_1 w=4.57 l=4.57   $ unit 4
-XMb42p     x42p      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=4.04  l=0.15  ad=1.1716  as=1.1716  pd=8.66    ps=8.66    $ unit switch, on-resistance well under 1/(w C)
-XCb42n     r2n       x42n      sky130_fd_pr__cap_mim_m3_1 w=4.57 l=4.57   $ unit 4
-XMb42n     x42n      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=4.04  l=0.15  ad=1.1716  as=1.1716  pd=8.66    ps=8.66    $ unit switch, on-resistance well under 1/(w C)
-XCb43p     r3p       x43p      sky130_fd_pr__cap_mim_m3_1 w=4.57 l=4.57   $ unit 4
-XMb43p     x43p      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=4.04  l=0.15  ad=1.1716  as=1.1716  pd=8.66    ps=8.66    $ unit switch, on-resistance well under 1/(w C)
-XCb43n     r3n       x43n      sky130_fd_pr__cap_mim_m3_1 w=4.57 l=4.57   $ unit 4
-XMb43n     x43n      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=4.04  l=0.15  ad=1.1716  as=1.1716  pd=8.66    ps=8.66    $ unit switch, on-resistance well under 1/(w C)
-XCb51p     r1p       x51p      sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26   $ unit 5
-XMb51p     x51p      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=3.56  l=0.15  ad=1.0324  as=1.0324  pd=7.7     ps=7.7     $ unit switch, on-resistance well under 1/(w C)
-XCb51n     r1n       x51n      sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26   $ unit 5
-XMb51n     x51n      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=3.56  l=0.15  ad=1.0324  as=1.0324  pd=7.7     ps=7.7     $ unit switch, on-resistance well under 1/(w C)
-XCb52p     r2p       x52p      sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26   $ unit 5
-XMb52p     x52p      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=3.56  l=0.15  ad=1.0324  as=1.0324  pd=7.7     ps=7.7     $ unit switch, on-resistance well under 1/(w C)
-XCb52n     r2n       x52n      sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26   $ unit 5
-XMb52n     x52n      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=3.56  l=0.15  ad=1.0324  as=1.0324  pd=7.7     ps=7.7     $ unit switch, on-resistance well under 1/(w C)
-XCb53p     r3p       x53p      sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26   $ unit 5
-XMb53p     x53p      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=3.56  l=0.15  ad=1.0324  as=1.0324  pd=7.7     ps=7.7     $ unit switch, on-resistance well under 1/(w C)
-XCb53n     r3n       x53n      sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26   $ unit 5
-XMb53n     x53n      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=3.56  l=0.15  ad=1.0324  as=1.0324  pd=7.7     ps=7.7     $ unit switch, on-resistance well under 1/(w C)
-XCb61p     r1p       x61p      sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97   $ unit 6
-XMb61p     x61p      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=3.12  l=0.15  ad=0.9048  as=0.9048  pd=6.82    ps=6.82    $ unit switch, on-resistance well under 1/(w C)
-XCb61n     r1n       x61n      sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97   $ unit 6
-XMb61n     x61n      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=3.12  l=0.15  ad=0.9048  as=0.9048  pd=6.82    ps=6.82    $ unit switch, on-resistance well under 1/(w C)
-XCb62p     r2p       x62p      sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97   $ unit 6
-XMb62p     x62p      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=3.12  l=0.15  ad=0.9048  as=0.9048  pd=6.82    ps=6.82    $ unit switch, on-resistance well under 1/(w C)
-XCb62n     r2n       x62n      sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97   $ unit 6
-XMb62n     x62n      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=3.12  l=0.15  ad=0.9048  as=0.9048  pd=6.82    ps=6.82    $ unit switch, on-resistance well under 1/(w C)
-XCb63p     r3p       x63p      sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97   $ unit 6
-XMb63p     x63p      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=3.12  l=0.15  ad=0.9048  as=0.9048  pd=6.82    ps=6.82    $ unit switch, on-resistance well under 1/(w C)
-XCb63n     r3n       x63n      sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97   $ unit 6
-XMb63n     x63n      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=3.12  l=0.15  ad=0.9048  as=0.9048  pd=6.82    ps=6.82    $ unit switch, on-resistance well under 1/(w C)
-XCb71p     r1p       x71p      sky130_fd_pr__cap_mim_m3_1 w=3.68 l=3.68   $ unit 7
-XMb71p     x71p      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=2.72  l=0.15  ad=0.7888  as=0.7888  pd=6.02    ps=6.02    $ unit switch, on-resistance well under 1/(w C)
-XCb71n     r1n       x71n      sky130_fd_pr__cap_mim_m3_1 w=3.68 l=3.68   $ unit 7
-XMb71n     x71n      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=2.72  l=0.15  ad=0.7888  as=0.7888  pd=6.02    ps=6.02    $ unit switch, on-resistance well under 1/(w C)
-XCb72p     r2p       x72p      sky130_fd_pr__cap_mim_m3_1 w=3.68 l=3.68   $ unit 7
-XMb72p     x72p      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=2.72  l=0.15  ad=0.7888  as=0.7888  pd=6.02    ps=6.02    $ unit switch, on-resistance well under 1/(w C)
-XCb72n     r2n       x72n      sky130_fd_pr__cap_mim_m3_1 w=3.68 l=3.68   $ unit 7
-XMb72n     x72n      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=2.72  l=0.15  ad=0.7888  as=0.7888  pd=6.02    ps=6.02    $ unit switch, on-resistance well under 1/(w C)
-XCb73p     r3p       x73p      sky130_fd_pr__cap_mim_m3_1 w=3.68 l=3.68   $ unit 7
-XMb73p     x73p      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=2.72  l=0.15  ad=0.7888  as=0.7888  pd=6.02    ps=6.02    $ unit switch, on-resistance well under 1/(w C)
-XCb73n     r3n       x73n      sky130_fd_pr__cap_mim_m3_1 w=3.68 l=3.68   $ unit 7
-XMb73n     x73n      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=2.72  l=0.15  ad=0.7888  as=0.7888  pd=6.02    ps=6.02    $ unit switch, on-resistance well under 1/(w C)
-XCf1p      r1p       vss       sky130_fd_pr__cap_mim_m3_1 w=4.67 l=4.67   $ fixed load, top band
-XCf1n      r1n       vss       sky130_fd_pr__cap_mim_m3_1 w=4.67 l=4.67   $ fixed load, top band
-XCf2p      r2p       vss       sky130_fd_pr__cap_mim_m3_1 w=4.67 l=4.67   $ fixed load, top band
-XCf2n      r2n       vss       sky130_fd_pr__cap_mim_m3_1 w=4.67 l=4.67   $ fixed load, top band
-XCf3p      r3p       vss       sky130_fd_pr__cap_mim_m3_1 w=4.67 l=4.67   $ fixed load, top band
-XCf3n      r3n       vss       sky130_fd_pr__cap_mim_m3_1 w=4.67 l=4.67   $ fixed load, top band
+* Each switch is one device of four fingers, because a single finger of the
+* full width falls in a model bin whose drain noise reads NaN with the switch on.
+XCb11p     r1p       x11p      sky130_fd_pr__cap_mim_m3_1 w=11.16 l=11.16   $ unit 1
+XMb11p     x11p      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=23.28 l=0.15  nf=4  ad=3.3756  as=5.0634  pd=24.44   ps=36.66   $ unit switch, on-resistance well under 1/(w C)
+XCb11n     r1n       x11n      sky130_fd_pr__cap_mim_m3_1 w=11.16 l=11.16   $ unit 1
+XMb11n     x11n      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=23.28 l=0.15  nf=4  ad=3.3756  as=5.0634  pd=24.44   ps=36.66   $ unit switch, on-resistance well under 1/(w C)
+XCb12p     r2p       x12p      sky130_fd_pr__cap_mim_m3_1 w=11.16 l=11.16   $ unit 1
+XMb12p     x12p      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=23.28 l=0.15  nf=4  ad=3.3756  as=5.0634  pd=24.44   ps=36.66   $ unit switch, on-resistance well under 1/(w C)
+XCb12n     r2n       x12n      sky130_fd_pr__cap_mim_m3_1 w=11.16 l=11.16   $ unit 1
+XMb12n     x12n      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=23.28 l=0.15  nf=4  ad=3.3756  as=5.0634  pd=24.44   ps=36.66   $ unit switch, on-resistance well under 1/(w C)
+XCb13p     r3p       x13p      sky130_fd_pr__cap_mim_m3_1 w=11.16 l=11.16   $ unit 1
+XMb13p     x13p      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=23.28 l=0.15  nf=4  ad=3.3756  as=5.0634  pd=24.44   ps=36.66   $ unit switch, on-resistance well under 1/(w C)
+XCb13n     r3n       x13n      sky130_fd_pr__cap_mim_m3_1 w=11.16 l=11.16   $ unit 1
+XMb13n     x13n      sw1       vss       vss   sky130_fd_pr__nfet_01v8        w=23.28 l=0.15  nf=4  ad=3.3756  as=5.0634  pd=24.44   ps=36.66   $ unit switch, on-resistance well under 1/(w C)
+XCb21p     r1p       x21p      sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48   $ unit 2
+XMb21p     x21p      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=20.64 l=0.15  nf=4  ad=2.9928  as=4.4892  pd=21.8    ps=32.7    $ unit switch, on-resistance well under 1/(w C)
+XCb21n     r1n       x21n      sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48   $ unit 2
+XMb21n     x21n      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=20.64 l=0.15  nf=4  ad=2.9928  as=4.4892  pd=21.8    ps=32.7    $ unit switch, on-resistance well under 1/(w C)
+XCb22p     r2p       x22p      sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48   $ unit 2
+XMb22p     x22p      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=20.64 l=0.15  nf=4  ad=2.9928  as=4.4892  pd=21.8    ps=32.7    $ unit switch, on-resistance well under 1/(w C)
+XCb22n     r2n       x22n      sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48   $ unit 2
+XMb22n     x22n      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=20.64 l=0.15  nf=4  ad=2.9928  as=4.4892  pd=21.8    ps=32.7    $ unit switch, on-resistance well under 1/(w C)
+XCb23p     r3p       x23p      sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48   $ unit 2
+XMb23p     x23p      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=20.64 l=0.15  nf=4  ad=2.9928  as=4.4892  pd=21.8    ps=32.7    $ unit switch, on-resistance well under 1/(w C)
+XCb23n     r3n       x23n      sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48   $ unit 2
+XMb23n     x23n      sw2       vss       vss   sky130_fd_pr__nfet_01v8        w=20.64 l=0.15  nf=4  ad=2.9928  as=4.4892  pd=21.8    ps=32.7    $ unit switch, on-resistance well under 1/(w C)
+XCb31p     r1p       x31p      sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8   $ unit 3
+XMb31p     x31p      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=18.32 l=0.15  nf=4  ad=2.6564  as=3.9846  pd=19.48   ps=29.22   $ unit switch, on-resistance well under 1/(w C)
+XCb31n     r1n       x31n      sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8   $ unit 3
+XMb31n     x31n      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=18.32 l=0.15  nf=4  ad=2.6564  as=3.9846  pd=19.48   ps=29.22   $ unit switch, on-resistance well under 1/(w C)
+XCb32p     r2p       x32p      sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8   $ unit 3
+XMb32p     x32p      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=18.32 l=0.15  nf=4  ad=2.6564  as=3.9846  pd=19.48   ps=29.22   $ unit switch, on-resistance well under 1/(w C)
+XCb32n     r2n       x32n      sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8   $ unit 3
+XMb32n     x32n      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=18.32 l=0.15  nf=4  ad=2.6564  as=3.9846  pd=19.48   ps=29.22   $ unit switch, on-resistance well under 1/(w C)
+XCb33p     r3p       x33p      sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8   $ unit 3
+XMb33p     x33p      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=18.32 l=0.15  nf=4  ad=2.6564  as=3.9846  pd=19.48   ps=29.22   $ unit switch, on-resistance well under 1/(w C)
+XCb33n     r3n       x33n      sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8   $ unit 3
+XMb33n     x33n      sw3       vss       vss   sky130_fd_pr__nfet_01v8        w=18.32 l=0.15  nf=4  ad=2.6564  as=3.9846  pd=19.48   ps=29.22   $ unit switch, on-resistance well under 1/(w C)
+XCb41p     r1p       x41p      sky130_fd_pr__cap_mim_m3_1 w=9.14 l=9.14   $ unit 4
+XMb41p     x41p      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=16.16 l=0.15  nf=4  ad=2.3432  as=3.5148  pd=17.32   ps=25.98   $ unit switch, on-resistance well under 1/(w C)
+XCb41n     r1n       x41n      sky130_fd_pr__cap_mim_m3_1 w=9.14 l=9.14   $ unit 4
+XMb41n     x41n      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=16.16 l=0.15  nf=4  ad=2.3432  as=3.5148  pd=17.32   ps=25.98   $ unit switch, on-resistance well under 1/(w C)
+XCb42p     r2p       x42p      sky130_fd_pr__cap_mim_m3_1 w=9.14 l=9.14   $ unit 4
+XMb42p     x42p      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=16.16 l=0.15  nf=4  ad=2.3432  as=3.5148  pd=17.32   ps=25.98   $ unit switch, on-resistance well under 1/(w C)
+XCb42n     r2n       x42n      sky130_fd_pr__cap_mim_m3_1 w=9.14 l=9.14   $ unit 4
+XMb42n     x42n      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=16.16 l=0.15  nf=4  ad=2.3432  as=3.5148  pd=17.32   ps=25.98   $ unit switch, on-resistance well under 1/(w C)
+XCb43p     r3p       x43p      sky130_fd_pr__cap_mim_m3_1 w=9.14 l=9.14   $ unit 4
+XMb43p     x43p      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=16.16 l=0.15  nf=4  ad=2.3432  as=3.5148  pd=17.32   ps=25.98   $ unit switch, on-resistance well under 1/(w C)
+XCb43n     r3n       x43n      sky130_fd_pr__cap_mim_m3_1 w=9.14 l=9.14   $ unit 4
+XMb43n     x43n      sw4       vss       vss   sky130_fd_pr__nfet_01v8        w=16.16 l=0.15  nf=4  ad=2.3432  as=3.5148  pd=17.32   ps=25.98   $ unit switch, on-resistance well under 1/(w C)
+XCb51p     r1p       x51p      sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52   $ unit 5
+XMb51p     x51p      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=14.24 l=0.15  nf=4  ad=2.0648  as=3.0972  pd=15.4    ps=23.1    $ unit switch, on-resistance well under 1/(w C)
+XCb51n     r1n       x51n      sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52   $ unit 5
+XMb51n     x51n      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=14.24 l=0.15  nf=4  ad=2.0648  as=3.0972  pd=15.4    ps=23.1    $ unit switch, on-resistance well under 1/(w C)
+XCb52p     r2p       x52p      sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52   $ unit 5
+XMb52p     x52p      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=14.24 l=0.15  nf=4  ad=2.0648  as=3.0972  pd=15.4    ps=23.1    $ unit switch, on-resistance well under 1/(w C)
+XCb52n     r2n       x52n      sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52   $ unit 5
+XMb52n     x52n      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=14.24 l=0.15  nf=4  ad=2.0648  as=3.0972  pd=15.4    ps=23.1    $ unit switch, on-resistance well under 1/(w C)
+XCb53p     r3p       x53p      sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52   $ unit 5
+XMb53p     x53p      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=14.24 l=0.15  nf=4  ad=2.0648  as=3.0972  pd=15.4    ps=23.1    $ unit switch, on-resistance well under 1/(w C)
+XCb53n     r3n       x53n      sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52   $ unit 5
+XMb53n     x53n      sw5       vss       vss   sky130_fd_pr__nfet_01v8        w=14.24 l=0.15  nf=4  ad=2.0648  as=3.0972  pd=15.4    ps=23.1    $ unit switch, on-resistance well under 1/(w C)
+XCb61p     r1p       x61p      sky130_fd_pr__cap_mim_m3_1 w=7.94 l=7.94   $ unit 6
+XMb61p     x61p      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=12.48 l=0.15  nf=4  ad=1.8096  as=2.7144  pd=13.64   ps=20.46   $ unit switch, on-resistance well under 1/(w C)
+XCb61n     r1n       x61n      sky130_fd_pr__cap_mim_m3_1 w=7.94 l=7.94   $ unit 6
+XMb61n     x61n      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=12.48 l=0.15  nf=4  ad=1.8096  as=2.7144  pd=13.64   ps=20.46   $ unit switch, on-resistance well under 1/(w C)
+XCb62p     r2p       x62p      sky130_fd_pr__cap_mim_m3_1 w=7.94 l=7.94   $ unit 6
+XMb62p     x62p      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=12.48 l=0.15  nf=4  ad=1.8096  as=2.7144  pd=13.64   ps=20.46   $ unit switch, on-resistance well under 1/(w C)
+XCb62n     r2n       x62n      sky130_fd_pr__cap_mim_m3_1 w=7.94 l=7.94   $ unit 6
+XMb62n     x62n      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=12.48 l=0.15  nf=4  ad=1.8096  as=2.7144  pd=13.64   ps=20.46   $ unit switch, on-resistance well under 1/(w C)
+XCb63p     r3p       x63p      sky130_fd_pr__cap_mim_m3_1 w=7.94 l=7.94   $ unit 6
+XMb63p     x63p      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=12.48 l=0.15  nf=4  ad=1.8096  as=2.7144  pd=13.64   ps=20.46   $ unit switch, on-resistance well under 1/(w C)
+XCb63n     r3n       x63n      sky130_fd_pr__cap_mim_m3_1 w=7.94 l=7.94   $ unit 6
+XMb63n     x63n      sw6       vss       vss   sky130_fd_pr__nfet_01v8        w=12.48 l=0.15  nf=4  ad=1.8096  as=2.7144  pd=13.64   ps=20.46   $ unit switch, on-resistance well under 1/(w C)
+XCb71p     r1p       x71p      sky130_fd_pr__cap_mim_m3_1 w=7.36 l=7.36   $ unit 7
+XMb71p     x71p      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=10.88 l=0.15  nf=4  ad=1.5776  as=2.3664  pd=12.04   ps=18.06   $ unit switch, on-resistance well under 1/(w C)
+XCb71n     r1n       x71n      sky130_fd_pr__cap_mim_m3_1 w=7.36 l=7.36   $ unit 7
+XMb71n     x71n      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=10.88 l=0.15  nf=4  ad=1.5776  as=2.3664  pd=12.04   ps=18.06   $ unit switch, on-resistance well under 1/(w C)
+XCb72p     r2p       x72p      sky130_fd_pr__cap_mim_m3_1 w=7.36 l=7.36   $ unit 7
+XMb72p     x72p      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=10.88 l=0.15  nf=4  ad=1.5776  as=2.3664  pd=12.04   ps=18.06   $ unit switch, on-resistance well under 1/(w C)
+XCb72n     r2n       x72n      sky130_fd_pr__cap_mim_m3_1 w=7.36 l=7.36   $ unit 7
+XMb72n     x72n      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=10.88 l=0.15  nf=4  ad=1.5776  as=2.3664  pd=12.04   ps=18.06   $ unit switch, on-resistance well under 1/(w C)
+XCb73p     r3p       x73p      sky130_fd_pr__cap_mim_m3_1 w=7.36 l=7.36   $ unit 7
+XMb73p     x73p      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=10.88 l=0.15  nf=4  ad=1.5776  as=2.3664  pd=12.04   ps=18.06   $ unit switch, on-resistance well under 1/(w C)
+XCb73n     r3n       x73n      sky130_fd_pr__cap_mim_m3_1 w=7.36 l=7.36   $ unit 7
+XMb73n     x73n      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=10.88 l=0.15  nf=4  ad=1.5776  as=2.3664  pd=12.04   ps=18.06   $ unit switch, on-resistance well under 1/(w C)
+XCf1p      r1p       vss       sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.34   $ fixed load, top band
+XCf1n      r1n       vss       sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.34   $ fixed load, top band
+XCf2p      r2p       vss       sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.34   $ fixed load, top band
+XCf2n      r2n       vss       sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.34   $ fixed load, top band
+XCf3p      r3p       vss       sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.34   $ fixed load, top band
+XCf3n      r3n       vss       sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.34   $ fixed load, top band
 
 * ----------------------------------------------------------------------------
 * Output buffer
