@@ -108,4 +108,46 @@ XMbcd    dc dc vss vss              sky130_fd_pr__nfet_01v8      w=1     l=1    
 XMbsnk   vmid dc vss vss            sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ sink, 4x
 XCmid    vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30       $ 1.8 pF, sets the unloaded pole
 
+* ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+* The islew stack nodes are shared diffusion, and the pins are loaded in the core.
+cw_lad1      lad1      vss 0.6f
+cw_lad2      lad2      vss 0.6f
+cw_lad3      lad3      vss 0.6f
+cw_lad4      lad4      vss 0.6f
+cw_lad5      lad5      vss 0.6f
+cw_lad6      lad6      vss 0.6f
+cw_lad8      lad8      vss 0.6f
+cw_lad9      lad9      vss 0.6f
+cw_lad11     lad11     vss 0.6f
+cw_lad12     lad12     vss 0.6f
+cw_lad14     lad14     vss 0.6f
+cw_lad15     lad15     vss 0.6f
+cw_lad16     lad16     vss 0.6f
+cw_lad17     lad17     vss 0.6f
+cw_lad18     lad18     vss 0.6f
+cw_lad19     lad19     vss 0.6f
+cw_rr1       rr1       vss 0.6f
+cw_rr2       rr2       vss 0.6f
+cw_rr3       rr3       vss 0.6f
+cw_rr4       rr4       vss 0.6f
+cw_rr5       rr5       vss 0.6f
+cw_rr6       rr6       vss 0.6f
+cw_vmid_tap  vmid_tap  vss 15f
+cw_rtop      rtop      vss 6f
+cw_pgx       pgx       vss 20f
+cw_nd        nd        vss 20f
+cw_tail      tail      vss 1.6f
+cw_ob        ob        vss 2f
+cw_enb       enb       vss 10f
+cw_su        su        vss 2f
+cw_yf1       yf1       vss 2.4f
+cw_yf2       yf2       vss 2.4f
+cw_xf1       xf1       vss 4f
+cw_xf2       xf2       vss 4f
+cw_da        da        vss 3f
+cw_db        db        vss 3f
+cw_dc        dc        vss 2.4f
+
 .ends bias

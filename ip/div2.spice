@@ -40,4 +40,14 @@ xn13 q    state vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435
 xp14 qb   q     vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ complement, light load
 xn15 qb   q     vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ complement, light load
 
+* ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+* Stack nodes n1 to n4 are shared diffusion, and the pins are loaded in the core.
+cw_x     x      vss 2.4f
+cw_xk    xk     vss 1.2f
+cw_y     y      vss 1.6f
+cw_state state  vss 3.4f
+cw_qb    qb     vss 1.0f
+
 .ends div2
