@@ -27,7 +27,6 @@ T_DUTY      = (10e-9, 116e-9)
 T_STOP      = 155e-9
 STEP        = 20e-12
 C_LOAD      = 0.5e-12
-C_WIRE      = 10e-15
 C_WIRE_OUT  = 20e-15
 
 # en toggles at unrelated phases of the 200 MHz clock, one of them close to a
@@ -106,8 +105,8 @@ ven      en       0  pwl({en_source(vdd)})
 x1       clk  rst q1 qb1  vdiv 0  div2
 x2       q1   rst q2 qb2  vdiv 0  div2
 x3       q2   rst q3 qb3  vdd  0  div2
-cw_q1    q1   0  {C_WIRE:.4g}
-cw_q2    q2   0  {C_WIRE:.4g}
+cw_q1    q1   0  {CHAIN_WIRES[1]}
+cw_q2    q2   0  {CHAIN_WIRES[2]}
 
 * ----------------------------------------------------------------------------
 * output buffer into the converter clock input

@@ -39,6 +39,9 @@ cw_ref_fast  ref_fast  vss 10f
 cw_fb_fast   fb_fast   vss 10f
 cw_hi        vctrl_hi  vss 10f
 cw_lo        vctrl_lo  vss 10f
+cw_pump_en   pump_en   vss 20f
+cw_pfd_en    pfd_en    vss 20f
+cw_preset    preset    vss 20f
 .ends stillock_front
 
 .subckt stillock_core ref band0 band1 band2 band_fast pump_en pfd_en preset
@@ -70,4 +73,13 @@ cw_q200      q200      vss 15f
 cw_q100      q100      vss 6f
 cw_clk_adc   clk_adc   vss 20f
 cw_fb_half   fb_half   vss 10f
+* Control pins from the controller, about 100 um each; div_rst runs along
+* all five divider stages.
+cw_band0     band0     vss 20f
+cw_band1     band1     vss 20f
+cw_band2     band2     vss 20f
+cw_band_fast band_fast vss 20f
+cw_vco_en    vco_en    vss 20f
+cw_div_rst   div_rst   vss 30f
+cw_out_en    out_en    vss 20f
 .ends stillock_core
