@@ -320,5 +320,104 @@ XMna_n1    na        en        vss       vss   sky130_fd_pr__nfet_01v8      w=2 
 XMob3p     clk       bi2       vdd       vdd   sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87    as=0.87    pd=6.58    ps=6.58    $ drives the divider clock and wire
 XMob3n     clk       bi2       vss       vss   sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58    ps=3.58    $ drives the divider clock and wire
 
+* ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+* Route lengths of the floorplan sketch at 0.2 fF/um. ibias, islew and clk
+* carry their part inside the oscillator only.
+* Ring and unit nodes
+cw_r1p     r1p       vss 30f
+cw_r1n     r1n       vss 30f
+cw_r2p     r2p       vss 30f
+cw_r2n     r2n       vss 30f
+cw_r3p     r3p       vss 46f
+cw_r3n     r3n       vss 46f
+cw_x11p    x11p      vss 1f
+cw_x11n    x11n      vss 1f
+cw_x12p    x12p      vss 1f
+cw_x12n    x12n      vss 1f
+cw_x13p    x13p      vss 1f
+cw_x13n    x13n      vss 1f
+cw_x21p    x21p      vss 1f
+cw_x21n    x21n      vss 1f
+cw_x22p    x22p      vss 1f
+cw_x22n    x22n      vss 1f
+cw_x23p    x23p      vss 1f
+cw_x23n    x23n      vss 1f
+cw_x31p    x31p      vss 1f
+cw_x31n    x31n      vss 1f
+cw_x32p    x32p      vss 1f
+cw_x32n    x32n      vss 1f
+cw_x33p    x33p      vss 1f
+cw_x33n    x33n      vss 1f
+cw_x41p    x41p      vss 1f
+cw_x41n    x41n      vss 1f
+cw_x42p    x42p      vss 1f
+cw_x42n    x42n      vss 1f
+cw_x43p    x43p      vss 1f
+cw_x43n    x43n      vss 1f
+cw_x51p    x51p      vss 1f
+cw_x51n    x51n      vss 1f
+cw_x52p    x52p      vss 1f
+cw_x52n    x52n      vss 1f
+cw_x53p    x53p      vss 1f
+cw_x53n    x53n      vss 1f
+cw_x61p    x61p      vss 1f
+cw_x61n    x61n      vss 1f
+cw_x62p    x62p      vss 1f
+cw_x62n    x62n      vss 1f
+cw_x63p    x63p      vss 1f
+cw_x63n    x63n      vss 1f
+cw_x71p    x71p      vss 1f
+cw_x71n    x71n      vss 1f
+cw_x72p    x72p      vss 1f
+cw_x72n    x72n      vss 1f
+cw_x73p    x73p      vss 1f
+cw_x73n    x73n      vss 1f
+* Tails and tail reference
+cw_tail1   tail1     vss 4f
+cw_tail2   tail2     vss 4f
+cw_tail3   tail3     vss 4f
+cw_vbn     vbn       vss 48f
+cw_vbr1    vbr1      vss 2f
+cw_vbr2    vbr2      vss 2f
+cw_vbr3    vbr3      vss 2f
+* Unit switch drivers
+cw_sw1     sw1       vss 45f
+cw_sw2     sw2       vss 45f
+cw_sw3     sw3       vss 45f
+cw_sw4     sw4       vss 45f
+cw_sw5     sw5       vss 45f
+cw_sw6     sw6       vss 45f
+cw_sw7     sw7       vss 45f
+cw_ge1     ge1       vss 3f
+cw_ge2     ge2       vss 3f
+cw_ge3     ge3       vss 3f
+cw_ge4     ge4       vss 3f
+cw_ge5     ge5       vss 3f
+cw_ge6     ge6       vss 3f
+cw_ge7     ge7       vss 3f
+cw_islew   islew     vss 16f
+cw_vsn     vsn       vss 12f
+* Bias and standby
+cw_ibias   ibias     vss 8f
+cw_ibf     ibf       vss 12f
+cw_nbd     nbd       vss 3f
+cw_enb     enb       vss 16f
+* V-to-I
+cw_vg      vg        vss 10f
+cw_vs      vs        vss 8f
+cw_amn     amn       vss 4f
+cw_apd     apd       vss 3f
+cw_bpd     bpd       vss 3f
+cw_ntl     ntl       vss 2f
+cw_ptl     ptl       vss 2f
+* Output buffer
+cw_bo      bo        vss 2f
+cw_bo1     bo1       vss 2f
+cw_bi1     bi1       vss 2f
+cw_bi2     bi2       vss 2f
+cw_clk     clk       vss 4f
+
 .ends vco
 
