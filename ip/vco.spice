@@ -296,12 +296,16 @@ XCb73p     r3p       x73p      sky130_fd_pr__cap_mim_m3_1 w=7.36 l=7.36   $ unit
 XMb73p     x73p      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=10.88 l=0.15  nf=4  ad=1.5776  as=2.3664  pd=12.04   ps=18.06   $ unit switch, on-resistance well under 1/(w C)
 XCb73n     r3n       x73n      sky130_fd_pr__cap_mim_m3_1 w=7.36 l=7.36   $ unit 7
 XMb73n     x73n      sw7       vss       vss   sky130_fd_pr__nfet_01v8        w=10.88 l=0.15  nf=4  ad=1.5776  as=2.3664  pd=12.04   ps=18.06   $ unit switch, on-resistance well under 1/(w C)
-XCf1p      r1p       vss       sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.34   $ fixed load, top band
-XCf1n      r1n       vss       sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.34   $ fixed load, top band
-XCf2p      r2p       vss       sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.34   $ fixed load, top band
-XCf2n      r2n       vss       sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.34   $ fixed load, top band
-XCf3p      r3p       vss       sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.34   $ fixed load, top band
-XCf3n      r3n       vss       sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.34   $ fixed load, top band
+* The fixed capacitors give back the ring nodes' wire estimates and the 1 fF
+* of each open unit's node, so that the top band stays where it was without
+* them. Those of r3p and r3n are smaller, because their return route is
+* 80 um longer.
+XCf1p      r1p       vss       sky130_fd_pr__cap_mim_m3_1 w=8.31 l=8.31   $ fixed load, top band, less the node's wire
+XCf1n      r1n       vss       sky130_fd_pr__cap_mim_m3_1 w=8.31 l=8.31   $ fixed load, top band, less the node's wire
+XCf2p      r2p       vss       sky130_fd_pr__cap_mim_m3_1 w=8.31 l=8.31   $ fixed load, top band, less the node's wire
+XCf2n      r2n       vss       sky130_fd_pr__cap_mim_m3_1 w=8.31 l=8.31   $ fixed load, top band, less the node's wire
+XCf3p      r3p       vss       sky130_fd_pr__cap_mim_m3_1 w=7.82 l=7.82   $ fixed load, top band, less the longer return route
+XCf3n      r3n       vss       sky130_fd_pr__cap_mim_m3_1 w=7.82 l=7.82   $ fixed load, top band, less the longer return route
 
 * ----------------------------------------------------------------------------
 * Output buffer
