@@ -85,5 +85,9 @@ clk                 20           4            last inverter to the cell edge
 =================== ============ ============ =============================================
 
 The ring nodes take most of the added load. A node of the top band holds
-about 0.7 pF of device and fixed capacitance, so 30 to 46 fF of wire would
-lower the ring's frequency by about 5% if nothing else changed.
+about 0.7 pF of device and fixed capacitance, and with these estimates alone
+the top band at VH ran 5.4 to 6.5% slower at the nine points (osc bench,
+schematic). Each fixed capacitor of the ring is therefore smaller by its
+node's wire estimate and by the 7 fF of the open unit nodes, which brings
+the top band back within 1% of its former frequency. The note on the
+fourfold ring with wire loads gives the runs (section 2).
