@@ -162,10 +162,43 @@ with one point at a time. The bench runs two ring sessions of a point side
 by side, and its switch-driver run goes beside them for about 50 s, so a
 point holds three ngspice processes for that time.
 
-5. Failures
+5. Settling check and divider
+-----------------------------
+
+The settling check of the osc bench reruns every reading of a point with a
+transient three times as long and reports the largest change. It was run on
+the final netlist of R2 with ``signoff sim signoff/stillock.toml oscsettle
+--corner ss`` (ss, 125 C, 1.71 V) and once more with ``--at temp=-40``. The
+table below gives its figures against the bench's 0.5%.
+
+============= ================= =========
+Point         settle_diff_pct   CPU (s)
+============= ================= =========
+ss, 125 C     0.151             582
+ss, -40 C     0.114             536
+============= ================= =========
+
+The divider bench was run on the same netlist with ``signoff sim
+signoff/stillock.toml divider --corner tt``. Its figures are given below.
+The reach ratio is the chain's highest clock over the top band at VH.
+
+=========== ========== ============ ============ ============
+Point       duty_pct   Top band     Chain limit  reach_ratio
+                       (MHz)        (MHz)
+=========== ========== ============ ============ ============
+tt, -40 C   49.883     1578.1       3475.8       2.202
+tt, 27 C    50.120     1435.6       3574.5       2.490
+tt, 125 C   50.363     1325.5       3727.8       2.812
+=========== ========== ============ ============ ============
+
+The 20 mismatch samples at tt gave a duty cycle of 49.901 to 50.328%
+(sigma 0.102), inside the 49 to 51% row, and the divider_reach row asks
+for at least 1.1. The bench was not run at ss or ff.
+
+6. Failures
 -----------
 
-5.1 Range lost to the wire loads
+6.1 Range lost to the wire loads
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the wire estimates alone (R1), fmax_mhz fell from 1025.2 to 965.6 MHz
@@ -175,7 +208,7 @@ open unit nodes' 7 fF add about 6% to a top-band node of about 0.7 pF. The
 fix is the trim of section 1, which brought fmax_mhz at ss, 125 C back to
 1035.8 MHz.
 
-5.2 Half-range and alpha at ss, -40 C
+6.2 Half-range and alpha at ss, -40 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In every run the least half-range a at ss, -40 C (0.0962 to 0.0978) is
