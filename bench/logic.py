@@ -18,6 +18,12 @@ TARGET = 800e6
 # Slowest band_fast step met so far, 6.19 us to the end at ss, 125 C
 SLOW_FAST_STEP = 6.19e-6
 
+# A ring wake within 1% from 100 ns after en, the specification's limit,
+# shaped as the fourfold ring's wake at tt, 27 C: times after en and the
+# frequency there over the final frequency
+SLOW_WAKE = ([28e-9, 40e-9, 53e-9, 65e-9, 77e-9, 89e-9, 101e-9, 114e-9, 126e-9, 138e-9, 150e-9],
+             [0.36, 0.46, 0.54, 0.64, 0.78, 0.91, 0.995, 1.0, 1.0, 1.0, 1.0])
+
 
 # ----------------------------------------------------------------------------
 # Parameters
@@ -76,12 +82,34 @@ def slow_profile(path, out_path, duration):
     return out_path
 
 
+def wake_profile(path, out_path, times, ratios):
+    """Copy of a parameter file whose ring wakes along the given profile at
+    every temperature of its icp records."""
+    temps = []
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and fields[0] in ("wake_time", "wake_ratio"):
+                continue
+            if fields and fields[0] == "icp":
+                temps.append(fields[1])
+            lines.append(line)
+    for temp in temps:
+        lines.append("wake_time  %s %s\n" % (temp, " ".join("%.4g" % value for value in times)))
+        lines.append("wake_ratio %s %s\n" % (temp, " ".join("%.4g" % value for value in ratios)))
+    with open(out_path, "w") as handle:
+        handle.writelines(lines)
+    return out_path
+
+
 # ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
 def cases(workdir):
     bands = read_bands(PARAMS)
     slow = slow_profile(PARAMS, os.path.join(workdir, "params_slow_fast.txt"), SLOW_FAST_STEP)
+    wake = wake_profile(PARAMS, os.path.join(workdir, "params_slow_wake.txt"), *SLOW_WAKE)
     plan = []
     for error in (0.002, 0.0125, 0.05):
         for sign in (1, -1):
@@ -104,6 +132,11 @@ def cases(workdir):
         ("standby_10us", PARAMS, dict(case="standby", standby_us=10)),
         ("standby_100us", PARAMS, dict(case="standby", standby_us=100)),
         ("standby_10us_register", PARAMS, dict(case="standby", standby_us=10, by_register=1)),
+        # A ring that wakes as slowly as the specification allows
+        ("wake_slow_default", wake, dict(case="standby", standby_us=10)),
+        ("wake_slow_register", wake, dict(case="standby", standby_us=10, by_register=1,
+                                          wake_select=2, wake_edges=16)),
+        ("wake_short_wait", wake, dict(case="standby", standby_us=1, wake_select=3, wake_edges=3)),
         ("standby_drift_restart", PARAMS, dict(case="standby_drift", drift_scale=0.75)),
         ("standby_during_search", PARAMS, dict(case="standby_search")),
         # Targets near band 5 and band 3 make the search cross the target

@@ -219,6 +219,8 @@ Address Name     Bits  Access Field
 3       detector 1:0   RW     search wait 512, 1024, 2048, 256 cycles
                  3:2   RW     lock count 32, 64, 128, 16 cycles
                  5:4   RW     loss threshold 4, 5, 6, 8 of 16 cycles
+                 7:6   RW     wake wait 8, 6, 16, 3 cycles from the
+                              oscillator's enable to the divider release
 ======= ======== ===== ====== ===============================================
 
 5.3 Implementation

@@ -155,16 +155,39 @@ module stillock_bench;
         $display("note: kept band %0d", value[6:4]);
     endtask
 
+    // Reference edges from the oscillator's enable to the divider release
+    task automatic wake_release(output int edges);
+        int waited;
+        edges  = -1;
+        waited = 0;
+        while (!model.ctrl_vco_en && waited < 1000) begin
+            @(posedge model.clk_ref);
+            #1;
+            waited++;
+        end
+        if (!model.ctrl_vco_en)
+            return;
+        edges = 0;
+        while (model.ctrl_div_rst && edges < 1000) begin
+            @(posedge model.clk_ref);
+            #1;
+            edges++;
+        end
+    endtask
+
     task automatic case_standby();
         real  standby_us, wake_ns;
         bit   ok, by_register, held;
-        int   taken, losses_before;
+        int   taken, losses_before, wake_select, wake_edges, released;
         logic [2:0] band_before;
         logic [7:0] value;
         standby_us  = plus_real("standby_us", 10.0);
         by_register = plus_real("by_register", 0.0) != 0.0;
+        wake_select = int'(plus_real("wake_select", 0.0));
+        wake_edges  = int'(plus_real("wake_edges", 8.0));
         start_locked(ok);
         if (!ok) return;
+        if (wake_select != 0) write(DETECT, {2'(wake_select), 6'd0});
         cycles_wait(500);
         band_before = model.ctrl_band;
         if (by_register) write(CONTROL, 8'h1b);
@@ -195,7 +218,13 @@ module stillock_bench;
             wake_ns = $realtime;
         end
         losses_before = losses;
-        wait_lock(150, taken);
+        fork
+            wake_release(released);
+            wait_lock(150, taken);
+        join
+        check(released == wake_edges,
+              $sformatf("dividers released %0d edges after the oscillator enable, not %0d",
+                        released, wake_edges));
         check(taken >= 0, "no lock within 3 us of the wake request");
         if (taken >= 0)
             $display("note: relock %0.2f us after the wake request", ($realtime - wake_ns) / 1000.0);
@@ -315,7 +344,7 @@ module stillock_bench;
         // Writable fields, reserved bits read zero
         write(DETECT, 8'hff);
         read(DETECT, value);
-        check(value == 8'h3f, $sformatf("detector reads %h after writing ff", value));
+        check(value == 8'hff, $sformatf("detector reads %h after writing ff", value));
         write(DETECT, 8'h00);
         write(BAND, 8'h7b);
         read(BAND, value);

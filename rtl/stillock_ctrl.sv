@@ -38,8 +38,9 @@ module stillock_ctrl (
     logic       stall, stall_armed;
     logic       enable, standby_bit, manual, drift_enable, output_enable;
     logic [2:0] override;
-    logic [1:0] wait_select, lock_select, loss_select;
+    logic [1:0] wait_select, lock_select, loss_select, wake_select;
     logic [11:0] settle_cycles;
+    logic [4:0] wake_cycles;
     logic       loss, running, cal_fail, search_start, restart, stepped_down;
     logic       step_up, step_down, range_hit;
     logic [1:0] state_code;
@@ -93,6 +94,7 @@ module stillock_ctrl (
         .wait_select   (wait_select),
         .lock_select   (lock_select),
         .loss_select   (loss_select),
+        .wake_select   (wake_select),
         .lost          (lol)
     );
 
@@ -105,6 +107,16 @@ module stillock_ctrl (
         endcase
     end
 
+    // Wake wait, from the oscillator's enable to the divider release
+    always_comb begin
+        case (wake_select)
+            2'd1:    wake_cycles = 5'd6;
+            2'd2:    wake_cycles = 5'd16;
+            2'd3:    wake_cycles = 5'd3;
+            default: wake_cycles = 5'd8;
+        endcase
+    end
+
     // Sequencer and band search
     stillock_seq seq (
         .clk           (clk_ref),
@@ -114,6 +126,7 @@ module stillock_ctrl (
         .manual        (manual),
         .override      (override),
         .settle_cycles (settle_cycles),
+        .wake_cycles   (wake_cycles),
         .ref_fast      (ref_fast_s),
         .fb_fast       (fb_fast_s),
         .stall         (stall),

@@ -32,6 +32,7 @@ module stillock_regs (
     output logic [1:0] wait_select,
     output logic [1:0] lock_select,
     output logic [1:0] loss_select,
+    output logic [1:0] wake_select,
     output logic       lost
 );
     localparam logic [3:0] CONTROL = 4'h0;
@@ -55,6 +56,7 @@ module stillock_regs (
             wait_select   <= 2'd0;
             lock_select   <= 2'd0;
             loss_select   <= 2'd0;
+            wake_select   <= 2'd0;
         end else if (reg_we) begin
             case (reg_addr)
                 CONTROL: begin
@@ -69,6 +71,7 @@ module stillock_regs (
                     wait_select <= reg_wdata[1:0];
                     lock_select <= reg_wdata[3:2];
                     loss_select <= reg_wdata[5:4];
+                    wake_select <= reg_wdata[7:6];
                 end
                 default: ;
             endcase
@@ -114,7 +117,7 @@ module stillock_regs (
                 CONTROL: reg_rdata <= {3'd0, output_enable, drift_enable, manual, standby, enable};
                 BAND:    reg_rdata <= {no_feedback, band, 1'b0, override};
                 STATUS:  reg_rdata <= {restarts, state_code, range_limit, cal_fail, lost, lock};
-                DETECT:  reg_rdata <= {2'd0, loss_select, lock_select, wait_select};
+                DETECT:  reg_rdata <= {wake_select, loss_select, lock_select, wait_select};
                 default: reg_rdata <= '0;
             endcase
         end

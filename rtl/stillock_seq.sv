@@ -11,6 +11,7 @@ module stillock_seq (
     input  logic        manual,
     input  logic [2:0]  override,
     input  logic [11:0] settle_cycles,
+    input  logic [4:0]  wake_cycles,
 
     // Flags and detectors
     input  logic        ref_fast,
@@ -40,7 +41,6 @@ module stillock_seq (
 );
     localparam int BIAS_CYCLES   = 1024;
     localparam int PRESET_CYCLES = 512;
-    localparam int WAKE_CYCLES   = 2;
     localparam int NO_LOCK       = 4096;
 
     typedef enum logic [3:0] {
@@ -333,7 +333,9 @@ module stillock_seq (
                         end
                     end
 
-                    WAKE: if (timer == 13'(WAKE_CYCLES - 1))
+                    // RELEASE takes one more edge, so the dividers leave
+                    // reset wake_cycles edges after the oscillator's enable.
+                    WAKE: if (timer + 13'd2 >= {8'd0, wake_cycles})
                         state <= RELEASE;
 
                     default: state <= OFF;

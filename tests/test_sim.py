@@ -144,6 +144,20 @@ def test_slow_profile_copy(tmp_path):
         assert times == sorted(times) and times[5] == pytest.approx(3e-6, rel=1e-3)
 
 
+def test_wake_profile_copy(tmp_path):
+    times = [20e-9 + 8e-9 * k for k in range(11)]
+    ratios = [0.3 + 0.07 * k for k in range(11)]
+    first = logic.wake_profile(PARAMS, str(tmp_path / "wake.txt"), times, ratios)
+    again = logic.wake_profile(first, str(tmp_path / "again.txt"), times, ratios)
+    for path in (first, again):
+        rows = [line.split() for line in open(path) if line.startswith("wake_")]
+        assert sorted(row[0] for row in rows) == ["wake_ratio"] * 3 + ["wake_time"] * 3
+        assert sorted(float(row[1]) for row in rows if row[0] == "wake_time") == [-40, 27, 125]
+        for row in rows:
+            values = [float(value) for value in row[2:]]
+            assert values == pytest.approx(times if row[0] == "wake_time" else ratios, rel=1e-3)
+
+
 # ----------------------------------------------------------------------------
 # Reset test
 # ----------------------------------------------------------------------------
