@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -36,6 +37,7 @@ CORNER_JOBS = 8                      # band-run sessions at the corner temperatu
 OTHER_JOBS  = 3                      # and at the other two
 RAMP_RATE   = 20                     # C per ms
 KIT_CELLS   = ["clkbuf_1", "clkbuf_2", "clkbuf_4", "buf_1"]
+SESSIONS    = "STILLOCK_SPICE_SESSIONS"   # optional cap on ngspice sessions at once
 
 # Filter fit
 AC_START, AC_STOP, AC_POINTS = 1e3, 1e8, 5      # points a decade
@@ -53,6 +55,17 @@ HYST_START  = 20e-6
 
 # Band step profiles
 PROFILE_LOW, PROFILE_HIGH = 0.005, 0.995        # shares taken as 0% and 100%
+
+# Wake from standby, en low for WAKE_STANDBY at the lock point
+WAKE_STANDBY   = 1e-6
+WAKE_EDGE      = 100e-12
+WAKE_COARSE    = 100e-12              # largest step of the standby session
+WAKE_DELAY     = 5e-9                 # en rise in the wake session
+WAKE_AFTER     = 200e-9               # wake session after en, top band, scaled to the band
+WAKE_TOLERANCE = 0.01
+WAKE_FINAL     = 40                   # last cycles that set the final frequency
+WAKE_POINTS    = 11                   # points of the model's wake profile
+WAKE_SPAN      = 1.5                  # profile end, in wake times
 
 
 class BenchError(RuntimeError):
@@ -533,6 +546,189 @@ def step_profiles(curves, header, netlist, workdir, vdd, table):
 
 
 # ----------------------------------------------------------------------------
+# Wake from standby
+# ----------------------------------------------------------------------------
+# The ring stops at the lock point and stays in standby for WAKE_STANDBY, a
+# transient with coarse steps because nothing oscillates. A second session
+# starts from its end, with every inner net of the vco set to its value
+# there, and raises en. The held filter and the open units' switch nodes
+# keep charge through standby, so a start from the standby operating point
+# would read them wrong. The period is read edge by edge, and the wake ends
+# where the ring enters the tolerance for good.
+def inner_nets(netlist, cell):
+    """Nets of a subcircuit that are not its ports, in the order met."""
+    ports, nets, inside = [], [], False
+    with open(netlist) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            if not inside and words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+                ports, inside = words[2:], True
+            elif inside and words[0].lower() == ".ends":
+                return nets
+            elif inside and words[0][0].lower() in "xcrm":
+                count = {"c": 2, "r": 2, "m": 4}.get(words[0][0].lower(), len(words))
+                for word in words[1:1 + count]:
+                    if "=" in word or word.startswith("sky130_"):
+                        break
+                    if word not in ports and word not in nets:
+                        nets.append(word)
+    raise BenchError(f"{netlist}: no whole subcircuit {cell}")
+
+
+def wake_pins(band, vctrl, vdd, wave):
+    bits = [(band >> bit) & 1 for bit in range(3)]
+    pins = "\n".join(f"vband{bit}   pb{bit}  0 dc {bits[bit] * vdd}\n"
+                     f"rband{bit}   pb{bit}  band{bit}  {osc.DRIVE}" for bit in range(3))
+    return f"""vdd      vdd   0 {{vdd}}
+{pins}
+rfast    band_fast 0   {osc.DRIVE}
+ven      pen   0 pwl({wave})
+ren      pen   en      {osc.DRIVE}
+vhold    vsrc  0 {vctrl:.6g}
+rsource  vsrc  vctrl   {ringstep.SOURCE_R:.6g}
+csource  vctrl 0       {ringstep.SOURCE_C:.6g}
+
+{osc.RING_BLOCK}"""
+
+
+def standby_deck(header, netlist, band, vctrl, vdd, nets, data):
+    falls = ringstep.step_time(band)
+    stop = falls + WAKE_STANDBY
+    wave = f"0 {vdd} {falls:.6g} {vdd} {falls + WAKE_EDGE:.6g} 0"
+    probes = " ".join(f"v(xvco.{net})" for net in nets)
+    return f"""model bench, ring standby before a wake
+.include {header}
+.include {netlist}
+
+{wake_pins(band, vctrl, vdd, wave)}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {probes}
+tran 1p {stop:.6g} {stop - 4 * WAKE_COARSE:.6g} {WAKE_COARSE:.4g}
+wrdata {data} {probes}
+quit
+.endc
+.end
+"""
+
+
+def wake_deck(header, netlist, band, vctrl, vdd, held, data):
+    """held maps each inner net of the vco to its value at the end of standby."""
+    rises = WAKE_DELAY
+    stop = rises + WAKE_AFTER * osc.scale(band)
+    step = osc.scale(band) / (osc.STEPS * osc.TOP_HZ)
+    wave = f"0 0 {rises:.6g} 0 {rises + WAKE_EDGE:.6g} {vdd}"
+    start = "\n".join(f".ic v(xvco.{net})={value:.6g}" for net, value in held.items())
+    return f"""model bench, ring wake from standby
+.include {header}
+.include {netlist}
+
+{wake_pins(band, vctrl, vdd, wave)}
+{start}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(en) v(xvco.vg) v(xvco.vbn)
+tran 1p {stop:.6g} 0 {step:.4g}
+wrdata {data} v(clk) v(en) v(xvco.vg) v(xvco.vbn)
+quit
+.endc
+.end
+"""
+
+
+def wake_profile(t, clk, en, vdd):
+    """Wake of the ring from its clock and enable traces.
+
+    Returns the time after en at which the ring stays within WAKE_TOLERANCE
+    of its final frequency, the first edge, the final frequency, and the
+    period-by-period frequency against time after en.
+    """
+    t, clk, en = (np.asarray(x, dtype=float) for x in (t, clk, en))
+    rises = measure.crossings(t, en, vdd / 2, +1)
+    if len(rises) != 1:
+        raise BenchError(f"wake: {len(rises)} rising enable edges")
+    start = float(rises[0])
+    after = measure.crossings(t, clk, vdd / 2, +1) - start
+    after = after[after > 0]
+    if len(after) < WAKE_FINAL + 10:
+        raise BenchError(f"wake: {len(after)} ring edges after en")
+    freq = 1 / np.diff(after)
+    middle = 0.5 * (after[1:] + after[:-1])
+    final = float(np.mean(freq[-WAKE_FINAL:]))
+    half = WAKE_FINAL // 2
+    drift = (np.mean(freq[-half:]) - np.mean(freq[-WAKE_FINAL:-half])) / final
+    if abs(drift) > WAKE_TOLERANCE / 5:
+        raise BenchError(f"wake: the ring is still moving, {drift:+.2%} over its last "
+                         f"{WAKE_FINAL} cycles")
+    outside = np.flatnonzero(np.abs(freq / final - 1) > WAKE_TOLERANCE)
+    if len(outside) and outside[-1] >= len(freq) - WAKE_FINAL:
+        raise BenchError(f"wake: the ring is still {freq[outside[-1]] / final - 1:+.2%} off "
+                         "in its last cycles")
+    settled = float(after[outside[-1] + 1]) if len(outside) else float(after[0])
+    return {"wake": settled, "first": float(after[0]), "final": final,
+            "time": middle, "ratio": freq / final}
+
+
+def wake_points(profile):
+    """WAKE_POINTS times after en and the ring's frequency there, relative to
+    its final frequency, for the model.
+
+    The points run evenly from the first edge to WAKE_SPAN times the wake,
+    and the first holds the first cycle's frequency.
+    """
+    first, end = profile["first"], WAKE_SPAN * profile["wake"]
+    if not end > first:
+        raise BenchError(f"wake at {profile['wake'] * 1e9:.1f} ns, first edge "
+                         f"at {first * 1e9:.1f} ns")
+    times = first + (end - first) * np.arange(WAKE_POINTS) / (WAKE_POINTS - 1)
+    ratios = np.interp(times, profile["time"], profile["ratio"])
+    return [float(value) for value in times], [float(value) for value in ratios]
+
+
+def ring_wake(header, netlist, workdir, vdd, curves):
+    """Wake at the lock point of these curves: band, vctrl and profile."""
+    band, vctrl, _ = lock_gain(curves, vdd)
+    os.makedirs(workdir, exist_ok=True)
+    tag = f"wake_b{band}_{vctrl:.4f}".replace(".", "p")
+    nets = inner_nets(netlist, "vco")
+    data = os.path.join(workdir, f"standby_{tag[5:]}.dat")
+    if os.path.exists(data):
+        os.remove(data)
+    simulate(os.path.join(workdir, f"standby_{tag[5:]}.sp"),
+             standby_deck(header, netlist, band, vctrl, vdd, nets, data))
+    columns = [f"v(xvco.{net})" for net in nets]
+    table = measure.read_table(data, columns)
+    held = {net: float(table[column][-1]) for net, column in zip(nets, columns)}
+
+    data = os.path.join(workdir, f"{tag}.dat")
+    if os.path.exists(data):
+        os.remove(data)
+    simulate(os.path.join(workdir, f"{tag}.sp"),
+             wake_deck(header, netlist, band, vctrl, vdd, held, data))
+    table = measure.read_table(data, ["v(clk)", "v(en)", "v(xvco.vg)", "v(xvco.vbn)"])
+    stop = WAKE_DELAY + WAKE_AFTER * osc.scale(band)
+    if table["time"][-1] < 0.999 * stop:
+        raise BenchError(f"{tag}: transient stopped at {table['time'][-1]:.3g} s")
+    profile = wake_profile(table["time"], table["v(clk)"], table["v(en)"], vdd)
+    profile["times"], profile["ratios"] = wake_points(profile)
+
+    # Bias nets at en and at the end, for the record
+    at = np.searchsorted(table["time"], WAKE_DELAY)
+    profile["nets"] = {name: (float(table[f"v(xvco.{name})"][at]), float(table[f"v(xvco.{name})"][-1]))
+                       for name in ("vg", "vbn")}
+    profile.update(band=band, vctrl=vctrl, held=held)
+    return profile
+
+
+# ----------------------------------------------------------------------------
 # Block figures at one temperature
 # ----------------------------------------------------------------------------
 
@@ -586,12 +782,12 @@ def tuning_response(header, netlist, workdir, vdd, curves):
 # Parameter file
 # ----------------------------------------------------------------------------
 
-def parameter_lines(vdd, by_temp, bands=None, leak=None, steps=None):
+def parameter_lines(vdd, by_temp, bands=None, leak=None, steps=None, wakes=None):
     """Records of the model's parameter file.
 
     by_temp maps a temperature to its block figures, bands maps (band, temp)
-    to the frequencies at VL, VMID and VH, and steps maps a temperature to
-    its step profiles.
+    to the frequencies at VL, VMID and VH, steps maps a temperature to its
+    step profiles, and wakes a temperature to its ring wake.
     """
     lines = [f"vdd      {vdd:.6g}",
              "window   " + " ".join(f"{fraction * vdd:.6g}" for _, fraction in LEVELS)]
@@ -614,6 +810,9 @@ def parameter_lines(vdd, by_temp, bands=None, leak=None, steps=None):
     for temp, profiles in sorted((steps or {}).items()):
         lines.append(f"step_slow {temp} " + " ".join(f"{value:.6g}" for value in profiles["slow"]))
         lines.append(f"step_fast {temp} " + " ".join(f"{value:.6g}" for value in profiles["fast"]))
+    for temp, wake in sorted((wakes or {}).items()):
+        lines.append(f"wake_time {temp} " + " ".join(f"{value:.6g}" for value in wake["times"]))
+        lines.append(f"wake_ratio {temp} " + " ".join(f"{value:.6g}" for value in wake["ratios"]))
     return lines
 
 
@@ -694,6 +893,24 @@ def jitter(header, netlist, workdir, vdd, temp, figures, curves, response):
 # Bench
 # ----------------------------------------------------------------------------
 
+def cap_sessions(count):
+    """Hold the bench's threads to count ngspice sessions at once.
+
+    Every reading comes from a session of its own, so a cap changes the wall
+    time and nothing else. It serves machines that other runs share.
+    """
+    gate = threading.BoundedSemaphore(count)
+    plain = subprocess.run
+
+    def run(command, *args, **kwargs):
+        if command and os.path.basename(str(command[0])) == "ngspice":
+            with gate:
+                return plain(command, *args, **kwargs)
+        return plain(command, *args, **kwargs)
+
+    subprocess.run = run
+
+
 def cpu_seconds():
     times = os.times()
     return times.user + times.system + times.children_user + times.children_system
@@ -708,21 +925,26 @@ def main():
     vdd = osc.supply(header)
     kit = kitcells.extract(KIT_CELLS, os.path.join(workdir, "kit.spice"))
     started, began = cpu_seconds(), time.monotonic()
+    if os.environ.get(SESSIONS):
+        cap_sessions(int(os.environ[SESSIONS]))
 
     # Blocks and oscillator at each temperature, the corner's own first
     own = int(round(float(os.environ.get("SIGNOFF_TEMP", "27"))))
     if own not in TEMPS:
         raise BenchError(f"corner temperature {own} C is not one of {TEMPS}")
     order = [own] + [other for other in TEMPS if other != own]
-    pool = ThreadPoolExecutor(max_workers=2 * len(TEMPS) + 1)
+    pool = ThreadPoolExecutor(max_workers=3 * len(TEMPS) + 1)
     runs = {point: pool.submit(measure_temperature, header, netlist, kit, workdir, vdd, point,
                                point == LEAK_TEMP, CORNER_JOBS if point == own else OTHER_JOBS)
             for point in order}
-    by_temp, curves_by_temp, steps, headers, responses = {}, {}, {}, {}, {}
+    by_temp, curves_by_temp, steps, headers, responses, wake_runs = {}, {}, {}, {}, {}, {}
     for point in order:
         headers[point], by_temp[point], curves_by_temp[point], steps[point] = runs[point].result()
         responses[point] = pool.submit(tuning_response, headers[point], netlist,
                                        os.path.join(workdir, f"t{point:+d}"), vdd, curves_by_temp[point])
+        wake_runs[point] = pool.submit(ring_wake, headers[point], netlist,
+                                       os.path.join(workdir, f"t{point:+d}", "wake"), vdd,
+                                       curves_by_temp[point])
         if point == own:
             budget_run = pool.submit(jitter, headers[own], netlist, workdir, vdd, own,
                                      by_temp[own], curves_by_temp[own], responses[own])
@@ -731,8 +953,9 @@ def main():
     # the ring steps and the jitter budget
     leak = worst_leak(by_temp[LEAK_TEMP]["pump"])
     bands = {(band, temp): freqs for temp in TEMPS for band, freqs in curves_by_temp[temp].items()}
+    wakes = {point: wake_runs[point].result() for point in order}
     params = write_parameters(os.path.join(workdir, "stillock.params"),
-                              parameter_lines(vdd, by_temp, bands, leak, steps))
+                              parameter_lines(vdd, by_temp, bands, leak, steps, wakes))
     scenarios = ThreadPoolExecutor(max_workers=len(STANDBY_US) + 1 + len(RAMP_ENDS))
     relock_runs = [scenarios.submit(scenario, params, "relock", {"standby_us": standby}, workdir,
                                     ["relock_us"]) for standby in STANDBY_US]
@@ -768,6 +991,18 @@ def main():
     print(f"filter-node leakage at {LEAK_TEMP} C, pump disabled: "
           + ", ".join(f"{name} {by_temp[LEAK_TEMP]['pump'][name]['leak'] * 1e9:.3f} nA"
                       for name, _ in LEVELS))
+    for temp in TEMPS:
+        wake = wakes[temp]
+        print(f"wake at {temp} C, band {wake['band']} at {wake['vctrl']:.4f} V after "
+              f"{WAKE_STANDBY * 1e6:.0f} us of standby: first edge {wake['first'] * 1e9:.1f} ns, "
+              f"final {wake['final'] / 1e6:.1f} MHz, "
+              f"within {WAKE_TOLERANCE:.0%} from {wake['wake'] * 1e9:.1f} ns, "
+              f"vg {wake['nets']['vg'][0]:.3f} to {wake['nets']['vg'][1]:.3f} V, "
+              f"vbn {wake['nets']['vbn'][0]:.3f} to {wake['nets']['vbn'][1]:.3f} V")
+        print(f"wake profile at {temp} C: "
+              + " ".join(f"{t * 1e9:.1f}:{ratio:.4f}" for t, ratio in zip(wake["times"], wake["ratios"]))
+              + " (ns after en : share of the final frequency)")
+    print(f"wake_ns = {max(wake['wake'] for wake in wakes.values()) * 1e9:.1f}")
     print(f"model parameters: {params}")
 
     # Bandwidth and phase margin

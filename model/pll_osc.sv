@@ -23,6 +23,8 @@ module pll_osc (
     real  progress;
     logic [2:0] target;
     logic       started;
+    logic       last_en;
+    real        wake_start;
 
     initial begin
         curve_temp = -1e9;
@@ -30,6 +32,8 @@ module pll_osc (
         progress   = 1.0;
         target     = 3'd0;
         step_start = 0.0;
+        wake_start = 0.0;
+        last_en    = 1'b0;
         freq       = 0.0;
         foreach (weight[b]) begin
             weight[b]       = 0.0;
@@ -44,6 +48,24 @@ module pll_osc (
         for (int k = 0; k < 10; k++)
             if (t < profile[k + 1])
                 return (real'(k) + (t - profile[k]) / (profile[k + 1] - profile[k])) / 10.0;
+        return 1.0;
+    endfunction
+
+    // Ring frequency over its final value at time t after en. The ring has
+    // no edge before the first point, and after the last it has settled.
+    function automatic real wake_share(input real t);
+        real t_low, t_high;
+        if (wake_time_table.count == 0)
+            return 1.0;
+        if (t < lookup(wake_time_table, 0, temp_c))
+            return 0.0;
+        for (int k = 0; k < 10; k++) begin
+            t_low  = lookup(wake_time_table, k, temp_c);
+            t_high = lookup(wake_time_table, k + 1, temp_c);
+            if (t < t_high)
+                return lookup(wake_ratio_table, k, temp_c) + (t - t_low) / (t_high - t_low)
+                       * (lookup(wake_ratio_table, k + 1, temp_c) - lookup(wake_ratio_table, k, temp_c));
+        end
         return 1.0;
     endfunction
 
@@ -90,7 +112,10 @@ module pll_osc (
                     $fatal(1, "pll_osc: band %0d runs with no curve in the parameter file", b);
                 f += weight[b] * band_frequency(curve[b][0], curve[b][1], curve[b][2], vctrl);
             end
-        f *= scale;
+        if (en && !last_en)
+            wake_start = $realtime * 1e-9;
+        last_en = en;
+        f *= scale * wake_share($realtime * 1e-9 - wake_start);
         if (f < 1e6)
             f = 1e6;
         freq = en ? f : 0.0;

@@ -34,6 +34,8 @@ package stillock_model_pkg;
     table_t band_table [BANDS];
     table_t slow_table;
     table_t fast_table;
+    table_t wake_time_table;   // times after en, s
+    table_t wake_ratio_table;  // frequency there over the final frequency
     bit     seen_vdd, seen_window, seen_hyst, seen_leak;
 
     // ------------------------------------------------------------------------
@@ -155,6 +157,18 @@ package stillock_model_pkg;
                     if (key == "step_slow") add_row(slow_table, v[0], row);
                     else                    add_row(fast_table, v[0], row);
                 end
+                "wake_time", "wake_ratio": begin
+                    expect_fields(key, got, 12, line_number);
+                    for (int i = 0; i < 11; i++) row[i] = v[i + 1];
+                    if (key == "wake_time") begin
+                        for (int i = 1; i < 11; i++)
+                            if (row[i] <= row[i - 1])
+                                $fatal(1, "model parameters: line %0d: wake times must rise", line_number);
+                        add_row(wake_time_table, v[0], row);
+                    end else begin
+                        add_row(wake_ratio_table, v[0], row);
+                    end
+                end
                 default:
                     $fatal(1, "model parameters: line %0d: unknown record %s", line_number, key);
             endcase
@@ -169,6 +183,8 @@ package stillock_model_pkg;
             $fatal(1, "model parameters: a record is missing in %s", path);
         if ((slow_table.count == 0) != (fast_table.count == 0))
             $fatal(1, "model parameters: step_slow and step_fast come together in %s", path);
+        if (wake_time_table.count != wake_ratio_table.count)
+            $fatal(1, "model parameters: wake_time and wake_ratio come together in %s", path);
         if (!(vl < vmid && vmid < vh))
             $fatal(1, "model parameters: window edges out of order");
     endfunction

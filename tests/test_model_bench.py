@@ -222,6 +222,86 @@ def test_parameter_lines_follow_the_records():
     assert records["t_flag"][1] == [27, 5.4e-9]
     assert records["band"] == [[3, 27, 700e6, 800e6, 900e6]]
     assert len(records["step_slow"][0]) == 12 and len(records["step_fast"][0]) == 12
+    assert "wake_time" not in records
+
+
+def test_parameter_lines_carry_the_wake():
+    by_temp = {27: block_figures(50e-6, 9e-3)}
+    wake = {"times": [20e-9 + 8e-9 * k for k in range(11)], "ratios": [0.3 + 0.07 * k for k in range(11)]}
+    lines = model.parameter_lines(VDD, by_temp, wakes={27: wake})
+    rows = {line.split()[0]: [float(word) for word in line.split()[1:]] for line in lines}
+    assert rows["wake_time"][0] == 27 and rows["wake_time"][1:] == pytest.approx(wake["times"])
+    assert rows["wake_ratio"][0] == 27 and rows["wake_ratio"][1:] == pytest.approx(wake["ratios"])
+
+
+# ----------------------------------------------------------------------------
+# Wake from standby
+# ----------------------------------------------------------------------------
+
+def wake_traces(start, first, settle, final=800e6, cycles=300):
+    """Enable and clock of a ring that starts at first after en and closes
+    its frequency error as exp(-t / settle), from half the final frequency."""
+    edges = [start + first]
+    while len(edges) < cycles:
+        after = edges[-1] - start
+        edges.append(edges[-1] + 1 / (final * (1 - 0.5 * math.exp(-(after - first) / settle))))
+    t = np.sort(np.concatenate([np.linspace(0, edges[-1] + 1e-9, 4000), np.array(edges) - 1e-13,
+                                np.array(edges) + 1e-13]))
+    phase = np.interp(t, edges, np.arange(len(edges)), left=-1, right=len(edges))
+    clk = np.where((phase >= 0) & (phase % 1 < 0.5), VDD, 0.0)
+    en = np.clip((t - start) / 1e-10 + 0.5, 0, 1) * VDD
+    return t, clk, en
+
+
+def test_wake_profile_of_an_exponential_recovery():
+    start, first, settle = 5e-9, 20e-9, 10e-9
+    t, clk, en = wake_traces(start, first, settle)
+    profile = model.wake_profile(t, clk, en, VDD)
+    # 1% of the final frequency is left at first + settle ln 50
+    assert profile["first"] == pytest.approx(first, abs=2e-11)
+    assert profile["wake"] == pytest.approx(first + settle * math.log(50), abs=2e-9)
+    assert profile["final"] == pytest.approx(800e6, rel=1e-3)
+    times, ratios = model.wake_points(profile)
+    assert len(times) == model.WAKE_POINTS and times[0] == pytest.approx(profile["first"])
+    assert times[-1] == pytest.approx(model.WAKE_SPAN * profile["wake"])
+    assert ratios[0] < 0.6 and ratios[-1] == pytest.approx(1, abs=2e-3)
+    assert np.all(np.diff(ratios) > -1e-3)
+
+
+def test_wake_profile_refuses_an_unsettled_ring():
+    t, clk, en = wake_traces(5e-9, 20e-9, 200e-9)
+    with pytest.raises(model.BenchError, match="still"):
+        model.wake_profile(t, clk, en, VDD)
+
+
+def test_wake_profile_needs_one_enable_edge_and_edges():
+    t, clk, en = wake_traces(5e-9, 20e-9, 10e-9)
+    with pytest.raises(model.BenchError, match="enable"):
+        model.wake_profile(t, clk, np.zeros_like(en), VDD)
+    with pytest.raises(model.BenchError, match="edges"):
+        model.wake_profile(t, np.zeros_like(clk), en, VDD)
+
+
+def test_inner_nets_skip_ports_and_parameters(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\nXM1 a q b b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"
+                       ".subckt vco vctrl en vdd vss\n"
+                       "XM1 vg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29\n"
+                       "XR1 vs vss vss sky130_fd_pr__res_high_po w=1 l=20\n"
+                       "XC1 r1p x11p sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n"
+                       "C1 vg vss 2f\n.ends vco\n")
+    assert model.inner_nets(str(netlist), "vco") == ["vg", "vs", "r1p", "x11p"]
+    with pytest.raises(model.BenchError):
+        model.inner_nets(str(netlist), "bias")
+
+
+def test_wake_deck_sets_every_held_net(tmp_path):
+    held = {"ibf": 0.776, "x11p": 0.41}
+    deck = model.wake_deck("h.spice", "n.spice", 4, 0.9, VDD, held, str(tmp_path / "w.dat"))
+    assert ".ic v(xvco.ibf)=0.776" in deck and ".ic v(xvco.x11p)=0.41" in deck
+    assert "set num_threads=1" in deck and "method=trap" in deck
+    standby = model.standby_deck("h.spice", "n.spice", 4, 0.9, VDD, list(held), str(tmp_path / "s.dat"))
+    assert "v(xvco.ibf) v(xvco.x11p)" in standby and "set num_threads=1" in standby
 
 
 # ----------------------------------------------------------------------------
