@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # model.py    loop model bench: block figures, model runs, jitter
 # ----------------------------------------------------------------------------
+import contextlib
 import math
 import os
 import re
@@ -86,13 +87,19 @@ def temperature_header(header, temp, workdir):
     return path
 
 
+SESSION_CPU = {}                     # deck path to the CPU seconds of its session
+session_gate = contextlib.nullcontext()
+
+
 def simulate(deck_path, text):
     """Run one deck, return its log. A failed or stopped run raises."""
     with open(deck_path, "w") as handle:
         handle.write(text)
-    result = subprocess.run(["ngspice", "-b", deck_path], cwd=os.path.dirname(deck_path),
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    with session_gate:
+        code, stdout, stderr, cpu = simulator().run_timed(["ngspice", "-b", deck_path],
+                                                          os.path.dirname(deck_path))
+    SESSION_CPU[deck_path] = cpu
+    log = stdout + stderr
     with open(deck_path[:-3] + ".log", "w") as handle:
         handle.write(log)
     lowered = log.lower()
@@ -100,8 +107,8 @@ def simulate(deck_path, text):
                    "singular matrix", "no convergence"):
         if hazard in lowered:
             raise BenchError(f"ngspice: '{hazard}' in {deck_path[:-3]}.log")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exit {result.returncode} on {deck_path}")
+    if code != 0:
+        raise BenchError(f"ngspice exit {code} on {deck_path}")
     return log
 
 
@@ -697,26 +704,25 @@ def ring_wake(header, netlist, workdir, vdd, curves):
     """Wake at the lock point of these curves: band, vctrl and profile."""
     band, vctrl, _ = lock_gain(curves, vdd)
     os.makedirs(workdir, exist_ok=True)
-    tag = f"wake_b{band}_{vctrl:.4f}".replace(".", "p")
+    point = f"b{band}_{vctrl:.4f}".replace(".", "p")
     nets = inner_nets(netlist, "vco")
-    data = os.path.join(workdir, f"standby_{tag[5:]}.dat")
+    data = os.path.join(workdir, f"standby_{point}.dat")
     if os.path.exists(data):
         os.remove(data)
-    simulate(os.path.join(workdir, f"standby_{tag[5:]}.sp"),
-             standby_deck(header, netlist, band, vctrl, vdd, nets, data))
+    decks = [os.path.join(workdir, f"standby_{point}.sp"), os.path.join(workdir, f"wake_{point}.sp")]
+    simulate(decks[0], standby_deck(header, netlist, band, vctrl, vdd, nets, data))
     columns = [f"v(xvco.{net})" for net in nets]
     table = measure.read_table(data, columns)
     held = {net: float(table[column][-1]) for net, column in zip(nets, columns)}
 
-    data = os.path.join(workdir, f"{tag}.dat")
+    data = os.path.join(workdir, f"wake_{point}.dat")
     if os.path.exists(data):
         os.remove(data)
-    simulate(os.path.join(workdir, f"{tag}.sp"),
-             wake_deck(header, netlist, band, vctrl, vdd, held, data))
+    simulate(decks[1], wake_deck(header, netlist, band, vctrl, vdd, held, data))
     table = measure.read_table(data, ["v(clk)", "v(en)", "v(xvco.vg)", "v(xvco.vbn)"])
     stop = WAKE_DELAY + WAKE_AFTER * osc.scale(band)
     if table["time"][-1] < 0.999 * stop:
-        raise BenchError(f"{tag}: transient stopped at {table['time'][-1]:.3g} s")
+        raise BenchError(f"wake_{point}: transient stopped at {table['time'][-1]:.3g} s")
     profile = wake_profile(table["time"], table["v(clk)"], table["v(en)"], vdd)
     profile["times"], profile["ratios"] = wake_points(profile)
 
@@ -724,7 +730,7 @@ def ring_wake(header, netlist, workdir, vdd, curves):
     at = np.searchsorted(table["time"], WAKE_DELAY)
     profile["nets"] = {name: (float(table[f"v(xvco.{name})"][at]), float(table[f"v(xvco.{name})"][-1]))
                        for name in ("vg", "vbn")}
-    profile.update(band=band, vctrl=vctrl, held=held)
+    profile.update(band=band, vctrl=vctrl, held=held, cpu=sum(SESSION_CPU[deck] for deck in decks))
     return profile
 
 
@@ -899,7 +905,9 @@ def cap_sessions(count):
     Every reading comes from a session of its own, so a cap changes the wall
     time and nothing else. It serves machines that other runs share.
     """
+    global session_gate
     gate = threading.BoundedSemaphore(count)
+    session_gate = gate
     plain = subprocess.run
 
     def run(command, *args, **kwargs):
@@ -998,7 +1006,8 @@ def main():
               f"final {wake['final'] / 1e6:.1f} MHz, "
               f"within {WAKE_TOLERANCE:.0%} from {wake['wake'] * 1e9:.1f} ns, "
               f"vg {wake['nets']['vg'][0]:.3f} to {wake['nets']['vg'][1]:.3f} V, "
-              f"vbn {wake['nets']['vbn'][0]:.3f} to {wake['nets']['vbn'][1]:.3f} V")
+              f"vbn {wake['nets']['vbn'][0]:.3f} to {wake['nets']['vbn'][1]:.3f} V, "
+              f"{wake['cpu']:.0f} s of CPU")
         print(f"wake profile at {temp} C: "
               + " ".join(f"{t * 1e9:.1f}:{ratio:.4f}" for t, ratio in zip(wake["times"], wake["ratios"]))
               + " (ns after en : share of the final frequency)")
