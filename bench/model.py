@@ -103,6 +103,11 @@ def simulate(deck_path, text):
     with open(deck_path[:-3] + ".log", "w") as handle:
         handle.write(log)
     lowered = log.lower()
+
+    # ngspice falls back from dynamic to true gmin stepping, and an operating
+    # point that the second completes has converged.
+    if "true gmin stepping completed" in lowered:
+        lowered = lowered.replace("warning: dynamic gmin stepping failed", "")
     for hazard in ("timestep too small", "simulation interrupted", "error", "failed",
                    "singular matrix", "no convergence"):
         if hazard in lowered:

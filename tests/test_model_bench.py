@@ -44,6 +44,20 @@ def test_simulate_garbled_deck_fails(tmp_path):
         model.simulate(str(deck), "garbled\nx1 a b nosuchcell\n.op\n.end\n")
 
 
+def test_simulate_takes_a_completed_fallback_gmin_stepping(monkeypatch, tmp_path):
+    tail = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    outputs = {"converged": tail + "Note: True gmin stepping completed\n", "stuck": tail}
+    for name, text in outputs.items():
+        monkeypatch.setattr(model.simulator(), "run_timed", lambda command, cwd, text=text: (0, text, "", 1.0))
+        deck = str(tmp_path / f"{name}.sp")
+        if name == "converged":
+            assert "completed" in model.simulate(deck, "* deck\n")
+            assert model.SESSION_CPU[deck] == 1.0
+        else:
+            with pytest.raises(model.BenchError, match="failed"):
+                model.simulate(deck, "* deck\n")
+
+
 def test_ngspice_is_installed():
     assert shutil.which("ngspice") is not None
 

@@ -42,8 +42,9 @@ RUN       2    Closed loop with lock detection, drift tracking and the
                feedback sense. No lock for 4096 cycles restarts at PRESET.
 STANDBY   3    Oscillator off, dividers in reset, pump and PFD off, lock
                cleared, band and filter charge kept.
-WAKE      3    Oscillator on for 2 cycles, then RELEASE. A wake before any
-               search has finished goes to PRESET instead.
+WAKE      3    Oscillator on for the wake wait less one cycle, then RELEASE,
+               so the dividers leave reset on the wait's last edge. A wake
+               before any search has finished goes to PRESET instead.
 ========= ==== ==============================================================
 
 A trial reads ref_fast first as a slow band and fb_fast first as a fast
@@ -105,6 +106,8 @@ Address Name     Bits  Access Field
 3       detector 1:0   RW     search wait 512, 1024, 2048, 256 cycles
                  3:2   RW     lock count 32, 64, 128, 16 cycles
                  5:4   RW     loss threshold 4, 5, 6, 8 of 16 cycles
+                 7:6   RW     wake wait 8, 6, 16, 3 cycles from the
+                              oscillator's enable to the divider release
 ======= ======== ===== ====== ===============================================
 
 Unlisted bits read 0.
