@@ -112,8 +112,12 @@ module pll_osc (
                     $fatal(1, "pll_osc: band %0d runs with no curve in the parameter file", b);
                 f += weight[b] * band_frequency(curve[b][0], curve[b][1], curve[b][2], vctrl);
             end
-        if (en && !last_en)
+        // An enable already high at time zero is a ring that ran before the
+        // run began, as in the step runs with the loop held open.
+        if (en && !last_en && $realtime > 0.0)
             wake_start = $realtime * 1e-9;
+        else if (en && !last_en)
+            wake_start = -1.0;
         last_en = en;
         f *= scale * wake_share($realtime * 1e-9 - wake_start);
         if (f < 1e6)

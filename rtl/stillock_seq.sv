@@ -325,6 +325,7 @@ module stillock_seq (
                         timer  <= '0;
                         if (searched) begin
                             state <= WAKE;
+                            pause <= {7'd0, wake_cycles} - 12'd2;
                         end else begin
                             state     <= PRESET;
                             preset    <= 1'b1;
@@ -333,9 +334,12 @@ module stillock_seq (
                         end
                     end
 
-                    // RELEASE takes one more edge, so the dividers leave
-                    // reset wake_cycles edges after the oscillator's enable.
-                    WAKE: if (timer + 13'd2 >= {8'd0, wake_cycles})
+                    // The wait is loaded on leaving STANDBY, and RELEASE
+                    // takes one more edge, so the dividers leave reset
+                    // wake_cycles edges after the oscillator's enable. A WAKE
+                    // forced with no wait loaded, as in the transistor loop
+                    // runs, releases on its third edge as before.
+                    WAKE: if (timer != 13'd0 && pause == 12'd0)
                         state <= RELEASE;
 
                     default: state <= OFF;
