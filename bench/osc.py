@@ -430,6 +430,14 @@ def gains_at(target_hz, levels, curves):
     return found
 
 
+def gain_ratio(values):
+    """Larger over smaller of the gains at VL and VH, from [VL, VMID, VH]."""
+    low, high = values[0], values[2]
+    if not (low > 0 and high > 0):
+        raise ValueError(f"gain at 800 MHz not positive: {low:.4g}, {high:.4g}")
+    return max(low, high) / min(low, high)
+
+
 BAND_LINE = re.compile(r"^band (\d+): ([0-9.]+) / ([0-9.]+) / ([0-9.]+) MHz at VL / VMID / VH")
 
 
@@ -634,11 +642,12 @@ def sign_off(header, netlist, workdir):
     gains = gains_at(800e6, levels, curves)
     for band, values in sorted(gains.items()):
         print(f"band {band}: gain at 800 MHz " + " / ".join(f"{value / 1e6:.1f}" for value in values)
-              + " MHz/V at VL / VMID / VH")
+              + f" MHz/V at VL / VMID / VH, ratio {gain_ratio(values):.3f}")
     for index, name in enumerate(("vl", "vmid", "vh")):
         values = [entry[index] for entry in gains.values()]
         print(f"kvco800_{name}_min_mhz_per_v = {min(values) / 1e6:.1f}")
         print(f"kvco800_{name}_max_mhz_per_v = {max(values) / 1e6:.1f}")
+    print(f"kvco800_ratio_max = {max(gain_ratio(values) for values in gains.values()):.3f}")
 
     slow, fast = band_steps(curves, header, netlist, workdir, table)
     for code, time in sorted(slow.items()):

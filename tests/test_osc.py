@@ -65,6 +65,19 @@ def test_gains_at_scale_the_slope_to_the_target():
     assert gains[3][0] > gains[3][2]
 
 
+def test_gain_ratio_takes_the_larger_end():
+    assert osc.gain_ratio([500e6, 400e6, 400e6]) == pytest.approx(1.25)
+    assert osc.gain_ratio([400e6, 450e6, 500e6]) == pytest.approx(1.25)
+    with pytest.raises(ValueError):
+        osc.gain_ratio([400e6, 300e6, -1e6])
+
+
+def test_even_log_curve_gives_equal_end_gains():
+    freqs = [800e6 * np.exp(0.4 * (level - LEVELS[1])) for level in LEVELS]
+    gains = osc.gains_at(800e6, LEVELS, {4: freqs})
+    assert osc.gain_ratio(gains[4]) < 1.01
+
+
 def test_gains_at_fail_when_no_band_reaches_the_target():
     with pytest.raises(osc.BenchError):
         osc.gains_at(800e6, LEVELS, {0: [500e6, 550e6, 600e6]})
