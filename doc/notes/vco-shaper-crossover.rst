@@ -24,7 +24,48 @@ not penalised.
 3. Fix
 ------
 
-Not made. The sizing has to match the slope of ln I over the whole window,
+Not made. Short DC trials on the present netlist moved the taps and scaled the
+pairs (PMOS pair by ps, first NMOS pair by n1, both with their resistors
+scaled inversely so that each range stays). The next table gives the local
+spread of the slope of ln I over VL to VH at tt, 27 C, with the bend d and
+the current at VMID.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Change
+     - Local spread
+     - d (10^-3)
+     - I at VMID
+   * - Present
+     - taps at 0.30, 0.70, 0.75 of vdd
+     - 1.57
+     - -7.4
+     - 387.9 uA
+   * - 1
+     - tlo at 0.35, ps 1.1, n1 0.6
+     - 1.50
+     - -12.7
+     - 377.5 uA
+   * - 2
+     - tlo at 0.35, thi at 0.65, n1 0.5
+     - 1.46
+     - -13.3
+     - 363.3 uA
+   * - 3
+     - tlo at 0.35, ps 1.5, n1 0.4
+     - 1.43
+     - -6.4
+     - 430.3 uA
+   * - 4
+     - tlo at 0.40, thi at 0.65, ps 1.3, n1 0.5
+     - 1.36
+     - -7.0
+     - 387.5 uA
+
+None removes the peak, which stays between 0.50 and 0.55 of vdd. These trials
+were not run in the ring. The sizing has to match the slope of ln I over the whole window,
 not three values, which needs the PMOS pair's range to end lower or the first
 NMOS pair to join later and more gently, or a third NMOS slice so that no two
 transitions overlap. The ring step bench or a DC sweep of the local slope
