@@ -23,8 +23,9 @@ on and how sharply, so it drifts with the input devices.
 DC sweeps of the tail reference current show the drift directly. Its bend d
 (section 2 of the same note) is -7.4 x 10^-3 at tt, 27 C, -8.1 x 10^-3 at
 ss, 125 C and -6.3 x 10^-3 at ff, -40 C, but 0.3 x 10^-3 at ss, -40 C and
--11.7 x 10^-3 at ff, 125 C. One ratio point is about 1.2 x 10^-3 of d, and
-the ring's own bend also differs by about 5 x 10^-3 between the points.
+-11.7 x 10^-3 at ff, 125 C. The limit of 1.1 leaves about 3 x 10^-3 of bend
+in ln f either way, or about 5 x 10^-3 of d at alpha near 0.6, and the ring's
+own bend also differs by about 5 x 10^-3 between the points.
 
 The first form of the shaper put its top pair's tap at 0.90 of vdd, so that
 pair ran in the soft turn-on of its input devices across the upper half of the

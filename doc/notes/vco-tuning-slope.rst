@@ -17,7 +17,7 @@ a local ladder. Each pair steers a resistor-defined tail current from nothing
 to all of it over a range set by its degeneration resistor, and the ranges
 overlap so that the slope of the total current rises across the window.
 
-- A local ladder of twenty 1 kohm high_po units from vdd gives tlo, thi and
+- A local ladder of twenty 1.2 kohm high_po units from vdd gives tlo, thi and
   thi2 at 0.30, 0.70 and 0.75 of vdd, so the taps follow VL and VH in ratio.
 - A PMOS pair against tlo covers the lower part of the window. Its tap-side
   drain feeds the tail reference directly, with no mirror, and it is fully
@@ -47,11 +47,11 @@ The next table lists the parts at tt, 27 C.
      - Degeneration
    * - Local ladder
      - XRl1 to XRl20, XMlsw
-     - 90 uA
+     - 75 uA
      -
    * - PMOS pair against tlo
      - XMpt1, XMpt2, XMpi1, XMpi2, XRpd
-     - 2 x 110 uA
+     - 2 x 105 uA
      - 4.6 kohm
    * - NMOS bias
      - XMnf, XMnbd, XRnf, XMnbc
@@ -73,7 +73,9 @@ The next table lists the parts at tt, 27 C.
 With en low the ladder switch, the PMOS drain switches and the NMOS drain
 switches open, XMoffg pulls vg to vdd and XMoffn pulls vbn to vss, so no
 tuning current flows and the taps rest at vss through the ladder. The pair
-sources are held only by their input devices in standby.
+sources are held only by their input devices in standby. An operating-point
+run with en low (tt, 27 C) reads under 2 nA in every tail and in XMvc, and
+0.10 mA for the whole bench circuit.
 
 2. Attempts
 -----------
