@@ -82,16 +82,19 @@ sw1 to sw7          225          45           driver and slew capacitor to six u
 ge1 to ge7          15           3            decoder to driver
 islew               80           16           pin, slew reference, seven starved sources
 vsn                 60           12           N reference diode to seven starved sinks
-ibias               40           8            pin, receiver diode, pair tail sources, hold switch
+ibias               40           8            pin, receiver diode, hold switch
 ibf                 60           12           filter resistor, filter capacitor, fixed part
-vg                  50           10           amplifier output, pass, copy, gate capacitor
-vs                  40           8            pass drain, resistor, two input gates
-amn                 20           4            NMOS pair load and folding device
-apd                 15           3            PMOS pair drain to folding mirror
-bpd                 15           3            PMOS pair drain to folding mirror
-ntl                 10           2            NMOS pair tail
-ptl                 10           2            PMOS pair tail
-nbd                 15           3            NMOS tail diode to pair tail
+vg                  50           10           NMOS pairs' drains, mirror diode and copy
+ltop                20           4            ladder switch to the top unit
+tlo                 50           10           ladder tap to the PMOS pair's gate
+thi                 40           8            ladder tap to the first NMOS pair
+thi2                50           10           ladder tap to the second NMOS pair
+ps1, ps2            40           8            PMOS pair sources and degeneration
+ns1, ns2            20           4            first NMOS pair sources and degeneration
+ms1, ms2            30           6            second NMOS pair sources and degeneration
+nbt                 100          20           filtered NMOS bias to five tails
+nbr                 20           4            bias diode to the filter resistor
+vbt                 10           2            standing-current source to its switch
 enb                 80           16           enable inverter to the standby switches
 bo, bo1             10           2            buffer pair and mirror load
 bi1, bi2            10           2            inverter and clock gate

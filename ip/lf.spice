@@ -32,10 +32,10 @@ xc2     vcp    vss           sky130_fd_pr__cap_mim_m3_1  w=19.85  l=19.85 $ 0.8 
 * ----------------------------------------------------------------------------
 * Ripple pole
 * ----------------------------------------------------------------------------
-* C3 is 0.45 pF in all. The device holds 0.38 pF and the rest is on the
-* net outside the filter: 30 fF oscillator input, 2 x 10 fF window
-* comparator inputs and 20 fF of wire.
+* C3 is 0.45 pF in all. The device holds 0.21 pF and the rest is on the
+* net outside the filter: about 0.2 pF of oscillator input (the tuning
+* shaper's input pairs), 2 x 10 fF window comparator inputs and 20 fF of wire.
 xr3     vcp    vctrl  vss    sky130_fd_pr__res_high_po   w=1      l=27.42 $ 9.3 kohm with head resistance
-xc3     vctrl  vss           sky130_fd_pr__cap_mim_m3_1  w=13.63  l=13.63 $ 0.38 pF, see above
+xc3     vctrl  vss           sky130_fd_pr__cap_mim_m3_1  w=10.13  l=10.13 $ 0.21 pF, see above
 
 .ends lf
