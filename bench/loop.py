@@ -37,6 +37,7 @@ SHORT_RUN   = 24        # reference cycles of the transistor run, to the lock an
 POWER_CYCLES = 3        # reference cycles of the power reading once the output is enabled
 WINDOW      = 10        # last cycles judged for lock
 START_LAG   = 2.0e-9    # feedback lag at the first paired edge of the settling run
+TRANSISTOR_OPTIONS = "method=trap rshunt=1e12 minbreak=1e-13"
 STEP_FULL   = 5e-12     # largest step of the whole run, about 250 a ring cycle
 STEP_SHORT  = 20e-12    # largest step of the ten-cycle run, about 60 a ring cycle
 STEP_FIT    = 50e-12    # largest step with the fitted oscillator
@@ -232,8 +233,11 @@ cload clk_adc 0 0.5p
 
 * At ss, 125 C, trap stopped with a time step too small in the bias block's
 * slew stack. A 1 Tohm shunt on every node (1 pA at 1 V) lets it through.
-{paused_analysis("method=trap rshunt=1e12", stop, step) if paused else
- analysis("method=trap rshunt=1e12", stop, step, data, TRANSISTOR_VECTORS)}"""
+* The controller's events can set two breakpoints less than a rounding step
+* apart, and the time step then collapses to 1e-23 s (whole run at tt, 5 ps
+* step, 405.5 ns). Breakpoints closer than 0.1 ps are merged.
+{paused_analysis(TRANSISTOR_OPTIONS, stop, step) if paused else
+ analysis(TRANSISTOR_OPTIONS, stop, step, data, TRANSISTOR_VECTORS)}"""
 
 
 def fitted_deck(header, netlist, kit, image, vdd, band, coefficients, vctrl, stop, data,

@@ -155,7 +155,9 @@ steps down.
 
 Standby clears lock, disables the pump and the PFD, stops the oscillator and
 holds the dividers in reset, while the band code and the filter charge are
-kept. Wake starts the oscillator, releases the dividers on a rising
+kept. Wake starts the oscillator, waits for the ring to settle (the wake
+wait of the detector register, 8 reference cycles by default against at most
+94.3 ns measured on transistors), releases the dividers on a rising
 reference edge and enables the PFD and pump on the following falling edge,
 so that the first reference and feedback edges pair. A wake before any
 search has finished starts at the preset.
@@ -188,8 +190,9 @@ RUN       2    Closed loop with lock detection, drift tracking and the
                feedback sense. No lock for 4096 cycles restarts at PRESET.
 STANDBY   3    Oscillator off, dividers in reset, pump and PFD off, lock
                cleared, band and filter charge kept.
-WAKE      3    Oscillator on for 2 cycles, then RELEASE, or PRESET when no
-               search has finished.
+WAKE      3    Oscillator on for the wake wait (8 cycles by default, detector
+               register), then RELEASE, or PRESET when no search has
+               finished.
 ========= ==== ==============================================================
 
 5.2 Registers

@@ -258,10 +258,11 @@ The table below holds one row for each fault.
      - The ring's internal nets carry no wire load, so range_high's margin
        at ss, 125 C is unproven.
      - high
-     - Not built yet. Estimated wire loads on the internal nets of every
-       undrawn leaf, from a floorplan sketch, and the bands re-centred.
-     - Not covered yet. Planned: osc bench range_high and
-       band_overlap at nine points.
+     - Estimated wire loads on the internal nets of vco, div2 and bias from
+       the floorplan sketches (doc/floorplan.rst), and the ring's fixed
+       capacitors smaller by the ring nodes' wire.
+     - osc bench range_low, range_high and band_overlap at nine points with
+       the loads in, divider bench divider_reach.
    * - RV2-03
      - The model's band step keeps only the crossings from 0.5% to 99.5% and
        drops the overshoot of a half-on unit switch, so the temperature ramp
@@ -275,10 +276,11 @@ The table below holds one row for each fault.
      - Standby clears the V-to-I pass gate and tail reference, so the ring
        wakes slower than the model's, which restarts at full frequency.
      - medium
-     - Not built yet. The dividers are released once the ring has settled,
-       and the model's wake follows a transistor run of the ring.
-     - Not covered yet. Planned: wake_ns in the model bench
-       and relock from that wake.
+     - The sequencer waits a register-set number of reference edges (8 by
+       default) from the oscillator enable to the divider release, and the
+       model's wake follows a transistor run of the ring.
+     - model bench wake_ns (project row wake, at most 100 ns) at -40, 27
+       and 125 C at every corner, and relock_us with the measured wake.
    * - RV2-05
      - The search compares the first-flag counts of two bands, and on a tie
        keeps the band above, which can lock near or below VL.
@@ -291,18 +293,20 @@ The table below holds one row for each fault.
        V-to-I's lag the loop gain spans 0.70 to 1.39 at ss, so bandwidth runs
        1.32 to 3.03 MHz.
      - high
-     - Not built yet. The tuning current is shaped so that ln f rises
-       evenly across the window, with a lag of at most 2 ns (DR-18).
-     - model bench bw_mhz and pm_deg at 27 points a corner. bandwidth stands
-       in signoff/pending.
+     - The tuning current comes from an open-loop shaper of degenerated
+       pairs against a local ladder, so that ln f rises more evenly across
+       the window, with a lag of 1.7 ns at the lock point at tt (DR-18).
+     - osc bench kvco800_ratio_max at nine points, model bench bw_mhz and
+       pm_deg at 27 points a corner. bandwidth stands in signoff/pending
+       where missed.
    * - RV2-07
      - The free-running oscillator gives about -86.6 dBc/Hz at 1 MHz, so the
        jitter estimate is 15.0 to 17.6 ps against 10 ps.
      - high
-     - Not built yet. A fourfold ring, then the tails and the tuning path
-       designed for -95 dBc/Hz within 12 mW (DR-17).
-     - model bench rj_ps at every corner with each source printed. jitter
-       stands in signoff/pending.
+     - The fourfold ring and tail reference are built. The tails and the
+       tuning path for -95 dBc/Hz within 12 mW (DR-17) are not built yet.
+     - model bench rj_ps at every corner with each source printed.
+       jitter_stretch stands in signoff/pending.
    * - RV2-08
      - The ramp from the search's lock at tt starts low in the window and
        never needs a band step, so tracking is never exercised at tt.
@@ -324,17 +328,19 @@ The table below holds one row for each fault.
        first pass's figure of merit.
      - high
      - The oscillator target is -95 dBc/Hz at 1 MHz within 12 mW, with the
-       tails' and tuning path's noise removed before power is added.
-     - Not covered yet. Planned: jitter row at every
-       corner, power row at tt.
+       tails' and tuning path's noise removed before power is added. The
+       fourfold ring is built. The tails' and tuning path's redesign is not
+       built yet.
+     - jitter row at every corner (at the lock point), power row at tt.
    * - DR-18
      - A straight tuning curve still spans (1 + a)/(1 - a) of loop gain
        across the window, more than the bandwidth window holds.
      - high
      - The tuning current is shaped for an even slope of ln f, with the
-       gain at VL within 1.1 times that at VH.
-     - Not covered yet. Planned: the osc bench's gain
-       ratio at nine points, model bandwidth at 27 points a corner.
+       gain at VL within 1.1 times that at VH. The first shaper holds 1.1 at
+       six of the nine points.
+     - osc bench kvco800_ratio_max at nine points, model bandwidth at 27
+       points a corner.
    * - DR-19
      - The neighbour trial's first-flag counts resolve too little and carry
        the release offset, so the wrong band is kept in a few percent of
