@@ -46,6 +46,6 @@ transistor run of the loop bench, at a 20 ps largest step, had not met it.
 ------
 
 Every transistor deck of the loop bench sets minbreak=1e-13, so that
-breakpoints closer than 0.1 ps are merged. At a largest step of 5 to 20 ps
-this moves no edge by a measurable amount. A new whole run on the present
-netlists was started with the fix; its record is in the datasheet.
+breakpoints closer than 0.1 ps are merged, far below the 5 to 20 ps
+largest steps of its runs. A new whole run was started with the fix at
+commit e145d14, and its record is in the datasheet.
