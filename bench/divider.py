@@ -321,31 +321,43 @@ def main():
     if result.returncode != 0 or errors:
         fail("ngspice failed: " + ("; ".join(errors[:3]) or f"exit {result.returncode}"))
 
+    # A chain that does not divide at the converter clock is a design
+    # failure, not a failed simulation: no duty figure is printed, so that row
+    # gets no value, and the reach below still shows how far the chain falls short.
     try:
         data = measure.read_table(table, ["time", "v(clk_out)", "v(q2)", "v(en)",
                                           "i(vdiv)", "i(vbuf)"])
-        t = data["time"]
-        clk_out = data["v(clk_out)"]
-        duty, periods = duty_pct(t, clk_out, vdd / 2, *T_DUTY)
-        tap_duty, _ = duty_pct(t, data["v(q2)"], vdd / 2, *T_DUTY)
-        window = (t >= T_DUTY[0]) & (t <= T_DUTY[1])
-        div_power = measure.mean_power(t[window], data["i(vdiv)"][window], vdd)
-        buf_power = measure.mean_power(t[window], data["i(vbuf)"][window], vdd)
-        shortest, held = gating_check(t, clk_out, data["v(en)"], vdd / 2, T_DUTY[1])
     except ValueError as error:
         fail(f"measurement failed: {error}")
+    t = data["time"]
+    clk_out = data["v(clk_out)"]
+    try:
+        duty, periods = duty_pct(t, clk_out, vdd / 2, *T_DUTY)
+        tap_duty, _ = duty_pct(t, data["v(q2)"], vdd / 2, *T_DUTY)
+    except ValueError as error:
+        duty = None
+        print(f"duty: the chain does not divide at the converter clock ({error}), "
+              "so no duty is printed")
+    if duty is not None:
+        try:
+            window = (t >= T_DUTY[0]) & (t <= T_DUTY[1])
+            div_power = measure.mean_power(t[window], data["i(vdiv)"][window], vdd)
+            buf_power = measure.mean_power(t[window], data["i(vbuf)"][window], vdd)
+            shortest, held = gating_check(t, clk_out, data["v(en)"], vdd / 2, T_DUTY[1])
+        except ValueError as error:
+            fail(f"measurement failed: {error}")
 
-    print(f"periods: {periods}")
-    print(f"tap_duty_pct: {tap_duty:.3f}")
-    print(f"div2_two_stages_power_mw: {div_power * 1e3:.4f}")
-    print(f"outbuf_power_mw: {buf_power * 1e3:.4f}")
-    print(f"shortest_phase_ns: {shortest * 1e9:.3f}")
-    print(f"clk_out_max_while_en_low_v: {held:.3f}")
-    if shortest < MIN_PHASE:
-        fail(f"clk_out phase of {shortest * 1e9:.3f} ns while en toggled")
-    if held > 0.1 * vdd:
-        fail(f"clk_out reached {held:.3f} V with en low")
-    print(f"duty_pct = {duty:.3f}")
+        print(f"periods: {periods}")
+        print(f"tap_duty_pct: {tap_duty:.3f}")
+        print(f"div2_two_stages_power_mw: {div_power * 1e3:.4f}")
+        print(f"outbuf_power_mw: {buf_power * 1e3:.4f}")
+        print(f"shortest_phase_ns: {shortest * 1e9:.3f}")
+        print(f"clk_out_max_while_en_low_v: {held:.3f}")
+        if shortest < MIN_PHASE:
+            fail(f"clk_out phase of {shortest * 1e9:.3f} ns while en toggled")
+        if held > 0.1 * vdd:
+            fail(f"clk_out reached {held:.3f} V with en low")
+        print(f"duty_pct = {duty:.3f}")
 
     if sample:
         return 0

@@ -1048,3 +1048,61 @@ bench, the oscillator bench at the other seven points, its settling check,
 the power row and a wake from standby were not run with the fourth attempt.
 All figures of this section are from the schematic netlists, estimates where
 they concern jitter.
+
+10. Fourfold ring in the product
+--------------------------------
+
+The fourth attempt is now the product's ring, with estimated wire loads on
+its internal nets and the fixed capacitors trimmed by them
+(doc/notes/vco-fourfold-ring.rst), and with the tuning shaper in place of
+the linear V-to-I converter (doc/notes/vco-tuning-slope.rst). The model
+bench of the CI sign-off run at commit 7c8561c gave the sources below, at
+each corner's sign-off temperature and its own lock point. The figures are
+estimates from simulated sensitivities and device noise on the schematic
+netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt, 27 C
+     - ss, 125 C
+     - ff, -40 C
+   * - oscillator_ring
+     - 6.41 ps
+     - 5.88 ps
+     - 5.64 ps
+   * - oscillator_tuning
+     - 4.50 ps
+     - 5.36 ps
+     - 4.08 ps
+   * - filter_r1, filter_r3
+     - 1.14, 1.24 ps
+     - 1.53, 1.68 ps
+     - 0.86, 0.93 ps
+   * - pump
+     - 1.11 ps
+     - 1.26 ps
+     - 0.97 ps
+   * - reference, dividers_pfd_buffer
+     - 0.25, 1.50 ps
+     - 0.25, 1.50 ps
+     - 0.26, 1.50 ps
+   * - rj_ps
+     - 8.22 ps
+     - 8.51 ps
+     - 7.30 ps
+   * - Lock point (band, vctrl), Kvco
+     - 4, 0.901 V, 426.2 MHz/V
+     - 6, 0.902 V, 455.8 MHz/V
+     - 1, 1.029 V, 401.5 MHz/V
+
+The tuning path gives 4.50 ps at tt against 5.38 ps in the trial of
+section 9.4 with the linear converter, 5.36 ps against 6.57 ps at ss, 125 C
+and 4.08 ps against 4.59 ps at ff, -40 C. The jitter row is met at the three
+corners at the lock point. The budget
+still evaluates one lock point a corner rather than the worst of the
+corner's points at the least loop gain, the dividers, PFD and buffer source
+is still the stated 1.5 ps, and the oscillator's free-running figure was not
+printed by this run. The 7 ps stretch row is missed. The tails and the
+tuning path have not yet been redesigned for -95 dBc/Hz.

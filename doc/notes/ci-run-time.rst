@@ -141,3 +141,22 @@ The faults check took 769 s. The loop benches' short runs took 1189 to
 whole runs were stopped: one at commit 263f268, where the flow failed under
 ``make check`` (doc/notes/logic-flow.rst), and one at b8fc631, stopped after
 31 minutes to raise the flow's limit.
+
+
+7. With the fourfold ring, the tuning shaper and the wake runs
+---------------------------------------------------------------
+
+``.ci/run`` in a fresh clone at commit 7c8561c took 107 minutes (6452 s) and
+exited 2. pytest passed 348 tests in 230 s, signoff/pfdcp.toml passed
+(SIGNOFF PASS), and in stillock.toml the spec check took 4900 s with 28 of 31
+items passed and the faults check 1521 s. The model bench, which now runs
+the ring's wake at three temperatures (about 300 s of CPU each at tt), was
+given 60 minutes, and the loop benches took about an hour each. The three
+failed spec items were pending rows whose figures were met in that run
+(bandwidth, jitter and ramp_tracking), which signoff fails as stale. The
+failed fault was div2_narrow_latch_pullup: at ss, -40 C the faulty chain no
+longer divided at the converter clock with the leaf wire loads in, and the
+divider bench stopped on its duty measurement before it printed the reach.
+The three rows were then removed from signoff/pending, and the divider bench
+prints the reach when the chain does not divide at the converter clock,
+with no duty figure. No whole run was made after those two changes.

@@ -42,52 +42,56 @@ The table below holds every row of the specification and the project's own rows,
 
 <!-- results: made by doc/results.py from a sign-off run; do not edit by hand -->
 
-| Row                                   | Limit                    | Worst figure and where                                                        | Margin       | Bench and source                                                                           | Status                                                            |
-|---------------------------------------|--------------------------|-------------------------------------------------------------------------------|--------------|--------------------------------------------------------------------------------------------|-------------------------------------------------------------------|
-| range_low                             | at most 680 MHz          | 560.9 MHz at ff, -40 C                                                        | +119.1 MHz   | osc, schematic                                                                             | met                                                               |
-| range_high                            | at least 920 MHz         | 995.2 MHz at ss, 125 C                                                        | +75.2 MHz    | osc, schematic                                                                             | met                                                               |
-| band_overlap                          | at least 10%             | 24.8% at ss, -40 C                                                            | +14.8%       | osc, schematic                                                                             | met                                                               |
-| band_step_time                        | at least 8 us            | 13.92 us at ff, -40 C                                                         | +5.92 us     | osc, schematic                                                                             | met                                                               |
-| static_phase_error_mismatch           | within +/-150 ps         | 88.08 ps at ss, sample 8                                                      | +61.92 ps    | pump, extracted pfdcp, other blocks schematic                                              | met                                                               |
-| reference_spur                        | at most -35 dBc          | -70.23 dBc at ff                                                              | +35.23 dBc   | pump, extracted pfdcp, other blocks schematic                                              | met                                                               |
-| lock_typical                          | at most 20 ps            | 4.11 ps at tt                                                                 | +15.89 ps    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                                               |
-| lock_corners                          | at most 20 ps            | 8.63 ps at ff                                                                 | +11.37 ps    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                                               |
-| lock_start_error                      | at least 1000 ps         | 2002.79 ps at ff                                                              | +1002.79 ps  | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                                               |
-| static_phase_error                    | within +/-150 ps         | -29.9 ps at ff                                                                | +120.1 ps    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                                               |
-| power                                 | at most 20 mW            | 5.191 mW at tt                                                                | +14.809 mW   | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                                               |
-| model_agreement                       | at most 20%              | 9.74% at tt                                                                   | +10.26%      | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                                               |
-| transistor_count                      | at most 0                | 0 at tt                                                                       | 0            | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                                               |
-| transistor_correction                 | at least 1               | 1 at tt                                                                       | 0            | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                                               |
-| bandwidth                             | 1.5 to 3 MHz             | 1.299 MHz at ss; 2 of 51 values outside                                       | -0.201 MHz   | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | pending: best 1.30 to 2.97 MHz at ss in the sign-off run          |
-| phase_margin                          | at least 55 deg          | 56.76 deg at ff                                                               | +1.76 deg    | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met                                                               |
-| jitter                                | at most 10 ps            | 17.765 ps at ss; 3 of 3 values outside                                        | -7.765 ps    | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | pending: best 15.0 ps at ff                                       |
-| jitter_stretch                        | at most 7 ps             | 17.765 ps at ss; 3 of 3 values outside                                        | -10.765 ps   | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | missed (stretch)                                                  |
-| relock                                | at most 3 us             | 0.76 us at tt                                                                 | +2.24 us     | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met                                                               |
-| temperature_ramp                      | at most 0                | 0 at tt                                                                       | 0            | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met                                                               |
-| ramp_tracking                         | at least 1               | 0 at tt; 1 of 3 values outside                                                | -1           | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | pending: best 0 band steps at tt and at the fast-hot crossing ... |
-| duty_cycle                            | 49 to 51%                | 50.328% at tt, sample 6                                                       | +0.672%      | divider, schematic                                                                         | met (stretch)                                                     |
-| logic_bench                           | at most 0                | 0 at tt                                                                       | 0            | logic, controller RTL around the real-number model (Verilator)                             | met                                                               |
-| reset_unknowns                        | at most 0                | 0 at tt                                                                       | 0            | reset, RTL (Icarus)                                                                        | met                                                               |
-| flow_setup_slack                      | at least 0 ns            | 1.28545 ns at tt                                                              | +1.28545 ns  | flow, OpenROAD flow of the controller, routed                                              | met                                                               |
-| flow_hold_slack                       | at least 0 ns            | 0.104813 ns at tt                                                             | +0.104813 ns | flow, OpenROAD flow of the controller, routed                                              | met                                                               |
-| flow_route                            | at most 0                | 0 at tt                                                                       | 0            | flow, OpenROAD flow of the controller, routed                                              | met                                                               |
-| release_to_feedback (own row)         | at most 4 ns             | 1.701 ns at ss                                                                | +2.299 ns    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                                               |
-| divider_reach (own row)               | at least 1.1             | 2.13 at ss, -40 C                                                             | +1.03        | divider, schematic                                                                         | met                                                               |
-| logic_drift_direction (fault)         | fails spec:logic_bench   | 3 at tt                                                                       |              | logic, controller RTL around the real-number model (Verilator)                             | caught                                                            |
-| div2_narrow_latch_pullup (fault)      | fails spec:divider_reach | 0 at ss, -40 C; 5 of 9 values outside                                         |              | divider, schematic                                                                         | caught                                                            |
-| lf_short_r1 (fault)                   | fails spec:phase_margin  | 35.83 deg at ff; 50 of 50 values outside                                      |              | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | caught                                                            |
-| pfdcp_phase_offset (pfdcp)            | within +/-150 ps         | 61.68 ps at ss                                                                | +88.32 ps    | offset, extracted pfdcp, loop filter as load                                               | met                                                               |
-| corners (pfdcp)                       | tt and two extremes      | tt, ss, ff                                                                    |              | spec, signoff's own item                                                                   | met                                                               |
-| drc (pfdcp)                           | no violation             | no violation                                                                  |              | drc, kit DRC deck on the drawn layout                                                      | met                                                               |
-| lvs (pfdcp)                           | layout matches schematic | 173 devices and 12 ports match                                                |              | lvs, drawn layout against its schematic                                                    | met                                                               |
-| pex (pfdcp)                           | wiring extracted         | 2040 fF and 0 resistors of wiring                                             |              | pex, extraction of the drawn layout                                                        | met                                                               |
-| pfdcp_mirror_unit_typo (pfdcp, fault) | fails lvs                | xcp/xpin is pfet_01v8_lvt W=16 L=2 in the schematic and W=8 L=2 in the layout |              | lvs, drawn layout against its schematic                                                    | caught                                                            |
+| Row                                   | Limit                    | Worst figure and where                                                          | Margin       | Bench and source                                                                           | Status           |
+|---------------------------------------|--------------------------|---------------------------------------------------------------------------------|--------------|--------------------------------------------------------------------------------------------|------------------|
+| range_low                             | at most 680 MHz          | 569.5 MHz at ff, -40 C                                                          | +110.5 MHz   | osc, schematic                                                                             | met              |
+| range_high                            | at least 920 MHz         | 1042.6 MHz at ss, 125 C                                                         | +122.6 MHz   | osc, schematic                                                                             | met              |
+| band_overlap                          | at least 10%             | 21.9% at ss, -40 C                                                              | +11.9%       | osc, schematic                                                                             | met              |
+| band_step_time                        | at least 8 us            | 16.59 us at ff, -40 C                                                           | +8.59 us     | osc, schematic                                                                             | met              |
+| static_phase_error_mismatch           | within +/-150 ps         | 88.35 ps at ss, sample 8                                                        | +61.65 ps    | pump, extracted pfdcp, other blocks schematic                                              | met              |
+| reference_spur                        | at most -35 dBc          | -68.21 dBc at ff                                                                | +33.21 dBc   | pump, extracted pfdcp, other blocks schematic                                              | met              |
+| lock_typical                          | at most 20 ps            | 0.72 ps at tt                                                                   | +19.28 ps    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met              |
+| lock_corners                          | at most 20 ps            | 5.38 ps at ff                                                                   | +14.62 ps    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met              |
+| lock_start_error                      | at least 1000 ps         | 1999.19 ps at ff                                                                | +999.19 ps   | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met              |
+| static_phase_error                    | within +/-150 ps         | -29.19 ps at ff                                                                 | +120.81 ps   | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met              |
+| power                                 | at most 20 mW            | 14.275 mW at tt                                                                 | +5.725 mW    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met              |
+| model_agreement                       | at most 20%              | 8.7% at ff                                                                      | +11.3%       | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met              |
+| transistor_count                      | at most 0                | 0 at tt                                                                         | 0            | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met              |
+| transistor_correction                 | at least 1               | 1 at tt                                                                         | 0            | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met              |
+| bandwidth                             | 1.5 to 3 MHz             | 1.545 MHz at ss                                                                 | +0.045 MHz   | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met              |
+| phase_margin                          | at least 55 deg          | 60.19 deg at ff                                                                 | +5.19 deg    | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met              |
+| jitter                                | at most 10 ps            | 8.509 ps at ss                                                                  | +1.491 ps    | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met              |
+| jitter_stretch                        | at most 7 ps             | 8.509 ps at ss; 3 of 3 values outside                                           | -1.509 ps    | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | missed (stretch) |
+| relock                                | at most 3 us             | 0.86 us at tt                                                                   | +2.14 us     | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met              |
+| temperature_ramp                      | at most 0                | 0 at tt                                                                         | 0            | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met              |
+| ramp_tracking                         | at least 1               | 1 at tt                                                                         | 0            | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met              |
+| duty_cycle                            | 49 to 51%                | 50.331% at tt, sample 6                                                         | +0.669%      | divider, schematic                                                                         | met (stretch)    |
+| logic_bench                           | at most 0                | 0 at tt                                                                         | 0            | logic, controller RTL around the real-number model (Verilator)                             | met              |
+| reset_unknowns                        | at most 0                | 0 at tt                                                                         | 0            | reset, RTL (Icarus)                                                                        | met              |
+| flow_setup_slack                      | at least 0 ns            | 1.28949 ns at tt                                                                | +1.28949 ns  | flow, OpenROAD flow of the controller, routed                                              | met              |
+| flow_hold_slack                       | at least 0 ns            | 0.107442 ns at tt                                                               | +0.107442 ns | flow, OpenROAD flow of the controller, routed                                              | met              |
+| flow_route                            | at most 0                | 0 at tt                                                                         | 0            | flow, OpenROAD flow of the controller, routed                                              | met              |
+| release_to_feedback (own row)         | at most 4 ns             | 1.861 ns at ss                                                                  | +2.139 ns    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met              |
+| divider_reach (own row)               | at least 1.1             | 1.78 at ff, -40 C                                                               | +0.68        | divider, schematic                                                                         | met              |
+| wake (own row)                        | at most 100 ns           | 24.5 ns at ss                                                                   | +75.5 ns     | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met              |
+| pending/bandwidth                     | passes                   | nothing fails under the pending row stillock:spec:bandwidth: remove the row     |              | spec, signoff's own item                                                                   | failed           |
+| pending/jitter                        | passes                   | nothing fails under the pending row stillock:spec:jitter: remove the row        |              | spec, signoff's own item                                                                   | failed           |
+| pending/ramp_tracking                 | passes                   | nothing fails under the pending row stillock:spec:ramp_tracking: remove the row |              | spec, signoff's own item                                                                   | failed           |
+| logic_drift_direction (fault)         | fails spec:logic_bench   | 3 at tt                                                                         |              | logic, controller RTL around the real-number model (Verilator)                             | caught           |
+| div2_narrow_latch_pullup (fault)      | fails spec:divider_reach | no item of spec:divider_reach went from pass to fail                            |              | divider, schematic                                                                         | not caught       |
+| lf_short_r1 (fault)                   | fails spec:phase_margin  | 39.91 deg at ff; 48 of 48 values outside                                        |              | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | caught           |
+| pfdcp_phase_offset (pfdcp)            | within +/-150 ps         | 61.88 ps at ss                                                                  | +88.12 ps    | offset, extracted pfdcp, loop filter as load                                               | met              |
+| corners (pfdcp)                       | tt and two extremes      | tt, ss, ff                                                                      |              | spec, signoff's own item                                                                   | met              |
+| drc (pfdcp)                           | no violation             | no violation                                                                    |              | drc, kit DRC deck on the drawn layout                                                      | met              |
+| lvs (pfdcp)                           | layout matches schematic | 173 devices and 12 ports match                                                  |              | lvs, drawn layout against its schematic                                                    | met              |
+| pex (pfdcp)                           | wiring extracted         | 2040 fF and 0 resistors of wiring                                               |              | pex, extraction of the drawn layout                                                        | met              |
+| pfdcp_mirror_unit_typo (pfdcp, fault) | fails lvs                | xcp/xpin is pfet_01v8_lvt W=16 L=2 in the schematic and W=8 L=2 in the layout   |              | lvs, drawn layout against its schematic                                                    | caught           |
 
 <!-- results end -->
 
-Every row that is missed stands in signoff/pending with its best figure and its recorded attempts, and CI prints that list. signoff/pfdcp.toml passed DRC, LVS, extraction, its row and its fault (SIGNOFF PASS), and the pump, model and loop benches of stillock.toml simulate the same extracted block. Near lock that block delivers 69 to 84 uA of charge per unit of skew against a DC pump current of 31.5 to 51 uA, because its 214 to 296 ps reset pulses reach the pump's switch gates as runts, while the loop equations and the model use the DC current. This stands open in signoff/pending (pfdcp-pump-gain). The loop bench's settling and short runs carry the controller of rtl/ in ngspice's d_cosim, which releases the dividers, enables the PFD and pump and declared lock at reference cycle 16 (settling run) and 18 (short run) at every corner, with no loss of lock after it. The controller's stock OpenROAD flow met the three flow rows (setup slack 1.285 ns, hold slack 0.105 ns, no violation). The faults check of stillock.toml plants three faults in copies of the project, a narrow clocked pull-up in div2 (divider_reach), drift tracking stepping the wrong way (logic_bench) and R1 drawn at half its length (phase_margin), and all three were caught.
+Every row that is missed stands in signoff/pending with its best figure and its recorded attempts, and CI prints that list. signoff/pfdcp.toml passed DRC, LVS, extraction, its row and its fault (SIGNOFF PASS), and the pump, model and loop benches of stillock.toml simulate the same extracted block. Near lock that block delivers 69 to 84 uA of charge per unit of skew against a DC pump current of 31.5 to 51 uA, because its 214 to 296 ps reset pulses reach the pump's switch gates as runts, while the loop equations and the model use the DC current. This stands open in signoff/pending (pfdcp-pump-gain). The loop bench's settling and short runs carry the controller of rtl/ in ngspice's d_cosim, which releases the dividers, enables the PFD and pump and declared lock at reference cycle 16 (settling run) and 18 (short run) at every corner, with no loss of lock after it. The controller's stock OpenROAD flow met the three flow rows (setup slack 1.289 ns, hold slack 0.107 ns, no violation). The faults check of stillock.toml plants three faults in copies of the project, a narrow clocked pull-up in div2 (divider_reach), drift tracking stepping the wrong way (logic_bench) and R1 drawn at half its length (phase_margin). In the CI run at commit 7c8561c the last two were caught; the divider fault was not, because the divider bench stopped on its duty measurement at ss, -40 C before it printed the reach (doc/notes/ci-run-time.rst, section 7).
 
-The band curves at the nine points, with the 680 to 920 MHz range shaded, and the lock transient at tt were made from that run (`make plots`, doc/plots.py). The temperature ramps of the real-number model at tt were run and drawn by `make ramp-plot` (model/ramp_plot.py) with the parameter file that the run's model bench wrote at tt. The phase noise by source at tt, 27 C comes from a run of model/budget.py at the previous sign-off run's lock point, pump current and V-to-I lag (doc/phase_noise.py, an estimate from simulated sensitivities and device noise, 16.85 ps, against 16.81 ps in this run's model bench). The picture of the pfdcp layout is made by `make layout-plot` from the GDS that `make layout` writes.
+The band curves at the nine points, with the 680 to 920 MHz range shaded, and the lock transient at tt were made from that run (`make plots`, doc/plots.py). The temperature ramps of the real-number model at tt were run and drawn by `make ramp-plot` (model/ramp_plot.py) with the parameter file that the run's model bench wrote at tt. The phase noise by source at tt, 27 C is of the first ring with its linear V-to-I converter, from a run of model/budget.py at an earlier sign-off run's lock point, pump current and V-to-I lag (doc/phase_noise.py, an estimate from simulated sensitivities and device noise, 16.85 ps); it has not been made again for the fourfold ring with the tuning shaper, whose jitter sources are in the datasheet's notes. The picture of the pfdcp layout is made by `make layout-plot` from the GDS that `make layout` writes.
 
 ![Oscillator bands at the nine points](doc/tuning.png)
 ![Lock transient at tt](doc/lock_tt.png)
