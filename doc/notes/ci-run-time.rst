@@ -160,3 +160,10 @@ divider bench stopped on its duty measurement before it printed the reach.
 The three rows were then removed from signoff/pending, and the divider bench
 prints the reach when the chain does not divide at the converter clock,
 with no duty figure. No whole run was made after those two changes.
+
+Before that run, a development run of the model bench at tt, ss and ff at
+once, with three ngspice sessions each, beside a release run, the loop bench
+and the whole transistor loop, passed its 40 minute limit at every corner
+and printed nothing, because the bench prints its figures at the end. The
+wake runs add about 300 s of CPU a corner, so the model bench's limit is now
+60 minutes. Alone at ss it took 10 minutes.

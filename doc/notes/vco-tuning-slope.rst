@@ -442,3 +442,15 @@ new nets (ltop, tlo, thi, thi2, ps1, ps2, ns1, ns2, ms1, ms2, nbt).
 All figures in this note are from the schematic netlist of vco, in the
 oscillator bench's functions, DC, ac and .noise runs in a scratch folder, and
 the ring step bench through ``signoff sim`` where stated.
+
+7. Standby of the NMOS bias filter
+--------------------------------
+
+The shaper's NMOS tails take their gate from a filter of about 250 kohm and
+5.4 pF (about 1.4 us). In standby the filter's diode carries no current, so
+the filter would discharge and the NMOS pairs would come back over microseconds
+after a wake. This was found by reading the netlist, not in a run. A hold
+switch (XMnhs) now opens in standby so that the filter keeps its charge, as
+the fixed part's filter already did. The model bench's transistor wake on the
+netlist with the switch (CI run at 7c8561c, schematic) put the ring within 1%
+of its frequency 21.2 to 24.5 ns after en at the corners' lock points.
