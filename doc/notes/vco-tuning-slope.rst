@@ -444,7 +444,7 @@ oscillator bench's functions, DC, ac and .noise runs in a scratch folder, and
 the ring step bench through ``signoff sim`` where stated.
 
 7. Standby of the NMOS bias filter
---------------------------------
+----------------------------------
 
 The shaper's NMOS tails take their gate from a filter of about 250 kohm and
 5.4 pF (about 1.4 us). In standby the filter's diode carries no current, so
