@@ -113,6 +113,10 @@ LOGIC_PINS   = ("band2", "band1", "band0", "band_fast", "pump_en", "pfd_en", "pr
                 "vco_en", "div_rst", "out_en")
 LOGIC_STATUS = ("lock", "lol")
 
+# ngspice only warns when d_cosim cannot load the image, and the pins then
+# read zero, so these lines of its log fail a run
+LOGIC_HAZARDS = ("unable to open input file", "mismatched xspice/co-simulator")
+
 # Bridge timing
 LOGIC_CLOCK_TO_OUT = "350p"  # the kit's reset flop, clock to output
 BRIDGE_SENSE       = "20p"   # analog threshold to a logic edge
@@ -153,6 +157,9 @@ def build_logic(workdir, band):
 def logic(image, band, vdd):
     """The controller of rtl/ through d_cosim, with every bridge delay set.
 
+    ngspice lowercases the model's strings, so the image is named without
+    its folder and the deck must run in the image's folder.
+
     d_cosim gives all-zero outputs at the operating point, before the logic
     has run, so each pin holds its preset level through digital glue until
     HANDOVER and follows the controller after it. The controller holds
@@ -164,7 +171,8 @@ def logic(image, band, vdd):
         f"rise_delay={BRIDGE_SENSE} fall_delay={BRIDGE_SENSE})",
         f".model logic_drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} "
         f"t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE})",
-        f'.model logic_ctrl d_cosim simulation="ivlng" sim_args=["{image}"] delay={LOGIC_CLOCK_TO_OUT}',
+        f'.model logic_ctrl d_cosim simulation="ivlng" sim_args=["{os.path.basename(image)}"] '
+        f'delay={LOGIC_CLOCK_TO_OUT}',
         f".model glue_and d_and(rise_delay={GLUE_DELAY} fall_delay={GLUE_DELAY})",
         f".model glue_or d_or(rise_delay={GLUE_DELAY} fall_delay={GLUE_DELAY})",
         f".model glue_inv d_inverter(rise_delay={GLUE_DELAY} fall_delay={GLUE_DELAY})",
@@ -304,7 +312,7 @@ def simulate(deck_path, text, log_path, data):
     if "timestep too small" in lowered:
         raise StepTooSmall(f"timestep too small in {deck_path}, see {log_path}")
     if (result.returncode != 0 or not os.path.exists(data)
-            or "simulation interrupted" in lowered):
+            or any(hazard in lowered for hazard in ("simulation interrupted",) + LOGIC_HAZARDS)):
         raise BenchError(f"ngspice failed on {deck_path}, see {log_path}")
     return elapsed
 
@@ -403,7 +411,8 @@ class Session:
             lines.append(line)
         output = "".join(lines)
         lowered = output.lower()
-        if any(hazard in lowered for hazard in ("timestep too small", "error", "no such command")):
+        if any(hazard in lowered for hazard in ("timestep too small", "error", "no such command")
+               + LOGIC_HAZARDS):
             self.close()
             raise BenchError(f"ngspice failed during '{text}', see {self.log.name}")
         return output

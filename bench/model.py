@@ -2,6 +2,7 @@
 # model.py    loop model bench: block figures, model runs, jitter
 # ----------------------------------------------------------------------------
 import contextlib
+import json
 import math
 import os
 import re
@@ -900,6 +901,34 @@ def jitter(header, netlist, workdir, vdd, temp, figures, curves, response):
     return band, vctrl, kvco, result
 
 
+def jitter_points(result, by_temp, curves_by_temp, tunings, vdd):
+    """The budget's noise shaped by the loop at every point of the corner.
+
+    The ring, tuning-path and pump noise are those of the lock point at the
+    corner's own temperature. Each point takes its own Icp, filter values,
+    Kvco, lag and temperature. Returns (temp, band, level, loop gain,
+    shaped) for each point, in the order of the bandwidth lines.
+    """
+    import budget
+    found = []
+    for temp in TEMPS:
+        for band, kvcos in carrier_gains(curves_by_temp[temp], vdd).items():
+            for (name, _), kvco in zip(LEVELS, kvcos):
+                loop = loop_at(by_temp[temp], name, kvco, tunings[temp])
+                values = {"icp": loop.icp, "r1": loop.r1, "c1": loop.c1, "c2": loop.c2,
+                          "r3": loop.r3, "c3": loop.c3, "kvco": kvco, "n": equations.N_DIV,
+                          "f_ref": equations.F_REF, "temp": temp, "fast": loop.fast,
+                          "lag": loop.lag}
+                try:
+                    shaped = budget.shape(result["noise"], values)
+                except (RuntimeError, KeyError) as error:
+                    raise BenchError(f"jitter budget at band {band}, {name}, {temp} C: {error}") from None
+                found.append((temp, band, name, equations.loop_gain(loop.icp, loop.r1, kvco), shaped))
+    if not found:
+        raise BenchError("jitter budget: no point holds the carrier")
+    return found
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -1061,13 +1090,33 @@ def main():
     print(f"ramp_flags = {cold['ramp_flags'] + hot['ramp_flags']:.0f}")
     print(f"ramp_band_steps = {cold['ramp_band_steps']:.0f}")
 
-    # Jitter budget at the corner's own temperature
+    # Jitter budget: noise at the lock point of the corner's own temperature,
+    # judged at the worst of the corner's points
     band, vctrl, kvco, result = budget_run.result()
     pool.shutdown()
-    print(f"jitter budget at {own} C, band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V: "
-          + ", ".join(f"{name} {value:.3f} ps" for name, value in sorted(result.get("sources", {}).items())
-                      if isinstance(value, (int, float))))
-    print(f"rj_ps = {result['rj_ps']:.3f}")
+    ring = result["oscillator"]
+    print(f"oscillator at {own} C, band {band}, vctrl {vctrl:.4f} V: "
+          f"{ring['frequency_hz'] / 1e6:.1f} MHz, {ring['power_w'] * 1e3:.2f} mW, "
+          f"free-running {ring['l_1mhz_dbc']:.1f} dBc/Hz at 1 MHz (ring "
+          f"{ring['ring_l_1mhz_dbc']:.1f}, tuning path {ring['tuning_l_1mhz_dbc']:.1f})")
+    print(f"jitter budget at the lock point, {own} C, band {band}, vctrl {vctrl:.4f} V, "
+          f"Kvco {kvco / 1e6:.1f} MHz/V: {result['rj_ps']:.3f} ps")
+    shaped = jitter_points(result, by_temp, curves_by_temp, tunings, vdd)
+    for temp, point_band, name, gain, values in shaped:
+        print(f"jitter budget at band {point_band}, {name}, {temp} C: loop gain {gain:.3f}, "
+              f"{values['rj_ps']:.3f} ps")
+    least = min(shaped, key=lambda point: point[3])
+    worst = max(shaped, key=lambda point: point[4]["rj_ps"])
+    print(f"jitter budget at the least loop gain, band {least[1]}, {least[2]}, {least[0]} C: "
+          f"{least[4]['rj_ps']:.3f} ps")
+    temp, point_band, name, gain, values = worst
+    print(f"jitter budget at the worst point, band {point_band}, {name}, {temp} C, loop gain "
+          f"{gain:.3f}: " + ", ".join(f"{source} {value:.3f} ps"
+                                      for source, value in sorted(values["sources"].items())))
+    with open(os.path.join(workdir, "budget", "budget.json"), "w") as handle:
+        json.dump({"run": f"{corner}_band{point_band}_{name}_{temp}C", **result, **values}, handle,
+                  indent=1)
+    print(f"rj_ps = {values['rj_ps']:.3f}")
     print(f"cpu: {cpu_seconds() - started:.0f} s of simulation in all, "
           f"{time.monotonic() - began:.0f} s of wall time")
     if missing:

@@ -264,6 +264,7 @@ def _circuit(header, netlist, loop, vdd, title):
 .include {netlist}
 
 vdd      vdd   0 {vdd:.6g}
+vddo     vddo  0 {vdd:.6g}
 vctrl    vctrl 0 dc {loop["vctrl"]:.6g} ac 1
 {pins}
 rfast    band_fast 0 {DRIVE}
@@ -274,7 +275,8 @@ xbias    vdd ibias_cp ibias_vco ibias_cmp islew vl vmid vh vdd 0   bias
 rcp      ibias_cp  vdd   20k
 rcmp     ibias_cmp vdd   50k
 
-xvco     vctrl band0 band1 band2 band_fast en ibias_vco islew clk vdd 0   vco
+* the oscillator on a supply of its own, to read its power
+xvco     vctrl band0 band1 band2 band_fast en ibias_vco islew clk vddo 0  vco
 xdiv     clk   0     q   qb  vdd 0                                        div2
 """
 
@@ -289,7 +291,7 @@ def ring_deck(header, netlist, loop, vdd, stop, step, kicks, charge, data):
             points += [f"{centre - KICK_WIDTH / 2:.6e} 0", f"{centre:.6e} {peak:.6e}",
                        f"{centre + KICK_WIDTH / 2:.6e} 0"]
         text += f"ikick    0 xvco.{KICK_NODE} pwl({' '.join(points)})\n"
-    probes = " ".join(f"v(xvco.{node})" for node in RING + (loop["_bias_net"],))
+    probes = " ".join(f"v(xvco.{node})" for node in RING + (loop["_bias_net"],)) + " i(vddo)"
     text += f"""
 * a balanced ring starts only from numerical noise, so one node is set
 .ic v(xvco.r1p)={0.6 * vdd:.4g}
@@ -634,7 +636,7 @@ def ring_runs(header, netlist, workdir, loop, vdd, charge, tag):
     first = START_CYCLES * nominal
     step = nominal / (STEPS * STEP_MARGIN)
     stop = first + (KICKS * (SPACING + 1.0 / KICKS) + SPACING + 1) * nominal * SPAN_MARGIN
-    columns = [f"v(xvco.{node})" for node in RING + (loop["_bias_net"],)]
+    columns = [f"v(xvco.{node})" for node in RING + (loop["_bias_net"],)] + ["i(vddo)"]
 
     # Both runs share one deck, step and stop, and differ by the kicks alone.
     def transient(name, kicks, end=stop):
@@ -699,8 +701,16 @@ def ring_runs(header, netlist, workdir, loop, vdd, charge, tag):
         snapshots.append({name[7:-1]: float(np.interp(moment, t, free[name])) for name in columns})
     weights = cycle_weights(phases)
     gamma = steps * qmax
+
+    # Oscillator power over whole cycles of the free run, before the kicks
+    window = (t >= anchor) & (t <= anchor + math.floor((kicks[0] - anchor) / period) * period)
+    current, moments = free["i(vddo)"][window], t[window]
+    power = -vdd * float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(moments))
+                         / np.ptp(moments))
+    if not power > 0:
+        raise BudgetError(f"oscillator power {power:.3g} W not positive")
     return {
-        "period": period, "phases": phases, "steps": steps, "settling": settling,
+        "period": period, "phases": phases, "steps": steps, "settling": settling, "power": power,
         "capacitance": capacitance, "swing": swing, "qmax": qmax,
         "gamma_rms": float(math.sqrt(np.sum(weights * gamma ** 2))),
         "gamma_dc": float(np.sum(weights * gamma)),
@@ -729,7 +739,6 @@ def estimate(header, netlist, workdir, loop, tuning_fit=None):
     loop = dict(loop)
     loop["_bias_net"] = tail_bias_net(subckt_devices(netlist, "vco"))
     vdd = supply(header)
-    carrier = loop["n"] * loop["f_ref"]
     offsets = np.logspace(math.log10(BAND_LOW), math.log10(BAND_HIGH), OFFSETS)
 
     # Impulse sensitivity and snapshots
@@ -803,17 +812,58 @@ def estimate(header, netlist, workdir, loop, tuning_fit=None):
     if tuning_fit is not None:
         response = tuning_fit()
         loop.update(fast=response["fast"], lag=response["lag"])
+    noise = {"offsets_hz": list(offsets), "ring": list(white_phi + flicker_phi),
+             "tuning": list(tuning_phi), "pump": list(pump_current)}
+    shaped = shape(noise, loop)
+
+    at_1m = float(np.interp(6.0, np.log10(offsets), l_dbc(free_running)))
+    difference = np.log(flicker_phi + 1e-300) - np.log(white_phi)
+    crossing = np.nonzero(difference < 0)[0]
+    corner = float(offsets[crossing[0]]) if len(crossing) else float("nan")
+    scale = 20 * math.log10(OUTPUT_DIV)
+
+    oscillator = {
+        "frequency_hz": 1.0 / ring["period"],
+        "gamma_rms": ring["gamma_rms"], "gamma_dc": ring["gamma_dc"],
+        "qmax_c": ring["qmax"], "node_capacitance_f": ring["capacitance"],
+        "swing_v": ring["swing"], "settling_ps": float(np.max(ring["settling"]) * 1e12),
+        "l_1mhz_dbc": at_1m, "flicker_corner_hz": corner,
+        "free_running_psd": list(l_dbc(free_running) - scale),
+        "phases": [float(value) for value in ring["phases"]],
+        "sensitivity_rad_per_c": [float(value) for value in ring["steps"]],
+        "bias_net": loop["_bias_net"], "duty": duty, "devices": devices, "power_w": ring["power"],
+        "ring_l_1mhz_dbc": float(l_dbc(white_phi + flicker_phi)[at]),
+        "ring_white_l_1mhz_dbc": float(l_dbc(white_phi)[at]),
+        "tuning_l_1mhz_dbc": float(l_dbc(tuning_phi)[at]),
+    }
+    return {**shaped, "offsets_hz": list(offsets), "oscillator": oscillator, "noise": noise,
+            "cpu_s": time.process_time() + _children_cpu() - started}
+
+
+def shape(noise, loop):
+    """Sources and total in ps rms, and the output's phase noise by source
+    (dBc/Hz), of estimate's unshaped noise in the loop given.
+
+    noise holds the offsets and the free-running ring, tuning-path and pump
+    spectra; loop holds the keys of estimate's loop, with temp setting the
+    filter resistors' noise.
+    """
+    offsets = np.asarray(noise["offsets_hz"], dtype=float)
+    ring, tuning, pump = (np.asarray(noise[key], dtype=float) for key in ("ring", "tuning", "pump"))
+    if not (len(offsets) == len(ring) == len(tuning) == len(pump) > 1):
+        raise BudgetError("noise spectra of different lengths")
+    carrier = loop["n"] * loop["f_ref"]
     model = _loop(loop)
     error = np.abs(equations.error_transfer(offsets, model)) ** 2
     from_r1, from_r3 = equations.resistor_transfers(offsets, model)
     kelvin = loop["temp"] + 273.15
     reference_phi = 2 * 10 ** (REF_FLOOR_DBC / 10)
     shaped = {
-        "oscillator_ring": error * (white_phi + flicker_phi),
-        "oscillator_tuning": error * tuning_phi,
+        "oscillator_ring": error * ring,
+        "oscillator_tuning": error * tuning,
         "filter_r1": np.abs(from_r1) ** 2 * 4 * BOLTZMANN * kelvin * loop["r1"],
         "filter_r3": np.abs(from_r3) ** 2 * 4 * BOLTZMANN * kelvin * loop["r3"],
-        "pump": np.abs(equations.pump_transfer(offsets, model)) ** 2 * pump_current,
+        "pump": np.abs(equations.pump_transfer(offsets, model)) ** 2 * pump,
         "reference": (loop["n"] * np.abs(equations.jitter_transfer(offsets, model))) ** 2
                      * reference_phi,
     }
@@ -826,32 +876,9 @@ def estimate(header, netlist, workdir, loop, tuning_fit=None):
         offsets, (2 * np.pi * carrier * FLOOR_PS * 1e-12) ** 2 / np.log(BAND_HIGH / BAND_LOW)
         / offsets)
     total = math.sqrt(sum(value ** 2 for value in sources.values()))
-
-    # Output clock phase noise by source
     scale = 20 * math.log10(OUTPUT_DIV)
-    psd = {name: list(l_dbc(s_phi) - scale) for name, s_phi in shaped.items()}
-    at_1m = float(np.interp(6.0, np.log10(offsets), l_dbc(free_running)))
-    difference = np.log(flicker_phi + 1e-300) - np.log(white_phi)
-    crossing = np.nonzero(difference < 0)[0]
-    corner = float(offsets[crossing[0]]) if len(crossing) else float("nan")
-
-    oscillator = {
-        "frequency_hz": 1.0 / ring["period"],
-        "gamma_rms": ring["gamma_rms"], "gamma_dc": ring["gamma_dc"],
-        "qmax_c": ring["qmax"], "node_capacitance_f": ring["capacitance"],
-        "swing_v": ring["swing"], "settling_ps": float(np.max(ring["settling"]) * 1e12),
-        "l_1mhz_dbc": at_1m, "flicker_corner_hz": corner,
-        "free_running_psd": list(l_dbc(free_running) - scale),
-        "phases": [float(value) for value in ring["phases"]],
-        "sensitivity_rad_per_c": [float(value) for value in ring["steps"]],
-        "bias_net": loop["_bias_net"], "duty": duty, "devices": devices,
-        "ring_l_1mhz_dbc": float(l_dbc(white_phi + flicker_phi)[at]),
-        "ring_white_l_1mhz_dbc": float(l_dbc(white_phi)[at]),
-        "tuning_l_1mhz_dbc": float(l_dbc(tuning_phi)[at]),
-    }
-    return {"sources": sources, "rj_ps": total, "offsets_hz": list(offsets), "psd": psd,
-            "oscillator": oscillator,
-            "cpu_s": time.process_time() + _children_cpu() - started}
+    return {"sources": sources, "rj_ps": total,
+            "psd": {name: list(l_dbc(s_phi) - scale) for name, s_phi in shaped.items()}}
 
 
 def linearity(header, netlist, workdir, loop):

@@ -305,3 +305,45 @@ def test_missing_ring_node_fails():
         budget.tail_bias_net(devices)
     with pytest.raises(budget.BudgetError):
         budget.subckt_devices(case("ring_sketch.spice"), "nosuch")
+
+
+# ----------------------------------------------------------------------------
+# Loop shaping
+# ----------------------------------------------------------------------------
+
+LOOP = dict(icp=50e-6, r1=8.2e3, c1=40e-12, c2=2e-12, r3=4e3, c3=0.3e-12, kvco=300e6,
+            n=16, f_ref=50e6, temp=27.0, fast=0.0, lag=0.0)
+
+
+def ring_only(level=1e-16):
+    """A free-running ring of 1/f^2 noise alone, no tuning or pump noise."""
+    return {"offsets_hz": list(OFFSETS), "ring": list(level * 1e12 / OFFSETS ** 2),
+            "tuning": [0.0] * len(OFFSETS), "pump": [0.0] * len(OFFSETS)}
+
+
+def test_shape_passes_the_ring_above_the_loop_only():
+    found = budget.shape(ring_only(), LOOP)
+    free = budget.jitter_seconds(OFFSETS, 1e-4 / OFFSETS ** 2, CARRIER) * 1e12
+    assert 0 < found["sources"]["oscillator_ring"] < 0.5 * free
+    assert found["sources"]["oscillator_tuning"] == 0
+    assert found["sources"]["pump"] == 0
+    assert found["rj_ps"] == pytest.approx(math.sqrt(sum(v ** 2 for v in found["sources"].values())))
+
+
+def test_shape_ring_jitter_scales_with_its_noise():
+    low = budget.shape(ring_only(1e-16), LOOP)["sources"]["oscillator_ring"]
+    high = budget.shape(ring_only(4e-16), LOOP)["sources"]["oscillator_ring"]
+    assert high == pytest.approx(2 * low, rel=1e-6)
+
+
+def test_shape_less_loop_gain_passes_more_ring_noise():
+    weak = budget.shape(ring_only(), dict(LOOP, icp=25e-6))["sources"]["oscillator_ring"]
+    strong = budget.shape(ring_only(), dict(LOOP, icp=100e-6))["sources"]["oscillator_ring"]
+    assert weak > 1.3 * strong
+
+
+def test_shape_uneven_spectra_fail():
+    noise = ring_only()
+    noise["pump"] = noise["pump"][:-1]
+    with pytest.raises(budget.BudgetError):
+        budget.shape(noise, LOOP)

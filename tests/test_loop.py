@@ -242,6 +242,9 @@ bx X VGND v = v(VPWR) / 2 * (1 + tanh(40 * (v(A) - v(VPWR) / 2)))
 
 
 def controller_run(tmp_path, band, fast):
+    # ngspice lowercases model strings, so the run folder carries capitals
+    tmp_path = tmp_path / "Clone"
+    tmp_path.mkdir()
     image = loop.build_logic(str(tmp_path), band)
     period = loop.PERIOD
     deck = f"""controller through d_cosim
@@ -310,6 +313,37 @@ def test_controller_holds_off_lock_while_a_flag_is_up(tmp_path):
     table = controller_run(tmp_path, 4, fast=True)
     assert table["v(lock)"].max() < VDD / 2
     assert table["v(out_en)"].max() < VDD / 2
+
+
+def missing_logic_deck(tmp_path, data):
+    return f"""controller image missing
+{loop.logic(str(tmp_path / "none.vvp"), 4, VDD)}
+vref  ref 0 pulse(0 {VDD} 1n 50p 50p 10n 20n)
+.control
+set wr_vecnames
+tran 10p 5n
+wrdata {data} v(ref)
+.endc
+.end
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_missing_controller_image_fails_a_run(tmp_path):
+    data = str(tmp_path / "pins.dat")
+    with pytest.raises(loop.BenchError):
+        loop.simulate(str(tmp_path / "missing.sp"), missing_logic_deck(tmp_path, data),
+                      str(tmp_path / "missing.log"), data)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_missing_controller_image_fails_a_session(tmp_path):
+    deck = tmp_path / "missing.sp"
+    deck.write_text(missing_logic_deck(tmp_path, str(tmp_path / "pins.dat")).replace(
+        ".control\nset wr_vecnames\ntran 10p 5n\n", ".tran 10p 5n\n.control\n"))
+    session = loop.Session(str(deck), str(tmp_path / "missing.log"))
+    with pytest.raises(loop.BenchError):
+        session.command("set num_threads=1")
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")

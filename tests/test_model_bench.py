@@ -439,3 +439,37 @@ def test_tuning_response_refuses_a_broken_fit(monkeypatch, tmp_path):
                                                           "gain_hz_per_v": 380e6})
         with pytest.raises(model.BenchError):
             model.tuning_response("h", "n", str(tmp_path), VDD, curves)
+
+
+# ----------------------------------------------------------------------------
+# Jitter budget over the corner's points
+# ----------------------------------------------------------------------------
+
+def test_jitter_points_cover_every_point_and_rise_as_gain_falls():
+    offsets = np.logspace(4, math.log10(25e6), 240)
+    # about -92 dBc/Hz at 1 MHz, so that the ring leads the budget
+    noise = {"offsets_hz": list(offsets), "ring": list(1.3e3 / offsets ** 2),
+             "tuning": [0.0] * len(offsets), "pump": [0.0] * len(offsets)}
+    pump = {name: {"source": 50e-6, "sink": 50e-6} for name, _ in model.LEVELS}
+    by_temp = {temp: {"filter": FILTER, "pump": pump} for temp in model.TEMPS}
+    levels = np.array([0.35, 0.5, 0.65]) * VDD
+    # loop gains of 0.84 to 1.26, inside the window
+    steep = {4: list(700e6 + 330e6 * (levels - levels[0]))}
+    shallow = {4: list(760e6 + 240e6 * (levels - levels[0]))}
+    curves = {-40: steep, 27: shallow, 125: steep}
+    tunings = {temp: {"fast": 0.0, "lag": 0.0} for temp in model.TEMPS}
+    found = model.jitter_points({"noise": noise}, by_temp, curves, tunings, VDD)
+    assert [(temp, band, name) for temp, band, name, _, _ in found] == [
+        (temp, 4, name) for temp in model.TEMPS for name, _ in model.LEVELS]
+    least = min(found, key=lambda point: point[3])
+    worst = max(found, key=lambda point: point[4]["rj_ps"])
+    assert least[0] == 27 and worst[:3] == least[:3]
+
+
+def test_jitter_points_without_a_band_fail():
+    pump = {name: {"source": 50e-6, "sink": 50e-6} for name, _ in model.LEVELS}
+    by_temp = {temp: {"filter": FILTER, "pump": pump} for temp in model.TEMPS}
+    curves = {temp: {0: [400e6, 450e6, 500e6]} for temp in model.TEMPS}
+    tunings = {temp: {} for temp in model.TEMPS}
+    with pytest.raises(model.BenchError):
+        model.jitter_points({"noise": {}}, by_temp, curves, tunings, VDD)
