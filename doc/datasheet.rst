@@ -582,7 +582,11 @@ step bench (bench/ringstep.py) fits at the lock point of each temperature;
 the real-number oscillator follows vctrl at once. The jitter figure is an estimate from simulated sensitivities
 and device noise (model/budget.py): the impulse sensitivity function from
 20 charge kicks on one ring node, device noise from .noise at 20 snapshots
-of the ring's cycle, and the loop's transfer functions.
+of the ring's cycle, and the loop's transfer functions. The noise is
+simulated at the lock point of the corner's own temperature and shaped by
+the loop at every point of the corner, each with its own pump current,
+filter, gain and lag, and the worst point gives the figure. Sign-off runs
+up to commit 69051fb shaped it at the lock point alone.
 
 The block benches were run once at the crossings of the corners with
 ``make crossings``: ss at -40 C and 1.71 V with high passives, ff at
