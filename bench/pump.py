@@ -33,6 +33,17 @@ SWEEP_CYCLES = 1
 TONE_CYCLES = 3
 WARMUP_CYCLES = 1
 
+# Charge against skew near lock: one cycle a skew, CURVE_STEP apart, either
+# side of the zero-charge skew out to CURVE_POINTS steps (+/-260 ps). Near
+# lock both pulses flow, so the local slope is the loop's phase detector
+# gain. Skews far outside the overlap, where one switch is fully on for the
+# extra time, give the source and sink currents as the slope between them.
+CURVE_STEP_PS = 20
+CURVE_POINTS = 13
+LOCAL_SPAN_PS = 130           # span of the local slopes judged against the DC current
+ZERO_SPAN_PS = 40             # points either side of the zero-charge skew in its slope fit
+FAR_PS = (1000, 1200)
+
 # The reference reaches the pin with the datasheet's 0.2 ns 10-90% edge at
 # the slow corner (0.19 ns at ss, 125 C, 0.16 ns at tt). A clkbuf_1 would
 # need less than 4 fF of wire for that edge, so a clkbuf_2 drives 15 fF.
@@ -221,7 +232,7 @@ def lock_point(point, fraction, context, nominal=True):
 
     # Ripple at the zero-charge skew, for the spur of the nominal run alone
     if not nominal:
-        return zero_skew, None
+        return zero_skew, None, delay
     offsets = [zero_skew - delay] * (WARMUP_CYCLES + TONE_CYCLES)
     data = simulate(f"tone_{point}", point, vlock, offsets, context)
     try:
@@ -234,7 +245,99 @@ def lock_point(point, fraction, context, nominal=True):
     residual = np.mean(skews[WARMUP_CYCLES:]) - zero_skew
     print(f"{point}_tone_skew_error_ps: {residual * 1e12:.2f}")
     print(f"{point}_ripple_mv: {ripple * 1e3:.4f}")
-    return zero_skew, ripple
+    return zero_skew, ripple, delay
+
+
+def curve_offsets(centre):
+    """fb source offsets of the curve run: a warm-up cycle, the near-lock
+    skews in rising order, then the far skews on either side, in s."""
+    near = [centre + k * CURVE_STEP_PS * 1e-12 for k in range(-CURVE_POINTS, CURVE_POINTS + 1)]
+    far = [centre + sign * value * 1e-12 for sign in (-1, 1) for value in
+           (FAR_PS if sign > 0 else FAR_PS[::-1])]
+    return [near[0]] * WARMUP_CYCLES + near + far
+
+
+def curve_figures(skews, charges, far_skews, far_charges):
+    """Zero-charge skew, slopes and DC current of a charge-against-skew run.
+
+    skews and charges are the near-lock cycles in rising skew; far_skews and
+    far_charges the four far cycles, two below and two above. The local
+    slopes are those of adjacent points, placed at their middle, and only
+    those whose interval lies within LOCAL_SPAN of the zero-charge skew are
+    judged. Everything in s, C and A.
+    """
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    far_skews = np.asarray(far_skews, dtype=float)
+    far_charges = np.asarray(far_charges, dtype=float)
+    if len(skews) < 4 or len(skews) != len(charges) or len(far_skews) != 4 \
+            or len(far_charges) != 4:
+        raise ValueError("a curve needs at least four near points and four far points")
+    values = np.concatenate([skews, charges, far_skews, far_charges])
+    if not np.all(np.isfinite(values)):
+        raise ValueError("NaN in the charge curve")
+    if np.any(np.diff(skews) <= 0):
+        raise ValueError("curve skews do not rise")
+    crossing = np.nonzero((charges[:-1] <= 0) & (charges[1:] > 0))[0]
+    if len(crossing) != 1:
+        raise ValueError(f"the charge crosses zero {len(crossing)} times in the curve")
+    k = crossing[0]
+    zero = skews[k] - charges[k] * (skews[k + 1] - skews[k]) / (charges[k + 1] - charges[k])
+    if zero - skews[0] < LOCAL_SPAN_PS * 1e-12 or skews[-1] - zero < LOCAL_SPAN_PS * 1e-12:
+        raise ValueError(f"the curve does not reach {LOCAL_SPAN_PS} ps either side of its "
+                         f"zero-charge skew {zero * 1e12:.1f} ps")
+    near = np.abs(skews - zero) <= ZERO_SPAN_PS * 1e-12
+    if near.sum() < 2:
+        raise ValueError("fewer than two points near the zero-charge skew")
+    slope_zero = np.polyfit(skews[near], charges[near], 1)[0]
+    local = np.diff(charges) / np.diff(skews)
+    inside = (skews[:-1] >= zero - LOCAL_SPAN_PS * 1e-12) & (skews[1:] <= zero + LOCAL_SPAN_PS * 1e-12)
+    sink = (far_charges[1] - far_charges[0]) / (far_skews[1] - far_skews[0])
+    source = (far_charges[3] - far_charges[2]) / (far_skews[3] - far_skews[2])
+    dc = 0.5 * (source + sink)
+    if not 10e-6 < dc < 200e-6:
+        raise ValueError(f"far-skew current {dc * 1e6:.2f} uA is not a pump current")
+    return dict(zero=zero, slope_zero=slope_zero, local=local[inside],
+                local_at=0.5 * (skews[:-1] + skews[1:])[inside],
+                slope_min=local[inside].min(), slope_max=local[inside].max(),
+                source=source, sink=sink, dc=dc)
+
+
+def charge_curve(point, fraction, context, centre):
+    """Charge against skew around the fb source offset centre, at one level.
+
+    Returns the figures of curve_figures with the measured points as well
+    (skews and charges, in s and C)."""
+    vdd = context["vdd"]
+    offsets = curve_offsets(centre)
+    data = simulate(f"curve_{point}", point, fraction * vdd, offsets, context)
+    try:
+        _, skews, charges, inside = cycle_charges(data, vdd, len(offsets))
+        if not inside[WARMUP_CYCLES:].all():
+            raise ValueError("a curve cycle lies outside the run")
+        near = slice(WARMUP_CYCLES, len(offsets) - 4)
+        figures = curve_figures(skews[near], charges[near], skews[-4:], charges[-4:])
+    except ValueError as error:
+        fail(f"{point} curve: {error}")
+    figures.update(skews=skews[near], charges=charges[near])
+    return figures
+
+
+def print_curve(point, figures):
+    dc = figures["dc"]
+    print(f"{point}_curve_skews_ps: " + " ".join("%.1f" % (s * 1e12) for s in figures["skews"]))
+    print(f"{point}_curve_charges_fc: " + " ".join("%.4f" % (q * 1e15) for q in figures["charges"]))
+    print(f"{point}_curve_local_ua: " + " ".join(
+        "%.1f:%.2f" % (at * 1e12, value * 1e6) for at, value in zip(figures["local_at"], figures["local"]))
+        + " (ps of skew : uA)")
+    print(f"{point}_dc_current_ua: {dc * 1e6:.2f} (source {figures['source'] * 1e6:.2f}, "
+          f"sink {figures['sink'] * 1e6:.2f}, from skews of {FAR_PS[0]} to {FAR_PS[1]} ps)")
+    print(f"{point}_zero_charge_skew_ps: {figures['zero'] * 1e12:.2f}")
+    print(f"{point}_slope_zero_ua: {figures['slope_zero'] * 1e6:.2f} "
+          f"(ratio {figures['slope_zero'] / dc:.3f})")
+    print(f"{point}_slope_local_ua: {figures['slope_min'] * 1e6:.2f} to {figures['slope_max'] * 1e6:.2f} "
+          f"over +/-{LOCAL_SPAN_PS} ps (ratio {figures['slope_min'] / dc:.3f} to "
+          f"{figures['slope_max'] / dc:.3f})")
 
 
 def oscillator_gains(context):
@@ -309,8 +412,16 @@ def main():
         fail(str(error))
     if "--offset" in sys.argv[1:]:
         for point, fraction in LOCK_POINTS:
-            zero_skew, _ = lock_point(point, fraction, context, nominal=False)
+            zero_skew, _, _ = lock_point(point, fraction, context, nominal=False)
             print(f"phase_offset_ps = {zero_skew * 1e12:.2f}")
+        return 0
+    if "--curve" in sys.argv[1:]:
+        for point, fraction in LOCK_POINTS:
+            zero_skew, _, delay = lock_point(point, fraction, context, nominal=False)
+            figures = charge_curve(point, fraction, context, zero_skew - delay)
+            print_curve(point, figures)
+            for key in ("slope_min", "slope_max"):
+                print(f"pump_gain_ratio = {figures[key] / figures['dc']:.4f}")
         return 0
 
     # A mismatch sample judges the phase offset alone, and the oscillator
@@ -321,11 +432,16 @@ def main():
 
     tracking = dummy_tracking(context)
     results = [lock_point(point, fraction, context, nominal) for point, fraction in LOCK_POINTS]
-    for zero_skew, _ in results:
+    for zero_skew, _, _ in results:
         print(f"phase_offset_ps = {zero_skew * 1e12:.2f}")
     print(f"dummy_tracking_mv = {tracking * 1e3:.2f}")
     if nominal:
-        for (point, _), (_, ripple) in zip(LOCK_POINTS, results):
+        for (point, fraction), (zero_skew, _, delay) in zip(LOCK_POINTS, results):
+            figures = charge_curve(point, fraction, context, zero_skew - delay)
+            print_curve(point, figures)
+            for key in ("slope_min", "slope_max"):
+                print(f"pump_gain_ratio = {figures[key] / figures['dc']:.4f}")
+        for (point, _), (_, ripple, _) in zip(LOCK_POINTS, results):
             try:
                 spur = measure.spur_dbc(ripple, gains[point], FREF)
             except ValueError as error:

@@ -262,3 +262,60 @@ def test_expose_fails_on_a_missing_net_or_cell(tmp_path, text):
     cells.write_text(text)
     with pytest.raises(ValueError):
         netlists.expose(str(cells), "pfdcp", ("up", "dn"), str(tmp_path / "exposed.spice"))
+
+
+# ----------------------------------------------------------------------------
+# pump charge against skew
+# ----------------------------------------------------------------------------
+def ideal_curve(source, sink, zero, excess=0.0, span=20e-12):
+    """Near-lock skews and charges of a pump whose gain is (1 + excess) times
+    its current within span of the zero-charge skew, and four far points."""
+    skews = zero + np.arange(-13, 14) * 20e-12
+
+    def charge(x):
+        gain = np.where(x > 0, source, sink)
+        extra = excess * 0.5 * (source + sink) * np.clip(x, -span, span)
+        return gain * x + extra
+
+    far = zero + np.array([-1200e-12, -1000e-12, 1000e-12, 1200e-12])
+    return skews, charge(skews - zero), far, charge(far - zero)
+
+
+def test_curve_reads_slope_and_dc_current_of_an_ideal_pump():
+    figures = pump.curve_figures(*ideal_curve(42e-6, 38e-6, 12e-12))
+    assert figures["zero"] == pytest.approx(12e-12, abs=0.5e-12)
+    assert figures["dc"] == pytest.approx(40e-6, rel=1e-6)
+    assert figures["source"] == pytest.approx(42e-6, rel=1e-6)
+    assert figures["sink"] == pytest.approx(38e-6, rel=1e-6)
+    assert figures["slope_min"] == pytest.approx(38e-6, rel=1e-6)
+    assert figures["slope_max"] == pytest.approx(42e-6, rel=1e-6)
+    assert np.all(np.abs(figures["local_at"] - 12e-12) <= 130e-12)
+
+
+def test_curve_shows_excess_gain_near_lock():
+    figures = pump.curve_figures(*ideal_curve(40e-6, 40e-6, -5e-12, excess=1.0))
+    assert figures["slope_max"] / figures["dc"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["slope_min"] / figures["dc"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["slope_zero"] / figures["dc"] > 1.3
+
+
+def test_curve_that_does_not_cross_zero_fails():
+    skews, charges, far, far_charges = ideal_curve(40e-6, 40e-6, 0.0)
+    with pytest.raises(ValueError):
+        pump.curve_figures(skews, charges + 1e-13, far, far_charges)
+
+
+def test_curve_too_short_around_its_zero_fails():
+    skews, charges, far, far_charges = ideal_curve(40e-6, 40e-6, 0.0)
+    with pytest.raises(ValueError):
+        pump.curve_figures(skews[:14], charges[:14] + 2e-15, far, far_charges)
+
+
+def test_curve_offsets_rise_then_reach_far():
+    offsets = pump.curve_offsets(10e-12)
+    near = offsets[pump.WARMUP_CYCLES:-4]
+    assert len(near) == 2 * pump.CURVE_POINTS + 1
+    assert np.all(np.diff(near) > 0)
+    assert near[pump.CURVE_POINTS] == pytest.approx(10e-12)
+    assert offsets[-4:] == pytest.approx([10e-12 - 1200e-12, 10e-12 - 1000e-12,
+                                          10e-12 + 1000e-12, 10e-12 + 1200e-12])
