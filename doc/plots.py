@@ -13,6 +13,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 HERE = os.path.dirname(os.path.abspath(__file__))
 BAND = re.compile(r"^band (\d): ([\d.]+) / ([\d.]+) / ([\d.]+) MHz at VL / VMID / VH")
 CYCLES = re.compile(r"^(settle|short) phase error by cycle \(ps\): (.*)$")
+CURVE = re.compile(r"^(vl|vmid|vh)_(curve_skews_ps|curve_charges_fc|dc_current_ua|zero_charge_skew_ps): "
+                   r"([-\d. ]+)")
+LEVELS = ("vl", "vmid", "vh")
+LEVEL_STYLES = {"vl": ":", "vmid": "-", "vh": "--"}
+CORNER_COLORS = {"tt": "0.2", "ss": "C3", "ff": "C0"}
 WINDOW = (0.35, 0.50, 0.65)
 CORNERS = ("tt", "ss", "ff")
 TEMPS = {-40: "C0", 27: "0.2", 125: "C3"}
@@ -88,6 +93,53 @@ def lock(spec, corner, output):
     figure.savefig(output, dpi=90)
 
 
+def read_curves(lines):
+    """Level to its skews (ps from the zero-charge skew), charges (fC) and
+    DC current (uA), from a pump bench log."""
+    found = {}
+    for match in filter(None, (CURVE.match(line) for line in lines)):
+        values = [float(value) for value in match.group(3).split()]
+        found.setdefault(match.group(1), {})[match.group(2)] = values
+    curves = {}
+    for level, values in found.items():
+        if len(values) != 4:
+            raise SystemExit(f"the pump log lacks part of the {level} curve")
+        zero = values["zero_charge_skew_ps"][0]
+        skews = [skew - zero for skew in values["curve_skews_ps"]]
+        if len(skews) != len(values["curve_charges_fc"]):
+            raise SystemExit(f"the {level} curve has unequal skew and charge lists")
+        curves[level] = (skews, values["curve_charges_fc"], values["dc_current_ua"][0])
+    return curves
+
+
+def pump_curve(spec, output, bench="pump"):
+    figure, (charge_axes, slope_axes) = plt.subplots(1, 2, figsize=(9, 4))
+    for corner in CORNERS:
+        curves = read_curves(read_log(os.path.join(spec, bench, corner, "command.log")))
+        if set(curves) != set(LEVELS):
+            raise SystemExit(f"the {corner} pump log lacks a level's curve")
+        for level in LEVELS:
+            skews, charges, dc = curves[level]
+            style = dict(color=CORNER_COLORS[corner], linestyle=LEVEL_STYLES[level], linewidth=1)
+            charge_axes.plot(skews, charges, label=f"{corner}, {level.upper()}", **style)
+            middles = [(a + b) / 2 for a, b in zip(skews, skews[1:])]
+            ratios = [(q1 - q0) / (s1 - s0) * 1e3 / dc
+                      for s0, s1, q0, q1 in zip(skews, skews[1:], charges, charges[1:])]
+            slope_axes.plot(middles, ratios, **style)
+    charge_axes.axhline(0, color="0.5", linewidth=0.5)
+    charge_axes.set_xlabel("skew from the zero-charge skew (ps)")
+    charge_axes.set_ylabel("net charge a cycle (fC)")
+    charge_axes.legend(fontsize=6, ncol=3)
+    slope_axes.axhspan(0.9, 1.1, color="0.9", zorder=0)
+    for edge in (-130, 130):
+        slope_axes.axvline(edge, color="0.5", linewidth=0.5)
+    slope_axes.set_xlabel("skew from the zero-charge skew (ps)")
+    slope_axes.set_ylabel("local slope / DC current")
+    figure.suptitle("Pump charge against skew near lock, pfdcp extracted (pump bench)")
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from a sign-off run")
     parser.add_argument("spec", help="the run's spec folder, e.g. build/signoff/stillock/spec")
@@ -95,6 +147,7 @@ def main():
     args = parser.parse_args()
     tuning(args.spec, os.path.join(HERE, "tuning.png"))
     lock(args.spec, args.corner, os.path.join(HERE, f"lock_{args.corner}.png"))
+    pump_curve(args.spec, os.path.join(HERE, "pump_curve.png"))
     return 0
 
 

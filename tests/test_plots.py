@@ -57,3 +57,33 @@ def test_nine_points_make_a_figure(tmp_path):
             (folder / "command.log").write_text(case("osc_tt_27.txt"))
     plots.tuning(str(tmp_path), str(tmp_path / "tuning.png"))
     assert (tmp_path / "tuning.png").stat().st_size > 0
+
+
+# ----------------------------------------------------------------------------
+# pump charge curve
+# ----------------------------------------------------------------------------
+PUMP_LINES = """vmid_curve_skews_ps: -10.0 10.0 30.0
+vmid_curve_charges_fc: -0.8 0.0 0.8
+vmid_dc_current_ua: 40.00 (source 42.00, sink 38.00, from skews of 1000 to 1200 ps)
+vmid_zero_charge_skew_ps: 10.00
+""".splitlines()
+
+
+def test_pump_curve_reads_skews_from_the_zero_charge_skew():
+    curves = plots.read_curves(PUMP_LINES)
+    assert curves == {"vmid": ([-20.0, 0.0, 20.0], [-0.8, 0.0, 0.8], 40.0)}
+
+
+def test_pump_curve_with_a_missing_line_fails():
+    with pytest.raises(SystemExit):
+        plots.read_curves(PUMP_LINES[:3])
+
+
+def test_pump_curve_plot_needs_every_corner(tmp_path):
+    for corner in ("tt", "ss"):
+        folder = tmp_path / "pump" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("\n".join(
+            line.replace("vmid_", f"{level}_") for level in ("vl", "vmid", "vh") for line in PUMP_LINES))
+    with pytest.raises(SystemExit, match="ff"):
+        plots.pump_curve(str(tmp_path), str(tmp_path / "curve.png"))
