@@ -23,6 +23,7 @@ import kitcells   # noqa: E402
 import measure    # noqa: E402
 import netlists   # noqa: E402
 import osc        # noqa: E402
+import pump       # noqa: E402
 import ringstep   # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -260,6 +261,40 @@ def worst_leak(figures):
     """The leakage of largest size over the window levels, with its sign."""
     values = [figures[name]["leak"] for name, _ in LEVELS]
     return max(values, key=abs)
+
+
+# ----------------------------------------------------------------------------
+# Pump charge against skew near lock
+# ----------------------------------------------------------------------------
+# The pump bench's runs at each window level: a three-point sweep finds the
+# zero-charge skew, and one transient steps the skew through it. Near lock
+# both switches conduct together, so the charge per unit of skew there, not
+# the DC current, is the phase detector's gain.
+
+def pump_curve(header, netlist, kit, workdir, vdd, name, fraction):
+    """The pump bench's charge_curve figures at one window level."""
+    folder = os.path.join(workdir, "curve")
+    os.makedirs(folder, exist_ok=True)
+    context = dict(header=os.path.abspath(header), netlist=os.path.abspath(netlist), folder=folder,
+                   vdd=vdd, kitcells=os.path.abspath(kit),
+                   includes=pump.missing_blocks(netlist, ("pfdcp", "bias", "lf")))
+    tag = os.path.basename(header)[:-6]
+    point = f"{name.lower()}_{tag[len('header_'):] if tag.startswith('header_') else tag}"
+
+    # The pump bench ends the process on a failed run, so its exit becomes
+    # this bench's error; its reason is on stderr.
+    try:
+        zero_skew, _, delay = pump.lock_point(point, fraction, context, nominal=False)
+        return pump.charge_curve(point, fraction, context, zero_skew - delay)
+    except SystemExit:
+        raise BenchError(f"pump curve at {name} in {folder}: the pump bench stopped") from None
+
+
+def pump_gain(figures, level):
+    """Phase detector gain of the loop at a level, A: the slope at the
+    zero-charge skew, or the DC current of figures without a curve."""
+    curve = figures.get("curve", {}).get(level)
+    return curve["slope_zero"] if curve else pump_mean(figures["pump"][level])
 
 
 # ----------------------------------------------------------------------------
@@ -745,11 +780,17 @@ def ring_wake(header, netlist, workdir, vdd, curves):
 # ----------------------------------------------------------------------------
 
 def blocks(header, netlist, kit, workdir, vdd, leak=False):
-    """Pump, filter, flag delay and hysteresis at the header's temperature."""
-    return {"pump": pump_figures(header, netlist, kit, workdir, vdd, leak),
-            "filter": filter_figures(header, netlist, kit, workdir, vdd),
-            "flag": flag_delay(header, netlist, kit, workdir, vdd),
-            "hyst": hysteresis(header, netlist, kit, workdir, vdd)}
+    """Pump, filter, flag delay, hysteresis and the pump's charge curves at
+    the header's temperature. The curves run beside the other decks."""
+    with ThreadPoolExecutor(max_workers=1 + len(LEVELS)) as pool:
+        curves = {name: pool.submit(pump_curve, header, netlist, kit, workdir, vdd, name, fraction)
+                  for name, fraction in LEVELS}
+        figures = {"pump": pump_figures(header, netlist, kit, workdir, vdd, leak),
+                   "filter": filter_figures(header, netlist, kit, workdir, vdd),
+                   "flag": flag_delay(header, netlist, kit, workdir, vdd),
+                   "hyst": hysteresis(header, netlist, kit, workdir, vdd)}
+        figures["curve"] = {name: job.result() for name, job in curves.items()}
+    return figures
 
 
 def measure_temperature(header, netlist, kit, workdir, vdd, temp, leak=False, jobs=1):
@@ -771,10 +812,12 @@ def measure_temperature(header, netlist, kit, workdir, vdd, temp, leak=False, jo
     return theader, figures, curves, steps
 
 
-def loop_at(figures, level, kvco, tuning=None):
+def loop_at(figures, level, kvco, tuning=None, dc=False):
+    """The loop at a level, on the pump's slope at lock or, with dc, on its DC current."""
     values = figures["filter"]
     tuning = tuning or {}
-    return equations.Loop(pump_mean(figures["pump"][level]), values["r1"], values["c1"],
+    icp = pump_mean(figures["pump"][level]) if dc else pump_gain(figures, level)
+    return equations.Loop(icp, values["r1"], values["c1"],
                           values["c2"], values["r3"], values["c3"], kvco,
                           fast=tuning.get("fast", 0.0), lag=tuning.get("lag", 0.0))
 
@@ -799,7 +842,9 @@ def parameter_lines(vdd, by_temp, bands=None, leak=None, steps=None, wakes=None)
 
     by_temp maps a temperature to its block figures, bands maps (band, temp)
     to the frequencies at VL, VMID and VH, steps maps a temperature to its
-    step profiles, and wakes a temperature to its ring wake.
+    step profiles, and wakes a temperature to its ring wake. Block figures
+    with pump curves give a pump_curve record a level, each point the skew
+    from the zero-charge skew and the cycle's charge.
     """
     lines = [f"vdd      {vdd:.6g}",
              "window   " + " ".join(f"{fraction * vdd:.6g}" for _, fraction in LEVELS)]
@@ -817,6 +862,12 @@ def parameter_lines(vdd, by_temp, bands=None, leak=None, steps=None, wakes=None)
         lines.append(f"filter   {temp} " + " ".join(f"{values[key]:.6g}"
                                                     for key in ("r1", "c1", "c2", "r3", "c3")))
         lines.append(f"t_flag   {temp} {min(figures['flag'].values()):.6g}")
+        for name, fraction in LEVELS:
+            curve = figures.get("curve", {}).get(name)
+            if curve:
+                lines.append(f"pump_curve {temp} {fraction * vdd:.6g} " + " ".join(
+                    f"{skew - curve['zero']:.6g}:{charge:.6g}"
+                    for skew, charge in zip(curve["skews"], curve["charges"])))
     for (band, temp), freqs in sorted((bands or {}).items()):
         lines.append(f"band     {band} {temp} " + " ".join(f"{value:.6g}" for value in freqs[:3]))
     for temp, profiles in sorted((steps or {}).items()):
@@ -885,7 +936,7 @@ def jitter(header, netlist, workdir, vdd, temp, figures, curves, response):
     band, vctrl, kvco = lock_gain(curves, vdd)
     values = figures["filter"]
     loop = {key: values[key] for key in ("r1", "c1", "c2", "r3", "c3")}
-    loop.update(icp=pump_mean(figures["pump"]["VMID"]), kvco=kvco, n=equations.N_DIV,
+    loop.update(icp=pump_gain(figures, "VMID"), kvco=kvco, n=equations.N_DIV,
                 f_ref=equations.F_REF, temp=temp, band=band, vctrl=vctrl)
     folder = os.path.join(workdir, "budget")
     os.makedirs(folder, exist_ok=True)
@@ -901,20 +952,21 @@ def jitter(header, netlist, workdir, vdd, temp, figures, curves, response):
     return band, vctrl, kvco, result
 
 
-def jitter_points(result, by_temp, curves_by_temp, tunings, vdd):
+def jitter_points(result, by_temp, curves_by_temp, tunings, vdd, dc=False):
     """The budget's noise shaped by the loop at every point of the corner.
 
     The ring, tuning-path and pump noise are those of the lock point at the
-    corner's own temperature. Each point takes its own Icp, filter values,
-    Kvco, lag and temperature. Returns (temp, band, level, loop gain,
-    shaped) for each point, in the order of the bandwidth lines.
+    corner's own temperature. Each point takes its own pump gain, filter
+    values, Kvco, lag and temperature, the gain being the slope at lock or,
+    with dc, the DC current. Returns (temp, band, level, loop gain, shaped)
+    for each point, in the order of the bandwidth lines.
     """
     import budget
     found = []
     for temp in TEMPS:
         for band, kvcos in carrier_gains(curves_by_temp[temp], vdd).items():
             for (name, _), kvco in zip(LEVELS, kvcos):
-                loop = loop_at(by_temp[temp], name, kvco, tunings[temp])
+                loop = loop_at(by_temp[temp], name, kvco, tunings[temp], dc)
                 values = {"icp": loop.icp, "r1": loop.r1, "c1": loop.c1, "c2": loop.c2,
                           "r3": loop.r3, "c3": loop.c3, "kvco": kvco, "n": equations.N_DIV,
                           "f_ref": equations.F_REF, "temp": temp, "fast": loop.fast,
@@ -1014,6 +1066,15 @@ def main():
         print(f"blocks at {temp} C ({corner}): Icp source / sink at "
               + ", ".join(f"{name} {figures['pump'][name]['source'] * 1e6:.2f} / "
                           f"{figures['pump'][name]['sink'] * 1e6:.2f} uA" for name, _ in LEVELS))
+        for name, _ in LEVELS:
+            curve = figures["curve"][name]
+            print(f"pump curve at {name}, {temp} C: slope {curve['slope_zero'] * 1e6:.2f} uA within "
+                  f"{pump.ZERO_SPAN_PS} ps of the zero-charge skew {curve['zero'] * 1e12:.1f} ps, "
+                  f"DC current {pump_mean(figures['pump'][name]) * 1e6:.2f} uA with the switches "
+                  f"held on and {curve['dc'] * 1e6:.2f} uA from far skews (slope over DC "
+                  f"{curve['slope_zero'] / pump_mean(figures['pump'][name]):.3f}), local slopes "
+                  f"{curve['slope_min'] * 1e6:.2f} to {curve['slope_max'] * 1e6:.2f} uA within "
+                  f"{pump.LOCAL_SPAN_PS} ps")
         print(f"filter at {temp} C, from ac runs of the lf cell: R1 {values['r1'] / 1e3:.3f} kohm, "
               f"C1 {values['c1'] * 1e12:.2f} pF, C2 {values['c2'] * 1e12:.3f} pF, "
               f"R3 {values['r3'] / 1e3:.3f} kohm, C3 {values['c3'] * 1e12:.3f} pF "
@@ -1064,9 +1125,14 @@ def main():
                 loop = loop_at(by_temp[temp], name, kvco, tuning)
                 figures = equations.figures(loop)
                 gain = equations.loop_gain(loop.icp, loop.r1, kvco)
+                plain = equations.figures(loop_at(by_temp[temp], name, kvco, tuning, dc=True))
                 print(f"band {band} at {name}, {temp} C: Kvco {kvco / 1e6:.1f} MHz/V, "
-                      f"Icp {loop.icp * 1e6:.2f} uA, loop gain {gain:.3f} (window 0.84 to 1.44), "
-                      f"crossover {figures['crossover'] / 1e6:.3f} MHz")
+                      f"Kpd {loop.icp * 1e6:.2f} uA at the zero-charge skew (DC current "
+                      f"{pump_mean(by_temp[temp]['pump'][name]) * 1e6:.2f} uA), "
+                      f"loop gain {gain:.3f} (window 0.84 to 1.44), "
+                      f"crossover {figures['crossover'] / 1e6:.3f} MHz; on the DC current, "
+                      f"bandwidth {plain['bandwidth'] / 1e6:.3f} MHz and phase margin "
+                      f"{plain['phase_margin']:.2f} deg")
                 print(f"bw_mhz = {figures['bandwidth'] / 1e6:.3f}")
                 print(f"pm_deg = {figures['phase_margin']:.2f}")
 
@@ -1100,11 +1166,16 @@ def main():
           f"free-running {ring['l_1mhz_dbc']:.1f} dBc/Hz at 1 MHz (ring "
           f"{ring['ring_l_1mhz_dbc']:.1f}, tuning path {ring['tuning_l_1mhz_dbc']:.1f})")
     print(f"jitter budget at the lock point, {own} C, band {band}, vctrl {vctrl:.4f} V, "
-          f"Kvco {kvco / 1e6:.1f} MHz/V: {result['rj_ps']:.3f} ps")
+          f"Kvco {kvco / 1e6:.1f} MHz/V, Kpd {pump_gain(by_temp[own], 'VMID') * 1e6:.2f} uA at VMID: "
+          f"{result['rj_ps']:.3f} ps")
     shaped = jitter_points(result, by_temp, curves_by_temp, tunings, vdd)
-    for temp, point_band, name, gain, values in shaped:
+    plain = jitter_points(result, by_temp, curves_by_temp, tunings, vdd, dc=True)
+    for (temp, point_band, name, gain, values), dc_point in zip(shaped, plain):
         print(f"jitter budget at band {point_band}, {name}, {temp} C: loop gain {gain:.3f}, "
-              f"{values['rj_ps']:.3f} ps")
+              f"{values['rj_ps']:.3f} ps; on the DC current, loop gain {dc_point[3]:.3f}, "
+              f"{dc_point[4]['rj_ps']:.3f} ps")
+    print("jitter budget at the worst point on the DC current: "
+          f"{max(point[4]['rj_ps'] for point in plain):.3f} ps")
     least = min(shaped, key=lambda point: point[3])
     worst = max(shaped, key=lambda point: point[4]["rj_ps"])
     print(f"jitter budget at the least loop gain, band {least[1]}, {least[2]}, {least[0]} C: "

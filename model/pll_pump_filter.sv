@@ -23,6 +23,8 @@ module pll_pump_filter (
     real r1, c1, c2, r3, c3, icp, source, sink;
     real corner_temp;
     logic up_held, dn_held, pump_held, preset_held;
+    real  up_rise_ns, dn_rise_ns;
+    logic paired;
 
     initial begin
         v_c1    = 0.0;
@@ -37,6 +39,9 @@ module pll_pump_filter (
         dn_held = 1'b0;
         pump_held = 1'b0;
         preset_held = 1'b0;
+        up_rise_ns  = 0.0;
+        dn_rise_ns  = 0.0;
+        paired      = 1'b0;
     end
 
     // Node currents into C1, C2 and C3 for a pump current i
@@ -99,6 +104,18 @@ module pll_pump_filter (
             source = icp * (1.0 - 0.5 * mismatch);
             sink   = icp * (1.0 + 0.5 * mismatch);
         end
+
+        // Measured curve's excess charge, added as the reset ends a pulse pair
+        if (up && !up_held) up_rise_ns = $realtime;
+        if (dn && !dn_held) dn_rise_ns = $realtime;
+        if (up && dn)
+            paired = 1'b1;
+        else if (!up && !dn && paired) begin
+            paired = 1'b0;
+            if (curve_count > 0 && pump_en && !preset && v_cp >= 0.15 && v_cp <= vdd - 0.15)
+                v_cp += pump_excess(temp_c, v_cp, (dn_rise_ns - up_rise_ns) * 1e-9, icp) / c2;
+        end
+
         up_held     = up;
         dn_held     = dn;
         pump_held   = pump_en;

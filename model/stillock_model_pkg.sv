@@ -10,6 +10,8 @@ package stillock_model_pkg;
     localparam int  N_DIV     = 16;
     localparam int  MAX_TEMPS = 12;
     localparam int  BANDS     = 8;
+    localparam int  MAX_CURVES   = 3 * MAX_TEMPS;   // pump curves, a window level and temperature each
+    localparam int  CURVE_POINTS = 40;
     localparam real R_PRESET  = 2e3;     // preset transmission gate
     localparam real T_RESET   = 250e-12; // PFD reset delay
     localparam real T_DIVIDER = 0.4e-9;  // divider chain clock to output
@@ -37,6 +39,20 @@ package stillock_model_pkg;
     table_t wake_time_table;   // times after en, s
     table_t wake_ratio_table;  // frequency there over the final frequency
     bit     seen_vdd, seen_window, seen_hyst, seen_leak;
+
+    // ------------------------------------------------------------------------
+    // Pump charge against skew near lock, one curve a level and temperature
+    // ------------------------------------------------------------------------
+    typedef struct {
+        real temp;
+        real level;              // vcp, V
+        int  count;
+        real skew   [CURVE_POINTS];  // from the zero-charge skew, s, reference leading
+        real charge [CURVE_POINTS];  // net charge of the cycle, C
+    } curve_t;
+
+    curve_t pump_curves [MAX_CURVES];
+    int     curve_count;
 
     // ------------------------------------------------------------------------
     // Interpolation in temperature, end values held
@@ -95,6 +111,10 @@ package stillock_model_pkg;
             got = $sscanf(line, "%s", key);
             if (got < 1 || key.len() == 0 || key.substr(0, 0) == "#")
                 continue;
+            if (key == "pump_curve") begin
+                read_curve(line, line_number);
+                continue;
+            end
             foreach (v[i]) v[i] = 0.0;
             foreach (row[i]) row[i] = 0.0;
             got = split_values(line, v, line_number);
@@ -189,13 +209,63 @@ package stillock_model_pkg;
             $fatal(1, "model parameters: window edges out of order");
     endfunction
 
-    // Values after the key, each one a whole number token
-    function automatic int split_values(input string line, output real v [13], input int line_number);
-        int    count, start, stop, got;
-        string token;
-        real   value;
-        foreach (v[i]) v[i] = 0.0;
-        count = -1;
+    // pump_curve TEMP VCP SKEW:CHARGE ...
+    function automatic void read_curve(input string line, input int line_number);
+        string  words [$];
+        string  token;
+        real    value, skew, charge;
+        int     colon, got;
+        curve_t curve;
+
+        split_words(line, words);
+        if (words.size() < 5)
+            $fatal(1, "model parameters: line %0d: pump_curve takes a level and two points or more",
+                   line_number);
+        if (words.size() - 3 > CURVE_POINTS)
+            $fatal(1, "model parameters: line %0d: more than %0d curve points", line_number,
+                   CURVE_POINTS);
+        if (curve_count == MAX_CURVES)
+            $fatal(1, "model parameters: more than %0d pump curves", MAX_CURVES);
+        for (int i = 1; i < 3; i++) begin
+            if (!is_number(words[i]))
+                $fatal(1, "model parameters: line %0d: %s is not a number", line_number, words[i]);
+            got = $sscanf(words[i], "%g", value);
+            if (i == 1) curve.temp = value;
+            else        curve.level = value;
+        end
+
+        curve.count = 0;
+        for (int i = 3; i < words.size(); i++) begin
+            token = words[i];
+            colon = -1;
+            for (int k = 0; k < token.len(); k++)
+                if (token[k] == ":")
+                    colon = k;
+            if (colon < 1 || colon == token.len() - 1
+                || !is_number(token.substr(0, colon - 1))
+                || !is_number(token.substr(colon + 1, token.len() - 1)))
+                $fatal(1, "model parameters: line %0d: %s is not a skew:charge pair", line_number,
+                       token);
+            got = $sscanf(token.substr(0, colon - 1), "%g", skew);
+            got = $sscanf(token.substr(colon + 1, token.len() - 1), "%g", charge);
+            if (curve.count > 0 && skew <= curve.skew[curve.count - 1])
+                $fatal(1, "model parameters: line %0d: curve skews must rise", line_number);
+            curve.skew[curve.count]   = skew;
+            curve.charge[curve.count] = charge;
+            curve.count++;
+        end
+
+        for (int k = 0; k < curve_count; k++)
+            if (pump_curves[k].temp == curve.temp && pump_curves[k].level == curve.level)
+                $fatal(1, "model parameters: line %0d: a second pump curve at %g C, %g V",
+                       line_number, curve.temp, curve.level);
+        pump_curves[curve_count] = curve;
+        curve_count++;
+    endfunction
+
+    function automatic void split_words(input string line, ref string words [$]);
+        int start, stop;
+        words.delete();
         start = 0;
         while (start < line.len()) begin
             while (start < line.len() && (line[start] == " " || line[start] == "\t"
@@ -207,19 +277,27 @@ package stillock_model_pkg;
             while (stop < line.len() && !(line[stop] == " " || line[stop] == "\t"
                                           || line[stop] == "\n" || line[stop] == "\r"))
                 stop++;
-            token = line.substr(start, stop - 1);
-            if (count >= 0) begin
-                if (count >= 13)
-                    $fatal(1, "model parameters: line %0d: too many values", line_number);
-                if (!is_number(token))
-                    $fatal(1, "model parameters: line %0d: %s is not a number", line_number, token);
-                got = $sscanf(token, "%g", value);
-                v[count] = value;
-            end
-            count++;
+            words.push_back(line.substr(start, stop - 1));
             start = stop;
         end
-        return count;
+    endfunction
+
+    // Values after the key, each one a whole number token
+    function automatic int split_values(input string line, output real v [13], input int line_number);
+        string words [$];
+        int    got;
+        real   value;
+        foreach (v[i]) v[i] = 0.0;
+        split_words(line, words);
+        if (words.size() - 1 > 13)
+            $fatal(1, "model parameters: line %0d: too many values", line_number);
+        for (int i = 1; i < words.size(); i++) begin
+            if (!is_number(words[i]))
+                $fatal(1, "model parameters: line %0d: %s is not a number", line_number, words[i]);
+            got = $sscanf(words[i], "%g", value);
+            v[i - 1] = value;
+        end
+        return words.size() - 1;
     endfunction
 
     function automatic bit is_number(input string token);
@@ -262,6 +340,74 @@ package stillock_model_pkg;
             return f_mid + b * x + a * x * x + 0.2 * mean_slope * ((v - vmid) - x);
         end
         return f_mid + b * x + a * x * x;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Pump excess charge: measured curve less the model's own pump
+    // ------------------------------------------------------------------------
+    // E(skew) = Q(skew) - icp skew of one curve, end values held
+    function automatic real curve_excess(input int k, input real skew, input real icp);
+        real s, share;
+        int  i;
+        s = skew;
+        if (s < pump_curves[k].skew[0])
+            s = pump_curves[k].skew[0];
+        if (s > pump_curves[k].skew[pump_curves[k].count - 1])
+            s = pump_curves[k].skew[pump_curves[k].count - 1];
+        for (i = 0; i < pump_curves[k].count - 2; i++)
+            if (s < pump_curves[k].skew[i + 1])
+                break;
+        share = (s - pump_curves[k].skew[i]) / (pump_curves[k].skew[i + 1] - pump_curves[k].skew[i]);
+        return pump_curves[k].charge[i] + share * (pump_curves[k].charge[i + 1] - pump_curves[k].charge[i])
+               - icp * s;
+    endfunction
+
+    // Between the levels of one temperature, end values held
+    function automatic real level_excess(input real temp, input real v, input real skew, input real icp);
+        int  below, above;
+        real share;
+        below = -1;
+        above = -1;
+        for (int k = 0; k < curve_count; k++) begin
+            if (pump_curves[k].temp != temp)
+                continue;
+            if (pump_curves[k].level <= v && (below < 0 || pump_curves[k].level > pump_curves[below].level))
+                below = k;
+            if (pump_curves[k].level >= v && (above < 0 || pump_curves[k].level < pump_curves[above].level))
+                above = k;
+        end
+        if (below < 0)
+            return curve_excess(above, skew, icp);
+        if (above < 0 || above == below)
+            return curve_excess(below, skew, icp);
+        share = (v - pump_curves[below].level) / (pump_curves[above].level - pump_curves[below].level);
+        return (1.0 - share) * curve_excess(below, skew, icp) + share * curve_excess(above, skew, icp);
+    endfunction
+
+    // Between temperatures, end values held
+    function automatic real pump_excess(input real temp_c, input real v, input real skew, input real icp);
+        real below, above, share;
+        bit  has_below, has_above;
+        has_below = 0;
+        has_above = 0;
+        below = 0.0;
+        above = 0.0;
+        for (int k = 0; k < curve_count; k++) begin
+            if (pump_curves[k].temp <= temp_c && (!has_below || pump_curves[k].temp > below)) begin
+                below = pump_curves[k].temp;
+                has_below = 1;
+            end
+            if (pump_curves[k].temp >= temp_c && (!has_above || pump_curves[k].temp < above)) begin
+                above = pump_curves[k].temp;
+                has_above = 1;
+            end
+        end
+        if (!has_below)
+            return level_excess(above, v, skew, icp);
+        if (!has_above || above == below)
+            return level_excess(below, v, skew, icp);
+        share = (temp_c - below) / (above - below);
+        return (1.0 - share) * level_excess(below, v, skew, icp) + share * level_excess(above, v, skew, icp);
     endfunction
 
     // Real plusarg, or the fallback when it is not given
