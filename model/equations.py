@@ -22,9 +22,11 @@ F_LOW, F_HIGH = 1e3, 1e9             # search span of crossover and bandwidth
 
 
 class Loop:
-    """Pump current (A), filter (ohm, F), oscillator gain (Hz/V) and divider.
+    """Phase detector gain (A), filter (ohm, F), oscillator gain (Hz/V) and divider.
 
-    The oscillator follows vctrl through its V-to-I as
+    icp is the pump's charge per unit of skew at lock, the phase detector's
+    gain times 2 pi, which near lock can differ from the DC current of the
+    switches held on. The oscillator follows vctrl through its V-to-I as
     fast + (1 - fast) / (1 + s lag), 1 when both are zero.
     """
 
@@ -132,7 +134,8 @@ def error_transfer(f, loop):
 
 
 def pump_transfer(f, loop):
-    """Output phase at the carrier over pump noise current, rad/A."""
+    """Output phase at the carrier over pump noise current, rad/A, through
+    the phase detector's gain."""
     return 2 * np.pi * loop.n / loop.icp * jitter_transfer(f, loop)
 
 

@@ -239,6 +239,33 @@ def test_parameter_lines_follow_the_records():
     assert "wake_time" not in records
 
 
+def pump_curves(icp, ratio, knee=100e-12, zero=35e-12):
+    """Charge curves at every level: slope ratio x icp within knee of the
+    zero-charge skew, icp beyond, 20 ps apart out to 260 ps."""
+    offsets = np.arange(-13, 14) * 20e-12
+    charges = np.where(np.abs(offsets) < knee, ratio * icp * offsets,
+                       np.sign(offsets) * (ratio * icp * knee + icp * (np.abs(offsets) - knee)))
+    curve = {"zero": zero, "skews": zero + offsets, "charges": charges, "slope_zero": ratio * icp,
+             "dc": icp, "source": icp, "sink": icp, "slope_min": icp, "slope_max": ratio * icp}
+    return {name: dict(curve) for name, _ in model.LEVELS}
+
+
+def test_parameter_lines_carry_the_pump_curve():
+    figures = block_figures(50e-6, 9e-3)
+    figures["curve"] = pump_curves(50e-6, 2.0)
+    figures["curve"]["VH"]["charges"] = 1.1 * figures["curve"]["VH"]["charges"]
+    lines = model.parameter_lines(VDD, {27: figures, -40: block_figures(45e-6, 7e-3)})
+    rows = [line.split() for line in lines if line.startswith("pump_curve")]
+    assert [(float(row[1]), float(row[2])) for row in rows] == [(27, 0.63), (27, 0.9), (27, 1.17)]
+    for row, (name, _) in zip(rows, model.LEVELS):
+        curve = figures["curve"][name]
+        pairs = np.array([[float(value) for value in word.split(":")] for word in row[3:]])
+        assert pairs[:, 0] == pytest.approx(curve["skews"] - curve["zero"], abs=1e-18)
+        assert pairs[:, 1] == pytest.approx(curve["charges"], rel=1e-5, abs=1e-22)
+    plain = model.parameter_lines(VDD, {27: block_figures(50e-6, 9e-3)})
+    assert not any(line.startswith("pump_curve") for line in plain)
+
+
 def test_parameter_lines_carry_the_wake():
     by_temp = {27: block_figures(50e-6, 9e-3)}
     wake = {"times": [20e-9 + 8e-9 * k for k in range(11)], "ratios": [0.3 + 0.07 * k for k in range(11)]}
@@ -377,6 +404,17 @@ def test_jitter_passes_the_measured_loop(monkeypatch, tmp_path):
     assert fake.loop["lag"] == 6e-9 and fake.loop["fast"] == 0.0
 
 
+def test_jitter_takes_the_slope_at_lock(monkeypatch, tmp_path):
+    figures = block_figures(50e-6, 9e-3)
+    figures["curve"] = pump_curves(50.5e-6, 1.8)
+    figures["curve"]["VMID"]["slope_zero"] = 97e-6
+    curves = {4: [700e6, 800e6, 900e6]}
+    fake = FakeBudget({"rj_ps": 6.5, "sources": {"oscillator": 6.0}})
+    monkeypatch.setitem(sys.modules, "budget", fake)
+    model.jitter("h", "n", str(tmp_path), VDD, 27, figures, curves, TUNING)
+    assert fake.loop["icp"] == 97e-6
+
+
 def test_jitter_without_a_total_fails(monkeypatch, tmp_path):
     figures = block_figures(50e-6, 9e-3)
     curves = {4: [700e6, 800e6, 900e6]}
@@ -431,6 +469,52 @@ def test_tuning_response_takes_the_fit_at_the_lock_point(monkeypatch, tmp_path):
     assert loop.lag == 5e-9
 
 
+def test_loop_at_takes_the_slope_at_the_zero_charge_skew():
+    figures = block_figures(50e-6, 9e-3)
+    plain = model.loop_at(figures, "VL", 300e6)
+    assert plain.icp == pytest.approx(50.5e-6)
+    figures["curve"] = pump_curves(50.5e-6, 2.0)
+    figures["curve"]["VL"]["slope_zero"] = 90e-6
+    steep = model.loop_at(figures, "VL", 300e6)
+    assert steep.icp == 90e-6
+    assert model.loop_at(figures, "VMID", 300e6).icp == pytest.approx(101e-6)
+    assert model.loop_at(figures, "VL", 300e6, dc=True).icp == pytest.approx(50.5e-6)
+    assert model.equations.bandwidth(steep) > 1.4 * model.equations.bandwidth(plain)
+
+
+def test_blocks_hold_a_curve_a_level(monkeypatch, tmp_path):
+    seen = []
+    monkeypatch.setattr(model, "pump_figures", lambda *args: {"VL": {}})
+    for name in ("filter_figures", "flag_delay", "hysteresis"):
+        monkeypatch.setattr(model, name, lambda *args: {})
+
+    def curve(header, netlist, kit, workdir, vdd, name, fraction):
+        seen.append((name, fraction))
+        return {"slope_zero": fraction}
+
+    monkeypatch.setattr(model, "pump_curve", curve)
+    figures = model.blocks("header_p27.spice", "n", "k", str(tmp_path), VDD)
+    assert sorted(seen) == sorted(model.LEVELS)
+    assert {name: value["slope_zero"] for name, value in figures["curve"].items()} == dict(model.LEVELS)
+
+
+def test_pump_curve_turns_the_pump_bench_exit_into_an_error(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pfdcp a b\n.ends\n.subckt bias a\n.ends\n.subckt lf a\n.ends\n")
+    seen = {}
+
+    def stop(point, fraction, context, nominal=True):
+        seen.update(point=point, context=context, nominal=nominal)
+        model.pump.fail("vl sweep: only 1 whole cycles")
+
+    monkeypatch.setattr(model.pump, "lock_point", stop)
+    with pytest.raises(model.BenchError, match="VL"):
+        model.pump_curve(str(tmp_path / "header_m40.spice"), str(netlist), "kit.spice", str(tmp_path),
+                         VDD, "VL", 0.35)
+    assert seen["point"] == "vl_m40" and seen["nominal"] is False
+    assert seen["context"]["includes"] == [] and seen["context"]["vdd"] == VDD
+
+
 def test_tuning_response_refuses_a_broken_fit(monkeypatch, tmp_path):
     curves = {4: [700e6, 800e6, 900e6]}
     for fast, lag in ((0.0, float("nan")), (-0.5, 5e-9), (0.0, -1e-9)):
@@ -473,3 +557,21 @@ def test_jitter_points_without_a_band_fail():
     tunings = {temp: {} for temp in model.TEMPS}
     with pytest.raises(model.BenchError):
         model.jitter_points({"noise": {}}, by_temp, curves, tunings, VDD)
+
+
+def test_jitter_points_take_the_slope_and_the_dc_current_on_request():
+    offsets = np.logspace(4, math.log10(25e6), 240)
+    noise = {"offsets_hz": list(offsets), "ring": list(1.3e3 / offsets ** 2),
+             "tuning": [0.0] * len(offsets), "pump": list(1e-24 * np.ones(len(offsets)))}
+    pump = {name: {"source": 50e-6, "sink": 50e-6} for name, _ in model.LEVELS}
+    by_temp = {temp: {"filter": FILTER, "pump": pump, "curve": pump_curves(50e-6, 1.5)}
+               for temp in model.TEMPS}
+    levels = np.array([0.35, 0.5, 0.65]) * VDD
+    curves = {temp: {4: list(760e6 + 240e6 * (levels - levels[0]))} for temp in model.TEMPS}
+    tunings = {temp: {"fast": 0.0, "lag": 0.0} for temp in model.TEMPS}
+    steep = model.jitter_points({"noise": noise}, by_temp, curves, tunings, VDD)
+    plain = model.jitter_points({"noise": noise}, by_temp, curves, tunings, VDD, dc=True)
+    for point, dc_point in zip(steep, plain):
+        assert point[:3] == dc_point[:3]
+        assert point[3] == pytest.approx(1.5 * dc_point[3])
+        assert point[4]["sources"]["pump"] < dc_point[4]["sources"]["pump"]

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_sim.py    model output parsing and logic bench helpers
 # ----------------------------------------------------------------------------
+import math
 import os
 import shutil
 import sys
@@ -89,6 +90,100 @@ def test_unknown_option_and_scenario_fail(tmp_path):
         sim.run_scenario(PARAMS, "warmstart", {}, str(tmp_path))
     with pytest.raises(sim.SimError, match="no parameter file"):
         sim.run_scenario(str(tmp_path / "none.txt"), "relock", {}, str(tmp_path))
+
+
+# ----------------------------------------------------------------------------
+# Pump charge curve in the model
+# ----------------------------------------------------------------------------
+STEP = {"band": 4, "vctrl_v": 0.9, "cycles": 40}
+
+# The model before the pump curve, 300 ps step at 27 C of model_params.txt
+BEFORE = [300.000, 277.262, 242.298, 204.213, 167.554, 134.371, 105.384, 80.623, 59.793, 42.463,
+          28.168, 16.465, 6.948, -0.738, -6.893, -11.767, -15.572, -18.495, -20.694, -22.300]
+
+
+@pytest.fixture(scope="module")
+def model_folder(tmp_path_factory):
+    return str(tmp_path_factory.mktemp("model"))
+
+
+def curve_record(temp, level, charge):
+    skews = [20e-12 * k for k in range(-13, 14)]
+    return "pump_curve %g %g %s\n" % (temp, level, " ".join(
+        "%.6g:%.6g" % (skew, charge(skew)) for skew in skews))
+
+
+def with_curves(tmp_path, name, charge, levels=(0.63, 0.9, 1.17)):
+    path = tmp_path / name
+    path.write_text(open(PARAMS).read() + "".join(curve_record(27, level, charge) for level in levels))
+    return str(path)
+
+
+def steep(skew, icp=50e-6, knee=100e-12):
+    """Twice the DC current within knee of the zero-charge skew, the DC current beyond."""
+    if abs(skew) < knee:
+        return 2 * icp * skew
+    return math.copysign(2 * icp * knee + icp * (abs(skew) - knee), skew)
+
+
+def phases(params, folder, start_ps):
+    figures = sim.run_scenario(params, "step", dict(STEP, phase_ps=start_ps), folder)
+    return [figures["phase_ps_%d" % k] for k in range(STEP["cycles"])]
+
+
+def test_file_without_curves_runs_as_before(model_folder):
+    assert phases(PARAMS, model_folder, 300)[:len(BEFORE)] == pytest.approx(BEFORE, abs=2e-3)
+
+
+def test_curve_of_the_dc_current_adds_nothing(tmp_path, model_folder):
+    params = with_curves(tmp_path, "dc.txt", lambda skew: 50e-6 * skew)
+    for start in (300, -2000):
+        assert phases(params, model_folder, start) == pytest.approx(phases(PARAMS, model_folder, start),
+                                                                    abs=1e-3)
+
+
+def test_steep_curve_corrects_a_small_step_faster(tmp_path, model_folder):
+    plain = phases(PARAMS, model_folder, 300)
+    fast = phases(with_curves(tmp_path, "steep.txt", steep), model_folder, 300)
+    # Each cycle inside the knee moves the phase by twice as much charge
+    assert 300 - fast[1] > 1.2 * (300 - plain[1])
+    first = next(k for k, value in enumerate(plain) if value < 30)
+    assert next(k for k, value in enumerate(fast) if value < 30) < first
+
+
+def test_steep_curve_adds_its_held_excess_to_a_large_step(tmp_path, model_folder):
+    plain = phases(PARAMS, model_folder, -2000)
+    fast = phases(with_curves(tmp_path, "steep.txt", steep), model_folder, -2000)
+    # Beyond the table the excess is held at 100 ps x 50 uA, 5 fC a cycle
+    assert fast != pytest.approx(plain, abs=1.0)
+    assert fast[1] - fast[0] > plain[1] - plain[0]
+
+
+def test_curve_between_levels_and_outside_them(tmp_path, model_folder):
+    # A steep curve at VH alone holds for every level; with the DC current
+    # at VL as well, vctrl at VMID takes half the excess.
+    alone = phases(with_curves(tmp_path, "vh.txt", steep, levels=(1.17,)), model_folder, 300)
+    every = phases(with_curves(tmp_path, "every.txt", steep), model_folder, 300)
+    assert alone == pytest.approx(every, abs=1e-3)
+    path = tmp_path / "half.txt"
+    path.write_text(open(PARAMS).read() + curve_record(27, 0.63, lambda skew: 50e-6 * skew)
+                    + curve_record(27, 1.17, steep))
+    half = phases(str(path), model_folder, 300)
+    plain = phases(PARAMS, model_folder, 300)
+    assert 300 - plain[1] < 300 - half[1] < 300 - every[1]
+
+
+@pytest.mark.parametrize("record", [
+    "pump_curve 27 0.9 -2e-11:-1e-15 2e-11:1e-15 1e-11:2e-15",
+    "pump_curve 27 0.9 -2e-11:-1e-15 2e-11",
+    "pump_curve 27 0.9 -2e-11:-1e-15",
+    "pump_curve 27 0.9 -2e-11:-1e-15 2e-11:1e-15\npump_curve 27 0.9 -2e-11:-1e-15 2e-11:1e-15",
+])
+def test_bad_curve_record_stops_the_model(tmp_path, model_folder, record):
+    path = tmp_path / "bad.txt"
+    path.write_text(open(PARAMS).read() + record + "\n")
+    with pytest.raises(sim.SimError):
+        phases(str(path), model_folder, 300)
 
 
 # ----------------------------------------------------------------------------
