@@ -6,15 +6,15 @@ package stillock_model_pkg;
     // ------------------------------------------------------------------------
     // Fixed constants
     // ------------------------------------------------------------------------
-    localparam real F_REF     = 50e6;
-    localparam int  N_DIV     = 16;
-    localparam int  MAX_TEMPS = 12;
-    localparam int  BANDS     = 8;
-    localparam int  MAX_CURVES   = 3 * MAX_TEMPS;   // pump curves, a window level and temperature each
+    localparam real F_REF        = 50e6;
+    localparam int  N_DIV        = 16;
+    localparam int  MAX_TEMPS    = 12;
+    localparam int  BANDS        = 8;
+    localparam int  MAX_CURVES   = 3 * MAX_TEMPS;  // pump curves, one a level and temperature
     localparam int  CURVE_POINTS = 40;
-    localparam real R_PRESET  = 2e3;     // preset transmission gate
-    localparam real T_RESET   = 250e-12; // PFD reset delay
-    localparam real T_DIVIDER = 0.4e-9;  // divider chain clock to output
+    localparam real R_PRESET     = 2e3;            // preset transmission gate
+    localparam real T_RESET      = 250e-12;        // PFD reset delay
+    localparam real T_DIVIDER    = 0.4e-9;         // divider chain clock to output
 
     // ------------------------------------------------------------------------
     // Tables, each against temperature
@@ -45,7 +45,7 @@ package stillock_model_pkg;
     // ------------------------------------------------------------------------
     typedef struct {
         real temp;
-        real level;              // vcp, V
+        real level;                  // vcp, V
         int  count;
         real skew   [CURVE_POINTS];  // from the zero-charge skew, s, reference leading
         real charge [CURVE_POINTS];  // net charge of the cycle, C
