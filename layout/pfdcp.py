@@ -244,6 +244,7 @@ FINGERS.update({name % side: count for side in ("ref", "fb") for name, count in 
     ("Xfa1_%s", 2), ("Xfa2_%s", 2), ("Xfa3_%s", 6), ("Xfb1_%s", 8), ("Xfb2_%s", 2), ("Xfb3_%s", 2),
     ("Xoa_%sp", 2), ("Xob_%sp", 2), ("Xoc_%sp", 3), ("Xoc_%sn", 2), ("Xod_%sp", 3), ("Xoe_%sp", 3),
     ("Xoe_%sn", 2))})
+FINGERS.update({"xgnm1": 2, "xgnm2": 2})
 FINGERS.update({"Xre1": 12, "Xre2": 12, "Xre3": 12, "Xre4": 12, "Xre5": 2, "Xre6": 3, "Xre7": 3, "Xre8": 5})
 UNITS = {"xpsrc": 8, "xpin": 2, "xpref": 2, "xnsnk": 4, "xnref": 1, "xdummyp": 2, "xdummyn": 2}
 SEGMENTS = {"xrin": 8, "Xrd_ref": 8, "Xrd_fb": 8, "Xdr_ref": 16, "Xdr_fb": 16}
