@@ -38,33 +38,38 @@ xswnd   vdum     gndum    nsnk     vss      sky130_fd_pr__nfet_01v8     w=1     
 * Enable gating
 * ----------------------------------------------------------------------------
 * One gate stage on each of the four paths keeps up/upb and dn/dnb aligned.
+* A PMOS switch conducts only with its gate some 0.6 V below nsrc, and an
+* NMOS switch only with its gate some 0.5 V above nsnk, so edges that cross
+* at mid-rail leave both switches of a pair off and let the mirror charge
+* nsrc or nsnk. The pull that turns a switch on is therefore three to five
+* times the one that turns it off, and the twin lets go after it conducts.
 * gpmain = nand(en, up), gpdum = nor(enb, upb), gnmain = nor(enb, dnb), gndum = nand(en, dn)
 xenp    enb      en       vdd      vdd      sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58               $ minimum inverter
 xenn    enb      en       vss      vss      sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42               $ minimum inverter
 
 * nand(en, up)
-xgpm1   gpmain   up       vdd      vdd      sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58                 $ pull-up, off edge of the main source switch
-xgpm2   gpmain   en       vdd      vdd      sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58                 $ enable pull-up, static
-xgpm3   gpmain   up       gpmainx  vss      sky130_fd_pr__nfet_01v8     w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58                 $ stacked pull-down, fast on edge of the main source switch
-xgpm4   gpmainx  en       vss      vss      sky130_fd_pr__nfet_01v8     w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58                 $ stacked pull-down, fast on edge of the main source switch
+xgpm1   gpmain   up       vdd      vdd      sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58               $ pull-up, off edge of the main source switch
+xgpm2   gpmain   en       vdd      vdd      sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58               $ enable pull-up, static
+xgpm3   gpmain   up       gpmainx  vss      sky130_fd_pr__nfet_01v8     w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58               $ stacked pull-down, fast on edge of the main source switch
+xgpm4   gpmainx  en       vss      vss      sky130_fd_pr__nfet_01v8     w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58               $ stacked pull-down, fast on edge of the main source switch
 
 * nor(enb, upb)
-xgpd1   gpdumx   enb      vdd      vdd      sky130_fd_pr__pfet_01v8     w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58                 $ stacked pull-up, off edge of the dummy source switch
-xgpd2   gpdum    upb      gpdumx   vdd      sky130_fd_pr__pfet_01v8     w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58                 $ stacked pull-up, off edge of the dummy source switch
-xgpd3   gpdum    upb      vss      vss      sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58                 $ pull-down, fast on edge of the dummy source switch
-xgpd4   gpdum    enb      vss      vss      sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42                 $ enable pull-down, static
+xgpd1   gpdumx   enb      vdd      vdd      sky130_fd_pr__pfet_01v8     w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58               $ stacked pull-up, off edge of the dummy source switch
+xgpd2   gpdum    upb      gpdumx   vdd      sky130_fd_pr__pfet_01v8     w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58               $ stacked pull-up, off edge of the dummy source switch
+xgpd3   gpdum    upb      vss      vss      sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58               $ pull-down, fast on edge of the dummy source switch
+xgpd4   gpdum    enb      vss      vss      sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42               $ enable pull-down, static
 
 * nor(enb, dnb)
-xgnm1   gnmainx  enb      vdd      vdd      sky130_fd_pr__pfet_01v8     w=10    l=0.15 ad=2.9    as=2.9    pd=20.58  ps=20.58                $ stacked pull-up, fast on edge of the main sink switch
-xgnm2   gnmain   dnb      gnmainx  vdd      sky130_fd_pr__pfet_01v8     w=10    l=0.15 ad=2.9    as=2.9    pd=20.58  ps=20.58                $ stacked pull-up, fast on edge of the main sink switch
-xgnm3   gnmain   dnb      vss      vss      sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26                 $ pull-down, off edge of the main sink switch
-xgnm4   gnmain   enb      vss      vss      sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42                 $ enable pull-down, static
+xgnm1   gnmainx  enb      vdd      vdd      sky130_fd_pr__pfet_01v8     w=10    l=0.15 ad=2.9    as=2.9    pd=20.58  ps=20.58              $ stacked pull-up, fast on edge of the main sink switch
+xgnm2   gnmain   dnb      gnmainx  vdd      sky130_fd_pr__pfet_01v8     w=10    l=0.15 ad=2.9    as=2.9    pd=20.58  ps=20.58              $ stacked pull-up, fast on edge of the main sink switch
+xgnm3   gnmain   dnb      vss      vss      sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26               $ pull-down, off edge of the main sink switch
+xgnm4   gnmain   enb      vss      vss      sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42               $ enable pull-down, static
 
 * nand(en, dn)
-xgnd1   gndum    dn       vdd      vdd      sky130_fd_pr__pfet_01v8     w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58                 $ pull-up, fast on edge of the dummy sink switch
-xgnd2   gndum    en       vdd      vdd      sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58                 $ enable pull-up, static
-xgnd3   gndum    dn       gndumx   vss      sky130_fd_pr__nfet_01v8     w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58                 $ stacked pull-down, off edge of the dummy sink switch
-xgnd4   gndumx   en       vss      vss      sky130_fd_pr__nfet_01v8     w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58                 $ stacked pull-down, off edge of the dummy sink switch
+xgnd1   gndum    dn       vdd      vdd      sky130_fd_pr__pfet_01v8     w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58               $ pull-up, fast on edge of the dummy sink switch
+xgnd2   gndum    en       vdd      vdd      sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58               $ enable pull-up, static
+xgnd3   gndum    dn       gndumx   vss      sky130_fd_pr__nfet_01v8     w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58               $ stacked pull-down, off edge of the dummy sink switch
+xgnd4   gndumx   en       vss      vss      sky130_fd_pr__nfet_01v8     w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58               $ stacked pull-down, off edge of the dummy sink switch
 
 * ----------------------------------------------------------------------------
 * Dummy-node buffer
