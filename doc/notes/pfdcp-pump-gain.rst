@@ -192,6 +192,40 @@ ff      0.957-1.306, 1.008-1.353, 1.053-1.355     49.60, 49.51, 48.26    213.4 p
 The greatest ratio fell from 2.19 to 1.44 at tt. The row is still not met
 at any corner.
 
+The other rows of the block were run on the same cell. ``signoff run
+signoff/pfdcp.toml`` ends in SIGNOFF PASS (DRC, LVS, extraction, the offset
+row at tt, ss and ff, and the planted fault). Its phase offsets are given
+in the table below, with those of the joined cell before this change from
+doc/notes/pfdcp-reset-loop.rst.
+
+======  ========================  ========================
+Corner  Before                    After
+======  ========================  ========================
+tt      -12.7 to +24.0 ps         6.9, 20.5, 27.8 ps
+ss      +12.1 to +61.7 ps         26.0, 36.1, 40.9 ps
+ff      -30.0 to +0.1 ps          -6.5, 4.3, 12.3 ps
+======  ========================  ========================
+
+The pump bench of the models configuration, ``signoff sim
+signoff/stillock.toml pump --corner ss`` with its 20 mismatch samples and
+``--corner tt`` and ``--corner ff`` with ``--samples 0``, gave the figures
+in the following table. The pfdcp in these runs is extracted and the other
+blocks are schematic.
+
+=====================================  ==========================================
+Figure                                 Result
+=====================================  ==========================================
+Phase offset, 20 samples at ss         -1.6 to +86.97 ps, sigma 21.5 ps
+Phase offset, 20 samples before        -18.6 to +88.1 ps, sigma 24.9 ps
+Reference spur                         -80.05 dBc at worst (tt), -83.97 at ss,
+                                       -82.18 at ff
+Dummy tracking                         3.83 mV at tt, 3.41 at ss, 4.10 at ff,
+                                       2.85 to 4.36 over the samples
+=====================================  ==========================================
+
+``python3 -m pytest -q tests`` passes. The loop benches, the flag delay
+points and ``bench/pfd_check.py`` were not run on the new cell.
+
 5. Open
 -------
 
