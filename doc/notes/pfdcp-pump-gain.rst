@@ -216,14 +216,17 @@ blocks are schematic.
 Figure                                 Result
 =====================================  ==========================================
 Phase offset, 20 samples at ss         -1.6 to +86.97 ps, sigma 21.5 ps
-Phase offset, 20 samples before        -18.6 to +88.1 ps, sigma 24.9 ps
+Phase offset, 20 samples before        -18.6 to +88.1 ps, sigma 24.9 ps (from
+                                       doc/notes/pfdcp-reset-loop.rst)
 Reference spur                         -80.05 dBc at worst (tt), -83.97 at ss,
                                        -82.18 at ff
 Dummy tracking                         3.83 mV at tt, 3.41 at ss, 4.10 at ff,
                                        2.85 to 4.36 over the samples
 =====================================  ==========================================
 
-``python3 -m pytest -q tests`` passes. The loop benches, the flag delay
+On the schematic the overlap at ff, -40 C is 155.7 ps (pumpcurve with
+``--schematic``), against 155.6 ps before, so the lower end of the reset
+loop's window holds. ``python3 -m pytest -q tests`` passes. The loop benches, the flag delay
 points and ``bench/pfd_check.py`` were not run on the new cell.
 
 5. Open
