@@ -22,6 +22,8 @@ Xfb2_ref    ref_b     ref_i     ref_b1    vss  sky130_fd_pr__nfet_01v8 w=3.36 l=
 Xfb3_ref    ref_b1    ref_a     vss       vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ clock edge discharges b and its wire, stack of two
 Xfq_refp    ref_q     ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ internal UP for the flag flop, off the reset loop
 Xfq_refn    ref_q     ref_b     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ internal UP for the flag flop, off the reset loop
+Xfs_refp    ref_set   ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ reset gate input, keeps b's load small so b falls fully before the reset
+Xfs_refn    ref_set   ref_b     vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ reset gate input, keeps b's load small so b falls fully before the reset
 
 * complementary outputs
 Xoa_refp    ref_t1    ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ true path, matches the pass gate, strong enough for 200 ps pulses on its wire
@@ -102,6 +104,8 @@ Xfb2_fb     fb_b      fb_i      fb_b1     vss  sky130_fd_pr__nfet_01v8 w=3.36 l=
 Xfb3_fb     fb_b1     fb_a      vss       vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ clock edge discharges b and its wire, stack of two
 Xfq_fbp     fb_q      fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ internal DN for the flag flop, off the reset loop
 Xfq_fbn     fb_q      fb_b      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ internal DN for the flag flop, off the reset loop
+Xfs_fbp     fb_set    fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ reset gate input, keeps b's load small so b falls fully before the reset
+Xfs_fbn     fb_set    fb_b      vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ reset gate input, keeps b's load small so b falls fully before the reset
 
 * complementary outputs
 Xoa_fbp     fb_t1     fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ true path, matches the pass gate, strong enough for 200 ps pulses on its wire
@@ -163,16 +167,22 @@ Xfo2_fbn    fb_fast   fb_fn     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=
 * reset
 * ----------------------------------------------------------------------------
 
-* reset while both set or disabled, rst = not((ref_b or fb_b) and en)
-* The two pull-up stacks take the inputs in opposite order, so that the pulse
-* does not depend on which input comes last.
-Xre1        ref_y     ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ series pull-up drives rst and its wire fast
-Xre2        rst       fb_b      ref_y     vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ series pull-up drives rst and its wire fast
-Xre3        fb_y      fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ series pull-up drives rst and its wire fast
-Xre4        rst       ref_b     fb_y      vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ series pull-up drives rst and its wire fast
+* both flops set, both_n = not(ref_set and fb_set)
+* The two pull-down stacks take the inputs in opposite order, so that the
+* pulse does not depend on which input comes last.
+Xrn1        both_n    ref_set   vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ releases both_n after either flop clears
+Xrn2        both_n    fb_set    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ releases both_n after either flop clears
+Xrn3        both_n    ref_set   rn_xa     vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pull-down, trips only with both inputs high
+Xrn4        rn_xa     fb_set    vss       vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pull-down, trips only with both inputs high
+Xrn5        both_n    fb_set    rn_xb     vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pull-down, trips only with both inputs high
+Xrn6        rn_xb     ref_set   vss       vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pull-down, trips only with both inputs high
+
+* reset while both set or disabled, rst = not(both_n and en)
+Xre1        rst       both_n    vdd       vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of the pull-up that drives rst and its wire fast
+Xre2        rst       both_n    vdd       vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of the pull-up that drives rst and its wire fast
 Xre5        rst       en        vdd       vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds reset while disabled
-Xre6        rst       ref_b     re_x      vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ releases rst after either flop clears
-Xre7        rst       fb_b      re_x      vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ releases rst after either flop clears
+Xre6        rst       both_n    re_x      vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of the pull-down that releases rst
+Xre7        rst       both_n    re_x      vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of the pull-down that releases rst
 Xre8        re_x      en        vss       vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ enable at the rail end, so rst does not charge re_x
 
 * reset delay at each flop, after the two flops' states have met in the
