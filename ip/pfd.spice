@@ -22,8 +22,8 @@ Xfb2_ref    ref_b     ref_i     ref_b1    vss  sky130_fd_pr__nfet_01v8 w=3.36 l=
 Xfb3_ref    ref_b1    ref_a     vss       vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ clock edge discharges b and its wire, stack of two
 Xfq_refp    ref_q     ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ internal UP for the flag flop, off the reset loop
 Xfq_refn    ref_q     ref_b     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ internal UP for the flag flop, off the reset loop
-Xfs_refp    ref_set   ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ reset gate input, keeps b's load small so b falls fully before the reset
-Xfs_refn    ref_set   ref_b     vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ reset gate input, keeps b's load small so b falls fully before the reset
+Xfs_refp    ref_set   ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ strong rise of set into the reset gate, keeps b's load small
+Xfs_refn    ref_set   ref_b     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a high trip point starts the reset early in b's fall
 
 * complementary outputs
 Xoa_refp    ref_t1    ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ true path, matches the pass gate, strong enough for 200 ps pulses on its wire
@@ -104,8 +104,8 @@ Xfb2_fb     fb_b      fb_i      fb_b1     vss  sky130_fd_pr__nfet_01v8 w=3.36 l=
 Xfb3_fb     fb_b1     fb_a      vss       vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ clock edge discharges b and its wire, stack of two
 Xfq_fbp     fb_q      fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ internal DN for the flag flop, off the reset loop
 Xfq_fbn     fb_q      fb_b      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ internal DN for the flag flop, off the reset loop
-Xfs_fbp     fb_set    fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ reset gate input, keeps b's load small so b falls fully before the reset
-Xfs_fbn     fb_set    fb_b      vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ reset gate input, keeps b's load small so b falls fully before the reset
+Xfs_fbp     fb_set    fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ strong rise of set into the reset gate, keeps b's load small
+Xfs_fbn     fb_set    fb_b      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a high trip point starts the reset early in b's fall
 
 * complementary outputs
 Xoa_fbp     fb_t1     fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ true path, matches the pass gate, strong enough for 200 ps pulses on its wire
@@ -181,13 +181,13 @@ Xrn6        rn_xb     ref_set   vss       vss  sky130_fd_pr__nfet_01v8 w=3 l=0.1
 Xre1        rst       both_n    vdd       vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of the pull-up that drives rst and its wire fast
 Xre2        rst       both_n    vdd       vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of the pull-up that drives rst and its wire fast
 Xre5        rst       en        vdd       vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds reset while disabled
-Xre6        rst       both_n    re_x      vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of the pull-down that releases rst
-Xre7        rst       both_n    re_x      vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of the pull-down that releases rst
+Xre6        rst       both_n    re_x      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of the release, small because it is off the overlap's path
+Xre7        rst       both_n    re_x      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of the release, small because it is off the overlap's path
 Xre8        re_x      en        vss       vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ enable at the rail end, so rst does not charge re_x
 
 * reset delay at each flop, after the two flops' states have met in the
 * reset gate, so that the delay does not depend on their skew
-Xrd_ref     rst       ref_r     vss       sky130_fd_pr__res_generic_nd w=0.42 l=17 $ with the reset devices' gates sets most of the pulse, n+ diffusion moves least over the corners
-Xrd_fb      rst       fb_r      vss       sky130_fd_pr__res_generic_nd w=0.42 l=17 $ with the reset devices' gates sets most of the pulse, n+ diffusion moves least over the corners
+Xrd_ref     rst       ref_r     vss       sky130_fd_pr__res_generic_nd w=0.42 l=10 $ with the reset devices' gates sets most of the pulse, n+ diffusion moves least over the corners
+Xrd_fb      rst       fb_r      vss       sky130_fd_pr__res_generic_nd w=0.42 l=10 $ with the reset devices' gates sets most of the pulse, n+ diffusion moves least over the corners
 
 .ends pfd

@@ -245,7 +245,7 @@ FINGERS.update({name % side: count for side in ("ref", "fb") for name, count in 
     ("Xoa_%sp", 2), ("Xob_%sp", 2), ("Xoc_%sp", 3), ("Xoc_%sn", 2), ("Xod_%sp", 3), ("Xoe_%sp", 3),
     ("Xoe_%sn", 2), ("Xfs_%sp", 2))})
 FINGERS.update({"xgnm1": 2, "xgnm2": 2})
-FINGERS.update({"Xre1": 3, "Xre2": 3, "Xre5": 2, "Xre6": 2, "Xre7": 2, "Xre8": 5,
+FINGERS.update({"Xre1": 3, "Xre2": 3, "Xre5": 2, "Xre6": 1, "Xre7": 1, "Xre8": 5,
                 "Xrn3": 2, "Xrn4": 2, "Xrn5": 2, "Xrn6": 2})
 UNITS = {"xpsrc": 8, "xpin": 2, "xpref": 2, "xnsnk": 4, "xnref": 1, "xdummyp": 2, "xdummyn": 2}
 SEGMENTS = {"xrin": 8, "Xrd_ref": 8, "Xrd_fb": 8, "Xdr_ref": 16, "Xdr_fb": 16}
