@@ -22,7 +22,7 @@ Xfb2_ref    ref_b     ref_i     ref_b1    vss  sky130_fd_pr__nfet_01v8 w=3.36 l=
 Xfb3_ref    ref_b1    ref_a     vss       vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ clock edge discharges b and its wire, stack of two
 Xfq_refp    ref_q     ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ internal UP for the flag flop, off the reset loop
 Xfq_refn    ref_q     ref_b     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ internal UP for the flag flop, off the reset loop
-Xfs_refp    ref_set   ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ strong rise of set into the reset gate, keeps b's load small
+Xfs_refp    ref_set   ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ strong rise of set into the reset gate, keeps b's load small
 Xfs_refn    ref_set   ref_b     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a high trip point starts the reset early in b's fall
 
 * complementary outputs
@@ -104,7 +104,7 @@ Xfb2_fb     fb_b      fb_i      fb_b1     vss  sky130_fd_pr__nfet_01v8 w=3.36 l=
 Xfb3_fb     fb_b1     fb_a      vss       vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ clock edge discharges b and its wire, stack of two
 Xfq_fbp     fb_q      fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ internal DN for the flag flop, off the reset loop
 Xfq_fbn     fb_q      fb_b      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ internal DN for the flag flop, off the reset loop
-Xfs_fbp     fb_set    fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ strong rise of set into the reset gate, keeps b's load small
+Xfs_fbp     fb_set    fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ strong rise of set into the reset gate, keeps b's load small
 Xfs_fbn     fb_set    fb_b      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a high trip point starts the reset early in b's fall
 
 * complementary outputs
@@ -172,14 +172,14 @@ Xfo2_fbn    fb_fast   fb_fn     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=
 * pulse does not depend on which input comes last.
 Xrn1        both_n    ref_set   vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ releases both_n after either flop clears
 Xrn2        both_n    fb_set    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ releases both_n after either flop clears
-Xrn3        both_n    ref_set   rn_xa     vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pull-down, trips only with both inputs high
-Xrn4        rn_xa     fb_set    vss       vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pull-down, trips only with both inputs high
-Xrn5        both_n    fb_set    rn_xb     vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pull-down, trips only with both inputs high
-Xrn6        rn_xb     ref_set   vss       vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pull-down, trips only with both inputs high
+Xrn3        both_n    ref_set   rn_xa     vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-down, trips only with both inputs high
+Xrn4        rn_xa     fb_set    vss       vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-down, trips only with both inputs high
+Xrn5        both_n    fb_set    rn_xb     vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-down, trips only with both inputs high
+Xrn6        rn_xb     ref_set   vss       vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-down, trips only with both inputs high
 
 * reset while both set or disabled, rst = not(both_n and en)
-Xre1        rst       both_n    vdd       vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of the pull-up that drives rst and its wire fast
-Xre2        rst       both_n    vdd       vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of the pull-up that drives rst and its wire fast
+Xre1        rst       both_n    vdd       vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of the pull-up that drives rst and its wire fast
+Xre2        rst       both_n    vdd       vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of the pull-up that drives rst and its wire fast
 Xre5        rst       en        vdd       vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds reset while disabled
 Xre6        rst       both_n    re_x      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of the release, small because it is off the overlap's path
 Xre7        rst       both_n    re_x      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of the release, small because it is off the overlap's path
