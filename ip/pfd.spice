@@ -14,20 +14,14 @@ Xin2_refp   ref_i     ref_n     vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=
 Xin2_refn   ref_i     ref_n     vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the flop clock and delay line
 
 * resettable flop, D tied high
-Xfa1_ref    ref_a1    en_n      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ precharge of a, stack of two, off while disabled
+Xfa1_ref    ref_a1    ref_r     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ precharge of a, stack of two, off the reset path
 Xfa2_ref    ref_a     ref_i     ref_a1    vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ precharge of a, stack of two, off the reset path
-Xfa3_ref    ref_a     en_n      vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds a low while disabled, static
-Xfr1_ref    ref_a     ref_set  ref_r1    vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ discharges a once both flops are set, stack of two
-Xfr2_ref    ref_r1    fb_set   vss       vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ discharges a once both flops are set, stack of two
-Xfr3_ref    ref_a     fb_set   ref_r2    vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ second stack in the opposite order, so the reset does not depend on which flop came last
-Xfr4_ref    ref_r2    ref_set  vss       vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ second stack in the opposite order, so the reset does not depend on which flop came last
+Xfa3_ref    ref_a     ref_r     vss       vss  sky130_fd_pr__nfet_01v8 w=11.34 l=0.15 ad=3.289 as=3.289 pd=23.26 ps=23.26 $ discharges a and its wire on reset, its gate is the delay capacitor
 Xfb1_ref    ref_b     ref_a     vdd       vdd  sky130_fd_pr__pfet_01v8 w=16.8 l=0.15 ad=4.872 as=4.872 pd=34.18 ps=34.18 $ pulls b and its wire high on reset
 Xfb2_ref    ref_b     ref_i     ref_b1    vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ clock edge discharges b and its wire, stack of two
-Xfb3_ref    ref_b1    ref_a     vss       vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ clock edge discharges b and its wire, stack of two
+Xfb3_ref    ref_b1    ref_a     vss       vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ clock edge discharges b and its wire, stack of two
 Xfq_refp    ref_q     ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ internal UP for the flag flop, off the reset loop
 Xfq_refn    ref_q     ref_b     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ internal UP for the flag flop, off the reset loop
-Xfs_refp    ref_set   ref_bd     vdd       vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drives the delay resistor, keeps b's load small
-Xfs_refn    ref_set   ref_bd     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a high trip point starts the reset early in b's fall
 
 * complementary outputs
 Xoa_refp    ref_t1    ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ true path, matches the pass gate, strong enough for 200 ps pulses on its wire
@@ -100,20 +94,14 @@ Xin2_fbp    fb_i      fb_n      vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=
 Xin2_fbn    fb_i      fb_n      vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the flop clock and delay line
 
 * resettable flop, D tied high
-Xfa1_fb     fb_a1     en_n      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ precharge of a, stack of two, off while disabled
+Xfa1_fb     fb_a1     fb_r      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ precharge of a, stack of two, off the reset path
 Xfa2_fb     fb_a      fb_i      fb_a1     vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ precharge of a, stack of two, off the reset path
-Xfa3_fb     fb_a      en_n      vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds a low while disabled, static
-Xfr1_fb     fb_a      fb_set   fb_r1     vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ discharges a once both flops are set, stack of two
-Xfr2_fb     fb_r1     ref_set  vss       vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ discharges a once both flops are set, stack of two
-Xfr3_fb     fb_a      ref_set  fb_r2     vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ second stack in the opposite order, so the reset does not depend on which flop came last
-Xfr4_fb     fb_r2     fb_set   vss       vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ second stack in the opposite order, so the reset does not depend on which flop came last
+Xfa3_fb     fb_a      fb_r      vss       vss  sky130_fd_pr__nfet_01v8 w=11.34 l=0.15 ad=3.289 as=3.289 pd=23.26 ps=23.26 $ discharges a and its wire on reset, its gate is the delay capacitor
 Xfb1_fb     fb_b      fb_a      vdd       vdd  sky130_fd_pr__pfet_01v8 w=16.8 l=0.15 ad=4.872 as=4.872 pd=34.18 ps=34.18 $ pulls b and its wire high on reset
 Xfb2_fb     fb_b      fb_i      fb_b1     vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ clock edge discharges b and its wire, stack of two
-Xfb3_fb     fb_b1     fb_a      vss       vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ clock edge discharges b and its wire, stack of two
+Xfb3_fb     fb_b1     fb_a      vss       vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ clock edge discharges b and its wire, stack of two
 Xfq_fbp     fb_q      fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ internal DN for the flag flop, off the reset loop
 Xfq_fbn     fb_q      fb_b      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ internal DN for the flag flop, off the reset loop
-Xfs_fbp     fb_set    fb_bd      vdd       vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drives the delay resistor, keeps b's load small
-Xfs_fbn     fb_set    fb_bd      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a high trip point starts the reset early in b's fall
 
 * complementary outputs
 Xoa_fbp     fb_t1     fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ true path, matches the pass gate, strong enough for 200 ps pulses on its wire
@@ -175,13 +163,21 @@ Xfo2_fbn    fb_fast   fb_fn     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=
 * reset
 * ----------------------------------------------------------------------------
 
-* disable
-Xen_p       en_n      en        vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static
-Xen_n       en_n      en        vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+* reset while both set or disabled, rst = not((ref_b or fb_b) and en)
+* The two pull-up stacks take the inputs in opposite order, so that the pulse
+* does not depend on which input comes last.
+Xre1        ref_y     ref_b     vdd       vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ series pull-up drives rst and its wire fast
+Xre2        rst       fb_b      ref_y     vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ series pull-up drives rst and its wire fast
+Xre3        fb_y      fb_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ series pull-up drives rst and its wire fast
+Xre4        rst       ref_b     fb_y      vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ series pull-up drives rst and its wire fast
+Xre5        rst       en        vdd       vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds reset while disabled
+Xre6        rst       ref_b     re_x      vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ releases rst after either flop clears
+Xre7        rst       fb_b      re_x      vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ releases rst after either flop clears
+Xre8        re_x      en        vss       vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ enable at the rail end, so rst does not charge re_x
 
-* reset delay on each flop's set, before the two states meet in the
-* discharge stacks of both flops
-Xrd_ref     ref_b     ref_bd  vss       sky130_fd_pr__res_generic_nd w=0.42 l=20 $ with the stack gates of both flops sets most of the pulse, n+ diffusion moves least over the corners
-Xrd_fb      fb_b      fb_bd   vss       sky130_fd_pr__res_generic_nd w=0.42 l=20 $ with the stack gates of both flops sets most of the pulse, n+ diffusion moves least over the corners
+* reset delay at each flop, after the two flops' states have met in the
+* reset gate, so that the delay does not depend on their skew
+Xrd_ref     rst       ref_r     vss       sky130_fd_pr__res_generic_nd w=0.42 l=17 $ with the reset devices' gates sets most of the pulse, n+ diffusion moves least over the corners
+Xrd_fb      rst       fb_r      vss       sky130_fd_pr__res_generic_nd w=0.42 l=17 $ with the reset devices' gates sets most of the pulse, n+ diffusion moves least over the corners
 
 .ends pfd

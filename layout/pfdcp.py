@@ -71,7 +71,7 @@ OUTPUT_NETS = {"nsrc", "nsnk"}
 BIAS_NETS = {"ibias", "nref"}
 CLOCK_NETS = {"ref", "fb", "up", "upb", "dn", "dnb", "gpmain", "gpdum", "gnmain", "gndum"} | {
     node for name, device in devices.items() if name.startswith("X") for node in device["nodes"]
-    if node.startswith(("ref_", "fb_"))}
+    if node.startswith(("ref_", "fb_", "rst", "both_n", "rn_x", "re_x", "rd_rc"))}
 
 # ----------------------------------------------------------------------------
 # Drawing rules (um)
@@ -241,11 +241,11 @@ FINGERS = {
 # PFD devices wider than 2.1 um, in fingers of 1.26 to 2.1 um so that the
 # PFD rows stay low and their stubs short
 FINGERS.update({name % side: count for side in ("ref", "fb") for name, count in (
-    ("Xfa1_%s", 2), ("Xfa2_%s", 2), ("Xfb1_%s", 8), ("Xfb2_%s", 2), ("Xfb3_%s", 4),
-    ("Xfr1_%s", 3), ("Xfr2_%s", 3), ("Xfr3_%s", 3), ("Xfr4_%s", 3),
+    ("Xfa1_%s", 2), ("Xfa2_%s", 2), ("Xfa3_%s", 6), ("Xfb1_%s", 8), ("Xfb2_%s", 2), ("Xfb3_%s", 2),
     ("Xoa_%sp", 2), ("Xob_%sp", 2), ("Xoc_%sp", 3), ("Xoc_%sn", 2), ("Xod_%sp", 3), ("Xoe_%sp", 3),
-    ("Xoe_%sn", 2), ("Xfs_%sp", 5))})
+    ("Xoe_%sn", 2))})
 FINGERS.update({"xgnm1": 2, "xgnm2": 2})
+FINGERS.update({"Xre1": 12, "Xre2": 12, "Xre3": 12, "Xre4": 12, "Xre5": 2, "Xre6": 3, "Xre7": 3, "Xre8": 5})
 UNITS = {"xpsrc": 8, "xpin": 2, "xpref": 2, "xnsnk": 4, "xnref": 1, "xdummyp": 2, "xdummyn": 2}
 SEGMENTS = {"xrin": 8, "Xrd_ref": 8, "Xrd_fb": 8, "Xdr_ref": 16, "Xdr_fb": 16}
 
@@ -283,12 +283,12 @@ def twin(net):
 PFD_N = ["Xfo2_refn", "Xfo1_refn", "Xsf4_ref", "Xsf3_ref", "Xsi_refn", "Xsa_refn", "Xmf4_ref",
          "Xmf3_ref", "Xmi_refn", "Xma_refn", "Xdu_refn", "Xdt_refn", "Xds_refn", "Xdd_ref", "Xdl_refn",
          "Xin1_refn", "Xin2_refn", "Xoy_refn", "Xox_refn", "Xoe_refn", "Xod_refn", "Xog_refn",
-         "Xoc_refn", "Xob_refn", "Xoa_refn", "Xfq_refn", "Xfb2_ref", "Xfb3_ref", "Xrd_ref", "Xfs_refn", "Xfa3_ref",
-         "Xfr1_ref", "Xfr2_ref", "Xfr4_ref", "Xfr3_ref"]
+         "Xoc_refn", "Xob_refn", "Xoa_refn", "Xfq_refn", "Xfb2_ref", "Xfb3_ref", ("Xfa3_ref", True),
+         ("Xrd_ref", True)]
 PFD_P = ["Xfo2_refp", "Xfo1_refp", "Xsf2_ref", "Xsf1_ref", "Xsi_refp", "Xsa_refp", "Xmf2_ref",
          "Xmf1_ref", "Xmi_refp", "Xma_refp", "Xdu_refp", "Xdt_refp", "Xds_refp", "Xdk_ref", "Xdc_ref",
          "Xdl_refp", "Xin1_refp", "Xin2_refp", "Xoy_refp", "Xox_refp", "Xoe_refp", "Xod_refp",
-         "Xog_refp", "Xoc_refp", "Xob_refp", "Xoa_refp", "Xfq_refp", "Xfs_refp", "Xfb1_ref", "Xfa2_ref",
+         "Xog_refp", "Xoc_refp", "Xob_refp", "Xoa_refp", "Xfq_refp", "Xfb1_ref", "Xfa2_ref",
          ("Xfa1_ref", True)]
 
 
@@ -338,9 +338,9 @@ ROWS = [
          + [item(name) for name in ("xgpm1", "xgpm2", "xgpd1", "xgpd2", "xenp")]
          + [item(name, True) for name in ("xgnm2", "xgnm1", "xgnd2", "xgnd1")]),
     dict(kind="n", tap="vss", axis=("span",), symmetric=True,
-         items=ref_n + [item("Xen_n")] + fb_n),
+         items=ref_n + [item("Xre6"), item("Xre8"), item("Xre7", True)] + fb_n),
     dict(kind="p", tap="vdd", axis=("span",), symmetric=True,
-         items=ref_p + [item("Xen_p")]
+         items=ref_p + [item("Xre1"), item("Xre4"), item("Xre5"), item("Xre2", True), item("Xre3", True)]
          + fb_p),
     dict(kind="n", tap="vss", axis=("span",), symmetric=True,
          items=[item("Xdr_ref"), dict(name=None, kind="space", width=RAMP_SPACE, flip=True),
@@ -541,7 +541,7 @@ for net in sorted(net_rows, key=lambda name: (twin(name) not in net_rows, -len(n
 # The reset loop's nets take the lowest tracks, where their stubs are
 # shortest. The delay resistors' flop ends come first: each fF there adds
 # about 6 ps to the overlap of UP and DN at tt.
-LOOP_TRACKS = ["ref_b", "fb_b", "ref_set", "fb_set", "ref_a", "fb_a", "ref_bd", "fb_bd"]
+LOOP_TRACKS = ["ref_r", "fb_r", "rst", "ref_b", "fb_b", "ref_a", "fb_a"]
 track_y = {}
 row_y = []
 y = 0.0
