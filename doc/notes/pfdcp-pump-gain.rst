@@ -174,6 +174,89 @@ A faster b or a later output edge makes the pulses more linear only by
 lengthening the overlap, and a shorter reset delay that holds the overlap
 gives the b node less time to settle than before.
 
+Attempt 4 changed the flop's b path and the reset gate in ip/pfd.spice
+and was drawn in three forms. Each kept pfd's ports and the nets up, upb,
+dn and dnb, with the ref and fb paths identical and drawn mirrored about
+the axis. The forms are listed in the following table.
+
+====  ========  ==================================================================
+Form  Commit    Reset path
+====  ========  ==================================================================
+4a    ff43abe   b drives a skewed inverter (set, 3.36 um pull-up, 0.42 um
+                pull-down), both_n = nand(ref_set, fb_set) in two stacks of
+                opposite order, rst = nand(both_n, en), then Xrd of 10 um
+4b    c8825de   set inverter, 8 um Xrd from set to setd at each flop, and each
+                flop's a discharged by two 12 um stacks on ref_setd and fb_setd
+                in opposite order, no common gate
+4c    d6d0088   20 um Xrd from b to bd, a 10 um set inverter on bd, and the
+                stacks of 4b, 6 um, on the sharp set nodes
+====  ========  ==================================================================
+
+In 4b and 4c the enable acts through a static inverter en_n on Xfa1 and a
+small Xfa3, and Xfb1 is kept at 16.8 um. Form 4a was first simulated at
+ea21bb7 with Xrd at 17 um, which gave 0.90 to 1.08 on the schematic at
+the three corners but overlaps of 248.0 ps at tt, 306.6 ps at ss and
+198.6 ps at ff.
+
+The ratios of the three forms, from ``signoff sim signoff/stillock.toml
+pumpcurve`` at each commit, are given in the next table. Each cell holds
+the least and greatest ratio. Schematic runs used ``--schematic``.
+
+====  ======  ==========  ===============  ===============  ===============  ========
+Form  Corner  View        VL               VMID             VH               Overlap
+====  ======  ==========  ===============  ===============  ===============  ========
+4a    tt      schematic   0.919 to 1.069   0.975 to 1.098   0.947 to 1.076   189.3 ps
+4a    ss      schematic   0.855 to 1.092   0.972 to 1.127   0.949 to 1.098   232.1 ps
+4a    ff      schematic   0.924 to 1.070   0.909 to 1.147   0.931 to 1.073   152.0 ps
+4a    tt      extracted   0.960 to 1.095   0.989 to 1.140   0.996 to 1.113   328.1 ps
+4a    ss      extracted   0.963 to 1.158   1.012 to 1.146   1.028 to 1.168   410.3 ps
+4a    ff      extracted   0.899 to 1.062   0.947 to 1.114   0.981 to 1.100   268.7 ps
+4b    tt      extracted   0.983 to 1.157   1.051 to 1.190   1.049 to 1.169   299.1 ps
+4b    ss      extracted   1.015 to 1.194   1.078 to 1.235   1.069 to 1.195   364.3 ps
+4b    ff      extracted   0.945 to 1.116   0.953 to 1.148   1.013 to 1.149   248.0 ps
+4c    ff      schematic   0.926 to 1.061   0.944 to 1.065   0.945 to 1.065   156.0 ps
+4c    tt      extracted   0.964 to 1.153   0.988 to 1.212   1.008 to 1.226   280.5 ps
+4c    ss      extracted   0.970 to 1.239   1.004 to 1.310   0.977 to 1.249   335.8 ps
+====  ======  ==========  ===============  ===============  ===============  ========
+
+Form 4b was not run on the schematic with the bench, 4c was not run at tt
+and ss on the schematic or at ff extracted, and none was run through the
+pump bench, the offset row or the flag delay points. The DC currents of 4a
+extracted were 38.87, 38.77 and 37.58 uA at tt, 30.34, 29.78 and 29.05 uA
+at ss and 49.31, 49.34 and 48.43 uA at ff (VL, VMID, VH), within 0.3 uA
+of attempt 1's.
+
+With b lightly loaded it fell to ground before the reset in every form.
+In 4a, extracted, the local slope no longer peaks near zero skew. It runs
+from about the sink current at negative skew to about the source current
+at positive skew (37.3 to 42.6 uA at VL, tt, against 36.9 and 40.8 uA),
+with a scatter of a few percent from point to point, so the remaining
+excess there is the pump's imbalance of source and sink. The overlap
+failed in all three forms.
+The window allows the loop's delay a spread of 2 from ff, -40 C on the
+schematic to ss, 125 C extracted. In scratch runs of a two-cycle copy of
+the curve deck, with the crossings of each loop node at vdd/2, the RC of
+Xrd spread by about 1.3 over that range and each gate stage by 2 to 4,
+since wiring is most of the load of the new nets. The extracted netlist
+of 4a carried 22 fF on each set net, which also ran across both halves
+because its two stacks take both inputs, and 17 fF on both_n. Its two
+extra stages took the spread to 2.7. Scaling the new devices by 1.5 to 2
+in the extracted netlist, drawing each stack's inputs on its own side of
+the axis (d4a7794) or making the loop's NMOS devices nfet_01v8_lvt gave
+282 to 350 ps in these scratch runs at ss, extracted, and 128 to 142 ps
+on the schematic at ff where that was run. These scratch decks are not
+kept.
+
+Form 4b has the stage count of the kept cell, but the stacks see both
+delayed set nodes rise as slow ramps together near zero skew. The reset
+then probably comes later near zero skew than away from it, and with
+the source and sink currents 10 to 20% apart such a common change of the
+widths adds to the gain. Form 4c gives the stacks sharp edges, but its b
+carries the delay resistor's end and 22 fF of wiring, and its gain at
+ss was the worst of the three. It was not probed further. After these
+runs ip/pfd.spice and layout/pfdcp.py were restored to attempt 1, at
+829f6d8 after form 4b and at ac36fce after form 4c.
+
 4. Result
 ---------
 
@@ -232,10 +315,13 @@ points and ``bench/pfd_check.py`` were not run on the new cell.
 5. Open
 -------
 
-The remaining excess is mostly the PFD's. Its flop must bring b to ground
-well within the overlap, while the overlap stays within 150 ps at ff,
--40 C on the schematic and 300 ps at ss, 125 C extracted. That needs a
-flop and reset gate designed together, for instance with the reset gate
-reading b through a small buffer so that b's pull-down drives less than
-the 48 um of PMOS gate it drives now. The pump's own share, about 10%,
-comes from the nsrc and nsnk steps that remain at each changeover.
+The remaining excess is mostly the PFD's. Attempt 4 shows that a flop
+whose b falls fully before the reset gives a pump gain of about 0.90 to
+1.17 after extraction, the rest being the pump's source and sink
+imbalance, but that the overlap window of 150 ps at ff,
+-40 C on the schematic and 300 ps at ss, 125 C extracted leaves no room
+for gate stages beyond the kept cell's one. A design that meets both
+needs the reset's delay to spread less over process and temperature than
+the n+ diffusion's 1.3, or a wider overlap window. The pump's own share,
+about 10%, comes from the nsrc and nsnk steps that remain at each
+changeover.
