@@ -233,6 +233,7 @@ at positive skew (37.3 to 42.6 uA at VL, tt, against 36.9 and 40.8 uA),
 with a scatter of a few percent from point to point, so the remaining
 excess there is the pump's imbalance of source and sink. The overlap
 failed in all three forms.
+
 The window allows the loop's delay a spread of 2 from ff, -40 C on the
 schematic to ss, 125 C extracted. In scratch runs of a two-cycle copy of
 the curve deck, with the crossings of each loop node at vdd/2, the RC of
@@ -311,6 +312,14 @@ On the schematic the overlap at ff, -40 C is 155.7 ps (pumpcurve with
 ``--schematic``), against 155.6 ps before, so the lower end of the reset
 loop's window holds. ``python3 -m pytest -q tests`` passes. The loop benches, the flag delay
 points and ``bench/pfd_check.py`` were not run on the new cell.
+
+After attempt 4 the restored cell was run again at ac36fce.
+``signoff run signoff/pfdcp.toml`` ended in SIGNOFF PASS with the same
+nine phase offsets and overlaps of 250.8, 294.7 and 213.4 ps at tt, ss and
+ff. ``signoff sim signoff/stillock.toml pump --corner ss`` with its 20
+samples, and ``--corner tt`` and ``--corner ff`` with ``--samples 0``, gave
+again the phase offsets, reference spurs and dummy tracking of the table
+above, and ``python3 -m pytest -q tests`` passes.
 
 5. Open
 -------
