@@ -40,7 +40,7 @@ START_LAG   = 2.0e-9    # feedback lag at the first paired edge of the settling 
 TRANSISTOR_OPTIONS = "method=trap rshunt=1e12 minbreak=1e-13"
 STEP_FULL   = 5e-12     # largest step of the whole run, about 250 a ring cycle
 STEP_SHORT  = 20e-12    # largest step of the ten-cycle run, about 60 a ring cycle
-STEP_FIT    = 50e-12    # largest step with the fitted oscillator
+STEP_FIT    = 25e-12    # largest step with the fitted oscillator, see loop-timestep
 LOGIC_VECTORS  = "v(lock) v(lol) v(vco_en) v(band0) v(band1) v(band2) v(out_en)"
 SETTLE_VECTORS = "v(ref) v(fb) v(vctrl) i(vdd) " + LOGIC_VECTORS
 TRANSISTOR_VECTORS = ("v(ref) v(fb) v(xcore.clk_vco) v(xcore.vctrl) v(div_rst) i(vdd) "
@@ -52,6 +52,10 @@ LOCK_SELECT = 3         # shortest lock count (16 clean cycles), so the transist
 VCO_INPUT   = "30f"     # gate load of the ring's control input
 FIT_SPAN    = 0.03      # control voltage steps of the oscillator fit
 RING_JOBS   = 3         # ngspice sessions of the band runs
+SMALL_STEP  = 100e-12   # reference phase step in lock, inside the least UP/DN overlap
+SMALL_CYCLES = 20       # reference cycles after the small step, compared with the model
+ARM_POINT   = 0.75      # share of a period after a reference edge, both references low
+EDGE_SLACK  = 10e-12    # allowed spread of the reference period at the PFD pin
 
 
 class BenchError(RuntimeError):
@@ -62,13 +66,21 @@ class BenchError(RuntimeError):
 # Deck parts
 # ----------------------------------------------------------------------------
 
-def reference(vdd_node="vbench"):
-    return f"""vref    ref_src 0 pulse(0 {{vdd}} {REF_DELAY} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
-xrefbuf ref_src 0 0 {vdd_node} {vdd_node} ref sky130_fd_sc_hd__{REF_BUFFER}
-"""
+def reference(vdd_node="vbench", armed=False):
+    pulse = f"50p 50p {PERIOD / 2 - 50e-12} {PERIOD}"
+    buffer = f"xrefbuf ref_src 0 0 {vdd_node} {vdd_node} ref sky130_fd_sc_hd__{REF_BUFFER}\n"
+    if not armed:
+        return f"vref    ref_src 0 pulse(0 {{vdd}} {REF_DELAY} {pulse})\n" + buffer
+    # The small step is armed by an alter of varm while both pulses are
+    # low, so the source's edges keep their breakpoints and none is lost.
+    return f"""vref    ref_now  0 pulse(0 {{vdd}} {REF_DELAY} {pulse})
+vlate   ref_late 0 pulse(0 {{vdd}} {REF_DELAY + SMALL_STEP} {pulse})
+varm    arm      0 dc 0
+bref    ref_src  0 v = v(ref_now) + v(arm) * (v(ref_late) - v(ref_now))
+""" + buffer
 
 
-def head(title, header, netlist, kit):
+def head(title, header, netlist, kit, armed=False):
     """Title, models, cells, supplies and the reference of a loop deck."""
     return f"""{title}
 .include {header}
@@ -82,7 +94,7 @@ vbench  vbench 0 {{vdd}}
 * ----------------------------------------------------------------------------
 * Reference and controller
 * ----------------------------------------------------------------------------
-{reference()}"""
+{reference(armed=armed)}"""
 
 
 def analysis(options, stop, step, data, vectors):
@@ -249,14 +261,15 @@ cload clk_adc 0 0.5p
 
 
 def fitted_deck(header, netlist, kit, image, vdd, band, coefficients, vctrl, stop, data,
-                paused=False):
+                paused=False, step=STEP_FIT):
     """Front end on transistors, oscillator and dividers as a fitted phase model.
 
-    A paused deck leaves the transient to a pipe session (Session).
+    A paused deck leaves the transient to a pipe session (Session), and its
+    reference can be stepped by SMALL_STEP from a chosen cycle on.
     """
     c0, c1, c2 = coefficients
     phase0 = -((REF_DELAY + START_LAG) / PERIOD) % 1.0
-    return f"""{head("stillock settling run with a fitted oscillator", header, netlist, kit)}
+    return f"""{head("stillock settling run with a fitted oscillator", header, netlist, kit, paused)}
 {logic(image, band, vdd)}
 * ----------------------------------------------------------------------------
 * Front end on transistors
@@ -284,8 +297,8 @@ bhalf   fb_half 0 v = {{vdd}} / 2 * (1 + tanh(40 * sin(pi * v(phase))))
 
 .ic v(vctrl)={vctrl} v(xfront.vcp)={vctrl} v(xfront.xlf.nzero)={vctrl} v(phase)={phase0}
 
-{paused_analysis("method=trap", stop, STEP_FIT) if paused else
- analysis("method=trap", stop, STEP_FIT, data, SETTLE_VECTORS)}"""
+{paused_analysis("method=trap", stop, step) if paused else
+ analysis("method=trap", stop, step, data, SETTLE_VECTORS)}"""
 
 
 # ----------------------------------------------------------------------------
@@ -359,7 +372,7 @@ def lock_figures(table, vdd, enable, name):
     }, offsets
 
 
-def fit_oscillator(header, netlist, workdir, band, vctrl, target, top):
+def fit_oscillator(header, netlist, workdir, band, vctrl, target, top, jobs=RING_JOBS):
     """Quadratic band curve around the lock point, and its control voltage at target.
 
     Every level is a transient of its own from the operating point there,
@@ -371,7 +384,7 @@ def fit_oscillator(header, netlist, workdir, band, vctrl, target, top):
         levels = [vctrl - FIT_SPAN, vctrl, vctrl + FIT_SPAN]
         runs = [osc.Run(band, [level], top=top) for level in levels]
         freqs = [run[0] for run in osc.ring_runs(f"fit{attempt}", runs, header, netlist, workdir,
-                                                   len(runs))]
+                                                   min(jobs, len(runs)))]
         c2, c1, c0 = np.polyfit(levels, freqs, 2)
         roots = [root.real for root in np.roots([c2, c1, c0 - target]) if abs(root.imag) < 1e-9]
         if not roots:
@@ -426,15 +439,17 @@ class Session:
 
 
 def settling_run(header, netlist, kit, workdir, image, band, coefficients, vctrl, vdd,
-                 rounds=SETTLE):
+                 rounds=SETTLE, step=STEP_FIT):
     """One settling transient, paused at each count of rounds, that goes on
-    until the last WINDOW cycles drift less than DRIFT_LIMIT a cycle."""
-    end = REF_DELAY + (rounds[-1] + 1.5) * PERIOD
+    until the last WINDOW cycles drift less than DRIFT_LIMIT a cycle. The
+    reference then steps by SMALL_STEP, and the run goes on for SMALL_CYCLES
+    more cycles."""
+    end = REF_DELAY + (rounds[-1] + SMALL_CYCLES + 4) * PERIOD
     data = os.path.join(workdir, "settle.data")
     deck = os.path.join(workdir, "settle.sp")
     with open(deck, "w") as handle:
         handle.write(fitted_deck(header, netlist, kit, image, vdd, band, coefficients, vctrl, end,
-                                 data, paused=True))
+                                 data, paused=True, step=step))
     start = time.time()
     session = Session(deck, os.path.join(workdir, "settle.log"))
     try:
@@ -442,19 +457,18 @@ def settling_run(header, netlist, kit, workdir, image, band, coefficients, vctrl
             session.command(command)
         for index, cycles in enumerate(rounds):
             stop = REF_DELAY + (cycles + 1) * PERIOD
-            session.command("delete all")
-            session.command(f"stop when time > {stop:.6g}")
-            session.command("run" if index == 0 else "resume")
-            if os.path.exists(data):
-                os.remove(data)
-            session.command(f"wrdata {data} {SETTLE_VECTORS}")
-            table = measure.read_table(data, SETTLE_VECTORS.split())
-            if table["time"][-1] < stop:
-                raise BenchError(f"settling run stopped at {table['time'][-1] * 1e9:.1f} ns")
+            table = pause(session, "run" if index == 0 else "resume", stop, data)
             figures, offsets = lock_figures(table, vdd, ENABLE, "settling run")
             slope = drift(offsets)
             if abs(slope) < DRIFT_LIMIT:
                 break
+        settle_elapsed = time.time() - start
+
+        # Small step in lock
+        arm, step_end = small_step_times(cycles)
+        pause(session, "resume", arm, data)
+        session.command("alter varm dc = 1")
+        stepped = pause(session, "resume", step_end, data)
     finally:
         session.close()
     elapsed = time.time() - start
@@ -466,7 +480,65 @@ def settling_run(header, netlist, kit, workdir, image, band, coefficients, vctrl
     edge = measure.crossings(t, table["v(ref)"], vdd / 2)[4]
     near = (t > edge - 0.5e-9) & (t < edge + 0.5e-9)
     figures["reference_edge_ps"] = measure.rise_time_10_90(t[near], table["v(ref)"][near]) * 1e12
-    return figures, offsets, settled, elapsed, stop, cycles, slope
+
+    ref, _, stepped_offsets = phase_errors(stepped, "v(ref)", "v(fb)", vdd, ENABLE)
+    logic_figures(stepped, vdd, ref, band, "settling run after the small step")
+    small = small_step_sequence(ref, stepped_offsets, arm)
+    small.update(arm=arm)
+    return {"figures": figures, "offsets": offsets, "settled": settled, "elapsed": elapsed,
+            "settle_elapsed": settle_elapsed, "stop": stop, "cycles": cycles, "slope": slope,
+            "small": small}
+
+
+def pause(session, command, stop, data):
+    """Run or resume the session to the first time point past stop, and
+    read its vectors from the start."""
+    session.command("delete all")
+    session.command(f"stop when time > {stop:.6g}")
+    session.command(command)
+    if os.path.exists(data):
+        os.remove(data)
+    session.command(f"wrdata {data} {SETTLE_VECTORS}")
+    table = measure.read_table(data, SETTLE_VECTORS.split())
+    if table["time"][-1] < stop:
+        raise BenchError(f"settling run stopped at {table['time'][-1] * 1e9:.1f} ns")
+    return table
+
+
+def small_step_times(cycles):
+    """Time at which the small step is armed, in the low half of the
+    reference after the last settling pause, and the end of the run that
+    holds SMALL_CYCLES paired cycles after it."""
+    arm = REF_DELAY + (cycles + 1 + ARM_POINT) * PERIOD
+    return arm, arm + (SMALL_CYCLES + 1) * PERIOD
+
+
+def small_step_sequence(ref, offsets, arm, step=SMALL_STEP, cycles=SMALL_CYCLES):
+    """Phase errors of the SMALL_CYCLES reference cycles from the first
+    stepped edge on, and the settled offset of the WINDOW cycles before it.
+
+    Every reference interval at the PFD pin from WINDOW cycles before the
+    step on must be one period, except the stepped one, which is longer by
+    the step; a lost or doubled edge fails the run.
+    """
+    ref = np.asarray(ref, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    first = int(np.searchsorted(ref, arm))
+    if first < WINDOW + 1:
+        raise BenchError(f"small step: {first} reference cycles before it, {WINDOW + 1} needed")
+    if len(offsets) < first + cycles:
+        raise BenchError(f"small step: {len(offsets) - first} paired cycles after it, "
+                         f"{cycles} needed")
+    intervals = np.diff(ref[first - WINDOW - 1:first + cycles])
+    expected = np.full(len(intervals), PERIOD)
+    expected[WINDOW] += step
+    worst = float(np.max(np.abs(intervals - expected)))
+    if worst > EDGE_SLACK:
+        raise BenchError(f"small step: a reference interval is {worst * 1e12:.1f} ps off its "
+                         "expected length, an edge was lost or doubled")
+    return {"cycle": first, "sequence": offsets[first:first + cycles],
+            "settled": float(np.mean(offsets[first - WINDOW:first])),
+            "before": offsets[first - WINDOW:first]}
 
 
 def drift(offsets, window=WINDOW):
@@ -551,6 +623,20 @@ def model_agreement(params, workdir, tag, band, vctrl, reference, reference_sett
     cycles = max(SETTLE[-1], len(reference))
     sequence = model_step(params, workdir, tag, band, vctrl, reference[0], cycles)
     return model_error_pct(reference, sequence, reference_settled, settled_offset(sequence)), sequence
+
+
+def small_step_agreement(params, workdir, band, vctrl, sequence, reference_settled):
+    """small_step_error_pct of the settling run's cycles after the small
+    step, and the model's own sequence.
+
+    The model starts from the step as the transistor run saw it against its
+    own settled offset, because the model does not carry the static offset.
+    """
+    start = sequence[0] - reference_settled
+    model_run = model_step(params, workdir, "small", band, vctrl, start, SETTLE[-1])
+    error = model_error_pct(sequence[:SMALL_CYCLES], model_run, reference_settled,
+                            settled_offset(model_run))
+    return error, model_run
 
 
 def transistor_run(header, netlist, kit, workdir, image, band, vctrl, vdd, cycles, tag, step):
@@ -668,6 +754,12 @@ def main():
     parser = argparse.ArgumentParser(description="closed stillock loop")
     parser.add_argument("--full", type=int, default=0, metavar="CYCLES",
                         help="run the whole loop on transistors for this many reference cycles")
+    parser.add_argument("--settle-only", action="store_true",
+                        help="leave out the short transistor run, while designing")
+    parser.add_argument("--settle-step", type=float, default=0, metavar="PS",
+                        help="largest step of the settling run in place of STEP_FIT, while designing")
+    parser.add_argument("--ring-jobs", type=int, default=RING_JOBS, metavar="JOBS",
+                        help="ngspice sessions of the band runs, while designing beside other runs")
     args = parser.parse_args()
 
     header = os.environ["SIGNOFF_HEADER"]
@@ -683,7 +775,7 @@ def main():
     target = N_DIV * F_REF
     temp = int(round(float(os.environ.get("SIGNOFF_TEMP", "27"))))
     if args.full:
-        curves, top = osc.target_curves(target, header, netlist, workdir, jobs=RING_JOBS)
+        curves, top = osc.target_curves(target, header, netlist, workdir, jobs=args.ring_jobs)
     else:
         # The bands around the carrier beside the pump, filter, flag and
         # hysteresis runs. The model holds the locked band alone (bypass), so
@@ -695,10 +787,11 @@ def main():
         with ThreadPoolExecutor(max_workers=1) as pool:
             blocks_job = pool.submit(model.blocks, theader, netlist, model_kit, folder, vdd, True)
             curves, top = osc.target_curves(target, theader, netlist, os.path.join(folder, "osc"),
-                                            jobs=RING_JOBS)
+                                            jobs=args.ring_jobs)
             blocks = blocks_job.result()
     band, vctrl = osc.lock_point(target, header, netlist, workdir, curves, top)
-    coefficients, vctrl = fit_oscillator(header, netlist, workdir, band, vctrl, target, top)
+    coefficients, vctrl = fit_oscillator(header, netlist, workdir, band, vctrl, target, top,
+                                         args.ring_jobs)
     gain = coefficients[1] + 2 * coefficients[2] * vctrl
     print(f"lock point: band {band}, vctrl {vctrl:.4f} V, gain {gain / 1e6:.0f} MHz/V, "
           f"oscillator bench at {corner}")
@@ -728,17 +821,22 @@ def main():
 
     # Settling run (front end on transistors, fitted oscillator and dividers)
     # beside a short run with every block on transistors, both from the lock point
+    step = args.settle_step * 1e-12 if args.settle_step else STEP_FIT
     with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settling_run, header, netlist, kit, workdir, image, band,
-                                 coefficients, vctrl, vdd)
-        short_job = pool.submit(transistor_run, header, netlist, kit, workdir, image, band, vctrl,
-                                vdd, SHORT_RUN, "short", STEP_SHORT)
-        figures, offsets, settled, elapsed, stop, cycles, slope = settle_job.result()
-        run = short_job.result()
+                                 coefficients, vctrl, vdd, step=step)
+        short_job = None if args.settle_only else pool.submit(
+            transistor_run, header, netlist, kit, workdir, image, band, vctrl, vdd, SHORT_RUN,
+            "short", STEP_SHORT)
+        settle = settle_job.result()
+        run = short_job.result() if short_job else None
+    figures, offsets, settled = settle["figures"], settle["offsets"], settle["settled"]
+    slope, small = settle["slope"], settle["small"]
     print(f"run settle: pfdcp, lf, bias and vwin on transistors, oscillator and dividers "
-          f"fitted to the oscillator bench at {corner}, {view}, "
-          f"{stop * 1e9:.0f} ns in {elapsed:.0f} s")
-    print(f"settle ran {cycles} reference cycles, drift over the last {WINDOW} "
+          f"fitted to the oscillator bench at {corner}, {view}, largest step "
+          f"{step * 1e12:g} ps, {settle['stop'] * 1e9:.0f} ns in {settle['settle_elapsed']:.0f} s, "
+          f"{settle['elapsed']:.0f} s with the small step")
+    print(f"settle ran {settle['cycles']} reference cycles, drift over the last {WINDOW} "
           f"{slope * 1e12:.3f} ps a cycle against {DRIFT_LIMIT * 1e12:.1f}"
           + ("" if abs(slope) < DRIFT_LIMIT else ", still drifting at the last round"))
     for name in ("start_error_ps", "lock_wander_ps", "static_phase_error_ps"):
@@ -748,20 +846,29 @@ def main():
     print(f"settle reference edge at the PFD pin, 10-90%: {figures['reference_edge_ps']:.0f} ps")
     print(f"settle logic: lock declared at reference cycle {figures['lock_cycle']} after enable, "
           "held to the end with no loss of lock")
+    print(f"small step: reference {SMALL_STEP * 1e12:.0f} ps later from reference cycle "
+          f"{small['cycle']} after enable, armed at {small['arm'] * 1e9:.1f} ns, every reference "
+          f"interval within {EDGE_SLACK * 1e12:.0f} ps of its length, lock held")
+    print("small step phase error before it (ps): "
+          + " ".join(f"{x * 1e12:.1f}" for x in small["before"]))
+    print("small step phase error by cycle (ps): "
+          + " ".join(f"{x * 1e12:.1f}" for x in small["sequence"]))
 
-    correction = correction_sign(run["moved"], gain, run["offsets"][0])
-    print(f"run short: every block on transistors, {view}, {corner}, "
-          f"{SHORT_RUN} reference cycles after enable, count and correction over the first "
-          f"{SHORT}, {run['stop'] * 1e9:.0f} ns in {run['elapsed']:.0f} s")
-    print(f"count_error = {run['count_error']}")
-    print(f"correction_sign = {correction}")
-    print(f"release_fb_ns = {run['release_fb_ns']:.3f}")
-    print(f"power_mw = {run['power_mw']:.3f}")
-    print(f"short logic: lock declared at reference cycle {run['lock_cycle']} after enable, "
-          f"held to the end with no loss of lock, power over {run['power_cycles']} cycles "
-          "with the output enabled")
-    print("short phase error by cycle (ps): " + " ".join(f"{x * 1e12:.0f}" for x in run["offsets"]))
-    print(f"short vctrl moved: {run['moved'] * 1e3:.2f} mV")
+    if run:
+        correction = correction_sign(run["moved"], gain, run["offsets"][0])
+        print(f"run short: every block on transistors, {view}, {corner}, "
+              f"{SHORT_RUN} reference cycles after enable, count and correction over the first "
+              f"{SHORT}, {run['stop'] * 1e9:.0f} ns in {run['elapsed']:.0f} s")
+        print(f"count_error = {run['count_error']}")
+        print(f"correction_sign = {correction}")
+        print(f"release_fb_ns = {run['release_fb_ns']:.3f}")
+        print(f"power_mw = {run['power_mw']:.3f}")
+        print(f"short logic: lock declared at reference cycle {run['lock_cycle']} after enable, "
+              f"held to the end with no loss of lock, power over {run['power_cycles']} cycles "
+              "with the output enabled")
+        print("short phase error by cycle (ps): "
+              + " ".join(f"{x * 1e12:.0f}" for x in run["offsets"]))
+        print(f"short vctrl moved: {run['moved'] * 1e3:.2f} mV")
 
     # Model against both runs, from the same band, control voltage and start
     params = model_parameters(workdir, vdd, temp, band, coefficients, blocks, curves)
@@ -771,8 +878,9 @@ def main():
     # The short run is judged on its first ten cycles, as the specification's
     # ten-cycle run; its later cycles serve the controller's lock and output.
     settle_settled = settled_offset(offsets)
-    runs = (("settle", offsets, vctrl, settle_settled),
-            ("short", run["offsets"][:SHORT + 1], vctrl, settle_settled))
+    runs = [("settle", offsets, vctrl, settle_settled)]
+    if run:
+        runs.append(("short", run["offsets"][:SHORT + 1], vctrl, settle_settled))
     for tag, reference, start_vctrl, reference_settled in runs:
         error, sequence = model_agreement(params, workdir, tag, band, start_vctrl, reference,
                                           reference_settled)
@@ -783,9 +891,20 @@ def main():
         print(f"{tag} model phase error by cycle (ps): "
               + " ".join(f"{x * 1e12:.0f}" for x in sequence[:shared]))
         print(f"model_error_pct = {error:.2f}")
-    whole = model_error_pct(run["offsets"], sequence, settle_settled, settled_offset(sequence))
-    print(f"model against the whole short run, {len(run['offsets'])} cycles, not judged: "
-          f"{whole:.2f}%")
+    if run:
+        whole = model_error_pct(run["offsets"], sequence, settle_settled, settled_offset(sequence))
+        print(f"model against the whole short run, {len(run['offsets'])} cycles, not judged: "
+              f"{whole:.2f}%")
+
+    # Model against the small step, from the settled control voltage
+    error, sequence = small_step_agreement(params, workdir, band, settled, small["sequence"],
+                                           small["settled"])
+    print(f"small step model: {SMALL_CYCLES} cycles from {settled:.4f} V, settled offsets "
+          f"{small['settled'] * 1e12:.1f} ps (transistors, the {WINDOW} cycles before the step) "
+          f"and {settled_offset(sequence) * 1e12:.1f} ps (model)")
+    print("small step model phase error by cycle (ps): "
+          + " ".join(f"{x * 1e12:.1f}" for x in sequence[:SMALL_CYCLES]))
+    print(f"small_step_error_pct = {error:.2f}")
     return 0
 
 

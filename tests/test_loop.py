@@ -133,10 +133,15 @@ def logic_columns(t, band=4, lock_at=LOCK_AT, lose_at=None):
 
 class FakeSession:
     """Stands in for ngspice: writes ref and fb clocks up to each stop time,
-    with the feedback lag falling as 2 ns e^(-k/25), and the controller pins."""
+    with the feedback lag falling as 2 ns e^(-k/25), and the controller pins.
+    Once varm is altered, the reference edges after that time come
+    SMALL_STEP later and the feedback closes on them as e^(-j/5). lost names
+    a reference edge left out after the step."""
 
-    def __init__(self, deck_path, log_path):
+    def __init__(self, deck_path, log_path, lost=None):
         self.stop = 0.0
+        self.armed = None
+        self.lost = lost
         self.commands = []
 
     def command(self, text):
@@ -144,20 +149,32 @@ class FakeSession:
         words = text.split()
         if words[:3] == ["stop", "when", "time"]:
             self.stop = float(words[-1])
+        if words[:2] == ["alter", "varm"]:
+            self.armed = self.stop
         if words and words[0] == "wrdata":
-            cycles = int(self.stop / loop.PERIOD) + 1
-            offsets = 2e-9 * np.exp(-np.arange(cycles) / 25.0)
-            table = table_with_offsets(offsets, resolution=20e-12)
-            keep = table["time"] <= self.stop + 1e-9
-            t = table["time"][keep]
-            columns = {"time": t, "v(ref)": table["v(ref)"][keep], "v(fb)": table["v(fb)"][keep],
-                       "v(vctrl)": np.full(keep.sum(), 0.9), "i(vdd)": np.full(keep.sum(), -1e-3)}
-            columns.update(logic_columns(t))
-            with open(words[1], "w") as handle:
-                handle.write(" ".join(columns) + "\n")
-                for row in zip(*columns.values()):
-                    handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+            self.write(words[1])
         return ""
+
+    def write(self, path):
+        cycles = int(self.stop / loop.PERIOD) + 1
+        ref = 2e-9 + np.arange(cycles) * loop.PERIOD
+        fb = ref + 2e-9 * np.exp(-np.arange(cycles) / 25.0)
+        if self.armed is not None:
+            after = ref > self.armed
+            ref[after] += loop.SMALL_STEP
+            fb[after] = ref[after] - loop.SMALL_STEP * np.exp(-np.arange(after.sum()) / 5.0)
+            fb[after] += 2e-9 * np.exp(-np.flatnonzero(~after)[-1] / 25.0)
+            if self.lost is not None:
+                ref = np.delete(ref, np.flatnonzero(after)[self.lost])
+        t = np.arange(0, self.stop + 1e-9, 20e-12)
+        columns = {"time": t, "v(ref)": clock(t, ref, loop.PERIOD),
+                   "v(fb)": clock(t, fb, loop.PERIOD),
+                   "v(vctrl)": np.full_like(t, 0.9), "i(vdd)": np.full_like(t, -1e-3)}
+        columns.update(logic_columns(t))
+        with open(path, "w") as handle:
+            handle.write(" ".join(columns) + "\n")
+            for row in zip(*columns.values()):
+                handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
     def close(self):
         pass
@@ -169,13 +186,13 @@ def test_settling_run_goes_on_until_the_drift_is_small(monkeypatch, tmp_path):
                         or sessions[-1])
     result = loop.settling_run("h", "n", "k", str(tmp_path), "image", 4, (0, 8e8, 0), 0.9, VDD,
                                rounds=(50, 100, 150, 200, 250, 300))
-    figures, cycles, slope = result[0], result[-2], result[-1]
+    figures, cycles, slope = result["figures"], result["cycles"], result["slope"]
     # 2 ns e^(-k/25) falls less than 0.2 ps a cycle from k = 25 ln 400 = 150 on,
     # so the window that ends at 150 still drifts and the one at 200 does not.
     assert cycles == 200
     assert abs(slope) < loop.DRIFT_LIMIT
     runs = [command for command in sessions[0].commands if command in ("run", "resume")]
-    assert runs == ["run"] + ["resume"] * 3
+    assert runs == ["run"] + ["resume"] * 3 + ["resume"] * 2
     # Paired cycles start at the first reference edge after ENABLE
     assert figures["lock_cycle"] == LOCK_AT - int(np.ceil((loop.ENABLE - 2e-9) / loop.PERIOD))
 
@@ -184,8 +201,78 @@ def test_settling_run_stops_at_the_last_round(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "Session", FakeSession)
     result = loop.settling_run("h", "n", "k", str(tmp_path), "image", 4, (0, 8e8, 0), 0.9, VDD,
                                rounds=(50, 100))
-    cycles, slope = result[-2], result[-1]
+    cycles, slope = result["cycles"], result["slope"]
     assert cycles == 100 and abs(slope) > loop.DRIFT_LIMIT
+
+
+def test_small_step_follows_the_last_settling_pause(monkeypatch, tmp_path):
+    sessions = []
+    monkeypatch.setattr(loop, "Session", lambda *args: sessions.append(FakeSession(*args))
+                        or sessions[-1])
+    result = loop.settling_run("h", "n", "k", str(tmp_path), "image", 4, (0, 8e8, 0), 0.9, VDD,
+                               rounds=(50, 100, 150, 200, 250, 300))
+    commands = sessions[0].commands
+    alter = commands.index("alter varm dc = 1")
+    stops = [float(c.split()[-1]) for c in commands if c.startswith("stop when")]
+    # Armed in the low half after the pause at 200 cycles, and run for 20 cycles and more
+    last = loop.REF_DELAY + 201 * loop.PERIOD
+    assert stops[-2] == pytest.approx(last + loop.ARM_POINT * loop.PERIOD, rel=1e-6)
+    assert stops[-1] - stops[-2] == pytest.approx((loop.SMALL_CYCLES + 1) * loop.PERIOD)
+    assert commands[alter - 2:alter] == ["resume", f"wrdata {tmp_path}/settle.data "
+                                         + loop.SETTLE_VECTORS]
+    assert commands[alter + 1:alter + 4] == ["delete all", f"stop when time > {stops[-1]:.6g}",
+                                             "resume"]
+
+    small = result["small"]
+    assert len(small["sequence"]) == loop.SMALL_CYCLES
+    # The fake's first stepped edge is the first after the arm time
+    assert small["cycle"] == int(np.ceil((stops[-2] - 2e-9) / loop.PERIOD)) \
+        - int(np.ceil((loop.ENABLE - 2e-9) / loop.PERIOD))
+    settled = 2e-9 * np.exp(-(small["cycle"] + 2) / 25.0)
+    expected = settled - loop.SMALL_STEP * np.exp(-np.arange(loop.SMALL_CYCLES) / 5.0)
+    assert np.allclose(small["sequence"], expected, atol=1e-12)
+    assert small["settled"] == pytest.approx(np.mean(small["before"]))
+    assert small["sequence"][0] - small["settled"] == pytest.approx(-loop.SMALL_STEP, abs=2e-12)
+
+
+@pytest.mark.parametrize("lost", [0, 5])
+def test_small_step_with_a_lost_reference_edge_fails(monkeypatch, tmp_path, lost):
+    monkeypatch.setattr(loop, "Session", lambda *args: FakeSession(*args, lost=lost))
+    with pytest.raises(loop.BenchError, match="lost or doubled"):
+        loop.settling_run("h", "n", "k", str(tmp_path), "image", 4, (0, 8e8, 0), 0.9, VDD,
+                          rounds=(50, 100, 150, 200))
+
+
+def test_small_step_sequence_counts_from_the_first_stepped_edge():
+    period, step = loop.PERIOD, loop.SMALL_STEP
+    ref = 2e-9 + np.arange(50) * period
+    ref[25:] += step
+    offsets = np.full(50, 5e-12)
+    offsets[25:] -= step
+    small = loop.small_step_sequence(ref, offsets, ref[24] + 0.75 * period)
+    assert small["cycle"] == 25
+    assert np.allclose(small["sequence"], offsets[25:45])
+    assert small["settled"] == pytest.approx(5e-12)
+    with pytest.raises(loop.BenchError, match="paired cycles"):
+        loop.small_step_sequence(ref, offsets, ref[35] + 0.75 * period)
+    with pytest.raises(loop.BenchError, match="before it"):
+        loop.small_step_sequence(ref, offsets, ref[5] + 0.75 * period)
+    doubled = np.sort(np.append(ref, ref[27] + period / 2))
+    with pytest.raises(loop.BenchError, match="lost or doubled"):
+        loop.small_step_sequence(doubled, np.append(offsets, 0.0), ref[24] + 0.75 * period)
+    unstepped = 2e-9 + np.arange(50) * period
+    with pytest.raises(loop.BenchError, match="lost or doubled"):
+        loop.small_step_sequence(unstepped, offsets, ref[24] + 0.75 * period)
+
+
+def test_armed_reference_switches_between_two_pulses():
+    text = loop.fitted_deck("h", "n", "k", "image", VDD, 4, (1e8, 8e8, -1e8), 0.9, 1e-6, "d",
+                            paused=True, step=12.5e-12)
+    assert "varm    arm      0 dc 0" in text
+    assert f"pulse(0 {{vdd}} {loop.REF_DELAY + loop.SMALL_STEP}" in text
+    assert ".tran 1p 1e-06 0 1.25e-11" in text
+    assert "varm" not in loop.fitted_deck("h", "n", "k", "image", VDD, 4, (1e8, 8e8, -1e8), 0.9,
+                                          1e-6, "d")
 
 
 # ----------------------------------------------------------------------------
