@@ -629,11 +629,14 @@ def small_step_agreement(params, workdir, band, vctrl, sequence, reference_settl
     """small_step_error_pct of the settling run's cycles after the small
     step, and the model's own sequence.
 
-    The model starts from the step as the transistor run saw it against its
-    own settled offset, because the model does not carry the static offset.
+    The model does not carry the static offset of the pump and PFD, so it
+    takes the step as the transistor run saw it against its settled offset,
+    from the model's own settled offset, which a first run gives.
     """
-    start = sequence[0] - reference_settled
-    model_run = model_step(params, workdir, "small", band, vctrl, start, SETTLE[-1])
+    step = sequence[0] - reference_settled
+    first = model_step(params, workdir, "small", band, vctrl, step, SETTLE[-1])
+    model_run = model_step(params, workdir, "small", band, vctrl, step + settled_offset(first),
+                           SETTLE[-1])
     error = model_error_pct(sequence[:SMALL_CYCLES], model_run, reference_settled,
                             settled_offset(model_run))
     return error, model_run

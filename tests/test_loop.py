@@ -647,3 +647,49 @@ def test_search_into_a_missing_band_stops_the_model(tmp_path, model_folder):
 
     with pytest.raises(sim.SimError, match="no curve"):
         sim.run_scenario(alone, "coldstart", {}, os.path.join(model_folder, "model"))
+
+
+# ----------------------------------------------------------------------------
+# small step in lock
+# ----------------------------------------------------------------------------
+# The model's 100 ps step with the case's parameters stands in for the
+# settling run. A model whose pump gain is 1.5 times too high must fail the
+# row against it.
+
+@pytest.fixture(scope="module")
+def small_step_case(model_folder):
+    case = settle_case()
+    sequence = loop.model_step(os.path.join(CASES, "loop_tt.params"), model_folder, "small",
+                               case["band"], case["vctrl"], -loop.SMALL_STEP, loop.SETTLE[-1])
+    return case, sequence
+
+
+def test_small_step_model_against_itself_is_zero(small_step_case):
+    _, sequence = small_step_case
+    settled = loop.settled_offset(sequence)
+    assert loop.model_error_pct(sequence[:loop.SMALL_CYCLES], sequence, settled,
+                                settled) == 0
+    assert sequence[0] == pytest.approx(-loop.SMALL_STEP)
+
+
+def test_small_step_pump_gain_off_by_half_again_fails_the_row(tmp_path, model_folder,
+                                                             small_step_case):
+    case, sequence = small_step_case
+    params = scaled_parameters(os.path.join(CASES, "loop_tt.params"), str(tmp_path / "p.params"),
+                               case["band"], case["vctrl"], icp=1.5)
+    strong = loop.model_step(params, model_folder, "strong", case["band"], case["vctrl"],
+                             -loop.SMALL_STEP, loop.SETTLE[-1])
+    error = loop.model_error_pct(sequence[:loop.SMALL_CYCLES], strong,
+                                 loop.settled_offset(sequence), loop.settled_offset(strong))
+    assert error > AGREEMENT_LIMIT
+
+    # The same through the bench's own comparison, which starts the model
+    # from the step less the settled offset
+    settled = loop.settled_offset(sequence)
+    error, _ = loop.small_step_agreement(params, model_folder, case["band"], case["vctrl"],
+                                         sequence[:loop.SMALL_CYCLES], settled)
+    assert error > AGREEMENT_LIMIT
+    error, _ = loop.small_step_agreement(os.path.join(CASES, "loop_tt.params"), model_folder,
+                                         case["band"], case["vctrl"],
+                                         sequence[:loop.SMALL_CYCLES], settled)
+    assert error < 1
