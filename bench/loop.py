@@ -40,7 +40,7 @@ START_LAG   = 2.0e-9    # feedback lag at the first paired edge of the settling 
 TRANSISTOR_OPTIONS = "method=trap rshunt=1e12 minbreak=1e-13"
 STEP_FULL   = 5e-12     # largest step of the whole run, about 250 a ring cycle
 STEP_SHORT  = 20e-12    # largest step of the ten-cycle run, about 60 a ring cycle
-STEP_FIT    = 25e-12    # largest step with the fitted oscillator, see loop-timestep
+STEP_FIT    = 25e-12    # largest step with the fitted oscillator, half of it moves no lock figure
 LOGIC_VECTORS  = "v(lock) v(lol) v(vco_en) v(band0) v(band1) v(band2) v(out_en)"
 SETTLE_VECTORS = "v(ref) v(fb) v(vctrl) i(vdd) " + LOGIC_VECTORS
 TRANSISTOR_VECTORS = ("v(ref) v(fb) v(xcore.clk_vco) v(xcore.vctrl) v(div_rst) i(vdd) "

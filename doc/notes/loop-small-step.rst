@@ -1,0 +1,102 @@
+Small reference step in lock
+============================
+
+1. Method
+---------
+
+Once the settling run of the loop bench meets its drift limit, its
+reference steps 100 ps later and the run goes on for 20 more reference
+cycles in the same ngspice session. The step lies inside the least UP/DN
+overlap of about 214 ps, so the PFD and pump stay in their linear region
+near lock.
+
+The reference of the settling deck is the sum of two pulse sources, one on
+the usual timing and one 100 ps later, selected by a DC source ``varm``
+through a behavioural source that feeds the reference buffer. Both pulse
+sources are in the deck from the start, so each keeps its breakpoints. The
+session pauses three quarters of a period after the last settling pause,
+where both pulses are low, and there sets ``varm`` to 1 with ``alter``. The
+selector output does not move at that instant, and the next reference edge
+comes 100 ps late. The bench then checks every reference interval at the
+PFD pin from ten cycles before the step to the last compared cycle. Each
+must be one period within 10 ps, except the stepped one, which must be one
+period and 100 ps. The controller's pins are checked over the whole run as
+before, so a loss of lock, a change of band or a stopped oscillator fails
+the run.
+
+The first stepped cycle and the 19 after it are compared with the model.
+The transistor run's settled offset is the mean of the ten cycles before
+the step, so no further cycles are needed. The model's step scenario starts
+from the settled control voltage of the settling run with the step that
+the transistor run saw against its own offset. A first model run gives the
+model's settled offset, and the second starts from the step plus that
+offset, so that both sequences start at the same distance from their own
+settled offsets. small_step_error_pct is the largest difference of the two
+sequences, each less its settled offset, in percent of the step, through
+the same function as model_error_pct.
+
+2. Results
+----------
+
+The table below lists the figures of the loop bench runs at commit b04272c.
+Each is from the extracted pfdcp with the other blocks schematic, the
+settling run at a largest step of 25 ps, and the model with its DC pump
+current. The step seen is the first stepped cycle less the settled offset
+of the transistor run.
+
+====== ========= ================= ============ ============ ====================
+Corner Step seen Transistor offset Model offset Model Icp    small_step_error_pct
+====== ========= ================= ============ ============ ====================
+tt     -98.8 ps  -15.5 ps          -2.5 ps      40.16 uA     31.81
+ss     -99.7 ps  4.9 ps            -4.0 ps      31.52 uA     46.68
+ff     -98.4 ps  -29.2 ps          -0.8 ps      51.24 uA     24.58
+====== ========= ================= ============ ============ ====================
+
+The tt run is ``signoff sim signoff/stillock.toml loop --corner tt``. The
+ss and ff runs are the same script with its band runs one at a time
+(``--ring-jobs 1``) under a scratch copy of the configuration, so their rows
+were not judged by signoff. Every run held lock through the step, and every
+reference interval was within 10 ps of its expected length.
+
+An earlier run at tt, at commit 8603fe4, started the model from the step
+less the transistor offset alone. That left the model's first cycle 2.5 ps
+off its own offset and gave 30.84%, so the second model run was added.
+
+Relative to their settled offsets, the phase errors at tt were the
+following (ps).
+
+========== ============================================================
+Sequence   Cycles 0 to 9 after the step
+========== ============================================================
+Transistor -98.8 -68.8 -39.5 -20.2 -5.9 1.4 5.5 7.3 8.6 8.9
+Model      -98.8 -83.2 -65.8 -50.4 -37.4 -26.6 -17.8 -10.6 -4.7 0.0
+========== ============================================================
+
+The transistor loop takes back 60% of the step in two cycles and the model
+in four. This fits the pump bench's curve. Within 130 ps of the
+zero-charge skew the extracted pfdcp delivers 1.23 to 2.19 times its DC
+current per unit of skew at tt (signoff/pending, pump_gain_near_lock), and
+the model's pump takes the DC current. The same runs agree within 3.7 to
+8.7% on the 2 ns start step (model_error_pct), probably because most of
+its cycles lie far from lock, where the pump delivers its DC current. That
+was not checked.
+
+3. Status
+---------
+
+Not met at any corner. The row waits for the model's pump to take the
+measured charge against skew, or for a pump whose slope near lock is its
+DC current.
+
+4. Test
+-------
+
+tests/test_loop.py runs the model's 100 ps step from the parameter file of
+tests/cases/loop_tt.params as it is and with the pump current 1.5 times
+higher. Through model_error_pct the two sequences differ by 21.13% of the
+step, and the model against itself gives 0. Through the bench's own
+comparison the scaled model gives more than 20% and the measured one less
+than 1%. The row is only just sensitive to a factor of 1.5. The same
+parameter file with the pump current divided by 1.5 gives 19.67%, inside the
+row, and a factor of 2 gives 36.80%. Those two figures come from a scratch
+run of the same functions and are not tests.
