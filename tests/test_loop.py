@@ -456,6 +456,35 @@ def test_session_pauses_and_resumes_one_transient(tmp_path):
     assert table["time"][0] == 0
 
 
+def test_armed_reference_steps_once_in_ngspice(tmp_path):
+    source = loop.reference(armed=True).replace("xrefbuf", "* xrefbuf")
+    deck = tmp_path / "ref.sp"
+    deck.write_text(f"armed reference\n.param vdd=1.8\n{source}rload ref_src 0 1k\n"
+                    f".options method=trap\n.tran 1p 1.2u 0 {loop.STEP_FIT}\n.end\n")
+    session = loop.Session(str(deck), str(tmp_path / "ref.log"))
+    data = str(tmp_path / "ref.dat")
+    arm, end = loop.small_step_times(30)
+    session.command("set wr_vecnames")
+    session.command(f"stop when time > {arm:.6g}")
+    session.command("run")
+    session.command("alter varm dc = 1")
+    session.command("delete all")
+    session.command(f"stop when time > {end:.6g}")
+    session.command("resume")
+    session.command(f"wrdata {data} v(ref_src)")
+    session.close()
+    table = loop.measure.read_table(data, ["v(ref_src)"])
+    ref = loop.measure.crossings(table["time"], table["v(ref_src)"], VDD / 2)
+    falls = loop.measure.crossings(table["time"], table["v(ref_src)"], VDD / 2, direction=-1)
+    small = loop.small_step_sequence(ref, np.zeros(len(ref)), arm)
+    assert ref[small["cycle"]] == pytest.approx(loop.REF_DELAY + 32 * loop.PERIOD
+                                                + loop.SMALL_STEP + 25e-12, abs=1e-12)
+    assert len(ref) - small["cycle"] == loop.SMALL_CYCLES + 1
+    # The falling edge before the step is the unstepped one
+    last_fall = falls[falls < ref[small["cycle"]]][-1]
+    assert last_fall == pytest.approx(loop.REF_DELAY + 31.5 * loop.PERIOD + 25e-12, abs=1e-12)
+
+
 def test_session_reports_a_failed_command(tmp_path):
     deck = tmp_path / "bad.sp"
     deck.write_text("bad\nr1 a 0 1k\n.end\n")
