@@ -38,7 +38,9 @@ the same function as model_error_pct.
 2. Results
 ----------
 
-The table below lists the figures of the loop bench runs at commit b04272c.
+The table below lists the figures of the loop bench runs
+(``signoff sim signoff/stillock.toml loop``) at commit b04272c at tt and at
+commit 6235b5a at ss and ff, whose bench code differs only by a comment.
 Each is from the extracted pfdcp with the other blocks schematic, the
 settling run at a largest step of 25 ps, and the model with its DC pump
 current. The step seen is the first stepped cycle less the settled offset
@@ -52,11 +54,11 @@ ss     -99.7 ps  4.9 ps            -4.0 ps      31.52 uA     46.68
 ff     -98.4 ps  -29.2 ps          -0.8 ps      51.24 uA     24.58
 ====== ========= ================= ============ ============ ====================
 
-The tt run is ``signoff sim signoff/stillock.toml loop --corner tt``. The
-ss and ff runs are the same script with its band runs one at a time
-(``--ring-jobs 1``) under a scratch copy of the configuration, so their rows
-were not judged by signoff. Every run held lock through the step, and every
-reference interval was within 10 ps of its expected length.
+Runs of the same script at b04272c at ss and ff, with the band runs one at
+a time, gave the same figures to the printed digit. Every run held lock
+through the step, and every reference interval was within 10 ps of its
+expected length. Every other row of the loop bench was met at all three
+corners.
 
 An earlier run at tt, at commit 8603fe4, started the model from the step
 less the transistor offset alone. That left the model's first cycle 2.5 ps
@@ -100,3 +102,11 @@ than 1%. The row is only just sensitive to a factor of 1.5. The same
 parameter file with the pump current divided by 1.5 gives 19.67%, inside the
 row, and a factor of 2 gives 36.80%. Those two figures come from a scratch
 run of the same functions and are not tests.
+
+Further tests cover the sequencing. A stand-in for the ngspice session
+checks that the step is armed in the low half of the reference after the
+last settling pause and that the 20 compared cycles start at the first
+stepped edge, and a lost reference edge fails the run. The armed reference
+alone, run in ngspice through the bench's session, steps once by 100 ps
+and keeps the falling edge before the step on its old timing.
+``python3 -m pytest -q tests`` passed all 369 tests at commit 6235b5a.

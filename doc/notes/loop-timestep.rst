@@ -102,8 +102,9 @@ between 50 and 25 ps.
 
 The settling run to its drift limit takes 1.6 to 1.8 times as long at
 25 ps as at 50 ps, and the small step adds 87 to 109 s. The whole loop bench
-at 25 ps took 10.3 minutes at tt, 11.5 at ss and 11.1 at ff on a machine
-shared with other work, with short transistor runs of 486, 347 and 606 s,
+at 25 ps (``signoff sim signoff/stillock.toml loop``, commits b04272c and
+6235b5a) took 10.3 minutes at tt, 11.4 at ss and 10.1 at ff on a machine
+shared with other work, with short transistor runs of 486, 421 and 549 s,
 well inside its limit of 110 minutes. At ss the settling run with its step
 (640 s) now outlasts the short run and sets the bench's time, about 5
 minutes more than at 50 ps. At tt and ff the two runs take about as long.
