@@ -7,8 +7,8 @@ Small reference step in lock
 Once the settling run of the loop bench meets its drift limit, its
 reference steps 100 ps later and the run goes on for 20 more reference
 cycles in the same ngspice session. The step lies inside the least UP/DN
-overlap of about 214 ps, so the PFD and pump stay in their linear region
-near lock.
+overlap of about 214 ps, so it probes the pump near lock, where both of
+its switches conduct in every cycle.
 
 The reference of the settling deck is the sum of two pulse sources, one on
 the usual timing and one 100 ps later, selected by a DC source ``varm``
