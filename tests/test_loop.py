@@ -133,10 +133,15 @@ def logic_columns(t, band=4, lock_at=LOCK_AT, lose_at=None):
 
 class FakeSession:
     """Stands in for ngspice: writes ref and fb clocks up to each stop time,
-    with the feedback lag falling as 2 ns e^(-k/25), and the controller pins."""
+    with the feedback lag falling as 2 ns e^(-k/25), and the controller pins.
+    Once varm is altered, the reference edges after that time come
+    SMALL_STEP later and the feedback closes on them as e^(-j/5). lost names
+    a reference edge left out after the step."""
 
-    def __init__(self, deck_path, log_path):
+    def __init__(self, deck_path, log_path, lost=None):
         self.stop = 0.0
+        self.armed = None
+        self.lost = lost
         self.commands = []
 
     def command(self, text):
@@ -144,20 +149,32 @@ class FakeSession:
         words = text.split()
         if words[:3] == ["stop", "when", "time"]:
             self.stop = float(words[-1])
+        if words[:2] == ["alter", "varm"]:
+            self.armed = self.stop
         if words and words[0] == "wrdata":
-            cycles = int(self.stop / loop.PERIOD) + 1
-            offsets = 2e-9 * np.exp(-np.arange(cycles) / 25.0)
-            table = table_with_offsets(offsets, resolution=20e-12)
-            keep = table["time"] <= self.stop + 1e-9
-            t = table["time"][keep]
-            columns = {"time": t, "v(ref)": table["v(ref)"][keep], "v(fb)": table["v(fb)"][keep],
-                       "v(vctrl)": np.full(keep.sum(), 0.9), "i(vdd)": np.full(keep.sum(), -1e-3)}
-            columns.update(logic_columns(t))
-            with open(words[1], "w") as handle:
-                handle.write(" ".join(columns) + "\n")
-                for row in zip(*columns.values()):
-                    handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+            self.write(words[1])
         return ""
+
+    def write(self, path):
+        cycles = int(self.stop / loop.PERIOD) + 1
+        ref = 2e-9 + np.arange(cycles) * loop.PERIOD
+        fb = ref + 2e-9 * np.exp(-np.arange(cycles) / 25.0)
+        if self.armed is not None:
+            after = ref > self.armed
+            ref[after] += loop.SMALL_STEP
+            fb[after] = ref[after] - loop.SMALL_STEP * np.exp(-np.arange(after.sum()) / 5.0)
+            fb[after] += 2e-9 * np.exp(-np.flatnonzero(~after)[-1] / 25.0)
+            if self.lost is not None:
+                ref = np.delete(ref, np.flatnonzero(after)[self.lost])
+        t = np.arange(0, self.stop + 1e-9, 20e-12)
+        columns = {"time": t, "v(ref)": clock(t, ref, loop.PERIOD),
+                   "v(fb)": clock(t, fb, loop.PERIOD),
+                   "v(vctrl)": np.full_like(t, 0.9), "i(vdd)": np.full_like(t, -1e-3)}
+        columns.update(logic_columns(t))
+        with open(path, "w") as handle:
+            handle.write(" ".join(columns) + "\n")
+            for row in zip(*columns.values()):
+                handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
     def close(self):
         pass
@@ -169,13 +186,13 @@ def test_settling_run_goes_on_until_the_drift_is_small(monkeypatch, tmp_path):
                         or sessions[-1])
     result = loop.settling_run("h", "n", "k", str(tmp_path), "image", 4, (0, 8e8, 0), 0.9, VDD,
                                rounds=(50, 100, 150, 200, 250, 300))
-    figures, cycles, slope = result[0], result[-2], result[-1]
+    figures, cycles, slope = result["figures"], result["cycles"], result["slope"]
     # 2 ns e^(-k/25) falls less than 0.2 ps a cycle from k = 25 ln 400 = 150 on,
     # so the window that ends at 150 still drifts and the one at 200 does not.
     assert cycles == 200
     assert abs(slope) < loop.DRIFT_LIMIT
     runs = [command for command in sessions[0].commands if command in ("run", "resume")]
-    assert runs == ["run"] + ["resume"] * 3
+    assert runs == ["run"] + ["resume"] * 3 + ["resume"] * 2
     # Paired cycles start at the first reference edge after ENABLE
     assert figures["lock_cycle"] == LOCK_AT - int(np.ceil((loop.ENABLE - 2e-9) / loop.PERIOD))
 
@@ -184,8 +201,78 @@ def test_settling_run_stops_at_the_last_round(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "Session", FakeSession)
     result = loop.settling_run("h", "n", "k", str(tmp_path), "image", 4, (0, 8e8, 0), 0.9, VDD,
                                rounds=(50, 100))
-    cycles, slope = result[-2], result[-1]
+    cycles, slope = result["cycles"], result["slope"]
     assert cycles == 100 and abs(slope) > loop.DRIFT_LIMIT
+
+
+def test_small_step_follows_the_last_settling_pause(monkeypatch, tmp_path):
+    sessions = []
+    monkeypatch.setattr(loop, "Session", lambda *args: sessions.append(FakeSession(*args))
+                        or sessions[-1])
+    result = loop.settling_run("h", "n", "k", str(tmp_path), "image", 4, (0, 8e8, 0), 0.9, VDD,
+                               rounds=(50, 100, 150, 200, 250, 300))
+    commands = sessions[0].commands
+    alter = commands.index("alter varm dc = 1")
+    stops = [float(c.split()[-1]) for c in commands if c.startswith("stop when")]
+    # Armed in the low half after the pause at 200 cycles, and run for 20 cycles and more
+    last = loop.REF_DELAY + 201 * loop.PERIOD
+    assert stops[-2] == pytest.approx(last + loop.ARM_POINT * loop.PERIOD, rel=1e-6)
+    assert stops[-1] - stops[-2] == pytest.approx((loop.SMALL_CYCLES + 1) * loop.PERIOD)
+    assert commands[alter - 2:alter] == ["resume", f"wrdata {tmp_path}/settle.data "
+                                         + loop.SETTLE_VECTORS]
+    assert commands[alter + 1:alter + 4] == ["delete all", f"stop when time > {stops[-1]:.6g}",
+                                             "resume"]
+
+    small = result["small"]
+    assert len(small["sequence"]) == loop.SMALL_CYCLES
+    # The fake's first stepped edge is the first after the arm time
+    assert small["cycle"] == int(np.ceil((stops[-2] - 2e-9) / loop.PERIOD)) \
+        - int(np.ceil((loop.ENABLE - 2e-9) / loop.PERIOD))
+    settled = 2e-9 * np.exp(-(small["cycle"] + 2) / 25.0)
+    expected = settled - loop.SMALL_STEP * np.exp(-np.arange(loop.SMALL_CYCLES) / 5.0)
+    assert np.allclose(small["sequence"], expected, atol=1e-12)
+    assert small["settled"] == pytest.approx(np.mean(small["before"]))
+    assert small["sequence"][0] - small["settled"] == pytest.approx(-loop.SMALL_STEP, abs=2e-12)
+
+
+@pytest.mark.parametrize("lost", [0, 5])
+def test_small_step_with_a_lost_reference_edge_fails(monkeypatch, tmp_path, lost):
+    monkeypatch.setattr(loop, "Session", lambda *args: FakeSession(*args, lost=lost))
+    with pytest.raises(loop.BenchError, match="lost or doubled"):
+        loop.settling_run("h", "n", "k", str(tmp_path), "image", 4, (0, 8e8, 0), 0.9, VDD,
+                          rounds=(50, 100, 150, 200))
+
+
+def test_small_step_sequence_counts_from_the_first_stepped_edge():
+    period, step = loop.PERIOD, loop.SMALL_STEP
+    ref = 2e-9 + np.arange(50) * period
+    ref[25:] += step
+    offsets = np.full(50, 5e-12)
+    offsets[25:] -= step
+    small = loop.small_step_sequence(ref, offsets, ref[24] + 0.75 * period)
+    assert small["cycle"] == 25
+    assert np.allclose(small["sequence"], offsets[25:45])
+    assert small["settled"] == pytest.approx(5e-12)
+    with pytest.raises(loop.BenchError, match="paired cycles"):
+        loop.small_step_sequence(ref, offsets, ref[35] + 0.75 * period)
+    with pytest.raises(loop.BenchError, match="before it"):
+        loop.small_step_sequence(ref, offsets, ref[5] + 0.75 * period)
+    doubled = np.sort(np.append(ref, ref[27] + period / 2))
+    with pytest.raises(loop.BenchError, match="lost or doubled"):
+        loop.small_step_sequence(doubled, np.append(offsets, 0.0), ref[24] + 0.75 * period)
+    unstepped = 2e-9 + np.arange(50) * period
+    with pytest.raises(loop.BenchError, match="lost or doubled"):
+        loop.small_step_sequence(unstepped, offsets, ref[24] + 0.75 * period)
+
+
+def test_armed_reference_switches_between_two_pulses():
+    text = loop.fitted_deck("h", "n", "k", "image", VDD, 4, (1e8, 8e8, -1e8), 0.9, 1e-6, "d",
+                            paused=True, step=12.5e-12)
+    assert "varm    arm      0 dc 0" in text
+    assert f"pulse(0 {{vdd}} {loop.REF_DELAY + loop.SMALL_STEP}" in text
+    assert ".tran 1p 1e-06 0 1.25e-11" in text
+    assert "varm" not in loop.fitted_deck("h", "n", "k", "image", VDD, 4, (1e8, 8e8, -1e8), 0.9,
+                                          1e-6, "d")
 
 
 # ----------------------------------------------------------------------------
@@ -367,6 +454,35 @@ def test_session_pauses_and_resumes_one_transient(tmp_path):
     assert first == pytest.approx(30e-9, abs=0.2e-9)
     assert table["time"][-1] == pytest.approx(60e-9, abs=0.2e-9)
     assert table["time"][0] == 0
+
+
+def test_armed_reference_steps_once_in_ngspice(tmp_path):
+    source = loop.reference(armed=True).replace("xrefbuf", "* xrefbuf")
+    deck = tmp_path / "ref.sp"
+    deck.write_text(f"armed reference\n.param vdd=1.8\n{source}rload ref_src 0 1k\n"
+                    f".options method=trap\n.tran 1p 1.2u 0 {loop.STEP_FIT}\n.end\n")
+    session = loop.Session(str(deck), str(tmp_path / "ref.log"))
+    data = str(tmp_path / "ref.dat")
+    arm, end = loop.small_step_times(30)
+    session.command("set wr_vecnames")
+    session.command(f"stop when time > {arm:.6g}")
+    session.command("run")
+    session.command("alter varm dc = 1")
+    session.command("delete all")
+    session.command(f"stop when time > {end:.6g}")
+    session.command("resume")
+    session.command(f"wrdata {data} v(ref_src)")
+    session.close()
+    table = loop.measure.read_table(data, ["v(ref_src)"])
+    ref = loop.measure.crossings(table["time"], table["v(ref_src)"], VDD / 2)
+    falls = loop.measure.crossings(table["time"], table["v(ref_src)"], VDD / 2, direction=-1)
+    small = loop.small_step_sequence(ref, np.zeros(len(ref)), arm)
+    assert ref[small["cycle"]] == pytest.approx(loop.REF_DELAY + 32 * loop.PERIOD
+                                                + loop.SMALL_STEP + 25e-12, abs=1e-12)
+    assert len(ref) - small["cycle"] == loop.SMALL_CYCLES + 1
+    # The falling edge before the step is the unstepped one
+    last_fall = falls[falls < ref[small["cycle"]]][-1]
+    assert last_fall == pytest.approx(loop.REF_DELAY + 31.5 * loop.PERIOD + 25e-12, abs=1e-12)
 
 
 def test_session_reports_a_failed_command(tmp_path):
@@ -560,3 +676,49 @@ def test_search_into_a_missing_band_stops_the_model(tmp_path, model_folder):
 
     with pytest.raises(sim.SimError, match="no curve"):
         sim.run_scenario(alone, "coldstart", {}, os.path.join(model_folder, "model"))
+
+
+# ----------------------------------------------------------------------------
+# small step in lock
+# ----------------------------------------------------------------------------
+# The model's 100 ps step with the case's parameters stands in for the
+# settling run. A model whose pump gain is 1.5 times too high must fail the
+# row against it.
+
+@pytest.fixture(scope="module")
+def small_step_case(model_folder):
+    case = settle_case()
+    sequence = loop.model_step(os.path.join(CASES, "loop_tt.params"), model_folder, "small",
+                               case["band"], case["vctrl"], -loop.SMALL_STEP, loop.SETTLE[-1])
+    return case, sequence
+
+
+def test_small_step_model_against_itself_is_zero(small_step_case):
+    _, sequence = small_step_case
+    settled = loop.settled_offset(sequence)
+    assert loop.model_error_pct(sequence[:loop.SMALL_CYCLES], sequence, settled,
+                                settled) == 0
+    assert sequence[0] == pytest.approx(-loop.SMALL_STEP)
+
+
+def test_small_step_pump_gain_off_by_half_again_fails_the_row(tmp_path, model_folder,
+                                                             small_step_case):
+    case, sequence = small_step_case
+    params = scaled_parameters(os.path.join(CASES, "loop_tt.params"), str(tmp_path / "p.params"),
+                               case["band"], case["vctrl"], icp=1.5)
+    strong = loop.model_step(params, model_folder, "strong", case["band"], case["vctrl"],
+                             -loop.SMALL_STEP, loop.SETTLE[-1])
+    error = loop.model_error_pct(sequence[:loop.SMALL_CYCLES], strong,
+                                 loop.settled_offset(sequence), loop.settled_offset(strong))
+    assert error > AGREEMENT_LIMIT
+
+    # The same through the bench's own comparison, which starts the model
+    # from the step less the settled offset
+    settled = loop.settled_offset(sequence)
+    error, _ = loop.small_step_agreement(params, model_folder, case["band"], case["vctrl"],
+                                         sequence[:loop.SMALL_CYCLES], settled)
+    assert error > AGREEMENT_LIMIT
+    error, _ = loop.small_step_agreement(os.path.join(CASES, "loop_tt.params"), model_folder,
+                                         case["band"], case["vctrl"],
+                                         sequence[:loop.SMALL_CYCLES], settled)
+    assert error < 1
