@@ -12,7 +12,9 @@ The first loop was reviewed after it landed (RV-01 to RV-07), and the plan
 revised for it was reviewed once more (DR-12 to DR-16). The control logic,
 the model, the corners and the drawn pfdcp were reviewed after they landed
 (RV2-01 to RV2-09), and the plan revised for that review was reviewed again
-(DR-17 to DR-19). Where a row's fix is not built yet, its last column says
+(DR-17 to DR-19). The closed loop with the drawn pump was reviewed
+(RV3-01 to RV3-05) and the plan for the locked loop's gain after it (DR-20
+to DR-24). Where a row's fix is not built yet, its last column says
 so, and the rows of the specification that it leaves unmet stand in
 signoff/pending.
 Each fault is listed below with its severity, the fix taken into the design
@@ -350,3 +352,103 @@ The table below holds one row for each fault.
        256 reference cycles.
      - Not covered yet. Planned: logic bench cases with T of
        4.0 and 5.5 ns and d0 of 1.0 and 1.7 ns.
+   * - RV3-01
+     - Near lock the extracted pfdcp delivered 1.5 to 2.4 times its DC
+       current per unit of skew, because its short pulses reached the
+       steering switches as runts, while the model, the loop equations and
+       the jitter budget took the DC current. The locked loop's bandwidth
+       was about twice the one that the rows judged.
+     - high
+     - The pump bench measures the charge against skew every 20 ps over
+       about +/-260 ps of the zero-charge skew. The model's pump takes that
+       curve at each window level and temperature, and the loop equations
+       and the jitter budget take its slope at the zero-charge skew. The
+       pump's enable gates turn each switch on before its twin lets go,
+       which brought the worst ratio from 2.19 to 1.68. The rest is the PFD
+       flop's width gain, and the row stays open (signoff/pending, four
+       attempts in doc/notes/pfdcp-pump-gain.rst).
+     - pump bench pump_gain_near_lock at VL, VMID and VH at three corners;
+       model bench bandwidth, phase margin and jitter on the slope at
+       lock; loop bench small_step_agreement.
+   * - RV3-03
+     - The noiseless settling run wandered 8 ps from cycle to cycle at ff,
+       because the fitted oscillator's edge moved with the 50 ps largest
+       time step.
+     - medium
+     - The settling run's largest step is 25 ps at every corner. Runs at
+       12.5 ps moved lock_wander by at most 0.23 ps and the static phase
+       error by at most 0.48 ps (doc/notes/loop-timestep.rst).
+     - loop bench lock_wander at tt, ss and ff, with the half-step runs
+       recorded.
+   * - DR-22
+     - A 100 ps step in lock could not tell a model at the near-lock slope
+       from one at the DC current when the pump's excess gain was confined
+       to +/-30 ps.
+     - medium
+     - The pump's charge is measured over +/-260 ps, the model takes the
+       whole curve, and its local slope is judged over +/-130 ps of the
+       zero-charge skew. The loop bench steps the reference by 100 ps once
+       the settling run has met its drift limit and compares 20 cycles with
+       the model. A model whose pump gain is 1.5 times too high gives
+       21.1% in a short test.
+     - loop bench small_step_agreement (1.8 to 2.3% in development runs at
+       three corners), tests/test_loop.py, pump bench
+       pump_gain_near_lock.
+   * - RV3-02
+     - The loop sat at the bottom of its bandwidth window, 1.545 MHz at ss,
+       -40 C, VH, because the least loop gain of each corner was trimmed
+       near the window's low end.
+     - medium
+     - Not built yet. Icp is set so that the geometric mean of the 81
+       bandwidths is 2.12 MHz, every point within 1.575 to 2.86 MHz.
+     - Not covered yet. Planned: model bench bandwidth at 27 points a
+       corner on the measured pump gain.
+   * - RV3-04
+     - The fourfold ring reached -92.8 dBc/Hz at 12.66 mW at tt, no better
+       a figure of merit than the first ring, and the core drew 19.85 mW at
+       ff, -40 C.
+     - medium
+     - Not built yet. -95 dBc/Hz within 12 mW from the tails' and ring
+       devices' noise, the core within 20 mW at ff.
+     - model bench's oscillator power and noise at every corner, loop
+       bench power at three corners; signoff/pending (vco-noise).
+   * - RV3-05
+     - The drawn ring's range is unknown, with 13% margin on range_high at
+       ss, 125 C on estimated wire loads.
+     - medium
+     - Not built yet. The oscillator is the next block drawn, and the bands
+       and the loop are re-centred from its extracted netlist.
+     - Not covered yet. Planned: a drawn-ring coverage row in its own
+       configuration.
+   * - DR-20
+     - A pump within 15% of its DC current could not hold a re-centred
+       bandwidth window of 1.52 in loop gain.
+     - high
+     - The spread is budgeted as a product of its factors, the pump's local
+       slope held within 10% of its DC current, every point at least 5%
+       inside both ends of the bandwidth window. The pump's part is open
+       (RV3-01).
+     - pump bench pump_gain_near_lock; model bench bandwidth at 27 points a
+       corner.
+   * - DR-21
+     - The loop section held three trim targets that a single Icp could
+       not meet together.
+     - medium
+     - Not built yet. One rule, the geometric mean of the 81 bandwidths at
+       2.12 MHz with every point inside 1.575 to 2.86 MHz.
+     - Not covered yet. Planned: model bench bandwidth.
+   * - DR-23
+     - The plan said that every row was met while the bandwidth row missed
+       on the near-lock gain.
+     - medium
+     - The bandwidth row is now judged on the slope at lock and stands in
+       signoff/pending, and the work is ordered with the pump's gain first.
+     - model bench bandwidth on the slope at lock.
+   * - DR-24
+     - Re-centring on a slower drawn ring could break the power rows.
+     - medium
+     - Not built yet. The drawing is budgeted at most 10% below the
+       schematic at ss, 125 C, and fixed capacitance is spent before tail
+       current.
+     - Not covered yet. Planned: the drawn ring's coverage row and power,
+       loop bench power at three corners.

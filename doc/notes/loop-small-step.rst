@@ -83,12 +83,28 @@ the model's pump takes the DC current. The same runs agree within 3.7 to
 its cycles lie far from lock, where the pump delivers its DC current. That
 was not checked.
 
-3. Status
----------
+3. With the measured curve
+--------------------------
 
-Not met at any corner. The row waits for the model's pump to take the
-measured charge against skew, or for a pump whose slope near lock is its
-DC current.
+The model's pump now takes the pump bench's charge against skew at each
+window level and temperature (doc/notes/model-pump-gain.rst), and pfdcp
+carries the enable gates of attempt 1 in doc/notes/pfdcp-pump-gain.rst.
+The loop bench was run again at tt, ss and ff at commit a258e28, with the
+extracted pfdcp and the other blocks schematic, and its figures are given
+in the table below.
+
+====== ========= ================= ============ ==================== ================
+Corner Step seen Transistor offset Model offset small_step_error_pct model_error_pct
+====== ========= ================= ============ ==================== ================
+tt     -99.2 ps  3.0 ps            -1.9 ps      1.78                 1.15 and 2.24
+ss     -99.9 ps  11.4 ps           -2.8 ps      2.33                 1.98 and 4.12
+ff     -99.4 ps  -4.4 ps           -0.6 ps      2.01                 1.17 and 3.75
+====== ========= ================= ============ ==================== ================
+
+At tt the transistor loop now takes back 60% of the step in three cycles,
+as the model does, and both overshoot by about 12 ps. The row is met at
+every corner. The model agreement on the 2 ns start step improved as well,
+from 3.7 to 8.7% to 1.2 to 4.1%.
 
 4. Test
 -------
