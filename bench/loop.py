@@ -490,7 +490,7 @@ def settling_run(header, netlist, kit, workdir, image, band, coefficients, vctrl
             "small": small}
 
 
-def pause(session, command, stop, data):
+def pause(session, command, stop, data, vectors=SETTLE_VECTORS, name="settling run"):
     """Run or resume the session to the first time point past stop, and
     read its vectors from the start."""
     session.command("delete all")
@@ -498,10 +498,10 @@ def pause(session, command, stop, data):
     session.command(command)
     if os.path.exists(data):
         os.remove(data)
-    session.command(f"wrdata {data} {SETTLE_VECTORS}")
-    table = measure.read_table(data, SETTLE_VECTORS.split())
+    session.command(f"wrdata {data} {vectors}")
+    table = measure.read_table(data, vectors.split())
     if table["time"][-1] < stop:
-        raise BenchError(f"settling run stopped at {table['time'][-1] * 1e9:.1f} ns")
+        raise BenchError(f"{name} stopped at {table['time'][-1] * 1e9:.1f} ns")
     return table
 
 
@@ -730,15 +730,8 @@ def full_run(header, netlist, kit, workdir, image, band, vctrl, vdd, rounds=FULL
             session.command(command)
         for index, cycles in enumerate(rounds):
             stop = ENABLE + (cycles + 1) * PERIOD
-            session.command("delete all")
-            session.command(f"stop when time > {stop:.6g}")
-            session.command("run" if index == 0 else "resume")
-            if os.path.exists(data):
-                os.remove(data)
-            session.command(f"wrdata {data} {TRANSISTOR_VECTORS}")
-            table = measure.read_table(data, TRANSISTOR_VECTORS.split())
-            if table["time"][-1] < stop:
-                raise BenchError(f"whole run stopped at {table['time'][-1] * 1e9:.1f} ns")
+            table = pause(session, "run" if index == 0 else "resume", stop, data,
+                          TRANSISTOR_VECTORS, "whole run")
             figures = transistor_figures(table, vdd, band, cycles, cycles, "full")
             slope = drift(figures["offsets"])
             print(f"full round: {cycles} cycles after enable, {stop * 1e9:.0f} ns after "

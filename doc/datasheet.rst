@@ -473,11 +473,18 @@ reset gate now reads both flops directly, and the loop is drawn around the
 block's axis with its nets on the lowest tracks
 (doc/notes/pfdcp-reset-loop.rst).
 
-The short reset pulses reach the pump's switch gates as runts, so near lock
-the extracted block delivers 69 to 84 uA of charge per unit of skew against
-its DC current of 31.5 to 51 uA. The loop's gain near lock is therefore
-about 1.5 to 2.4 times the gain that the loop equations and the model use.
-This stands open in signoff/pending.
+Near lock both pulses are about the overlap long, and the charge per unit
+of skew there is the loop's phase detector gain. The pump bench measures
+it every 20 ps over about 260 ps either side of the zero-charge skew. Its
+enable gates turn each steering switch on three to five times faster than
+they turn its twin off, so the pair never leaves the mirror output
+floating. This brought the greatest local slope within 130 ps of the
+zero-charge skew from 2.19 to 1.44 times the DC current at tt. The PFD's
+own width gain remains, because a flop's b node has not settled when the
+reset starts, and the slope reaches 1.68 times the DC current at ss
+(signoff/pending, doc/notes/pfdcp-pump-gain.rst). The model and the loop
+equations take the measured curve, so they compute the loop that the
+transistors have.
 
 The ports are labelled on metal 2 at the positions below, in um from the
 block's lower left corner.
@@ -517,7 +524,8 @@ osc         bench/osc.py           every band at VL, VMID and VH, each level a
                                    transient of its own, and the quasi-static
                                    band-step map
 pump        bench/pump.py          extracted pfdcp, filter and ring at VL, VMID
-                                   and VH, with 20 mismatch samples at ss
+                                   and VH, the charge against skew near lock,
+                                   with 20 mismatch samples at ss
 divider     bench/divider.py       converter clock duty cycle and the chain's
                                    highest clock against the ring's top band
 model       bench/model.py         block parameters at -40, 27 and 125 C, loop
@@ -550,7 +558,12 @@ because the whole loop on transistors takes about an hour for 3 us
 bias and comparators on transistors (pfdcp extracted) around an oscillator
 and divider chain fitted to the oscillator at the same corner, and runs
 until the phase error drifts less than 0.2 ps a cycle over ten cycles, up
-to 400 cycles. The short run puts every block on transistors, started
+to 400 cycles, at a largest time step of 25 ps (runs at 12.5 ps moved the
+lock figures by less than 0.5 ps, doc/notes/loop-timestep.rst). Its
+reference then steps 100 ps late, inside the least overlap, and the 20
+cycles after the step are compared with the model's run of the same step
+from the same control voltage, each less its settled offset
+(doc/notes/loop-small-step.rst). The short run puts every block on transistors, started
 at the fitted oscillator's lock point, and runs beside the settling run.
 Its first ten reference cycles are the specification's ten-cycle run, which
 gives the cycle count, the sign of the correction and the model agreement.
@@ -571,7 +584,8 @@ doc/notes/loop-logic-cosim.rst.
 The model is the set of real-number blocks in model/ around the controller
 of rtl/, built with Verilator. It takes its parameters from the model
 bench's own block runs at the same corner: the pump current at VL, VMID and
-VH, the filter values fitted to small-signal runs of the lf cell, the flag
+VH and its charge against skew near lock at each level and temperature,
+which the model's pump adds as it ends each pulse pair, the filter values fitted to small-signal runs of the lf cell, the flag
 delay, the comparator hysteresis, the filter-node leakage at 125 C, every
 band at VL, VMID and VH and the band-step profiles at -40, 27 and 125 C.
 The temperature ramp runs twice at 20 C per ms, from a search at -40 C to
@@ -585,7 +599,9 @@ and device noise (model/budget.py): the impulse sensitivity function from
 of the ring's cycle, and the loop's transfer functions. The noise is
 simulated at the lock point of the corner's own temperature and shaped by
 the loop at every point of the corner, each with its own pump current,
-filter, gain and lag, and the worst point gives the figure. Sign-off runs
+filter, gain and lag, and the worst point gives the figure. The loop
+equations and the budget take as the phase detector's gain the pump's
+slope at its zero-charge skew, not its DC current. Sign-off runs
 up to commit 69051fb shaped it at the lock point alone.
 
 The block benches were run once at the crossings of the corners with
@@ -645,8 +661,8 @@ the parameters that the loop bench of the last sign-off run wrote at tt.
      100                -8          -4
 
 The transistor loop settles faster than the model near lock, because the
-extracted pfdcp's charge per unit of skew near lock is 1.5 to 2.4 times
-the DC pump current that the model takes (section 7). Less each run's
+extracted pfdcp's charge per unit of skew near lock was 1.5 to 2.4 times
+the DC pump current that the model then took (section 7). Less each run's
 offset (the mean of the last ten cycles for the transistors), the two
 differ by at most 10.7% of the start error over the first 101 cycles. The run had not met the drift limit
 when this datasheet was written, so its settled offset is not known.

@@ -180,12 +180,18 @@ class FakeSession:
         pass
 
 
-def test_settling_run_goes_on_until_the_drift_is_small(monkeypatch, tmp_path):
+def settle_in_fake_session(monkeypatch, tmp_path):
+    """settling_run on the fake session, and the sessions it opened."""
     sessions = []
     monkeypatch.setattr(loop, "Session", lambda *args: sessions.append(FakeSession(*args))
                         or sessions[-1])
     result = loop.settling_run("h", "n", "k", str(tmp_path), "image", 4, (0, 8e8, 0), 0.9, VDD,
                                rounds=(50, 100, 150, 200, 250, 300))
+    return sessions, result
+
+
+def test_settling_run_goes_on_until_the_drift_is_small(monkeypatch, tmp_path):
+    sessions, result = settle_in_fake_session(monkeypatch, tmp_path)
     figures, cycles, slope = result["figures"], result["cycles"], result["slope"]
     # 2 ns e^(-k/25) falls less than 0.2 ps a cycle from k = 25 ln 400 = 150 on,
     # so the window that ends at 150 still drifts and the one at 200 does not.
@@ -206,11 +212,7 @@ def test_settling_run_stops_at_the_last_round(monkeypatch, tmp_path):
 
 
 def test_small_step_follows_the_last_settling_pause(monkeypatch, tmp_path):
-    sessions = []
-    monkeypatch.setattr(loop, "Session", lambda *args: sessions.append(FakeSession(*args))
-                        or sessions[-1])
-    result = loop.settling_run("h", "n", "k", str(tmp_path), "image", 4, (0, 8e8, 0), 0.9, VDD,
-                               rounds=(50, 100, 150, 200, 250, 300))
+    sessions, result = settle_in_fake_session(monkeypatch, tmp_path)
     commands = sessions[0].commands
     alter = commands.index("alter varm dc = 1")
     stops = [float(c.split()[-1]) for c in commands if c.startswith("stop when")]
