@@ -781,15 +781,23 @@ def ring_wake(header, netlist, workdir, vdd, curves):
 
 def blocks(header, netlist, kit, workdir, vdd, leak=False):
     """Pump, filter, flag delay, hysteresis and the pump's charge curves at
-    the header's temperature. The curves run beside the other decks."""
-    with ThreadPoolExecutor(max_workers=1 + len(LEVELS)) as pool:
-        curves = {name: pool.submit(pump_curve, header, netlist, kit, workdir, vdd, name, fraction)
-                  for name, fraction in LEVELS}
+    the header's temperature.
+
+    The three curves run one after the other in a single session beside the
+    other decks. Run side by side in every model bench of the faults check
+    they took the machine out of memory.
+    """
+    def curves():
+        return {name: pump_curve(header, netlist, kit, workdir, vdd, name, fraction)
+                for name, fraction in LEVELS}
+
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        curve_job = pool.submit(curves)
         figures = {"pump": pump_figures(header, netlist, kit, workdir, vdd, leak),
                    "filter": filter_figures(header, netlist, kit, workdir, vdd),
                    "flag": flag_delay(header, netlist, kit, workdir, vdd),
                    "hyst": hysteresis(header, netlist, kit, workdir, vdd)}
-        figures["curve"] = {name: job.result() for name, job in curves.items()}
+        figures["curve"] = curve_job.result()
     return figures
 
 

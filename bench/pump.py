@@ -93,6 +93,10 @@ cw_ffast  fb_fast  0 10f
 
 .ic v(vcp)={vlock} v(xlf.nzero)={vlock} v(vctrl)={vlock}
 
+* Only the read vectors are kept, because every node of the extracted block
+* over tens of cycles takes about 1 GB a session.
+.save i(vsense) v(ref) v(fb) v(vctrl) v(xpfdcp.up) v(xpfdcp.dn)
+
 .control
 set num_threads=1
 tran 5p {stop} 0 100p
