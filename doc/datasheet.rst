@@ -306,8 +306,9 @@ traced.
 The figure below shows the eight bands at each of the nine points, with
 each band's frequencies at VL, VMID and VH joined by straight lines and the
 680 to 920 MHz range shaded. It was drawn by ``make plots`` (doc/plots.py)
-from the osc bench logs of that sign-off run, which CI made at commit
-7c8561c on the schematic netlists.
+from the osc bench logs of the fresh-clone ``.ci/run`` at commit 3b2f376,
+on the schematic netlists. The oscillator is unchanged since the run at
+7c8561c.
 
 .. image:: tuning.png
    :width: 100%
@@ -360,40 +361,53 @@ the drift window.
 6.3 Loop
 --------
 
-The loop figures in the table below come from the model and loop benches of
-the CI sign-off run at commit 7c8561c. Bandwidth and phase margin are evaluated at VL, VMID and
-VH at -40, 27 and 125 C in every band that holds 800 MHz in the window,
-from the pump current, filter values and oscillator gain measured at that
-point. The jitter is an estimate from simulated sensitivities and device
-noise.
+The loop figures in the table below come from the pump, model and loop
+benches of a fresh-clone ``.ci/run`` at commit 3b2f376. Bandwidth and phase
+margin are evaluated at VL, VMID and VH at -40, 27 and 125 C in every band
+that holds 800 MHz in the window, from the filter values and oscillator
+gain measured at that point and, as the phase detector's gain, the pump's
+slope at its zero-charge skew at that level and temperature. The jitter is
+an estimate from simulated sensitivities and device noise.
 
 =============================== ================ ================ ================
 Figure                          tt               ss               ff
 =============================== ================ ================ ================
-Bandwidth (MHz)                 1.90 to 2.25     1.54 to 2.20     2.00 to 2.35
-Phase margin (deg)              63.0 to 63.3     64.0 to 64.5     60.2 to 60.9
+Pump slope at lock / DC current 1.24 to 1.37     1.32 to 1.51     1.21 to 1.32
+Local slope / DC, +/-130 ps     1.04 to 1.44     1.25 to 1.68     0.96 to 1.35
+Bandwidth (MHz)                 2.53 to 3.25     2.25 to 3.70     2.53 to 3.04
+Phase margin (deg)              61.7 to 63.3     60.4 to 64.3     61.0 to 61.4
 V-to-I lag, -40/27/125 C (ns)   1.1 / 1.8 / 2.8  1.2 / 2.4 / 2.6  1.1 / 1.8 / 2.8
-Random jitter, 10 kHz to 25 MHz 8.2 ps           8.5 ps           7.3 ps
+Random jitter, 10 kHz to 25 MHz 7.5 ps           8.0 ps           6.9 ps
 Wake to 1% (ns)                 23.8             24.5             21.2
 Relock after 1 to 100 us        0.86 us          0.86 us          0.86 us
 Cold start, reset to lock       93.9 us          84.0 us          84.1 us
 Band steps over the ramp        1                2                1
-Settled offset, settling run    -16.6 ps         4.7 ps           -29.2 ps
-Lock wander, settling run       0.72 ps          2.56 ps          5.38 ps
-Model error, settling run       5.97%            7.86%            3.57%
-Model error, ten-cycle run      5.58%            5.48%            8.70%
-Power in lock                   14.28 mW         11.26 mW         19.85 mW
+Settled offset, settling run    2.9 ps           11.3 ps          -4.4 ps
+Lock wander, settling run       0.40 ps          0.55 ps          0.32 ps
+Model error, settling run       1.15%            1.98%            1.17%
+Model error, ten-cycle run      2.24%            4.12%            3.75%
+Model error, 100 ps step        1.78%            2.33%            2.01%
+Power in lock                   14.29 mW         11.27 mW         19.86 mW
 =============================== ================ ================ ================
 
-The pump, settling and ten-cycle runs hold the extracted pfdcp. The model
-error rose from at most 4.14% with the schematic pfd and cp, because the
-transistor loop now settles faster than the model near lock, where the
-extracted block's gain is 1.5 to 2.4 times the DC pump current that the
-model uses (section 7). The benches drive the reference pin through a
-clkbuf_2 and 15 fF of wire, which with the extracted pin load gives an edge
-of 0.21 ns at tt and 0.25 ns at ss, slower than the 0.2 ns that the pin
-requires, so the offsets are given for a slower reference edge than a
-conforming one.
+The pump, settling and ten-cycle runs hold the extracted pfdcp. Near lock
+its charge per unit of skew is still above its DC current (section 7), so
+the bandwidth exceeds 3 MHz at some points of every corner
+(signoff/pending). The model's pump takes the measured curve, and the model
+now follows the transistor loop within 1.2 to 4.1% on the 2 ns start step
+and 1.8 to 2.3% on the 100 ps step in lock. The benches drive the reference
+pin through a clkbuf_2 and 15 fF of wire, which with the extracted pin load
+gives an edge of 0.21 ns at tt and 0.25 ns at ss, slower than the 0.2 ns
+that the pin requires, so the offsets are given for a slower reference edge
+than a conforming one.
+
+The figure below shows the pump's net charge a cycle against skew near
+lock, and its local slope over the DC current, at VL, VMID and VH at the
+three corners, from the pump benches of the same run (``make plots``,
+doc/plots.py).
+
+.. image:: pump_curve.png
+   :width: 80%
 
 The figure below follows one run of the model's ramp scenario at tt. The
 die ramps at 20 C per ms from a search at -40 C to 125 C and back, and then
@@ -543,14 +557,12 @@ flow        flow/flow.py           stock OpenROAD flow of the controller to a
                                    corners
 =========== ====================== ===========================================
 
-The sign-off run whose figures stand in the README and this datasheet is
-a whole ``.ci/run`` in a fresh clone on 8 cores at commit 025ce29, with the
-controller in the loop runs and the logic's flow. It took 75 minutes
-(4478 s) and exited 0. stillock.toml ended SIGNOFF OPEN, every failed item
-on the pending list (bandwidth at ss, jitter, ramp_tracking at tt), with 3
-of 3 faults caught, and pfdcp.toml ended SIGNOFF PASS. The loop benches
-were the longest part, with their 24-cycle transistor runs, and the aim of
-30 minutes is still missed (doc/notes/ci-run-time.rst).
+The sign-off run whose figures stand in the loop section of this datasheet
+and in the README is a whole ``.ci/run`` in a fresh clone on 8 cores at
+commit 3b2f376 (doc/notes/ci-run-time.rst, section 8). Its spec check of
+stillock.toml passed 29 of 31 items in 2277 s, the two failed ones on the
+pending list (bandwidth and pump_gain_near_lock), and pfdcp.toml ended
+SIGNOFF PASS.
 
 The loop bench uses the specification's two-run form at every corner,
 because the whole loop on transistors takes about an hour for 3 us

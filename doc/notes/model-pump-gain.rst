@@ -47,3 +47,15 @@ None in the model. The pump is to be redrawn so that its slope at lock lies
 within 0.9 to 1.1 times its DC current, and the model bench is to be rerun
 on it. The model's own pump already follows the measured curve, so its
 scenarios need no change when the pump does.
+
+4. Result with the redrawn enable gates
+---------------------------------------
+
+With the pump's enable gates of attempt 1 in doc/notes/pfdcp-pump-gain.rst,
+the slope at the zero-charge skew over the DC current is 1.24 to 1.37 at tt,
+1.32 to 1.51 at ss and 1.21 to 1.32 at ff, and the bandwidth reads 2.53 to
+3.25 MHz at tt, 2.25 to 3.70 MHz at ss and 2.53 to 3.04 MHz at ff, with
+phase margins of 60.4 to 64.3 degrees and jitter of 6.9 to 8.0 ps (model
+bench of the fresh-clone ``.ci/run`` at commit 3b2f376). The bandwidth row
+stays in signoff/pending until the pump's gain near lock is settled and the
+loop is re-centred on it.

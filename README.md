@@ -38,7 +38,7 @@ The blocks are listed in the table below, each in its own file.
 
 ## 2. Results
 
-The table below holds every row of the specification and the project's own rows, with the worst figure over the corners and the point where it occurs. The figures come from one run of `.ci/run` in a fresh clone at commit 025ce29 (75 minutes, exit 0), which runs `signoff run signoff/stillock.toml` on the extracted netlist of the drawn PFD and pump (pfdcp) and the schematic netlists of the other blocks, and `signoff run signoff/pfdcp.toml` on the drawn block alone, at tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C, low resistors and capacitors). The osc, divider and model benches also run each corner at -40, 27 and 125 C. The random jitter is an estimate from simulated sensitivities and device noise (model/budget.py), not the jitter of a simulation.
+The table below holds every row of the specification and the project's own rows, with the worst figure over the corners and the point where it occurs. The figures come from one run of `.ci/run` in a fresh clone at commit 3b2f376 (doc/notes/ci-run-time.rst, section 8), which runs `signoff run signoff/stillock.toml` on the extracted netlist of the drawn PFD and pump (pfdcp) and the schematic netlists of the other blocks, and `signoff run signoff/pfdcp.toml` on the drawn block alone, at tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C, low resistors and capacitors). The osc, divider and model benches also run each corner at -40, 27 and 125 C. The random jitter is an estimate from simulated sensitivities and device noise (model/budget.py), not the jitter of a simulation.
 
 <!-- results: made by doc/results.py from a sign-off run; do not edit by hand -->
 
@@ -89,12 +89,13 @@ The table below holds every row of the specification and the project's own rows,
 
 <!-- results end -->
 
-Every row that is missed stands in signoff/pending with its best figure and its recorded attempts, and CI prints that list. signoff/pfdcp.toml passed DRC, LVS, extraction, its row and its fault (SIGNOFF PASS), and the pump, model and loop benches of stillock.toml simulate the same extracted block. Near lock that block delivers 69 to 84 uA of charge per unit of skew against a DC pump current of 31.5 to 51 uA, because its 214 to 296 ps reset pulses reach the pump's switch gates as runts, while the loop equations and the model use the DC current. This stands open in signoff/pending (pfdcp-pump-gain). The loop bench's settling and short runs carry the controller of rtl/ in ngspice's d_cosim, which releases the dividers, enables the PFD and pump and declared lock at reference cycle 16 (settling run) and 18 (short run) at every corner, with no loss of lock after it. The controller's stock OpenROAD flow met the three flow rows (setup slack 1.289 ns, hold slack 0.107 ns, no violation). The faults check of stillock.toml plants three faults in copies of the project, a narrow clocked pull-up in div2 (divider_reach), drift tracking stepping the wrong way (logic_bench) and R1 drawn at half its length (phase_margin). In the CI run at commit 7c8561c the last two were caught; the divider fault was not, because the divider bench stopped on its duty measurement at ss, -40 C before it printed the reach (doc/notes/ci-run-time.rst, section 7).
+Every row that is missed stands in signoff/pending with its best figure and its recorded attempts, and CI prints that list. signoff/pfdcp.toml passed DRC, LVS, extraction, its row and its fault (SIGNOFF PASS), and the pump, model and loop benches of stillock.toml simulate the same extracted block. Near lock that block still delivers 0.96 to 1.68 times its DC current per unit of skew (pump_gain_near_lock), because a PFD flop's b node has not settled when the reset starts, after four recorded attempts (doc/notes/pfdcp-pump-gain.rst). The model, the loop equations and the jitter budget take the measured curve and its slope at lock, so the bandwidth row, judged on that gain, reads up to 3.70 MHz at ss and stands open with it. The model follows the transistor loop within 4.1% on the 2 ns start step and within 2.3% on a 100 ps step in lock. The loop bench's settling and short runs carry the controller of rtl/ in ngspice's d_cosim, which releases the dividers, enables the PFD and pump and declares lock at reference cycle 16 at every corner, with no loss of lock after it. The faults check of stillock.toml plants three faults in copies of the project, a narrow clocked pull-up in div2 (divider_reach), drift tracking stepping the wrong way (logic_bench) and R1 drawn at half its length (phase_margin).
 
-The band curves at the nine points, with the 680 to 920 MHz range shaded, and the lock transient at tt were made from that run (`make plots`, doc/plots.py). The temperature ramps of the real-number model at tt were run and drawn by `make ramp-plot` (model/ramp_plot.py) with the parameter file that the run's model bench wrote at tt. The phase noise by source at tt, 27 C is of the first ring with its linear V-to-I converter, from a run of model/budget.py at an earlier sign-off run's lock point, pump current and V-to-I lag (doc/phase_noise.py, an estimate from simulated sensitivities and device noise, 16.85 ps); it has not been made again for the fourfold ring with the tuning shaper, whose jitter sources are in the datasheet's notes. The picture of the pfdcp layout is made by `make layout-plot` from the GDS that `make layout` writes.
+The band curves at the nine points, with the 680 to 920 MHz range shaded, the lock transient at tt and the pump's charge against skew were made from that run (`make plots`, doc/plots.py). The temperature ramps of the real-number model at tt were run and drawn by `make ramp-plot` (model/ramp_plot.py) with the parameter file that the run's model bench wrote at tt. The phase noise by source at tt, 27 C is of the first ring with its linear V-to-I converter, from a run of model/budget.py at an earlier sign-off run's lock point, pump current and V-to-I lag (doc/phase_noise.py, an estimate from simulated sensitivities and device noise, 16.85 ps); it has not been made again for the fourfold ring with the tuning shaper, whose jitter sources are in the datasheet's notes. The picture of the pfdcp layout is made by `make layout-plot` from the GDS that `make layout` writes.
 
 ![Oscillator bands at the nine points](doc/tuning.png)
 ![Lock transient at tt](doc/lock_tt.png)
+![Pump charge against skew near lock](doc/pump_curve.png)
 ![Phase noise by source at tt](doc/phase_noise_tt.png)
 ![Model temperature ramps at tt](doc/ramp_tt.png)
 ![pfdcp layout](doc/layout_pfdcp.png)
