@@ -167,3 +167,21 @@ and the whole transistor loop, passed its 40 minute limit at every corner
 and printed nothing, because the bench prints its figures at the end. The
 wake runs add about 300 s of CPU a corner, so the model bench's limit is now
 60 minutes. Alone at ss it took 10 minutes.
+
+
+8. With the pump's charge curve and the small step in lock
+-----------------------------------------------------------
+
+The pump bench now measures the charge against skew at three levels, the
+model bench at three levels and three temperatures, and the loop bench's
+settling run takes a 25 ps largest step and a 100 ps step in lock at its
+end. A fresh-clone ``.ci/run`` at commit b1f1b14 was stopped after 40
+minutes, because the model bench at ss had failed on an out-of-memory kill
+(doc/notes/model-bench-memory.rst). After the fix, ``.ci/run`` in a fresh
+clone at commit 3b2f376, alone on the 8-core machine, took 54 minutes
+(3225 s of wall time, 364 minutes of user CPU) and exited 0. pytest passed
+387 tests, signoff/pfdcp.toml ended SIGNOFF PASS, and stillock.toml ended
+SIGNOFF OPEN, its spec check passing 29 of 31 items in 2277 s (the two
+failed ones, bandwidth and pump_gain_near_lock, on the pending list) and its
+faults check 3 of 3 in 934 s. The loop benches' settling runs took 1152 to
+1476 s with the small step. The 30-minute aim is still missed.

@@ -42,50 +42,50 @@ The table below holds every row of the specification and the project's own rows,
 
 <!-- results: made by doc/results.py from a sign-off run; do not edit by hand -->
 
-| Row                                   | Limit                    | Worst figure and where                                                          | Margin       | Bench and source                                                                           | Status           |
-|---------------------------------------|--------------------------|---------------------------------------------------------------------------------|--------------|--------------------------------------------------------------------------------------------|------------------|
-| range_low                             | at most 680 MHz          | 569.5 MHz at ff, -40 C                                                          | +110.5 MHz   | osc, schematic                                                                             | met              |
-| range_high                            | at least 920 MHz         | 1042.6 MHz at ss, 125 C                                                         | +122.6 MHz   | osc, schematic                                                                             | met              |
-| band_overlap                          | at least 10%             | 21.9% at ss, -40 C                                                              | +11.9%       | osc, schematic                                                                             | met              |
-| band_step_time                        | at least 8 us            | 16.59 us at ff, -40 C                                                           | +8.59 us     | osc, schematic                                                                             | met              |
-| static_phase_error_mismatch           | within +/-150 ps         | 88.35 ps at ss, sample 8                                                        | +61.65 ps    | pump, extracted pfdcp, other blocks schematic                                              | met              |
-| reference_spur                        | at most -35 dBc          | -68.21 dBc at ff                                                                | +33.21 dBc   | pump, extracted pfdcp, other blocks schematic                                              | met              |
-| lock_typical                          | at most 20 ps            | 0.72 ps at tt                                                                   | +19.28 ps    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met              |
-| lock_corners                          | at most 20 ps            | 5.38 ps at ff                                                                   | +14.62 ps    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met              |
-| lock_start_error                      | at least 1000 ps         | 1999.19 ps at ff                                                                | +999.19 ps   | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met              |
-| static_phase_error                    | within +/-150 ps         | -29.19 ps at ff                                                                 | +120.81 ps   | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met              |
-| power                                 | at most 20 mW            | 14.275 mW at tt                                                                 | +5.725 mW    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met              |
-| model_agreement                       | at most 20%              | 8.7% at ff                                                                      | +11.3%       | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met              |
-| transistor_count                      | at most 0                | 0 at tt                                                                         | 0            | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met              |
-| transistor_correction                 | at least 1               | 1 at tt                                                                         | 0            | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met              |
-| bandwidth                             | 1.5 to 3 MHz             | 1.545 MHz at ss                                                                 | +0.045 MHz   | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met              |
-| phase_margin                          | at least 55 deg          | 60.19 deg at ff                                                                 | +5.19 deg    | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met              |
-| jitter                                | at most 10 ps            | 8.509 ps at ss                                                                  | +1.491 ps    | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met              |
-| jitter_stretch                        | at most 7 ps             | 8.509 ps at ss; 3 of 3 values outside                                           | -1.509 ps    | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | missed (stretch) |
-| relock                                | at most 3 us             | 0.86 us at tt                                                                   | +2.14 us     | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met              |
-| temperature_ramp                      | at most 0                | 0 at tt                                                                         | 0            | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met              |
-| ramp_tracking                         | at least 1               | 1 at tt                                                                         | 0            | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met              |
-| duty_cycle                            | 49 to 51%                | 50.331% at tt, sample 6                                                         | +0.669%      | divider, schematic                                                                         | met (stretch)    |
-| logic_bench                           | at most 0                | 0 at tt                                                                         | 0            | logic, controller RTL around the real-number model (Verilator)                             | met              |
-| reset_unknowns                        | at most 0                | 0 at tt                                                                         | 0            | reset, RTL (Icarus)                                                                        | met              |
-| flow_setup_slack                      | at least 0 ns            | 1.28949 ns at tt                                                                | +1.28949 ns  | flow, OpenROAD flow of the controller, routed                                              | met              |
-| flow_hold_slack                       | at least 0 ns            | 0.107442 ns at tt                                                               | +0.107442 ns | flow, OpenROAD flow of the controller, routed                                              | met              |
-| flow_route                            | at most 0                | 0 at tt                                                                         | 0            | flow, OpenROAD flow of the controller, routed                                              | met              |
-| release_to_feedback (own row)         | at most 4 ns             | 1.861 ns at ss                                                                  | +2.139 ns    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met              |
-| divider_reach (own row)               | at least 1.1             | 1.78 at ff, -40 C                                                               | +0.68        | divider, schematic                                                                         | met              |
-| wake (own row)                        | at most 100 ns           | 24.5 ns at ss                                                                   | +75.5 ns     | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met              |
-| pending/bandwidth                     | passes                   | nothing fails under the pending row stillock:spec:bandwidth: remove the row     |              | spec, signoff's own item                                                                   | failed           |
-| pending/jitter                        | passes                   | nothing fails under the pending row stillock:spec:jitter: remove the row        |              | spec, signoff's own item                                                                   | failed           |
-| pending/ramp_tracking                 | passes                   | nothing fails under the pending row stillock:spec:ramp_tracking: remove the row |              | spec, signoff's own item                                                                   | failed           |
-| logic_drift_direction (fault)         | fails spec:logic_bench   | 3 at tt                                                                         |              | logic, controller RTL around the real-number model (Verilator)                             | caught           |
-| div2_narrow_latch_pullup (fault)      | fails spec:divider_reach | no item of spec:divider_reach went from pass to fail                            |              | divider, schematic                                                                         | not caught       |
-| lf_short_r1 (fault)                   | fails spec:phase_margin  | 39.91 deg at ff; 48 of 48 values outside                                        |              | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | caught           |
-| pfdcp_phase_offset (pfdcp)            | within +/-150 ps         | 61.88 ps at ss                                                                  | +88.12 ps    | offset, extracted pfdcp, loop filter as load                                               | met              |
-| corners (pfdcp)                       | tt and two extremes      | tt, ss, ff                                                                      |              | spec, signoff's own item                                                                   | met              |
-| drc (pfdcp)                           | no violation             | no violation                                                                    |              | drc, kit DRC deck on the drawn layout                                                      | met              |
-| lvs (pfdcp)                           | layout matches schematic | 173 devices and 12 ports match                                                  |              | lvs, drawn layout against its schematic                                                    | met              |
-| pex (pfdcp)                           | wiring extracted         | 2040 fF and 0 resistors of wiring                                               |              | pex, extraction of the drawn layout                                                        | met              |
-| pfdcp_mirror_unit_typo (pfdcp, fault) | fails lvs                | xcp/xpin is pfet_01v8_lvt W=16 L=2 in the schematic and W=8 L=2 in the layout   |              | lvs, drawn layout against its schematic                                                    | caught           |
+| Row                                   | Limit                    | Worst figure and where                                                        | Margin       | Bench and source                                                                           | Status                                                      |
+|---------------------------------------|--------------------------|-------------------------------------------------------------------------------|--------------|--------------------------------------------------------------------------------------------|-------------------------------------------------------------|
+| range_low                             | at most 680 MHz          | 569.5 MHz at ff, -40 C                                                        | +110.5 MHz   | osc, schematic                                                                             | met                                                         |
+| range_high                            | at least 920 MHz         | 1042.6 MHz at ss, 125 C                                                       | +122.6 MHz   | osc, schematic                                                                             | met                                                         |
+| band_overlap                          | at least 10%             | 21.9% at ss, -40 C                                                            | +11.9%       | osc, schematic                                                                             | met                                                         |
+| band_step_time                        | at least 8 us            | 16.59 us at ff, -40 C                                                         | +8.59 us     | osc, schematic                                                                             | met                                                         |
+| static_phase_error_mismatch           | within +/-150 ps         | 86.97 ps at ss, sample 3                                                      | +63.03 ps    | pump, extracted pfdcp, other blocks schematic                                              | met                                                         |
+| reference_spur                        | at most -35 dBc          | -80.05 dBc at tt                                                              | +45.05 dBc   | pump, extracted pfdcp, other blocks schematic                                              | met                                                         |
+| lock_typical                          | at most 20 ps            | 0.4 ps at tt                                                                  | +19.6 ps     | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                                         |
+| lock_corners                          | at most 20 ps            | 0.55 ps at ss                                                                 | +19.45 ps    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                                         |
+| lock_start_error                      | at least 1000 ps         | 2002.36 ps at ff                                                              | +1002.36 ps  | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                                         |
+| static_phase_error                    | within +/-150 ps         | 11.32 ps at ss                                                                | +138.68 ps   | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                                         |
+| power                                 | at most 20 mW            | 14.286 mW at tt                                                               | +5.714 mW    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                                         |
+| model_agreement                       | at most 20%              | 4.12% at ss                                                                   | +15.88%      | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                                         |
+| transistor_count                      | at most 0                | 0 at tt                                                                       | 0            | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                                         |
+| transistor_correction                 | at least 1               | 1 at tt                                                                       | 0            | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                                         |
+| bandwidth                             | 1.5 to 3 MHz             | 3.699 MHz at ss; 20 of 48 values outside                                      | -0.699 MHz   | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | pending: missed on the pump's slope at its zero-charge skew |
+| phase_margin                          | at least 55 deg          | 60.37 deg at ss                                                               | +5.37 deg    | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met                                                         |
+| jitter                                | at most 10 ps            | 7.978 ps at ss                                                                | +2.022 ps    | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met                                                         |
+| jitter_stretch                        | at most 7 ps             | 7.978 ps at ss; 2 of 3 values outside                                         | -0.978 ps    | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | missed (stretch)                                            |
+| relock                                | at most 3 us             | 0.86 us at tt                                                                 | +2.14 us     | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met                                                         |
+| temperature_ramp                      | at most 0                | 0 at tt                                                                       | 0            | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met                                                         |
+| ramp_tracking                         | at least 1               | 1 at tt                                                                       | 0            | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met                                                         |
+| duty_cycle                            | 49 to 51%                | 50.331% at tt, sample 6                                                       | +0.669%      | divider, schematic                                                                         | met (stretch)                                               |
+| logic_bench                           | at most 0                | 0 at tt                                                                       | 0            | logic, controller RTL around the real-number model (Verilator)                             | met                                                         |
+| reset_unknowns                        | at most 0                | 0 at tt                                                                       | 0            | reset, RTL (Icarus)                                                                        | met                                                         |
+| flow_setup_slack                      | at least 0 ns            | 1.28949 ns at tt                                                              | +1.28949 ns  | flow, OpenROAD flow of the controller, routed                                              | met                                                         |
+| flow_hold_slack                       | at least 0 ns            | 0.107442 ns at tt                                                             | +0.107442 ns | flow, OpenROAD flow of the controller, routed                                              | met                                                         |
+| flow_route                            | at most 0                | 0 at tt                                                                       | 0            | flow, OpenROAD flow of the controller, routed                                              | met                                                         |
+| release_to_feedback (own row)         | at most 4 ns             | 1.861 ns at ss                                                                | +2.139 ns    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                                         |
+| divider_reach (own row)               | at least 1.1             | 1.78 at ff, -40 C                                                             | +0.68        | divider, schematic                                                                         | met                                                         |
+| pump_gain_near_lock (own row)         | 0.9 to 1.1               | 1.6804 at ss; 13 of 18 values outside                                         | -0.5804      | pump, extracted pfdcp, other blocks schematic                                              | pending: best 0.957 to 1.680 over tt                        |
+| dummy_tracking (own row)              | at most 10 mV            | 4.1 mV at ff                                                                  | +5.9 mV      | pump, extracted pfdcp, other blocks schematic                                              | met                                                         |
+| small_step_agreement (own row)        | at most 20%              | 2.33% at ss                                                                   | +17.67%      | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                                         |
+| wake (own row)                        | at most 100 ns           | 24.5 ns at ss                                                                 | +75.5 ns     | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met                                                         |
+| logic_drift_direction (fault)         | fails spec:logic_bench   | 3 at tt                                                                       |              | logic, controller RTL around the real-number model (Verilator)                             | caught                                                      |
+| div2_narrow_latch_pullup (fault)      | fails spec:divider_reach | 0 at ss, -40 C; 6 of 9 values outside                                         |              | divider, schematic                                                                         | caught                                                      |
+| lf_short_r1 (fault)                   | fails spec:phase_margin  | 42.85 deg at ff; 41 of 47 values outside                                      |              | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | caught                                                      |
+| pfdcp_phase_offset (pfdcp)            | within +/-150 ps         | 40.9 ps at ss                                                                 | +109.1 ps    | offset, extracted pfdcp, loop filter as load                                               | met                                                         |
+| corners (pfdcp)                       | tt and two extremes      | tt, ss, ff                                                                    |              | spec, signoff's own item                                                                   | met                                                         |
+| drc (pfdcp)                           | no violation             | no violation                                                                  |              | drc, kit DRC deck on the drawn layout                                                      | met                                                         |
+| lvs (pfdcp)                           | layout matches schematic | 173 devices and 12 ports match                                                |              | lvs, drawn layout against its schematic                                                    | met                                                         |
+| pex (pfdcp)                           | wiring extracted         | 2044 fF and 0 resistors of wiring                                             |              | pex, extraction of the drawn layout                                                        | met                                                         |
+| pfdcp_mirror_unit_typo (pfdcp, fault) | fails lvs                | xcp/xpin is pfet_01v8_lvt W=16 L=2 in the schematic and W=8 L=2 in the layout |              | lvs, drawn layout against its schematic                                                    | caught                                                      |
 
 <!-- results end -->
 
