@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import glob
+import math
 import os
 import shutil
 import subprocess
@@ -236,7 +237,7 @@ def logic_figures(table, vdd, ref, band, tag):
 
 
 def transistor_deck(header, netlist, kit, image, vdd, band, vctrl, stop, step, data, paused=False):
-    return f"""{head("stillock closed loop on transistors", header, netlist, kit)}
+    return f"""{head("stillock closed loop on transistors", header, netlist, kit, paused)}
 {logic(image, band, vdd)}
 
 * ----------------------------------------------------------------------------
@@ -505,11 +506,15 @@ def pause(session, command, stop, data, vectors=SETTLE_VECTORS, name="settling r
     return table
 
 
-def small_step_times(cycles):
+def small_step_times(cycles, after=None):
     """Time at which the small step is armed, in the low half of the
-    reference after the last settling pause, and the end of the run that
-    holds SMALL_CYCLES paired cycles after it."""
-    arm = REF_DELAY + (cycles + 1 + ARM_POINT) * PERIOD
+    reference after the last pause (the settling run's, at cycles, unless
+    after is given), and the end of the run that holds SMALL_CYCLES paired
+    cycles after it."""
+    if after is None:
+        after = REF_DELAY + (cycles + 1) * PERIOD
+    edges = math.ceil((after - REF_DELAY) / PERIOD - ARM_POINT - 1e-6)
+    arm = REF_DELAY + (edges + ARM_POINT) * PERIOD
     return arm, arm + (SMALL_CYCLES + 1) * PERIOD
 
 
@@ -715,9 +720,10 @@ def full_run(header, netlist, kit, workdir, image, band, vctrl, vdd, rounds=FULL
              step=STEP_FULL):
     """Every block on transistors in one transient, paused at each count of
     rounds, that goes on until the last WINDOW cycles drift less than
-    DRIFT_LIMIT a cycle. Each round prints its figures, so that a run cut
-    short still leaves its record."""
-    end = ENABLE + (rounds[-1] + 1.5) * PERIOD
+    DRIFT_LIMIT a cycle. The reference then steps by SMALL_STEP, and the run
+    goes on for SMALL_CYCLES more cycles. Each round prints its figures, so
+    that a run cut short still leaves its record."""
+    end = ENABLE + (rounds[-1] + SMALL_CYCLES + 4) * PERIOD
     data = os.path.join(workdir, "full.data")
     deck = os.path.join(workdir, "full.sp")
     with open(deck, "w") as handle:
@@ -740,9 +746,23 @@ def full_run(header, netlist, kit, workdir, image, band, vctrl, vdd, rounds=FULL
                   + " ".join(f"{x * 1e12:.0f}" for x in figures["offsets"]), flush=True)
             if abs(slope) < DRIFT_LIMIT:
                 break
+        settle_elapsed = time.time() - start
+        small = None
+        if abs(slope) < DRIFT_LIMIT:
+            arm, step_end = small_step_times(cycles, after=stop)
+            pause(session, "resume", arm, data, TRANSISTOR_VECTORS, "whole run")
+            session.command("alter varm dc = 1")
+            stepped = pause(session, "resume", step_end, data, TRANSISTOR_VECTORS, "whole run")
+            ref, _, stepped_offsets = phase_errors(stepped, "v(ref)", "v(fb)", vdd, ENABLE)
+            logic_figures(stepped, vdd, ref, band, "whole run after the small step")
+            small = small_step_sequence(ref, stepped_offsets, arm)
+            small.update(arm=arm)
     finally:
         session.close()
-    figures.update(elapsed=time.time() - start, stop=stop, cycles=cycles, slope=slope)
+    t = table["time"]
+    settled = float(np.mean(table["v(xcore.vctrl)"][t > t[-1] - WINDOW * PERIOD]))
+    figures.update(elapsed=time.time() - start, settle_elapsed=settle_elapsed, stop=stop,
+                   cycles=cycles, slope=slope, small=small, settled=settled)
     return figures
 
 
@@ -770,21 +790,18 @@ def main():
     # lock point and for the model
     target = N_DIV * F_REF
     temp = int(round(float(os.environ.get("SIGNOFF_TEMP", "27"))))
-    if args.full:
-        curves, top = osc.target_curves(target, header, netlist, workdir, jobs=args.ring_jobs)
-    else:
-        # The bands around the carrier beside the pump, filter, flag and
-        # hysteresis runs. The model holds the locked band alone (bypass), so
-        # the other bands and the band step profiles are not measured here.
-        model_kit = kitcells.extract(model.KIT_CELLS, os.path.join(workdir, "model_kit.spice"))
-        folder = os.path.join(workdir, "model_blocks")
-        os.makedirs(folder, exist_ok=True)
-        theader = model.temperature_header(header, temp, folder)
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            blocks_job = pool.submit(model.blocks, theader, netlist, model_kit, folder, vdd, True)
-            curves, top = osc.target_curves(target, theader, netlist, os.path.join(folder, "osc"),
-                                            jobs=args.ring_jobs)
-            blocks = blocks_job.result()
+    # The bands around the carrier beside the pump, filter, flag and
+    # hysteresis runs. The model holds the locked band alone (bypass), so
+    # the other bands and the band step profiles are not measured here.
+    model_kit = kitcells.extract(model.KIT_CELLS, os.path.join(workdir, "model_kit.spice"))
+    folder = os.path.join(workdir, "model_blocks")
+    os.makedirs(folder, exist_ok=True)
+    theader = model.temperature_header(header, temp, folder)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        blocks_job = pool.submit(model.blocks, theader, netlist, model_kit, folder, vdd, True)
+        curves, top = osc.target_curves(target, theader, netlist, os.path.join(folder, "osc"),
+                                        jobs=args.ring_jobs)
+        blocks = blocks_job.result()
     band, vctrl = osc.lock_point(target, header, netlist, workdir, curves, top)
     coefficients, vctrl = fit_oscillator(header, netlist, workdir, band, vctrl, target, top,
                                          args.ring_jobs)
@@ -813,6 +830,33 @@ def main():
         print(f"full logic: lock declared at reference cycle {run['lock_cycle']} after enable, "
               "held to the end with no loss of lock")
         print("full phase error by cycle (ps): " + " ".join(f"{x * 1e12:.0f}" for x in offsets))
+
+        # Model from the same band, control voltage and start
+        params = model_parameters(workdir, vdd, temp, band, coefficients, blocks, curves)
+        error, sequence = model_agreement(params, workdir, "full", band, vctrl, offsets,
+                                          settled_offset(offsets))
+        print(f"model against run full: {len(offsets)} cycles from {offsets[0] * 1e12:.0f} ps at "
+              f"{vctrl:.4f} V, settled offsets {settled_offset(offsets) * 1e12:.1f} ps "
+              f"(transistors) and {settled_offset(sequence) * 1e12:.1f} ps (model), {params}")
+        print("full model phase error by cycle (ps): "
+              + " ".join(f"{x * 1e12:.0f}" for x in sequence[:len(offsets)]))
+        print(f"full model error: {error:.2f}% of the start")
+        small = run["small"]
+        if small is None:
+            print("full small step: not run, the drift limit was not met")
+            return 0
+        print(f"full small step: reference {SMALL_STEP * 1e12:.0f} ps later from reference cycle "
+              f"{small['cycle']} after enable, armed at {small['arm'] * 1e9:.1f} ns, lock held")
+        print("full small step phase error before it (ps): "
+              + " ".join(f"{x * 1e12:.1f}" for x in small["before"]))
+        print("full small step phase error by cycle (ps): "
+              + " ".join(f"{x * 1e12:.1f}" for x in small["sequence"]))
+        error, sequence = small_step_agreement(params, workdir, band, run["settled"],
+                                               small["sequence"], small["settled"])
+        print("full small step model phase error by cycle (ps): "
+              + " ".join(f"{x * 1e12:.1f}" for x in sequence[:SMALL_CYCLES]))
+        print(f"full small step model error: {error:.2f}% of the step, "
+              f"{run['elapsed']:.0f} s in all")
         return 0
 
     # Settling run (front end on transistors, fitted oscillator and dividers)

@@ -10,8 +10,8 @@
 * R1 is drawn in the same high_po width as the bias block's resistor, so
 * that Icp times R1 tracks over process and temperature.
 xr1     vcp    nzero  vss    sky130_fd_pr__res_high_po   w=1      l=24.04 $ 8.2 kohm with head resistance, 1 um wide like the bias resistor
-* C1, 11 units of 5.0 pF, the zero far enough below crossover for the
-* phase margin with the V-to-I's lag at the low-gain points
+* C1, 12 units of 5.0 pF, the zero far enough below crossover for 60
+* degrees of phase margin with the V-to-I's lag at the low-gain points
 xc1_0   nzero  vss           sky130_fd_pr__cap_mim_m3_1  w=49.85  l=49.85 $ 5.0 pF unit
 xc1_1   nzero  vss           sky130_fd_pr__cap_mim_m3_1  w=49.85  l=49.85 $ 5.0 pF unit
 xc1_2   nzero  vss           sky130_fd_pr__cap_mim_m3_1  w=49.85  l=49.85 $ 5.0 pF unit
@@ -23,6 +23,7 @@ xc1_7   nzero  vss           sky130_fd_pr__cap_mim_m3_1  w=49.85  l=49.85 $ 5.0 
 xc1_8   nzero  vss           sky130_fd_pr__cap_mim_m3_1  w=49.85  l=49.85 $ 5.0 pF unit
 xc1_9   nzero  vss           sky130_fd_pr__cap_mim_m3_1  w=49.85  l=49.85 $ 5.0 pF unit
 xc1_10  nzero  vss           sky130_fd_pr__cap_mim_m3_1  w=49.85  l=49.85 $ 5.0 pF unit
+xc1_11  nzero  vss           sky130_fd_pr__cap_mim_m3_1  w=49.85  l=49.85 $ 5.0 pF unit
 
 * ----------------------------------------------------------------------------
 * Pole capacitor
