@@ -12,7 +12,7 @@ SPEC    ?= build/signoff/stillock/spec
 
 export PDK_ROOT
 
-.PHONY: all netlists layout layout-plot test check signoff sim flow loop-full osc-settle osc-spread ring-step front-points crossings plots ramp-plot results clean
+.PHONY: all netlists layout layout-plot test check signoff sim flow loop-full osc-settle osc-spread ring-step front-points crossings plots ramp-plot results icp-trim clean
 
 all: netlists
 
@@ -107,6 +107,10 @@ plots:
 # README results table from the reports of a sign-off run, this clone's by default
 results:
 	$(PYTHON) doc/results.py $(or $(RUN),$(CURDIR))
+
+# Pump current scale for a 2.12 MHz mean bandwidth, from the model bench's logs
+icp-trim:
+	$(PYTHON) bench/icp_trim.py $(SPEC)/model
 
 # Model ramps sampled over time, from the model bench's parameter file
 ramp-plot:
