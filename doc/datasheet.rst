@@ -95,12 +95,12 @@ pfd     Tri-state PFD of dynamic resettable flops. One reset gate reads
         reference and feedback edges delayed by T, a 74 um n+ diffusion
         resistor into a 12 x 4 um PMOS gate, read by an inverter that trips
         near the NMOS threshold.
-cp      40.2 uA source and sink, l = 2 um, mirrored from the 10 uA bias
-        current. Minimum-length steering switches. Two five-transistor
+cp      31 uA source and sink, l = 2 um, mirrored 4.02 to 1 from the
+        bias block's 7.7 uA, which sets the loop's gain. Minimum-length steering switches. Two five-transistor
         followers with NMOS and PMOS inputs, 2 um long, hold the dummy node
         at vcp from 0.25 to 0.75 vdd and see vcp through 1 Mohm. Enable
         gating inside, preset transmission gate.
-lf      C1 55 pF in series with R1 8.2 kohm, C2 0.8 pF, R3 9.3 kohm and
+lf      C1 60 pF in series with R1 8.2 kohm, C2 0.8 pF, R3 9.3 kohm and
         C3 0.45 pF including the oscillator input (about 0.2 pF), both
         comparator inputs and the wire. MIM capacitors and high_po
         resistors.
@@ -329,7 +329,8 @@ section 10.
 The block figures in the table below come from the development benches at
 the nine points on the schematic netlists (``make front-points``), unless
 the last column names another run. ``make front-points`` ran with the pump
-at 43.6 uA and was not run again after its trim to 40.2 uA.
+at 43.6 uA and was not run again after the pump was set to 40.2 uA and
+then to 31 uA.
 
 ====================================== =========================== ================================
 Figure                                 Value                       Run

@@ -399,10 +399,14 @@ The table below holds one row for each fault.
        -40 C, VH, because the least loop gain of each corner was trimmed
        near the window's low end.
      - medium
-     - Not built yet. Icp is set so that the geometric mean of the 81
-       bandwidths is 2.12 MHz, every point within 1.575 to 2.86 MHz.
-     - Not covered yet. Planned: model bench bandwidth at 27 points a
-       corner on the measured pump gain.
+     - Icp is one design value, set in the bias block (7.7 uA into the
+       pump, 31 uA out) from the measured slope at lock at every point of
+       the three corners, and C1 went to 60 pF for 60 degrees at the
+       least point (doc/notes/loop-recentre.rst, bench/icp_trim.py). The
+       geometric mean of the 48 points is 2.147 MHz, 1.3% above the
+       centre, because 2.12 MHz would put ss, -40 C, VH under 1.575 MHz.
+     - model bench bandwidth and phase_margin at every point of tt, ss
+       and ff; jitter at the worst point.
    * - RV3-04
      - The fourfold ring reached -92.8 dBc/Hz at 12.66 mW at tt, no better
        a figure of merit than the first ring, and the core drew 19.85 mW at
@@ -434,9 +438,10 @@ The table below holds one row for each fault.
      - The loop section held three trim targets that a single Icp could
        not meet together.
      - medium
-     - Not built yet. One rule, the geometric mean of the 81 bandwidths at
-       2.12 MHz with every point inside 1.575 to 2.86 MHz.
-     - Not covered yet. Planned: model bench bandwidth.
+     - One rule, the geometric mean of the points' bandwidths at 2.12 MHz
+       with every point inside 1.575 to 2.86 MHz, computed by
+       bench/icp_trim.py from the model bench's logs of all three corners.
+     - model bench bandwidth; tests/test_icp_trim.py.
    * - DR-23
      - The plan said that every row was met while the bandwidth row missed
        on the near-lock gain.

@@ -25,7 +25,7 @@ The blocks are listed in the table below, each in its own file.
 | Block | File | Function |
 |---|---|---|
 | pfd | ip/pfd.spice | tri-state PFD with one reset gate on both flops, matched input buffers and delayed loss-of-lock flags |
-| cp | ip/cp.spice | differential pump, 40.2 uA, with complementary dummy branch and tracking buffer |
+| cp | ip/cp.spice | differential pump, 31 uA, with complementary dummy branch and tracking buffer |
 | pfdcp | ip/pfdcp.spice, layout/pfdcp.py | pfd and cp as one drawn block, 168 x 154 um, simulated extracted by signoff/stillock.toml and signed off alone by signoff/pfdcp.toml |
 | lf | ip/lf.spice | third-order passive filter of kit MIM capacitors and high_po resistors |
 | vco | ip/vco.spice | three-stage differential ring with cross-coupled loads, resistor-set V-to-I and 7 slewed band units |
