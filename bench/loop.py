@@ -46,7 +46,7 @@ LOGIC_VECTORS  = "v(lock) v(lol) v(vco_en) v(band0) v(band1) v(band2) v(out_en)"
 SETTLE_VECTORS = "v(ref) v(fb) v(vctrl) i(vdd) " + LOGIC_VECTORS
 TRANSISTOR_VECTORS = ("v(ref) v(fb) v(xcore.clk_vco) v(xcore.vctrl) v(div_rst) i(vdd) "
                       + LOGIC_VECTORS)
-FULL_ROUNDS = tuple(range(40, 121, 10))  # drift checks of the whole run, cycles after enable
+FULL_ROUNDS = tuple(range(40, 201, 10))  # drift checks of the whole run, cycles after enable
 REF_BUFFER  = "clkbuf_2"  # with the core's reference wire, a 0.2 ns edge at ss
 LOGIC_SOURCES = ("stillock_loop_logic", "loop_logic.sv")
 LOCK_SELECT = 3         # shortest lock count (16 clean cycles), so the transistor run holds it
