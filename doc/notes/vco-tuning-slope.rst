@@ -19,18 +19,21 @@ overlap so that the slope of the total current rises across the window.
 
 - A local ladder of twenty 1.2 kohm high_po units from vdd gives tlo, thi and
   thi2 at 0.30, 0.70 and 0.75 of vdd, so the taps follow VL and VH in ratio.
-- A PMOS pair against tlo covers the lower part of the window. Its tap-side
-  drain feeds the tail reference directly, with no mirror, and it is fully
-  steered above about 0.55 of vdd.
+- A PMOS pair against tlo covers the lower part of the window and steers
+  across most of it. Its tap-side drain feeds the tail reference directly,
+  with no mirror. Its vctrl-side tail runs from a wide diode of its own at a
+  low overdrive, so that it stays saturated when that side's source nears vdd
+  (Tuning shaper drift over the corners, section 4).
 - Two NMOS pairs against thi and thi2 join in from about 0.4 and 0.5 of vdd.
   Their vctrl-side drains share a 1:1 PMOS mirror (XMvp, XMvc) into the tail
   reference, whose gate keeps the name vg.
-- A standing current of about 40 uA in the mirror keeps its pole fast near VL,
+- A standing current of about 30 uA in the mirror keeps its pole fast near VL,
   where the NMOS pairs carry almost nothing. It replaces the constant part of
   the first attempts.
 - Every tail current comes from the filtered fixed-part gate ibf, the NMOS
-  ones through a long bias diode and a second filter near 120 kHz, so the
-  bias block's mirror noise reaches the tails only below that corner.
+  ones and the vctrl-side PMOS tail through a long bias diode and a second
+  filter near 120 kHz, so the bias block's mirror noise reaches the tails
+  only below that corner.
 
 The pairs work open loop. The former amplifier loop with its 8 pF gate
 capacitor lagged vctrl by 5.9 ns at VMID (group delay from vctrl to the tail
@@ -51,8 +54,12 @@ The next table lists the parts at tt, 27 C.
      -
    * - PMOS pair against tlo
      - XMpt1, XMpt2, XMpi1, XMpi2, XRpd
-     - 2 x 105 uA
-     - 4.6 kohm
+     - 100 uA vctrl side, 140 uA tap side
+     - 7.6 kohm
+   * - Bias of the vctrl-side PMOS tail
+     - XMpbn, XMpbd
+     - 20 uA
+     -
    * - NMOS bias
      - XMnf, XMnbd, XRnf, XMnbc
      - 20 uA
@@ -60,14 +67,14 @@ The next table lists the parts at tt, 27 C.
    * - NMOS pair against thi
      - XMnt1, XMnt2, XMni1, XMni2, XRnd
      - 2 x 50 uA
-     - 9.3 kohm
+     - 9.2 kohm
    * - NMOS pair against thi2
      - XMmt1, XMmt2, XMmi1, XMmi2, XRmd
-     - 2 x 80 uA
-     - 3.4 kohm
+     - 2 x 90 uA
+     - 3.9 kohm
    * - Standing current and mirror
      - XMvbt, XMvp, XMvc
-     - 40 uA, 1:1 copy
+     - 30 uA, 1:1 copy
      -
 
 With en low the ladder switch, the PMOS drain switches and the NMOS drain
@@ -75,7 +82,9 @@ switches open, XMoffg pulls vg to vdd and XMoffn pulls vbn to vss, so no
 tuning current flows and the taps rest at vss through the ladder. The pair
 sources are held only by their input devices in standby. An operating-point
 run with en low (tt, 27 C) reads under 2 nA in every tail and in XMvc, and
-0.10 mA for the whole bench circuit.
+0.10 mA for the whole bench circuit. The diode of the vctrl-side PMOS tail
+stays on in standby from the held nbt and adds 20 uA once the circuit has
+been enabled.
 
 2. Attempts
 -----------
@@ -123,9 +132,14 @@ scratch folder (every band scaled to 800 MHz, bands 0 and 7 unless noted).
      - not run
    * - 5
      - Bias diode, NMOS tails and standing source at l=4, filter capacitor
-       doubled, NMOS pairs rebalanced (the present netlist)
+       doubled, NMOS pairs rebalanced
      - -7.4, 0.3, -8.1, -6.3, -11.7
      - section 3
+   * - 6
+     - Vctrl-side PMOS tail on its own diode, PMOS inputs at l=0.35, pairs
+       and mirror refitted (the present netlist)
+     - -6.7, -8.6, -8.8, -4.3, -7.7
+     - 1.018 to 1.061 at the nine points
 
 Attempt 1 tuned evenly at ss, -40 C but its tuning path lagged 3.8 ns at VL,
 because the mirror carried almost no current there. Attempt 2 fixed the lag
@@ -142,6 +156,10 @@ moved it by 1.1 x 10^-3 against 0.8 x 10^-3 at tt, 27 C.
 
 3. Gains at the nine points
 ---------------------------
+
+This section and sections 3.1 to 6 describe attempt 5. Attempt 6 and its
+figures, with the same bench on attempt 5 beside them, are in Tuning shaper
+drift over the corners, sections 4 to 9.
 
 The oscillator bench's sign-off function (bench/osc.py as committed, with
 the new kvco800_ratio_max line) was run on attempt 5 at every point, one point
