@@ -214,8 +214,9 @@ section 3.
      - 0.835 to 0.934
      - 1.059, noise 3.53 nV/rtHz
 
-Attempt 1 on the oscillator bench is the netlist of DC 5, at commit 7ef0d5b.
-It was run at all nine points, one point at a time with
+Attempt 1 on the oscillator bench is the netlist of DC 5, at commit 7ef0d5b
+(attempt 6 in Even tuning slope of the oscillator, section 2). Later commits
+change only comments in the netlist. It was run at all nine points, one point at a time with
 ``signoff sim signoff/stillock.toml osc --corner C --at temp=T`` on the
 schematic. The unchanged netlist (vco.spice as at 3b2f376) was run the same
 way for comparison. No second or third attempt was needed.
@@ -233,7 +234,9 @@ way for comparison. No second or third attempt was needed.
      - 1.061 at ff, 125 C
      - 805 s
 
-The estimate of section 3 predicted the nine ratios of attempt 1 within 0.03.
+The CPU times of attempt 1 were 92, 89 and 84 s at tt (-40, 27 and 125 C),
+90, 92 and 88 s at ss, and 107, 86 and 77 s at ff. The estimate of section 3
+predicted the nine ratios of attempt 1 within 0.03.
 
 6. Gains at the nine points
 ---------------------------
@@ -611,8 +614,28 @@ was before. The step gain falls by 1 to 7%.
 
 Attempt 1 meets kvco800_ratio_max of at most 1.1 at all nine points on the
 schematic (worst 1.061 at ff, 125 C), and every judged row of the oscillator
-bench stays met. The following was not run on the new netlist: the
-oscillator settling check (oscsettle), the model bench (gains, lag, C3 and the
-transistor wake), the loop bench and its power figure, the pump bench, the
-budget's phase noise entry, and any extracted or layout run. The wake of the
+bench stays met. The oscillator settling check
+(``signoff sim signoff/stillock.toml oscsettle --corner C --at temp=T``,
+schematic, attempt 1) was run at three points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - settle_diff_pct
+     - CPU time
+   * - ss, -40 C
+     - 0.168
+     - 308 s
+   * - tt, 27 C
+     - 0.140
+     - 295 s
+   * - ff, 125 C
+     - 0.164
+     - 284 s
+
+The following was not run on the new netlist: the settling check at the other
+six points, the model bench (gains, lag, C3 and the transistor wake), the loop
+bench and its power figure, the pump bench, the budget's phase noise entry,
+and any extracted or layout run. The wake of the
 vctrl-side tail was judged from its gate charge, not simulated.

@@ -139,7 +139,7 @@ scratch folder (every band scaled to 800 MHz, bands 0 and 7 unless noted).
      - Vctrl-side PMOS tail on its own diode, PMOS inputs at l=0.35, pairs
        and mirror refitted (the present netlist)
      - -6.7, -8.6, -8.8, -4.3, -7.7
-     - 1.018 to 1.061 at the nine points
+     - 1.018 to 1.061 at the nine points (oscillator bench)
 
 Attempt 1 tuned evenly at ss, -40 C but its tuning path lagged 3.8 ns at VL,
 because the mirror carried almost no current there. Attempt 2 fixed the lag
@@ -157,9 +157,9 @@ moved it by 1.1 x 10^-3 against 0.8 x 10^-3 at tt, 27 C.
 3. Gains at the nine points
 ---------------------------
 
-This section and sections 3.1 to 6 describe attempt 5. Attempt 6 and its
-figures, with the same bench on attempt 5 beside them, are in Tuning shaper
-drift over the corners, sections 4 to 9.
+Sections 3 to 6 describe attempt 5. Attempt 6 and its figures, with the same
+bench on attempt 5 beside them, are in Tuning shaper drift over the corners,
+sections 4 to 9.
 
 The oscillator bench's sign-off function (bench/osc.py as committed, with
 the new kvco800_ratio_max line) was run on attempt 5 at every point, one point
