@@ -134,7 +134,7 @@ At w=210 their gate area is 74 um2 against 93 um2 before.
 The pairs, the standing current and the mirror were then sized by a fit of
 the nine slope ratios to the middle of their windows, from DC sweeps, with the
 tail reference current at VMID, its noise at 1 MHz and the input capacitance
-held to the present values. The mirror is narrower and longer (w=20, l=0.6
+held to the former values. The mirror is narrower and longer (w=20, l=0.6
 against w=40, l=0.5), which lowers its thermal noise at about the same pole.
 
 .. list-table::
