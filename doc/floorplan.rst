@@ -93,6 +93,7 @@ ps1, ps2            40           8            PMOS pair sources and degeneration
 ns1, ns2            20           4            first NMOS pair sources and degeneration
 ms1, ms2            30           6            second NMOS pair sources and degeneration
 nbt                 100          20           filtered NMOS bias to five tails
+pbt                 40           8            PMOS tail bias diode to the vctrl-side tail
 nbr                 20           4            bias diode to the filter resistor
 vbt                 10           2            standing-current source to its switch
 enb                 80           16           enable inverter to the standby switches
