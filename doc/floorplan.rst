@@ -92,7 +92,7 @@ thi2                50           10           ladder tap to the second NMOS pair
 ps1, ps2            40           8            PMOS pair sources and degeneration
 ns1, ns2            20           4            first NMOS pair sources and degeneration
 ms1, ms2            30           6            second NMOS pair sources and degeneration
-nbt                 100          20           filtered NMOS bias to five tails
+nbt                 100          20           filtered NMOS bias to six tails
 pbt                 40           8            PMOS tail bias diode to the vctrl-side tail
 nbr                 20           4            bias diode to the filter resistor
 vbt                 10           2            standing-current source to its switch
