@@ -296,11 +296,11 @@ The table below holds one row for each fault.
        1.32 to 3.03 MHz.
      - high
      - The tuning current comes from an open-loop shaper of degenerated
-       pairs against a local ladder, so that ln f rises more evenly across
-       the window, with a lag of 1.7 ns at the lock point at tt (DR-18).
+       pairs against a local ladder, so that ln f rises evenly across the
+       window (ratio at most 1.061 at the nine points), with a lag of
+       1.6 ns at the lock point at tt (DR-18).
      - osc bench kvco800_ratio_max at nine points, model bench bw_mhz and
-       pm_deg at 27 points a corner. bandwidth stands in signoff/pending
-       where missed.
+       pm_deg at every point of each corner.
    * - RV2-07
      - The free-running oscillator gives about -86.6 dBc/Hz at 1 MHz, so the
        jitter estimate is 15.0 to 17.6 ps against 10 ps.
@@ -339,10 +339,12 @@ The table below holds one row for each fault.
        across the window, more than the bandwidth window holds.
      - high
      - The tuning current is shaped for an even slope of ln f, with the
-       gain at VL within 1.1 times that at VH. The first shaper holds 1.1 at
-       six of the nine points.
-     - osc bench kvco800_ratio_max at nine points, model bandwidth at 27
-       points a corner.
+       gain at VL within 1.1 times that at VH. The shaper's vctrl-side PMOS
+       tail runs from its own low-overdrive diode, so it stays saturated
+       near VH at ss, -40 C, and the ratio is 1.018 to 1.061 at the nine
+       points (doc/notes/vco-shaper-drift.rst).
+     - osc bench kvco800_ratio_max at nine points, model bench bandwidth
+       at every point of each corner.
    * - DR-19
      - The neighbour trial's first-flag counts resolve too little and carry
        the release offset, so the wrong band is kept in a few percent of
@@ -428,12 +430,15 @@ The table below holds one row for each fault.
      - A pump within 15% of its DC current could not hold a re-centred
        bandwidth window of 1.52 in loop gain.
      - high
-     - The spread is budgeted as a product of its factors, the pump's local
-       slope held within 10% of its DC current, every point at least 5%
-       inside both ends of the bandwidth window. The pump's part is open
-       (RV3-01).
-     - pump bench pump_gain_near_lock; model bench bandwidth at 27 points a
-       corner.
+     - The spread is held as a product of its factors: the shaper's ratio
+       of at most 1.1 at every point, Icp times R1 from one resistor kind,
+       and the lag. With the pump's slope at lock taken as measured, the
+       bandwidth of the model bench's points spans 1.375 to 1 in
+       development runs, inside the 1.82 to 1 of the row's window. The
+       pump's own part, its local slope within 10% of its DC current, is
+       still open (RV3-01).
+     - pump bench pump_gain_near_lock; model bench bandwidth at every point
+       of each corner.
    * - DR-21
      - The loop section held three trim targets that a single Icp could
        not meet together.
