@@ -85,3 +85,27 @@ against -1.6 to +87 ps at 40.2 uA), a
 reference spur of -95.2 to -85.2 dBc and a dummy-node tracking error of
 3.6 mV. The pump's local slope over its DC current reads 1.27 to 1.69, as
 before the change.
+
+5. With the even tuning slope
+-----------------------------
+
+The tuning shaper was then mended so that its gain at 800 MHz at VL lies
+within 1.1 times its gain at VH at every one of the nine points
+(doc/notes/vco-shaper-drift.rst). The model bench at each corner on commit
+9992b4c, with the pump still at 7.7 uA of bias, gave the figures in the
+table below.
+
+====== ================= ================= ===========
+Corner Bandwidth (MHz)   Phase margin      Jitter
+====== ================= ================= ===========
+tt     1.883 to 2.179    64.54 deg least   8.50 ps
+ss     1.753 to 2.411    64.88 deg least   8.92 ps
+ff     1.978 to 2.157    61.96 deg least   7.91 ps
+====== ================= ================= ===========
+
+The points now span 1.375 to 1 in bandwidth against 1.60 to 1 before, and
+their geometric mean is 2.075 MHz. ``bench/icp_trim.py`` on those logs asks
+for 1.020 times the pump's slope, which gives 1.791 to 2.471 MHz with at
+least 62.1 degrees, so the bias block's pump output went from w = 7.2 to
+7.35 um. The sign-off run of the final netlists gives the figures quoted in
+the datasheet.
