@@ -629,62 +629,67 @@ temperature ramp without a band step at the fast-hot crossing, as at tt
 dummy-node tracking there comes from its development bench
 (doc/notes/cp-dummy-tracking.rst).
 
-The whole loop was run on transistors with ``make loop-full CORNER=tt`` on
-the present netlists, pfdcp extracted and the other blocks schematic, at a
-5 ps largest step on one core, from the lock point of band 4 at 0.9456 V
-with the feedback 1.6 ns late. The run was started at commit 97c29e3, before
-the controller entered the loop decks, so its pins came from kit buffers
-driven by timed sources. It prints its figures every ten reference cycles
-from cycle 40 and goes on until the phase error drifts less than 0.2 ps a
-cycle. The run shared the machine with three sign-off runs until cycle 70.
-Rounds were printed, with the drift over the last ten cycles and the count
-errors so far, at cycle 40 at 7001 s (9.001 ps a cycle, 0 count errors),
-cycle 50 at 10014 s (3.148 ps a cycle, 0 count errors), cycle 60 at 12396 s
-(1.402 ps a cycle, 0 count errors), cycle 70 at 13925 s (0.805 ps a cycle, 0
-count errors), cycle 80 at 14883 s (0.497 ps a cycle, 0 count errors), cycle
-90 at 15692 s (0.322 ps a cycle, 0 count errors), cycle 100 at 16868 s
-(0.223 ps a cycle, 0 count errors). The phase error by cycle is listed below
-beside the model's run from the same band, control voltage and start, with
-the parameters that the loop bench of the last sign-off run wrote at tt.
+The whole loop was run on transistors with ``make loop-full CORNER=tt`` at
+commit 1893b7d, pfdcp extracted and the other blocks schematic, the
+controller of rtl/ in the deck, at a 5 ps largest step on one core. It
+started from the lock point of band 4 at 0.9014 V with the feedback
+1950 ps late, printed its figures every ten reference cycles from cycle 40,
+and met the drift limit at cycle 120 (0.171 ps a cycle over the last ten)
+after 5969 s. The controller declared lock at cycle 18 and held it, with no
+count error. The settled offset was 14.9 ps, the lock wander 3.40 ps and the
+power 14.16 mW. The reference then stepped 100 ps late, and the run went on
+for 20 cycles, 6953 s in all. The model ran from the same band, control
+voltage and start with the parameters that the same bench measured.
+
+The netlists of that run are the final ones except for three later
+changes: the tuning shaper's even slope (doc/notes/vco-shaper-drift.rst), a
+wire estimate on its new bias net and a pump bias 2% higher. A second run on
+the final netlists (commit d254a5c) was stopped at cycle 70 so that the
+sign-off run could have the machine. Over those 71 cycles its phase error
+lies within 18 ps of the first run's, and its drift at cycles 40 to 70 reads
+10.73, 7.60, 3.58 and 1.70 ps a cycle against 10.73, 7.71, 3.63 and
+1.70 ps. The table below lists the phase error by cycle of both runs and of
+the model.
 
 .. code-block:: text
 
-   Cycle  Transistors (ps)  Model (ps)
-   -----  ----------------  ----------
-       0              1622        1619
-       5               500         596
-      10              -125          51
-      15              -270        -184
-      20              -273        -259
-      25              -227        -257
-      30              -163        -223
-      35              -111        -180
-      40               -71        -138
-      45               -52        -103
-      50               -37         -75
-      55               -32         -54
-      60               -24         -38
-      65               -22         -27
-      70               -16         -19
-      75               -16         -13
-      80               -12         -10
-      85               -13          -7
-      90                -9          -5
-      95               -11          -4
-     100                -8          -4
+   Cycle  Transistors,  Transistors,  Model (ps)
+          1893b7d (ps)  d254a5c (ps)
+   -----  ------------  ------------  ----------
+       0          1950          1945        1946
+      10            73            61          86
+      20          -283          -286        -271
+      30          -241          -240        -241
+      40          -136          -134        -146
+      50           -57           -57         -74
+      60           -20           -20         -37
+      70            -3            -3         -21
+      80             6             -         -12
+      90            11             -          -7
+     100            14             -          -5
+     110            16             -          -3
+     120            17             -          -2
 
-The transistor loop settles faster than the model near lock, because the
-extracted pfdcp's charge per unit of skew near lock was 1.5 to 2.4 times
-the DC pump current that the model then took (section 7). Less each run's
-offset (the mean of the last ten cycles for the transistors), the two
-differ by at most 10.7% of the start error over the first 101 cycles. The run had not met the drift limit
-when this datasheet was written, so its settled offset is not known.
+Less each run's settled offset, the model follows the first run within
+1.80% of the start error over the 121 cycles. After the 100 ps step the two
+runs differ. The transistor loop's first corrections are about 0.65 of the
+model's, and it overshoots its settled offset by about 16 ps against the
+model's 41 ps, a difference of 31.8% of the step, while the settling run
+with the fitted oscillator and a transistor front end agrees with the model
+within 1.6 to 2.1% on the same step (section 6.3). The whole run's loop is
+therefore slower near lock than the pump curve that the model takes, and
+the cause is not traced (signoff/pending). The phase error in lock also
+alternates by about 2.6 ps from cycle to cycle, which the settling runs do
+not show.
 
-The loop-full bench was run again at commit f27a359 with the controller in
-the deck, and stopped 405.5 ns in on a time step that collapsed between two
-close breakpoints (doc/notes/loop-full-breakpoints.rst). With breakpoints
-closer than 0.1 ps merged, it was started once more at commit e145d14 on
-the fourfold ring with the tuning shaper. It had printed no round, the first
-of which comes at cycle 40, when this datasheet was written, so the table
-above is still that of the run from commit 97c29e3 on the former ring.
+.. code-block:: text
+
+   Cycle after the step  Transistors (ps)  Model (ps)
+   --------------------  ----------------  ----------
+                      0           -100.8      -100.8
+                      2            -69.1       -52.7
+                      5            -24.9         0.3
+                     10              3.5        35.6
+                     15             14.7        41.5
+                     19             15.7        38.5
 

@@ -109,3 +109,25 @@ for 1.020 times the pump's slope, which gives 1.791 to 2.471 MHz with at
 least 62.1 degrees, so the bias block's pump output went from w = 7.2 to
 7.35 um. The sign-off run of the final netlists gives the figures quoted in
 the datasheet.
+
+6. Other failures met
+---------------------
+
+The planted filter fault (tests/faults/lf_short_r1.patch) stopped applying
+once C1's comment changed, because the comment is in the patch's context.
+The patch was made again on the new netlist. By the loop equations on the
+development logs at 9992b4c, half of R1 still puts the least phase margin
+at 45.1, 48.4 and 40.2 degrees at tt, ss and ff, under the row's 55.
+
+The whole transistor run (``make loop-full``) stopped at 120 cycles unless
+its drift limit was met. Its first rounds at the lower loop gain drifted
+10.7 and 7.7 ps a cycle at cycles 40 and 50, which pointed to about cycle
+160, so the cap went to 200 cycles and the run was started again. The
+drift then fell faster than that first estimate, and the run met the limit
+at cycle 120. Its record is in the datasheet (section 8).
+
+The same run found the miss that stands open as loop-full-small-step in
+signoff/pending: after a 100 ps reference step in lock the transistor loop
+corrects at about 0.65 of the model's rate, 31.8% of the step apart, while
+the settling run with the fitted oscillator agrees with the model on the
+same step. It has not been traced.
