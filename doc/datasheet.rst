@@ -264,7 +264,7 @@ has half a period less the 6 ns output budget.
 
 The sign-off figures against the specification's rows are tabled in the
 README. The oscillator figures below come from the osc bench of the CI
-sign-off run at commit 7c8561c, at the nine corner and temperature points,
+sign-off run at commit 152c42a, at the nine corner and temperature points,
 on the schematic netlists with their wire estimates. Least a is the
 smallest half-range over the eight bands, the gain at 800 MHz at each level
 is the largest over the bands that reach 800 MHz in the window, and Ratio is
@@ -274,15 +274,15 @@ the largest ratio of a band's gains at VL, VMID and VH.
 Point       fmin   fmax    Overlap Least  Gain at 800 MHz      Ratio Step   Fast
             (MHz)  (MHz)   (%)     a      VL/VMID/VH (MHz/V)         (us)   (us)
 =========== ====== ======= ======= ====== ==================== ===== ====== ======
-tt, -40 C   383.5  1602.6  36.4    0.113  415 / 399 / 383      1.091 26.41  0.66
-tt, 27 C    354.5  1457.1  44.5    0.123  415 / 426 / 426      1.027 26.96  0.61
-tt, 125 C   345.0  1341.2  49.3    0.127  413 / 434 / 441      1.068 33.64  0.71
-ss, -40 C   265.8  1195.8  21.9    0.104  408 / 364 / 330      1.238 48.52  0.91
-ss, 27 C    248.1  1116.3  36.3    0.120  432 / 427 / 417      1.053 48.70  0.96
-ss, 125 C   241.9  1042.6  46.1    0.131  448 / 456 / 453      1.012 48.95  0.99
-ff, -40 C   569.5  2125.0  45.2    0.115  382 / 399 / 404      1.057 16.59  0.48
-ff, 27 C    526.6  1924.2  50.5    0.122  386 / 415 / 427      1.111 19.56  0.55
-ff, 125 C   509.0  1760.3  52.4    0.120  370 / 403 / 418      1.131 24.56  0.62
+tt, -40 C   386.6  1609.3  35.7    0.111  402 / 397 / 388      1.051 26.46  0.66
+tt, 27 C    355.5  1450.3  42.7    0.120  405 / 414 / 414      1.024 27.21  0.62
+tt, 125 C   343.0  1320.2  46.9    0.123  404 / 416 / 418      1.034 35.18  0.75
+ss, -40 C   269.7  1214.1  23.7    0.105  377 / 372 / 364      1.035 50.01  0.94
+ss, 27 C    250.3  1122.5  35.7    0.116  412 / 423 / 424      1.030 49.04  0.97
+ss, 125 C   242.6  1033.7  43.7    0.126  426 / 439 / 441      1.034 48.64  0.98
+ff, -40 C   570.0  2113.1  43.5    0.112  380 / 388 / 387      1.018 16.69  0.49
+ff, 27 C    525.0  1902.0  48.5    0.119  384 / 399 / 403      1.051 19.22  0.53
+ff, 125 C   502.1  1722.9  50.2    0.118  370 / 387 / 392      1.061 24.31  0.63
 =========== ====== ======= ======= ====== ==================== ===== ====== ======
 
 Step is the shortest tracking step (10 to 90% of the frequency change) and
@@ -290,25 +290,25 @@ Fast the band_fast step, both from the quasi-static map of the osc bench.
 The map reads a half-on unit switch as a ring faster than the next band
 (doc/notes/vco-step-overshoot.rst), and the full transient of one step that
 would check it has not been run. The tuning shaper brings the gain ratio
-across the window from 1.42 to 1.84 with the former linear V-to-I to 1.003
-to 1.131 at eight points, and 1.238 at ss, -40 C, against the plan's 1.1
-(doc/notes/vco-tuning-slope.rst). The shaper's local slope peaks near VMID,
-where the PMOS pair hands over to the NMOS pairs, so a ring step at the lock
-point reads up to 23% more gain than the three-level fit (model bench at
-ss, commit 1a52560, and doc/notes/vco-shaper-crossover.rst). The loop
-equations take the fitted gain. The half-range a falls to 0.104 at
-ss, -40 C, inside the plan's 0.10 to 0.13, and rises to 0.131 at ss, 125 C.
-The ring follows vctrl with a lag of 1.1 to 2.8 ns through the shaper in the
-model bench's ring-step fits, above the plan's 2 ns at 125 C. The fits gave
-the same three lags at tt and at ff (1.10, 1.79 and 2.83 ns), which was not
-traced.
+across the window from 1.42 to 1.84 with the former linear V-to-I to 1.018
+to 1.061 at the nine points, inside the plan's 1.1
+(doc/notes/vco-tuning-slope.rst and doc/notes/vco-shaper-drift.rst). Its
+vctrl-side PMOS tail takes its gate from a diode of its own at a low
+overdrive, so that the tail stays saturated near VH at ss, -40 C, where the
+former shaper's ratio was 1.238. That diode's 20 uA flows in standby too,
+because the tail's gate would otherwise take some tens of ns to recharge at
+a wake. The former shaper's local slope peaked near VMID, up to 23% above
+the three-level fit (model bench at ss, commit 1a52560), and the present
+one has not been measured for it. The loop equations take the fitted gain.
+The half-range a falls to 0.105 at ss, -40 C, inside the plan's 0.10 to
+0.13. The ring follows vctrl with a lag of 1.1 to 3.1 ns in the model
+bench's ring-step fits, above the plan's 2 ns at 125 C (signoff/pending).
 
 The figure below shows the eight bands at each of the nine points, with
 each band's frequencies at VL, VMID and VH joined by straight lines and the
 680 to 920 MHz range shaded. It was drawn by ``make plots`` (doc/plots.py)
-from the osc bench logs of the fresh-clone ``.ci/run`` at commit 3b2f376,
-on the schematic netlists. The oscillator is unchanged since the run at
-7c8561c.
+from the osc bench logs of the fresh-clone ``.ci/run`` at commit 152c42a,
+on the schematic netlists.
 
 .. image:: tuning.png
    :width: 100%
@@ -363,7 +363,7 @@ the drift window.
 --------
 
 The loop figures in the table below come from the pump, model and loop
-benches of a fresh-clone ``.ci/run`` at commit 3b2f376. Bandwidth and phase
+benches of a fresh-clone ``.ci/run`` at commit 152c42a. Bandwidth and phase
 margin are evaluated at VL, VMID and VH at -40, 27 and 125 C in every band
 that holds 800 MHz in the window, from the filter values and oscillator
 gain measured at that point and, as the phase detector's gain, the pump's
@@ -373,30 +373,34 @@ an estimate from simulated sensitivities and device noise.
 =============================== ================ ================ ================
 Figure                          tt               ss               ff
 =============================== ================ ================ ================
-Pump slope at lock / DC current 1.24 to 1.37     1.32 to 1.51     1.21 to 1.32
-Local slope / DC, +/-130 ps     1.04 to 1.44     1.25 to 1.68     0.96 to 1.35
-Bandwidth (MHz)                 2.53 to 3.25     2.25 to 3.70     2.53 to 3.04
-Phase margin (deg)              61.7 to 63.3     60.4 to 64.3     61.0 to 61.4
-V-to-I lag, -40/27/125 C (ns)   1.1 / 1.8 / 2.8  1.2 / 2.4 / 2.6  1.1 / 1.8 / 2.8
-Random jitter, 10 kHz to 25 MHz 7.5 ps           8.0 ps           6.9 ps
-Wake to 1% (ns)                 23.8             24.5             21.2
+Pump slope at lock / DC current 1.27 to 1.37     1.31 to 1.53     1.25 to 1.34
+Local slope / DC, +/-130 ps     1.06 to 1.45     1.26 to 1.70     0.93 to 1.39
+Bandwidth (MHz)                 1.92 to 2.26     1.71 to 2.47     2.02 to 2.20
+Phase margin (deg)              64.5 to 64.9     64.8 to 65.9     61.9 to 62.5
+V-to-I lag, -40/27/125 C (ns)   1.1 / 1.6 / 3.0  1.4 / 2.4 / 2.5  1.4 / 1.7 / 3.1
+Random jitter, 10 kHz to 25 MHz 8.4 ps           9.0 ps           7.8 ps
+Wake to 1% (ns)                 19.9             19.7             19.0
 Relock after 1 to 100 us        0.86 us          0.86 us          0.86 us
-Cold start, reset to lock       93.9 us          84.0 us          84.1 us
+Cold start, reset to lock       88.5 us          84.5 us          84.3 us
 Band steps over the ramp        1                2                1
-Settled offset, settling run    2.9 ps           11.3 ps          -4.4 ps
-Lock wander, settling run       0.40 ps          0.55 ps          0.32 ps
-Model error, settling run       1.15%            1.98%            1.17%
-Model error, ten-cycle run      2.24%            4.12%            3.75%
-Model error, 100 ps step        1.78%            2.33%            2.01%
-Power in lock                   14.29 mW         11.27 mW         19.86 mW
+Settled offset, settling run    8.9 ps           16.7 ps          4.8 ps
+Lock wander, settling run       0.52 ps          1.03 ps          0.67 ps
+Model error, settling run       1.04%            1.87%            1.06%
+Model error, ten-cycle run      0.87%            3.46%            4.86%
+Model error, 100 ps step        1.33%            2.57%            1.55%
+Power in lock                   14.27 mW         11.26 mW         19.87 mW
 =============================== ================ ================ ================
 
-The pump, settling and ten-cycle runs hold the extracted pfdcp. Near lock
-its charge per unit of skew is still above its DC current (section 7), so
-the bandwidth exceeds 3 MHz at some points of every corner
-(signoff/pending). The model's pump takes the measured curve, and the model
-now follows the transistor loop within 1.2 to 4.1% on the 2 ns start step
-and 1.8 to 2.3% on the 100 ps step in lock. The benches drive the reference
+The pump delivers 29.3 to 30.2 uA at tt from far skews, set in the bias
+block so that the geometric
+mean of the 48 points' bandwidths is 2.12 MHz, the centre of the row's
+window (2.118 MHz in this run, doc/notes/loop-recentre.rst). Every point
+lies at least 5% inside both ends of the row. The pump, settling and
+ten-cycle runs hold the extracted pfdcp. Near lock its charge per unit of
+skew is still above its DC current (section 7, signoff/pending), and the
+model's pump takes the measured curve. The reference spur, the lock
+detector, relock and the band steps of the ramp were run again at this
+gain in the same sign-off run. The benches drive the reference
 pin through a clkbuf_2 and 15 fF of wire, which with the extracted pin load
 gives an edge of 0.21 ns at tt and 0.25 ns at ss, slower than the 0.2 ns
 that the pin requires, so the offsets are given for a slower reference edge
@@ -676,7 +680,7 @@ runs differ. The transistor loop's first corrections are about 0.65 of the
 model's, and it overshoots its settled offset by about 16 ps against the
 model's 41 ps, a difference of 31.8% of the step, while the settling run
 with the fitted oscillator and a transistor front end agrees with the model
-within 1.6 to 2.1% on the same step (section 6.3). The whole run's loop is
+within 1.33 to 2.57% on the same step (section 6.3). The whole run's loop is
 therefore slower near lock than the pump curve that the model takes, and
 the cause is not traced (signoff/pending). The phase error in lock also
 alternates by about 2.6 ps from cycle to cycle, which the settling runs do

@@ -307,16 +307,19 @@ The table below holds one row for each fault.
      - high
      - The fourfold ring and tail reference are built. The tails and the
        tuning path for -95 dBc/Hz within 12 mW (DR-17) are not built yet.
-     - model bench rj_ps at every corner with each source printed.
-       jitter_stretch stands in signoff/pending.
+     - model bench rj_ps at every corner with each source printed. The
+       stretch row jitter_stretch is missed (7.8 to 9.0 ps in the sign-off
+       run at 152c42a), and the oscillator's noise stands open in
+       signoff/pending as vco-noise.
    * - RV2-08
      - The ramp from the search's lock at tt starts low in the window and
        never needs a band step, so tracking is never exercised at tt.
      - medium
      - Not built yet. A second ramp from a lock placed by the manual band at
        the window's end that leaves the least room.
-     - Not covered yet. Planned: model ramp_band_steps.
-       ramp_tracking stands in signoff/pending.
+     - Not covered yet. Planned: model ramp_band_steps from that ramp.
+       ramp_tracking reads 1 to 2 band steps on the present ramp in the
+       sign-off run at 152c42a.
    * - RV2-09
      - The budget adds a stated 1.5 ps for the dividers, PFD and output
        buffer.
@@ -401,12 +404,13 @@ The table below holds one row for each fault.
        -40 C, VH, because the least loop gain of each corner was trimmed
        near the window's low end.
      - medium
-     - Icp is one design value, set in the bias block (7.7 uA into the
+     - Icp is one design value, set in the bias block (7.8 uA into the
        pump, 31 uA out) from the measured slope at lock at every point of
        the three corners, and C1 went to 60 pF for 60 degrees at the
-       least point (doc/notes/loop-recentre.rst, bench/icp_trim.py). The
-       geometric mean of the 48 points is 2.147 MHz, 1.3% above the
-       centre, because 2.12 MHz would put ss, -40 C, VH under 1.575 MHz.
+       least point (doc/notes/loop-recentre.rst, bench/icp_trim.py). In
+       the sign-off run at 152c42a the 48 points' geometric mean is
+       2.118 MHz, every point lies within 1.713 to 2.467 MHz, the phase
+       margin is at least 61.9 degrees and the jitter at most 9.0 ps.
      - model bench bandwidth and phase_margin at every point of tt, ss
        and ff; jitter at the worst point.
    * - RV3-04
@@ -433,8 +437,8 @@ The table below holds one row for each fault.
      - The spread is held as a product of its factors: the shaper's ratio
        of at most 1.1 at every point, Icp times R1 from one resistor kind,
        and the lag. With the pump's slope at lock taken as measured, the
-       bandwidth of the model bench's points spans 1.375 to 1 in
-       development runs, inside the 1.82 to 1 of the row's window. The
+       bandwidth of the model bench's points spans 1.44 to 1 in the
+       sign-off run at 152c42a, inside the 1.82 to 1 of the row's window. The
        pump's own part, its local slope within 10% of its DC current, is
        still open (RV3-01).
      - pump bench pump_gain_near_lock; model bench bandwidth at every point
@@ -451,8 +455,9 @@ The table below holds one row for each fault.
      - The plan said that every row was met while the bandwidth row missed
        on the near-lock gain.
      - medium
-     - The bandwidth row is now judged on the slope at lock and stands in
-       signoff/pending, and the work is ordered with the pump's gain first.
+     - The bandwidth row is judged on the slope at lock, and the work was
+       ordered with the pump's gain first and the loop re-centred on it
+       next. The row is met at every point in the sign-off run at 152c42a.
      - model bench bandwidth on the slope at lock.
    * - DR-24
      - Re-centring on a slower drawn ring could break the power rows.
