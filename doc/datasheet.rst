@@ -419,7 +419,7 @@ die ramps at 20 C per ms from a search at -40 C to 125 C and back, and then
 from a new search at 125 C to -40 C and back. The run prints the die
 temperature, band code, vctrl and lock pin every 5 us. It comes from the
 real-number model, not from a transistor run, with the tt parameter file
-that the model bench of the CI sign-off run at commit 7c8561c wrote, and was
+that the model bench of the CI sign-off run at commit 152c42a wrote, and was
 drawn by ``make ramp-plot`` (model/ramp_plot.py). The search at -40 C locks
 band 3 high in the window, and tracking steps up to band 4 at about 2.6 ms
 when vctrl reaches VH. The second ramp locks in band 5 at 125 C and steps
@@ -500,10 +500,11 @@ they turn its twin off, so the pair never leaves the mirror output
 floating. This brought the greatest local slope within 130 ps of the
 zero-charge skew from 2.19 to 1.44 times the DC current at tt. The PFD's
 own width gain remains, because a flop's b node has not settled when the
-reset starts, and the slope reaches 1.68 times the DC current at ss
-(signoff/pending, doc/notes/pfdcp-pump-gain.rst). The model and the loop
-equations take the measured curve, so they compute the loop that the
-transistors have.
+reset starts, and the slope reaches 1.70 times the DC current at ss at the
+present 31 uA (signoff/pending, doc/notes/pfdcp-pump-gain.rst). The model
+and the loop equations take the measured curve, so they compute the loop
+that the settling run's transistors have. The whole transistor loop reads
+a lower gain near lock than that curve (section 8).
 
 The ports are labelled on metal 2 at the positions below, in um from the
 block's lower left corner.
@@ -564,10 +565,9 @@ flow        flow/flow.py           stock OpenROAD flow of the controller to a
 
 The sign-off run whose figures stand in the loop section of this datasheet
 and in the README is a whole ``.ci/run`` in a fresh clone on 8 cores at
-commit 3b2f376 (doc/notes/ci-run-time.rst, section 8). Its spec check of
-stillock.toml passed 29 of 31 items in 2277 s, the two failed ones on the
-pending list (bandwidth and pump_gain_near_lock), and pfdcp.toml ended
-SIGNOFF PASS.
+commit 152c42a (doc/notes/ci-run-time.rst, section 9). Its spec check of
+stillock.toml passed 30 of 31 items in 2228 s, the failed one on the
+pending list (pump_gain_near_lock), and pfdcp.toml ended SIGNOFF PASS.
 
 The loop bench uses the specification's two-run form at every corner,
 because the whole loop on transistors takes about an hour for 3 us

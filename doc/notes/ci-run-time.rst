@@ -185,3 +185,16 @@ SIGNOFF OPEN, its spec check passing 29 of 31 items in 2277 s (the two
 failed ones, bandwidth and pump_gain_near_lock, on the pending list) and its
 faults check 3 of 3 in 934 s. The loop benches' settling runs took 1152 to
 1476 s with the small step. The 30-minute aim is still missed.
+
+
+9. With the loop re-centred
+---------------------------
+
+With the pump at 31 uA, C1 of 60 pF and the even tuning slope, ``.ci/run``
+in a fresh clone at commit 152c42a, alone on the 8-core machine with
+HOME=/nonexistent, took 52 minutes (3147 s of wall time, 351 minutes of
+user CPU) and exited 0. pytest passed 392 tests, signoff/pfdcp.toml ended
+SIGNOFF PASS, and stillock.toml ended SIGNOFF OPEN, its spec check passing
+30 of 31 items in 2228 s (the failed one, pump_gain_near_lock, on the
+pending list) and its faults check 3 of 3 in 901 s. The 30-minute aim is
+still missed.
