@@ -746,7 +746,6 @@ def full_run(header, netlist, kit, workdir, image, band, vctrl, vdd, rounds=FULL
                   + " ".join(f"{x * 1e12:.0f}" for x in figures["offsets"]), flush=True)
             if abs(slope) < DRIFT_LIMIT:
                 break
-        settle_elapsed = time.time() - start
         small = None
         if abs(slope) < DRIFT_LIMIT:
             arm, step_end = small_step_times(cycles, after=stop)
@@ -761,8 +760,8 @@ def full_run(header, netlist, kit, workdir, image, band, vctrl, vdd, rounds=FULL
         session.close()
     t = table["time"]
     settled = float(np.mean(table["v(xcore.vctrl)"][t > t[-1] - WINDOW * PERIOD]))
-    figures.update(elapsed=time.time() - start, settle_elapsed=settle_elapsed, stop=stop,
-                   cycles=cycles, slope=slope, small=small, settled=settled)
+    figures.update(elapsed=time.time() - start, stop=stop, cycles=cycles, slope=slope,
+                   small=small, settled=settled)
     return figures
 
 
