@@ -328,7 +328,8 @@ section 10.
 
 The block figures in the table below come from the development benches at
 the nine points on the schematic netlists (``make front-points``), unless
-the last column names another run. ``make front-points`` ran with the pump
+the last column names another run. The sign-off run is the one at commit
+152c42a (section 8). ``make front-points`` ran with the pump
 at 43.6 uA and was not run again after the pump was set to 40.2 uA and
 then to 31 uA.
 
@@ -340,13 +341,13 @@ Flag delay T, extracted pfdcp          5.67 to 7.51 ns             bench/flag_po
 UP and DN overlap in lock              157 to 234 ps               bench/pfd_check.py --points
 Comparator hysteresis                  8.1 to 19.5 mV              bench/vwin_points.py
 Dummy node error, 0.25 to 0.75 vdd     -7.5 to +7.7 mV             bench/cp_track.py
-Dummy node error, 20 samples at ss     at most 2.9 to 6.2 mV a     pump bench, sign-off run
+Dummy node error, 20 samples at ss     at most 3.0 to 4.6 mV a     pump bench, sign-off run
                                        sample at VL, VMID and VH
-Divider chain highest clock            2.52 to 4.60 GHz            divider bench, sign-off run
-Divider reach over the top band        2.13 to 2.89                divider bench, sign-off run
-Filter-node leakage, pump off, 125 C   -3 to -6 pA at ff           model bench, sign-off run
-Converter clock duty cycle             49.90 to 50.33%             divider bench, sign-off run
-Supply power in lock                   14.28 mW at tt              loop bench, sign-off run
+Divider chain highest clock            2.13 to 3.94 GHz            divider bench, sign-off run
+Divider reach over the top band        1.75 to 2.35                divider bench, sign-off run
+Filter-node leakage, pump off, 125 C   -3 to -5 pA at each corner  model bench, sign-off run
+Converter clock duty cycle             49.61 to 50.33%             divider bench, sign-off run
+Supply power in lock                   14.27 mW at tt              loop bench, sign-off run
 ====================================== =========================== ================================
 
 The overlap on the schematic falls to 157 to 173 ps at ff, under the 200 ps
@@ -356,7 +357,7 @@ zone, with the net pump pulse following the pin skew at unit slope
 (doc/notes/pfd-reset-pulse.rst). The flag delay is 5.67 to 7.51 ns on the
 extracted pfdcp, well inside the 10 ns half period
 (doc/notes/pfd-flag-delay-extracted.rst). Over 0.25 to 0.75 vdd the dummy node error of
-the 20 mismatch samples at ss spans -9.3 to +5.7 mV, the largest outside
+the 20 mismatch samples at ss spans -7.1 to +6.0 mV, the largest outside
 the drift window.
 
 6.3 Loop
