@@ -305,8 +305,10 @@ The table below holds one row for each fault.
      - The free-running oscillator gives about -86.6 dBc/Hz at 1 MHz, so the
        jitter estimate is 15.0 to 17.6 ps against 10 ps.
      - high
-     - The fourfold ring and tail reference are built. The tails and the
-       tuning path for -95 dBc/Hz within 12 mW (DR-17) are not built yet.
+     - The fourfold ring and tail reference are built. The tails for
+       -95 dBc/Hz within 12 mW (DR-17) are not built: three recorded
+       attempts (Oscillator phase noise over its budget, section 11) met it
+       at tt only and lost the tuning at ss, -40 C.
      - model bench rj_ps at every corner with each source printed. The
        stretch row jitter_stretch is missed (7.8 to 9.0 ps in the sign-off
        run at 152c42a), and the oscillator's noise stands open in
@@ -334,9 +336,14 @@ The table below holds one row for each fault.
      - high
      - The oscillator target is -95 dBc/Hz at 1 MHz within 12 mW, with the
        tails' and tuning path's noise removed before power is added. The
-       fourfold ring is built. The tails' and tuning path's redesign is not
-       built yet.
-     - jitter row at every corner (at the lock point), power row at tt.
+       fourfold ring is built. Tail source resistors reached -95.2 dBc/Hz
+       at tt, 27 C but took the tails out of saturation at ss, -40 C, so the
+       tails' redesign is not built; the three attempts are in Oscillator
+       phase noise over its budget, section 11. Best -92.8 dBc/Hz at
+       12.75 mW at tt (CI sign-off run at 152c42a).
+     - jitter row at every corner, at the worst of the corner's points, with
+       the oscillator's power and noise printed by the model bench; power
+       row at tt. Open in signoff/pending as vco-noise.
    * - DR-18
      - A straight tuning curve still spans (1 + a)/(1 - a) of loop gain
        across the window, more than the bandwidth window holds.

@@ -1106,3 +1106,202 @@ corner's points at the least loop gain, the dividers, PFD and buffer source
 is still the stated 1.5 ps, and the oscillator's free-running figure was not
 printed by this run. The 7 ps stretch row is missed. The tails and the
 tuning path have not yet been redesigned for -95 dBc/Hz.
+
+11. Attempts at -95 dBc/Hz within 12 mW
+---------------------------------------
+
+11.1 Method
+~~~~~~~~~~~
+
+The product's oscillator at commit ae63ca4 gives -92.8 dBc/Hz at 1 MHz
+free-running at 800 MHz and 12.75 mW at tt, 27 C (CI sign-off run at
+152c42a, whose vco netlist is the same). The ring's tails XMt1 to XMt3 give
+47.3% of that noise (31.6% white, 15.7% flicker), the input pairs 14.6%, the
+tail reference stack XMref1 to XMref4 15.2%, and the loads and
+cross-coupled devices about 9%. The attempts below aim at the tails first, as
+the plan's power line asks.
+
+Each candidate was a change of ip/vco.spice in a copy of the repository,
+judged first with the budget's development entry at tt, 27 C
+(``python3 model/budget.py --corner tt --icp 31e-6``, with the lock point
+of the sign-off run, band 4 at 0.9035 V and 414.5 MHz/V, or with its own
+lock search where the ring moved more than the budget allows). The copy
+printed each device's white and flicker share at 1 MHz as well. A
+candidate that gained was then run on the oscillator bench at ss, -40 C
+(``signoff sim signoff/stillock.toml osc --corner ss --at temp=-40``),
+the point with the least tail headroom. For a tail with a source resistor
+that bench read the headroom as the tail's mean vds less its mean vdsat;
+the product's bench reads the drain node, which is the same while the
+source sits on vss. Lag is the group delay at 3 MHz from vctrl to the tail
+bias net vbn, in an ac run of the budget's circuit at the candidate's lock
+point, ring at rest (1.67 ns for the product). All figures are estimates
+from simulated sensitivities and device noise on the schematic netlists.
+The jitter figures use Icp = 31 uA and no lag, so they are comparisons,
+not sign-off figures.
+
+11.2 Runs
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - L(1 MHz), ring, tuning path (dBc/Hz)
+     - Largest sources at 1 MHz
+     - Power, lag
+   * - n0
+     - none (the product)
+     - -92.8, -94.5, -98.2
+     - tails 47.3%, pairs 14.6%, reference stack 15.2%
+     - 12.75 mW, 1.67 ns
+   * - n1
+     - attempt 1: a 30 ohm generic poly resistor under each tail and
+       152 ohm under the reference stack (about 60 mV each, the mirror
+       ratio kept)
+     - -94.7, -96.6, -99.6
+     - tails 21.9% (14.6% white), pairs 23.6%, tail resistors 7.6%,
+       reference resistor 4.1%
+     - 12.73 mW, 2.07 ns
+   * - n2
+     - attempt 1: 45 and 228 ohm (about 90 mV)
+     - -95.2, -97.1, -100.0
+     - tails 15.9%, pairs 26.6%, tail resistors 8.4%, reference resistor
+       4.5%
+     - 12.70 mW, 2.33 ns
+   * - n3
+     - attempt 1: tails 0.9 times as wide with 50 ohm each, 228 ohm under
+       the reference, for power (own lock, band 4 at 1.046 V)
+     - -95.0, -97.3, -99.2
+     - tails 13.9%, tail resistors 7.7%
+     - 13.00 mW, 2.08 ns
+   * - n4
+     - attempt 1: n2 with a reference stack of two devices of half the
+       width, for the lag
+     - -94.7, -97.1, -98.9
+     - tails 15.0%, pairs 23.7%, reference XMref1 9.5%
+     - 12.44 mW, 1.73 ns
+   * - n9
+     - attempt 2: tails l=0.75, w=380, against flicker, no resistor (own
+       lock, band 4 at 0.856 V)
+     - -92.7, -94.8, -97.2
+     - tails 39.8% (31.3% white, 8.5% flicker)
+     - 12.27 mW, 2.29 ns
+   * - n10
+     - attempt 3: input pairs' bodies on their tail node (isolated
+       p-wells), against body effect, and 20 and 101 ohm (own lock, band 4
+       at 0.838 V)
+     - -93.6, -96.0, -97.6
+     - tails 24.8%, pairs 18.4%, tail resistors 5.5%
+     - 12.07 mW, 2.06 ns
+
+A first form of n9 at w=480 drew 8.49 mA at rest against 6.94 mA, because
+the longer tails did not keep the stack's ratio, and the budget stopped on
+its start run with the period still moving by 1.18 ps a cycle. n9 is that
+form narrowed back to the product's current. The estimate took 91 to 106 s
+of CPU for every run, and the ring's runs cost about the same with the
+resistors as without them.
+
+The oscillator bench at ss, -40 C gave the following for the candidates
+that gained at tt. The product's figures are from the CI sign-off run at
+152c42a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tail_headroom_v
+     - alpha_min
+     - kvco800_ratio_max
+     - half_range_min
+     - fmax_mhz
+     - CPU (s)
+   * - n0
+     - 0.166
+     - 0.421
+     - 1.035
+     - 0.1048
+     - 1214.1
+     - 141
+   * - n1
+     - 0.089
+     - 0.212
+     - 1.582
+     - 0.0767
+     - 1204.9
+     - 108
+   * - n2
+     - 0.063
+     - 0.066
+     - 3.955
+     - 0.0426
+     - 1151.4
+     - 105
+   * - n3
+     - 0.068
+     - 0.121
+     - 2.004
+     - 0.0617
+     - 1130.6
+     - 106
+   * - n10
+     - 0.123
+     - 0.317
+     - 1.169
+     - 0.0937
+     - 1318.1
+     - 109
+
+11.3 Cause
+~~~~~~~~~~
+
+Degenerating the tails works at tt: 45 ohm takes the tails from 47% to 16%
+of the noise and the oscillator to -95.2 dBc/Hz at the same power. It cannot
+hold at ss, -40 C, 1.71 V. An operating-point run of the ring at rest there
+(band 4, vctrl at VH) puts the diode loads' gates 0.81 V below vdd and the
+pairs' gate-source at 0.75 V, which leaves the tail node at 0.144 V against
+a tail vdsat of 0.112 V. In oscillation the tail node rides on the high
+input and the bench reads 0.166 V of headroom. Every millivolt across a
+tail resistor comes out of it. At 60 mV the tails leave saturation over part
+of the cycle near VH, the frequency stops following the tail current
+(alpha 0.21), and the gain at VH falls to 0.63 of that at VL. Isolated
+p-wells for the pairs (n10) give back about 14 mV at rest, which pays for
+20 ohm but not for the shaper's 1.1 rule (1.169). Longer tails (n9) cut
+their flicker from 15.7% to 8.5% but leave the white part, and their gate
+area slows the tail bias net.
+
+The tails' white noise is set by their overdrive, and the overdrive by the
+headroom that the loads, the pairs and vdd leave at ss, -40 C. The three
+attempts show that the present ring cannot give the tails more of it
+without losing its tuning there. The next step is a ring whose loads and
+pairs leave about 0.1 V more at that point, with the tails degenerated as in
+n2, or a tail filter that the budget can credit. The budget takes the
+noise at 100 MHz as white at every harmonic, so a capacitor on the tail
+node, which would shunt the tail's noise near twice the carrier, shows no
+gain in it; that would need the estimate to read each device's noise near
+the harmonics.
+
+11.4 Status
+~~~~~~~~~~~
+
+No candidate is in the product. The best figure that holds at every point is
+the product's, -92.8 dBc/Hz at 12.75 mW at tt, 27 C (CI sign-off run at
+152c42a), -93.0 dBc/Hz at 10.00 mW at ss, 125 C and -93.4 dBc/Hz at
+18.14 mW at ff, -40 C. The oscillator's power misses the plan's 12 mW at tt
+by 0.75 mW in the same run. n2 and n4 show what a ring with the headroom
+would reach at tt. The candidates were not run at ss or ff in the budget,
+nor on the model bench.
+
+11.5 The tail reference and the lag
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The V-to-I's lag at 125 C (2.5 to 3.1 ns against the plan's 2 ns) is mostly
+the pole of the tail bias net vbn, whose capacitance is the gates of the
+three tails and of the four-device reference stack. A stack of two devices
+of half the width, with no resistor (run n11, own lock, band 4 at 0.964 V),
+cut the group delay at 3 MHz from 1.67 to 1.17 ns at tt, 27 C, but the
+reference's flicker rose with its smaller gate area: XMref1 and XMref2 gave
+40% of the noise, and the oscillator fell to -91.1 dBc/Hz (tuning path
+-94.0 dBc/Hz), 1.7 dB worse than the product. The stack's area is what holds
+the tuning path's flicker down, so the lag and the noise trade through it,
+and the trial is not in the product.
