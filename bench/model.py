@@ -1058,13 +1058,19 @@ def main():
     wakes = {point: wake_runs[point].result() for point in order}
     params = write_parameters(os.path.join(workdir, "stillock.params"),
                               parameter_lines(vdd, by_temp, bands, leak, steps, wakes))
-    scenarios = ThreadPoolExecutor(max_workers=len(STANDBY_US) + 1 + len(RAMP_ENDS))
+    scenarios = ThreadPoolExecutor(max_workers=len(STANDBY_US) + 1 + 2 * len(RAMP_ENDS))
     relock_runs = [scenarios.submit(scenario, params, "relock", {"standby_us": standby}, workdir,
                                     ["relock_us"]) for standby in STANDBY_US]
     cold_run = scenarios.submit(scenario, params, "coldstart", {}, workdir, ["cold_start_us"])
     ramp_runs = [scenarios.submit(scenario, params, "ramp",
                                   {"ramp_c_per_ms": RAMP_RATE, "ramp_start_c": end}, workdir,
                                   ["ramp_flags", "ramp_band_steps", "range_limit", "cpu_s"])
+                 for end in RAMP_ENDS]
+    # The same ramps from a lock placed at the window's edge in the drift's
+    # direction, so that tracking must step (the search's lock may not need to)
+    edge_runs = [scenarios.submit(scenario, params, "ramp",
+                                  {"ramp_c_per_ms": RAMP_RATE, "ramp_start_c": end, "ramp_edge": 1},
+                                  workdir, ["ramp_flags", "ramp_band_steps", "range_limit", "cpu_s"])
                  for end in RAMP_ENDS]
     tunings = {point: responses[point].result() for point in order}
 
@@ -1155,14 +1161,22 @@ def main():
           f"restarts {result.get('restarts')}")
     print(f"cold_start_us = {result['cold_start_us']:.3f}")
     cold, hot = (run.result() for run in ramp_runs)
+    edge_cold, edge_hot = (run.result() for run in edge_runs)
     scenarios.shutdown()
     print(f"ramp at {RAMP_RATE} C/ms from {RAMP_ENDS[0]} C and from {RAMP_ENDS[1]} C, side by side: "
           f"range_limit {cold['range_limit'] + hot['range_limit']:.0f}, "
           f"{cold['cpu_s']:.1f} and {hot['cpu_s']:.1f} s of CPU")
-    print(f"ramp from {RAMP_ENDS[1]} C and back, flags counted with the judged ramp: "
-          f"{hot['ramp_band_steps']:.0f} band steps")
-    print(f"ramp_flags = {cold['ramp_flags'] + hot['ramp_flags']:.0f}")
-    print(f"ramp_band_steps = {cold['ramp_band_steps']:.0f}")
+    print(f"ramp from {RAMP_ENDS[0]} C and back from the search's lock: {cold['ramp_band_steps']:.0f} band steps")
+    print(f"ramp from {RAMP_ENDS[1]} C and back from the search's lock: {hot['ramp_band_steps']:.0f} band steps")
+    print(f"ramp from {RAMP_ENDS[0]} C and back from the window's edge: range_limit "
+          f"{edge_cold['range_limit']:.0f}, {edge_cold['ramp_band_steps']:.0f} band steps, "
+          f"{edge_cold['cpu_s']:.1f} s of CPU")
+    print(f"ramp from {RAMP_ENDS[1]} C and back from the window's edge: range_limit "
+          f"{edge_hot['range_limit']:.0f}, {edge_hot['ramp_band_steps']:.0f} band steps, "
+          f"{edge_hot['cpu_s']:.1f} s of CPU")
+    # Flags count over every ramp; band steps over the cold ramp from the edge
+    print(f"ramp_flags = {sum(run['ramp_flags'] for run in (cold, hot, edge_cold, edge_hot)):.0f}")
+    print(f"ramp_band_steps = {edge_cold['ramp_band_steps']:.0f}")
 
     # Jitter budget: noise at the lock point of the corner's own temperature,
     # judged at the worst of the corner's points

@@ -142,10 +142,10 @@ def ring_deck(header, netlist, runs, vdd, data):
                     steps.append(f"alter @vgate{unit}[dc] = {gate_level:.6g}")
                 steps.append(f"alter @rgate{unit}[resistance] = {1 if forced else 1e15}")
             steps += [f"tran 1p {item.stop:.5g} {item.stop - item.window:.5g} {item.step:.4g}",
-                      f"wrdata {data}{index}.dat v(clk) v(xvco.tail1) @m.{TAIL}[id]"
+                      f"wrdata {data}{index}.dat v(clk) @m.{TAIL}[vds] @m.{TAIL}[id]"
                       f" @m.{TAIL}[vdsat]"]
             index += 1
-    saves = f"save v(clk) v(xvco.tail1) @m.{TAIL}[id] @m.{TAIL}[vdsat]"
+    saves = f"save v(clk) @m.{TAIL}[vds] @m.{TAIL}[id] @m.{TAIL}[vdsat]"
     control = "\n".join(steps)
     return f"""oscillator bench
 .include {header}
@@ -188,7 +188,7 @@ class Reading:
 
 
 def read_point(path, item, vdd, label):
-    columns = ["v(clk)", "v(xvco.tail1)", f"@m.{TAIL}[id]", f"@m.{TAIL}[vdsat]"]
+    columns = ["v(clk)", f"@m.{TAIL}[vds]", f"@m.{TAIL}[id]", f"@m.{TAIL}[vdsat]"]
     table = measure.read_table(path, columns)
     t = table["time"]
     if t[-1] < 0.999 * item.stop:
@@ -198,15 +198,16 @@ def read_point(path, item, vdd, label):
         raise BenchError(f"{label}: {inside.sum()} points in the measured window")
     t = t[inside]
 
-    # Headroom is the mean drain voltage of a stage tail less its mean
-    # saturation voltage over the measured cycles.
+    # Headroom is the mean drain-source voltage of a stage tail less its mean
+    # saturation voltage over the measured cycles; the tail's source sits on
+    # its degeneration resistor, not on vss.
     freq = measure.frequency(t, table["v(clk)"][inside], vdd / 2, skip=0)
     span = t[-1] - t[0]
     weights = np.gradient(t)
     tail = float(np.sum(table[f"@m.{TAIL}[id]"][inside] * weights) / np.sum(weights))
-    drain = float(np.sum(table["v(xvco.tail1)"][inside] * weights) / np.sum(weights))
+    vds = float(np.sum(table[f"@m.{TAIL}[vds]"][inside] * weights) / np.sum(weights))
     vdsat = float(np.sum(table[f"@m.{TAIL}[vdsat]"][inside] * weights) / np.sum(weights))
-    return Reading(freq, tail, drain - vdsat, len(t) / (span * freq))
+    return Reading(freq, tail, vds - vdsat, len(t) / (span * freq))
 
 
 def chunks(runs, jobs):

@@ -317,11 +317,12 @@ The table below holds one row for each fault.
      - The ramp from the search's lock at tt starts low in the window and
        never needs a band step, so tracking is never exercised at tt.
      - medium
-     - Not built yet. A second ramp from a lock placed by the manual band at
-       the window's end that leaves the least room.
-     - Not covered yet. Planned: model ramp_band_steps from that ramp.
-       ramp_tracking reads 1 to 2 band steps on the present ramp in the
-       sign-off run at 152c42a.
+     - The model bench also runs the ramp from each end of the range from a
+       lock placed by the manual band at the window's edge in the drift's
+       direction, handed to tracking (Band steps over the temperature ramp,
+       section 6). ramp_flags counts all four ramps; ramp_band_steps is read
+       from the cold ramp from the edge. The fast-hot crossing is not run.
+     - model ramp_band_steps and ramp_flags at tt, ss and ff.
    * - RV2-09
      - The budget adds a stated 1.5 ps for the dividers, PFD and output
        buffer.

@@ -44,13 +44,15 @@ farthest load along the route that the sketch implies.
 The three stages sit in a row at a pitch of 55 um. Each stage cell holds its
 input pair in the middle, the diode and cross-coupled loads above it and the
 tail below. Above each stage lies the block of its two output nodes, with the
-fixed capacitor and the seven unit capacitors of each node in one column and
+seven unit capacitors of each node in one column and
 each unit switch beside the corner of its capacitor, so that a unit node is a
 short strap. The node spine runs up between the two columns, and the route
 then crosses to the gates of the next stage. The return route of r3p and r3n
 goes back over two stage pitches to stage 1 and also taps the output buffer,
-so these two nets are the longest of the ring. Their fixed capacitors are
-smaller by the difference, which keeps the three stages' loads equal.
+so these two nets are the longest of the ring. The ring has no fixed
+capacitors, so r3p and r3n stay 16 fF heavier than the other nodes, about
+1.5% of a node's load. Each tail's source resistor lies under its tail, and
+the reference stack's under the stack.
 
 The tail reference stack, the fixed tail part with its filter capacitor and
 the V-to-I converter lie under the ring, so that vbn runs along the three
@@ -78,6 +80,8 @@ x11p to x73n        5            1            capacitor bottom plate to its swit
 tail1 to tail3      20           4            tail drain to the pair's sources
 vbn                 240          48           reference stack, three tails, buffer tail
 vbr1 to vbr3        10           2            between devices of the reference stack
+ts1 to ts3          10           2            tail source to its resistor
+vrs                 10           2            reference stack to its resistor
 sw1 to sw7          225          45           driver and slew capacitor to six unit switches
 ge1 to ge7          15           3            decoder to driver
 islew               80           16           pin, slew reference, seven starved sources

@@ -77,7 +77,7 @@ XMdisn   nd enb vss vss             sky130_fd_pr__nfet_01v8      w=1     l=0.15 
 * ----------------------------------------------------------------------------
 XMpd     nd pgx vdd vdd             sky130_fd_pr__pfet_01v8_lvt  w=4     l=4     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA into the mirror diode
 XMnd     nd nd vss vss              sky130_fd_pr__nfet_01v8      w=5     l=4     ad=1.45   as=1.45   pd=10.58  ps=10.58  $ mirror diode, 5 uA
-XMocp    ibias_cp nd vss vss        sky130_fd_pr__nfet_01v8      w=7.35  l=4     ad=2.1315 as=2.1315 pd=15.28  ps=15.28  $ 7.8 uA, sets Icp for a 2.12 MHz mean bandwidth
+XMocp    ibias_cp nd vss vss        sky130_fd_pr__nfet_01v8      w=7.2   l=4     ad=2.088  as=2.088  pd=14.98  ps=14.98  $ 7.6 uA, sets Icp for a 2.12 MHz mean bandwidth
 XMovco   ibias_vco nd vss vss       sky130_fd_pr__nfet_01v8      w=18.7  l=4     ad=5.423  as=5.423  pd=37.98  ps=37.98  $ 20 uA, trimmed for drain bias
 XMocmp   ibias_cmp nd vss vss       sky130_fd_pr__nfet_01v8      w=4.7   l=4     ad=1.363  as=1.363  pd=9.98   ps=9.98   $ 5 uA, trimmed for drain bias
 * islew is a stack of five output-sized devices, so it tracks the other outputs

@@ -12,14 +12,14 @@
 * of gate drive at this current density, more than the 1.71 V supply leaves.
 
 * input diode
-xpin    ibias    ibias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=16    l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58              $ 7.7 uA input from the bias block
+xpin    ibias    ibias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=16    l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58              $ 7.5 uA input from the bias block
 
 * source
-xpsrc   nsrc     ibias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=64.32 l=2    ad=18.653 as=18.653 pd=129.22 ps=129.22             $ 4.02x input, 31 uA
+xpsrc   nsrc     ibias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=64.32 l=2    ad=18.653 as=18.653 pd=129.22 ps=129.22             $ 4.02x input, 30.4 uA
 
 * sink reference
 xpref   nref     ibias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=16    l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58              $ 1x input into the NMOS diode
-xnref   nref     nref     vss      vss      sky130_fd_pr__nfet_01v8     w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58              $ NMOS diode, 7.7 uA
+xnref   nref     nref     vss      vss      sky130_fd_pr__nfet_01v8     w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58              $ NMOS diode, 7.5 uA
 
 * sink
 xnsnk   nsnk     nref     vss      vss      sky130_fd_pr__nfet_01v8     w=31.04 l=2    ad=9.002  as=9.002  pd=62.66  ps=62.66              $ 4.02x NMOS diode less 3.5%, trimmed to the source at mid-rail
@@ -87,7 +87,7 @@ xgnd4   gndumx   en       vss      vss      sky130_fd_pr__nfet_01v8     w=1.5   
 xrin    vcp      vcpf     vss      sky130_fd_pr__res_xhigh_po w=0.35 l=175 $ 1 Mohm isolates the filter from the input pairs' gates
 
 * NMOS pair
-xbnt    nbt      nref     vss      vss      sky130_fd_pr__nfet_01v8     w=64    l=2    ad=18.56  as=18.56  pd=128.58 ps=128.58             $ tail, 8x NMOS diode, 62 uA
+xbnt    nbt      nref     vss      vss      sky130_fd_pr__nfet_01v8     w=64    l=2    ad=18.56  as=18.56  pd=128.58 ps=128.58             $ tail, 8x NMOS diode, 61 uA
 xbn1    nba      vcpf     nbt      vss      sky130_fd_pr__nfet_01v8_lvt w=128   l=2    ad=37.12  as=37.12  pd=256.58 ps=256.58             $ input pair, weak inversion for gm
 xbn2    vdum     vdum     nbt      vss      sky130_fd_pr__nfet_01v8_lvt w=128   l=2    ad=37.12  as=37.12  pd=256.58 ps=256.58             $ input pair, weak inversion for gm
 xbn3    nba      nba      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=64    l=4    ad=18.56  as=18.56  pd=128.58 ps=128.58             $ mirror load, long for gain
@@ -97,7 +97,7 @@ xbn4    vdum     nba      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=64    
 * works alone near 0.25 vdd. Its loads are low-threshold so that the diode
 * side input device stays saturated there, and its tail is twice the NMOS
 * tail for a lower output resistance.
-xbpt    pbt      ibias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=256   l=2    ad=74.24  as=74.24  pd=512.58 ps=512.58             $ tail, 16x input diode, 123 uA
+xbpt    pbt      ibias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=256   l=2    ad=74.24  as=74.24  pd=512.58 ps=512.58             $ tail, 16x input diode, 121 uA
 xbp1    pba      vcpf     pbt      pbt      sky130_fd_pr__pfet_01v8_lvt w=384   l=2    ad=111.36 as=111.36 pd=768.58 ps=768.58             $ input pair, weak inversion for gm
 xbp2    vdum     vdum     pbt      pbt      sky130_fd_pr__pfet_01v8_lvt w=384   l=2    ad=111.36 as=111.36 pd=768.58 ps=768.58             $ input pair, weak inversion for gm
 xbp3    pba      pba      vss      vss      sky130_fd_pr__nfet_01v8_lvt w=128   l=8    ad=37.12  as=37.12  pd=256.58 ps=256.58             $ mirror load, long for gain

@@ -30,8 +30,8 @@ EXPECTED = {
     "step":      ["vctrl_end_v"],
 }
 
-OPTIONS = {"temp_c", "standby_us", "ramp_c_per_ms", "ramp_start_c", "band", "vctrl_v", "phase_ps",
-           "cycles", "step_ns", "seed", "sample_us"}
+OPTIONS = {"temp_c", "standby_us", "ramp_c_per_ms", "ramp_start_c", "ramp_edge", "band", "vctrl_v",
+           "phase_ps", "cycles", "step_ns", "seed", "sample_us"}
 
 VERILATOR = ["verilator", "--binary", "--timing", "--assert", "-j", "1", "-O3",
              "-CFLAGS", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",

@@ -114,24 +114,130 @@ module stillock_scenario;
         start_us = lock ? ($realtime - released) / 1000.0 : LOCK_LIMIT * PERIOD_NS / 1000.0;
     endtask
 
+    task automatic reg_write(input logic [3:0] addr, input logic [7:0] data);
+        @(negedge model.clk_ref);
+        reg_addr  = addr;
+        reg_wdata = data;
+        reg_we    = 1'b1;
+        @(negedge model.clk_ref);
+        reg_we    = 1'b0;
+    endtask
+
+    // Control register values: enable, drift tracking and output on, with
+    // and without the manual band
+    localparam logic [7:0] CONTROL_MANUAL = 8'h1d;
+    localparam logic [7:0] CONTROL_AUTO   = 8'h19;
+    localparam logic [3:0] REG_CONTROL    = 4'h0;
+    localparam logic [3:0] REG_BAND       = 4'h1;
+
+    // vctrl at which band b runs at the carrier at t_c, by bisection over the
+    // drift window; -1 where the band does not reach the carrier inside it
+    function automatic real carrier_vctrl(input int b, input real t_c);
+        real f [3];
+        real low, high, mid;
+        if (band_table[b].count == 0)
+            return -1.0;
+        for (int k = 0; k < 3; k++)
+            f[k] = lookup(band_table[b], k, t_c);
+        low  = vl;
+        high = vh;
+        if (band_frequency(f[0], f[1], f[2], low) > F_REF * N_DIV
+            || band_frequency(f[0], f[1], f[2], high) < F_REF * N_DIV)
+            return -1.0;
+        repeat (40) begin
+            mid = 0.5 * (low + high);
+            if (band_frequency(f[0], f[1], f[2], mid) < F_REF * N_DIV)
+                low = mid;
+            else
+                high = mid;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
+    // The band whose lock at start_c leaves the least room in the drift's
+    // direction toward end_c, inside the window by at least EDGE_ROOM of it, so
+    // that tracking must step during the ramp. The drift's direction is that
+    // of the lock point of the band nearest VMID between the two ends.
+    localparam real EDGE_ROOM = 0.01;
+    function automatic int edge_band(input real start_c, input real end_c, output real lock_v);
+        real v, best, room, nearest, v_start, v_end;
+        int  found, middle;
+        room    = EDGE_ROOM * (vh - vl);
+        nearest = 1e9;
+        middle  = -1;
+        for (int b = 0; b < BANDS; b++) begin
+            v = carrier_vctrl(b, start_c);
+            if (v > 0.0 && (v > vmid ? v - vmid : vmid - v) < nearest) begin
+                nearest = v > vmid ? v - vmid : vmid - v;
+                middle  = b;
+            end
+        end
+        if (middle < 0)
+            $fatal(1, "ramp: no band reaches the carrier at %0.0f C", start_c);
+        v_start = carrier_vctrl(middle, start_c);
+        begin
+            real f [3];
+            for (int k = 0; k < 3; k++)
+                f[k] = lookup(band_table[middle], k, end_c);
+            // rising drift where the band runs slower at the far end
+            v_end = band_frequency(f[0], f[1], f[2], v_start) < F_REF * N_DIV ? vh : vl;
+        end
+        found = -1;
+        best  = 0.0;
+        for (int b = 0; b < BANDS; b++) begin
+            v = carrier_vctrl(b, start_c);
+            if (v < vl + room || v > vh - room)
+                continue;
+            if (found < 0 || (v_end == vh ? v > best : v < best)) begin
+                found = b;
+                best  = v;
+            end
+        end
+        lock_v = best;
+        return found;
+    endfunction
+
     // Search and lock at one end of the range, then ramp to the other end
     // and back. The judged ramp starts cold. A second ramp starts hot, and its
     // flags count too, because lock must hold whichever end the die starts at.
     // With +ramp_start_c one ramp alone runs, from that end, so that the two
     // can run side by side; each starts from reset, as in the joint run.
+    // With +ramp_edge the lock is placed by the manual band at the end of the
+    // window that leaves the least room in the drift's direction and then
+    // handed to tracking, so that the ramp needs a band step.
     localparam real RAMP_ENDS [2] = '{-40.0, 125.0};
     real ramp_start_c;
     int ramp_losses = 0;
+    logic ramp_edge;
+    initial ramp_edge = plus_real("ramp_edge", 0.0) > 0.5;
 
     task automatic ramp_from(input real start_c, input real end_c, inout int range_hits,
                              output int steps_taken);
-        real start_us, leg_ns, lock_v;
-        int  steps_before, flags_before, losses_before, kept;
+        real start_us, leg_ns, lock_v, edge_v;
+        int  steps_before, flags_before, losses_before, kept, placed;
 
         temp_rate   = 0.0;
         temp_target = start_c;
         #1;
-        cold_start(start_us);
+        if (ramp_edge) begin
+            placed = edge_band(start_c, end_c, edge_v);
+            if (placed < 0)
+                $fatal(1, "ramp: no band locks inside the window's edge room at %0.0f C", start_c);
+            rst_n = 1'b0;
+            cycles_wait(5);
+            #1 rst_n = 1'b1;
+            cycles_wait(10);
+            reg_write(REG_BAND, 8'(placed));
+            reg_write(REG_CONTROL, CONTROL_MANUAL);
+            wait_lock(kept);
+            if (!lock)
+                $fatal(1, "ramp: no lock in the manual band %0d at %0.0f C", placed, start_c);
+            cycles_wait(500);
+            reg_write(REG_CONTROL, CONTROL_AUTO);
+            $display("ramp from %0.0f C: manual band %0d, carrier at %0.3f V by the curves, handed to tracking at %0.3f V",
+                     start_c, placed, edge_v, model.vctrl);
+        end else
+            cold_start(start_us);
         if (!lock)
             $fatal(1, "ramp: no lock at the cold start at %0.0f C", start_c);
         kept          = model.ctrl_band;

@@ -171,14 +171,14 @@ def test_a_longer_run_keeps_its_window():
     assert other.step == pytest.approx(item.step)
 
 
-def write_point(path, item, freq, drain=0.35, vdsat=0.15, tail=2e-4):
+def write_point(path, item, freq, vds=0.35, vdsat=0.15, tail=2e-4):
     t = np.arange(0, item.stop * 1.0001, 1 / (80 * freq))
     clk = VDD / 2 * (1 + np.sin(2 * np.pi * freq * t))
-    names = ["time", "v(clk)", "v(xvco.tail1)", f"@m.{osc.TAIL}[id]", f"@m.{osc.TAIL}[vdsat]"]
+    names = ["time", "v(clk)", f"@m.{osc.TAIL}[vds]", f"@m.{osc.TAIL}[id]", f"@m.{osc.TAIL}[vdsat]"]
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         for time, value in zip(t, clk):
-            handle.write(f"{time:.9e} {value:.6e} {drain} {tail} {vdsat}\n")
+            handle.write(f"{time:.9e} {value:.6e} {vds} {tail} {vdsat}\n")
 
 
 def test_read_point_gives_frequency_current_and_headroom(tmp_path):

@@ -1281,16 +1281,15 @@ node, which would shunt the tail's noise near twice the carrier, shows no
 gain in it; that would need the estimate to read each device's noise near
 the harmonics.
 
-11.4 Status
-~~~~~~~~~~~
+11.4 Status of the three attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-No candidate is in the product. The best figure that holds at every point is
-the product's, -92.8 dBc/Hz at 12.75 mW at tt, 27 C (CI sign-off run at
-152c42a), -93.0 dBc/Hz at 10.00 mW at ss, 125 C and -93.4 dBc/Hz at
-18.14 mW at ff, -40 C. The oscillator's power misses the plan's 12 mW at tt
-by 0.75 mW in the same run. n2 and n4 show what a ring with the headroom
-would reach at tt. The candidates were not run at ss or ff in the budget,
-nor on the model bench.
+None of the three attempts went into the product. Before them the product
+gave -92.8 dBc/Hz at 12.75 mW at tt, 27 C (CI sign-off run at 152c42a),
+-93.0 dBc/Hz at 10.00 mW at ss, 125 C and -93.4 dBc/Hz at 18.14 mW at
+ff, -40 C. n2 and n4 show what a ring with the headroom would reach at tt.
+The candidates were not run at ss or ff in the budget, nor on the model
+bench. Section 12 gives the ring that makes the headroom.
 
 11.5 The tail reference and the lag
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1305,3 +1304,230 @@ reference's flicker rose with its smaller gate area: XMref1 and XMref2 gave
 -94.0 dBc/Hz), 1.7 dB worse than the product. The stack's area is what holds
 the tuning path's flicker down, so the lag and the noise trade through it,
 and the trial is not in the product.
+
+12. Fourth attempt: wider loads for the tails' resistors
+--------------------------------------------------------
+
+12.1 Where the headroom comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Operating-point runs of the ring at rest at ss, -40 C, band 4, vctrl at VH,
+on copies of the product's netlist, gave the tail node and the tail's vdsat
+below (the product: 0.144 V and 0.112 V, 32 mV above saturation).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Tail node
+     - Tail vdsat
+     - Margin at rest
+   * - Diode and cross-coupled loads 1.5 times as wide
+     - 0.184 V
+     - 0.112 V
+     - 72 mV
+   * - Input pairs 1.5 times as wide
+     - 0.158 V
+     - 0.112 V
+     - 46 mV
+   * - Tails and reference stack 1.5 times as wide
+     - 0.143 V
+     - 0.095 V
+     - 48 mV
+   * - All three, with the pairs' bodies on their tail node
+     - 0.221 V
+     - 0.095 V
+     - 126 mV
+
+The loads set the ring's common mode, vdd less their gate-source voltage
+(0.81 V at ss, -40 C), and wider loads lower it most for the least cost.
+Wider loads alone also lower the swing (0.469 V against 0.515 V at tt,
+27 C) and with it qmax, so the cross-coupled devices were widened further,
+to 0.75 of the diode instead of 0.625, which gives the swing back.
+
+12.2 Runs
+~~~~~~~~~
+
+Each candidate was run as in section 11.1: the budget at tt, 27 C with its
+own lock search, and the oscillator bench at ss, -40 C (headroom, alpha and
+gain ratio) and at ss, 125 C (the top of the range). Loads gives the
+diode's width factor and the cross-coupled devices' factor on top of it;
+all candidates keep the tails, the reference stack and the shaper of the
+product unless stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loads
+     - Other changes
+     - ss, -40 C: headroom, alpha_min, ratio
+     - ss, 125 C: fmax_mhz, ratio
+     - tt, 27 C: L(1 MHz), power, lock
+   * - 1.5, 1.2
+     - pairs 1.5, isolated pair wells, 45 ohm
+     - 0.179 V, 0.443, 1.097
+     - not run
+     - -95.4 dBc/Hz, 13.11 mW, band 5 at 0.926 V
+   * - 1.5, 1.2
+     - pairs 1.5, 45 ohm
+     - 0.175 V, 0.501, 1.074
+     - not run
+     - -95.0 dBc/Hz, 11.83 mW, band 6 at 0.808 V
+   * - 1.5, 1.2
+     - pairs 1.5, isolated pair wells, 60 ohm
+     - 0.145 V, 0.315, 1.188
+     - not run
+     - -95.8 dBc/Hz, 13.14 mW, band 5 at 0.934 V
+   * - 1.8, 1.2
+     - pairs 1.5, isolated pair wells, 60 ohm
+     - 0.159 V, 0.405, 1.071
+     - not run
+     - -96.0 dBc/Hz, 13.64 mW, band 5 at 0.979 V
+   * - 1.5, 1.2
+     - pairs 1.5, 45 ohm, fixed capacitors of r1 and r2 at 2.75 um, of r3
+       removed
+     - 0.165 V, 0.440, 1.065
+     - 979.1 MHz, 1.089
+     - -95.7 dBc/Hz, 14.31 mW, band 4 at 1.044 V
+   * - 1.5, 1.2
+     - as above, tails 0.93 times as wide, 48.4 ohm
+     - bench stopped: 2 rising clock edges in a reading of band 0
+     - 933.4 MHz, 1.096
+     - -94.9 dBc/Hz, 11.73 mW, band 5 at 0.868 V
+   * - 1.5, 1.25
+     - pairs 1.5, 50 ohm, fixed capacitors as above
+     - 0.171 V, 0.448, 1.099
+     - 952.9 MHz, 1.091
+     - -95.3 dBc/Hz, 12.14 mW, band 5 at 0.839 V
+   * - 1.5, 1.2
+     - 45 ohm, fixed capacitors as above
+     - 0.156 V, 0.399, 1.027
+     - 1070.8 MHz, 1.094
+     - -95.6 dBc/Hz, 13.49 mW, band 4 at 0.966 V
+   * - 1.5, 1.2
+     - 40 ohm, no fixed capacitors (the product now)
+     - 0.163 V, 0.433, 1.055
+     - 1095.7 MHz, 1.089
+     - -95.4 dBc/Hz, 13.22 mW, band 4 at 0.942 V
+   * - 1.4, 1.2
+     - 40 ohm, no fixed capacitors
+     - 0.158 V, 0.424, 1.033
+     - 1115.1 MHz, 1.093
+     - -95.2 dBc/Hz, 13.07 mW, band 4 at 0.929 V
+   * - 1.5, 1.15
+     - pairs 1.5, 45 ohm, no fixed capacitors
+     - 0.141 V, 0.403, 1.004
+     - 1023.3 MHz, 1.097
+     - -95.0 dBc/Hz, 13.33 mW, band 4 at 0.950 V
+   * - 1.5, 1.2
+     - 43.5 ohm, tails 0.92 times as wide, no fixed capacitors
+     - 0.173 V, 0.447, 1.088
+     - 1040.3 MHz, 1.110
+     - -95.7 dBc/Hz, 13.45 mW, band 4 at 1.056 V
+   * - 1.5, 1.25
+     - 43.5 ohm, tails 0.92 times as wide, no fixed capacitors
+     - 0.192 V, 0.486, 1.172
+     - 1014.0 MHz, 1.097
+     - -94.9 dBc/Hz, 11.12 mW, band 5 at 0.817 V
+   * - 1.5, 1.2
+     - 50 ohm, tails 0.92 times as wide, no fixed capacitors
+     - 0.161 V, 0.413, 1.102
+     - 1036.9 MHz, 1.110
+     - -95.8 dBc/Hz, 13.46 mW, band 4 at 1.059 V
+   * - 1.5, 1.2
+     - 45.5 ohm, tails 0.88 times as wide, no fixed capacitors
+     - 0.177 V, 0.461, 1.142
+     - 1010.3 MHz, 1.100
+     - -94.6 dBc/Hz, 10.69 mW, band 5 at 0.814 V
+
+The oscillator's power at the lock point follows vctrl through the tuning
+current, about 1.1 mW for each 0.1 V at tt, 27 C, so candidates that lock in
+different places compare by their noise and lock as well as their power.
+The first four slowed the ring, because the wider devices add about 120 fF
+to each node, and the fixed capacitors came out to give it back. Isolated
+wells for the pairs bought about 10 to 30 mV more but raised the gain ratio
+at ss, -40 C with 60 ohm, and they would need deep n-wells in the drawn
+ring, so the product keeps the pairs on the substrate. Narrower tails
+(less power) raised the gain ratio at ss, 125 C to 1.10 to 1.11. Two
+trims of the shaper's NMOS tails (0.8 and 0.9 times, and both pairs at
+0.85) lowered the gain at VL, not at VH, and took the ratio to 1.26 to
+1.66 at ss, 27 C and ff, 125 C, the wrong way.
+
+The candidate with 7% narrower tails stopped the oscillator bench at ss,
+-40 C twice: a reading of band 0 held only 2 to 5 rising clock edges in a
+window that the bench sizes for the expected frequency. The cause was not
+traced; it was not taken further.
+
+All figures of this section are from the schematic netlists, estimates
+where they concern noise. The budget's runs used Icp = 31 uA and no lag.
+
+12.3 The product
+~~~~~~~~~~~~~~~~
+
+The product takes the loads at 1.5 and 1.2 times (diode w=96, cross-coupled
+w=72), 40 ohm under each tail and 202 ohm under the reference stack, and no
+fixed capacitors. The resistors are drawn 20 um and 4 um wide at the same
+ratio as in the runs above, for the tails' 2 mA. The budget's development
+entry on that netlist at tt, 27 C gave -95.4 dBc/Hz at 13.22 mW (band 4 at
+0.948 V). The model bench on it (``signoff sim signoff/stillock.toml model``
+at tt, ss and ff, Icp of 31 uA, development runs) printed the figures below,
+each at its corner's sign-off temperature and lock point, with the jitter
+at the worst of the corner's points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 27 C
+     - ss, 125 C
+     - ff, -40 C
+   * - L(1 MHz) free-running (ring, tuning path), dBc/Hz
+     - -95.8 (-98.5, -99.3)
+     - -95.4 (-98.5, -98.5)
+     - -95.9 (-98.0, -100.3)
+   * - Oscillator power
+     - 13.25 mW
+     - 9.25 mW
+     - 16.28 mW
+   * - Lock point
+     - band 4 at 0.951 V
+     - band 6 at 0.838 V
+     - band 2 at 0.885 V
+   * - rj_ps (worst point)
+     - 6.552 ps
+     - 6.885 ps
+     - 6.489 ps
+   * - Bandwidth over the corner's points
+     - 2.031 to 2.365 MHz
+     - 1.969 to 2.521 MHz
+     - 1.937 to 2.306 MHz
+   * - Least phase margin
+     - 63.54 deg
+     - 62.61 deg
+     - 61.64 deg
+
+The product before this change gave -92.8, -93.0 and -93.4 dBc/Hz and
+8.41, 9.02 and 7.83 ps in the CI sign-off run at 152c42a. The bandwidths'
+geometric mean over the 45 points came out at 2.168 MHz, and the pump
+current's trim (``bench/icp_trim.py`` on these logs) asked for a scale of
+0.980, so Icp was lowered by 2% in the bias block (XMocp from w=7.35 to
+7.2). The oscillator bench at the nine points (10 um resistors, otherwise
+the product) met the four range rows with fmax_mhz at least 1095.7 MHz
+(ss, 125 C), fmin_mhz at most 517.5 MHz (ff, -40 C), overlap_pct at least
+24.5% (ss, -40 C) and band_step_us at least 16.6 us (ff, -40 C). Its gain
+ratio reached 1.118 at ss, 27 C, above the plan's 1.1, and 1.030 to 1.092
+elsewhere: the wider loads bend ln f the other way from the former ring, so
+that the gain is now highest at VH, and the shaper was fitted to the former
+ring. alpha reached 0.763 (ss, 27 C), above the plan's 0.65, and fell to
+0.433 at ss, -40 C (0.421 before).
+
+12.4 Status
+~~~~~~~~~~~
+
+The free-running oscillator meets -95 dBc/Hz at 1 MHz at every corner and
+the jitter estimate meets the 7 ps stretch at every corner in the
+development runs. The oscillator's power misses the plan's 12 mW at tt by
+1.25 mW at the lock point (13.25 mW at 0.951 V), against 0.75 mW before;
+narrower tails that would save it raised the gain ratio at ss, 125 C to
+1.10 to 1.11 and moved the lock. The sign-off figures of this oscillator
+are those of the CI run that the datasheet names.

@@ -128,3 +128,39 @@ VMID never needs a step there. One band drifts about 16% in frequency from
 -40 to 125 C at tt, less than its tuning span across the window (about
 24%), so a lock that starts below about 0.45 vdd at -40 C stays inside the
 window over the whole ramp.
+
+6. Ramp from the window's edge
+------------------------------
+
+The wider ring loads of the oscillator's fourth noise attempt (Oscillator
+phase noise over its budget, section 12) moved the cold lock at ff, -40 C
+from band 1 at 1.038 V to band 2 at 0.890 V, and from there the ramp to
+125 C needed no step: ramp_tracking read 0 at tt and ff in the model bench's
+development runs on that netlist. This is the case that the review's RV2-08
+names, since a lock from the search need not leave tracking any work.
+
+The model's ramp scenario now also runs from a lock placed by the manual
+band (``+ramp_edge``). At the start temperature it takes, from the model's
+band curves, the control voltage at which each band runs at 800 MHz, and
+finds the drift's direction from the band nearest VMID: vctrl rises toward
+the far end where that band runs slower there. It places the lock in the
+band whose voltage lies nearest the window's edge in that direction and at
+least 1% of the window inside it, writes the band and the manual bit, waits
+for lock and 500 cycles, and then clears the manual bit, so that tracking
+takes the loop over in that band. The ramp then runs as before. The model
+bench runs both edge ramps beside the two ramps from the search's lock.
+ramp_flags counts the flagged cycles of all four, and ramp_band_steps is
+read from the cold ramp from the edge.
+
+At ff, -40 C band 1 reaches 800 MHz only 3.9% of the window below VH
+(1.207 V), which is why the room is 1% and not more. In a run of the
+scenario on the parameter file of ff (development run, model built from
+this revision), the cold edge ramp locked band 1 at 1.207 V and stepped
+once, and the hot edge ramp locked band 3 at 0.739 V and stepped once, with
+no flagged cycle in either. The model bench at tt (development run) read
+one step on the cold edge ramp, none on the cold ramp from the search and
+one on the hot ramp from the search, with no flags on any. Each edge ramp
+took 15 to 23 s of CPU.
+
+The ramp at the fast-hot crossing is not run by this bench; the crossing
+runs of doc/crossings.rst run the blocks, not the model.
