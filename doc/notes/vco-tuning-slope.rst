@@ -472,3 +472,55 @@ switch (XMnhs) now opens in standby so that the filter keeps its charge, as
 the fixed part's filter already did. The model bench's transistor wake on the
 netlist with the switch (CI run at 7c8561c, schematic) put the ring within 1%
 of its frequency 21.2 to 24.5 ns after en at the corners' lock points.
+
+8. Ring step with the wider loads
+---------------------------------
+
+The oscillator's fourth noise attempt (Oscillator phase noise over its
+budget, section 12) widened the ring's loads and put resistors under the
+tails. The model bench's ring-step fits on that netlist (development runs,
+Icp of 31 uA) gave a fast part of 0.00 to 0.61 and a lag of the rest of
+1.6 to 3.5 ns at -40 and 27 C and 3.7 to 13.8 ns at 125 C, against 1.1 to
+3.1 ns with the former ring (CI sign-off run at 152c42a). The ring step
+bench (``signoff sim signoff/stillock.toml ringstep --corner tt --at
+temp=125``) was run on copies that change one thing at a time, and its
+figures are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - ring_step_fast_ratio
+     - ring_step_tau_ns
+     - ring_step_gain_mhz_per_v
+   * - Former ring
+     - 0.265
+     - 3.11
+     - 421.1
+   * - Product: loads 1.5 and 1.2 times, 40 ohm tail resistors
+     - 0.613
+     - 11.17
+     - 455.6
+   * - Loads 1.5 and 1.2 times, no tail resistors
+     - 0.685
+     - 11.87
+     - 496.5
+   * - Loads 1.5 times, cross-coupled 1.0 times, 40 ohm
+     - 0.490
+     - 8.49
+     - 514.5
+   * - Loads 1.5 times, cross-coupled 1.1 times, 40 ohm
+     - 0.563
+     - 9.59
+     - 509.6
+
+The slow part comes with the wider loads, and the tail resistors leave it
+nearly as it is. It grows with the cross-coupled share, which suggests the
+ring's swing settling after a step of its current, since the cross-coupled
+pair's negative conductance cancels more of the diode's. That was not
+traced further. More of the step is now immediate, so the slow part is a
+smaller share of a larger lag: at 2 MHz the two-part fit at tt, 125 C lags
+about 3 degrees against about 2 for the former ring. The loop equations,
+the model and the jitter budget take the fitted response at every point,
+and the model bench's bandwidth and phase margin rows are met with it. The
+plan's 2 ns is missed by more than before (signoff/pending).
