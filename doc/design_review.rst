@@ -297,22 +297,25 @@ The table below holds one row for each fault.
      - high
      - The tuning current comes from an open-loop shaper of degenerated
        pairs against a local ladder, so that ln f rises evenly across the
-       window (ratio at most 1.061 at the nine points), with a lag of
-       1.6 ns at the lock point at tt (DR-18).
+       window (ratio 1.023 to 1.118 at the nine points in the CI sign-off
+       run at 714b4de, 1.118 at ss, 27 C over the plan's 1.1, DR-18). The
+       ring's step response at the lock point lags 1.6 to 3.5 ns at -40 and
+       27 C and 3.7 to 13.8 ns at 125 C for the part that is not immediate,
+       against the plan's 2 ns (signoff/pending).
      - osc bench kvco800_ratio_max at nine points, model bench bw_mhz and
        pm_deg at every point of each corner.
    * - RV2-07
      - The free-running oscillator gives about -86.6 dBc/Hz at 1 MHz, so the
        jitter estimate is 15.0 to 17.6 ps against 10 ps.
      - high
-     - The fourfold ring and tail reference are built. The tails for
-       -95 dBc/Hz within 12 mW (DR-17) are not built: three recorded
-       attempts (Oscillator phase noise over its budget, section 11) met it
-       at tt only and lost the tuning at ss, -40 C.
-     - model bench rj_ps at every corner with each source printed. The
-       stretch row jitter_stretch is missed (7.8 to 9.0 ps in the sign-off
-       run at 152c42a), and the oscillator's noise stands open in
-       signoff/pending as vco-noise.
+     - The fourfold ring and tail reference are built, and the tails stand
+       on source resistors with wider ring loads to give them the headroom
+       (Oscillator phase noise over its budget, sections 11 and 12): the
+       free-running oscillator gives -95.4 to -95.9 dBc/Hz at 1 MHz at the
+       three corners.
+     - model bench rj_ps at every corner with each source printed: 6.56 to
+       6.94 ps in the CI sign-off run at 714b4de, inside the 7 ps stretch
+       row as well.
    * - RV2-08
      - The ramp from the search's lock at tt starts low in the window and
        never needs a band step, so tracking is never exercised at tt.
@@ -337,11 +340,13 @@ The table below holds one row for each fault.
      - high
      - The oscillator target is -95 dBc/Hz at 1 MHz within 12 mW, with the
        tails' and tuning path's noise removed before power is added. The
-       fourfold ring is built. Tail source resistors reached -95.2 dBc/Hz
-       at tt, 27 C but took the tails out of saturation at ss, -40 C, so the
-       tails' redesign is not built; the three attempts are in Oscillator
-       phase noise over its budget, section 11. Best -92.8 dBc/Hz at
-       12.75 mW at tt (CI sign-off run at 152c42a).
+       fourfold ring is built. Tail source resistors on the former ring
+       took the tails out of saturation at ss, -40 C (three attempts,
+       Oscillator phase noise over its budget, section 11); with ring loads
+       1.5 times as wide they hold there (section 12). The oscillator gives
+       -95.8, -95.4 and -95.9 dBc/Hz at tt, ss and ff but 13.25 mW at tt,
+       over the 12 mW (CI sign-off run at 714b4de), which stands open in
+       signoff/pending as vco-noise.
      - jitter row at every corner, at the worst of the corner's points, with
        the oscillator's power and noise printed by the model bench; power
        row at tt. Open in signoff/pending as vco-noise.
@@ -352,8 +357,11 @@ The table below holds one row for each fault.
      - The tuning current is shaped for an even slope of ln f, with the
        gain at VL within 1.1 times that at VH. The shaper's vctrl-side PMOS
        tail runs from its own low-overdrive diode, so it stays saturated
-       near VH at ss, -40 C, and the ratio is 1.018 to 1.061 at the nine
-       points (doc/notes/vco-shaper-drift.rst).
+       near VH at ss, -40 C (doc/notes/vco-shaper-drift.rst). The ratio was
+       1.018 to 1.061 at the nine points on the former ring; with the wider
+       ring loads it is 1.023 to 1.091 at eight points and 1.118 at
+       ss, 27 C (CI sign-off run at 714b4de), because the shaper was fitted
+       to a ring that bent ln f the other way (signoff/pending).
      - osc bench kvco800_ratio_max at nine points, model bench bandwidth
        at every point of each corner.
    * - DR-19

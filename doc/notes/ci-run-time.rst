@@ -198,3 +198,20 @@ SIGNOFF PASS, and stillock.toml ended SIGNOFF OPEN, its spec check passing
 30 of 31 items in 2228 s (the failed one, pump_gain_near_lock, on the
 pending list) and its faults check 3 of 3 in 901 s. The 30-minute aim is
 still missed.
+
+
+10. With the tail resistors and the ramps from the window's edge
+----------------------------------------------------------------
+
+With the oscillator's tail resistors and wider loads, the pump 2% lower and
+the model bench's two extra ramps from the window's edge, ``.ci/run`` in a
+fresh clone at commit 714b4de, alone on the 8-core machine with
+HOME=/nonexistent, took 61 minutes (3643 s of wall time, 403 minutes of
+user CPU) and exited 0. pytest passed 392 tests in 372 s, signoff/pfdcp.toml
+ended SIGNOFF PASS, and stillock.toml ended SIGNOFF OPEN, its spec check
+passing 30 of 31 items in 2504 s (the failed one, pump_gain_near_lock, on
+the pending list) and its faults check 3 of 3 in 1077 s. The spec check took
+276 s longer than at 152c42a and the faults check 176 s longer; the two
+extra ramps take 13 to 19 s of CPU each a corner and run beside the other
+scenarios, so most of the difference was not traced to one bench. The
+30-minute aim is still missed.

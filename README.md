@@ -25,10 +25,10 @@ The blocks are listed in the table below, each in its own file.
 | Block | File | Function |
 |---|---|---|
 | pfd | ip/pfd.spice | tri-state PFD with one reset gate on both flops, matched input buffers and delayed loss-of-lock flags |
-| cp | ip/cp.spice | differential pump, 31 uA, with complementary dummy branch and tracking buffer |
+| cp | ip/cp.spice | differential pump, 30.4 uA, with complementary dummy branch and tracking buffer |
 | pfdcp | ip/pfdcp.spice, layout/pfdcp.py | pfd and cp as one drawn block, 168 x 154 um, simulated extracted by signoff/stillock.toml and signed off alone by signoff/pfdcp.toml |
 | lf | ip/lf.spice | third-order passive filter of kit MIM capacitors and high_po resistors |
-| vco | ip/vco.spice | three-stage differential ring with cross-coupled loads, resistor-set V-to-I and 7 slewed band units |
+| vco | ip/vco.spice | three-stage differential ring with cross-coupled loads and resistor-degenerated tails, resistor-set tuning shaper and 7 slewed band units |
 | div2 | ip/div2.spice | TSPC divide-by-2 with reset, five in a chain |
 | bias | ip/bias.spice | resistor-defined current reference with start-up and ladder taps |
 | vwin | ip/vwin.spice | control-voltage window comparators with hysteresis |
@@ -38,30 +38,30 @@ The blocks are listed in the table below, each in its own file.
 
 ## 2. Results
 
-The table below holds every row of the specification and the project's own rows, with the worst figure over the corners and the point where it occurs. The figures come from one run of `.ci/run` in a fresh clone at commit 152c42a (doc/notes/ci-run-time.rst, section 9), which runs `signoff run signoff/stillock.toml` on the extracted netlist of the drawn PFD and pump (pfdcp) and the schematic netlists of the other blocks, and `signoff run signoff/pfdcp.toml` on the drawn block alone, at tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C, low resistors and capacitors). The osc, divider and model benches also run each corner at -40, 27 and 125 C. The random jitter is an estimate from simulated sensitivities and device noise (model/budget.py), not the jitter of a simulation.
+The table below holds every row of the specification and the project's own rows, with the worst figure over the corners and the point where it occurs. The figures come from one run of `.ci/run` in a fresh clone at commit 714b4de (doc/notes/ci-run-time.rst, section 10), which runs `signoff run signoff/stillock.toml` on the extracted netlist of the drawn PFD and pump (pfdcp) and the schematic netlists of the other blocks, and `signoff run signoff/pfdcp.toml` on the drawn block alone, at tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C, low resistors and capacitors). The osc, divider and model benches also run each corner at -40, 27 and 125 C. The random jitter is an estimate from simulated sensitivities and device noise (model/budget.py), not the jitter of a simulation.
 
 <!-- results: made by doc/results.py from a sign-off run; do not edit by hand -->
 
 | Row                                   | Limit                    | Worst figure and where                                                        | Margin       | Bench and source                                                                           | Status                               |
 |---------------------------------------|--------------------------|-------------------------------------------------------------------------------|--------------|--------------------------------------------------------------------------------------------|--------------------------------------|
-| range_low                             | at most 680 MHz          | 570 MHz at ff, -40 C                                                          | +110 MHz     | osc, schematic                                                                             | met                                  |
-| range_high                            | at least 920 MHz         | 1033.7 MHz at ss, 125 C                                                       | +113.7 MHz   | osc, schematic                                                                             | met                                  |
-| band_overlap                          | at least 10%             | 23.7% at ss, -40 C                                                            | +13.7%       | osc, schematic                                                                             | met                                  |
-| band_step_time                        | at least 8 us            | 16.69 us at ff, -40 C                                                         | +8.69 us     | osc, schematic                                                                             | met                                  |
-| static_phase_error_mismatch           | within +/-150 ps         | 102.39 ps at ss, sample 3                                                     | +47.61 ps    | pump, extracted pfdcp, other blocks schematic                                              | met                                  |
-| reference_spur                        | at most -35 dBc          | -84.02 dBc at ss                                                              | +49.02 dBc   | pump, extracted pfdcp, other blocks schematic                                              | met                                  |
-| lock_typical                          | at most 20 ps            | 0.52 ps at tt                                                                 | +19.48 ps    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                  |
-| lock_corners                          | at most 20 ps            | 1.03 ps at ss                                                                 | +18.97 ps    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                  |
-| lock_start_error                      | at least 1000 ps         | 2004.35 ps at ff                                                              | +1004.35 ps  | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                  |
-| static_phase_error                    | within +/-150 ps         | 16.69 ps at ss                                                                | +133.31 ps   | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                  |
-| power                                 | at most 20 mW            | 14.268 mW at tt                                                               | +5.732 mW    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                  |
-| model_agreement                       | at most 20%              | 4.86% at ff                                                                   | +15.14%      | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                  |
+| range_low                             | at most 680 MHz          | 516.2 MHz at ff, -40 C                                                        | +163.8 MHz   | osc, schematic                                                                             | met                                  |
+| range_high                            | at least 920 MHz         | 1090.3 MHz at ss, 125 C                                                       | +170.3 MHz   | osc, schematic                                                                             | met                                  |
+| band_overlap                          | at least 10%             | 24.3% at ss, -40 C                                                            | +14.3%       | osc, schematic                                                                             | met                                  |
+| band_step_time                        | at least 8 us            | 16.6 us at ff, -40 C                                                          | +8.6 us      | osc, schematic                                                                             | met                                  |
+| static_phase_error_mismatch           | within +/-150 ps         | 103.79 ps at ss, sample 3                                                     | +46.21 ps    | pump, extracted pfdcp, other blocks schematic                                              | met                                  |
+| reference_spur                        | at most -35 dBc          | -79.84 dBc at ff                                                              | +44.84 dBc   | pump, extracted pfdcp, other blocks schematic                                              | met                                  |
+| lock_typical                          | at most 20 ps            | 0.45 ps at tt                                                                 | +19.55 ps    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                  |
+| lock_corners                          | at most 20 ps            | 0.79 ps at ss                                                                 | +19.21 ps    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                  |
+| lock_start_error                      | at least 1000 ps         | 2003.57 ps at ff                                                              | +1003.57 ps  | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                  |
+| static_phase_error                    | within +/-150 ps         | 14.73 ps at ss                                                                | +135.27 ps   | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                  |
+| power                                 | at most 20 mW            | 14.738 mW at tt                                                               | +5.262 mW    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                  |
+| model_agreement                       | at most 20%              | 7.4% at ss                                                                    | +12.6%       | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                  |
 | transistor_count                      | at most 0                | 0 at tt                                                                       | 0            | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                  |
 | transistor_correction                 | at least 1               | 1 at tt                                                                       | 0            | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                  |
-| bandwidth                             | 1.5 to 3 MHz             | 1.713 MHz at ss                                                               | +0.213 MHz   | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met                                  |
-| phase_margin                          | at least 55 deg          | 61.92 deg at ff                                                               | +6.92 deg    | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met                                  |
-| jitter                                | at most 10 ps            | 9.023 ps at ss                                                                | +0.977 ps    | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met                                  |
-| jitter_stretch                        | at most 7 ps             | 9.023 ps at ss; 3 of 3 values outside                                         | -2.023 ps    | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | missed (stretch)                     |
+| bandwidth                             | 1.5 to 3 MHz             | 1.9 MHz at ff                                                                 | +0.4 MHz     | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met                                  |
+| phase_margin                          | at least 55 deg          | 61.8 deg at ff                                                                | +6.8 deg     | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met                                  |
+| jitter                                | at most 10 ps            | 6.943 ps at ss                                                                | +3.057 ps    | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met                                  |
+| jitter_stretch                        | at most 7 ps             | 6.943 ps at ss                                                                | +0.057 ps    | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met (stretch)                        |
 | relock                                | at most 3 us             | 0.86 us at tt                                                                 | +2.14 us     | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met                                  |
 | temperature_ramp                      | at most 0                | 0 at tt                                                                       | 0            | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met                                  |
 | ramp_tracking                         | at least 1               | 1 at tt                                                                       | 0            | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met                                  |
@@ -71,16 +71,16 @@ The table below holds every row of the specification and the project's own rows,
 | flow_setup_slack                      | at least 0 ns            | 1.28949 ns at tt                                                              | +1.28949 ns  | flow, OpenROAD flow of the controller, routed                                              | met                                  |
 | flow_hold_slack                       | at least 0 ns            | 0.107442 ns at tt                                                             | +0.107442 ns | flow, OpenROAD flow of the controller, routed                                              | met                                  |
 | flow_route                            | at most 0                | 0 at tt                                                                       | 0            | flow, OpenROAD flow of the controller, routed                                              | met                                  |
-| release_to_feedback (own row)         | at most 4 ns             | 1.859 ns at ss                                                                | +2.141 ns    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                  |
-| divider_reach (own row)               | at least 1.1             | 1.754 at ss, -40 C                                                            | +0.654       | divider, schematic                                                                         | met                                  |
-| pump_gain_near_lock (own row)         | 0.9 to 1.1               | 1.6972 at ss; 13 of 18 values outside                                         | -0.5972      | pump, extracted pfdcp, other blocks schematic                                              | pending: best 0.957 to 1.680 over tt |
-| dummy_tracking (own row)              | at most 10 mV            | 4.25 mV at ff                                                                 | +5.75 mV     | pump, extracted pfdcp, other blocks schematic                                              | met                                  |
-| small_step_agreement (own row)        | at most 20%              | 2.57% at ss                                                                   | +17.43%      | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                  |
-| wake (own row)                        | at most 100 ns           | 19.9 ns at tt                                                                 | +80.1 ns     | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met                                  |
+| release_to_feedback (own row)         | at most 4 ns             | 1.457 ns at ss                                                                | +2.543 ns    | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                  |
+| divider_reach (own row)               | at least 1.1             | 1.705 at ss, -40 C                                                            | +0.605       | divider, schematic                                                                         | met                                  |
+| pump_gain_near_lock (own row)         | 0.9 to 1.1               | 1.6913 at ss; 13 of 18 values outside                                         | -0.5913      | pump, extracted pfdcp, other blocks schematic                                              | pending: best 0.957 to 1.680 over tt |
+| dummy_tracking (own row)              | at most 10 mV            | 4.27 mV at ff                                                                 | +5.73 mV     | pump, extracted pfdcp, other blocks schematic                                              | met                                  |
+| small_step_agreement (own row)        | at most 20%              | 2.27% at ss                                                                   | +17.73%      | loop, extracted pfdcp, other blocks schematic, controller RTL through d_cosim              | met                                  |
+| wake (own row)                        | at most 100 ns           | 22.5 ns at ss                                                                 | +77.5 ns     | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | met                                  |
 | logic_drift_direction (fault)         | fails spec:logic_bench   | 3 at tt                                                                       |              | logic, controller RTL around the real-number model (Verilator)                             | caught                               |
-| div2_narrow_latch_pullup (fault)      | fails spec:divider_reach | 0 at ss, -40 C; 6 of 9 values outside                                         |              | divider, schematic                                                                         | caught                               |
-| lf_short_r1 (fault)                   | fails spec:phase_margin  | 41.97 deg at ff; 47 of 48 values outside                                      |              | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | caught                               |
-| pfdcp_phase_offset (pfdcp)            | within +/-150 ps         | 48.43 ps at ss                                                                | +101.57 ps   | offset, extracted pfdcp, loop filter as load                                               | met                                  |
+| div2_narrow_latch_pullup (fault)      | fails spec:divider_reach | 0 at ss, -40 C; 7 of 9 values outside                                         |              | divider, schematic                                                                         | caught                               |
+| lf_short_r1 (fault)                   | fails spec:phase_margin  | 41.37 deg at ff; 43 of 43 values outside                                      |              | model, block runs with pfdcp extracted, loop equations, real-number model, jitter estimate | caught                               |
+| pfdcp_phase_offset (pfdcp)            | within +/-150 ps         | 49.13 ps at ss                                                                | +100.87 ps   | offset, extracted pfdcp, loop filter as load                                               | met                                  |
 | corners (pfdcp)                       | tt and two extremes      | tt, ss, ff                                                                    |              | spec, signoff's own item                                                                   | met                                  |
 | drc (pfdcp)                           | no violation             | no violation                                                                  |              | drc, kit DRC deck on the drawn layout                                                      | met                                  |
 | lvs (pfdcp)                           | layout matches schematic | 173 devices and 12 ports match                                                |              | lvs, drawn layout against its schematic                                                    | met                                  |
@@ -89,9 +89,9 @@ The table below holds every row of the specification and the project's own rows,
 
 <!-- results end -->
 
-Every row that is missed stands in signoff/pending with its best figure and its recorded attempts, and CI prints that list. signoff/pfdcp.toml passed DRC, LVS, extraction, its row and its fault (SIGNOFF PASS), and the pump, model and loop benches of stillock.toml simulate the same extracted block. Near lock that block still delivers 0.93 to 1.70 times its DC current per unit of skew (pump_gain_near_lock), because a PFD flop's b node has not settled when the reset starts, after four recorded attempts (doc/notes/pfdcp-pump-gain.rst). The model, the loop equations and the jitter budget take the measured curve and its slope at lock. The pump current is set so that the geometric mean of the 48 bandwidths that the model bench evaluates is 2.12 MHz (2.118 MHz in this run), and every point lies within 1.713 to 2.467 MHz with at least 61.9 degrees of phase margin (doc/notes/loop-recentre.rst). The model follows the transistor loop within 4.9% on the 2 ns start step and within 2.6% on a 100 ps step in lock. The loop bench's settling and short runs carry the controller of rtl/ in ngspice's d_cosim, which releases the dividers, enables the PFD and pump and declares lock within 18 reference cycles at every corner, with no loss of lock after it. The whole loop on transistors at tt (`make loop-full`, datasheet section 8) met its drift limit after 120 cycles and follows the model within 1.8% on its start step, but after a 100 ps step in lock it differs from the model by 31.8% of the step, which stands open in signoff/pending. The faults check of stillock.toml plants three faults in copies of the project, a narrow clocked pull-up in div2 (divider_reach), drift tracking stepping the wrong way (logic_bench) and R1 drawn at half its length (phase_margin).
+Every row that is missed stands in signoff/pending with its best figure and its recorded attempts, and CI prints that list. signoff/pfdcp.toml passed DRC, LVS, extraction, its row and its fault (SIGNOFF PASS), and the pump, model and loop benches of stillock.toml simulate the same extracted block. Near lock that block still delivers 0.90 to 1.69 times its DC current per unit of skew (pump_gain_near_lock), because a PFD flop's b node has not settled when the reset starts, after four recorded attempts (doc/notes/pfdcp-pump-gain.rst). The model, the loop equations and the jitter budget take the measured curve and its slope at lock. The pump current is set so that the geometric mean of the 45 bandwidths that the model bench evaluates is 2.12 MHz (2.124 MHz in this run), and every point lies within 1.900 to 2.464 MHz with at least 61.8 degrees of phase margin (doc/notes/loop-recentre.rst). The oscillator's tails stand on source resistors, and its free-running phase noise is -95.4 to -95.9 dBc/Hz at 1 MHz at the three corners, at 13.25 mW at tt (doc/notes/budget-oscillator-noise.rst, section 12), so the jitter estimate meets the 7 ps stretch row. The model follows the transistor loop within 7.4% on the 2 ns start step and within 2.3% on a 100 ps step in lock. The loop bench's settling and short runs carry the controller of rtl/ in ngspice's d_cosim, which releases the dividers, enables the PFD and pump and declares lock within 18 reference cycles at every corner, with no loss of lock after it. The whole loop on transistors at tt (`make loop-full`, datasheet section 8), run on the oscillator before its tail resistors, met its drift limit after 120 cycles and follows the model within 1.8% on its start step, but after a 100 ps step in lock it differs from the model by 31.8% of the step, which stands open in signoff/pending. The faults check of stillock.toml plants three faults in copies of the project, a narrow clocked pull-up in div2 (divider_reach), drift tracking stepping the wrong way (logic_bench) and R1 drawn at half its length (phase_margin).
 
-The band curves at the nine points, with the 680 to 920 MHz range shaded, the lock transient at tt and the pump's charge against skew were made from that run (`make plots`, doc/plots.py). The temperature ramps of the real-number model at tt were run and drawn by `make ramp-plot` (model/ramp_plot.py) with the parameter file that the run's model bench wrote at tt. The phase noise by source at tt, 27 C is of the first ring with its linear V-to-I converter, from a run of model/budget.py at an earlier sign-off run's lock point, pump current and V-to-I lag (doc/phase_noise.py, an estimate from simulated sensitivities and device noise, 16.85 ps); it has not been made again for the fourfold ring with the tuning shaper, whose jitter sources are in the datasheet's notes. The picture of the pfdcp layout is made by `make layout-plot` from the GDS that `make layout` writes.
+The band curves at the nine points, with the 680 to 920 MHz range shaded, the lock transient at tt and the pump's charge against skew were made from that run (`make plots`, doc/plots.py). The temperature ramps of the real-number model at tt were run and drawn by `make ramp-plot` (model/ramp_plot.py) with the parameter file that the run's model bench wrote at tt. The phase noise by source at tt is drawn by doc/phase_noise.py from the budget file of the same run's model bench at tt, at the corner's worst point (band 5, VL, 125 C, 6.62 ps), an estimate from simulated sensitivities and device noise. The picture of the pfdcp layout is made by `make layout-plot` from the GDS that `make layout` writes.
 
 ![Oscillator bands at the nine points](doc/tuning.png)
 ![Lock transient at tt](doc/lock_tt.png)
