@@ -86,8 +86,12 @@ def run_one(point, bench, out):
     with open(head_path, "w") as handle:
         handle.write(points.header_text(process, temp, vdd=vdd, passives=passives) + ".option seed=1\n")
     cells_path = os.path.join(folder, "cells.spice")
+    # The leaves' text, not includes, because benches read whole subcircuits
+    # from this file (the model bench's pump and wake runs), as in sign-off
     with open(cells_path, "w") as handle:
-        handle.write("".join(f".include {ROOT}/ip/{cell}.spice\n" for cell in CELLS))
+        for cell in CELLS:
+            with open(os.path.join(ROOT, "ip", f"{cell}.spice")) as source:
+                handle.write(f"* {cell}\n" + source.read() + "\n")
     spiceinit(folder)
 
     if argv[0] == "deck":

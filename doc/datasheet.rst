@@ -658,17 +658,23 @@ slope at its zero-charge skew, not its DC current. Sign-off runs
 up to commit 69051fb shaped it at the lock point alone.
 
 The block benches were run once at the crossings of the corners with
-``make crossings``: ss at -40 C and 1.71 V with high passives, ff at
-125 C and 1.71 V with low passives, ss devices with low passives and ff
-devices with high passives. The osc, divider, pfd, vwin and bias benches ran
-at each, and the model bench at ff, 125 C, 1.71 V for the relock case. The
-results are in doc/crossings.rst. Every block worked and held its rows
-there, and relock took 0.76 us at the fast-hot crossing. The one miss is the
-temperature ramp without a band step at the fast-hot crossing, as at tt
-then. Those runs are of the former oscillator, without the tail resistors
-and wider loads, and were not made again. The pump bench was not run at the crossings, and the
-dummy-node tracking there comes from its development bench
-(doc/notes/cp-dummy-tracking.rst).
+``make crossings`` at commit 99a82bd: ss at -40 C and 1.71 V with high
+passives, ff at 125 C and 1.71 V with low passives, ss devices with low
+passives and ff devices with high passives. The osc, divider, pfd, vwin and
+bias benches ran at each, and the model bench at ff, 125 C, 1.71 V for the
+relock case, with the schematic pfdcp. The results are in doc/crossings.rst.
+The osc, divider and vwin benches held their rows at every crossing, and
+at the fast-hot crossing the model bench held bandwidth (1.68 to
+2.08 MHz), phase margin (60.1 deg at least), jitter (7.68 ps, an estimate),
+relock (0.86 us) and the ramp's flags (0), but read ramp_tracking as 0. The pfd bench stopped at ss, -40 C with high passives: ngspice's
+time step fell below its floor at 25.4 ns, at a node of the kit buffer that
+drives the bench's enable pin, so that point has no PFD figures; the cause
+was not traced. At the fast-hot crossing no ramp needs a band step, from the
+search's lock or from the window's edge, which is why ramp_tracking reads 0: the one band that holds 800 MHz
+near VH at -40 C (band 2 at 0.969 V) still holds it at 125 C at 1.110 V,
+inside the comparator's 1.115 V. The pump bench was not run at the
+crossings, and the dummy-node tracking there comes from its development
+bench (doc/notes/cp-dummy-tracking.rst).
 
 The whole loop was run on transistors with ``make loop-full CORNER=tt`` at
 commit 1893b7d, pfdcp extracted and the other blocks schematic, the
