@@ -658,7 +658,7 @@ slope at its zero-charge skew, not its DC current. Sign-off runs
 up to commit 69051fb shaped it at the lock point alone.
 
 The block benches were run once at the crossings of the corners with
-``make crossings`` at commit 99a82bd: ss at -40 C and 1.71 V with high
+``make crossings`` on the netlists of commit 714b4de: ss at -40 C and 1.71 V with high
 passives, ff at 125 C and 1.71 V with low passives, ss devices with low
 passives and ff devices with high passives. The osc, divider, pfd, vwin and
 bias benches ran at each, and the model bench at ff, 125 C, 1.71 V for the

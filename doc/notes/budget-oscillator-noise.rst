@@ -1521,6 +1521,14 @@ that the gain is now highest at VH, and the shaper was fitted to the former
 ring. alpha reached 0.763 (ss, 27 C), above the plan's 0.65, and fell to
 0.433 at ss, -40 C (0.421 before).
 
+The osc bench's settling check reruns every reading of a point with a
+transient three times as long. On the product's netlists of commit 714b4de
+(``signoff sim signoff/stillock.toml oscsettle --corner ss``, and again with
+``--at temp=-40``) it read settle_diff_pct = 0.129 at ss, 125 C (386 s of
+CPU) and 0.129 at ss, -40 C (409 s), against the bench's 0.5%, so the
+bench's run lengths still settle with the slower part of the ring's step
+response (Even tuning slope of the oscillator, section 8).
+
 12.4 Status
 ~~~~~~~~~~~
 
