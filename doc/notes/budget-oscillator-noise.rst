@@ -1443,11 +1443,12 @@ product unless stated.
 The oscillator's power at the lock point follows vctrl through the tuning
 current, about 1.1 mW for each 0.1 V at tt, 27 C, so candidates that lock in
 different places compare by their noise and lock as well as their power.
-The first four slowed the ring, because the wider devices add about 120 fF
-to each node, and the fixed capacitors came out to give it back. Isolated
-wells for the pairs bought about 10 to 30 mV more but raised the gain ratio
-at ss, -40 C with 60 ohm, and they would need deep n-wells in the drawn
-ring, so the product keeps the pairs on the substrate. Narrower tails
+The first four slowed the ring, because the wider devices add to each
+node's load: the top band at VH at ss, -40 C fell from 1214.1 MHz to 962 to
+1085 MHz. The fixed capacitors came out to give it back. Isolated wells for
+the pairs bought 14 mV at rest and 4 to 5 mV of the bench's headroom, raised
+the gain ratio at ss, -40 C with 60 ohm, and would need deep n-wells in the
+drawn ring, so the product keeps the pairs on the substrate. Narrower tails
 (less power) raised the gain ratio at ss, 125 C to 1.10 to 1.11. Two
 trims of the shaper's NMOS tails (0.8 and 0.9 times, and both pairs at
 0.85) lowered the gain at VL, not at VH, and took the ratio to 1.26 to
