@@ -215,3 +215,9 @@ the pending list) and its faults check 3 of 3 in 1077 s. The spec check took
 extra ramps take 13 to 19 s of CPU each a corner and run beside the other
 scenarios, so most of the difference was not traced to one bench. The
 30-minute aim is still missed.
+
+A second fresh-clone ``.ci/run`` at commit cc827d2, whose changes after
+714b4de are documents and the crossings script, took 60 minutes (3577 s of
+wall time, 408 minutes of user CPU) and exited 0, with the spec check of
+stillock.toml passing 30 of 31 items in 2613 s and its faults check 3 of 3
+in 942 s. Its table of rows matched that of 714b4de figure for figure.
