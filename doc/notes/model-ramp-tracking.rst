@@ -154,13 +154,24 @@ read from the cold ramp from the edge.
 
 At ff, -40 C band 1 reaches 800 MHz only 3.9% of the window below VH
 (1.207 V), which is why the room is 1% and not more. In a run of the
-scenario on the parameter file of ff (development run, model built from
-this revision), the cold edge ramp locked band 1 at 1.207 V and stepped
-once, and the hot edge ramp locked band 3 at 0.739 V and stepped once, with
-no flagged cycle in either. The model bench at tt (development run) read
-one step on the cold edge ramp, none on the cold ramp from the search and
-one on the hot ramp from the search, with no flags on any. Each edge ramp
-took 15 to 23 s of CPU.
+scenario with the model source of commit 714b4de, on the parameter file that
+a development model bench at ff wrote for the oscillator of that commit
+(with the pump 2% higher), the cold edge ramp locked band 1 at 1.207 V and
+stepped once, and the hot edge ramp locked band 3 at 0.739 V and stepped
+once, with no flagged cycle in either. Each took 17 to 23 s of CPU.
+
+The CI sign-off run at 714b4de read the following. Its ramps from the edge
+took 12.9 to 18.5 s of CPU each.
+
+====== ============================ ============================
+Corner Search's lock, cold / hot    Window's edge, cold / hot
+====== ============================ ============================
+tt     0 / 1 band steps             1 / 1 band steps
+ss     2 / 2 band steps             2 / 2 band steps
+ff     0 / 0 band steps             1 / 1 band steps
+====== ============================ ============================
+
+No ramp flagged a cycle, and range_limit read 0 on every ramp.
 
 The ramp at the fast-hot crossing is not run by this bench; the crossing
 runs of doc/crossings.rst run the blocks, not the model.
