@@ -59,7 +59,9 @@ xdiv200 q400 div_rst q200 q200b vdd vss                                    div2
 xdiv100 q200 div_rst q100 q100b vdd vss                                    div2
 xdiv50  q100 div_rst fb fbb vdd vss                                        div2
 * The controller watches fb_half to tell a stopped divider from a slow ring.
-xdiv25  fb div_rst fb_half fb_halfb vdd vss                                div2
+* It is clocked from fbb, because a TSPC clock load changes with the stage's
+* state and on fb it moved alternate feedback edges by 2.4 ps.
+xdiv25  fbb div_rst fb_half fb_halfb vdd vss                               div2
 xout    q200 out_en clk_adc vdd vss                                        outbuf
 
 * ----------------------------------------------------------------------------
@@ -72,6 +74,7 @@ cw_q400      q400      vss 6f
 cw_q200      q200      vss 15f
 cw_q100      q100      vss 6f
 cw_clk_adc   clk_adc   vss 20f
+cw_fbb       fbb       vss 5f
 cw_fb_half   fb_half   vss 10f
 * Control pins from the controller, about 100 um each; div_rst runs along
 * all five divider stages.

@@ -10,8 +10,11 @@ module pll_pump_filter (
     input  logic pump_en,
     input  logic preset,
     input  real  temp_c,
-    input  logic load,        // all nodes to load_v
+    input  logic load,        // nodes to the load values
     input  real  load_v,
+    input  real  load_c1,
+    input  real  load_cp,
+    input  real  gain,        // scale of the pump's charge, 1 as measured
     output real  vcp,
     output real  vctrl,
     output real  current
@@ -22,7 +25,7 @@ module pll_pump_filter (
     real last_ns;
     real r1, c1, c2, r3, c3, icp, source, sink;
     real corner_temp;
-    logic up_held, dn_held, pump_held, preset_held;
+    logic up_held, dn_held, pump_held, preset_held, load_held;
     real  up_rise_ns, dn_rise_ns;
     logic paired;
 
@@ -39,6 +42,7 @@ module pll_pump_filter (
         dn_held = 1'b0;
         pump_held = 1'b0;
         preset_held = 1'b0;
+        load_held   = 1'b0;
         up_rise_ns  = 0.0;
         dn_rise_ns  = 0.0;
         paired      = 1'b0;
@@ -60,8 +64,8 @@ module pll_pump_filter (
         real up_i, dn_i;
         if (!pump_held)
             return preset_held ? 0.0 : leak;
-        up_i = up_held ? source : 0.0;
-        dn_i = dn_held ? sink : 0.0;
+        up_i = up_held ? gain * source : 0.0;
+        dn_i = dn_held ? gain * sink : 0.0;
         // Sources lose compliance near the rails
         if (v > vdd - 0.15) up_i = 0.0;
         if (v < 0.15)       dn_i = 0.0;
@@ -87,8 +91,9 @@ module pll_pump_filter (
         end
     endtask
 
-    always @(tick or up or dn or pump_en or preset or posedge load) begin
-        if ($realtime > last_ns && corner_temp > -1e8)
+    // Loaded nodes stay pinned until load falls.
+    always @(tick or up or dn or pump_en or preset or load) begin
+        if ($realtime > last_ns && corner_temp > -1e8 && !load_held)
             advance($realtime - last_ns);
         last_ns = $realtime;
 
@@ -113,16 +118,17 @@ module pll_pump_filter (
         else if (!up && !dn && paired) begin
             paired = 1'b0;
             if (curve_count > 0 && pump_en && !preset && v_cp >= 0.15 && v_cp <= vdd - 0.15)
-                v_cp += pump_excess(temp_c, v_cp, (dn_rise_ns - up_rise_ns) * 1e-9, icp) / c2;
+                v_cp += gain * pump_excess(temp_c, v_cp, (dn_rise_ns - up_rise_ns) * 1e-9, icp) / c2;
         end
 
         up_held     = up;
         dn_held     = dn;
         pump_held   = pump_en;
         preset_held = preset;
+        load_held   = load;
         if (load) begin
-            v_c1 = load_v;
-            v_cp = load_v;
+            v_c1 = load_c1;
+            v_cp = load_cp;
             v_c3 = load_v;
         end
         vcp     = v_cp;

@@ -31,7 +31,8 @@ EXPECTED = {
 }
 
 OPTIONS = {"temp_c", "standby_us", "ramp_c_per_ms", "ramp_start_c", "ramp_edge", "band", "vctrl_v",
-           "phase_ps", "cycles", "step_ns", "seed", "sample_us"}
+           "phase_ps", "cycles", "step_ns", "seed", "sample_us", "freq_scale", "pump_scale",
+           "ref_step_ps", "ref_step_cycle", "c1_v", "cp_v"}
 
 VERILATOR = ["verilator", "--binary", "--timing", "--assert", "-j", "1", "-O3",
              "-CFLAGS", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
@@ -126,7 +127,8 @@ def check_figures(figures, scenario, options):
     if scenario == "ramp" and "ramp_start_c" in options:
         expected.remove("ramp_hot_band_steps")
     if scenario == "step":
-        expected += ["phase_ps_%d" % k for k in range(int(options.get("cycles", 100)))]
+        expected += ["%s_%d" % (name, k) for k in range(int(options.get("cycles", 100)))
+                     for name in ("phase_ps", "c1_v", "cp_v", "c3_v")]
     missing = [name for name in expected + ["assert_failures"] if name not in figures]
     if missing:
         raise SimError("missing figures: " + ", ".join(missing[:5]))

@@ -19,6 +19,7 @@ module stillock_bench;
     logic [2:0] bypass_band;
     logic       lock, lol;
     real        step_ns, first_edge, load_v, temp_target, temp_rate, freq_scale, stop_hz;
+    real        pump_scale = 1.0, ref_shift = 0.0, load_c1_v = 0.0, load_cp_v = 0.0;
     int         seed;
 
     stillock_model model (.*);

@@ -19,12 +19,16 @@ module stillock_model (
     input  logic       bypass_on,
     input  real        first_edge,
     input  logic       load,
-    input  real        load_v,
+    input  real        load_v,        // vctrl, across C3
+    input  real        load_c1_v,
+    input  real        load_cp_v,
 
     // Surroundings
     input  real        temp_target,
     input  real        temp_rate,
     input  real        freq_scale,
+    input  real        pump_scale,    // phase detector gain over the measured pump's
+    input  real        ref_shift,     // ns added to the next low half of the reference
     input  real        stop_hz,
     input  int         seed,
 
@@ -53,7 +57,11 @@ module stillock_model (
         failures = 0;
     end
 
-    always #(0.5e9 / F_REF) clk_ref = !clk_ref;
+    // A late reference edge is a longer low half-period, so no edge is lost.
+    always begin
+        #(0.5e9 / F_REF + (clk_ref ? 0.0 : ref_shift));
+        clk_ref = !clk_ref;
+    end
     always #(step_ns) tick = !tick;
 
     // ------------------------------------------------------------------------
@@ -123,6 +131,9 @@ module stillock_model (
         .temp_c  (temp_c),
         .load    (load),
         .load_v  (load_v),
+        .load_c1 (load_c1_v),
+        .load_cp (load_cp_v),
+        .gain    (pump_scale),
         .vcp     (vcp),
         .vctrl   (vctrl),
         .current (current)

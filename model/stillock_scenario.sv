@@ -15,6 +15,7 @@ module stillock_scenario;
     logic [2:0] bypass_band;
     logic       lock, lol;
     real        step_ns, first_edge, load_v, temp_target, temp_rate, freq_scale, stop_hz;
+    real        pump_scale = 1.0, ref_shift = 0.0, load_c1_v = 0.0, load_cp_v = 0.0;
     int         seed;
 
     string      params, scenario;
@@ -84,8 +85,24 @@ module stillock_scenario;
             end
     end
 
-    always @(posedge model.clk_ref) if (scenario == "step") ref_edges.push_back($realtime);
-    always @(posedge model.fb)      if (scenario == "step") fb_edges.push_back($realtime);
+    real ref_nodes [$][3];
+    real fb_nodes [$][3];
+
+    // Filter state at each reference and feedback edge. The filter advances
+    // its nodes only on its own events, and each pulse edge is one, so they
+    // are read 1 fs after the edge, before any charge has flowed.
+    always @(posedge model.clk_ref)
+        if (scenario == "step") begin
+            ref_edges.push_back($realtime);
+            #(1e-6);
+            ref_nodes.push_back('{model.filter.v_c1, model.filter.v_cp, model.filter.v_c3});
+        end
+    always @(posedge model.fb)
+        if (scenario == "step") begin
+            fb_edges.push_back($realtime);
+            #(1e-6);
+            fb_nodes.push_back('{model.filter.v_c1, model.filter.v_cp, model.filter.v_c3});
+        end
 
     // ------------------------------------------------------------------------
     // Helpers
@@ -359,21 +376,53 @@ module stillock_scenario;
             end
 
             "step": begin
+                int  late_cycle;
+                real late_ps, hold_ns;
+                real nodes [3];
+                late_cycle  = int'(plus_real("ref_step_cycle", 0.0));
+                late_ps     = plus_real("ref_step_ps", 0.0);
+                freq_scale  = plus_real("freq_scale", 1.0);
+                pump_scale  = plus_real("pump_scale", 1.0);
+                if (freq_scale <= 0.0 || pump_scale <= 0.0)
+                    $fatal(1, "step: frequency and pump scales must be positive");
                 bypass      = 1'b1;
                 bypass_band = 3'(band_code);
                 first_edge  = 10.0 + phase_ps / 1000.0;
                 if (first_edge < 0.1)
                     $fatal(1, "step: the feedback may lead by at most 9.9 ns");
+
+                // Reference edge of cycle late_cycle arrives late_ps late
+                if (late_cycle > 0)
+                    fork
+                        begin
+                            #(late_cycle * PERIOD_NS - 5.0);
+                            ref_shift = late_ps / 1000.0;
+                            #(PERIOD_NS);
+                            ref_shift = 0.0;
+                        end
+                    join_none
                 load_v      = vctrl_v;
+                load_c1_v   = plus_real("c1_v", vctrl_v);
+                load_cp_v   = plus_real("cp_v", vctrl_v);
                 load        = 1'b1;
                 #(1e-6);
-                load        = 1'b0;
                 bypass_on   = 1'b1;
-                #(10.0 + cycles * PERIOD_NS - 5.0);
+
+                // Nodes held at their loaded values up to the first edge
+                hold_ns     = 10.0 + (phase_ps < 0.0 ? phase_ps / 1000.0 : 0.0) - 2e-6;
+                #(hold_ns);
+                load        = 1'b0;
+                #(cycles * PERIOD_NS + 5.0 - 1e-6 - hold_ns);
                 for (int k = 0; k < cycles; k++) begin
                     if (k >= ref_edges.size() || k >= fb_edges.size())
                         $fatal(1, "step: cycle %0d has no feedback edge", k);
                     $display("phase_ps_%0d = %0.3f", k, (fb_edges[k] - ref_edges[k]) * 1000.0);
+
+                    // Filter state before the cycle's first pulse edge
+                    nodes = (fb_edges[k] < ref_edges[k]) ? fb_nodes[k] : ref_nodes[k];
+                    $display("c1_v_%0d = %0.7f", k, nodes[0]);
+                    $display("cp_v_%0d = %0.7f", k, nodes[1]);
+                    $display("c3_v_%0d = %0.7f", k, nodes[2]);
                 end
                 $display("vctrl_end_v = %0.6f", model.vctrl);
             end

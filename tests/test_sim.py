@@ -76,11 +76,16 @@ def test_simulator_error_fails():
 
 def test_step_needs_every_cycle():
     lines = ["phase_ps_%d = %g" % (k, 2000.0 / (k + 1)) for k in range(3)]
-    text = "\n".join(lines + ["vctrl_end_v = 0.9", "assert_failures = 0"])
+    nodes = ["%s_v_%d = 0.9" % (node, k) for k in range(3) for node in ("c1", "cp", "c3")]
+    text = "\n".join(lines + nodes + ["vctrl_end_v = 0.9", "assert_failures = 0"])
     figures = sim.check_figures(sim.parse_figures(text), "step", {"cycles": 3})
     assert figures["phase_ps_0"] == 2000.0 and figures["phase_ps_2"] == pytest.approx(666.667, abs=1e-3)
+    assert figures["cp_v_2"] == 0.9
     with pytest.raises(sim.SimError, match="phase_ps_3"):
         sim.check_figures(sim.parse_figures(text), "step", {"cycles": 4})
+    with pytest.raises(sim.SimError, match="c3_v_1"):
+        sim.check_figures(sim.parse_figures(text.replace("c3_v_1 = 0.9", "")), "step",
+                          {"cycles": 3})
 
 
 def test_unknown_option_and_scenario_fail(tmp_path):
