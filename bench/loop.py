@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import glob
+import json
 import math
 import os
 import shutil
@@ -17,6 +18,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kitcells  # noqa: E402
 import measure   # noqa: E402
 import model     # noqa: E402
+import equations  # noqa: E402  on the path that model sets
 import netlists  # noqa: E402
 import osc       # noqa: E402
 
@@ -44,19 +46,37 @@ STEP_SHORT  = 20e-12    # largest step of the ten-cycle run, about 60 a ring cyc
 STEP_FIT    = 25e-12    # largest step with the fitted oscillator, half of it moves no lock figure
 LOGIC_VECTORS  = "v(lock) v(lol) v(vco_en) v(band0) v(band1) v(band2) v(out_en)"
 SETTLE_VECTORS = "v(ref) v(fb) v(vctrl) i(vdd) " + LOGIC_VECTORS
-TRANSISTOR_VECTORS = ("v(ref) v(fb) v(xcore.clk_vco) v(xcore.vctrl) v(div_rst) i(vdd) "
+FILTER_VECTORS = "v(xcore.xfront.xlf.nzero) v(xcore.xfront.vcp) v(xcore.vctrl)"
+TRANSISTOR_VECTORS = ("v(ref) v(fb) v(xcore.clk_vco) v(div_rst) i(vdd) " + FILTER_VECTORS + " "
                       + LOGIC_VECTORS)
 FULL_ROUNDS = tuple(range(40, 201, 10))  # drift checks of the whole run, cycles after enable
 REF_BUFFER  = "clkbuf_2"  # with the core's reference wire, a 0.2 ns edge at ss
 LOGIC_SOURCES = ("stillock_loop_logic", "loop_logic.sv")
 LOCK_SELECT = 3         # shortest lock count (16 clean cycles), so the transistor run holds it
-VCO_INPUT   = "30f"     # gate load of the ring's control input
 FIT_SPAN    = 0.03      # control voltage steps of the oscillator fit
 RING_JOBS   = 3         # ngspice sessions of the band runs
 SMALL_STEP  = 100e-12   # reference phase step in lock, inside the least UP/DN overlap
 SMALL_CYCLES = 20       # reference cycles after the small step, compared with the model
 ARM_POINT   = 0.75      # share of a period after a reference edge, both references low
 EDGE_SLACK  = 10e-12    # allowed spread of the reference period at the PFD pin
+
+# Lock run, every block on transistors from a lock
+LOCK_HELD    = 12       # reference cycles held before the small step
+LOCK_DRIFT   = 2e-12    # largest drift of the held cycles, s a cycle
+LOCK_RELEASE = 5e-9     # divider release of the lock and ring runs
+LOCK_FIRST   = 4        # feedback edge of the first paired cycle
+RING_DELTA   = 1e-3     # control voltages of the two ring runs, apart
+RING_EDGES   = 8        # feedback edges of a ring run
+RING_SKIP    = 4        # first edges left out of its period, the ring still settling
+RING_REACH   = 2e-3     # farthest interpolation outside the two ring runs
+STEP_LOCK    = 20e-12   # largest step of the lock and ring runs
+LOCK_VECTORS = "v(ref) v(fb) i(vdd) " + FILTER_VECTORS
+GAIN_SPAN    = (0.3, 3.0)   # search of the fitted pump gain ratio
+GAIN_GRID    = 13
+GAIN_TOLERANCE = 0.002
+SCALE_PROBE  = 1e-4     # relative frequency probe of the held-cycle fit
+STATE_LEAD   = 5e-12    # filter state read this long before a cycle's first pin edge
+TWIN_SPLIT   = 0.5e-12  # largest difference of the lock run and its twin before the step
 
 
 class BenchError(RuntimeError):
@@ -67,21 +87,23 @@ class BenchError(RuntimeError):
 # Deck parts
 # ----------------------------------------------------------------------------
 
-def reference(vdd_node="vbench", armed=False):
+def reference(vdd_node="vbench", armed=False, delay=REF_DELAY, arm=None):
     pulse = f"50p 50p {PERIOD / 2 - 50e-12} {PERIOD}"
     buffer = f"xrefbuf ref_src 0 0 {vdd_node} {vdd_node} ref sky130_fd_sc_hd__{REF_BUFFER}\n"
-    if not armed:
-        return f"vref    ref_src 0 pulse(0 {{vdd}} {REF_DELAY} {pulse})\n" + buffer
-    # The small step is armed by an alter of varm while both pulses are
-    # low, so the source's edges keep their breakpoints and none is lost.
-    return f"""vref    ref_now  0 pulse(0 {{vdd}} {REF_DELAY} {pulse})
-vlate   ref_late 0 pulse(0 {{vdd}} {REF_DELAY + SMALL_STEP} {pulse})
-varm    arm      0 dc 0
+    if not armed and arm is None:
+        return f"vref    ref_src 0 pulse(0 {{vdd}} {delay} {pulse})\n" + buffer
+    # The small step is armed by an alter of varm, or at a set time, while
+    # both pulses are low, so the source's edges keep their breakpoints and
+    # none is lost.
+    switch = "dc 0" if arm is None else f"pwl(0 0 {arm:.6g} 0 {arm + 10e-12:.6g} 1)"
+    return f"""vref    ref_now  0 pulse(0 {{vdd}} {delay} {pulse})
+vlate   ref_late 0 pulse(0 {{vdd}} {delay + SMALL_STEP} {pulse})
+varm    arm      0 {switch}
 bref    ref_src  0 v = v(ref_now) + v(arm) * (v(ref_late) - v(ref_now))
 """ + buffer
 
 
-def head(title, header, netlist, kit, armed=False):
+def head(title, header, netlist, kit, armed=False, delay=REF_DELAY, arm=None):
     """Title, models, cells, supplies and the reference of a loop deck."""
     return f"""{title}
 .include {header}
@@ -95,7 +117,7 @@ vbench  vbench 0 {{vdd}}
 * ----------------------------------------------------------------------------
 * Reference and controller
 * ----------------------------------------------------------------------------
-{reference(armed=armed)}"""
+{reference(armed=armed, delay=delay, arm=arm)}"""
 
 
 def analysis(options, stop, step, data, vectors):
@@ -262,7 +284,7 @@ cload clk_adc 0 0.5p
 
 
 def fitted_deck(header, netlist, kit, image, vdd, band, coefficients, vctrl, stop, data,
-                paused=False, step=STEP_FIT):
+                vco_input, paused=False, step=STEP_FIT):
     """Front end on transistors, oscillator and dividers as a fitted phase model.
 
     A paused deck leaves the transient to a pipe session (Session), and its
@@ -283,12 +305,13 @@ rslew   islew     vdd 200k
 * ----------------------------------------------------------------------------
 * Fitted oscillator and divider chain
 * ----------------------------------------------------------------------------
+* cvin is the ring's own input, measured at the lock point.
 * The phase is counted in feedback cycles on a 1 F node. Its rate is the
 * oscillator's measured band curve at this corner divided by 16, and the
 * feedback edge leaves through two kit inverters, as sharp as a TSPC output.
 * The fitted chain has no reset, so the controller's divider release and
 * band pins drive nothing here.
-cvin    vctrl 0 {VCO_INPUT}
+cvin    vctrl 0 {vco_input:.4g}
 bphase  0 phase i = ({c0} + {c1} * v(vctrl) + {c2} * v(vctrl) * v(vctrl)) / {N_DIV}
 cphase  phase 0 1
 bfb     fb_raw 0 v = {{vdd}} / 2 * (1 + tanh(40 * sin(2 * pi * v(phase))))
@@ -440,7 +463,7 @@ class Session:
 
 
 def settling_run(header, netlist, kit, workdir, image, band, coefficients, vctrl, vdd,
-                 rounds=SETTLE, step=STEP_FIT):
+                 vco_input, rounds=SETTLE, step=STEP_FIT):
     """One settling transient, paused at each count of rounds, that goes on
     until the last WINDOW cycles drift less than DRIFT_LIMIT a cycle. The
     reference then steps by SMALL_STEP, and the run goes on for SMALL_CYCLES
@@ -450,7 +473,7 @@ def settling_run(header, netlist, kit, workdir, image, band, coefficients, vctrl
     deck = os.path.join(workdir, "settle.sp")
     with open(deck, "w") as handle:
         handle.write(fitted_deck(header, netlist, kit, image, vdd, band, coefficients, vctrl, end,
-                                 data, paused=True, step=step))
+                                 data, vco_input, paused=True, step=step))
     start = time.time()
     session = Session(deck, os.path.join(workdir, "settle.log"))
     try:
@@ -716,6 +739,358 @@ def transistor_figures(table, vdd, band, cycles, judged, tag):
     }
 
 
+# ----------------------------------------------------------------------------
+# Lock run
+# ----------------------------------------------------------------------------
+# Every block on transistors, started in lock: the filter at the control
+# voltage where the transistor ring and divider chain give a 20.000 ns
+# feedback period, and the reference placed at the pump's zero-charge skew.
+# The controller's pins come from sources through the kit buffers that
+# drive them in the other runs, because its release cannot place the first
+# edges in lock.
+
+def pin_sources(band, vdd, enable):
+    """Controller pins of a lock or ring run; enable None keeps the pump off."""
+    levels = {"band_fast": "dc 0", "preset": "dc 0", "vco_en": f"dc {vdd}", "out_en": f"dc {vdd}",
+              "div_rst": f"pwl(0 {vdd} {LOCK_RELEASE:.6g} {vdd} {LOCK_RELEASE + 50e-12:.6g} 0)"}
+    on = "dc 0" if enable is None else f"pwl(0 0 {enable:.6g} 0 {enable + 50e-12:.6g} {vdd})"
+    levels["pump_en"] = levels["pfd_en"] = on
+    for bit in range(3):
+        levels[f"band{bit}"] = f"dc {vdd if (band >> bit) & 1 else 0}"
+    lines = []
+    for pin in LOGIC_PINS:
+        lines.append(f"v{pin:<9} l_{pin} 0 {levels[pin]}")
+        lines.append(f"x{pin:<9} l_{pin} 0 0 vbench vbench {pin} sky130_fd_sc_hd__clkbuf_1")
+    return "\n".join(lines) + "\n"
+
+
+def lock_deck(header, netlist, kit, vdd, band, vctrl, delay, enable, arm, stop, step, data):
+    return f"""{head("stillock lock run on transistors", header, netlist, kit, delay=delay, arm=arm)}
+{pin_sources(band, vdd, enable)}
+* ----------------------------------------------------------------------------
+* Core and converter clock load
+* ----------------------------------------------------------------------------
+xcore ref band0 band1 band2 band_fast pump_en pfd_en preset vco_en div_rst out_en
++ clk_adc fb fb_half ref_fast fb_fast vctrl_hi vctrl_lo vdd 0 stillock_core
+xload clk_adc 0 0 vbench vbench load_out sky130_fd_sc_hd__clkbuf_8
+cload clk_adc 0 0.5p
+
+.ic v(xcore.vctrl)={vctrl} v(xcore.xfront.vcp)={vctrl} v(xcore.xfront.xlf.nzero)={vctrl}
++ v(xcore.xvco.r1p)={{0.6 * vdd}}
+
+{analysis(TRANSISTOR_OPTIONS, stop, step, data, LOCK_VECTORS)}"""
+
+
+def ring_edges(header, netlist, kit, workdir, vdd, band, vctrl, tag, step=STEP_LOCK):
+    """Feedback edges of the ring and divider chain with the pump off, and the
+    reference's delay from its source's pulse to the PFD pin."""
+    stop = LOCK_RELEASE + (RING_EDGES + 0.5) * PERIOD
+    data = os.path.join(workdir, f"{tag}.data")
+    elapsed = simulate(os.path.join(workdir, f"{tag}.sp"),
+                       lock_deck(header, netlist, kit, vdd, band, vctrl, REF_DELAY, None, None,
+                                 stop, step, data),
+                       os.path.join(workdir, f"{tag}.log"), data)
+    table = measure.read_table(data, LOCK_VECTORS.split())
+    t = table["time"]
+    fb = measure.crossings(t, table["v(fb)"], vdd / 2)
+    ref = measure.crossings(t, table["v(ref)"], vdd / 2)
+    if len(fb) < RING_EDGES or len(ref) < 2:
+        raise BenchError(f"{tag}: {len(fb)} feedback and {len(ref)} reference edges")
+    pulses = REF_DELAY + PERIOD * np.round((ref - REF_DELAY) / PERIOD)
+    return fb[:RING_EDGES], float(np.mean(ref - pulses)), elapsed
+
+
+def feedback_period(edges, skip=RING_SKIP):
+    """Mean feedback period of a ring run, its first skip edges left out.
+
+    The ring's bias and tuning nets still settle after its start, and its
+    period shrank by about 1 ps a cycle over the first four (tt).
+    """
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < skip + 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise BenchError(f"feedback edges of a ring run: {edges}")
+    return float((edges[-1] - edges[skip]) / (len(edges) - 1 - skip))
+
+
+def lock_voltage(levels, periods, edges):
+    """Control voltage of a 20.000 ns feedback period, and the feedback edges
+    there, interpolated between two ring runs."""
+    (low, high), (p_low, p_high) = levels, periods
+    if not p_low != p_high or not all(np.isfinite([low, high, p_low, p_high])):
+        raise BenchError(f"ring runs at {low:.4f} and {high:.4f} V give {p_low} and {p_high} s")
+    share = (PERIOD - p_low) / (p_high - p_low)
+    vctrl = low + share * (high - low)
+    return vctrl, np.asarray(edges[0]) + share * (np.asarray(edges[1]) - np.asarray(edges[0]))
+
+
+def zero_skew_at(curves, vdd, vctrl):
+    """Zero-charge skew of the pump curves at a control voltage, s."""
+    levels = [fraction * vdd for _, fraction in model.LEVELS]
+    zeros = [curves[name]["zero"] for name, _ in model.LEVELS]
+    if not np.all(np.isfinite(zeros)):
+        raise BenchError(f"pump curve zeros {zeros}")
+    return float(np.interp(vctrl, levels, zeros))
+
+
+def lock_run(header, netlist, kit, workdir, vdd, band, vctrl, blocks, step=STEP_LOCK):
+    """Lock voltage from two ring runs, then the lock run with its small step."""
+    start = time.time()
+    ring_cpu = 0.0
+    for attempt in range(2):
+        levels = (vctrl, vctrl + RING_DELTA)
+        runs = [ring_edges(header, netlist, kit, workdir, vdd, band, level,
+                           f"ring{attempt}_{index}", step) for index, level in enumerate(levels)]
+        ring_cpu += sum(run[2] for run in runs)
+        periods = [feedback_period(run[0]) for run in runs]
+        locked, edges = lock_voltage(levels, periods, [run[0] for run in runs])
+        if levels[0] - RING_REACH <= locked <= levels[1] + RING_REACH:
+            break
+        vctrl = locked
+    else:
+        raise BenchError(f"ring runs do not bracket the lock voltage: {locked:.4f} V")
+    buffer = float(np.mean([run[1] for run in runs]))
+    zero = zero_skew_at(blocks["curve"], vdd, locked)
+
+    # Reference pin at the zero-charge skew from the first paired edge on
+    enable = edges[LOCK_FIRST - 1] + ARM_POINT * PERIOD
+    target = edges[LOCK_FIRST] - zero
+    delay = (target - buffer - REF_DELAY) % PERIOD + REF_DELAY
+    arm = target + (LOCK_HELD - 1 + ARM_POINT) * PERIOD
+    stop = target + (LOCK_HELD + SMALL_CYCLES + 0.5) * PERIOD + 1e-9
+    data = os.path.join(workdir, "lock.data")
+    elapsed = simulate(os.path.join(workdir, "lock.sp"),
+                       lock_deck(header, netlist, kit, vdd, band, locked, delay, enable, arm, stop,
+                                 step, data),
+                       os.path.join(workdir, "lock.log"), data)
+    table = measure.read_table(data, LOCK_VECTORS.split())
+    held = stepped_state(table, vdd, enable, arm, LOCK_HELD)
+    if abs(held["drift"]) > LOCK_DRIFT:
+        raise BenchError(f"lock run not in lock: its held cycles drift {held['drift'] * 1e12:.2f} "
+                         f"ps a cycle against {LOCK_DRIFT * 1e12:.0f}")
+
+    # The same deck with its step armed after the end. The held cycles are
+    # still moving by about 1 ps a cycle, because the pump bench's zero-charge
+    # skew is not exactly the loop's own, so the step is read against this
+    # twin rather than against a held offset.
+    twin_data = os.path.join(workdir, "twin.data")
+    twin_elapsed = simulate(os.path.join(workdir, "twin.sp"),
+                            lock_deck(header, netlist, kit, vdd, band, locked, delay, enable,
+                                      2 * stop, stop, step, twin_data),
+                            os.path.join(workdir, "twin.log"), twin_data)
+    twin = measure.read_table(twin_data, LOCK_VECTORS.split())
+    _, _, offsets = phase_errors(twin, "v(ref)", "v(fb)", vdd, enable)
+    first = held["cycle"]
+    if len(offsets) < first + SMALL_CYCLES:
+        raise BenchError(f"twin run: {len(offsets)} paired cycles, {first + SMALL_CYCLES} needed")
+    held["twin"] = offsets[first - LOCK_HELD:first + SMALL_CYCLES]
+    split = float(np.max(np.abs(held["twin"][:LOCK_HELD] - held["sequence"][:LOCK_HELD])))
+    if split > TWIN_SPLIT:
+        raise BenchError(f"the twin run leaves the lock run by {split * 1e12:.2f} ps before the step")
+    held.update(vctrl=locked, zero=zero, periods=periods, levels=levels, delay=delay,
+                buffer=buffer, elapsed=elapsed, twin_elapsed=twin_elapsed, ring_cpu=ring_cpu,
+                wall=time.time() - start, largest_step=step, stop=stop, split=split)
+    return held
+
+
+def stepped_state(table, vdd, after, arm, held, vctrl_column="v(xcore.vctrl)"):
+    """Held cycles, the small step's sequence and the filter's state at each
+    reference edge of a run stepped in lock.
+
+    sequence runs from the first held cycle to the last compared one, with
+    the step at index held; states are (C1, vcp, vctrl) of each of its
+    cycles, read just before the first edge of the pair, ahead of any pulse.
+    """
+    t = table["time"]
+    ref, fb, offsets = phase_errors(table, "v(ref)", "v(fb)", vdd, after)
+    small = small_step_sequence(ref, offsets, arm)
+    first = small["cycle"]
+    if first < held:
+        raise BenchError(f"{first} cycles before the small step, {held} held needed")
+    cycles = range(first - held, first + SMALL_CYCLES)
+    columns = ("v(xcore.xfront.xlf.nzero)", "v(xcore.xfront.vcp)", vctrl_column)
+    states = np.array([[np.interp(min(ref[k], ref[k] + offsets[k]) - STATE_LEAD, t, table[column])
+                        for column in columns] for k in cycles])
+    sequence = offsets[first - held:first + SMALL_CYCLES]
+    return {"sequence": sequence, "states": states, "held": held, "cycle": first,
+            "drift": drift(sequence[:held], held), "settled": small["settled"],
+            "alternation": alternation(ref[first - held:first] + offsets[first - held:first]),
+            "arm": arm}
+
+
+def held_line(run):
+    """Unstepped twin of a run settled before its step: the line through its
+    held cycles, carried on over the cycles after the step."""
+    held = run["held"]
+    cycles = np.arange(len(run["sequence"]))
+    slope, start = np.polyfit(cycles[:held], run["sequence"][:held], 1)
+    return start + slope * cycles
+
+
+def keep_state(run, path):
+    """A stepped run's sequence and states in a JSON file, so that its model
+    comparison can be made again without the run (--compare)."""
+    with open(path, "w") as handle:
+        json.dump({key: (value.tolist() if isinstance(value, np.ndarray) else value)
+                   for key, value in run.items()}, handle)
+
+
+def read_state(path):
+    try:
+        with open(path) as handle:
+            run = json.load(handle)
+        for key in ("sequence", "twin"):
+            run[key] = np.array(run[key], dtype=float)
+        run["states"] = np.array(run["states"], dtype=float)
+        for key in ("held", "cycle"):
+            run[key] = int(run[key])
+        for key in ("drift", "settled", "alternation", "arm"):
+            run[key] = float(run[key])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path}: not a stepped run ({error})") from None
+    if run["states"].shape != (len(run["sequence"]), 3) or len(run["twin"]) != len(run["sequence"]):
+        raise BenchError(f"{path}: states do not match the sequence")
+    return run
+
+
+def alternation(fb_edges):
+    """Odd less even periods of successive feedback edges, s."""
+    periods = np.diff(np.asarray(fb_edges, dtype=float))
+    if len(periods) < 4 or not np.all(np.isfinite(periods)):
+        raise BenchError(f"{len(periods)} feedback periods for the alternation, 4 needed")
+    return float(np.mean(periods[1::2]) - np.mean(periods[0::2]))
+
+
+# ----------------------------------------------------------------------------
+# Model against a run stepped in lock
+# ----------------------------------------------------------------------------
+# The step is compared as a difference: the stepped run less its unstepped
+# twin on transistors, against the model's stepped run less its own
+# unstepped one, both models started from the run's filter state one cycle
+# before the step. What the run was still doing before the step then drops
+# out. The model's phase frame is the pump curve's zero-charge skew, and its
+# ring, which runs on the fitted band curve and is off the transistor ring
+# by the fit's error, is scaled so that it replays the held cycles.
+
+def state_options(band, state, phase, cycles, **extra):
+    c1, cp, c3 = state
+    options = {"band": band, "vctrl_v": round(float(c3), 7), "c1_v": round(float(c1), 7),
+               "cp_v": round(float(cp), 7), "phase_ps": round(phase * 1e12, 4), "cycles": cycles}
+    options.update(extra)
+    return options
+
+
+def model_run(params, workdir, options):
+    result = model.scenario(params, "step", options, workdir, ["vctrl_end_v"])
+    return model_sequence(result, options["cycles"])
+
+
+def fit_scale(params, workdir, band, coefficients, run, rounds=4):
+    """Frequency scale of the model that replays the held cycles from the
+    state at their start, the guess from their drift alone, and the rms of
+    what is left, s."""
+    held, sequence, states, zero = run["held"], run["sequence"], run["states"], run["zero"]
+    c0, c1, c2 = coefficients
+    vctrl = states[0][2]
+    guess = N_DIV / (PERIOD + run["drift"]) / (c0 + c1 * vctrl + c2 * vctrl * vctrl)
+    target = sequence[:held]
+
+    def residual(scale):
+        options = state_options(band, states[0], target[0] - zero, held,
+                                freq_scale=round(scale, 10))
+        return model_run(params, workdir, options) + zero - target
+
+    scale = guess
+    for _ in range(rounds):
+        here = residual(scale)
+        slope = (residual(scale * (1 + SCALE_PROBE)) - here) / (scale * SCALE_PROBE)
+        if not np.dot(slope, slope) > 0:
+            raise BenchError("the held cycles do not move with the model's frequency scale")
+        change = -float(np.dot(slope, here) / np.dot(slope, slope))
+        scale += change
+        if abs(change) < 1e-8 * scale:
+            break
+    return scale, guess, float(np.sqrt(np.mean(residual(scale) ** 2)))
+
+
+def stepped_model(params, workdir, band, run, scale, gain):
+    """The model's answer to the step, stepped less unstepped, from the state
+    one cycle before the step, over the step cycle and the cycles after it."""
+    held = run["held"]
+    options = state_options(band, run["states"][held - 1], run["sequence"][held - 1] - run["zero"],
+                            SMALL_CYCLES + 1, freq_scale=round(scale, 10), pump_scale=round(gain, 6))
+    plain = model_run(params, workdir, options)
+    stepped = model_run(params, workdir, dict(options, ref_step_ps=round(SMALL_STEP * 1e12, 3),
+                                              ref_step_cycle=1))
+    return (stepped - plain)[1:]
+
+
+def step_answer(run):
+    """The run's answer to the step, stepped less twin, s."""
+    held = run["held"]
+    answer = (np.asarray(run["sequence"][held:held + SMALL_CYCLES], dtype=float)
+              - np.asarray(run["twin"][held:held + SMALL_CYCLES], dtype=float))
+    if len(answer) < SMALL_CYCLES or not np.all(np.isfinite(answer)):
+        raise BenchError(f"{len(answer)} finite cycles after the step, {SMALL_CYCLES} needed")
+    return answer
+
+
+def fit_gain(evaluate, span=GAIN_SPAN, points=GAIN_GRID, tolerance=GAIN_TOLERANCE):
+    """Gain ratio with the least evaluate(gain), a grid then a golden search."""
+    grid = np.geomspace(span[0], span[1], points)
+    values = [evaluate(gain) for gain in grid]
+    best = int(np.argmin(values))
+    if best in (0, points - 1):
+        raise BenchError(f"the best pump gain ratio lies at the end of {span[0]} to {span[1]}")
+    low, high = math.log(grid[best - 1]), math.log(grid[best + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    a, b = high - ratio * (high - low), low + ratio * (high - low)
+    fa, fb = evaluate(math.exp(a)), evaluate(math.exp(b))
+    while high - low > tolerance:
+        if fa < fb:
+            high, b, fb = b, a, fa
+            a = high - ratio * (high - low)
+            fa = evaluate(math.exp(a))
+        else:
+            low, a, fa = a, b, fb
+            b = low + ratio * (high - low)
+            fb = evaluate(math.exp(b))
+    return math.exp(0.5 * (low + high))
+
+
+def lock_agreement(params, workdir, band, coefficients, run):
+    """The largest difference of the run's and the model's answers to the
+    step in percent of the step, the fitted gain ratio, the fitted scale and
+    the answers."""
+    answer = step_answer(run)
+    scale, guess, rms = fit_scale(params, workdir, band, coefficients, run)
+    sequence = stepped_model(params, workdir, band, run, scale, 1.0)
+    error = 100 * float(np.max(np.abs(answer - sequence))) / SMALL_STEP
+
+    def misfit(gain):
+        return float(np.sum((answer - stepped_model(params, workdir, band, run, scale, gain)) ** 2))
+
+    gain = fit_gain(misfit)
+    fitted = stepped_model(params, workdir, band, run, scale, gain)
+    return {"error": error, "gain": gain, "scale": scale, "guess": guess, "held_rms": rms,
+            "answer": answer, "sequence": sequence, "fitted": fitted,
+            "fitted_error": 100 * float(np.max(np.abs(answer - fitted))) / SMALL_STEP}
+
+
+def bandwidths_in_lock(blocks, curves, tuning, vdd, gain):
+    """(band, level, bandwidth, phase margin) at every carrier point of the
+    corner's temperature, with the pump's slope at lock scaled by gain."""
+    points = []
+    for band, kvcos in model.carrier_gains(curves, vdd).items():
+        for (name, _), kvco in zip(model.LEVELS, kvcos):
+            loop = model.loop_at(blocks, name, kvco, tuning)
+            loop = equations.Loop(gain * loop.icp, loop.r1, loop.c1, loop.c2, loop.r3, loop.c3,
+                                  kvco, fast=loop.fast, lag=loop.lag)
+            points.append((band, name, equations.bandwidth(loop), equations.phase_margin(loop)))
+    if not points:
+        raise BenchError("no band holds the carrier for the bandwidth in lock")
+    return points
+
+
 def full_run(header, netlist, kit, workdir, image, band, vctrl, vdd, rounds=FULL_ROUNDS,
              step=STEP_FULL):
     """Every block on transistors in one transient, paused at each count of
@@ -753,9 +1128,11 @@ def full_run(header, netlist, kit, workdir, image, band, vctrl, vdd, rounds=FULL
             session.command("alter varm dc = 1")
             stepped = pause(session, "resume", step_end, data, TRANSISTOR_VECTORS, "whole run")
             ref, _, stepped_offsets = phase_errors(stepped, "v(ref)", "v(fb)", vdd, ENABLE)
+            np.savez(os.path.join(workdir, "full_stepped.npz"), arm=arm, **stepped)
             logic_figures(stepped, vdd, ref, band, "whole run after the small step")
-            small = small_step_sequence(ref, stepped_offsets, arm)
-            small.update(arm=arm)
+            small = stepped_state(stepped, vdd, ENABLE, arm, WINDOW)
+            small["twin"] = held_line(small)
+            keep_state(small, os.path.join(workdir, "full_state.json"))
     finally:
         session.close()
     t = table["time"]
@@ -775,7 +1152,13 @@ def main():
                         help="largest step of the settling run in place of STEP_FIT, while designing")
     parser.add_argument("--ring-jobs", type=int, default=RING_JOBS, metavar="JOBS",
                         help="ngspice sessions of the band runs, while designing beside other runs")
+    parser.add_argument("--lock-only", action="store_true",
+                        help="run the lock run alone, while designing")
+    parser.add_argument("--compare", metavar="FOLDER",
+                        help="compare the stepped whole run kept in FOLDER with the model again")
     args = parser.parse_args()
+    if args.compare:
+        return compare_again(args.compare)
 
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -802,6 +1185,14 @@ def main():
                                         jobs=args.ring_jobs)
         blocks = blocks_job.result()
     band, vctrl = osc.lock_point(target, header, netlist, workdir, curves, top)
+
+    # The oscillator's and comparators' inputs on vctrl, measured at the lock
+    # point as the model bench measures them, load C3 in the model and the
+    # fitted oscillator's input in the settling run
+    inputs = model.vctrl_inputs(theader, netlist, folder, vdd, curves)
+    model.add_vctrl_load(blocks, inputs["ring"] + inputs["window"])
+    print(f"vctrl load: ring input {inputs['ring'] * 1e15:.1f} fF and window input "
+          f"{inputs['window'] * 1e15:.1f} fF at band {inputs['band']}, {inputs['vctrl']:.4f} V")
     coefficients, vctrl = fit_oscillator(header, netlist, workdir, band, vctrl, target, top,
                                          args.ring_jobs)
     gain = coefficients[1] + 2 * coefficients[2] * vctrl
@@ -832,6 +1223,10 @@ def main():
 
         # Model from the same band, control voltage and start
         params = model_parameters(workdir, vdd, temp, band, coefficients, blocks, curves)
+        zero = zero_skew_at(blocks["curve"], vdd, run["settled"])
+        with open(os.path.join(workdir, "full_model.json"), "w") as handle:
+            json.dump({"params": params, "band": band, "coefficients": list(coefficients),
+                       "zero": zero}, handle)
         error, sequence = model_agreement(params, workdir, "full", band, vctrl, offsets,
                                           settled_offset(offsets))
         print(f"model against run full: {len(offsets)} cycles from {offsets[0] * 1e12:.0f} ps at "
@@ -846,29 +1241,35 @@ def main():
             return 0
         print(f"full small step: reference {SMALL_STEP * 1e12:.0f} ps later from reference cycle "
               f"{small['cycle']} after enable, armed at {small['arm'] * 1e9:.1f} ns, lock held")
-        print("full small step phase error before it (ps): "
-              + " ".join(f"{x * 1e12:.1f}" for x in small["before"]))
-        print("full small step phase error by cycle (ps): "
-              + " ".join(f"{x * 1e12:.1f}" for x in small["sequence"]))
-        error, sequence = small_step_agreement(params, workdir, band, run["settled"],
-                                               small["sequence"], small["settled"])
-        print("full small step model phase error by cycle (ps): "
-              + " ".join(f"{x * 1e12:.1f}" for x in sequence[:SMALL_CYCLES]))
-        print(f"full small step model error: {error:.2f}% of the step, "
-              f"{run['elapsed']:.0f} s in all")
+        small["zero"] = zero
+        report_lock(params, workdir, band, coefficients, small, "full", view, corner)
+        print(f"full run: {run['elapsed']:.0f} s in all")
+        return 0
+
+    if args.lock_only:
+        locked, tuning = lock_side(header, theader, netlist, kit, workdir, folder, vdd, band, vctrl,
+                                   blocks, curves)
+        params = model_parameters(workdir, vdd, temp, band, coefficients, blocks, curves)
+        report_in_lock(params, workdir, band, coefficients, locked, view, corner, blocks, curves,
+                       tuning, vdd)
         return 0
 
     # Settling run (front end on transistors, fitted oscillator and dividers)
-    # beside a short run with every block on transistors, both from the lock point
+    # beside a short run and a lock run with every block on transistors, each
+    # on its own core and from figures that exist before the settling run
     step = args.settle_step * 1e-12 if args.settle_step else STEP_FIT
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         settle_job = pool.submit(settling_run, header, netlist, kit, workdir, image, band,
-                                 coefficients, vctrl, vdd, step=step)
+                                 coefficients, vctrl, vdd, inputs["ring"], step=step)
         short_job = None if args.settle_only else pool.submit(
             transistor_run, header, netlist, kit, workdir, image, band, vctrl, vdd, SHORT_RUN,
             "short", STEP_SHORT)
+        lock_job = None if args.settle_only else pool.submit(
+            lock_side, header, theader, netlist, kit, workdir, folder, vdd, band, vctrl, blocks,
+            curves)
         settle = settle_job.result()
         run = short_job.result() if short_job else None
+        locked, tuning = lock_job.result() if lock_job else (None, None)
     figures, offsets, settled = settle["figures"], settle["offsets"], settle["settled"]
     slope, small = settle["slope"], settle["small"]
     print(f"run settle: pfdcp, lf, bias and vwin on transistors, oscillator and dividers "
@@ -944,7 +1345,99 @@ def main():
     print("small step model phase error by cycle (ps): "
           + " ".join(f"{x * 1e12:.1f}" for x in sequence[:SMALL_CYCLES]))
     print(f"small_step_error_pct = {error:.2f}")
+
+    if locked:
+        report_in_lock(params, workdir, band, coefficients, locked, view, corner, blocks, curves,
+                       tuning, vdd)
     return 0
+
+
+def report_in_lock(params, workdir, band, coefficients, locked, view, corner, blocks, curves,
+                   tuning, vdd):
+    """The lock run against the model, and the bandwidth at the fitted gain."""
+    report_lock(params, workdir, band, coefficients, locked, "lock", view, corner)
+    gain = locked["agreement"]["gain"]
+    print(f"tuning in lock: fast part {tuning['fast']:.3f}, lag {tuning['lag'] * 1e9:.2f} ns "
+          f"(ring step at band {tuning['band']}, {tuning['vctrl']:.4f} V)")
+    for point_band, level, bandwidth, margin in bandwidths_in_lock(blocks, curves, tuning, vdd,
+                                                                   gain):
+        print(f"in lock: band {point_band}, {level}, pump slope times {gain:.3f}, "
+              f"{bandwidth / 1e6:.3f} MHz, {margin:.1f} deg")
+        print(f"bandwidth_in_lock_mhz = {bandwidth / 1e6:.3f}")
+        print(f"pm_in_lock_deg = {margin:.2f}")
+
+
+def compare_again(folder):
+    """The model comparison of a kept whole run, made again from its files."""
+    try:
+        with open(os.path.join(folder, "full_model.json")) as handle:
+            kept = json.load(handle)
+        params, band = kept["params"], int(kept["band"])
+        coefficients = tuple(float(value) for value in kept["coefficients"])
+        zero = float(kept["zero"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{folder}: no kept model of a whole run ({error})") from None
+    run = read_state(os.path.join(folder, "full_state.json"))
+    run["zero"] = zero
+    workdir = os.path.join(folder, "compare")
+    os.makedirs(workdir, exist_ok=True)
+    report_lock(params, workdir, band, coefficients, run, "full", "kept whole run", folder)
+    return 0
+
+
+def lock_side(header, theader, netlist, kit, workdir, folder, vdd, band, vctrl, blocks, curves):
+    """The ring's tuning response, then the lock run, on one core."""
+    tuning = model.tuning_response(theader, netlist, folder, vdd, curves)
+    return lock_run(header, netlist, kit, workdir, vdd, band, vctrl, blocks), tuning
+
+
+def report_lock(params, workdir, band, coefficients, run, tag, view, corner):
+    """Prints a run stepped in lock against the model, and keeps the
+    comparison in run["agreement"]."""
+    agreement = lock_agreement(params, workdir, band, coefficients, run)
+    run["agreement"] = agreement
+    held = run["held"]
+    sequence = run["sequence"]
+    if tag == "lock":
+        print(f"run lock: every block on transistors from a lock, {view}, {corner}, ring runs "
+              f"at {run['levels'][0]:.4f} and {run['levels'][1]:.4f} V gave feedback periods of "
+              + " and ".join(f"{p * 1e9:.5f}" for p in run["periods"])
+              + f" ns, lock voltage {run['vctrl']:.5f} V, zero-charge skew {run['zero'] * 1e12:.1f} ps,"
+              f" reference pulse delay {run['delay'] * 1e9:.4f} ns, largest step "
+              f"{run['largest_step'] * 1e12:g} ps, {run['stop'] * 1e9:.0f} ns in "
+              f"{run['elapsed']:.0f} s and its twin in {run['twin_elapsed']:.0f} s, ring runs "
+              f"{run['ring_cpu']:.0f} s, {run['wall']:.0f} s in all")
+        print(f"lock twin: unstepped, within {run['split'] * 1e12:.3f} ps of the run before the "
+              f"step, phase error by cycle (ps): "
+              + " ".join(f"{x * 1e12:.1f}" for x in run["twin"]))
+    print(f"{tag} held: {held} cycles, drift {run['drift'] * 1e12:.3f} ps a cycle against "
+          f"{LOCK_DRIFT * 1e12:.0f}, held offset {run['settled'] * 1e12:.2f} ps")
+    print(f"{tag} held phase error by cycle (ps): "
+          + " ".join(f"{x * 1e12:.1f}" for x in sequence[:held]))
+    print(f"{tag} small step phase error by cycle (ps): "
+          + " ".join(f"{x * 1e12:.1f}" for x in sequence[held:]))
+    c1, cp, c3 = run["states"][held - 1]
+    print(f"{tag} state before the step: C1 {c1:.5f} V, vcp {cp:.5f} V, vctrl {c3:.5f} V")
+    print(f"{tag} model: frequency scale {agreement['scale']:.7f} fitted to the held cycles "
+          f"(held drift alone gives {agreement['guess']:.7f}) from the zero-charge skew of "
+          f"{run['zero'] * 1e12:.1f} ps, {agreement['held_rms'] * 1e12:.3f} ps rms left over the "
+          "held cycles")
+    print(f"{tag} answer to the step, stepped less unstepped (ps): "
+          + " ".join(f"{x * 1e12:.1f}" for x in agreement["answer"]))
+    print(f"{tag} model's answer (ps): "
+          + " ".join(f"{x * 1e12:.1f}" for x in agreement["sequence"]))
+    print(f"{tag} model's answer at the fitted gain (ps): "
+          + " ".join(f"{x * 1e12:.1f}" for x in agreement["fitted"]))
+    print(f"{tag} gain ratio: {agreement['gain']:.4f}, the model then within "
+          f"{agreement['fitted_error']:.2f}% of the step")
+    if tag == "lock":
+        print(f"lock_drift_ps = {run['drift'] * 1e12:.3f}")
+        print(f"fb_alternation_ps = {run['alternation'] * 1e12:.3f}")
+        print(f"gain_ratio = {agreement['gain']:.4f}")
+        print(f"transistor_small_step_pct = {agreement['error']:.2f}")
+    else:
+        print(f"{tag} fb alternation: {run['alternation'] * 1e12:.3f} ps")
+        print(f"{tag} small step model error: {agreement['error']:.2f}% of the step")
 
 
 if __name__ == "__main__":

@@ -25,6 +25,7 @@ import netlists   # noqa: E402
 import osc        # noqa: E402
 import pump       # noqa: E402
 import ringstep   # noqa: E402
+import vctrl_load  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run plan
@@ -44,7 +45,6 @@ SESSIONS    = "STILLOCK_SPICE_SESSIONS"   # optional cap on ngspice sessions at 
 
 # Filter fit
 AC_START, AC_STOP, AC_POINTS = 1e3, 1e8, 5      # points a decade
-LOAD_FREQ   = 1e6                    # frequency of the vctrl load reading
 
 # PFD flag delay
 FLAG_EDGE   = 5e-9
@@ -303,25 +303,14 @@ def pump_gain(figures, level):
 # The lf cell is driven at vcp with vctrl open. v(nzero) / v(vcp) gives R1 C1
 # and v(vctrl) / v(vcp) gives R3 C3, after which the input admittance is
 # linear in C1, C2 and C3. The oscillator and comparator inputs that load
-# vctrl are read apart, running at VMID, and added to C3.
+# vctrl depend on the lock point, so they are added to C3 once the band
+# curves are known (add_vctrl_load). Until then the figures hold no C3.
 
 def filter_deck(header, netlist, kit, vdd, data):
     vmid = 0.5 * vdd
-    tag = "_load"
     return f"""{deck_head("model bench, loop filter", header, netlist, kit, vdd)}
 vac     vcp    0 dc {vmid:.6g} ac 1
 xlf     vcp    vctrl 0 lf
-
-vacl    vin{tag} 0 dc {vmid:.6g} ac 1
-{bias(tag)}
-rcp{tag}  ibcp{tag} vdd 20k
-{pin("b0", False, tag)}
-{pin("b1", False, tag)}
-{pin("b2", False, tag)}
-{pin("bf", False, tag)}
-{pin("ven", True, tag)}
-xvco{tag} vin{tag} b0{tag} b1{tag} b2{tag} bf{tag} ven{tag} ibvco{tag} islew{tag} clk{tag} vdd 0 vco
-xwin{tag} vin{tag} vl{tag} vh{tag} ibcmp{tag} vdd hi{tag} lo{tag} vdd 0 vwin
 
 .control
 set num_threads=1
@@ -334,9 +323,7 @@ let zr = real(v(xlf.nzero))
 let zi = imag(v(xlf.nzero))
 let cr = real(v(vctrl))
 let ci = imag(v(vctrl))
-let lr = real(-i(vacl))
-let li = imag(-i(vacl))
-wrdata {data} yr yi zr zi cr ci lr li
+wrdata {data} yr yi zr zi cr ci
 quit
 .endc
 .end
@@ -383,23 +370,39 @@ def fit_filter(f, admittance, to_zero, to_vctrl):
 
 
 def filter_figures(header, netlist, kit, workdir, vdd):
-    """Filter values with C3 holding the vctrl load, and that load alone."""
+    """Filter values of the lf cell alone, its C3 as c3_cell."""
     tag = os.path.basename(header)[:-6]
     data = os.path.join(workdir, f"filter_{tag}.dat")
     if os.path.exists(data):
         os.remove(data)
     simulate(os.path.join(workdir, f"filter_{tag}.sp"), filter_deck(header, netlist, kit, vdd, data))
-    table = measure.read_table(data, ["yr", "yi", "zr", "zi", "cr", "ci", "lr", "li"])
-    f = table["frequency"]
-    values = fit_filter(f, table["yr"] + 1j * table["yi"], table["zr"] + 1j * table["zi"],
-                        table["cr"] + 1j * table["ci"])
-    load = np.interp(LOAD_FREQ, f, table["li"]) / (2 * np.pi * LOAD_FREQ)
-    if not 0 < load < 1e-12:
-        raise BenchError(f"vctrl load {load:.3g} F")
-    values["c3_cell"] = values["c3"]
-    values["c3"] += load
-    values["load"] = load
+    table = measure.read_table(data, ["yr", "yi", "zr", "zi", "cr", "ci"])
+    values = fit_filter(table["frequency"], table["yr"] + 1j * table["yi"],
+                        table["zr"] + 1j * table["zi"], table["cr"] + 1j * table["ci"])
+    values["c3_cell"] = values.pop("c3")
     return values
+
+
+def add_vctrl_load(figures, load):
+    """C3 of the loop: the cell's own and load, the inputs on vctrl, in F."""
+    values = figures["filter"]
+    if not (isinstance(load, float) and math.isfinite(load) and 0 < load <= 2 * vctrl_load.LARGEST):
+        raise BenchError(f"vctrl load {load!r} F")
+    values["c3"] = values["c3_cell"] + load
+    values["load"] = load
+    return figures
+
+
+def vctrl_inputs(header, netlist, workdir, vdd, curves):
+    """Oscillator and window inputs on vctrl at the lock point of these curves."""
+    band, vctrl, _ = lock_gain(curves, vdd)
+    folder = os.path.join(workdir, "load")
+    try:
+        ring = vctrl_load.ring_input(header, netlist, folder, band, vctrl, vdd)
+        window = vctrl_load.window_input(header, netlist, folder, vdd, vctrl)
+    except vctrl_load.LoadError as error:
+        raise BenchError(str(error)) from None
+    return {"band": band, "vctrl": vctrl, "ring": ring, "window": window}
 
 
 # ----------------------------------------------------------------------------
@@ -805,7 +808,8 @@ def measure_temperature(header, netlist, kit, workdir, vdd, temp, leak=False, jo
     """Header, block figures, band curves and step profiles at one temperature.
 
     The block runs and the switch-driver run go beside the band runs, which
-    take jobs ngspice sessions of their own.
+    take jobs ngspice sessions of their own. The inputs on vctrl are read at
+    the lock point of the band curves and added to the filter's C3.
     """
     folder = os.path.join(workdir, f"t{temp:+d}")
     oscdir = os.path.join(folder, "osc")
@@ -815,7 +819,10 @@ def measure_temperature(header, netlist, kit, workdir, vdd, temp, leak=False, jo
         driver = pool.submit(osc.driver_table, theader, netlist, oscdir)
         block_figures = pool.submit(blocks, theader, netlist, kit, folder, vdd, leak)
         curves = osc.band_curves(theader, netlist, oscdir, gates=osc.gate_plan(vdd), jobs=jobs)
+        inputs = vctrl_inputs(theader, netlist, folder, vdd, curves)
         figures, table = block_figures.result(), driver.result()
+    figures["inputs"] = inputs
+    add_vctrl_load(figures, inputs["ring"] + inputs["window"])
     steps = step_profiles(curves, theader, netlist, oscdir, vdd, table)
     return theader, figures, curves, steps
 
@@ -1094,6 +1101,10 @@ def main():
               f"R3 {values['r3'] / 1e3:.3f} kohm, C3 {values['c3'] * 1e12:.3f} pF "
               f"({values['c3_cell'] * 1e12:.3f} pF in the cell, {values['load'] * 1e15:.1f} fF "
               "of oscillator and comparator inputs)")
+        inputs = figures["inputs"]
+        print(f"vco_input_ff at {temp} C: {inputs['ring'] * 1e15:.1f} at band {inputs['band']}, "
+              f"{inputs['vctrl']:.4f} V")
+        print(f"window_input_ff at {temp} C: {inputs['window'] * 1e15:.1f} at {inputs['vctrl']:.4f} V")
         print(f"flag delay at {temp} C: ref {figures['flag']['t_ref'] * 1e9:.3f} ns, "
               f"fb {figures['flag']['t_fb'] * 1e9:.3f} ns")
         print(f"hysteresis at {temp} C: hi {figures['hyst']['hi'] * 1e3:.2f} mV, "

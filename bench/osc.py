@@ -12,7 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import measure  # noqa: E402
+import measure      # noqa: E402
+import vctrl_load   # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run plan
@@ -34,6 +35,7 @@ INJECT        = 20e-6                 # extra tail reference current for alpha, 
 ALPHA_BANDS   = (0, 4, 7)             # alpha falls with the band, so the ends bound it
 CHECK_LENGTH  = 3                     # run length of the settling check
 TAIL          = "xvco.xmt1.msky130_fd_pr__nfet_01v8"
+CARRIER       = 800e6                 # lock point of the input capacitance reading
 JOBS          = 2                     # ngspice sessions of one point at once
 
 # Lower bands run slower, so their runs and time steps grow by the band
@@ -650,6 +652,11 @@ def sign_off(header, netlist, workdir):
         print(f"kvco800_{name}_max_mhz_per_v = {max(values) / 1e6:.1f}")
     print(f"kvco800_ratio_max = {max(gain_ratio(values) for values in gains.values()):.3f}")
 
+    # Control input at the lock point
+    band, vctrl = nearest_band(CARRIER, levels, curves)
+    load = vctrl_load.ring_input(header, netlist, os.path.join(workdir, "load"), band, vctrl, vdd)
+    print(f"vco_input_ff: {load * 1e15:.1f} at band {band}, {vctrl:.4f} V")
+
     slow, fast = band_steps(curves, header, netlist, workdir, table)
     for code, time in sorted(slow.items()):
         print(f"step {code}: {curves[code][1] / 1e6:.1f} to {curves[code + 1][1] / 1e6:.1f} MHz, "
@@ -691,6 +698,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, ValueError, KeyError, OSError) as error:
+    except (BenchError, vctrl_load.LoadError, ValueError, KeyError, OSError) as error:
         print(f"osc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

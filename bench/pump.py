@@ -1,19 +1,25 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# pump.py    static phase offset and reference spur of PFD and pump
+# pump.py    phase offset, spur and loop bandwidth of the pump
 # ----------------------------------------------------------------------------
 import os
+import resource
 import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
+sys.path.insert(1, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 import cp_track  # noqa: E402
+import equations  # noqa: E402
 import kitcells  # noqa: E402
+import lf_values  # noqa: E402
 import measure  # noqa: E402
 import netlists  # noqa: E402
 import osc  # noqa: E402
+import ringstep  # noqa: E402
+import vctrl_load  # noqa: E402
 
 FREF = 50e6
 PERIOD = 1 / FREF
@@ -43,6 +49,17 @@ CURVE_POINTS = 13
 LOCAL_SPAN_PS = 130           # span of the local slopes judged against the DC current
 ZERO_SPAN_PS = 40             # points either side of the zero-charge skew in its slope fit
 FAR_PS = (1000, 1200)
+
+# Slope at a mismatch sample's own zero-charge skew: four cycles 20 ps apart
+# about it, all within ZERO_SPAN_PS like the nominal curve's slope_zero
+SLOPE_OFFSETS_PS = (-30, -10, 10, 30)
+
+# The offset and curve runs carry no oscillator or window cells, and the
+# model bench's curves bring their own context, so they load vctrl with the
+# plan's estimate of those inputs. The charge per cycle is read at vcp, and
+# the load on vctrl moves it little (0.2 ps of phase offset from 70 to
+# 170 fF at ss).
+VCTRL_LOAD_ESTIMATE = 70e-15
 
 # The reference reaches the pin with the datasheet's 0.2 ns 10-90% edge at
 # the slow corner (0.19 ns at ss, 125 C, 0.16 ns at tt). A clkbuf_1 would
@@ -81,9 +98,8 @@ xpfdcp    ref fb vdd vdd 0 vmid ibias_cp vcp_out ref_fast fb_fast vdd 0 pfdcp
 vsense    vcp_out vcp 0
 xlf       vcp vctrl 0 lf
 
-* oscillator input, two window comparator inputs and wire, the part of C3
-* outside the filter
-cl_vctrl  vctrl   0 70f
+* oscillator and window comparator inputs, the part of C3 outside the filter
+cl_vctrl  vctrl   0 {vctrl_load:.5g}
 
 cw_ibias  ibias_cp 0 20f
 cw_vmid   vmid     0 15f
@@ -143,6 +159,7 @@ def simulate(name, point, vlock, offsets, context):
             point=point, vlock=vlock, vdd=context["vdd"], header=context["header"],
             netlist=context["netlist"], kitcells=context["kitcells"],
             includes="".join(f".include {path}\n" for path in context.get("includes", [])),
+            vctrl_load=context.get("vctrl_load", VCTRL_LOAD_ESTIMATE),
             ref_delay=FIRST_EDGE, ref_buffer=REF_BUFFER, ref_wire=REF_WIRE_F,
             fb_pwl=fb_pwl(offsets, context["vdd"]),
             stop=FIRST_EDGE + (cycles - 0.5) * PERIOD + 2e-9, table=table))
@@ -344,14 +361,41 @@ def print_curve(point, figures):
           f"{figures['slope_max'] / dc:.3f})")
 
 
+def carrier_gains(freqs, vdd):
+    """Gain in Hz/V at the carrier at each lock point of one band, from its
+    frequencies there: the slope of the parabola through them, scaled to the
+    carrier by the frequency at each level."""
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.shape != (len(LOCK_POINTS),) or not np.all(np.isfinite(freqs)) \
+            or not np.all(np.diff(freqs) > 0) or not freqs[0] > 0:
+        raise ValueError(f"band curve {freqs} does not rise from VL to VH")
+    levels = np.array([fraction * vdd for _, fraction in LOCK_POINTS])
+    slope = np.polyder(np.polyfit(levels, freqs, 2))
+    gains = [float(equations.kvco_at_carrier(freq, np.polyval(slope, level), CARRIER))
+             for level, freq in zip(levels, freqs)]
+    if not all(gain > 0 for gain in gains):
+        raise ValueError(f"band curve {freqs} falls within the window")
+    return gains
+
+
+def print_lock(band, vctrl, carrier):
+    print(f"lock_band: {band}")
+    print(f"lock_vctrl_v: {vctrl:.4f}")
+    for (point, _), gain in zip(LOCK_POINTS, carrier):
+        print(f"{point}_kvco800_mhz_per_v: {gain / 1e6:.1f}")
+
+
 def oscillator_gains(context):
-    """Band that holds the carrier and its gain in Hz/V at each lock point."""
+    """Band that holds the carrier, its control voltage there, its gain in Hz/V
+    at each lock point from steps there (gains) and from its curve scaled to
+    the carrier (carrier)."""
     header, netlist, vdd = context["header"], context["netlist"], context["vdd"]
     workdir = os.path.join(context["folder"], "osc")
 
     try:
         curves, top = osc.target_curves(CARRIER, header, netlist, workdir, jobs=RING_JOBS)
         band, vctrl = osc.lock_point(CARRIER, header, netlist, workdir, curves, top)
+        carrier = carrier_gains(curves[band][:len(LOCK_POINTS)], vdd)
 
         # Every level is a transient of its own that starts from the operating
         # point at that control voltage. After a control step the ring takes
@@ -364,8 +408,7 @@ def oscillator_gains(context):
                                                         netlist, workdir, RING_JOBS)]
     except (osc.BenchError, ValueError) as error:
         fail(f"oscillator gain: {error}")
-    print(f"lock_band: {band}")
-    print(f"lock_vctrl_v: {vctrl:.4f}")
+    print_lock(band, vctrl, carrier)
 
     gains = {}
     for index, (point, _) in enumerate(LOCK_POINTS):
@@ -375,7 +418,140 @@ def oscillator_gains(context):
             fail(f"oscillator gain at {point}: {low / 1e6:.2f} to {high / 1e6:.2f} MHz")
         print(f"{point}_kvco_mhz_per_v: {gain / 1e6:.1f}")
         gains[point] = gain
-    return gains
+    return dict(band=band, vctrl=vctrl, gains=gains, carrier=carrier)
+
+
+# ----------------------------------------------------------------------------
+# Loop at each sample's own slope in lock
+# ----------------------------------------------------------------------------
+# Mismatch moves the lock point along the pump's curve, so each sample's
+# loop is evaluated at its own slope there. A sample shares nothing with the
+# nominal run and measures in its own netlist all that the loop equations
+# take. An ac run gives the lf cell's values. The bands around the carrier
+# give the lock band and its gain at the carrier. Ac runs at that lock point
+# give the oscillator and window inputs on vctrl, which join C3 and load
+# vctrl in every pump run. One control step there gives the ring's fast part
+# and lag, and four cycles about the sample's own zero-charge skew give the
+# slope at each level. The nominal run takes its slope from its charge
+# curve, over the same span.
+
+def sample_lock(context):
+    """Band that holds the carrier nearest VMID, its control voltage there and
+    its gain at the carrier at each lock point, for a mismatch sample.
+
+    Only the bands around the carrier are run, on one core, with no secant
+    step. The control voltage places only the input reading and the ring
+    step, and neither moves much over the few mV that the secant corrects.
+    """
+    header, netlist, vdd = context["header"], context["netlist"], context["vdd"]
+    levels = [fraction * vdd for _, fraction in LOCK_POINTS]
+    try:
+        curves, _ = osc.target_curves(CARRIER, header, netlist,
+                                      os.path.join(context["folder"], "osc"))
+        band, vctrl = osc.nearest_band(CARRIER, levels, curves)
+        carrier = carrier_gains(curves[band][:len(LOCK_POINTS)], vdd)
+    except (osc.BenchError, ValueError) as error:
+        fail(f"oscillator lock point: {error}")
+    print_lock(band, vctrl, carrier)
+    return dict(band=band, vctrl=vctrl, carrier=carrier)
+
+
+def tuning_lag(context, band, vctrl):
+    """Fast part and lag in s of the ring's answer to a control step at the lock point."""
+    try:
+        fit = ringstep.ring_step(context["header"], context["netlist"],
+                                 os.path.join(context["folder"], "ringstep"), band, vctrl)
+    except (osc.BenchError, ValueError) as error:
+        fail(f"ring step: {error}")
+    fast, lag = fit["fast_ratio"], fit["tau_s"]
+    if not (np.isfinite(fast) and fast >= 0 and np.isfinite(lag) and lag >= 0):
+        fail(f"ring step at band {band}, {vctrl:.4f} V: fast part {fast!r}, lag {lag!r}")
+    print(f"ring_step_fast_ratio: {fast:.3f}")
+    print(f"ring_step_tau_ns: {lag * 1e9:.2f}")
+    return fast, lag
+
+
+def vctrl_inputs(context, band, vctrl):
+    """Oscillator and window comparator inputs on vctrl at the lock point, F."""
+    header, netlist, vdd = context["header"], context["netlist"], context["vdd"]
+    workdir = os.path.join(context["folder"], "load")
+    try:
+        ring = vctrl_load.ring_input(header, netlist, workdir, band, vctrl, vdd)
+        window = vctrl_load.window_input(header, netlist, workdir, vdd, vctrl)
+    except vctrl_load.LoadError as error:
+        fail(f"vctrl load: {error}")
+    print(f"vco_input_ff: {ring * 1e15:.1f} at band {band}, {vctrl:.4f} V")
+    print(f"window_input_ff: {window * 1e15:.1f} at {vctrl:.4f} V")
+    return ring + window
+
+
+def filter_values(context):
+    """The lf cell's values, ohm and F."""
+    try:
+        values = lf_values.cell_values(context["header"], context["netlist"],
+                                       os.path.join(context["folder"], "lf"), context["vdd"])
+    except lf_values.FilterError as error:
+        fail(str(error))
+    print(f"lf_values: R1 {values['r1'] / 1e3:.3f} kohm, C1 {values['c1'] * 1e12:.2f} pF, "
+          f"C2 {values['c2'] * 1e12:.3f} pF, R3 {values['r3'] / 1e3:.3f} kohm, "
+          f"C3 {values['c3'] * 1e12:.3f} pF in the cell")
+    return values
+
+
+def near_slope(skews, charges):
+    """Zero-charge skew and the charge per unit of skew there, s and A.
+
+    A straight line through the cycles within ZERO_SPAN_PS of its own zero,
+    at least three of them, which must lie on both sides of it.
+    """
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if skews.ndim != 1 or len(skews) < 3 or len(skews) != len(charges):
+        raise ValueError("a slope needs at least three cycles of skew and charge")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
+        raise ValueError("NaN in the skews or charges near lock")
+    if np.any(np.diff(skews) <= 0):
+        raise ValueError("skews near lock do not rise")
+    used = np.ones(len(skews), dtype=bool)
+    for _ in range(2):
+        slope, intercept = np.polyfit(skews[used], charges[used], 1)
+        if not slope > 0:
+            raise ValueError(f"charge falls with skew near lock ({slope * 1e6:.2f} uA)")
+        zero = -intercept / slope
+        used = np.abs(skews - zero) <= ZERO_SPAN_PS * 1e-12
+        if used.sum() < 3:
+            raise ValueError(f"{used.sum()} cycles within {ZERO_SPAN_PS} ps of the zero-charge "
+                             f"skew {zero * 1e12:.1f} ps")
+    slope, intercept = np.polyfit(skews[used], charges[used], 1)
+    zero = -intercept / slope
+    if not skews[used].min() < zero < skews[used].max():
+        raise ValueError(f"the cycles near lock do not lie on both sides of {zero * 1e12:.1f} ps")
+    if not 10e-6 < slope < 200e-6:
+        raise ValueError(f"slope {slope * 1e6:.2f} uA near lock is not a pump current")
+    return float(zero), float(slope)
+
+
+def slope_at_lock(point, fraction, context, centre):
+    """near_slope of a short run about the fb source offset centre."""
+    vdd = context["vdd"]
+    offsets = [centre + SLOPE_OFFSETS_PS[0] * 1e-12] * WARMUP_CYCLES
+    offsets += [centre + offset * 1e-12 for offset in SLOPE_OFFSETS_PS]
+    data = simulate(f"slope_{point}", point, fraction * vdd, offsets, context)
+    try:
+        _, skews, charges, inside = cycle_charges(data, vdd, len(offsets))
+        used = (np.arange(len(offsets)) >= WARMUP_CYCLES) & inside
+        return near_slope(skews[used], charges[used])
+    except ValueError as error:
+        fail(f"{point} slope near lock: {error}")
+
+
+def loop_figures(slope, kvco, values, fast=0.0, lag=0.0):
+    """Closed-loop -3 dB frequency in Hz and phase margin in degrees of the
+    loop equations with slope as the pump's gain, kvco the oscillator's at
+    the carrier, and its answer to vctrl fast + (1 - fast) / (1 + s lag)."""
+    loop = equations.Loop(slope, values["r1"], values["c1"], values["c2"], values["r3"],
+                          values["c3"], kvco, fast=fast, lag=lag)
+    return equations.bandwidth(loop), equations.phase_margin(loop)
 
 
 def dummy_tracking(context):
@@ -428,29 +604,56 @@ def main():
                 print(f"pump_gain_ratio = {figures[key] / figures['dc']:.4f}")
         return 0
 
-    # A mismatch sample judges the phase offset alone, and the oscillator
-    # search costs minutes a run, so the gain and the spur are left to the
-    # nominal run of each corner.
+    # The oscillator's lock point sets the inputs on vctrl before the pump
+    # runs. A mismatch sample skips the secant step and the step gains, and
+    # leaves the spur to the nominal run of each corner.
     nominal = not os.environ.get("SIGNOFF_SEED")
-    gains = oscillator_gains(context) if nominal else None
+    values = filter_values(context)
+    lock = oscillator_gains(context) if nominal else sample_lock(context)
+    context["vctrl_load"] = vctrl_inputs(context, lock["band"], lock["vctrl"])
+    values["c3"] += context["vctrl_load"]
+    fast, lag = tuning_lag(context, lock["band"], lock["vctrl"])
 
     tracking = dummy_tracking(context)
     results = [lock_point(point, fraction, context, nominal) for point, fraction in LOCK_POINTS]
     for zero_skew, _, _ in results:
         print(f"phase_offset_ps = {zero_skew * 1e12:.2f}")
     print(f"dummy_tracking_mv = {tracking * 1e3:.2f}")
-    if nominal:
-        for (point, fraction), (zero_skew, _, delay) in zip(LOCK_POINTS, results):
+
+    # Pump gain in lock: the nominal curve's slope at its zero, or a
+    # sample's from a short run about its own zero
+    slopes = []
+    for (point, fraction), (zero_skew, _, delay) in zip(LOCK_POINTS, results):
+        if nominal:
             figures = charge_curve(point, fraction, context, zero_skew - delay)
             print_curve(point, figures)
             for key in ("slope_min", "slope_max"):
                 print(f"pump_gain_ratio = {figures[key] / figures['dc']:.4f}")
+            slopes.append(figures["slope_zero"])
+        else:
+            zero, slope = slope_at_lock(point, fraction, context, zero_skew - delay)
+            print(f"{point}_zero_sample_ps: {zero * 1e12:.2f}")
+            slopes.append(slope)
+    if nominal:
         for (point, _), (_, ripple, _) in zip(LOCK_POINTS, results):
             try:
-                spur = measure.spur_dbc(ripple, gains[point], FREF)
+                spur = measure.spur_dbc(ripple, lock["gains"][point], FREF)
             except ValueError as error:
                 fail(f"{point} spur: {error}")
             print(f"spur_dbc = {spur:.2f}")
+
+    # Loop at each level's slope, with the filter, the lock band's gain at
+    # the carrier and the ring's lag, all measured in this run
+    for (point, _), slope, kvco in zip(LOCK_POINTS, slopes, lock["carrier"]):
+        try:
+            bandwidth, margin = loop_figures(slope, kvco, values, fast, lag)
+        except ValueError as error:
+            fail(f"{point} loop: {error}")
+        print(f"{point}_slope_sample_ua: {slope * 1e6:.2f}")
+        print(f"{point}_pm_sample_deg: {margin:.2f}")
+        print(f"bandwidth_sample_mhz = {bandwidth / 1e6:.4f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_s: {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_loop.py    loop bench measurements on known signals
 # ----------------------------------------------------------------------------
+import math
 import os
 import shutil
 import sys
@@ -88,9 +89,10 @@ def test_correction_sign_all_cases():
 
 
 def test_fitted_deck_counts_phase_in_feedback_cycles():
-    text = loop.fitted_deck("h", "n", "k", "image", VDD, 4, (1e8, 8e8, -1e8), 0.9, 1e-6, "d")
+    text = loop.fitted_deck("h", "n", "k", "image", VDD, 4, (1e8, 8e8, -1e8), 0.9, 1e-6, "d", 40e-15)
     assert f"/ {loop.N_DIV}" in text
     assert ".ic v(vctrl)=0.9" in text
+    assert "cvin    vctrl 0 4e-14" in text
     assert 'sim_args=["image"]' in text
 
 
@@ -185,7 +187,7 @@ def settle_in_fake_session(monkeypatch, tmp_path):
     sessions = []
     monkeypatch.setattr(loop, "Session", lambda *args: sessions.append(FakeSession(*args))
                         or sessions[-1])
-    result = loop.settling_run("h", "n", "k", str(tmp_path), "image", 4, (0, 8e8, 0), 0.9, VDD,
+    result = loop.settling_run("h", "n", "k", str(tmp_path), "image", 4, (0, 8e8, 0), 0.9, VDD, 40e-15,
                                rounds=(50, 100, 150, 200, 250, 300))
     return sessions, result
 
@@ -205,7 +207,7 @@ def test_settling_run_goes_on_until_the_drift_is_small(monkeypatch, tmp_path):
 
 def test_settling_run_stops_at_the_last_round(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "Session", FakeSession)
-    result = loop.settling_run("h", "n", "k", str(tmp_path), "image", 4, (0, 8e8, 0), 0.9, VDD,
+    result = loop.settling_run("h", "n", "k", str(tmp_path), "image", 4, (0, 8e8, 0), 0.9, VDD, 40e-15,
                                rounds=(50, 100))
     cycles, slope = result["cycles"], result["slope"]
     assert cycles == 100 and abs(slope) > loop.DRIFT_LIMIT
@@ -241,7 +243,7 @@ def test_small_step_follows_the_last_settling_pause(monkeypatch, tmp_path):
 def test_small_step_with_a_lost_reference_edge_fails(monkeypatch, tmp_path, lost):
     monkeypatch.setattr(loop, "Session", lambda *args: FakeSession(*args, lost=lost))
     with pytest.raises(loop.BenchError, match="lost or doubled"):
-        loop.settling_run("h", "n", "k", str(tmp_path), "image", 4, (0, 8e8, 0), 0.9, VDD,
+        loop.settling_run("h", "n", "k", str(tmp_path), "image", 4, (0, 8e8, 0), 0.9, VDD, 40e-15,
                           rounds=(50, 100, 150, 200))
 
 
@@ -268,13 +270,13 @@ def test_small_step_sequence_counts_from_the_first_stepped_edge():
 
 
 def test_armed_reference_switches_between_two_pulses():
-    text = loop.fitted_deck("h", "n", "k", "image", VDD, 4, (1e8, 8e8, -1e8), 0.9, 1e-6, "d",
+    text = loop.fitted_deck("h", "n", "k", "image", VDD, 4, (1e8, 8e8, -1e8), 0.9, 1e-6, "d", 40e-15,
                             paused=True, step=12.5e-12)
     assert "varm    arm      0 dc 0" in text
     assert f"pulse(0 {{vdd}} {loop.REF_DELAY + loop.SMALL_STEP}" in text
     assert ".tran 1p 1e-06 0 1.25e-11" in text
     assert "varm" not in loop.fitted_deck("h", "n", "k", "image", VDD, 4, (1e8, 8e8, -1e8), 0.9,
-                                          1e-6, "d")
+                                          1e-6, "d", 40e-15)
 
 
 # ----------------------------------------------------------------------------
@@ -724,3 +726,218 @@ def test_small_step_pump_gain_off_by_half_again_fails_the_row(tmp_path, model_fo
                                          case["band"], case["vctrl"],
                                          sequence[:loop.SMALL_CYCLES], settled)
     assert error < 1
+
+
+# ----------------------------------------------------------------------------
+# lock run with every block on transistors
+# ----------------------------------------------------------------------------
+
+def test_lock_voltage_interpolates_to_the_reference_period():
+    edges = [np.array([1e-9, 21.01e-9, 41.02e-9]), np.array([1e-9, 20.99e-9, 40.98e-9])]
+    periods = [20.01e-9, 19.99e-9]
+    vctrl, placed = loop.lock_voltage((0.900, 0.901), periods, edges)
+    assert vctrl == pytest.approx(0.9005, abs=1e-9)
+    assert placed == pytest.approx([1e-9, 21e-9, 41e-9], abs=1e-15)
+
+    # Periods in the other order: the slope's sign goes with them
+    vctrl, _ = loop.lock_voltage((0.900, 0.901), [19.99e-9, 20.03e-9], edges)
+    assert vctrl == pytest.approx(0.90025, abs=1e-9)
+
+
+def test_lock_voltage_of_equal_or_garbled_periods_fails():
+    edges = [np.zeros(3), np.zeros(3)]
+    with pytest.raises(loop.BenchError):
+        loop.lock_voltage((0.9, 0.901), [20e-9, 20e-9], edges)
+    with pytest.raises(loop.BenchError):
+        loop.lock_voltage((0.9, 0.901), [float("nan"), 20e-9], edges)
+
+
+def test_feedback_period_leaves_out_the_first_edges():
+    assert loop.feedback_period([0.0, 3e-9, 23e-9, 43e-9, 63e-9], skip=1) == pytest.approx(20e-9)
+    assert loop.feedback_period([0.0, 3e-9, 23e-9, 43e-9, 63e-9], skip=2) == pytest.approx(20e-9)
+    assert loop.feedback_period([0.0, 3e-9, 23e-9, 43e-9, 63e-9], skip=0) == pytest.approx(15.75e-9)
+    with pytest.raises(loop.BenchError):
+        loop.feedback_period([0.0, 3e-9, 23e-9], skip=2)
+    with pytest.raises(loop.BenchError):
+        loop.feedback_period([0.0, 23e-9, 3e-9, 43e-9], skip=1)
+
+
+def test_zero_skew_follows_the_control_voltage():
+    curves = {"VL": {"zero": 30e-12}, "VMID": {"zero": 40e-12}, "VH": {"zero": 60e-12}}
+    assert loop.zero_skew_at(curves, 1.8, 0.9) == pytest.approx(40e-12)
+    assert loop.zero_skew_at(curves, 1.8, 1.035) == pytest.approx(50e-12)
+    curves["VH"]["zero"] = float("nan")
+    with pytest.raises(loop.BenchError):
+        loop.zero_skew_at(curves, 1.8, 1.0)
+
+
+def test_alternation_is_odd_less_even():
+    edges = np.cumsum([0.0] + [20e-9 + 1.2e-12, 20e-9 - 1.2e-12] * 5)
+    assert loop.alternation(edges) == pytest.approx(-2.4e-12, abs=1e-16)
+    assert loop.alternation(edges[1:]) == pytest.approx(2.4e-12, abs=1e-16)
+    with pytest.raises(loop.BenchError):
+        loop.alternation(edges[:3])
+
+
+def stepped_table(held_offsets, after, late_cycle, resolution=2e-12):
+    """Clocks whose reference is SMALL_STEP late from late_cycle on, and filter nodes."""
+    period = loop.PERIOD
+    count = len(held_offsets) + len(after)
+    t = np.arange(0, (count + 1) * period, resolution)
+    ref = np.array([2e-9 + k * period + (loop.SMALL_STEP if k >= late_cycle else 0.0)
+                    for k in range(count)])
+    fb = np.array([2e-9 + k * period for k in range(count)]) + np.concatenate([held_offsets, after])
+    table = {"time": t, "v(ref)": clock(t, ref, period), "v(fb)": clock(t, fb, period)}
+    for name, level in (("nzero", 0.92), ("vcp", 0.91)):
+        table[f"v(xcore.xfront.{'xlf.' if name == 'nzero' else ''}{name})"] = level + t * 1e3
+    table["v(xcore.vctrl)"] = 0.90 + t * 1e3
+    arm = 2e-9 + (late_cycle - 1 + loop.ARM_POINT) * period
+    return table, arm, ref, fb
+
+
+def test_stepped_state_reads_held_cycles_step_and_state():
+    held = 30e-12 + np.array([0.0, 1.0, 0.0, 1.0] * 3) * 1e-12
+    after = 30e-12 + np.zeros(loop.SMALL_CYCLES + 2)
+    table, arm, ref, fb = stepped_table(held, after, len(held))
+    run = loop.stepped_state(table, VDD, 0.0, arm, len(held))
+    assert run["cycle"] == len(held)
+    assert run["settled"] == pytest.approx(30.5e-12, abs=0.2e-12)
+    assert run["sequence"][:len(held)] == pytest.approx(held, abs=0.2e-12)
+    assert run["sequence"][len(held)] == pytest.approx(30e-12 - loop.SMALL_STEP, abs=0.2e-12)
+    assert run["alternation"] == pytest.approx(-2e-12, abs=0.2e-12)
+    assert abs(run["drift"]) < 0.1e-12
+
+    # States come before the cycle's first edge: here the reference's
+    first = ref[0] - loop.STATE_LEAD
+    assert run["states"][0] == pytest.approx([0.92 + first * 1e3, 0.91 + first * 1e3,
+                                              0.90 + first * 1e3], abs=1e-6)
+
+    # A feedback edge that leads reads the state before it
+    early = np.full(len(held), -50e-12)
+    table, arm, ref, fb = stepped_table(early, after, len(held))
+    run = loop.stepped_state(table, VDD, 0.0, arm, len(held))
+    assert run["states"][0][2] == pytest.approx(0.90 + (fb[0] - loop.STATE_LEAD) * 1e3, abs=1e-6)
+
+
+def test_stepped_state_with_too_few_held_cycles_fails():
+    held = np.full(8, 30e-12)
+    table, arm, _, _ = stepped_table(held, np.full(loop.SMALL_CYCLES + 2, 30e-12), len(held))
+    with pytest.raises(loop.BenchError):
+        loop.stepped_state(table, VDD, 0.0, arm, len(held))
+
+
+def test_kept_state_reads_back_and_a_garbled_one_fails(tmp_path):
+    run = {"sequence": np.arange(4.0) * 1e-12, "twin": np.zeros(4), "states": np.ones((4, 3)),
+           "held": 2, "cycle": 12,
+           "drift": 0.1e-12, "settled": 1e-12, "alternation": 0.0, "arm": 2e-7}
+    path = str(tmp_path / "state.json")
+    loop.keep_state(run, path)
+    back = loop.read_state(path)
+    assert np.array_equal(back["states"], run["states"]) and back["held"] == 2
+    (tmp_path / "bad.json").write_text('{"sequence": [1, 2], "states": [[1, 2, 3]]}')
+    with pytest.raises(loop.BenchError):
+        loop.read_state(str(tmp_path / "bad.json"))
+
+
+def test_fit_gain_finds_the_least_and_refuses_an_edge():
+    assert loop.fit_gain(lambda gain: (math.log(gain) - math.log(0.8)) ** 2) == \
+        pytest.approx(0.8, rel=0.005)
+    assert loop.fit_gain(lambda gain: (math.log(gain) - math.log(1.7)) ** 2) == \
+        pytest.approx(1.7, rel=0.005)
+    with pytest.raises(loop.BenchError):
+        loop.fit_gain(lambda gain: gain)
+
+
+def test_pin_sources_keep_the_pump_off_or_enable_it():
+    off = loop.pin_sources(3, VDD, None)
+    assert "vpump_en   l_pump_en 0 dc 0" in off and "vband0" in off
+    assert f"vband2     l_band2 0 dc 0\n" in off and f"vband0     l_band0 0 dc {VDD}" in off
+    on = loop.pin_sources(3, VDD, 41e-9)
+    assert f"l_pfd_en 0 pwl(0 0 4.1e-08 0 4.105e-08 {VDD})" in on
+
+
+# The model stands in for the transistors: a lock run is the model's own
+# step run with its held cycles, a pump gain, a start error and a
+# frequency offset of its ring. The comparison must return the gain, and
+# read the start error and the offset as no disagreement.
+
+def stand_in(params, workdir, band, vctrl, coefficients, gain=1.0, start=0.0, offset=1.0):
+    c0, c1, c2 = coefficients
+    held = loop.LOCK_HELD
+    cycles = held + loop.SMALL_CYCLES
+    scale = offset * loop.N_DIV * loop.F_REF / (c0 + c1 * vctrl + c2 * vctrl * vctrl)
+    options = loop.state_options(band, (vctrl, vctrl, vctrl), start, cycles,
+                                 freq_scale=round(scale, 10), pump_scale=gain)
+    result = loop.model.scenario(params, "step", dict(options, ref_step_ps=loop.SMALL_STEP * 1e12,
+                                                      ref_step_cycle=held),
+                                 workdir, ["vctrl_end_v"])
+    zero = 35e-12  # the pump's static offset, which the model does not carry
+    sequence = loop.model_sequence(result, cycles) + zero
+    states = np.array([[result[f"{node}_v_{k}"] for node in ("c1", "cp", "c3")]
+                       for k in range(cycles)])
+    return {"sequence": sequence, "states": states, "held": held, "zero": zero,
+            "twin": loop.model_run(params, workdir, options) + zero,
+            "settled": float(np.mean(sequence[held - loop.WINDOW:held])),
+            "drift": loop.drift(sequence[:held], held)}
+
+
+@pytest.fixture(scope="module")
+def lock_case():
+    case = settle_case()
+    params = os.path.join(CASES, "loop_tt.params")
+    levels = [float(value) for value in open_window(params)]
+    with open(params) as handle:
+        freqs = [[float(word) for word in line.split()[3:6]] for line in handle
+                 if line.startswith("band") and int(line.split()[1]) == case["band"]][0]
+    c2, c1, c0 = np.polyfit(levels, freqs, 2)
+    return params, case["band"], case["vctrl"], (c0, c1, c2)
+
+
+@pytest.mark.parametrize("gain", [0.65, 0.8, 1.0, 1.25])
+def test_lock_agreement_returns_the_stand_in_gain(model_folder, lock_case, gain):
+    params, band, vctrl, coefficients = lock_case
+    run = stand_in(params, model_folder, band, vctrl, coefficients, gain=gain)
+    agreement = loop.lock_agreement(params, model_folder, band, coefficients, run)
+    assert agreement["gain"] == pytest.approx(gain, abs=0.02)
+    if gain == 0.65:
+        assert agreement["error"] > 19
+
+
+@pytest.mark.parametrize("start, offset", [(20e-12, 1.0), (-20e-12, 1.0), (0.0, 1.0005),
+                                           (0.0, 0.9995)])
+def test_lock_agreement_reads_a_start_error_or_frequency_offset_as_agreement(
+        model_folder, lock_case, start, offset):
+    params, band, vctrl, coefficients = lock_case
+    run = stand_in(params, model_folder, band, vctrl, coefficients, start=start, offset=offset)
+    agreement = loop.lock_agreement(params, model_folder, band, coefficients, run)
+    assert agreement["error"] < 3
+    assert agreement["scale"] * (coefficients[0] + coefficients[1] * vctrl
+                                 + coefficients[2] * vctrl * vctrl) == \
+        pytest.approx(offset * loop.N_DIV * loop.F_REF, rel=2e-5)
+
+
+def test_model_reference_step_moves_the_phase_by_the_step(model_folder, lock_case):
+    params, band, vctrl, _ = lock_case
+    options = {"band": band, "vctrl_v": vctrl, "phase_ps": 0.0, "cycles": 6}
+    plain = loop.model_run(params, model_folder, options)
+    late = loop.model_run(params, model_folder, dict(options, ref_step_ps=100.0, ref_step_cycle=3))
+    assert late[:3] == pytest.approx(plain[:3], abs=1e-15)
+    assert late[3] - plain[3] == pytest.approx(-loop.SMALL_STEP, abs=0.01e-12)
+
+
+def test_held_line_carries_the_held_cycles_on():
+    run = {"held": 4, "sequence": np.array([10.0, 9.0, 8.0, 7.0, -90.0, -80.0]) * 1e-12}
+    assert loop.held_line(run) == pytest.approx(np.array([10, 9, 8, 7, 6, 5]) * 1e-12)
+
+
+def test_step_answer_is_stepped_less_twin_and_needs_every_cycle():
+    held = 3
+    sequence = np.concatenate([np.full(held, 20e-12), np.linspace(-80e-12, 0, loop.SMALL_CYCLES)])
+    twin = np.concatenate([np.full(held, 20e-12), np.full(loop.SMALL_CYCLES, 15e-12)])
+    answer = loop.step_answer({"held": held, "sequence": sequence, "twin": twin})
+    assert answer[0] == pytest.approx(-95e-12) and answer[-1] == pytest.approx(-15e-12)
+    with pytest.raises(loop.BenchError):
+        loop.step_answer({"held": held, "sequence": sequence[:-1], "twin": twin[:-1]})
+    twin[held + 2] = float("nan")
+    with pytest.raises(loop.BenchError):
+        loop.step_answer({"held": held, "sequence": sequence, "twin": twin})

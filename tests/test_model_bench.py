@@ -123,6 +123,66 @@ def test_fit_filter_garbled_input_fails():
 
 
 # ----------------------------------------------------------------------------
+# Load on vctrl
+# ----------------------------------------------------------------------------
+
+def cell_filter():
+    values = dict(FILTER)
+    values["c3_cell"] = values.pop("c3")
+    return {"filter": values}
+
+
+def test_add_vctrl_load_adds_to_the_cell():
+    figures = model.add_vctrl_load(cell_filter(), 150e-15)
+    assert figures["filter"]["c3"] == pytest.approx(0.38e-12 + 150e-15, rel=1e-12)
+    assert figures["filter"]["c3_cell"] == 0.38e-12
+    assert figures["filter"]["load"] == 150e-15
+    assert model.loop_at(dict(figures, pump={"VMID": {"source": 5e-5, "sink": 5e-5}}), "VMID",
+                         300e6).c3 == pytest.approx(0.53e-12, rel=1e-12)
+
+
+def test_add_vctrl_load_refuses_a_bad_load():
+    for load in (0.0, -150e-15, math.nan, 3e-12, None):
+        with pytest.raises(model.BenchError):
+            model.add_vctrl_load(cell_filter(), load)
+
+
+def test_filter_without_its_load_has_no_c3():
+    figures = block_figures(50e-6, 9e-3)
+    figures.update(cell_filter())
+    with pytest.raises(KeyError):
+        model.parameter_lines(VDD, {27: figures})
+
+
+def test_vctrl_inputs_read_at_the_lock_point(monkeypatch, tmp_path):
+    levels = np.array([0.35, 0.5, 0.65]) * VDD
+    curves = {4: [800e6 + 300e6 * (v - 0.95) for v in levels], 2: [500e6, 560e6, 620e6]}
+    calls = []
+
+    def ring(header, netlist, workdir, band, vctrl, vdd):
+        calls.append(("ring", band, vctrl, vdd))
+        return 140e-15
+
+    def window(header, netlist, workdir, vdd, vctrl):
+        calls.append(("window", vctrl, vdd))
+        return 6e-15
+
+    monkeypatch.setattr(model.vctrl_load, "ring_input", ring)
+    monkeypatch.setattr(model.vctrl_load, "window_input", window)
+    inputs = model.vctrl_inputs("h", "n", str(tmp_path), VDD, curves)
+    assert inputs["band"] == 4 and inputs["vctrl"] == pytest.approx(0.95, abs=1e-9)
+    assert (inputs["ring"], inputs["window"]) == (140e-15, 6e-15)
+    assert calls == [("ring", 4, inputs["vctrl"], VDD), ("window", inputs["vctrl"], VDD)]
+
+    def broken(*args):
+        raise model.vctrl_load.LoadError("no record")
+
+    monkeypatch.setattr(model.vctrl_load, "window_input", broken)
+    with pytest.raises(model.BenchError):
+        model.vctrl_inputs("h", "n", str(tmp_path), VDD, curves)
+
+
+# ----------------------------------------------------------------------------
 # Oscillator gain at the carrier
 # ----------------------------------------------------------------------------
 
