@@ -63,11 +63,11 @@ EDGE_SLACK  = 10e-12    # allowed spread of the reference period at the PFD pin
 # Lock run, every block on transistors from a lock
 LOCK_HELD    = 12       # reference cycles held before the small step
 LOCK_DRIFT   = 2e-12    # largest drift of the held cycles, s a cycle
-LOCK_RELEASE = 5e-9     # divider release of the lock and ring runs
-LOCK_FIRST   = 4        # feedback edge of the first paired cycle
+LOCK_RELEASE = 300e-9   # divider release of the lock and ring runs, the ring settled
+LOCK_FIRST   = 2        # feedback edge of the first paired cycle
 RING_DELTA   = 1e-3     # control voltages of the two ring runs, apart
-RING_EDGES   = 8        # feedback edges of a ring run
-RING_SKIP    = 4        # first edges left out of its period, the ring still settling
+RING_EDGES   = 6        # feedback edges of a ring run
+RING_SKIP    = 2        # first edges left out of its period
 RING_REACH   = 2e-3     # farthest interpolation outside the two ring runs
 STEP_LOCK    = 20e-12   # largest step of the lock and ring runs
 LOCK_VECTORS = "v(ref) v(fb) i(vdd) " + FILTER_VECTORS
@@ -803,8 +803,9 @@ def ring_edges(header, netlist, kit, workdir, vdd, band, vctrl, tag, step=STEP_L
 def feedback_period(edges, skip=RING_SKIP):
     """Mean feedback period of a ring run, its first skip edges left out.
 
-    The ring's bias and tuning nets still settle after its start, and its
-    period shrank by about 1 ps a cycle over the first four (tt).
+    The ring's bias and tuning nets settle slowly after its start: released
+    at 5 ns its period still shrank by 3 to 7 ps a cycle after 150 ns at ss,
+    so the dividers are released at LOCK_RELEASE.
     """
     edges = np.asarray(edges, dtype=float)
     if len(edges) < skip + 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
@@ -833,13 +834,30 @@ def zero_skew_at(curves, vdd, vctrl):
 
 
 def lock_run(header, netlist, kit, workdir, vdd, band, vctrl, blocks, step=STEP_LOCK):
+    """lock_attempt, taken once more at 95% of the largest step where ngspice
+    stalls, as the short run is. Every run of an attempt keeps one step,
+    because the ring's period depends on it."""
+    try:
+        return lock_attempt(header, netlist, kit, workdir, vdd, band, vctrl, blocks, step)
+    except StepTooSmall as error:
+        print(f"run lock: {error}; every lock run again with a largest step of "
+              f"{0.95 * step * 1e12:.1f} ps")
+        folder = os.path.join(workdir, "lock_again")
+        os.makedirs(folder, exist_ok=True)
+        return lock_attempt(header, netlist, kit, folder, vdd, band, vctrl, blocks, 0.95 * step)
+
+
+def lock_attempt(header, netlist, kit, workdir, vdd, band, vctrl, blocks, step):
     """Lock voltage from two ring runs, then the lock run with its small step."""
     start = time.time()
     ring_cpu = 0.0
     for attempt in range(2):
         levels = (vctrl, vctrl + RING_DELTA)
-        runs = [ring_edges(header, netlist, kit, workdir, vdd, band, level,
-                           f"ring{attempt}_{index}", step) for index, level in enumerate(levels)]
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(ring_edges, header, netlist, kit, workdir, vdd, band, level,
+                                f"ring{attempt}_{index}", step)
+                    for index, level in enumerate(levels)]
+            runs = [job.result() for job in jobs]
         ring_cpu += sum(run[2] for run in runs)
         periods = [feedback_period(run[0]) for run in runs]
         locked, edges = lock_voltage(levels, periods, [run[0] for run in runs])
@@ -858,25 +876,26 @@ def lock_run(header, netlist, kit, workdir, vdd, band, vctrl, blocks, step=STEP_
     arm = target + (LOCK_HELD - 1 + ARM_POINT) * PERIOD
     stop = target + (LOCK_HELD + SMALL_CYCLES + 0.5) * PERIOD + 1e-9
     data = os.path.join(workdir, "lock.data")
-    elapsed = simulate(os.path.join(workdir, "lock.sp"),
-                       lock_deck(header, netlist, kit, vdd, band, locked, delay, enable, arm, stop,
-                                 step, data),
-                       os.path.join(workdir, "lock.log"), data)
+    # The same deck with its step armed after the end runs beside it. The
+    # held cycles still move by about 1 ps a cycle, because the pump bench's
+    # zero-charge skew is not exactly the loop's own, so the step is read
+    # against this twin rather than against a held offset.
+    twin_data = os.path.join(workdir, "twin.data")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        lock_job = pool.submit(simulate, os.path.join(workdir, "lock.sp"),
+                               lock_deck(header, netlist, kit, vdd, band, locked, delay, enable,
+                                         arm, stop, step, data),
+                               os.path.join(workdir, "lock.log"), data)
+        twin_job = pool.submit(simulate, os.path.join(workdir, "twin.sp"),
+                               lock_deck(header, netlist, kit, vdd, band, locked, delay, enable,
+                                         2 * stop, stop, step, twin_data),
+                               os.path.join(workdir, "twin.log"), twin_data)
+        elapsed, twin_elapsed = lock_job.result(), twin_job.result()
     table = measure.read_table(data, LOCK_VECTORS.split())
     held = stepped_state(table, vdd, enable, arm, LOCK_HELD)
     if abs(held["drift"]) > LOCK_DRIFT:
         raise BenchError(f"lock run not in lock: its held cycles drift {held['drift'] * 1e12:.2f} "
                          f"ps a cycle against {LOCK_DRIFT * 1e12:.0f}")
-
-    # The same deck with its step armed after the end. The held cycles are
-    # still moving by about 1 ps a cycle, because the pump bench's zero-charge
-    # skew is not exactly the loop's own, so the step is read against this
-    # twin rather than against a held offset.
-    twin_data = os.path.join(workdir, "twin.data")
-    twin_elapsed = simulate(os.path.join(workdir, "twin.sp"),
-                            lock_deck(header, netlist, kit, vdd, band, locked, delay, enable,
-                                      2 * stop, stop, step, twin_data),
-                            os.path.join(workdir, "twin.log"), twin_data)
     twin = measure.read_table(twin_data, LOCK_VECTORS.split())
     _, _, offsets = phase_errors(twin, "v(ref)", "v(fb)", vdd, enable)
     first = held["cycle"]

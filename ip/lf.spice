@@ -33,9 +33,12 @@ xc2     vcp    vss           sky130_fd_pr__cap_mim_m3_1  w=19.85  l=19.85 $ 0.8 
 * ----------------------------------------------------------------------------
 * Ripple pole
 * ----------------------------------------------------------------------------
-* C3 is 0.45 pF in all. The device holds 0.21 pF and the rest is on the
-* net outside the filter: about 0.2 pF of oscillator input (the tuning
-* shaper's input pairs), 2 x 10 fF window comparator inputs and 20 fF of wire.
+* C3 was planned as 0.45 pF in all. The device holds 0.21 pF and the rest is
+* on the net outside the filter. The oscillator input (the tuning shaper's
+* input pairs) is 143 fF at its lock point, band 4 at 0.951 V, and the two
+* window comparator inputs are 6 fF (osc and model benches at tt, 27 C,
+* schematic). The same reading gives 186 fF at VL and 131 fF at VH. About
+* 20 fF of vctrl wire is taken as part of C3 and drawn nowhere else.
 xr3     vcp    vctrl  vss    sky130_fd_pr__res_high_po   w=1      l=27.42 $ 9.3 kohm with head resistance
 xc3     vctrl  vss           sky130_fd_pr__cap_mim_m3_1  w=10.13  l=10.13 $ 0.21 pF, see above
 
