@@ -69,7 +69,7 @@ RING_DELTA   = 1e-3     # control voltages of the two ring runs, apart
 RING_EDGES   = 6        # feedback edges of a ring run
 RING_SKIP    = 2        # first edges left out of its period
 RING_REACH   = 2e-3     # farthest interpolation outside the two ring runs
-STEP_LOCK    = 20e-12   # largest step of the lock and ring runs
+STEP_LOCK    = 19e-12   # largest step of the lock side, 20 ps stalled at 75 ns
 LOCK_VECTORS = "v(ref) v(fb) i(vdd) " + FILTER_VECTORS
 GAIN_SPAN    = (0.3, 3.0)   # search of the fitted pump gain ratio
 GAIN_GRID    = 13
@@ -258,10 +258,9 @@ def logic_figures(table, vdd, ref, band, tag):
     return int(np.count_nonzero(ref < rising[0])), float(rising[0])
 
 
-def transistor_deck(header, netlist, kit, image, vdd, band, vctrl, stop, step, data, paused=False):
-    return f"""{head("stillock closed loop on transistors", header, netlist, kit, paused)}
-{logic(image, band, vdd)}
-
+def core(vctrl):
+    """The core on transistors with its load, started at vctrl."""
+    return f"""
 * ----------------------------------------------------------------------------
 * Core and converter clock load
 * ----------------------------------------------------------------------------
@@ -273,7 +272,13 @@ cload clk_adc 0 0.5p
 * A balanced ring starts only from numerical noise, so one node is kicked.
 .ic v(xcore.vctrl)={vctrl} v(xcore.xfront.vcp)={vctrl} v(xcore.xfront.xlf.nzero)={vctrl}
 + v(xcore.xvco.r1p)={{0.6 * vdd}}
+"""
 
+
+def transistor_deck(header, netlist, kit, image, vdd, band, vctrl, stop, step, data, paused=False):
+    return f"""{head("stillock closed loop on transistors", header, netlist, kit, paused)}
+{logic(image, band, vdd)}
+{core(vctrl)}
 * At ss, 125 C, trap stopped with a time step too small in the bias block's
 * slew stack. A 1 Tohm shunt on every node (1 pA at 1 V) lets it through.
 * The controller's events can set two breakpoints less than a rounding step
@@ -767,17 +772,7 @@ def pin_sources(band, vdd, enable):
 def lock_deck(header, netlist, kit, vdd, band, vctrl, delay, enable, arm, stop, step, data):
     return f"""{head("stillock lock run on transistors", header, netlist, kit, delay=delay, arm=arm)}
 {pin_sources(band, vdd, enable)}
-* ----------------------------------------------------------------------------
-* Core and converter clock load
-* ----------------------------------------------------------------------------
-xcore ref band0 band1 band2 band_fast pump_en pfd_en preset vco_en div_rst out_en
-+ clk_adc fb fb_half ref_fast fb_fast vctrl_hi vctrl_lo vdd 0 stillock_core
-xload clk_adc 0 0 vbench vbench load_out sky130_fd_sc_hd__clkbuf_8
-cload clk_adc 0 0.5p
-
-.ic v(xcore.vctrl)={vctrl} v(xcore.xfront.vcp)={vctrl} v(xcore.xfront.xlf.nzero)={vctrl}
-+ v(xcore.xvco.r1p)={{0.6 * vdd}}
-
+{core(vctrl)}
 {analysis(TRANSISTOR_OPTIONS, stop, step, data, LOCK_VECTORS)}"""
 
 
@@ -957,8 +952,7 @@ def read_state(path):
     try:
         with open(path) as handle:
             run = json.load(handle)
-        for key in ("sequence", "twin"):
-            run[key] = np.array(run[key], dtype=float)
+        run["sequence"] = np.array(run["sequence"], dtype=float)
         run["states"] = np.array(run["states"], dtype=float)
         for key in ("held", "cycle"):
             run[key] = int(run[key])
@@ -966,7 +960,7 @@ def read_state(path):
             run[key] = float(run[key])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise BenchError(f"{path}: not a stepped run ({error})") from None
-    if run["states"].shape != (len(run["sequence"]), 3) or len(run["twin"]) != len(run["sequence"]):
+    if run["states"].shape != (len(run["sequence"]), 3):
         raise BenchError(f"{path}: states do not match the sequence")
     return run
 
@@ -1397,7 +1391,7 @@ def compare_again(folder):
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise BenchError(f"{folder}: no kept model of a whole run ({error})") from None
     run = read_state(os.path.join(folder, "full_state.json"))
-    run["zero"] = zero
+    run.update(zero=zero, twin=held_line(run))
     workdir = os.path.join(folder, "compare")
     os.makedirs(workdir, exist_ok=True)
     report_lock(params, workdir, band, coefficients, run, "full", "kept whole run", folder)

@@ -20,6 +20,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import equations  # noqa: E402
 import kitcells   # noqa: E402
+import lf_values  # noqa: E402
 import measure    # noqa: E402
 import netlists   # noqa: E402
 import osc        # noqa: E402
@@ -44,7 +45,6 @@ KIT_CELLS   = ["clkbuf_1", "clkbuf_2", "clkbuf_4", "buf_1"]
 SESSIONS    = "STILLOCK_SPICE_SESSIONS"   # optional cap on ngspice sessions at once
 
 # Filter fit
-AC_START, AC_STOP, AC_POINTS = 1e3, 1e8, 5      # points a decade
 
 # PFD flag delay
 FLAG_EDGE   = 5e-9
@@ -306,79 +306,21 @@ def pump_gain(figures, level):
 # vctrl depend on the lock point, so they are added to C3 once the band
 # curves are known (add_vctrl_load). Until then the figures hold no C3.
 
-def filter_deck(header, netlist, kit, vdd, data):
-    vmid = 0.5 * vdd
-    return f"""{deck_head("model bench, loop filter", header, netlist, kit, vdd)}
-vac     vcp    0 dc {vmid:.6g} ac 1
-xlf     vcp    vctrl 0 lf
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}
-let yr = real(-i(vac))
-let yi = imag(-i(vac))
-let zr = real(v(xlf.nzero))
-let zi = imag(v(xlf.nzero))
-let cr = real(v(vctrl))
-let ci = imag(v(vctrl))
-wrdata {data} yr yi zr zi cr ci
-quit
-.endc
-.end
-"""
-
-
-def time_constant(f, ratio):
-    """tau of 1 / (1 + j w tau) from its samples, weighted to where it turns."""
-    w = 2 * np.pi * np.asarray(f)
-    inverse = 1 / np.asarray(ratio) - 1
-    taus = inverse.imag / w
-    weights = np.abs(inverse) / (1 + np.abs(inverse)) ** 2
-    if not np.all(np.isfinite(taus)) or weights.sum() <= 0:
-        raise BenchError("filter: time constant not readable")
-    tau = float(np.sum(weights * taus) / weights.sum())
-    if tau <= 0:
-        raise BenchError(f"filter: time constant {tau:.3g} s")
-    return tau
-
-
 def fit_filter(f, admittance, to_zero, to_vctrl):
     """R1, C1, C2, R3, C3 of the filter from its input admittance and node ratios."""
-    f = np.asarray(f, dtype=float)
-    admittance = np.asarray(admittance, dtype=complex)
-    if len(f) < 4 or len(admittance) != len(f):
-        raise BenchError("filter: too few frequency points")
-    tau1 = time_constant(f, to_zero)
-    tau3 = time_constant(f, to_vctrl)
-    s = 2j * np.pi * f
-    columns = [s / (1 + s * tau1), s, s / (1 + s * tau3)]
-
-    # Every point weighs the same relative error.
-    scale = 1 / np.abs(admittance)
-    matrix = np.vstack([np.concatenate([(c * scale).real, (c * scale).imag]) for c in columns]).T
-    target = np.concatenate([(admittance * scale).real, (admittance * scale).imag])
-    (c1, c2, c3), *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    if min(c1, c2, c3) <= 0:
-        raise BenchError(f"filter fit: C1 {c1:.3g}, C2 {c2:.3g}, C3 {c3:.3g} F")
-    model = sum(c * value for c, value in zip(columns, (c1, c2, c3)))
-    residual = float(np.max(np.abs(model / admittance - 1)))
-    if residual > 0.02:
-        raise BenchError(f"filter fit leaves {residual * 100:.1f}% of the admittance")
-    return {"r1": tau1 / c1, "c1": c1, "c2": c2, "r3": tau3 / c3, "c3": c3}
+    try:
+        return lf_values.fit(f, admittance, to_zero, to_vctrl)
+    except lf_values.FilterError as error:
+        raise BenchError(str(error)) from None
 
 
 def filter_figures(header, netlist, kit, workdir, vdd):
     """Filter values of the lf cell alone, its C3 as c3_cell."""
     tag = os.path.basename(header)[:-6]
-    data = os.path.join(workdir, f"filter_{tag}.dat")
-    if os.path.exists(data):
-        os.remove(data)
-    simulate(os.path.join(workdir, f"filter_{tag}.sp"), filter_deck(header, netlist, kit, vdd, data))
-    table = measure.read_table(data, ["yr", "yi", "zr", "zi", "cr", "ci"])
-    values = fit_filter(table["frequency"], table["yr"] + 1j * table["yi"],
-                        table["zr"] + 1j * table["zi"], table["cr"] + 1j * table["ci"])
+    try:
+        values = lf_values.cell_values(header, netlist, os.path.join(workdir, f"filter_{tag}"), vdd)
+    except lf_values.FilterError as error:
+        raise BenchError(str(error)) from None
     values["c3_cell"] = values.pop("c3")
     return values
 

@@ -677,68 +677,34 @@ crossings, and the dummy-node tracking there comes from its development
 bench (doc/notes/cp-dummy-tracking.rst).
 
 The whole loop was run on transistors with ``make loop-full CORNER=tt`` at
-commit 1893b7d, pfdcp extracted and the other blocks schematic, the
-controller of rtl/ in the deck, at a 5 ps largest step on one core. It
-started from the lock point of band 4 at 0.9014 V with the feedback
-1950 ps late, printed its figures every ten reference cycles from cycle 40,
-and met the drift limit at cycle 120 (0.171 ps a cycle over the last ten)
-after 5969 s. The controller declared lock at cycle 18 and held it, with no
-count error. The settled offset was 14.9 ps, the lock wander 3.40 ps and the
-power 14.16 mW. The reference then stepped 100 ps late, and the run went on
-for 20 cycles, 6953 s in all. The model ran from the same band, control
-voltage and start with the parameters that the same bench measured.
+commit d1ad94c (fb_half on fbb, the oscillator with tail resistors), pfdcp
+extracted and the other blocks schematic, the controller of rtl/ in the
+deck, at a 5 ps largest step on one core. It started from band 4 at
+0.9477 V with the feedback 1549 ps late and met the drift limit at cycle
+120 (0.138 ps a cycle) after 4981 s, 5970 s in all with the step. The
+controller declared lock at cycle 18 and held it with no count error. The
+settled offset was 16.3 ps, the lock wander 1.24 ps and the power
+14.72 mW. Less each run's settled offset, the model follows the start
+within 1.57% over 121 cycles. The odd less even feedback periods in lock
+read -0.001 ps, where the fb_half stage on fb had given about 2.6 ps.
 
-Neither whole run holds the present oscillator, whose tail resistors,
-wider loads and 2% lower pump came after them (commit 714b4de). The first
-run also lacks three changes that came before those: the tuning shaper's
-even slope (doc/notes/vco-shaper-drift.rst), a wire estimate on its new
-bias net and a pump bias 2% higher. A second run with those three (commit
-d254a5c) was stopped at cycle 70 so that the
-sign-off run could have the machine. Over those 71 cycles its phase error
-lies within 18 ps of the first run's, and its drift at cycles 40 to 70 reads
-10.73, 7.60, 3.58 and 1.70 ps a cycle against 10.73, 7.71, 3.63 and
-1.70 ps. The table below lists the phase error by cycle of both runs and of
-the model.
+After the 100 ps step the run is compared as the lock run is (Lock run with
+every block on transistors), its twin the line through its ten held cycles.
+The comparison was made again from the run's kept state with
+``python3 bench/loop.py --compare``, with the zero-charge skew of 27.4 ps
+that the lock run at tt printed. Its answer follows the model within 1.46%
+of the step at the model's own gain, and the gain ratio that fits best is
+1.004. The bench's earlier reading of 31.8% and a gain of about 0.65 came
+from a model started off frequency, not from the loop.
 
 .. code-block:: text
 
-   Cycle  Transistors,  Transistors,  Model (ps)
-          1893b7d (ps)  d254a5c (ps)
-   -----  ------------  ------------  ----------
-       0          1950          1945        1946
-      10            73            61          86
-      20          -283          -286        -271
-      30          -241          -240        -241
-      40          -136          -134        -146
-      50           -57           -57         -74
-      60           -20           -20         -37
-      70            -3            -3         -21
-      80             6             -         -12
-      90            11             -          -7
-     100            14             -          -5
-     110            16             -          -3
-     120            17             -          -2
-
-Less each run's settled offset, the model follows the first run within
-1.80% of the start error over the 121 cycles. After the 100 ps step the two
-runs differ. The transistor loop's first corrections are about 0.65 of the
-model's, and it overshoots its settled offset by about 16 ps against the
-model's 41 ps, a difference of 31.8% of the step, while the settling run
-with the fitted oscillator and a transistor front end agrees with the model
-within 1.33 to 2.57% on the same step (sign-off run at 152c42a). The whole run's loop is
-therefore slower near lock than the pump curve that the model takes, and
-the cause is not traced (signoff/pending). The phase error in lock also
-alternates by about 2.6 ps from cycle to cycle, which the settling runs do
-not show.
-
-.. code-block:: text
-
-   Cycle after the step  Transistors (ps)  Model (ps)
-   --------------------  ----------------  ----------
-                      0           -100.8      -100.8
-                      2            -69.1       -52.7
-                      5            -24.9         0.3
-                     10              3.5        35.6
-                     15             14.7        41.5
-                     19             15.7        38.5
+   Cycle after the step  Whole run (ps)  Lock run (ps)  Model (ps)
+   --------------------  --------------  -------------  ----------
+                      0          -100.1         -100.3      -100.0
+                      2           -69.2          -68.6       -68.2
+                      5           -28.9          -28.2       -29.2
+                     10             2.2            2.8         1.8
+                     15            11.2           12.5        11.6
+                     19            12.2           13.3        13.5
 

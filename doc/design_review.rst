@@ -14,7 +14,9 @@ the model, the corners and the drawn pfdcp were reviewed after they landed
 (RV2-01 to RV2-09), and the plan revised for that review was reviewed again
 (DR-17 to DR-19). The closed loop with the drawn pump was reviewed
 (RV3-01 to RV3-05) and the plan for the locked loop's gain after it (DR-20
-to DR-24). Where a row's fix is not built yet, its last column says
+to DR-24). The loop on the pump's measured gain was reviewed (RV4-01 to
+RV4-05), and the plan for the loop in lock on every transistor after it
+(DR-25 to DR-28). Where a row's fix is not built yet, its last column says
 so, and the rows of the specification that it leaves unmet stand in
 signoff/pending.
 Each fault is listed below with its severity, the fix taken into the design
@@ -483,3 +485,88 @@ The table below holds one row for each fault.
        current.
      - Not covered yet. Planned: the drawn ring's coverage row and power,
        loop bench power at three corners.
+   * - RV4-01
+     - The whole run's small-step comparison started its model at the
+       transistor ring's control voltage, where the fitted oscillator runs
+       off 800 MHz, and read 52%; no run with every block on transistors in
+       lock was in CI.
+     - high
+     - The loop bench runs a lock run with every block on transistors at
+       every corner, started at the ring's own lock voltage and the pump
+       curve's zero-charge skew, with an unstepped twin. The model starts
+       from the run's filter state one cycle before the step, its frequency
+       scale fitted to the held cycles, and the answers to the step are
+       compared (Lock run with every block on transistors). `make loop-full`
+       is compared the same way.
+     - loop bench transistor_small_step and bandwidth_in_lock at tt, ss and
+       ff; `make loop-full` at tt, recorded in that note.
+   * - RV4-02
+     - fb clocked the fb_half stage as well as the PFD, and the stage's
+       state-dependent load made alternate feedback periods 20 ns plus and
+       minus 2.4 ps.
+     - medium
+     - fb_half is clocked from fbb with a 5 fF wire estimate, and fb drives
+       the PFD alone (Alternate feedback periods from the fb_half stage).
+     - bench/fb_alternation.sp; loop bench fb_alternation_ps at tt, ss and
+       ff; logic bench and reset test.
+   * - RV4-03
+     - The bandwidth row was judged at the nominal lock point only, while
+       mismatch moves the lock point along the pump's curve.
+     - medium
+     - Each of the pump bench's 20 mismatch samples at ss measures its
+       slope at its own zero-charge skew at VL, VMID and VH, its own filter,
+       oscillator gain, vctrl load and tuning lag, and the loop equations
+       give its bandwidth.
+     - pump bench bandwidth_mismatch on 20 samples at ss;
+       tests/test_pump_mismatch.py.
+   * - RV4-04
+     - Three different capacitances stood for the oscillator's input: about
+       0.2 pF in the filter's comment, 70 fF in the pump bench and 30 fF in
+       the settling run.
+     - medium
+     - One function measures the ring's and the window comparators' inputs
+       at the lock point (143 and 6 fF at tt). The osc bench prints it, and
+       the model, the settling run and the pump bench take it (Oscillator
+       input capacitance on vctrl).
+     - osc bench vco_input_ff; model, loop and pump bench vctrl load lines;
+       tests/test_vctrl_load.py.
+   * - RV4-05
+     - CI grew from 31.7 to 47.9 minutes in one round.
+     - medium
+     - The lock run and its twin run beside the settling run, and no gate
+       is eased. The time of each fresh-clone run is recorded.
+     - CI run time, doc/notes/ci-run-time.rst.
+   * - DR-25
+     - The 20% small-step row passes a loop at 0.65 of the model's gain.
+     - high
+     - The lock run is also judged on the gain ratio r that fits its step,
+       with the bandwidth at every carrier point of the corner's temperature
+       at r times the pump's slope held to the bandwidth row.
+     - loop bench bandwidth_in_lock; tests/test_loop.py returns r within
+       0.02 for 0.65, 0.8, 1.0 and 1.25, and reads 20.9% at 0.65.
+   * - DR-26
+     - A lock run started from the settling run's voltages is not in lock,
+       and a start or frequency error reads as disagreement.
+     - high
+     - The lock voltage comes from two ring runs of the transistor core
+       with the pump off, the reference is placed at the zero-charge skew,
+       the held cycles must drift less than 2 ps a cycle, and the step is
+       read against the unstepped twin.
+     - loop bench lock_drift_ps at tt, ss and ff; tests/test_loop.py, a
+       20 ps start of either sign and a frequency offset of 0.05% either
+       way read under 3%.
+   * - DR-27
+     - The 420 ps overlap was not paid for at the plan's own targets.
+     - medium
+     - Not built yet. The overlap is held to 300 ps until source and sink
+       are within 2% and the samples' spread is inside its line.
+     - Not covered yet. Planned: pump bench source, sink and sample spread
+       as project rows in pfdcp's second pass.
+   * - DR-28
+     - The lock run did not fit in the CI time when placed after the
+       settling run.
+     - medium
+     - The lock run starts from figures that exist before the settling
+       run, the band curves, the fitted lock point and the pump curves, and
+       runs beside it with its twin.
+     - loop bench's printed run times; CI run time.

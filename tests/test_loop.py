@@ -827,8 +827,7 @@ def test_stepped_state_with_too_few_held_cycles_fails():
 
 
 def test_kept_state_reads_back_and_a_garbled_one_fails(tmp_path):
-    run = {"sequence": np.arange(4.0) * 1e-12, "twin": np.zeros(4), "states": np.ones((4, 3)),
-           "held": 2, "cycle": 12,
+    run = {"sequence": np.arange(4.0) * 1e-12, "states": np.ones((4, 3)), "held": 2, "cycle": 12,
            "drift": 0.1e-12, "settled": 1e-12, "alternation": 0.0, "arm": 2e-7}
     path = str(tmp_path / "state.json")
     loop.keep_state(run, path)
