@@ -795,17 +795,25 @@ def ring_edges(header, netlist, kit, workdir, vdd, band, vctrl, tag, step=STEP_L
     return fb[:RING_EDGES], float(np.mean(ref - pulses)), elapsed
 
 
-def feedback_period(edges, skip=RING_SKIP):
-    """Mean feedback period of a ring run, its first skip edges left out.
+def feedback_period(edges, skip=RING_SKIP, at=None):
+    """Feedback period of a ring run at the period of index at (from the
+    first edge), from the line through its periods, the first skip edges
+    left out; at None gives their mean.
 
     The ring's bias and tuning nets settle slowly after its start: released
     at 5 ns its period still shrank by 3 to 7 ps a cycle after 150 ns at ss,
-    so the dividers are released at LOCK_RELEASE.
+    and by about 1 ps a cycle after 300 ns, so the dividers are released at
+    LOCK_RELEASE and the period is taken where the held cycles are.
     """
     edges = np.asarray(edges, dtype=float)
-    if len(edges) < skip + 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+    if len(edges) < skip + 3 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
         raise BenchError(f"feedback edges of a ring run: {edges}")
-    return float((edges[-1] - edges[skip]) / (len(edges) - 1 - skip))
+    index = np.arange(skip, len(edges) - 1)
+    periods = np.diff(edges)[skip:]
+    if at is None:
+        return float(np.mean(periods))
+    slope, start = np.polyfit(index, periods, 1)
+    return float(start + slope * at)
 
 
 def lock_voltage(levels, periods, edges):
@@ -854,7 +862,8 @@ def lock_attempt(header, netlist, kit, workdir, vdd, band, vctrl, blocks, step):
                     for index, level in enumerate(levels)]
             runs = [job.result() for job in jobs]
         ring_cpu += sum(run[2] for run in runs)
-        periods = [feedback_period(run[0]) for run in runs]
+        middle = LOCK_FIRST + LOCK_HELD / 2
+        periods = [feedback_period(run[0], at=middle) for run in runs]
         locked, edges = lock_voltage(levels, periods, [run[0] for run in runs])
         if levels[0] - RING_REACH <= locked <= levels[1] + RING_REACH:
             break

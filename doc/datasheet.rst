@@ -695,16 +695,19 @@ The comparison was made again from the run's kept state with
 that the lock run at tt printed. Its answer follows the model within 1.46%
 of the step at the model's own gain, and the gain ratio that fits best is
 1.004. The bench's earlier reading of 31.8% and a gain of about 0.65 came
-from a model started off frequency, not from the loop.
+from a model started off frequency, not from the loop. The table below gives
+the answer to the step, stepped less unstepped, of the whole run, of the
+loop bench's lock run at tt in a development run of its lock side alone
+(19 ps largest step, its own twin), and of the whole run's model.
 
 .. code-block:: text
 
    Cycle after the step  Whole run (ps)  Lock run (ps)  Model (ps)
    --------------------  --------------  -------------  ----------
-                      0          -100.1         -100.3      -100.0
-                      2           -69.2          -68.6       -68.2
-                      5           -28.9          -28.2       -29.2
-                     10             2.2            2.8         1.8
-                     15            11.2           12.5        11.6
-                     19            12.2           13.3        13.5
+                      0          -100.1         -100.0      -100.0
+                      2           -69.2          -69.0       -68.2
+                      5           -28.9          -28.8       -29.2
+                     10             2.2            2.5         1.8
+                     15            11.2           11.5        11.6
+                     19            12.2           12.9        13.5
 

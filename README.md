@@ -89,7 +89,7 @@ The table below holds every row of the specification and the project's own rows,
 
 <!-- results end -->
 
-Every row that is missed stands in signoff/pending with its best figure and its recorded attempts, and CI prints that list. signoff/pfdcp.toml passed DRC, LVS, extraction, its row and its fault (SIGNOFF PASS), and the pump, model and loop benches of stillock.toml simulate the same extracted block. Near lock that block still delivers 0.90 to 1.69 times its DC current per unit of skew (pump_gain_near_lock), because a PFD flop's b node has not settled when the reset starts, after four recorded attempts (doc/notes/pfdcp-pump-gain.rst). The model, the loop equations and the jitter budget take the measured curve and its slope at lock. The pump current is set so that the geometric mean of the 45 bandwidths that the model bench evaluates is 2.12 MHz (2.124 MHz in this run), and every point lies within 1.900 to 2.464 MHz with at least 61.8 degrees of phase margin (doc/notes/loop-recentre.rst). The oscillator's tails stand on source resistors, and its free-running phase noise is -95.4 to -95.9 dBc/Hz at 1 MHz at the three corners, at 13.25 mW at tt (doc/notes/budget-oscillator-noise.rst, section 12), so the jitter estimate meets the 7 ps stretch row. The model follows the transistor loop within 7.4% on the 2 ns start step and within 2.3% on a 100 ps step in lock. The loop bench's settling and short runs carry the controller of rtl/ in ngspice's d_cosim, which releases the dividers, enables the PFD and pump and declares lock within 18 reference cycles at every corner, with no loss of lock after it. The whole loop on transistors at tt (`make loop-full`, datasheet section 8), run on the oscillator before its tail resistors, met its drift limit after 120 cycles and follows the model within 1.8% on its start step, but after a 100 ps step in lock it differs from the model by 31.8% of the step, which stands open in signoff/pending. The faults check of stillock.toml plants three faults in copies of the project, a narrow clocked pull-up in div2 (divider_reach), drift tracking stepping the wrong way (logic_bench) and R1 drawn at half its length (phase_margin).
+Every row that is missed stands in signoff/pending with its best figure and its recorded attempts, and CI prints that list. signoff/pfdcp.toml passed DRC, LVS, extraction, its row and its fault (SIGNOFF PASS), and the pump, model and loop benches of stillock.toml simulate the same extracted block. Near lock that block still delivers 0.90 to 1.69 times its DC current per unit of skew (pump_gain_near_lock), because a PFD flop's b node has not settled when the reset starts, after four recorded attempts (doc/notes/pfdcp-pump-gain.rst). The model, the loop equations and the jitter budget take the measured curve and its slope at lock. The pump current is set so that the geometric mean of the 45 bandwidths that the model bench evaluates is 2.12 MHz (2.124 MHz in this run), and every point lies within 1.900 to 2.464 MHz with at least 61.8 degrees of phase margin (doc/notes/loop-recentre.rst). The oscillator's tails stand on source resistors, and its free-running phase noise is -95.4 to -95.9 dBc/Hz at 1 MHz at the three corners, at 13.25 mW at tt (doc/notes/budget-oscillator-noise.rst, section 12), so the jitter estimate meets the 7 ps stretch row. The model follows the transistor loop within 7.4% on the 2 ns start step and within 2.3% on a 100 ps step in lock. The loop bench's settling and short runs carry the controller of rtl/ in ngspice's d_cosim, which releases the dividers, enables the PFD and pump and declares lock within 18 reference cycles at every corner, with no loss of lock after it. At every corner the loop bench also runs a lock run with every block on transistors and its unstepped twin, started at the transistor ring's own lock voltage and the pump curve's zero-charge skew, and compares their answer to a 100 ps step with the model started from the run's own filter state (transistor_small_step). The pump gain ratio that fits that answer best scales the pump's slope in the bandwidth at the corner's carrier points (bandwidth_in_lock), and the 20 mismatch samples of the pump bench at ss give the bandwidth at each sample's own slope (bandwidth_mismatch) (doc/notes/loop-lock-run.rst). The whole loop on transistors at tt (`make loop-full` at d1ad94c, datasheet section 8) met its drift limit after 120 cycles, follows the model within 1.57% on its start step and within 1.46% on the 100 ps step in lock, with a fitted gain ratio of 1.004. The fb_half stage is clocked from fbb, so that fb drives the PFD alone and its periods no longer alternate (doc/notes/loop-feedback-alternation.rst). The faults check of stillock.toml plants three faults in copies of the project, a narrow clocked pull-up in div2 (divider_reach), drift tracking stepping the wrong way (logic_bench) and R1 drawn at half its length (phase_margin).
 
 The band curves at the nine points, with the 680 to 920 MHz range shaded, the lock transient at tt and the pump's charge against skew were made from that run (`make plots`, doc/plots.py). The temperature ramps of the real-number model at tt were run and drawn by `make ramp-plot` (model/ramp_plot.py) with the parameter file that the run's model bench wrote at tt. The phase noise by source at tt is drawn by doc/phase_noise.py from the budget file of the same run's model bench at tt, at the corner's worst point (band 5, VL, 125 C, 6.62 ps), an estimate from simulated sensitivities and device noise. The picture of the pfdcp layout is made by `make layout-plot` from the GDS that `make layout` writes.
 
