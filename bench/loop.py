@@ -338,6 +338,10 @@ class StepTooSmall(BenchError):
     pass
 
 
+class NotInLock(BenchError):
+    pass
+
+
 def simulate(deck_path, text, log_path, data):
     with open(deck_path, "w") as handle:
         handle.write(text)
@@ -795,25 +799,17 @@ def ring_edges(header, netlist, kit, workdir, vdd, band, vctrl, tag, step=STEP_L
     return fb[:RING_EDGES], float(np.mean(ref - pulses)), elapsed
 
 
-def feedback_period(edges, skip=RING_SKIP, at=None):
-    """Feedback period of a ring run at the period of index at (from the
-    first edge), from the line through its periods, the first skip edges
-    left out; at None gives their mean.
+def feedback_period(edges, skip=RING_SKIP):
+    """Mean feedback period of a ring run, its first skip edges left out.
 
     The ring's bias and tuning nets settle slowly after its start: released
     at 5 ns its period still shrank by 3 to 7 ps a cycle after 150 ns at ss,
-    and by about 1 ps a cycle after 300 ns, so the dividers are released at
-    LOCK_RELEASE and the period is taken where the held cycles are.
+    so the dividers are released at LOCK_RELEASE.
     """
     edges = np.asarray(edges, dtype=float)
-    if len(edges) < skip + 3 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+    if len(edges) < skip + 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
         raise BenchError(f"feedback edges of a ring run: {edges}")
-    index = np.arange(skip, len(edges) - 1)
-    periods = np.diff(edges)[skip:]
-    if at is None:
-        return float(np.mean(periods))
-    slope, start = np.polyfit(index, periods, 1)
-    return float(start + slope * at)
+    return float((edges[-1] - edges[skip]) / (len(edges) - 1 - skip))
 
 
 def lock_voltage(levels, periods, edges):
@@ -862,8 +858,7 @@ def lock_attempt(header, netlist, kit, workdir, vdd, band, vctrl, blocks, step):
                     for index, level in enumerate(levels)]
             runs = [job.result() for job in jobs]
         ring_cpu += sum(run[2] for run in runs)
-        middle = LOCK_FIRST + LOCK_HELD / 2
-        periods = [feedback_period(run[0], at=middle) for run in runs]
+        periods = [feedback_period(run[0]) for run in runs]
         locked, edges = lock_voltage(levels, periods, [run[0] for run in runs])
         if levels[0] - RING_REACH <= locked <= levels[1] + RING_REACH:
             break
@@ -898,8 +893,9 @@ def lock_attempt(header, netlist, kit, workdir, vdd, band, vctrl, blocks, step):
     table = measure.read_table(data, LOCK_VECTORS.split())
     held = stepped_state(table, vdd, enable, arm, LOCK_HELD)
     if abs(held["drift"]) > LOCK_DRIFT:
-        raise BenchError(f"lock run not in lock: its held cycles drift {held['drift'] * 1e12:.2f} "
-                         f"ps a cycle against {LOCK_DRIFT * 1e12:.0f}")
+        raise NotInLock(f"lock run not in lock: its held cycles drift {held['drift'] * 1e12:.2f} "
+                        f"ps a cycle against {LOCK_DRIFT * 1e12:.0f}, phase error by cycle (ps): "
+                        + " ".join(f"{x * 1e12:.1f}" for x in held["sequence"]))
     twin = measure.read_table(twin_data, LOCK_VECTORS.split())
     _, _, offsets = phase_errors(twin, "v(ref)", "v(fb)", vdd, enable)
     first = held["cycle"]
@@ -1291,7 +1287,14 @@ def main():
             curves)
         settle = settle_job.result()
         run = short_job.result() if short_job else None
-        locked, tuning = lock_job.result() if lock_job else (None, None)
+
+        # A lock run that does not hold lock gives no comparison, so its two
+        # rows go unmeasured at this corner while the others stand.
+        try:
+            locked, tuning = lock_job.result() if lock_job else (None, None)
+        except NotInLock as error:
+            print(f"run lock: {error}; transistor_small_step and bandwidth_in_lock not measured")
+            locked, tuning = None, None
     figures, offsets, settled = settle["figures"], settle["offsets"], settle["settled"]
     slope, small = settle["slope"], settle["small"]
     print(f"run settle: pfdcp, lf, bias and vwin on transistors, oscillator and dividers "

@@ -66,6 +66,21 @@ over its first four edges, and at ss, 125 C by 3 to 7 ps a cycle after
 failed as not in lock. The ring's bias and tuning nets settle slowly from
 the operating point, so the dividers are now released at 300 ns.
 
+At ss the lock run still fails as not in lock after three recorded
+attempts. Released at 5 ns, with the period read over edges 4 to 7, its held
+cycles drifted by -8.33 ps a cycle. Released at 300 ns, with the period
+read over edges 2 to 5, they drifted by -3.16 ps a cycle (19 ps step, a
+second pair of ring runs 3 mV from the fitted lock point). With the period
+taken from the line through the ring runs' periods at the middle of the
+held cycles, since the ring's period still shrank by about 1 ps a cycle
+after 300 ns, they drifted by -11.89 ps a cycle: right after the pump is
+enabled the period falls by a further 15 ps and recovers over about ten
+cycles, which the ring runs with the pump off cannot show. That reading was
+dropped for the mean over edges 2 to 5, the method of the runs at tt and
+ff. The cause of the step in period at enable is not traced. The bench then
+prints the failure, and transistor_small_step and bandwidth_in_lock go
+unmeasured at ss while the loop bench's other rows stand (signoff/pending).
+
 With the release at 300 ns every corner stopped with a time step too small
 at 75 ns at a 20 ps largest step, on the branch of the out_en pin's source,
 and ran through at 19 ps. The lock side therefore runs at 19 ps, and where
@@ -75,4 +90,25 @@ is, because every run of it must keep one step.
 3. Results
 ----------
 
-RESULTS_PLACEHOLDER
+The table below lists the development runs of the lock side alone
+(``bench/loop.py --lock-only`` on the headers and extracted netlists of
+signoff runs at the three corners, 19 ps largest step, dividers released at
+300 ns, period read over edges 2 to 5), pfdcp extracted and the other blocks
+schematic. The bandwidth is over the carrier points of the corner's
+temperature at the fitted gain ratio.
+
+====== ============ ============== ============ ================== ================ ==========
+Corner Held drift   fb alternation Gain ratio   transistor_small_  Bandwidth in     Wall time
+       (ps a cycle) (ps)                        step (%)           lock (MHz)       (s)
+====== ============ ============== ============ ================== ================ ==========
+tt     -0.759       -0.097         1.008        1.73               1.987 to 2.205   681
+ss     -3.16        not read       not read     not read           not read         about 960
+ff     -0.286       -0.228         1.004        2.10               2.116 to 2.324   716
+====== ============ ============== ============ ================== ================ ==========
+
+The whole run at tt (datasheet, section 8) was compared the same way from
+its kept state and agrees within 1.46% at a gain ratio of 1.004, and its
+answer to the step lies within 1.3 ps of the lock run's at tt at every
+compared cycle. Its held offset was 16.3 ps with a drift of 0.138 ps a
+cycle, where the lock run at tt started at the pump bench's zero-charge skew
+of 27.4 ps and drifted by -0.76 ps a cycle.
