@@ -112,3 +112,7 @@ answer to the step lies within 1.3 ps of the lock run's at tt at every
 compared cycle. Its held offset was 16.3 ps with a drift of 0.138 ps a
 cycle, where the lock run at tt started at the pump bench's zero-charge skew
 of 27.4 ps and drifted by -0.76 ps a cycle.
+
+At tt and ff the lock run and the model differ by at most 2.1% of the step,
+and the gain ratio lies within 1% of 1, so no part was swapped between the
+settling run and the lock run to locate a difference.

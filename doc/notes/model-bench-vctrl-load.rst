@@ -36,3 +36,10 @@ measured C3, and the jitter budget should do the same instead of its own
 All figures in this note are from the schematic netlists, in the model
 bench runs with ``signoff sim signoff/stillock.toml model --corner tt`` and
 ``--corner ff``.
+
+4. Later change
+---------------
+
+The combined reading at VMID described above was replaced by the ring's and
+the window comparators' inputs measured at the lock point, which the model,
+pump and loop benches share (Oscillator input capacitance on vctrl).
