@@ -221,3 +221,19 @@ A second fresh-clone ``.ci/run`` at commit cc827d2, whose changes after
 wall time, 408 minutes of user CPU) and exited 0, with the spec check of
 stillock.toml passing 30 of 31 items in 2613 s and its faults check 3 of 3
 in 942 s. Its table of rows matched that of 714b4de figure for figure.
+
+
+11. With the lock run and the mismatch bandwidths
+-------------------------------------------------
+
+With the loop bench's lock run and its twin beside the settling run, and
+the pump bench's samples at ss measuring their own slope, filter, gain and
+lag, a fresh-clone ``.ci/run`` at commit ebf733e was started alone on the
+8-core machine at 15:55. pytest passed 469 tests in 379 s and
+signoff/pfdcp.toml ended SIGNOFF PASS. At 16:53, 58 minutes in, the loop
+benches of stillock.toml were still in their settling and lock runs, so the
+50-minute aim is missed by this run, and its end was not seen before this
+record was written. The lock side takes 681 to 716 s alone at tt and ff and
+about 960 s at ss in development runs, inside the settling run's time, so
+the growth comes from the added CPU load beside the other benches, about
+1700 s of it in the pump bench's samples.
