@@ -230,10 +230,12 @@ With the loop bench's lock run and its twin beside the settling run, and
 the pump bench's samples at ss measuring their own slope, filter, gain and
 lag, a fresh-clone ``.ci/run`` at commit ebf733e was started alone on the
 8-core machine at 15:55. pytest passed 469 tests in 379 s and
-signoff/pfdcp.toml ended SIGNOFF PASS. At 16:53, 58 minutes in, the loop
-benches of stillock.toml were still in their settling and lock runs, so the
-50-minute aim is missed by this run, and its end was not seen before this
-record was written. The lock side takes 681 to 716 s alone at tt and ff and
+signoff/pfdcp.toml ended SIGNOFF PASS. The run took 78 minutes
+(4679 s of wall time) and exited 0, the spec check of stillock.toml taking
+3836 s and its faults check 3 of 3 in 822 s. Its spec check passed 33 of 36
+items: pump_gain_near_lock failed as listed, and two pending rows for the
+lock run at ss were refused because nothing failed under them, so they were
+removed after the run. The 50-minute aim is missed by 28 minutes. The lock side takes 681 to 716 s alone at tt and ff and
 about 960 s at ss in development runs, inside the settling run's time, so
 the growth comes from the added CPU load beside the other benches, about
 1700 s of it in the pump bench's samples.

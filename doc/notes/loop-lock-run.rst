@@ -77,9 +77,13 @@ after 300 ns, they drifted by -11.89 ps a cycle: right after the pump is
 enabled the period falls by a further 15 ps and recovers over about ten
 cycles, which the ring runs with the pump off cannot show. That reading was
 dropped for the mean over edges 2 to 5, the method of the runs at tt and
-ff. The cause of the step in period at enable is not traced. The bench then
-prints the failure, and transistor_small_step and bandwidth_in_lock go
-unmeasured at ss while the loop bench's other rows stand (signoff/pending).
+ff. The cause of the step in period at enable is not traced. A run not in
+lock prints the failure, and its two rows go unmeasured at that corner while
+the loop bench's other rows stand. In the fresh-clone CI run at ebf733e,
+with the same method, the lock run at ss held with a drift of 0.851 ps a
+cycle, because its lock point there came out differently from the
+development run's, so the failure at ss depends on the start and was not
+traced further.
 
 With the release at 300 ns every corner stopped with a time step too small
 at 75 ns at a 20 ps largest step, on the branch of the out_en pin's source,
@@ -116,3 +120,15 @@ of 27.4 ps and drifted by -0.76 ps a cycle.
 At tt and ff the lock run and the model differ by at most 2.1% of the step,
 and the gain ratio lies within 1% of 1, so no part was swapped between the
 settling run and the lock run to locate a difference.
+
+The fresh-clone CI run at ebf733e gave the figures below, pfdcp extracted
+and the other blocks schematic.
+
+====== ============ ============== ============ ================== ================
+Corner Held drift   fb alternation Gain ratio   transistor_small_  Bandwidth in
+       (ps a cycle) (ps)                        step (%)           lock (MHz)
+====== ============ ============== ============ ================== ================
+tt     -0.677       -0.010         1.003        1.88               1.992 to 2.202
+ss     0.851        0.079          0.990        3.47               2.180 to 2.434
+ff     -0.333       0.292          1.050        4.10               2.185 to 2.371
+====== ============ ============== ============ ================== ================

@@ -40,7 +40,7 @@ The blocks are listed in the table below, each in its own file.
 
 The table below holds every row of the specification and the project's own rows, with the worst figure over the corners and the point where it occurs. The figures come from one run of `.ci/run` in a fresh clone at commit 714b4de (doc/notes/ci-run-time.rst, section 10), which runs `signoff run signoff/stillock.toml` on the extracted netlist of the drawn PFD and pump (pfdcp) and the schematic netlists of the other blocks, and `signoff run signoff/pfdcp.toml` on the drawn block alone, at tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C, low resistors and capacitors). The osc, divider and model benches also run each corner at -40, 27 and 125 C. The random jitter is an estimate from simulated sensitivities and device noise (model/budget.py), not the jitter of a simulation.
 
-The project rows transistor_small_step, bandwidth_in_lock and bandwidth_mismatch came after that run and are not in the table yet. In development runs (doc/notes/loop-lock-run.rst) transistor_small_step reads 1.73% at tt and 2.10% at ff and bandwidth_in_lock 1.987 to 2.324 MHz at those corners, while at ss the lock run fails its lock test and both stand in signoff/pending. bandwidth_mismatch reads 2.051 to 2.643 MHz over the 20 samples at ss (pump bench, development run).
+The project rows transistor_small_step, bandwidth_in_lock and bandwidth_mismatch came after that run and are not in the table yet. In the fresh-clone CI run at ebf733e (pfdcp extracted, other blocks schematic) transistor_small_step reads 1.88, 3.47 and 4.10% at tt, ss and ff with gain ratios of 1.003, 0.990 and 1.050, bandwidth_in_lock 1.992 to 2.434 MHz, and bandwidth_mismatch 2.051 to 2.643 MHz over the 20 samples at ss, each met (doc/notes/loop-lock-run.rst).
 
 <!-- results: made by doc/results.py from a sign-off run; do not edit by hand -->
 
