@@ -42,6 +42,16 @@ def read_bands(path):
     return bands
 
 
+def edge_ratio(path, band, temp, column):
+    """A band's frequency at VL (column 3) or VH (column 5) over its centre."""
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and fields[0] == "band" and int(fields[1]) == band and float(fields[2]) == temp:
+                return float(fields[column]) / float(fields[4])
+    raise ValueError("parameter file %s lacks band %d at %g C" % (path, band, temp))
+
+
 def centre(records, temp):
     records = sorted(records)
     if temp <= records[0][0]:
@@ -80,6 +90,45 @@ def slow_profile(path, out_path, duration):
     with open(out_path, "w") as handle:
         handle.writelines(lines)
     return out_path
+
+
+def flag_profile(path, out_path, t_flag):
+    """Copy of a parameter file with one flag delay at every temperature."""
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and fields[0] == "t_flag":
+                line = "t_flag %s %.4g\n" % (fields[1], t_flag)
+            lines.append(line)
+    with open(out_path, "w") as handle:
+        handle.writelines(lines)
+    return out_path
+
+
+def band_shape(path, out_path, low, high):
+    """Copy of a parameter file whose bands reach the given ratios of their
+    centre frequency at VL and VH."""
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and fields[0] == "band":
+                middle = float(fields[4])
+                line = "band %s %s %.6e %.6e %.6e\n" % (fields[1], fields[2], low * middle, middle,
+                                                       high * middle)
+            lines.append(line)
+    with open(out_path, "w") as handle:
+        handle.writelines(lines)
+    return out_path
+
+
+def edge_scale(bands, band, ratio, margin, temp=27.0):
+    """Scale that puts the target the given margin inside a band's edge,
+    the edge being the given ratio of the band's centre."""
+    edge = ratio * centre(bands[band], temp)
+    target = edge * (1 + margin) if ratio < 1 else edge / (1 + margin)
+    return TARGET / target
 
 
 def wake_profile(path, out_path, times, ratios):
@@ -121,10 +170,55 @@ def cases(workdir):
     for temp in (-40, 125):
         plan.append(("search_%+dC" % temp, PARAMS, dict(case="search", temp_c=temp, seed=15,
                                                         expect_band=right_band(bands, 1.0, temp))))
-    # Equal frequency errors either side: the band above locks nearer VMID
+
+    # The neighbour is chosen by frequency count. Bands at -6% and +11.9% of
+    # the target at the flag and release delays of ff, then the flag and
+    # release delays that move with corner and extraction.
+    ff_flag = flag_profile(PARAMS, os.path.join(workdir, "params_flag_4.6ns.txt"), 4.6e-9)
+    for seed in (21, 22):
+        plan.append(("count_ff_-6%%_+11.9%%_seed%d" % seed, ff_flag,
+                     dict(case="search", scale=0.94, seed=seed, release_ns=1.68,
+                          expect_band=right_band(bands, 0.94))))
+    for t_flag in (4.0e-9, 5.5e-9):
+        flagged = flag_profile(PARAMS, os.path.join(workdir, "params_flag_%.1fns.txt" % (t_flag * 1e9)),
+                               t_flag)
+        for release in (1.0, 1.7):
+            for scale in (747.5 / 800, 1.066):
+                for seed in (31, 32, 33):
+                    plan.append(("count_T%.1f_d%.1f_band4_%+.1f%%_seed%d" % (t_flag * 1e9, release,
+                                                                       100 * (scale - 1), seed),
+                                 flagged, dict(case="search", scale=scale, seed=seed,
+                                               release_ns=release,
+                                               expect_band=right_band(bands, scale))))
+
+    # At the geometric midpoint of two bands the band below is nearer in
+    # frequency by 0.76% of the target, about 1.9 counts. Each count is off
+    # by less than one, so the band below is never farther, and an exact tie
+    # keeps it as the base of the successive approximation.
+    for low in (3, 5):
+        for seed in (11, 13):
+            plan.append(("count_midway_band%d_seed%d" % (low, seed), PARAMS,
+                         dict(case="search", scale=midway(bands, low), seed=seed, expect_band=low)))
+        for offset in (-0.01, 0.01):
+            scale = midway(bands, low) / (1 + offset)
+            plan.append(("count_midway_band%d_target%+.0f%%" % (low, 100 * offset), PARAMS,
+                         dict(case="search", scale=scale, seed=12, expect_band=right_band(bands, scale))))
     for seed in (11, 13):
-        plan.append(("search_midway_seed%d" % seed, PARAMS,
-                     dict(case="search", scale=midway(bands, 3), seed=seed, expect_band=4)))
+        plan.append(("count_midway_ff_seed%d" % seed, ff_flag,
+                     dict(case="search", scale=midway(bands, 3), seed=seed, release_ns=1.68,
+                          expect_band=3)))
+
+    # Targets just inside a band's VH, and just inside VL on bands that tune
+    # 8% below their centre and 12% above, the only shape in which a target
+    # that near VL is nearer that band's centre than the band below's.
+    shaped = band_shape(PARAMS, os.path.join(workdir, "params_shaped.txt"), 0.92, 1.12)
+    for margin in (0.015, 0.02):
+        scale = edge_scale(bands, 3, edge_ratio(PARAMS, 3, 27.0, 5), margin)
+        plan.append(("count_vh_band3_%.1f%%" % (100 * margin), PARAMS,
+                     dict(case="search", scale=scale, seed=14, release_ns=1.68, expect_band=3)))
+        scale = edge_scale(bands, 4, 0.92, margin)
+        plan.append(("count_vl_band4_%.1f%%" % (100 * margin), shaped,
+                     dict(case="search", scale=scale, seed=14, release_ns=1.68, expect_band=4)))
     plan += [
         ("calfail_top", PARAMS, dict(case="calfail", scale=0.5, expect_band=7)),
         ("calfail_bottom", PARAMS, dict(case="calfail", scale=2.6, expect_band=0)),

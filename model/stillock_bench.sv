@@ -57,6 +57,41 @@ module stillock_bench;
     end
 
     // ------------------------------------------------------------------------
+    // Release delay and ring phase
+    // ------------------------------------------------------------------------
+    // With +release_ns the first feedback edge after each divider release
+    // comes that long after the releasing reference edge plus a seeded
+    // random fraction of a ring period. The edge is set on every rising
+    // reference edge while the dividers are held, ahead of the release that
+    // the controller's flops make on the same edge.
+    real       release_ns;
+    bit [31:0] phase_state;
+
+    function automatic real phase_draw();
+        if (phase_state == 0) phase_state = 32'h9e3779b9 ^ seed;
+        phase_state = phase_state ^ (phase_state << 13);
+        phase_state = phase_state ^ (phase_state >> 17);
+        phase_state = phase_state ^ (phase_state << 5);
+        return real'(phase_state & 32'hffffff) / 16777216.0;
+    endfunction
+
+    always @(posedge model.clk_ref) begin
+        if (release_ns >= 0.0 && model.ctrl_div_rst && model.freq > 0.0)
+            first_edge = $realtime + release_ns + phase_draw() / model.freq * 1e9;
+    end
+
+    // Trials of the search, with +trace
+    bit trace;
+
+    always @(posedge model.clk_ref) begin
+        if (trace && model.ctrl.seq.trial_done)
+            $display("note: trial of band %0d at %0.2f MHz, fast %0d, slow %0d, first flag %0d, count %0d",
+                     model.ctrl.seq.code, model.freq / 1e6, model.ctrl.seq.trial_fast,
+                     model.ctrl.seq.trial_slow, model.ctrl.seq.trial_count,
+                     model.ctrl.seq.trial_frequency);
+    end
+
+    // ------------------------------------------------------------------------
     // Helpers
     // ------------------------------------------------------------------------
     task automatic check(input bit ok, input string what);
@@ -504,6 +539,9 @@ module stillock_bench;
         freq_scale  = plus_real("scale", 1.0);
         stop_hz     = plus_real("stop_hz", 0.0);
         seed        = int'(plus_real("seed", 1.0));
+        release_ns  = plus_real("release_ns", -1.0);
+        trace       = plus_real("trace", 0.0) != 0.0;
+        phase_state = 0;
 
         case (test_case)
             "search":         case_search();

@@ -130,6 +130,7 @@ module stillock_ctrl (
         .ref_fast      (ref_fast_s),
         .fb_fast       (fb_fast_s),
         .stall         (stall),
+        .fb_half       (fb_half),
         .lock          (lock),
         .step_up       (step_up),
         .step_down     (step_down),

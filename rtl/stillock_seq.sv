@@ -17,6 +17,7 @@ module stillock_seq (
     input  logic        ref_fast,
     input  logic        fb_fast,
     input  logic        stall,
+    input  logic        fb_half,
     input  logic        lock,
     input  logic        step_up,
     input  logic        step_down,
@@ -59,12 +60,13 @@ module stillock_seq (
     logic [2:0]  code;
     logic        have_low, have_high;
     logic        low_fast, low_slow, high_slow;
-    logic [8:0]  low_count, high_count;
+    logic [9:0]  low_edges, high_edges;
 
     // Trial
     logic        trial_start, trial_done, trial_released;
     logic        trial_fast, trial_slow;
     logic [8:0]  trial_count;
+    logic [9:0]  trial_frequency;
     logic        trial_abort;
 
     stillock_trial trial (
@@ -72,28 +74,31 @@ module stillock_seq (
         .rst_n         (rst_n),
         .start         (trial_start),
         .abort         (trial_abort),
+        .counted       (step >= 2'd2),
         .settle_cycles (settle_cycles),
         .ref_fast      (ref_fast),
         .fb_fast       (fb_fast),
         .stall         (stall),
+        .fb_half       (fb_half),
         .released      (trial_released),
         .done          (trial_done),
         .fast          (trial_fast),
         .slow          (trial_slow),
-        .count         (trial_count)
+        .count         (trial_count),
+        .frequency     (trial_frequency)
     );
 
-    // Final choice between the bands either side of the target. Equal
-    // counts mean equal frequency errors within the timer's resolution, and
-    // then the band above the target is kept, because its lock point below
-    // VMID is nearer VMID in volts: the lower half of a band is steeper near
-    // the carrier than the upper half of the band below it. A count of zero
-    // is beyond the timer's range, and there the band below is kept.
-    logic straddle, high_nearer;
+    // Final choice between the successive approximation's base and the band
+    // above it, by their feedback counts against the count in lock. An exact
+    // tie keeps the base.
+    localparam logic [9:0] TARGET_COUNT = 10'd256;
 
-    assign straddle    = low_slow && !high_slow;
-    assign high_nearer = high_count > low_count
-                         || (straddle && high_count == low_count && high_count != 0);
+    logic [9:0] low_error, high_error;
+    logic       high_nearer;
+
+    assign low_error   = low_edges > TARGET_COUNT ? low_edges - TARGET_COUNT : TARGET_COUNT - low_edges;
+    assign high_error  = high_edges > TARGET_COUNT ? high_edges - TARGET_COUNT : TARGET_COUNT - high_edges;
+    assign high_nearer = high_error < low_error;
 
     assign trial_abort = !enable || (standby && state == TRIAL);
     assign stall_armed = trial_released || (state == RUN && pause == 0);
@@ -126,8 +131,8 @@ module stillock_seq (
             low_fast     <= 1'b0;
             low_slow     <= 1'b0;
             high_slow    <= 1'b0;
-            low_count    <= '0;
-            high_count   <= '0;
+            low_edges    <= '0;
+            high_edges   <= '0;
             band         <= 3'd4;
             band_fast    <= 1'b0;
             vco_en       <= 1'b0;
@@ -216,11 +221,11 @@ module stillock_seq (
                                 have_low  <= 1'b1;
                                 low_fast  <= trial_fast;
                                 low_slow  <= trial_slow;
-                                low_count <= trial_count;
+                                low_edges <= trial_frequency;
                             end else if (step >= 2'd2) begin
                                 have_high  <= 1'b1;
                                 high_slow  <= trial_slow;
-                                high_count <= trial_count;
+                                high_edges <= trial_frequency;
                             end
                         end
                     end
@@ -246,8 +251,8 @@ module stillock_seq (
                             trial_start <= 1'b1;
                             state       <= TRIAL;
                         end else begin
-                            // The lock point nearer VMID wins, and an end code
-                            // that still points outward cannot be calibrated.
+                            // The nearer count wins, and an end code that
+                            // still points outward cannot be calibrated.
                             searched <= 1'b1;
                             state    <= SETTLE;
                             timer    <= '0;

@@ -13,9 +13,10 @@ interface, fb_half, the feedback clock divided by two, which shows whether
 the feedback divider is running.
 
 The RTL is in rtl/, one module a file. The sequencer holds the states of
-section 2, a trial block times the first flag of a band trial, the lock
-detector and the drift tracker work on the synchronised flags, and the
-PFD and pump enables are re-timed on the falling reference edge.
+section 2, a trial block times the first flag of a band trial and counts
+its feedback edges, the lock detector and the drift tracker work on the
+synchronised flags, and the PFD and pump enables are re-timed on the
+falling reference edge.
 
 2. Sequencer
 ------------
@@ -34,7 +35,8 @@ TRIAL     1    Search wait, dividers released on a rising edge, PFD enabled
                on the falling edge, 4 flush cycles, first flag timed over
                at most 256 cycles. Preset stays on.
 DECIDE    1    Next code of the successive approximation, then the neighbour
-               of the result, then the code with the slower drift.
+               of the result, then the code whose feedback count lies
+               nearer 256.
 SETTLE    1    Kept band settles with band_fast for the search wait.
 RELEASE   2    Dividers released, preset off, PFD and pump enabled on the
                falling edge after.
@@ -50,9 +52,11 @@ WAKE      3    Oscillator on for the wake wait less one cycle, then RELEASE,
 A trial reads ref_fast first as a slow band and fb_fast first as a fast
 band, and the cycles before the flag give the size of the error. No flag
 within 256 cycles counts as the slowest drift. A trial whose feedback stops
-for 8 cycles reads as fast with the largest error. After three steps the
-neighbouring code is measured as well, so both candidates carry a result,
-and the one that took longer to flag is kept. A kept code of 7 that still
+for 8 cycles reads as fast with the largest error. The last trial of the
+successive approximation and the trial of the code above its result also
+count the edges of fb_half over 256 cycles, and the code whose count lies
+nearer 256 is kept, the result of the successive approximation on an exact
+tie (Band search neighbour by feedback count). A kept code of 7 that still
 reads slow, or of 0 that still reads fast, sets the calibration-failure
 status. The pump is then enabled whatever the result.
 

@@ -64,13 +64,17 @@ Driving cell                     sky130_fd_sc_hd__     every input
                                  buf_2
 Load                             10 fF                 every output
 Maximum delay, no hold check     10 ns                 standby, ref_fast, fb_fast,
-                                                       vctrl_hi, vctrl_lo, fb_half
+                                                       vctrl_hi, vctrl_lo
+Clock period                     8 ns                  fb_half, asynchronous to
+                                                       clk_ref
 False path                       none timed            rst_n
 ================================ ===================== ==================================
 
 The analog flags are asynchronous to clk_ref and enter through two-flop
-synchronisers (fb_half through a falling-edge flop), so they are held to
-half a period instead of a cycle check. rst_n asserts at once and is
+synchronisers, so they are held to half a period instead of a cycle check.
+fb_half clocks the band search's feedback count, and its 8 ns period lies
+above the divider chain's highest clock at every corner (Band search
+neighbour by feedback count). rst_n asserts at once and is
 released through the reset synchroniser, whose output is timed as data into
 every asynchronous reset pin, with recovery and removal checks.
 
@@ -125,6 +129,14 @@ Total                            1514   12675
 
 The die is 176.38 um square (31110 um2). Yosys gave 10643 um2 of cells
 before placement, 49% of it in flip-flops.
+
+With the band search's feedback count on fb_half, a development run of the
+same bench, made before the change was committed, routed 1802 cells
+(14896 um2) with no violation in 4.2 minutes, at a worst setup slack of
+1.245 ns (slow, pump_en as before) and a worst hold slack of 0.103 ns
+(fast, in the count's falling-edge gate synchroniser). The worst fb_half
+path, the falling-edge counter's carry chain, has 1.70 ns of setup slack at
+the slow corner.
 
 3. Failures
 -----------
