@@ -20,7 +20,10 @@ LABELS = {
     "filter_r3": "R3",
     "pump": "pump",
     "reference": "reference (assumed floor)",
-    "dividers_pfd_buffer": "dividers, PFD, buffer (stated floor)",
+    "dividers_shared": "div400 and div200 edges",
+    "dividers_feedback": "div100 and div50 edges",
+    "pfd_inputs": "PFD input paths to the pump switches",
+    "output_buffer": "output buffer edges",
 }
 
 

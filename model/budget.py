@@ -19,6 +19,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "bench"))
+import edge_noise  # noqa: E402
 import equations  # noqa: E402
 import measure  # noqa: E402
 import netlists  # noqa: E402
@@ -50,7 +51,6 @@ NOISE_DECKS   = 2                    # ring noise decks that run side by side
 REF_FLOOR_DBC = -150.0               # crystal-class reference at 50 MHz, flat
 OVERLAP       = 300e-12              # PFD reset overlap, pump noise reaches the filter
 PUMP_WHITE_AT = 10e6                 # the pump's output node rolls off above this
-FLOOR_PS      = 1.5                  # dividers, PFD and output buffer, from the plan
 DRIVE         = "1k"                 # band and enable pin source resistance
 C3_OUTSIDE    = 70e-15               # oscillator, comparator and wire load on vctrl
 
@@ -741,6 +741,11 @@ def estimate(header, netlist, workdir, loop, tuning_fit=None):
     vdd = supply(header)
     offsets = np.logspace(math.log10(BAND_LOW), math.log10(BAND_HIGH), OFFSETS)
 
+    # Edge jitter of the dividers, PFD and output buffer, beside the ring runs
+    edge_pool = ThreadPoolExecutor(max_workers=1)
+    edge_run = edge_pool.submit(edge_noise.estimate, header, netlist, os.path.join(workdir, "edges"),
+                                vdd, loop["vctrl"], offsets, run)
+
     # Impulse sensitivity and snapshots
     ring = ring_runs(header, netlist, workdir, loop, vdd, KICK_CHARGE, "kicked")
 
@@ -808,12 +813,19 @@ def estimate(header, netlist, workdir, loop, tuning_fit=None):
     ranked = sorted(shares.items(), key=lambda item: -item[1])[:10]
     devices = [(name, float(100 * value / free_running[at])) for name, value in ranked]
 
+    try:
+        edges, edge_table = edge_run.result()
+    except RuntimeError as error:
+        raise BudgetError(f"edge jitter: {error}") from None
+    finally:
+        edge_pool.shutdown()
+
     # Loop shaping, all at the carrier
     if tuning_fit is not None:
         response = tuning_fit()
         loop.update(fast=response["fast"], lag=response["lag"])
     noise = {"offsets_hz": list(offsets), "ring": list(white_phi + flicker_phi),
-             "tuning": list(tuning_phi), "pump": list(pump_current)}
+             "tuning": list(tuning_phi), "pump": list(pump_current), "edges": edges}
     shaped = shape(noise, loop)
 
     at_1m = float(np.interp(6.0, np.log10(offsets), l_dbc(free_running)))
@@ -837,16 +849,16 @@ def estimate(header, netlist, workdir, loop, tuning_fit=None):
         "tuning_l_1mhz_dbc": float(l_dbc(tuning_phi)[at]),
     }
     return {**shaped, "offsets_hz": list(offsets), "oscillator": oscillator, "noise": noise,
-            "cpu_s": time.process_time() + _children_cpu() - started}
+            "edges": edge_table, "cpu_s": time.process_time() + _children_cpu() - started}
 
 
 def shape(noise, loop):
     """Sources and total in ps rms, and the output's phase noise by source
     (dBc/Hz), of estimate's unshaped noise in the loop given.
 
-    noise holds the offsets and the free-running ring, tuning-path and pump
-    spectra; loop holds the keys of estimate's loop, with temp setting the
-    filter resistors' noise.
+    noise holds the offsets, the free-running ring, tuning-path and pump
+    spectra and the edge jitter by source; loop holds the keys of estimate's
+    loop, with temp setting the filter resistors' noise.
     """
     offsets = np.asarray(noise["offsets_hz"], dtype=float)
     ring, tuning, pump = (np.asarray(noise[key], dtype=float) for key in ("ring", "tuning", "pump"))
@@ -867,18 +879,47 @@ def shape(noise, loop):
         "reference": (loop["n"] * np.abs(equations.jitter_transfer(offsets, model))) ** 2
                      * reference_phi,
     }
+    edges = noise.get("edges")
+    if not edges:
+        raise BudgetError("noise holds no edge jitter of the dividers, PFD and buffer")
+    transfer = equations.jitter_transfer(offsets, model)
+    for name, edge in sorted(edges.items()):
+        shaped[name] = edge_phase_noise(offsets, edge, transfer, carrier, loop["f_ref"])
     sources = {name: jitter_seconds(offsets, s_phi, carrier) * 1e12
                for name, s_phi in shaped.items()}
-
-    # The stated floor enters as a flat spectrum of the same power
-    sources["dividers_pfd_buffer"] = FLOOR_PS
-    shaped["dividers_pfd_buffer"] = np.full_like(
-        offsets, (2 * np.pi * carrier * FLOOR_PS * 1e-12) ** 2 / np.log(BAND_HIGH / BAND_LOW)
-        / offsets)
     total = math.sqrt(sum(value ** 2 for value in sources.values()))
     scale = 20 * math.log10(OUTPUT_DIV)
     return {"sources": sources, "rj_ps": total,
             "psd": {name: list(l_dbc(s_phi) - scale) for name, s_phi in shaped.items()}}
+
+
+def edge_phase_noise(offsets, edge, transfer, carrier, f_ref):
+    """S_phi at the carrier (rad^2/Hz) of one source of edge jitter.
+
+    Each event's white time jitter spreads over half its rate, and flicker
+    comes as a time density. Reference-side jitter passes as the reference
+    does and output-side jitter unshaped. A shared stage is on every output
+    edge and on one in rate / f_ref of them also on the feedback edge, so
+    the loop adds that share back low-passed, with its correlation.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    flicker = np.asarray(edge["flicker_s2_per_hz"], dtype=float)
+    rate, variance = float(edge["rate_hz"]), float(edge["white_s2"])
+    if flicker.shape != offsets.shape or not (rate > 0 and variance >= 0):
+        raise BudgetError(f"edge jitter of rate {rate!r} and variance {variance!r} or "
+                          f"{len(flicker)} flicker points for {len(offsets)} offsets")
+    white = np.where(offsets < rate / 2, 2 * variance / rate, 0.0)
+    passed = np.abs(transfer) ** 2
+    if edge["entry"] == edge_noise.FEEDBACK:
+        white_gain, flicker_gain = passed, passed
+    elif edge["entry"] == edge_noise.OUTPUT:
+        white_gain, flicker_gain = 1.0, 1.0
+    elif edge["entry"] == edge_noise.SHARED:
+        white_gain = 1 - 2 * np.real(transfer) + rate / f_ref * passed
+        flicker_gain = np.abs(1 - transfer) ** 2
+    else:
+        raise BudgetError(f"edge jitter enters at {edge['entry']!r}")
+    return (2 * np.pi * carrier) ** 2 * (white * white_gain + flicker * flicker_gain)
 
 
 def linearity(header, netlist, workdir, loop):
@@ -902,6 +943,15 @@ def linearity(header, netlist, workdir, loop):
     return full, half, worst
 
 
+def edge_line(edge):
+    """One printed line of an edge's figures."""
+    return (f"edge {edge['stage']}, {edge['net']} {'rising' if edge['direction'] > 0 else 'falling'}: "
+            f"{edge['slope'] / 1e9:.2f} V/ns, {edge['capacitance_f'] * 1e15:.2f} fF, "
+            f"window {edge['window'] * 1e12:.1f} ps, "
+            f"{math.sqrt(edge['white_a2_per_hz']) * 1e12:.2f} pA/rtHz white, "
+            f"{edge['sigma_s'] * 1e15:.2f} fs rms ({edge['source']})")
+
+
 def _children_cpu():
     times = os.times()
     return times.children_user + times.children_system
@@ -911,7 +961,7 @@ def _children_cpu():
 # Development entry
 # ----------------------------------------------------------------------------
 SIGNOFF_TEMPS = {"tt": 27, "ss": 125, "ff": -40}
-CELLS = ("vco", "bias", "div2", "pfdcp", "pfd", "cp", "lf")
+CELLS = ("vco", "bias", "div2", "pfdcp", "pfd", "cp", "lf", "outbuf")
 ICP = 50e-6
 
 
@@ -1013,6 +1063,8 @@ def main(argv=None):
     parser.add_argument("--kvco", type=float, help="Hz/V at the carrier")
     parser.add_argument("--icp", type=float, default=ICP, help="pump current, A")
     parser.add_argument("--lag", type=float, default=0.0, help="V-to-I lag, s")
+    parser.add_argument("--netlist", help="cells file to use in place of the schematic leaves, "
+                        "such as a model bench's with pfdcp extracted")
     args = parser.parse_args(argv)
     temp = args.temp if args.temp is not None else SIGNOFF_TEMPS[args.corner]
     label = f"{args.corner}_{temp:g}C"
@@ -1032,9 +1084,13 @@ def main(argv=None):
     # The leaves are copied first, so that every run of this call sees one revision.
     netlist = os.path.join(workdir, "cells.spice")
     with open(netlist, "w") as handle:
-        for cell in CELLS:
-            with open(os.path.join(ROOT, "ip", f"{cell}.spice")) as source:
-                handle.write(f"* {cell}\n" + source.read() + "\n")
+        if args.netlist:
+            with open(args.netlist) as source:
+                handle.write(source.read())
+        else:
+            for cell in CELLS:
+                with open(os.path.join(ROOT, "ip", f"{cell}.spice")) as source:
+                    handle.write(f"* {cell}\n" + source.read() + "\n")
 
     filter_loop = filter_values(header, workdir)
     if args.band is None:
@@ -1052,7 +1108,8 @@ def main(argv=None):
 
     result = estimate(header, netlist, workdir, loop)
     ring = result["oscillator"]
-    print(f"run: {label}, schematic, estimate from simulated sensitivities and device noise")
+    view = netlists.described(netlist) if args.netlist else "schematic"
+    print(f"run: {label}, {view}, estimate from simulated sensitivities and device noise")
     print(f"ring_mhz = {ring['frequency_hz'] / 1e6:.2f}")
     print(f"gamma_rms = {ring['gamma_rms']:.4f}")
     print(f"gamma_dc = {ring['gamma_dc']:.4f}")
@@ -1065,6 +1122,8 @@ def main(argv=None):
     print(f"tuning_l_1mhz_dbc = {ring['tuning_l_1mhz_dbc']:.1f}")
     for name, share in ring["devices"]:
         print(f"device {name}: {share:.1f}% of the free-running noise at 1 MHz")
+    for edge in result["edges"]:
+        print(edge_line(edge))
     for name, value in result["sources"].items():
         print(f"jitter_{name}_ps = {value:.3f}")
     print(f"rj_ps = {result['rj_ps']:.3f}")

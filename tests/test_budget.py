@@ -15,6 +15,7 @@ CASES = os.path.join(HERE, "cases")
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 
 import budget  # noqa: E402
+import edge_noise  # noqa: E402
 
 CARRIER = 800e6
 OFFSETS = np.logspace(4, math.log10(25e6), 240)
@@ -315,10 +316,17 @@ LOOP = dict(icp=50e-6, r1=8.2e3, c1=40e-12, c2=2e-12, r3=4e3, c3=0.3e-12, kvco=3
             n=16, f_ref=50e6, temp=27.0, fast=0.0, lag=0.0)
 
 
+def quiet_edges():
+    return {name: {"entry": entry, "white_s2": 0.0, "rate_hz": 200e6,
+                   "flicker_s2_per_hz": [0.0] * len(OFFSETS)}
+            for name, entry in edge_noise.SOURCES.items()}
+
+
 def ring_only(level=1e-16):
-    """A free-running ring of 1/f^2 noise alone, no tuning or pump noise."""
+    """A free-running ring of 1/f^2 noise alone, no tuning, pump or edge noise."""
     return {"offsets_hz": list(OFFSETS), "ring": list(level * 1e12 / OFFSETS ** 2),
-            "tuning": [0.0] * len(OFFSETS), "pump": [0.0] * len(OFFSETS)}
+            "tuning": [0.0] * len(OFFSETS), "pump": [0.0] * len(OFFSETS),
+            "edges": quiet_edges()}
 
 
 def test_shape_passes_the_ring_above_the_loop_only():
@@ -347,3 +355,147 @@ def test_shape_uneven_spectra_fail():
     noise["pump"] = noise["pump"][:-1]
     with pytest.raises(budget.BudgetError):
         budget.shape(noise, LOOP)
+
+
+def test_shape_without_edge_jitter_fails():
+    noise = ring_only()
+    del noise["edges"]
+    with pytest.raises(budget.BudgetError):
+        budget.shape(noise, LOOP)
+    noise["edges"] = quiet_edges()
+    noise["edges"]["output_buffer"]["entry"] = "nowhere"
+    with pytest.raises(budget.BudgetError):
+        budget.shape(noise, LOOP)
+
+
+# ----------------------------------------------------------------------------
+# Edge jitter
+# ----------------------------------------------------------------------------
+
+def test_edge_jitter_known_answer():
+    # 1e-23 A^2/Hz over 50 ps into 250 uA: 1e-23 * 50e-12 / (2 * 250e-6^2) = 4e-27 s^2
+    variance, density = edge_noise.edge_jitter(1e-23, [1e-20, 1e-22], 50e-12, 250e-6, 15e9)
+    assert variance == pytest.approx(4e-27, rel=1e-9)
+    assert math.sqrt(variance) == pytest.approx(63.25e-15, rel=1e-3)
+    assert density == pytest.approx([1e-20 * (50e-12 / 250e-6) ** 2, 1e-22 * (50e-12 / 250e-6) ** 2])
+
+
+def test_edge_jitter_of_a_falling_edge_is_the_same():
+    rising = edge_noise.edge_jitter(1e-23, [0.0], 50e-12, 250e-6, 15e9)[0]
+    falling = edge_noise.edge_jitter(1e-23, [0.0], 50e-12, -250e-6, -15e9)[0]
+    assert falling == rising
+    double = edge_noise.edge_jitter(1e-23, [0.0], 50e-12, 125e-6, 15e9)[0]
+    assert double == pytest.approx(4 * rising)
+
+
+@pytest.mark.parametrize("window, current, slope, white", [
+    (50e-12, 250e-6, -15e9, 1e-23),       # current against the slope
+    (50e-12, -250e-6, 15e9, 1e-23),
+    (0.0, 250e-6, 15e9, 1e-23),
+    (50e-12, 250e-6, 15e9, -1e-23),
+    (50e-12, float("nan"), 15e9, 1e-23),
+])
+def test_edge_jitter_refuses_garbled_figures(window, current, slope, white):
+    with pytest.raises(edge_noise.EdgeError):
+        edge_noise.edge_jitter(white, [0.0], window, current, slope)
+
+
+def output_edges(name, entry, sigma, rate):
+    edges = quiet_edges()
+    edges[name] = {"entry": entry, "white_s2": sigma ** 2, "rate_hz": rate,
+                   "flicker_s2_per_hz": [0.0] * len(OFFSETS)}
+    return edges
+
+
+def test_output_edge_jitter_reaches_the_output_unshaped():
+    # white edge jitter at 200 MHz spreads over 100 MHz, a quarter of it in the band
+    noise = dict(ring_only(0.0), edges=output_edges("output_buffer", edge_noise.OUTPUT, 100e-15,
+                                                    200e6))
+    found = budget.shape(noise, LOOP)["sources"]["output_buffer"]
+    expected = 100e-15 * math.sqrt(2 * (25e6 - 1e4) / 200e6) * 1e12
+    assert found == pytest.approx(expected, rel=3e-3)
+
+
+def test_feedback_edge_jitter_is_shaped_like_the_reference():
+    transfer = np.ones(len(OFFSETS))
+    edge = {"entry": edge_noise.FEEDBACK, "white_s2": 1e-26, "rate_hz": 50e6,
+            "flicker_s2_per_hz": [0.0] * len(OFFSETS)}
+    passed = budget.edge_phase_noise(OFFSETS, edge, transfer, CARRIER, 50e6)
+    blocked = budget.edge_phase_noise(OFFSETS, edge, 0 * transfer, CARRIER, 50e6)
+    assert passed == pytest.approx((2 * math.pi * CARRIER) ** 2 * 2e-26 / 50e6, rel=1e-9)
+    assert np.all(blocked == 0)
+    found = budget.shape(dict(ring_only(0.0), edges=output_edges(
+        "pfd_inputs", edge_noise.FEEDBACK, 100e-15, 50e6)), LOOP)["sources"]["pfd_inputs"]
+    grid = np.linspace(1e4, 25e6, 200001)
+    model = budget._loop(LOOP)
+    passed_band = np.trapezoid(np.abs(budget.equations.jitter_transfer(grid, model)) ** 2, grid)
+    assert found == pytest.approx(100e-15 * math.sqrt(2 * passed_band / 50e6) * 1e12, rel=5e-3)
+
+
+def test_shared_edge_jitter_counts_its_feedback_share_with_its_sign():
+    edge = {"entry": edge_noise.SHARED, "white_s2": 1e-26, "rate_hz": 200e6,
+            "flicker_s2_per_hz": [1e-30] * len(OFFSETS)}
+    white = (2 * math.pi * CARRIER) ** 2 * 2e-26 / 200e6
+    tracked = budget.edge_phase_noise(OFFSETS, edge, np.ones(len(OFFSETS)), CARRIER, 50e6)
+    free = budget.edge_phase_noise(OFFSETS, edge, np.zeros(len(OFFSETS)), CARRIER, 50e6)
+    # in the loop: 1 - 2 + 4 of the white, flicker removed; outside: both unshaped
+    assert tracked == pytest.approx(3 * white, rel=1e-9)
+    assert free == pytest.approx(white + (2 * math.pi * CARRIER) ** 2 * 1e-30, rel=1e-9)
+
+
+def test_edge_spectra_of_the_wrong_length_fail():
+    edge = {"entry": edge_noise.OUTPUT, "white_s2": 1e-26, "rate_hz": 200e6,
+            "flicker_s2_per_hz": [0.0] * (len(OFFSETS) - 1)}
+    with pytest.raises(budget.BudgetError):
+        budget.edge_phase_noise(OFFSETS, edge, np.ones(len(OFFSETS)), CARRIER, 50e6)
+
+
+def path_waves():
+    """A trigger rising at 1 ns, a node falling 50 ps later, then an output rising."""
+    t = np.linspace(0, 3e-9, 3001)
+
+    def ramp(start, width, rising):
+        share = np.clip((t - start) / width, 0, 1)
+        return 1.8 * (share if rising else 1 - share)
+
+    return t, {"v(trigger)": ramp(0.95e-9, 100e-12, True),
+               "v(node)": ramp(1.0e-9, 100e-12, False),
+               "v(out)": ramp(1.05e-9, 200e-12, True)}
+
+
+def test_edge_times_find_each_net_in_turn():
+    t, waves = path_waves()
+    start, found = edge_noise.edge_times(t, waves, "trigger", ["node", "out"], +1)
+    assert start["time"] == pytest.approx(1.0e-9, abs=1e-13)
+    node, out = found
+    assert node["direction"] == -1 and out["direction"] == +1
+    assert node["time"] == pytest.approx(1.05e-9, abs=1e-13)
+    assert node["slope"] == pytest.approx(-18e9, rel=1e-6)
+    assert node["window"] == pytest.approx(40e-12, abs=1e-13)
+    assert out["time"] == pytest.approx(1.15e-9, abs=1e-13)
+    assert out["slope"] == pytest.approx(9e9, rel=1e-6)
+    assert out["window"] == pytest.approx(80e-12, abs=1e-13)
+
+
+def test_edge_times_refuse_a_missing_or_flat_edge():
+    t, waves = path_waves()
+    with pytest.raises(edge_noise.EdgeError):
+        edge_noise.edge_times(t, waves, "trigger", ["node", "out"], -1)
+    waves["v(node)"] = np.full_like(t, 0.9)
+    with pytest.raises(edge_noise.EdgeError):
+        edge_noise.edge_times(t, waves, "trigger", ["node", "out"], +1)
+
+
+def test_edge_times_refuse_a_falling_trigger():
+    t, waves = path_waves()
+    waves["v(trigger)"] = 1.8 - waves["v(trigger)"]
+    with pytest.raises(edge_noise.EdgeError):
+        edge_noise.edge_times(t, waves, "trigger", ["node", "out"], +1)
+
+
+def test_inner_nets_follow_the_hierarchy():
+    cells = edge_noise.subcircuits(case("edge_cells.spice"))
+    nets = edge_noise.inner_nets(cells, "pair", "xpair")
+    assert nets == {"xpair.mid", "xpair.xa.n1", "xpair.xb.n1"}
+    with pytest.raises(edge_noise.EdgeError):
+        edge_noise.inner_nets(cells, "nosuch", "xpair")

@@ -44,7 +44,64 @@ vctrl to that net at the sweep's lowest frequency, times Kvco gives the
 frequency noise of the tail reference, the V-to-I converter and the bias
 block.
 
-2. Loop
+2. Dividers, PFD and output buffer
+----------------------------------
+
+These blocks switch once an edge and have no steady bias point, so their
+noise is read at each switching edge. bench/edge_noise.py runs one
+transient of the four div2 stages, div25 on fbb, outbuf into a kit clkbuf_8
+and 0.5 pF, and pfdcp with its bias block and its output held at vctrl, all
+wired and loaded as in ip/stillock_core.spice with its wire loads. The ring
+is replaced by a 50 ps pulse through a kit clkbuf_4, and the reference pin is
+driven through a kit clkbuf_2 from a 0.2 ns edge placed near the feedback
+edge. The model bench takes pfdcp from $SIGNOFF_NETLIST, so it is
+simulated extracted.
+
+Each counted path starts at a rising edge and follows the nets that switch
+in turn to the edge that matters downstream, as listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Path
+     - Enters the loop
+   * - dividers_shared
+     - clk_vco to state to q400, q400 to state to q200
+     - on every output edge, and on one in four also on the feedback edge
+   * - dividers_feedback
+     - q200 to state to q100, q100 to state to fb
+     - as the reference does
+   * - pfd_inputs
+     - ref through the input buffer, the flop's b node and the true path
+       to up and the pump's gpmain; fb through the complement path to dnb
+       and gnmain
+     - as the reference does
+   * - output_buffer
+     - q200 through gate, h and k to clk_adc
+     - unshaped
+
+At every net's crossing (the midpoint of its swing) the transient gives the
+slope and the window from where the net has left 10% of its swing to the
+crossing. A second deck holds the six blocks alone, with every one of their
+nets held by a source at the transient's value at that moment, and the
+switching net held through a current sense. The sensed current is the
+devices' current I at the crossing, and I over the slope gives the node's
+capacitance. .noise of the sensed current gives the noise current density of
+the devices that conduct at that edge, its white part at 100 MHz and its
+flicker part from the 1/f terms. A charge q in the window moves the crossing
+by q / I, so an edge's variance is S_white times the window over 2 I^2, and
+its flicker time density is S_flicker times (window / I)^2. Edges of one path
+add in power. White jitter of a path repeats at the rate of the edge it
+reaches (200 MHz at the output, 50 MHz at the PFD) and spreads over half that
+rate. Reference-side jitter passes through the jitter transfer H, output-side
+jitter unshaped. The shared stages add 1 - 2 Re(H) + 4 |H|^2 of their white
+part, because the loop takes one in four of their output edges back through
+H with its sign, and |1 - H|^2 of their flicker part. The reset edge is
+common to both pump currents and is not counted.
+
+3. Loop
 -------
 
 The loop equations of the model shape each source at the 800 MHz carrier:
@@ -71,14 +128,15 @@ are listed in the following table.
      - -150 dBc/Hz at 50 MHz, flat
      - a crystal-class reference, assumed
    * - Dividers, PFD, output buffer
-     - 1.5 ps
-     - stated floor from the plan, not simulated
+     - ring stand-in of 50 ps edges, reference of 0.2 ns edges
+     - section 2; the noise at each edge is taken as constant over its
+       window
    * - Integration
      - 10 kHz to 25 MHz
      - the specification's band, in which the timing jitter is the same at
        800 and 200 MHz
 
-3. Results
+4. Results
 ----------
 
 The first table below is for the oscillator of the last commit. The
@@ -232,7 +290,64 @@ oscillator's phase noise (budget-oscillator-noise). The phase noise by source
 at tt, 27 C with the oscillator of the second noise attempt is plotted in
 doc/phase_noise_tt.png.
 
-4. Checks of the method
+The dividers, PFD and output buffer were then estimated from their edges
+(section 2) in place of the stated 1.5 ps. The runs were
+``python3 model/budget.py --corner CORNER --icp 41.01e-6 --netlist FILE``
+with the cells file of a model bench run, so pfdcp is extracted and the
+other blocks are schematic. The tt run took the lock point of the model
+bench at tt (band 4, 0.9511 V, 426.1 MHz/V), and the ss run searched its own.
+The following table gives the figures at each run's lock point, with no
+V-to-I lag.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 27 C
+     - ss, 125 C
+   * - Lock point (band, vctrl), loop gain
+     - 4, 0.951 V, 1.16
+     - 6, 0.842 V, 1.63
+   * - dividers_shared (div400, div200)
+     - 0.092 ps
+     - 0.161 ps
+   * - dividers_feedback (div100, div50)
+     - 0.066 ps
+     - 0.123 ps
+   * - pfd_inputs (both input paths)
+     - 0.135 ps
+     - 0.258 ps
+   * - output_buffer
+     - 0.055 ps
+     - 0.080 ps
+   * - The four together (rss)
+     - 0.185 ps
+     - 0.338 ps
+   * - rj_ps, total
+     - 5.902 ps
+     - 5.957 ps
+   * - rj_ps with the stated 1.5 ps in their place
+     - 6.087 ps
+     - 6.134 ps
+   * - CPU of the whole estimate
+     - 165 s
+     - 169 s
+
+A model bench run at tt made before this change put its worst point at band
+5, VL, 125 C (loop gain 1.059) with 6.610 ps, of which 1.5 ps was the stated
+figure. Its noise and that point's loop, with the four sources of the tt run
+above in place of the stated figure, give 0.091, 0.064, 0.132 and 0.055 ps
+and a total of 6.441 ps there. This was computed by the budget's loop
+shaping from the two runs' saved results, not by a new model bench run.
+
+The edge runs take about 35 s of one core at tt (a 25 ns transient of about
+30 s and 26 noise analyses of about 6 s), beside the ring runs. Per edge the
+white jitter is 22 to 171 fs at tt and 33 to 387 fs at ss, and the largest
+is the feedback path's pass gate (fb_c1), whose 4.4 V/ns fall at ss is the
+slowest edge counted. Flicker noise is counted but adds little, because each
+edge gathers it over a window of 25 to 200 ps only.
+
+5. Checks of the method
 -----------------------
 
 With the oscillator of the last commit, the run ``python3 model/budget.py
@@ -253,11 +368,26 @@ transients take about 95 to 125 s each, and the 61 noise analyses 33 to 75 s,
 more where every operating point goes through gmin stepping (ss and ff with
 the first oscillator, every corner with the revised one).
 
-5. Limits
+The window rule of section 2 was checked against charge kicks by
+``python3 bench/edge_noise.py --corner tt`` on the schematic div2 and outbuf.
+Kicks of 0.5 fC at 16 times from 150 ps before to 50 ps after each net's
+crossing moved the q400 crossing by 2969 s/C at the q400 crossing and 3600
+s/C at the state crossing, against 1/I of 2775 and 4070 s/C from the
+estimate's operating points. Over the span the integral of h^2 was 1.2 times
+the estimate's window over I^2 for q400 and 2.3 times for state. The sensitivity on
+state stays near 2800 s/C for the whole span before its crossing, because
+state floats on its weak keeper until the clock edge, and only the keeper's
+much smaller noise reaches it there.
+
+6. Limits
 ---------
 
 The conversion treats each snapshot as quasi-static, takes the partner
 output's ISF from symmetry rather than from kicks of its own, and takes the
-three stages as identical. Supply noise, the dividers, the PFD and the output
-buffer are not simulated. The white floor is read at 100 MHz, not at the
+three stages as identical. Supply noise and the ring's output buffer are not
+simulated. The edge estimate takes the noise at each crossing as constant
+over its window, counts no noise before the window on a dynamic node such as
+the div2 state node, and sums the nets of a path in power, so a device
+between two switching nets (the PFD's pass gates) is counted at both without
+their correlation. The white floor is read at 100 MHz, not at the
 harmonics of the carrier.
