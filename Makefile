@@ -12,7 +12,7 @@ SPEC    ?= build/signoff/stillock/spec
 
 export PDK_ROOT
 
-.PHONY: all netlists layout layout-plot test check signoff sim flow loop-full osc-settle osc-spread ring-step front-points crossings plots ramp-plot results icp-trim clean
+.PHONY: all netlists layout layout-plot test check signoff sim flow loop-full osc-settle osc-spread ring-step band-step-full front-points crossings plots ramp-plot results icp-trim clean
 
 all: netlists
 
@@ -81,6 +81,15 @@ loop-full:
 osc-settle:
 	@mkdir -p build
 	signoff sim signoff/stillock.toml oscsettle --corner ss 2>&1 | tee build/oscsettle-ss.txt
+
+# One tracking band step on a running ring against the quasi-static map at
+# ss and ff, -40 C, side by side, about an hour of CPU each
+band-step-full:
+	@mkdir -p build
+	signoff sim signoff/stillock.toml bandstep --corner ss --at temp=-40 --out build/bandstep-ss > build/bandstep-ss.txt 2>&1 & \
+	signoff sim signoff/stillock.toml bandstep --corner ff --at temp=-40 --out build/bandstep-ff > build/bandstep-ff.txt 2>&1; \
+	status=$$?; wait $$! || status=1; \
+	cat build/bandstep-ss/spec/bandstep/*/command.log build/bandstep-ff/spec/bandstep/*/command.log; exit $$status
 
 # The ring's step response at the lock point, fast part and lag of the V-to-I
 ring-step:

@@ -471,27 +471,37 @@ def spread(logs):
 # are simulated with the ring stopped (en low), which gives the gate of the
 # stepping unit against time. The ring frequency is measured at fixed levels
 # of that gate in the band runs, and f(t) = f(vgate(t)). The ends of the map
-# are the two bands' own frequencies at VMID.
+# are the two bands' own frequencies at VMID. The map is not monotonic: near
+# threshold a half-on switch can run the ring faster than the next band, so
+# the whole f(t) is kept, and a step down crosses the same point the other way.
 GATE_LEVELS  = (0.72, 0.54, 0.46, 0.41, 0.35)         # x vdd, around the switch threshold
 STEP_DELAY   = 2e-6
 STEP_STOP    = 400e-6
 STEP_CODES   = (0, 6)                # largest and smallest unit
 FAST_CODE    = 0                     # step also run with band_fast high
+DIRECTIONS   = ("up", "down")        # code to code + 1, and back
 
 
 def gate_plan(vdd):
-    """Forced gate levels for the band runs, keyed by the step's first code."""
+    """Forced gate levels for the band runs, keyed by the step's lower code."""
     return {code: (code + 1, [level * vdd for level in GATE_LEVELS]) for code in STEP_CODES}
+
+
+def step_cases():
+    """(lower code, band_fast, direction) of every step of the driver run."""
+    return ([(code, False, direction) for code in STEP_CODES for direction in DIRECTIONS]
+            + [(FAST_CODE, True, direction) for direction in DIRECTIONS])
 
 
 def driver_deck(header, netlist, data):
     """One stopped oscillator, with its own bias, for every measured step."""
-    cases = [(code, 0) for code in STEP_CODES] + [(FAST_CODE, 1)]
+    cases = step_cases()
     blocks, probes = [], []
-    for index, (code, fast) in enumerate(cases):
+    for index, (code, fast, direction) in enumerate(cases):
+        first, last = (code, code + 1) if direction == "up" else (code + 1, code)
         pins = []
         for bit in range(3):
-            before, after = (code >> bit) & 1, ((code + 1) >> bit) & 1
+            before, after = (first >> bit) & 1, (last >> bit) & 1
             pins.append(f"vb{index}_{bit}  pb{index}_{bit}  0 pwl(0 {{{before}*vdd}} {STEP_DELAY:.4g}"
                         f" {{{before}*vdd}} {STEP_DELAY + 1e-9:.4g} {{{after}*vdd}})")
             pins.append(f"rb{index}_{bit}  pb{index}_{bit}  b{index}_{bit}  {DRIVE}")
@@ -526,15 +536,26 @@ wrdata {data} {" ".join(probes)}
 """
 
 
-def step_time(t, gate, vdd, curve, next_centre):
-    """10 to 90% time of f(vgate(t)) through the forced-gate map of one band."""
+def gate_map(vdd, curve, next_centre):
+    """Gate levels, rising, and the ring frequency at each, for the step
+    between the band of curve and the band above (next_centre at VMID)."""
     levels = [vdd] + [level * vdd for level in GATE_LEVELS] + [0.0]
     freqs = [curve[1]] + list(curve[3:3 + len(GATE_LEVELS)]) + [next_centre]
     if len(freqs) != len(levels):
         raise BenchError("band curve lacks its forced-gate levels")
     order = np.argsort(levels)
-    track = np.interp(gate, np.asarray(levels)[order], np.asarray(freqs)[order])
-    return measure.rise_time_10_90(t, track)
+    return np.asarray(levels)[order], np.asarray(freqs, dtype=float)[order]
+
+
+def step_track(gate, vdd, curve, next_centre):
+    """Ring frequency along a gate trajectory, through the forced-gate map."""
+    levels, freqs = gate_map(vdd, curve, next_centre)
+    return np.interp(gate, levels, freqs)
+
+
+def step_time(t, gate, vdd, curve, next_centre):
+    """10 to 90% time of f(vgate(t)) through the forced-gate map of one band."""
+    return measure.rise_time_10_90(t, step_track(gate, vdd, curve, next_centre))
 
 
 def driver_table(header, netlist, workdir):
@@ -551,27 +572,48 @@ def driver_table(header, netlist, workdir):
     return measure.read_table(data, probes)
 
 
+def step_tracks(curves, vdd, table):
+    """{(code, band_fast, direction): ring frequency against table's time}.
+
+    The gate must travel from rail to rail within the driver run, high for
+    the lower code and low for the code above.
+    """
+    cases, probes, _ = driver_deck("", "", "")
+    tracks = {}
+    for (code, fast, direction), probe in zip(cases, probes):
+        gate = table[probe]
+        ends = (gate[0], gate[-1]) if direction == "up" else (gate[-1], gate[0])
+        if ends[0] < 0.9 * vdd or ends[1] > 0.1 * vdd:
+            raise BenchError(f"step {code} {direction}: gate went from {gate[0]:.3f} V"
+                             f" to {gate[-1]:.3f} V")
+        tracks[(code, fast, direction)] = step_track(gate, vdd, curves[code], curves[code + 1][1])
+    return tracks
+
+
 def band_steps(curves, header, netlist, workdir, table=None):
-    """10 to 90% frequency times in seconds: {code: slow step} and the fast step.
+    """10 to 90% frequency times in seconds: {(code, direction): slow step}
+    and {direction: fast step}.
 
     table is the driver run's record when it has been run already.
     """
     vdd = supply(header)
     if table is None:
         table = driver_table(header, netlist, workdir)
-    cases, probes, _ = driver_deck(header, netlist, "")
-
-    slow, fast = {}, None
-    for (code, is_fast), probe in zip(cases, probes):
-        t, gate = table["time"], table[probe]
-        if gate[0] < 0.9 * vdd or gate[-1] > 0.1 * vdd:
-            raise BenchError(f"step {code}: gate went from {gate[0]:.3f} V to {gate[-1]:.3f} V")
-        time = step_time(t, gate, vdd, curves[code], curves[code + 1][1])
+    slow, fast = {}, {}
+    for (code, is_fast, direction), track in step_tracks(curves, vdd, table).items():
+        time = measure.rise_time_10_90(table["time"], track)
         if is_fast:
-            fast = time
+            fast[direction] = time
         else:
-            slow[code] = time
+            slow[(code, direction)] = time
     return slow, fast
+
+
+def excursion(track, start, end):
+    """Largest share of the change from start to end by which track leaves
+    the span between them, either way (0 for a monotonic step)."""
+    share = (np.asarray(track, dtype=float) - start) / (end - start)
+    return float(max(share.max() - 1.0, -share.min(), 0.0))
 
 
 # ----------------------------------------------------------------------------
@@ -658,10 +700,16 @@ def sign_off(header, netlist, workdir):
     print(f"vco_input_ff: {load * 1e15:.1f} at band {band}, {vctrl:.4f} V")
 
     slow, fast = band_steps(curves, header, netlist, workdir, table)
-    for code, time in sorted(slow.items()):
-        print(f"step {code}: {curves[code][1] / 1e6:.1f} to {curves[code + 1][1] / 1e6:.1f} MHz, "
-              f"{time * 1e6:.2f} us")
-    print(f"band_fast_step_us = {fast * 1e6:.2f}")
+    tracks = step_tracks(curves, vdd, table)
+    for (code, is_fast, direction), track in sorted(tracks.items()):
+        start, end = curves[code][1], curves[code + 1][1]
+        if direction == "down":
+            start, end = end, start
+        time = fast[direction] if is_fast else slow[(code, direction)]
+        print(f"step {code} {direction}{', band_fast' if is_fast else ''}: {start / 1e6:.1f} to "
+              f"{end / 1e6:.1f} MHz, {time * 1e6:.2f} us, excursion "
+              f"{excursion(track, start, end) * 100:.1f}% of the change")
+    print(f"band_fast_step_us = {min(fast.values()) * 1e6:.2f}")
     print(f"band_step_us = {min(slow.values()) * 1e6:.2f}")
     print(f"band_step_max_us = {max(slow.values()) * 1e6:.2f}")
 

@@ -18,9 +18,12 @@ module pll_osc (
     real  curve_temp;
     real  start_weight [BANDS];
     real  weight [BANDS];
-    real  profile [11];
+    real  profile [STEP_POINTS];
+    real  profile_dt;
+    int   profile_points;
     real  step_start;
-    real  progress;
+    real  progress;              // share of the step's change made, 1 once it has ended
+    logic stepping;
     logic [2:0] target;
     logic       started;
     logic       last_en;
@@ -30,6 +33,7 @@ module pll_osc (
         curve_temp = -1e9;
         started    = 1'b0;
         progress   = 1.0;
+        stepping   = 1'b0;
         target     = 3'd0;
         step_start = 0.0;
         wake_start = 0.0;
@@ -43,12 +47,15 @@ module pll_osc (
 
     // Share of the step made at time t after the code change
     function automatic real step_share(input real t);
-        if (t <= profile[0])
-            return 0.0;
-        for (int k = 0; k < 10; k++)
-            if (t < profile[k + 1])
-                return (real'(k) + (t - profile[k]) / (profile[k + 1] - profile[k])) / 10.0;
-        return 1.0;
+        real position;
+        int  k;
+        if (t <= 0.0)
+            return profile[0];
+        position = t / profile_dt;
+        if (position >= real'(profile_points - 1))
+            return 1.0;
+        k = int'($floor(position));
+        return profile[k] + (position - real'(k)) * (profile[k + 1] - profile[k]);
     endfunction
 
     // Ring frequency over its final value at time t after en. The ring has
@@ -69,23 +76,31 @@ module pll_osc (
         return 1.0;
     endfunction
 
-    // A code change starts from wherever the last step had got to. With
-    // the ring stopped the new code is taken at once, because the bias and
-    // preset waits outlast the slowest step.
+    // A code change starts from wherever the last step had got to, and
+    // takes the profile of its direction from the code it was heading for.
+    // With the ring stopped the new code is taken at once, because the bias
+    // and preset waits outlast the slowest step.
     always @(band) begin
+        int kind, down;
+        down       = int'(band) < int'(target);
+        kind       = int'(band_fast);
         target     = band;
         step_start = $realtime * 1e-9;
         if (!started || !en) begin
             foreach (weight[b]) weight[b] = (b == int'(band)) ? 1.0 : 0.0;
             progress = 1.0;
+            stepping = 1'b0;
             started  = 1'b1;
         end else begin
-            if (slow_table.count == 0)
+            if (step_tables[kind][down].count == 0)
                 $fatal(1, "pll_osc: a band step to %0d with no step profile in the parameter file", band);
-            start_weight = weight;
-            progress     = 0.0;
-            for (int k = 0; k < 11; k++)
-                profile[k] = band_fast ? lookup(fast_table, k, temp_c) : lookup(slow_table, k, temp_c);
+            start_weight   = weight;
+            profile_points = step_tables[kind][down].points;
+            profile_dt     = step_lookup(kind, down, -1, temp_c);
+            for (int k = 0; k < profile_points; k++)
+                profile[k] = step_lookup(kind, down, k, temp_c);
+            progress = profile[0];
+            stepping = 1'b1;
         end
         update();
     end
@@ -100,14 +115,20 @@ module pll_osc (
                 for (int k = 0; k < 3; k++)
                     curve[b][k] = (band_table[b].count == 0) ? 0.0 : lookup(band_table[b], k, temp_c);
         end
-        if (progress < 1.0) begin
+        if (stepping) begin
             progress = step_share($realtime * 1e-9 - step_start);
+            if ($realtime * 1e-9 - step_start >= profile_dt * real'(profile_points - 1)) begin
+                progress = 1.0;
+                stepping = 1'b0;
+            end
             foreach (weight[b])
                 weight[b] = (1.0 - progress) * start_weight[b] + ((b == int'(target)) ? progress : 0.0);
         end
+        // A share past either end gives the bands left behind a negative
+        // weight, which is the measured overshoot.
         f = 0.0;
         for (int b = 0; b < BANDS; b++)
-            if (weight[b] > 0.0) begin
+            if (weight[b] != 0.0) begin
                 if (en && band_table[b].count == 0)
                     $fatal(1, "pll_osc: band %0d runs with no curve in the parameter file", b);
                 f += weight[b] * band_frequency(curve[b][0], curve[b][1], curve[b][2], vctrl);

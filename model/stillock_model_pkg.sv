@@ -12,6 +12,7 @@ package stillock_model_pkg;
     localparam int  BANDS        = 8;
     localparam int  MAX_CURVES   = 3 * MAX_TEMPS;  // pump curves, one a level and temperature
     localparam int  CURVE_POINTS = 40;
+    localparam int  STEP_POINTS  = 801;            // samples of one band step profile
     localparam real R_PRESET     = 2e3;            // preset transmission gate
     localparam real T_RESET      = 250e-12;        // PFD reset delay
     localparam real T_DIVIDER    = 0.4e-9;         // divider chain clock to output
@@ -34,11 +35,26 @@ package stillock_model_pkg;
     table_t filter_table;    // R1 C1 C2 R3 C3
     table_t flag_table;
     table_t band_table [BANDS];
-    table_t slow_table;
-    table_t fast_table;
     table_t wake_time_table;   // times after en, s
     table_t wake_ratio_table;  // frequency there over the final frequency
     bit     seen_vdd, seen_window, seen_hyst, seen_leak;
+
+    // ------------------------------------------------------------------------
+    // Band step profiles: share of the frequency change at k dt after the
+    // code change, one table a kind ([0] tracking, [1] band_fast) and
+    // direction ([0] up, [1] down). A share may leave 0 to 1 where a half-on
+    // switch runs the ring past either band.
+    // ------------------------------------------------------------------------
+    typedef struct {
+        int  count;
+        int  points;
+        real temp  [MAX_TEMPS];
+        real dt    [MAX_TEMPS];
+        real share [MAX_TEMPS][STEP_POINTS];
+    } step_table_t;
+
+    step_table_t step_tables [2][2];
+    bit          step_form [2][2];     // [kind][0] crossing times seen, [kind][1] shares seen
 
     // ------------------------------------------------------------------------
     // Pump charge against skew near lock, one curve a level and temperature
@@ -115,6 +131,10 @@ package stillock_model_pkg;
                 read_curve(line, line_number);
                 continue;
             end
+            if (key == "band_step") begin
+                read_step(line, line_number);
+                continue;
+            end
             foreach (v[i]) v[i] = 0.0;
             foreach (row[i]) row[i] = 0.0;
             got = split_values(line, v, line_number);
@@ -168,14 +188,17 @@ package stillock_model_pkg;
                     for (int i = 0; i < 3; i++) row[i] = v[i + 2];
                     add_row(band_table[band], v[1], row);
                 end
+                // Crossing times of 0, 10, ..., 100% of a monotonic step,
+                // the same profile either way
                 "step_slow", "step_fast": begin
                     expect_fields(key, got, 12, line_number);
                     for (int i = 0; i < 11; i++) row[i] = v[i + 1];
                     for (int i = 1; i < 11; i++)
                         if (row[i] < row[i - 1])
                             $fatal(1, "model parameters: line %0d: step times must not fall", line_number);
-                    if (key == "step_slow") add_row(slow_table, v[0], row);
-                    else                    add_row(fast_table, v[0], row);
+                    if (row[10] <= 0.0)
+                        $fatal(1, "model parameters: line %0d: step ends at time zero", line_number);
+                    add_crossings(key == "step_fast", v[0], row, line_number);
                 end
                 "wake_time", "wake_ratio": begin
                     expect_fields(key, got, 12, line_number);
@@ -201,12 +224,145 @@ package stillock_model_pkg;
         if (!seen_vdd || !seen_window || !seen_hyst || !seen_leak || icp_table.count == 0
             || filter_table.count == 0 || flag_table.count == 0)
             $fatal(1, "model parameters: a record is missing in %s", path);
-        if ((slow_table.count == 0) != (fast_table.count == 0))
-            $fatal(1, "model parameters: step_slow and step_fast come together in %s", path);
+        for (int kind = 0; kind < 2; kind++)
+            for (int down = 0; down < 2; down++)
+                if ((step_tables[kind][down].count == 0) != (step_tables[0][0].count == 0))
+                    $fatal(1, "model parameters: tracking and band_fast step profiles, up and down, come together in %s",
+                           path);
         if (wake_time_table.count != wake_ratio_table.count)
             $fatal(1, "model parameters: wake_time and wake_ratio come together in %s", path);
         if (!(vl < vmid && vmid < vh))
             $fatal(1, "model parameters: window edges out of order");
+    endfunction
+
+    // One temperature's profile into a step table. Every row is resampled
+    // to STEP_POINTS, so that rows of any length interpolate point by point
+    // in temperature; a row of 101, 201, 401 or 801 points keeps its values.
+    function automatic void add_step(input int kind, input int down, input real temp_c,
+                                     input real row_dt, input real row [STEP_POINTS], input int points,
+                                     input int line_number);
+        int  i, k;
+        real dt, position;
+        real share [STEP_POINTS];
+        if (step_tables[kind][down].count == MAX_TEMPS)
+            $fatal(1, "model parameters: more than %0d temperatures in one step profile", MAX_TEMPS);
+        dt = row_dt * real'(points - 1) / real'(STEP_POINTS - 1);
+        for (int j = 0; j < STEP_POINTS; j++) begin
+            position = real'(j) * real'(points - 1) / real'(STEP_POINTS - 1);
+            k = int'($floor(position));
+            if (k >= points - 1)
+                share[j] = row[points - 1];
+            else
+                share[j] = row[k] + (position - real'(k)) * (row[k + 1] - row[k]);
+        end
+        points = STEP_POINTS;
+        for (int k = 0; k < step_tables[kind][down].count; k++)
+            if (step_tables[kind][down].temp[k] == temp_c)
+                $fatal(1, "model parameters: line %0d: a second step profile at %g C", line_number, temp_c);
+        step_tables[kind][down].points = points;
+        i = step_tables[kind][down].count;
+        while (i > 0 && step_tables[kind][down].temp[i - 1] > temp_c) begin
+            step_tables[kind][down].temp[i]  = step_tables[kind][down].temp[i - 1];
+            step_tables[kind][down].dt[i]    = step_tables[kind][down].dt[i - 1];
+            step_tables[kind][down].share[i] = step_tables[kind][down].share[i - 1];
+            i--;
+        end
+        step_tables[kind][down].temp[i]  = temp_c;
+        step_tables[kind][down].dt[i]    = dt;
+        step_tables[kind][down].share[i] = share;
+        step_tables[kind][down].count++;
+    endfunction
+
+    // Crossing times sampled on 101 points, for both directions
+    function automatic void add_crossings(input bit fast, input real temp_c, input real times [11],
+                                          input int line_number);
+        localparam int POINTS = 101;
+        real share [STEP_POINTS];
+        real dt, t;
+        foreach (share[k]) share[k] = 1.0;
+        dt = times[10] / real'(POINTS - 1);
+        for (int k = 0; k < POINTS; k++) begin
+            t = k * dt;
+            share[k] = 1.0;
+            if (t <= times[0])
+                share[k] = 0.0;
+            else
+                for (int j = 0; j < 10; j++)
+                    if (t < times[j + 1]) begin
+                        share[k] = (real'(j) + (t - times[j]) / (times[j + 1] - times[j])) / 10.0;
+                        break;
+                    end
+        end
+        step_form[fast][0] = 1;
+        if (step_form[fast][1])
+            $fatal(1, "model parameters: line %0d: crossing times and shares for one step kind", line_number);
+        add_step(fast, 0, temp_c, dt, share, POINTS, line_number);
+        add_step(fast, 1, temp_c, dt, share, POINTS, line_number);
+    endfunction
+
+    // band_step slow|fast up|down TEMP DT SHARE ...
+    function automatic void read_step(input string line, input int line_number);
+        string words [$];
+        real   share [STEP_POINTS];
+        real   value, temp_c, dt;
+        int    kind, down, points, got;
+
+        split_words(line, words);
+        if (words.size() < 7)
+            $fatal(1, "model parameters: line %0d: band_step takes a kind, a direction, a temperature, dt and two shares or more",
+                   line_number);
+        if (words.size() - 5 > STEP_POINTS)
+            $fatal(1, "model parameters: line %0d: more than %0d step points", line_number, STEP_POINTS);
+        if (words[1] == "slow")      kind = 0;
+        else if (words[1] == "fast") kind = 1;
+        else $fatal(1, "model parameters: line %0d: step kind %s is not slow or fast", line_number, words[1]);
+        if (words[2] == "up")        down = 0;
+        else if (words[2] == "down") down = 1;
+        else $fatal(1, "model parameters: line %0d: step direction %s is not up or down", line_number, words[2]);
+        for (int i = 3; i < words.size(); i++)
+            if (!is_number(words[i]))
+                $fatal(1, "model parameters: line %0d: %s is not a number", line_number, words[i]);
+        got = $sscanf(words[3], "%g", temp_c);
+        got = $sscanf(words[4], "%g", dt);
+        if (!(dt > 0.0))
+            $fatal(1, "model parameters: line %0d: step dt must be positive", line_number);
+        foreach (share[k]) share[k] = 1.0;
+        points = words.size() - 5;
+        for (int k = 0; k < points; k++) begin
+            got = $sscanf(words[k + 5], "%g", value);
+            share[k] = value;
+        end
+        // A profile starts at the code change and ends on the new band
+        if (share[0] > 0.02 || share[0] < -0.02 || share[points - 1] > 1.02 || share[points - 1] < 0.98)
+            $fatal(1, "model parameters: line %0d: step profile runs from %g to %g, not from 0 to 1",
+                   line_number, share[0], share[points - 1]);
+        step_form[kind][1] = 1;
+        if (step_form[kind][0])
+            $fatal(1, "model parameters: line %0d: crossing times and shares for one step kind", line_number);
+        add_step(kind, down, temp_c, dt, share, points, line_number);
+    endfunction
+
+    // Step table value at one point or dt (point -1), in temperature, end values held
+    function automatic real step_lookup(input int kind, input int down, input int point,
+                                        input real temp_c);
+        int  i, last;
+        real share, low, high;
+        last = step_tables[kind][down].count - 1;
+        if (last == 0 || temp_c <= step_tables[kind][down].temp[0])
+            i = 0;
+        else if (temp_c >= step_tables[kind][down].temp[last])
+            i = last;
+        else begin
+            for (i = 0; i < last - 1; i++)
+                if (temp_c < step_tables[kind][down].temp[i + 1])
+                    break;
+            share = (temp_c - step_tables[kind][down].temp[i]) / (step_tables[kind][down].temp[i + 1]
+                                                                 - step_tables[kind][down].temp[i]);
+            low  = point < 0 ? step_tables[kind][down].dt[i] : step_tables[kind][down].share[i][point];
+            high = point < 0 ? step_tables[kind][down].dt[i + 1] : step_tables[kind][down].share[i + 1][point];
+            return low + share * (high - low);
+        end
+        return point < 0 ? step_tables[kind][down].dt[i] : step_tables[kind][down].share[i][point];
     endfunction
 
     // pump_curve TEMP VCP SKEW:CHARGE ...

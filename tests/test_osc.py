@@ -11,7 +11,8 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "bench"))
 
-import osc  # noqa: E402
+import bandstep  # noqa: E402
+import osc       # noqa: E402
 
 VDD = 1.8
 LEVELS = [osc.VL * VDD, osc.VMID * VDD, osc.VH * VDD]
@@ -145,6 +146,157 @@ def test_step_time_needs_the_gate_levels():
     t = np.linspace(0, 1e-6, 11)
     with pytest.raises(osc.BenchError):
         osc.step_time(t, np.linspace(VDD, 0, 11), VDD, [1, 2, 3], 4)
+
+
+def test_driver_deck_steps_each_way():
+    cases, probes, deck = osc.driver_deck("h.spice", "n.spice", "d.dat")
+    assert cases == osc.step_cases()
+    assert (6, False, "down") in cases and (osc.FAST_CODE, True, "down") in cases
+    index = cases.index((6, False, "down"))
+    assert probes[index] == f"v(xvco{index}.sw7)"
+    # code 7 before the change, 6 after: bit 0 falls, bits 1 and 2 stay high
+    assert f"vb{index}_0  pb{index}_0  0 pwl(0 {{1*vdd}} 2e-06 {{1*vdd}} 2.001e-06 {{0*vdd}})" in deck
+    assert f"vb{index}_2  pb{index}_2  0 pwl(0 {{1*vdd}} 2e-06 {{1*vdd}} 2.001e-06 {{1*vdd}})" in deck
+    up = cases.index((6, False, "up"))
+    assert f"vb{up}_0  pb{up}_0  0 pwl(0 {{0*vdd}} 2e-06 {{0*vdd}} 2.001e-06 {{1*vdd}})" in deck
+
+
+def gate_table(t, falling, rising):
+    cases, probes, _ = osc.driver_deck("", "", "")
+    table = {"time": t}
+    for (code, fast, direction), probe in zip(cases, probes):
+        table[probe] = falling if direction == "up" else rising
+    return table
+
+
+def overshoot_curves():
+    # band 0 at 600 MHz, band 1 at 700, and a half-on switch at 0.41 vdd
+    # running the ring at 760 MHz
+    gate = [0.0] * len(osc.GATE_LEVELS)
+    gate[osc.GATE_LEVELS.index(0.41)] = 760e6
+    for level in (0.72, 0.54, 0.46, 0.35):
+        gate[osc.GATE_LEVELS.index(level)] = 600e6 + 100e6 * (1 - level)
+    return {code: [0, centre, 0] + gate for code, centre in ((0, 600e6), (6, 600e6))} | {
+        1: [0, 700e6, 0], 7: [0, 700e6, 0]}
+
+
+def test_step_tracks_keep_the_overshoot_both_ways(tmp_path):
+    t = np.linspace(0, 100e-6, 10001)
+    falling = np.clip(VDD * (1 - (t - 2e-6) / 50e-6), 0, VDD)
+    rising = np.clip(VDD * (t - 2e-6) / 25e-6, 0, VDD)
+    tracks = osc.step_tracks(overshoot_curves(), VDD, gate_table(t, falling, rising))
+    up, down = tracks[(0, False, "up")], tracks[(0, False, "down")]
+    assert up.max() == pytest.approx(760e6) and down.max() == pytest.approx(760e6)
+    assert t[np.argmax(up)] == pytest.approx(2e-6 + 0.59 * 50e-6, abs=1e-7)
+    assert t[np.argmax(down)] == pytest.approx(2e-6 + 0.41 * 25e-6, abs=1e-7)
+    assert osc.excursion(up, 600e6, 700e6) == pytest.approx(0.6)
+    assert osc.excursion(down, 700e6, 600e6) == pytest.approx(0.6)
+    header = tmp_path / "header.spice"
+    header.write_text(f".param vdd={VDD}\n")
+    slow, fast = osc.band_steps(overshoot_curves(), str(header), "", "", gate_table(t, falling, rising))
+    assert slow[(0, "down")] < slow[(0, "up")] and set(fast) == {"up", "down"}
+
+
+def test_step_tracks_refuse_a_gate_that_stops_short():
+    t = np.linspace(0, 100e-6, 101)
+    falling = np.clip(VDD * (1 - t / 50e-6), 0, VDD)
+    rising = np.clip(VDD * t / 200e-6, 0, VDD)
+    with pytest.raises(osc.BenchError):
+        osc.step_tracks(overshoot_curves(), VDD, gate_table(t, falling, rising))
+    with pytest.raises(osc.BenchError):
+        osc.step_tracks(overshoot_curves(), VDD, gate_table(t, rising, falling))
+
+
+def test_excursion_either_way_and_none():
+    track = np.array([600.0, 580.0, 650.0, 700.0])
+    assert osc.excursion(track, 600.0, 700.0) == pytest.approx(0.2)
+    assert osc.excursion(track[::-1], 700.0, 600.0) == pytest.approx(0.2)
+    assert osc.excursion(np.array([700.0, 650.0, 600.0]), 700.0, 600.0) == 0.0
+    assert osc.excursion(np.array([700.0, 720.0, 600.0]), 700.0, 600.0) == pytest.approx(0.2)
+
+
+# ----------------------------------------------------------------------------
+# full band step
+# ----------------------------------------------------------------------------
+
+def ring(freq_of_t, stop, step):
+    t = np.arange(0, stop, step)
+    phase = 2 * np.pi * np.cumsum(freq_of_t(t)) * step
+    return t, VDD / 2 * (1 + np.sin(phase))
+
+
+def test_smoothed_frequency_follows_a_frequency_step():
+    t, clk = ring(lambda t: np.where(t < 2e-6, 400e6, 500e6), 4e-6, 25e-12)
+    times, freqs = bandstep.smoothed_frequency(t, clk, VDD)
+    assert freqs[times < 1.7e-6] == pytest.approx(400e6, rel=1e-3)
+    assert freqs[times > 2.3e-6] == pytest.approx(500e6, rel=1e-3)
+    middle = np.argmin(np.abs(times - 2e-6))
+    assert freqs[middle] == pytest.approx(450e6, rel=0.02)
+    assert bandstep.steps_a_cycle(t, clk, VDD) in (79, 80, 100)
+    assert bandstep.steps_a_cycle(t, clk, VDD, 2.5e-6) in (79, 80, 81)
+
+
+def test_smoothed_frequency_needs_edges():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(bandstep.BenchError):
+        bandstep.smoothed_frequency(t, np.zeros_like(t), VDD)
+
+
+def test_compare_picks_the_largest_difference_and_both_peaks():
+    times = np.arange(5) * 1e-6
+    ring_track = np.array([600.0, 650.0, 730.0, 700.0, 700.0])
+    mapped = np.array([600.0, 690.0, 710.0, 700.0, 700.0])
+    found = bandstep.compare(times, ring_track, mapped, 600.0, 700.0)
+    assert found["difference"] == pytest.approx(-0.4) and found["at"] == 1e-6
+    assert found["ring_peak"] == pytest.approx(0.3) and found["map_peak"] == pytest.approx(0.1)
+    assert found["ring_top"] == 2e-6
+    other = bandstep.compare(times, mapped, ring_track, 600.0, 700.0)
+    assert other["difference"] == pytest.approx(0.4)
+    assert other["ring_peak"] == pytest.approx(0.1) and other["map_peak"] == pytest.approx(0.3)
+    down = bandstep.compare(times, ring_track[::-1], mapped[::-1], 700.0, 600.0)
+    assert down["ring_top"] == 4e-6
+    with pytest.raises(bandstep.BenchError):
+        bandstep.compare(times, ring_track, mapped[:3], 600.0, 700.0)
+
+
+RAW = """Title: t
+Plotname: Transient Analysis
+No. Variables: 4
+No. Points: 2
+Variables:
+	0	time	time
+	1	v(clk)	voltage
+	2	v(m.x1.m1#body)	voltage
+	3	i(vdd)	current
+Values:
+ 0	0.000000e+00
+	1.0
+	0.5
+	-1e-3
+ 1	1.000000e-09
+	1.7
+	0.6
+	-2e-3
+"""
+
+
+def test_read_state_takes_the_last_point_of_every_node(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW)
+    assert bandstep.read_state(str(path)) == {"clk": 1.7}
+    assert bandstep.state_lines({"clk": 1.7, "xvco.r1p": 0.3}) == ".ic v(clk)=1.7"
+
+
+def test_read_state_refuses_a_garbled_file(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW.replace("\t-2e-3\n", ""))
+    with pytest.raises(bandstep.BenchError):
+        bandstep.read_state(str(path))
+    path.write_text(RAW.replace("No. Variables: 4", "No. Variables: 5"))
+    with pytest.raises(bandstep.BenchError):
+        bandstep.read_state(str(path))
+    with pytest.raises(bandstep.BenchError):
+        bandstep.read_state(str(tmp_path / "none.raw"))
 
 
 # ----------------------------------------------------------------------------

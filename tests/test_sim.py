@@ -192,6 +192,104 @@ def test_bad_curve_record_stops_the_model(tmp_path, model_folder, record):
 
 
 # ----------------------------------------------------------------------------
+# Band step profiles in the model oscillator
+# ----------------------------------------------------------------------------
+TESTBENCH = os.path.join(ROOT, "tests", "cases", "osc_step_tb.sv")
+UP   = [0, 0.5, 1.3, 1.1, 1.0]      # 100 ns apart, an overshoot past the upper band
+DOWN = [0, -0.2, 0.5, 1.0, 1.0]     # a first move the wrong way
+
+
+def band_mid(band, temp=27.0):
+    for line in open(PARAMS):
+        words = line.split()
+        if words[:3] == ["band", str(band), "%g" % temp]:
+            return float(words[4])
+    raise KeyError(band)
+
+
+def step_records(up=UP, down=DOWN, dt=100e-9, temps=(27,)):
+    lines = []
+    for temp in temps:
+        for kind in ("slow", "fast"):
+            for direction, shares in (("up", up), ("down", down)):
+                lines.append("band_step %s %s %g %g %s" % (kind, direction, temp, dt,
+                                                          " ".join("%g" % value for value in shares)))
+    return "\n".join(lines) + "\n"
+
+
+def without_steps():
+    return "".join(line for line in open(PARAMS) if not line.startswith(("band_step", "step_")))
+
+
+def osc_samples(path, folder):
+    binary = sim.build(folder, top="osc_step_tb", extra=[TESTBENCH])
+    code, stdout, stderr, _ = sim.run_timed([binary, "+params=" + str(path)], folder)
+    if code != 0:
+        raise sim.SimError("osc_step_tb exit %d: %s" % (code, (stderr or stdout)[-300:]))
+    figures = sim.parse_figures(stdout)
+    return [figures["freq_%d" % k] for k in range(13)]
+
+
+@pytest.fixture(scope="module")
+def osc_folder(tmp_path_factory):
+    return str(tmp_path_factory.mktemp("osc"))
+
+
+def test_step_takes_the_profile_of_its_direction(tmp_path, osc_folder):
+    path = tmp_path / "steps.txt"
+    path.write_text(without_steps() + step_records())
+    low, high = band_mid(3), band_mid(4)
+    got = osc_samples(path, osc_folder)
+    up = [low + share * (high - low) for share in (0.25, 0.9, 1.3, 1.2, 1.0)]
+    down = [high + share * (low - high) for share in (-0.1, 0.15, 0.5, 0.75, 1.0)]
+    assert got[:5] == pytest.approx(up, rel=1e-6)
+    assert got[5:10] == pytest.approx(down, rel=1e-6)
+    assert max(got[:5]) > high and got[5] > high
+
+
+def test_step_turned_back_starts_where_the_last_had_got_to(tmp_path, osc_folder):
+    path = tmp_path / "steps.txt"
+    path.write_text(without_steps() + step_records())
+    low, high = band_mid(3), band_mid(4)
+    got = osc_samples(path, osc_folder)
+    # Turned back at a share of 0.9, then down along its own profile
+    start = {3: 0.1, 4: 0.9}
+    for value, share in zip(got[10:], (-0.1, 0.15, 1.0)):
+        weights = {band: (1 - share) * weight + (share if band == 3 else 0.0)
+                   for band, weight in start.items()}
+        assert value == pytest.approx(weights[3] * low + weights[4] * high, rel=1e-6)
+
+
+def test_crossing_times_give_one_profile_both_ways(tmp_path, osc_folder):
+    times = " ".join("%g" % (k * 40e-9) for k in range(11))
+    path = tmp_path / "legacy.txt"
+    path.write_text(without_steps() + "step_slow 27 %s\nstep_fast 27 %s\n" % (times, times))
+    low, high = band_mid(3), band_mid(4)
+    got = osc_samples(path, osc_folder)
+    shares = [0.125, 0.375, 0.5, 0.625, 1.0]
+    assert got[:5] == pytest.approx([low + share * (high - low) for share in shares], rel=1e-6)
+    assert got[5:10] == pytest.approx([high + share * (low - high) for share in shares], rel=1e-6)
+
+
+@pytest.mark.parametrize("records", [
+    step_records().replace("slow down", "slow sideways"),
+    step_records().replace("fast up", "medium up"),
+    step_records(dt=0.0),
+    step_records(up=[0, 0.5, 0.7]),
+    step_records(up=[0.3, 0.5, 1.0]),
+    step_records().replace("1.3 1.1", "1.3 x"),
+    "\n".join(line for line in step_records().splitlines() if "fast down" not in line) + "\n",
+    step_records() + step_records().splitlines()[0] + "\n",
+    step_records() + "step_slow 27 0 1 2 3 4 5 6 7 8 9 10\n",
+])
+def test_bad_step_record_stops_the_model(tmp_path, osc_folder, records):
+    path = tmp_path / "bad.txt"
+    path.write_text(without_steps() + records)
+    with pytest.raises(sim.SimError):
+        osc_samples(path, osc_folder)
+
+
+# ----------------------------------------------------------------------------
 # Logic bench helpers
 # ----------------------------------------------------------------------------
 def test_right_band_follows_the_shift():
