@@ -57,7 +57,9 @@ HYST_RATE   = 2e3                    # V/s
 HYST_START  = 20e-6
 
 # Band step profiles
-PROFILE_LOW, PROFILE_HIGH = 0.005, 0.995        # shares taken as 0% and 100%
+PROFILE_SETTLED = 0.005                  # share of the change left at the step's end
+PROFILE_POINTS  = (101, 201, 401, 801)   # samples tried, coarsest first
+PROFILE_ERROR   = 0.01                   # share of the change
 
 # Wake from standby, en low for WAKE_STANDBY at the lock point
 WAKE_STANDBY   = 1e-6
@@ -484,58 +486,71 @@ def carrier_gains(curves, vdd, carrier=CARRIER):
 
 
 def step_profile(t, track, start):
-    """Times after start at which track has made 0, 10, ..., 100% of its change.
+    """Share of the change of track at even times after start, to the step's end.
 
-    The ends are read at PROFILE_LOW and PROFILE_HIGH of the change, because
-    the track only nears them.
+    The share may leave 0 to 1 on the way, where a half-on switch runs the
+    ring past either band. The step has ended once the track stays within
+    PROFILE_SETTLED of the change from its last value. The sampling is the
+    coarsest of PROFILE_POINTS that follows the track within PROFILE_ERROR
+    of the change. Returns {"dt": seconds, "shares": [...]}.
     """
     t, track = np.asarray(t, dtype=float), np.asarray(track, dtype=float)
-    if len(t) < 3 or len(t) != len(track) or not np.all(np.isfinite(track)):
+    if len(t) < 3 or len(t) != len(track) or not np.all(np.isfinite(track)) \
+            or np.any(np.diff(t) <= 0):
         raise BenchError("step profile: bad track")
     change = track[-1] - track[0]
     if change == 0:
         raise BenchError("step profile: no change")
-    direction = 1 if change > 0 else -1
-    shares = [PROFILE_LOW] + [k / 10 for k in range(1, 10)] + [PROFILE_HIGH]
-    times = []
-    for share in shares:
-        edges = measure.crossings(t, track, track[0] + share * change, direction)
-        if len(edges) == 0:
-            raise BenchError(f"step profile: no {share * 100:.1f}% crossing")
-        times.append(float(edges[0]) - start)
-    if times[0] < 0 or np.any(np.diff(times) < 0):
-        raise BenchError(f"step profile out of order: {times}")
-    return times
+    if not t[0] <= start < t[-1]:
+        raise BenchError("step profile: code change outside the track")
+    share = (track - track[0]) / change
+    if np.any(np.abs(share[t <= start]) > PROFILE_SETTLED):
+        raise BenchError("step profile: the track moves before the code change")
+    outside = np.nonzero(np.abs(share - 1) > PROFILE_SETTLED)[0]
+    if outside[-1] + 1 >= len(t):
+        raise BenchError("step profile: the step has not ended at the end of the track")
+    span = t[outside[-1] + 1] - start
+    inside = (t >= start) & (t <= start + span)
+    for points in PROFILE_POINTS:
+        times = start + np.linspace(0.0, span, points)
+        shares = np.interp(times, t, share)
+        error = np.max(np.abs(np.interp(t[inside], times, shares) - share[inside]))
+        if error <= PROFILE_ERROR:
+            return {"dt": float(span / (points - 1)), "shares": [float(value) for value in shares]}
+    raise BenchError(f"step profile: {PROFILE_POINTS[-1]} points follow the track only within "
+                     f"{error * 100:.1f}% of the change")
+
+
+def profile_time(profile, share):
+    """First time at which a profile's share reaches share (a rising crossing)."""
+    shares = np.asarray(profile["shares"])
+    times = profile["dt"] * np.arange(len(shares))
+    edges = measure.crossings(times, shares, share, +1)
+    if len(edges) == 0:
+        raise BenchError(f"step profile: no {share * 100:.0f}% crossing")
+    return float(edges[0])
 
 
 def step_profiles(curves, header, netlist, workdir, vdd, table):
-    """0 to 100% profiles of the fastest tracking step and of the fast step.
+    """Profiles of the fastest tracking step and of the band_fast step, up and down.
 
     table is the record of osc.driver_table, the switch gates against time.
     It is mapped to frequency through the band runs' forced gate levels, as
-    osc does for its 10 to 90% times.
+    osc does for its 10 to 90% times, and the fastest tracking step of
+    each direction is the one with the shortest 10 to 90% time.
     """
     slow, fast = osc.band_steps(curves, header, netlist, workdir, table)
-    codes = list(osc.STEP_CODES)
-    cases = [(code, False) for code in codes] + [(osc.FAST_CODE, True)]
-    probes = [f"v(xvco{index}.sw{code + 1})" for index, (code, _) in enumerate(cases)]
-    profiles = {}
-    for (code, is_fast), probe in zip(cases, probes):
-        levels = [vdd] + [level * vdd for level in osc.GATE_LEVELS] + [0.0]
-        freqs = ([curves[code][1]] + list(curves[code][3:3 + len(osc.GATE_LEVELS)])
-                 + [curves[code + 1][1]])
-        if len(freqs) != len(levels):
-            raise BenchError(f"step {code}: {len(freqs)} frequencies for {len(levels)} gate levels")
-        order = np.argsort(levels)
-        track = np.interp(table[probe], np.asarray(levels)[order], np.asarray(freqs)[order])
-        profile = step_profile(table["time"], track, osc.STEP_DELAY)
-        if is_fast:
-            profiles["fast"] = profile
-        else:
-            profiles.setdefault("slow", []).append((profile[9] - profile[1], code, profile))
-    duration, code, profile = min(profiles["slow"])
-    return {"slow": profile, "slow_code": code, "fast": profiles["fast"],
-            "slow_10_90": slow, "fast_10_90": fast}
+    tracks = osc.step_tracks(curves, vdd, table)
+    profiles = {"slow": {}, "slow_code": {}, "fast": {}, "slow_10_90": slow, "fast_10_90": fast}
+    for direction in osc.DIRECTIONS:
+        code = min(osc.STEP_CODES, key=lambda code: slow[(code, direction)])
+        profiles["slow_code"][direction] = code
+        profiles["slow"][direction] = step_profile(table["time"], tracks[(code, False, direction)],
+                                                   osc.STEP_DELAY)
+        profiles["fast"][direction] = step_profile(table["time"],
+                                                   tracks[(osc.FAST_CODE, True, direction)],
+                                                   osc.STEP_DELAY)
+    return profiles
 
 
 # ----------------------------------------------------------------------------
@@ -828,8 +843,11 @@ def parameter_lines(vdd, by_temp, bands=None, leak=None, steps=None, wakes=None)
     for (band, temp), freqs in sorted((bands or {}).items()):
         lines.append(f"band     {band} {temp} " + " ".join(f"{value:.6g}" for value in freqs[:3]))
     for temp, profiles in sorted((steps or {}).items()):
-        lines.append(f"step_slow {temp} " + " ".join(f"{value:.6g}" for value in profiles["slow"]))
-        lines.append(f"step_fast {temp} " + " ".join(f"{value:.6g}" for value in profiles["fast"]))
+        for kind in ("slow", "fast"):
+            for direction in osc.DIRECTIONS:
+                profile = profiles[kind][direction]
+                lines.append(f"band_step {kind} {direction} {temp} {profile['dt']:.6g} "
+                             + " ".join(f"{value:.5g}" for value in profile["shares"]))
     for temp, wake in sorted((wakes or {}).items()):
         lines.append(f"wake_time {temp} " + " ".join(f"{value:.6g}" for value in wake["times"]))
         lines.append(f"wake_ratio {temp} " + " ".join(f"{value:.6g}" for value in wake["ratios"]))
@@ -1007,10 +1025,18 @@ def main():
     wakes = {point: wake_runs[point].result() for point in order}
     params = write_parameters(os.path.join(workdir, "stillock.params"),
                               parameter_lines(vdd, by_temp, bands, leak, steps, wakes))
-    scenarios = ThreadPoolExecutor(max_workers=len(STANDBY_US) + 1 + 2 * len(RAMP_ENDS))
+    scenarios = ThreadPoolExecutor(max_workers=len(STANDBY_US) * (1 + len(RAMP_ENDS)) + 1
+                                   + 2 * len(RAMP_ENDS))
     relock_runs = [scenarios.submit(scenario, params, "relock", {"standby_us": standby}, workdir,
                                     ["relock_us"]) for standby in STANDBY_US]
     cold_run = scenarios.submit(scenario, params, "coldstart", {}, workdir, ["cold_start_us"])
+    # Standby entered halfway through a tracking step, so that the ring wakes
+    # in the new band with the filter charged for the old one
+    step_relock_runs = [(end, standby, scenarios.submit(
+                            scenario, params, "relock_step",
+                            {"standby_us": standby, "ramp_start_c": end, "ramp_c_per_ms": RAMP_RATE},
+                            workdir, ["relock_us"]))
+                        for end in RAMP_ENDS for standby in STANDBY_US]
     ramp_runs = [scenarios.submit(scenario, params, "ramp",
                                   {"ramp_c_per_ms": RAMP_RATE, "ramp_start_c": end}, workdir,
                                   ["ramp_flags", "ramp_band_steps", "range_limit", "cpu_s"])
@@ -1054,10 +1080,14 @@ def main():
         for band in sorted(curves_by_temp[temp]):
             low, mid, high = (value / 1e6 for value in curves_by_temp[temp][band][:3])
             print(f"band {band} at {temp} C: {low:.1f} / {mid:.1f} / {high:.1f} MHz at VL / VMID / VH")
-        print(f"tracking step {steps[temp]['slow_code']} at {temp} C, 0-100%: "
-              + " ".join(f"{value * 1e6:.2f}" for value in steps[temp]["slow"]) + " us")
-        print(f"fast step at {temp} C, 0-100%: "
-              + " ".join(f"{value * 1e6:.3f}" for value in steps[temp]["fast"]) + " us")
+        for direction in osc.DIRECTIONS:
+            for kind, name in (("slow", f"tracking step {steps[temp]['slow_code'][direction]}"),
+                               ("fast", "band_fast step")):
+                profile = steps[temp][kind][direction]
+                print(f"{name} {direction} at {temp} C: 10 to 90% from "
+                      f"{profile_time(profile, 0.1) * 1e6:.2f} to {profile_time(profile, 0.9) * 1e6:.2f} us, "
+                      f"share {min(profile['shares']):.3f} to {max(profile['shares']):.3f}, "
+                      f"{len(profile['shares'])} points every {profile['dt'] * 1e6:.3f} us")
     print(f"filter-node leakage at {LEAK_TEMP} C, pump disabled: "
           + ", ".join(f"{name} {by_temp[LEAK_TEMP]['pump'][name]['leak'] * 1e9:.3f} nA"
                       for name, _ in LEVELS))
@@ -1109,6 +1139,13 @@ def main():
         print(f"relock after {standby} us of standby, band {result.get('band')}, "
               f"{result.get('lol_after_wake')} loss-of-lock events after wake")
         print(f"relock_us = {result['relock_us']:.3f}")
+    for end, standby, run in step_relock_runs:
+        result = run.result()
+        print(f"relock after {standby} us of standby entered halfway through a tracking "
+              f"step on the ramp from {end} C, band {result.get('band'):.0f}, "
+              f"{result.get('lol_after_wake'):.0f} loss-of-lock events after wake, "
+              f"{result.get('restarts'):.0f} restarts")
+        print(f"relock_us = {result['relock_us']:.3f}")
     result = cold_run.result()
     print(f"cold start: band {result.get('band')}, cal_fail {result.get('cal_fail')}, "
           f"restarts {result.get('restarts')}")
@@ -1127,6 +1164,20 @@ def main():
     print(f"ramp from {RAMP_ENDS[1]} C and back from the window's edge: range_limit "
           f"{edge_hot['range_limit']:.0f}, {edge_hot['ramp_band_steps']:.0f} band steps, "
           f"{edge_hot['cpu_s']:.1f} s of CPU")
+
+    # Phase error moved by the band steps, read from each ramp's log
+    half_flag = min(min(by_temp[temp]["flag"].values()) for temp in TEMPS) / 2
+    for end in RAMP_ENDS:
+        for start, extra in (("the search's lock", {}), ("the window's edge", {"ramp_edge": 1})):
+            options = {"ramp_c_per_ms": RAMP_RATE, "ramp_start_c": end, **extra}
+            with open(simulator().log_path(os.path.join(workdir, "model"), "ramp", options)) as handle:
+                moved = re.findall(r"phase error moved by at most (\S+) ns during band steps",
+                                   handle.read())
+            if len(moved) != 1:
+                raise BenchError(f"ramp from {end} C: {len(moved)} phase error lines in its log")
+            print(f"ramp from {end} C and back from {start}: phase error moved by at most "
+                  f"{float(moved[0]):.3f} ns during band steps, half the least flag delay "
+                  f"{half_flag * 1e9:.3f} ns")
     # Flags count over every ramp; band steps over the cold ramp from the edge
     print(f"ramp_flags = {sum(run['ramp_flags'] for run in (cold, hot, edge_cold, edge_hot)):.0f}")
     print(f"ramp_band_steps = {edge_cold['ramp_band_steps']:.0f}")

@@ -143,13 +143,13 @@ the band by successive approximation. Each trial waits for the band_fast
 step (the search wait, 512 cycles by default), releases the dividers on a
 rising reference edge with the pump off, enables the PFD on the following
 falling edge, ignores the flags while the synchronisers flush, and times the
-first flag. Its kind gives the sign of the frequency error and the cycles
-before it give the size. After three steps the neighbouring code is tried as
-well, and the code whose first flag comes later is kept. When both first
-flags come after the same nonzero count, the code above the target is kept,
-because its lock point below VMID lies nearer VMID in volts. The pump is
-then enabled,
-and lock is declared after 32 reference cycles without a flag.
+first flag. Its kind gives the sign of the frequency error. The last trial
+of the successive approximation and the trial of the code above its result
+also count the edges of fb_half over 256 reference cycles, one count a
+feedback period (256 in lock, 0.39% a count), and the code whose count lies
+nearer 256 is kept. An exact tie keeps the result of the successive
+approximation. The pump is then enabled, and lock is declared after 32
+reference cycles without a flag.
 
 In lock, drift tracking steps the band by one code when vctrl_hi or
 vctrl_lo has held for 64 cycles, and then waits 8192 cycles. A tracking step
@@ -186,10 +186,11 @@ BIAS      0    Bias start-up, 1024 cycles, oscillator off.
 PRESET    0    Oscillator on, vctrl preset to VMID with the pump off, band 4
                (or the override) with band_fast, 512 cycles.
 TRIAL     1    Search wait, dividers released, PFD enabled on the falling
-               edge, 4 flush cycles, first flag timed over at most 256 cycles.
+               edge, 4 flush cycles, first flag timed over at most 256 cycles;
+               the last two trials also count fb_half edges over 256 cycles.
 DECIDE    1    Next code of the successive approximation, then the neighbour,
-               then the code with the later first flag (the code above the
-               target on equal counts).
+               then the code whose count lies nearer 256 (the result of the
+               successive approximation on a tie).
 SETTLE    1    Kept band settles with band_fast for the search wait.
 RELEASE   2    Dividers released, preset off, PFD and pump enabled on the
                falling edge after.
@@ -649,7 +650,13 @@ step bench (bench/ringstep.py) fits at the lock point of each temperature;
 the real-number oscillator follows vctrl at once. The jitter figure is an estimate from simulated sensitivities
 and device noise (model/budget.py): the impulse sensitivity function from
 20 charge kicks on one ring node, device noise from .noise at 20 snapshots
-of the ring's cycle, and the loop's transfer functions. The noise is
+of the ring's cycle, and the loop's transfer functions. The dividers, the
+PFD's input paths and the output buffer are estimated the same way, from
+their devices' noise at each switching edge of one transient of those
+blocks in place (bench/edge_noise.py): the jitter of the feedback and
+reference paths is shaped like the reference, and that of the output path
+reaches the clock unshaped. Sign-off runs up to commit 2cf268c added a
+stated 1.5 ps for them instead. The noise is
 simulated at the lock point of the corner's own temperature and shaped by
 the loop at every point of the corner, each with its own pump current,
 filter, gain and lag, and the worst point gives the figure. The loop

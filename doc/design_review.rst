@@ -272,10 +272,20 @@ The table below holds one row for each fault.
        drops the overshoot of a half-on unit switch, so the temperature ramp
        cannot show the excursion.
      - medium
-     - Not built yet. The whole f(t) of a step passes to the model by step
-       direction, and a full transient of one step checks the map.
-     - Not covered yet. Planned: model ramp with the measured
-       profiles, recorded full-step runs at ss, -40 C and ff, -40 C.
+     - The osc bench runs each step up and down, and the model takes the
+       whole share of the change against time, overshoot included, by step
+       direction. ``make band-step-full`` ran the ring through the part of
+       one tracking step where the gate crosses threshold: at ss, -40 C the
+       ring peaked 75.7% of the change past band 1 against the map's 29.4%,
+       because the map's five gate levels miss the peak, and at ff, -40 C
+       the run's start was not settled (doc/notes/vco-step-overshoot.rst).
+       In the model's ramps at ss the phase error moved at most 2.28 ns
+       during a band step, under half the flag delay, so the unit switches
+       were not split. The map's under-reading stays open
+       (signoff/pending, vco-step-map).
+     - model bench ramps with the by-direction profiles, printing the
+       phase error's largest move during band steps; osc bench
+       band_step_time for steps up and down; recorded full-step runs.
    * - RV2-04
      - Standby clears the V-to-I pass gate and tail reference, so the ring
        wakes slower than the model's, which restarts at full frequency.
@@ -289,9 +299,14 @@ The table below holds one row for each fault.
      - The search compares the first-flag counts of two bands, and on a tie
        keeps the band above, which can lock near or below VL.
      - medium
-     - Not built yet. The neighbour is chosen by a frequency count (DR-19).
-     - Not covered yet. Planned: logic bench case with bands
-       at -6% and +11.9% at the ff flag delay.
+     - The last trial of the successive approximation and the trial of the
+       code above its result count fb_half on both edges over 256
+       reference cycles (256 counts in lock), and the code whose count lies
+       nearer 256 is kept, the result of the successive approximation on an
+       exact tie (doc/notes/logic-search-count.rst).
+     - logic bench case count_ff (bands at -6% and +11.9%, T = 4.6 ns,
+       d0 = 1.68 ns, two seeds), which keeps the band below. The same
+       cases on the earlier RTL kept the band above at one seed.
    * - RV2-06
      - A linear V-to-I current makes a concave tuning curve, and with the
        V-to-I's lag the loop gain spans 0.70 to 1.39 at ss, so bandwidth runs
@@ -326,16 +341,26 @@ The table below holds one row for each fault.
        lock placed by the manual band at the window's edge in the drift's
        direction, handed to tracking (Band steps over the temperature ramp,
        section 6). ramp_flags counts all four ramps; ramp_band_steps is read
-       from the cold ramp from the edge. The fast-hot crossing is not run.
-     - model ramp_band_steps and ramp_flags at tt, ss and ff.
+       from the cold ramp from the edge. Relock is also run after 100 us of
+       standby entered halfway through a tracking step, from both ends of
+       the range, where the ring wakes 8.2 to 11.0% off the carrier.
+     - model ramp_band_steps and ramp_flags at tt, ss and ff, and the
+       model bench of ``make crossings`` at the fast-hot crossing; relock
+       row on the two mid-step wakes.
    * - RV2-09
      - The budget adds a stated 1.5 ps for the dividers, PFD and output
        buffer.
      - medium
-     - Not built yet. That source from the blocks' device noise at their
-       switching points.
-     - Not covered yet. Planned: the budget prints it by
-       name.
+     - The source is estimated from the device noise of the dividers, the
+       PFD's input paths and the output buffer at each switching edge of
+       one transient of those blocks in place: the conducting devices'
+       .noise at a point frozen at the edge, over the node's current, and
+       checked once against charge kicks on the first divider
+       (doc/notes/budget-method.rst). Feedback and reference path jitter is
+       shaped like the reference, the output path's reaches the clock
+       unshaped.
+     - model bench rj_ps at every corner, with dividers_shared,
+       dividers_feedback, pfd_inputs and output_buffer printed by name.
    * - DR-17
      - The oscillator's power line and noise line could not both hold at the
        first pass's figure of merit.
@@ -371,10 +396,15 @@ The table below holds one row for each fault.
        the release offset, so the wrong band is kept in a few percent of
        searches.
      - high
-     - The neighbour is chosen by a frequency count of feedback edges over
-       256 reference cycles.
-     - Not covered yet. Planned: logic bench cases with T of
-       4.0 and 5.5 ns and d0 of 1.0 and 1.7 ns.
+     - The neighbour is chosen by a frequency count of fb_half edges over
+       256 reference cycles, counted in the feedback domain, read into the
+       reference domain 48 cycles after the count has stopped, 0.39% a
+       count. The flow clocks fb_half at 8 ns, asynchronous to clk_ref.
+     - logic bench cases count_T (T of 4.0 and 5.5 ns, d0 of 1.0 and
+       1.7 ns, seeded ring phase at release, bands either side),
+       count_midway (at and 1% either side of the tie) and count_vh and
+       count_vl (targets 1.5 and 2% inside the window's edges); the flow's
+       slack and route rows; tests/test_trial_count.py on the count alone.
    * - RV3-01
      - Near lock the extracted pfdcp delivered 1.5 to 2.4 times its DC
        current per unit of skew, because its short pulses reached the

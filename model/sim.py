@@ -26,6 +26,7 @@ SOURCES = (
 EXPECTED = {
     "coldstart": ["cold_start_us", "band", "cal_fail", "restarts"],
     "relock":    ["relock_us", "lol_after_wake", "band"],
+    "relock_step": ["relock_us", "lol_after_wake", "band", "restarts"],
     "ramp":      ["ramp_flags", "ramp_band_steps", "ramp_hot_band_steps", "range_limit"],
     "step":      ["vctrl_end_v"],
 }

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// stillock_scenario.sv    model scenarios: coldstart, relock, ramp, step
+// stillock_scenario.sv    model scenarios: start, relock, ramp and step
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1fs
 module stillock_scenario;
@@ -228,6 +228,47 @@ module stillock_scenario;
     logic ramp_edge;
     initial ramp_edge = plus_real("ramp_edge", 0.0) > 0.5;
 
+    // Phase error at the PFD (feedback late positive) and its largest move
+    // during a band step of a ramp from its value at the step's first edge
+    real  edge_ref_ns = 0.0, edge_error_ns, step_error_ns, step_move_ns = 0.0;
+    logic in_step = 1'b0;
+    always @(posedge model.clk_ref) edge_ref_ns = $realtime;
+    always @(posedge model.fb) begin
+        edge_error_ns = $realtime - edge_ref_ns;
+        if (edge_error_ns > PERIOD_NS / 2.0)
+            edge_error_ns -= PERIOD_NS;
+        if (counting && model.osc.stepping) begin
+            if (!in_step)
+                step_error_ns = edge_error_ns;
+            in_step = 1'b1;
+            if (edge_error_ns - step_error_ns > step_move_ns)
+                step_move_ns = edge_error_ns - step_error_ns;
+            if (step_error_ns - edge_error_ns > step_move_ns)
+                step_move_ns = step_error_ns - edge_error_ns;
+        end else
+            in_step = 1'b0;
+    end
+
+    // Lock in the edge band by the manual bit, then hand it to tracking
+    task automatic edge_lock(input real start_c, input real end_c, output int placed,
+                             output real edge_v);
+        int kept;
+        placed = edge_band(start_c, end_c, edge_v);
+        if (placed < 0)
+            $fatal(1, "no band locks inside the window's edge room at %0.0f C", start_c);
+        rst_n = 1'b0;
+        cycles_wait(5);
+        #1 rst_n = 1'b1;
+        cycles_wait(10);
+        reg_write(REG_BAND, 8'(placed));
+        reg_write(REG_CONTROL, CONTROL_MANUAL);
+        wait_lock(kept);
+        if (!lock)
+            $fatal(1, "no lock in the manual band %0d at %0.0f C", placed, start_c);
+        cycles_wait(500);
+        reg_write(REG_CONTROL, CONTROL_AUTO);
+    endtask
+
     task automatic ramp_from(input real start_c, input real end_c, inout int range_hits,
                              output int steps_taken);
         real start_us, leg_ns, lock_v, edge_v;
@@ -237,20 +278,7 @@ module stillock_scenario;
         temp_target = start_c;
         #1;
         if (ramp_edge) begin
-            placed = edge_band(start_c, end_c, edge_v);
-            if (placed < 0)
-                $fatal(1, "ramp: no band locks inside the window's edge room at %0.0f C", start_c);
-            rst_n = 1'b0;
-            cycles_wait(5);
-            #1 rst_n = 1'b1;
-            cycles_wait(10);
-            reg_write(REG_BAND, 8'(placed));
-            reg_write(REG_CONTROL, CONTROL_MANUAL);
-            wait_lock(kept);
-            if (!lock)
-                $fatal(1, "ramp: no lock in the manual band %0d at %0.0f C", placed, start_c);
-            cycles_wait(500);
-            reg_write(REG_CONTROL, CONTROL_AUTO);
+            edge_lock(start_c, end_c, placed, edge_v);
             $display("ramp from %0.0f C: manual band %0d, carrier at %0.3f V by the curves, handed to tracking at %0.3f V",
                      start_c, placed, edge_v, model.vctrl);
         end else
@@ -263,6 +291,7 @@ module stillock_scenario;
         flags_before  = flagged;
         losses_before = losses;
         counting      = 1'b1;
+        step_move_ns  = 0.0;
         last_band     = model.ctrl_band;
 
         temp_rate   = ramp_c_per_ms * 1000.0;
@@ -279,6 +308,8 @@ module stillock_scenario;
         steps_taken = band_steps - steps_before;
         $display("ramp from %0.0f C: lock in band %0d at %0.3f V, %0d band steps, %0d flagged cycles",
                  start_c, kept, lock_v, steps_taken, flagged - flags_before);
+        $display("ramp from %0.0f C: phase error moved by at most %0.4f ns during band steps",
+                 start_c, step_move_ns);
     endtask
 
     // ------------------------------------------------------------------------
@@ -348,6 +379,63 @@ module stillock_scenario;
                 $display("relock_us = %0.4f", relock_us);
                 $display("lol_after_wake = %0d", losses - losses_before);
                 $display("band = %0d", model.ctrl_band);
+            end
+
+            // Standby entered halfway through a tracking step. The lock is
+            // placed at the window's edge as for the ramp, and the ramp runs
+            // until tracking steps; on wake the ring sits in the new band with
+            // the filter still charged for the old one.
+            "relock_step": begin
+                localparam int WOKEN = 12;
+                real start_c, end_c, edge_v, leg_ns, began, woke_hz;
+                int  placed, from_band;
+                start_c = plus_real("ramp_start_c", RAMP_ENDS[0]);
+                end_c   = start_c == RAMP_ENDS[0] ? RAMP_ENDS[1] : RAMP_ENDS[0];
+                temp_rate   = 0.0;
+                temp_target = start_c;
+                #1;
+                edge_lock(start_c, end_c, placed, edge_v);
+
+                // Ramp there and back until tracking takes its first step
+                from_band   = model.ctrl_band;
+                temp_rate   = ramp_c_per_ms * 1000.0;
+                leg_ns      = (end_c > start_c ? end_c - start_c : start_c - end_c) / temp_rate * 1e9;
+                foreach (RAMP_ENDS[leg]) begin
+                    temp_target = leg == 0 ? end_c : start_c;
+                    began       = $realtime;
+                    while (model.ctrl_band == from_band && $realtime - began < leg_ns)
+                        @(posedge model.clk_ref);
+                end
+                if (model.ctrl_band == from_band)
+                    $fatal(1, "relock_step: no tracking step from band %0d over the ramp from %0.0f C and back", from_band, start_c);
+                while (model.osc.progress < 0.5)
+                    @(posedge model.clk_ref);
+                temp_target = model.temp_c;
+                $display("relock_step: band %0d to %0d at %0.1f C, standby halfway at %0.4f V",
+                         from_band, model.ctrl_band, model.temp_c, model.vctrl);
+
+                standby = 1'b1;
+                #(standby_us * 1000.0);
+                standby = 1'b0;
+                wake_ns = $realtime;
+                losses_before = losses;
+                taken = 0;
+                woke_hz = 0.0;
+                while (!lock && taken < LOCK_LIMIT) begin
+                    @(posedge model.clk_ref);
+                    taken++;
+                    // ring frequency once its wake has run out
+                    if (taken == WOKEN)
+                        woke_hz = model.freq;
+                end
+                relock_us = lock ? ($realtime - wake_ns) / 1000.0 : LOCK_LIMIT * PERIOD_NS / 1000.0;
+                cycles_wait(WAKE_WINDOW);
+                $display("relock_step: ring %0.2f%% off the carrier on waking, relock in %0.3f us",
+                         100.0 * (woke_hz / (F_REF * N_DIV) - 1.0), relock_us);
+                $display("relock_us = %0.4f", relock_us);
+                $display("lol_after_wake = %0d", losses - losses_before);
+                $display("band = %0d", model.ctrl_band);
+                $display("restarts = %0d", model.ctrl.regs.restarts);
             end
 
             "ramp": begin

@@ -653,8 +653,8 @@ def locked_band_only(source, target, band):
     as the loop bench writes it."""
     with open(source) as handle:
         kept = [line for line in handle
-                if not line.startswith("step_")
-                and not (line.startswith("band") and int(line.split()[1]) != band)]
+                if not line.startswith(("step_", "band_step"))
+                and not (line.split()[:1] == ["band"] and int(line.split()[1]) != band)]
     with open(target, "w") as handle:
         handle.writelines(kept)
     return target

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import edge_noise  # noqa: E402
 import model  # noqa: E402
 
 VDD = 1.8
@@ -225,20 +226,55 @@ def test_step_profile_of_a_linear_ramp():
     # 700 to 830 MHz, linear from 3 us to 13 us, code change at 2 us
     t = np.linspace(0, 20e-6, 2001)
     track = np.interp(t, [0, 3e-6, 13e-6, 20e-6], [700e6, 700e6, 830e6, 830e6])
-    times = model.step_profile(t, track, 2e-6)
-    assert times[0] == pytest.approx(1e-6 + model.PROFILE_LOW * 10e-6, abs=1e-9)
-    for k in range(1, 10):
-        assert times[k] == pytest.approx(1e-6 + k * 1e-6, abs=1e-9)
-    assert times[10] == pytest.approx(1e-6 + model.PROFILE_HIGH * 10e-6, abs=1e-9)
+    profile = model.step_profile(t, track, 2e-6)
+    shares = np.asarray(profile["shares"])
+    times = profile["dt"] * np.arange(len(shares))
+    assert len(shares) == model.PROFILE_POINTS[0]
+    assert times[-1] == pytest.approx(1e-6 + (1 - model.PROFILE_SETTLED) * 10e-6, rel=1e-3)
+    assert shares[0] == 0 and shares[-1] == pytest.approx(1, abs=model.PROFILE_SETTLED)
+    assert np.interp(6e-6, times, shares) == pytest.approx(0.5, abs=1e-3)
+    assert model.profile_time(profile, 0.1) == pytest.approx(2e-6, rel=1e-3)
+    assert model.profile_time(profile, 0.9) == pytest.approx(10e-6, rel=1e-3)
+
+
+def test_step_profile_keeps_an_overshoot_and_a_wrong_way_start():
+    # Up to 40% past the upper band and back, and a step down whose first
+    # move is the wrong way; both are shares of the change from 0 to 1
+    t = np.linspace(0, 30e-6, 3001)
+    up = np.interp(t, [0, 2e-6, 8e-6, 12e-6, 30e-6], [700e6, 700e6, 852e6, 800e6, 800e6])
+    profile = model.step_profile(t, up, 1e-6)
+    assert max(profile["shares"]) == pytest.approx(1.52, abs=0.01)
+    times = profile["dt"] * np.arange(len(profile["shares"]))
+    assert times[int(np.argmax(profile["shares"]))] == pytest.approx(7e-6, abs=2 * profile["dt"])
+    down = np.interp(t, [0, 2e-6, 5e-6, 12e-6, 30e-6], [800e6, 800e6, 830e6, 700e6, 700e6])
+    profile = model.step_profile(t, down, 1e-6)
+    assert min(profile["shares"]) == pytest.approx(-0.3, abs=0.01)
+    assert profile["shares"][-1] == pytest.approx(1, abs=model.PROFILE_SETTLED)
+
+
+def test_step_profile_samples_finer_for_a_narrow_peak():
+    t = np.linspace(0, 100e-6, 20001)
+    track = np.interp(t, [0, 10e-6, 50e-6, 53e-6, 56e-6, 90e-6, 100e-6],
+                      [700e6, 700e6, 790e6, 830e6, 790e6, 800e6, 800e6])
+    profile = model.step_profile(t, track, 5e-6)
+    assert len(profile["shares"]) > model.PROFILE_POINTS[0]
+    assert max(profile["shares"]) == pytest.approx(1.3, abs=model.PROFILE_ERROR)
+
+    # A peak narrower than the finest sampling can hold fails
+    track = np.interp(t, [0, 10e-6, 50e-6, 50.1e-6, 50.2e-6, 90e-6, 100e-6],
+                      [700e6, 700e6, 790e6, 830e6, 790e6, 800e6, 800e6])
+    with pytest.raises(model.BenchError):
+        model.step_profile(t, track, 5e-6)
 
 
 def test_step_profile_falling_and_exponential():
     t = np.linspace(0, 50e-6, 50001)
     tau = 4e-6
-    track = 900e6 - 130e6 * (1 - np.exp(-t / tau))
-    times = model.step_profile(t, track, 0.0)
-    assert times[5] == pytest.approx(tau * math.log(2), rel=1e-3)
-    assert times[9] - times[1] == pytest.approx(tau * math.log(9), rel=1e-3)
+    track = 900e6 - 130e6 * (1 - np.exp(-(t - 1e-6).clip(0) / tau))
+    profile = model.step_profile(t, track, 1e-6)
+    assert model.profile_time(profile, 0.5) == pytest.approx(tau * math.log(2), rel=1e-2)
+    assert (model.profile_time(profile, 0.9) - model.profile_time(profile, 0.1)
+            == pytest.approx(tau * math.log(9), rel=1e-2))
 
 
 def test_step_profile_bad_input_fails():
@@ -249,6 +285,12 @@ def test_step_profile_bad_input_fails():
         model.step_profile(t, np.linspace(700e6, 800e6, 100), 0.5e-6)
     with pytest.raises(model.BenchError):
         model.step_profile(t[:2], np.array([1.0, 2.0]), 0.0)
+    with pytest.raises(model.BenchError):
+        model.step_profile(t, np.linspace(700e6, 800e6, 100), 2e-6)
+    track = np.linspace(700e6, 800e6, 100)
+    track[40] = float("nan")
+    with pytest.raises(model.BenchError):
+        model.step_profile(t, track, 0.0)
 
 
 # ----------------------------------------------------------------------------
@@ -280,12 +322,16 @@ def block_figures(icp, hyst):
 def test_parameter_lines_follow_the_records():
     by_temp = {27: block_figures(50e-6, 9e-3), -40: block_figures(45e-6, 7e-3)}
     bands = {(3, 27): [700e6, 800e6, 900e6]}
-    steps = {27: {"slow": [1e-6 * k for k in range(11)], "fast": [1e-7 * k for k in range(11)]}}
+    shares = {"up": [0, 0.6, 1.2, 1.0], "down": [0, -0.1, 0.7, 1.0]}
+    steps = {27: {kind: {direction: {"dt": dt, "shares": shares[direction]}
+                         for direction in ("up", "down")}
+                  for kind, dt in (("slow", 1e-6), ("fast", 1e-7))}}
     lines = model.parameter_lines(VDD, by_temp, bands, -2e-9, steps)
     records = {}
     for line in lines:
         words = line.split()
-        records.setdefault(words[0], []).append([float(word) for word in words[1:]])
+        if words[0] != "band_step":
+            records.setdefault(words[0], []).append([float(word) for word in words[1:]])
     assert records["vdd"] == [[1.8]]
     assert records["window"] == [[0.63, 0.9, 1.17]]
     assert records["hyst"] == [[7e-3]]
@@ -295,7 +341,11 @@ def test_parameter_lines_follow_the_records():
     assert records["filter"][1] == [27, 8.2e3, 100e-12, 2.6e-12, 9.3e3, 0.38e-12]
     assert records["t_flag"][1] == [27, 5.4e-9]
     assert records["band"] == [[3, 27, 700e6, 800e6, 900e6]]
-    assert len(records["step_slow"][0]) == 12 and len(records["step_fast"][0]) == 12
+    steps = [line.split() for line in lines if line.startswith("band_step")]
+    assert [words[1:4] for words in steps] == [["slow", "up", "27"], ["slow", "down", "27"],
+                                              ["fast", "up", "27"], ["fast", "down", "27"]]
+    assert [float(word) for word in steps[1][4:]] == [1e-6, 0, -0.1, 0.7, 1.0]
+    assert float(steps[2][4]) == 1e-7
     assert "wake_time" not in records
 
 
@@ -589,11 +639,19 @@ def test_tuning_response_refuses_a_broken_fit(monkeypatch, tmp_path):
 # Jitter budget over the corner's points
 # ----------------------------------------------------------------------------
 
+def quiet_edges(offsets):
+    """Edge sources of the budget with no noise, so that the ring alone counts."""
+    return {name: {"entry": entry, "white_s2": 0.0, "rate_hz": 200e6,
+                   "flicker_s2_per_hz": [0.0] * len(offsets)}
+            for name, entry in edge_noise.SOURCES.items()}
+
+
 def test_jitter_points_cover_every_point_and_rise_as_gain_falls():
     offsets = np.logspace(4, math.log10(25e6), 240)
     # about -92 dBc/Hz at 1 MHz, so that the ring leads the budget
     noise = {"offsets_hz": list(offsets), "ring": list(1.3e3 / offsets ** 2),
-             "tuning": [0.0] * len(offsets), "pump": [0.0] * len(offsets)}
+             "tuning": [0.0] * len(offsets), "pump": [0.0] * len(offsets),
+             "edges": quiet_edges(offsets)}
     pump = {name: {"source": 50e-6, "sink": 50e-6} for name, _ in model.LEVELS}
     by_temp = {temp: {"filter": FILTER, "pump": pump} for temp in model.TEMPS}
     levels = np.array([0.35, 0.5, 0.65]) * VDD
@@ -622,7 +680,8 @@ def test_jitter_points_without_a_band_fail():
 def test_jitter_points_take_the_slope_and_the_dc_current_on_request():
     offsets = np.logspace(4, math.log10(25e6), 240)
     noise = {"offsets_hz": list(offsets), "ring": list(1.3e3 / offsets ** 2),
-             "tuning": [0.0] * len(offsets), "pump": list(1e-24 * np.ones(len(offsets)))}
+             "tuning": [0.0] * len(offsets), "pump": list(1e-24 * np.ones(len(offsets))),
+             "edges": quiet_edges(offsets)}
     pump = {name: {"source": 50e-6, "sink": 50e-6} for name, _ in model.LEVELS}
     by_temp = {temp: {"filter": FILTER, "pump": pump, "curve": pump_curves(50e-6, 1.5)}
                for temp in model.TEMPS}

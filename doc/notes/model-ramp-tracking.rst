@@ -87,9 +87,12 @@ band below is kept.
 4. Result
 ---------
 
-The tie rule is kept, because it places the lock nearer VMID, but it does
+The tie rule was kept, because it placed the lock nearer VMID, but it did
 not change the search at -40 C at tt or at the fast-hot crossing, so the
-row is still missed there. The table below gives the kept design.
+row was still missed there. The search now compares the two candidates by
+a feedback count, and an exact tie keeps the result of the successive
+approximation (Band search neighbour by feedback count). The table below
+gives the design of this attempt.
 
 ================================ ======= ======= ======= ==========
 Figure                           tt      ss      ff      fast-hot
@@ -113,9 +116,11 @@ It passes with the new rule at seeds 11 and 13, and the earlier rule kept
 band 3 at seed 13. The logic bench ran with no failure and the reset test
 with no unknown output.
 
-At ss the search at 125 C reads bands that are still moving, keeps band 7
-by elimination and sets the calibration-failure status, although band 7
-holds the target in the window (doc/notes/logic-search-wait.rst).
+At ss the search at 125 C then read bands that were still moving, kept
+band 7 by elimination and set the calibration-failure status, although
+band 7 held the target in the window. The faster band_fast step and the
+longer search wait removed that failure (doc/notes/logic-search-wait.rst),
+and no later model bench at ss has set it.
 
 The two ramps take 41 to 57 s of CPU a corner, against 18 to 22 s for one.
 
@@ -173,5 +178,53 @@ ff     0 / 0 band steps             1 / 1 band steps
 
 No ramp flagged a cycle, and range_limit read 0 on every ramp.
 
-The ramp at the fast-hot crossing is not run by this bench; the crossing
-runs of doc/crossings.rst run the blocks, not the model.
+7. Relock in the middle of a tracking step
+------------------------------------------
+
+A standby that begins while a tracking step slews keeps the band code and
+the filter charge, but the step's switch drivers keep running, so the ring
+wakes in the new band with vctrl still where the old band needed it. The
+model's relock_step scenario places the lock at the window's edge as the
+edge ramp does, ramps the temperature at 20 C per ms until tracking steps,
+enters standby once the step's profile has made half its change, holds the
+temperature there, and counts relock from the wake request. The model bench
+runs it from both ends of the range after 1, 10 and 100 us of standby, and
+every relock_us that it prints is held to the relock row.
+
+The development model benches at tt, ss and ff (schematic netlists with the
+extracted pfdcp, before the commit that added the 1 and 10 us runs) gave the
+figures in the table below for 100 us of standby.
+
+====== ================= ============================ ==========
+Corner Ramp from         Step, ring on waking         relock_us
+====== ================= ============================ ==========
+tt     -40 C             band 3 to 4, +10.5%          1.58
+tt     125 C             band 5 to 4, -9.2%           1.52
+ss     -40 C             band 5 to 6, +11.0%          1.70
+ss     125 C             band 6 to 5, -10.2%          1.64
+ff     -40 C             band 1 to 2, +8.2%           1.44
+ff     125 C             band 3 to 2, -8.5%           1.44
+====== ================= ============================ ==========
+
+The ring wakes most of a band step off the carrier, and the loop pulls it
+in without a restart, in about twice the 0.86 us of a relock from a settled
+lock. No loss of lock followed any of these wakes.
+
+
+8. Fast-hot crossing
+--------------------
+
+At the fast-hot crossing (ff, 125 C, 1.71 V, low passives) the model
+scenarios were run on the parameter file that the model bench of the
+crossing runs wrote (``bench/crossings.py --only model``, schematic
+netlists with the schematic pfd and cp). None of the four ramps took a band
+step, and none flagged a cycle. The lock from the window's edge at -40 C
+sits in band 2 at 0.969 V, 143 mV under VH, and at 125 C in band 3 at
+0.848 V, 264 mV over VL, because the next band outward does not reach
+800 MHz inside the window there. One band then holds the carrier over the
+whole ramp, so ramp_tracking reads 0 at this crossing and the relock in the
+middle of a tracking step cannot be set up. Relock after 100 us of standby
+from a settled lock read 0.86 us. The miss is listed in signoff/pending
+(ramp-tracking-fast-hot). The model bench of that crossing run stopped at
+the mid-step relock from -40 C, which found no step, so it printed no
+figures of its own.
