@@ -239,3 +239,21 @@ removed after the run. The 50-minute aim is missed by 28 minutes. The lock side 
 about 960 s at ss in development runs, inside the settling run's time, so
 the growth comes from the added CPU load beside the other benches, about
 1700 s of it in the pump bench's samples.
+
+
+12. With the control half's repairs
+-----------------------------------
+
+The sign-off run of the landing at 2cf268c took 5106 s. With the band
+search's feedback count, the band-step profiles up and down, the mid-step
+relocks (six model scenarios a corner) and the edge-noise runs of the
+budget (about 35 s of CPU a corner), a fresh-clone ``.ci/run`` at commit
+60e22c0 was started alone on the 8-core machine at 22:14 with an empty
+HOME. pytest passed 524 tests in 389 s and signoff/pfdcp.toml ended SIGNOFF
+PASS. The run took 84 minutes (5023 s of wall time) and exited 0,
+the spec check of stillock.toml taking 3887 s and its faults check 3 of 3
+in 1118 s. Its spec check passed 33 of 34 items, and the one missed,
+pump_gain_near_lock, is on the pending list, so the run ended SIGNOFF OPEN.
+The model bench's CPU time at tt rose from 1498 to 2155 s in development
+runs with two sessions; the rise was not split by run. The 30-minute aim
+is still missed.
