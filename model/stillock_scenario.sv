@@ -249,6 +249,30 @@ module stillock_scenario;
             in_step = 1'b0;
     end
 
+    // Standby of standby_us, then reference cycles from the wake request to
+    // lock, and the ring's frequency once its wake has run out
+    localparam int WOKEN = 12;
+    task automatic standby_relock(output real relock_us, output int lost, output real woke_hz);
+        real wake_ns;
+        int  taken, losses_before;
+        standby = 1'b1;
+        #(standby_us * 1000.0);
+        standby = 1'b0;
+        wake_ns = $realtime;
+        losses_before = losses;
+        taken = 0;
+        woke_hz = 0.0;
+        while (!lock && taken < LOCK_LIMIT) begin
+            @(posedge model.clk_ref);
+            taken++;
+            if (taken == WOKEN)
+                woke_hz = model.freq;
+        end
+        relock_us = lock ? ($realtime - wake_ns) / 1000.0 : LOCK_LIMIT * PERIOD_NS / 1000.0;
+        cycles_wait(WAKE_WINDOW);
+        lost = losses - losses_before;
+    endtask
+
     // Lock in the edge band by the manual bit, then hand it to tracking
     task automatic edge_lock(input real start_c, input real end_c, output int placed,
                              output real edge_v);
@@ -316,8 +340,8 @@ module stillock_scenario;
     // Scenarios
     // ------------------------------------------------------------------------
     initial begin
-        real start_us, wake_ns, relock_us;
-        int  taken, losses_before;
+        real start_us, relock_us, woke_hz;
+        int  lost;
 
         rst_n       = 1'b0;
         standby     = 1'b0;
@@ -364,20 +388,9 @@ module stillock_scenario;
                 if (!lock)
                     $fatal(1, "relock: no lock at the cold start");
                 cycles_wait(500);
-                standby = 1'b1;
-                #(standby_us * 1000.0);
-                standby = 1'b0;
-                wake_ns = $realtime;
-                losses_before = losses;
-                taken = 0;
-                while (!lock && taken < LOCK_LIMIT) begin
-                    @(posedge model.clk_ref);
-                    taken++;
-                end
-                relock_us = lock ? ($realtime - wake_ns) / 1000.0 : LOCK_LIMIT * PERIOD_NS / 1000.0;
-                cycles_wait(WAKE_WINDOW);
+                standby_relock(relock_us, lost, woke_hz);
                 $display("relock_us = %0.4f", relock_us);
-                $display("lol_after_wake = %0d", losses - losses_before);
+                $display("lol_after_wake = %0d", lost);
                 $display("band = %0d", model.ctrl_band);
             end
 
@@ -386,8 +399,7 @@ module stillock_scenario;
             // until tracking steps; on wake the ring sits in the new band with
             // the filter still charged for the old one.
             "relock_step": begin
-                localparam int WOKEN = 12;
-                real start_c, end_c, edge_v, leg_ns, began, woke_hz;
+                real start_c, end_c, edge_v, leg_ns, began;
                 int  placed, from_band;
                 start_c = plus_real("ramp_start_c", RAMP_ENDS[0]);
                 end_c   = start_c == RAMP_ENDS[0] ? RAMP_ENDS[1] : RAMP_ENDS[0];
@@ -414,26 +426,11 @@ module stillock_scenario;
                 $display("relock_step: band %0d to %0d at %0.1f C, standby halfway at %0.4f V",
                          from_band, model.ctrl_band, model.temp_c, model.vctrl);
 
-                standby = 1'b1;
-                #(standby_us * 1000.0);
-                standby = 1'b0;
-                wake_ns = $realtime;
-                losses_before = losses;
-                taken = 0;
-                woke_hz = 0.0;
-                while (!lock && taken < LOCK_LIMIT) begin
-                    @(posedge model.clk_ref);
-                    taken++;
-                    // ring frequency once its wake has run out
-                    if (taken == WOKEN)
-                        woke_hz = model.freq;
-                end
-                relock_us = lock ? ($realtime - wake_ns) / 1000.0 : LOCK_LIMIT * PERIOD_NS / 1000.0;
-                cycles_wait(WAKE_WINDOW);
+                standby_relock(relock_us, lost, woke_hz);
                 $display("relock_step: ring %0.2f%% off the carrier on waking, relock in %0.3f us",
                          100.0 * (woke_hz / (F_REF * N_DIV) - 1.0), relock_us);
                 $display("relock_us = %0.4f", relock_us);
-                $display("lol_after_wake = %0d", losses - losses_before);
+                $display("lol_after_wake = %0d", lost);
                 $display("band = %0d", model.ctrl_band);
                 $display("restarts = %0d", model.ctrl.regs.restarts);
             end
