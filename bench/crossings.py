@@ -155,6 +155,8 @@ def main():
     parser.add_argument("--report", action="store_true",
                         help="report the logs of the last run without running again")
     args = parser.parse_args()
+    # The benches run from the project root and include the cells by this path
+    args.out = os.path.abspath(args.out)
 
     plan = [(point, bench) for bench in BENCHES for point in POINTS
             if (bench[2] is None or point in bench[2]) and (not args.only or bench[0] in args.only)]
