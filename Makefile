@@ -12,7 +12,7 @@ SPEC    ?= build/signoff/stillock/spec
 
 export PDK_ROOT
 
-.PHONY: all netlists layout layout-plot test check signoff sim flow loop-full osc-settle osc-spread ring-step band-step-full front-points crossings plots ramp-plot results icp-trim clean
+.PHONY: all netlists layout extracted layout-plot test check signoff sim flow loop-full osc-settle osc-spread ring-step band-step-full front-points crossings plots ramp-plot results icp-trim clean
 
 all: netlists
 
@@ -30,15 +30,27 @@ build/netlists.ok: $(addprefix ip/,$(addsuffix .spice,$(CELLS))) ip/stillock_cor
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
-layout: build/gds/pfdcp.gds
+layout: build/gds/pfdcp.gds build/gds/vco.gds
 
 build/gds/pfdcp.gds: layout/pfdcp.py ip/pfd.spice ip/cp.spice
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/pfdcp.py $@
 
-# Datasheet picture of the drawn block
-layout-plot: build/gds/pfdcp.gds
-	$(KLAYOUT_PYTHON) layout/plot.py $< doc/layout_pfdcp.png
+build/gds/vco.gds: layout/vco.py ip/vco.spice
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/vco.py $@
+
+# Magic's netlist of the oscillator, its parallel fingers joined for the benches
+extracted: build/extracted/vco_joined.spice
+
+build/extracted/vco_joined.spice: build/gds/vco.gds layout/merge_fingers.py
+	signoff extract signoff/vco.toml vco
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco.spice $@
+
+# Datasheet pictures of the drawn blocks
+layout-plot: build/gds/pfdcp.gds build/gds/vco.gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/pfdcp.gds doc/layout_pfdcp.png
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/vco.gds doc/layout_vco.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -47,7 +59,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, printed in turn
-signoff: layout
+signoff: layout extracted
 	@echo "signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'
 	@mkdir -p build/ci
 	@for config in $(CONFIGS); do \

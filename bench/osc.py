@@ -2,6 +2,7 @@
 # osc.py    oscillator sign-off bench: bands, gain and band step
 # ----------------------------------------------------------------------------
 import argparse
+import math
 import os
 import re
 import resource
@@ -34,9 +35,14 @@ INJECT        = 20e-6                 # extra tail reference current for alpha, 
                                       # that reading noise moves alpha little
 ALPHA_BANDS   = (0, 4, 7)             # alpha falls with the band, so the ends bound it
 CHECK_LENGTH  = 3                     # run length of the settling check
-TAIL          = "xvco.xmt1.msky130_fd_pr__nfet_01v8"
+TAIL_NODE     = "tail1"               # drain of the stage tail whose current is read
 CARRIER       = 800e6                 # lock point of the input capacitance reading
 JOBS          = 2                     # ngspice sessions of one point at once
+RANGE_LOW     = 680e6                 # coverage that the bands must hold
+RANGE_HIGH    = 920e6
+POWER_CORNER  = "tt"
+OWN_SUPPLY    = "vddo"                # the vco's own supply and its source, coverage runs
+ROOT          = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Lower bands run slower, so their runs and time steps grow by the band
 # ratio and every run holds about the same number of cycles and points.
@@ -64,7 +70,11 @@ def run(deck_path, log_path):
     with open(log_path, "w") as handle:
         handle.write(result.stdout + result.stderr)
     text = (result.stdout + result.stderr).lower()
-    if result.returncode != 0 or "timestep too small" in text or "simulation interrupted" in text:
+
+    # ngspice only warns of an .ic on a missing node, such as a ring node that
+    # a drawn cell renamed, and the ring left unkicked may start late.
+    failed = ("timestep too small", "simulation interrupted", "ic on non-existent node")
+    if result.returncode != 0 or any(words in text for words in failed):
         raise BenchError(f"ngspice failed on {deck_path}, see {log_path}")
 
 
@@ -126,7 +136,73 @@ xdiv     clk   0     q   qb  vdd 0                                        div2
 """
 
 
-def ring_deck(header, netlist, runs, vdd, data):
+def alone_block():
+    """RING_BLOCK with the vco on a supply of its own."""
+    ring = " islew clk vdd 0 "
+    if RING_BLOCK.count(ring) != 1:
+        raise BenchError("ring block has no single vco supply to move")
+    return RING_BLOCK.replace(ring, f" islew clk {OWN_SUPPLY} 0 ")
+
+
+def netlist_lines(path, seen=None):
+    """Lines of a netlist with its .include files read in place."""
+    seen = set() if seen is None else seen
+    path = os.path.abspath(path)
+    if path in seen:
+        return []
+    seen.add(path)
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".include":
+                lines += netlist_lines(os.path.join(os.path.dirname(path), words[1].strip("'\"")), seen)
+            else:
+                lines.append(line)
+    return lines
+
+
+def tail_unit(netlist):
+    """Probe path of one device of the first stage tail, and the tail's width over its own.
+
+    A drawn tail is extracted finger by finger under numbered names, so one
+    finger is read and its current scaled by the tail's whole width.
+    """
+    inside, found = False, []
+    for line in netlist_lines(netlist):
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "vco"
+            continue
+        if inside and words[0] == ".ends":
+            break
+        if inside and words[0][0] == "x" and len(words) > 5 and "nfet" in words[5] and words[1] == TAIL_NODE:
+            width = [float(word[2:]) for word in words[6:] if word.startswith("w=")]
+            if not width:
+                raise BenchError(f"{netlist}: tail device {words[0]} has no width")
+            found.append((words[0], words[2], words[3], words[5], width[0]))
+    if not found:
+        raise BenchError(f"{netlist}: no vco device drains {TAIL_NODE}")
+    name, gate, source, model, width = found[0]
+    total = sum(entry[4] for entry in found if entry[1:4] == (gate, source, model))
+    return f"xvco.{name}.m{model}", total / width
+
+
+def probes(alone, tail=None):
+    if alone:
+        return ["v(clk)", f"i({OWN_SUPPLY})"]
+    return ["v(clk)", f"@m.{tail}[vds]", f"@m.{tail}[id]", f"@m.{tail}[vdsat]"]
+
+
+def ring_deck(header, netlist, runs, vdd, data, alone=False, tail=None):
+    """Deck of every point of runs.
+
+    alone puts the vco on its own supply and reads that current in place of
+    the tail's, because a drawn ring's devices are renumbered and the tail
+    cannot be named.
+    """
     units = sorted({run.gate[0] for run in runs if run.gate})
     gates = "\n".join(f"vgate{unit}   pg{unit}  0 dc {vdd}\nrgate{unit}   pg{unit}  xvco.sw{unit} 1e15"
                       for unit in units)
@@ -144,11 +220,11 @@ def ring_deck(header, netlist, runs, vdd, data):
                     steps.append(f"alter @vgate{unit}[dc] = {gate_level:.6g}")
                 steps.append(f"alter @rgate{unit}[resistance] = {1 if forced else 1e15}")
             steps += [f"tran 1p {item.stop:.5g} {item.stop - item.window:.5g} {item.step:.4g}",
-                      f"wrdata {data}{index}.dat v(clk) @m.{TAIL}[vds] @m.{TAIL}[id]"
-                      f" @m.{TAIL}[vdsat]"]
+                      f"wrdata {data}{index}.dat {' '.join(probes(alone, tail))}"]
             index += 1
-    saves = f"save v(clk) @m.{TAIL}[vds] @m.{TAIL}[id] @m.{TAIL}[vdsat]"
+    saves = "save " + " ".join(probes(alone, tail))
     control = "\n".join(steps)
+    own = f"{OWN_SUPPLY}     {OWN_SUPPLY}  0 {{vdd}}\n" if alone else ""
     return f"""oscillator bench
 .include {header}
 .include {netlist}
@@ -157,7 +233,7 @@ def ring_deck(header, netlist, runs, vdd, data):
 * Supply, bias and pins
 * ----------------------------------------------------------------------------
 vdd      vdd   0 {{vdd}}
-vctrl    vctrl 0 dc {VMID * vdd:.5g}
+{own}vctrl    vctrl 0 dc {VMID * vdd:.5g}
 vband0   pb0   0 dc 0
 vband1   pb1   0 dc 0
 vband2   pb2   0 dc 0
@@ -169,7 +245,7 @@ ren      en    vdd       {DRIVE}
 iinject  vdd   xvco.vbn  dc 0
 {gates}
 
-{RING_BLOCK}
+{alone_block() if alone else RING_BLOCK}
 .options method=trap
 .control
 set num_threads=1
@@ -183,15 +259,26 @@ set wr_vecnames
 
 
 class Reading:
-    """Frequency, mean tail current, tail headroom and steps a cycle of one transient."""
+    """Frequency, mean tail current, tail headroom and steps a cycle of one
+    transient, or, for a vco on its own supply, its power in place of the tail."""
 
-    def __init__(self, freq, tail_amps, headroom, steps):
+    def __init__(self, freq, tail_amps, headroom, steps, power=None):
         self.freq, self.tail_amps, self.headroom, self.steps = freq, tail_amps, headroom, steps
+        self.power = power
 
 
-def read_point(path, item, vdd, label):
-    columns = ["v(clk)", f"@m.{TAIL}[vds]", f"@m.{TAIL}[id]", f"@m.{TAIL}[vdsat]"]
-    table = measure.read_table(path, columns)
+def cycle_power(t, clk, current, vdd):
+    """Mean power drawn from a supply at vdd over the whole clk cycles of a record."""
+    edges = measure.crossings(t, clk, vdd / 2, +1)
+    if len(edges) < 2:
+        raise BenchError(f"{len(edges)} rising clk edges, no whole cycle for the power")
+    t, current = np.asarray(t), np.asarray(current)
+    held = (t >= edges[0]) & (t <= edges[-1])
+    return measure.mean_power(t[held], current[held], vdd)
+
+
+def read_point(path, item, vdd, label, alone=False, tail=None, share=1.0):
+    table = measure.read_table(path, probes(alone, tail))
     t = table["time"]
     if t[-1] < 0.999 * item.stop:
         raise BenchError(f"{label}: transient stopped at {t[-1]:.3g} s")
@@ -200,16 +287,21 @@ def read_point(path, item, vdd, label):
         raise BenchError(f"{label}: {inside.sum()} points in the measured window")
     t = t[inside]
 
+    freq = measure.frequency(t, table["v(clk)"][inside], vdd / 2, skip=0)
+    span = t[-1] - t[0]
+    steps = len(t) / (span * freq)
+    if alone:
+        power = cycle_power(t, table["v(clk)"][inside], table[f"i({OWN_SUPPLY})"][inside], vdd)
+        return Reading(freq, None, None, steps, power)
+
     # Headroom is the mean drain-source voltage of a stage tail less its mean
     # saturation voltage over the measured cycles; the tail's source sits on
     # its degeneration resistor, not on vss.
-    freq = measure.frequency(t, table["v(clk)"][inside], vdd / 2, skip=0)
-    span = t[-1] - t[0]
     weights = np.gradient(t)
-    tail = float(np.sum(table[f"@m.{TAIL}[id]"][inside] * weights) / np.sum(weights))
-    vds = float(np.sum(table[f"@m.{TAIL}[vds]"][inside] * weights) / np.sum(weights))
-    vdsat = float(np.sum(table[f"@m.{TAIL}[vdsat]"][inside] * weights) / np.sum(weights))
-    return Reading(freq, tail, vds - vdsat, len(t) / (span * freq))
+    current = share * float(np.sum(table[f"@m.{tail}[id]"][inside] * weights) / np.sum(weights))
+    vds = float(np.sum(table[f"@m.{tail}[vds]"][inside] * weights) / np.sum(weights))
+    vdsat = float(np.sum(table[f"@m.{tail}[vdsat]"][inside] * weights) / np.sum(weights))
+    return Reading(freq, current, vds - vdsat, steps)
 
 
 def chunks(runs, jobs):
@@ -228,7 +320,7 @@ def chunks(runs, jobs):
     return parts
 
 
-def ring_session(tag, runs, header, netlist, workdir, jobs=1):
+def ring_session(tag, runs, header, netlist, workdir, jobs=1, alone=False):
     """Readings of every point of every run.
 
     With jobs above one, the runs are split into that many ngspice sessions
@@ -237,6 +329,7 @@ def ring_session(tag, runs, header, netlist, workdir, jobs=1):
     """
     os.makedirs(workdir, exist_ok=True)
     vdd = supply(header)
+    tail, share = (None, 1.0) if alone else tail_unit(netlist)
     parts = chunks(runs, jobs)
     names = [tag if len(parts) == 1 else f"{tag}{number}" for number in range(len(parts))]
     for name, part in zip(names, parts):
@@ -245,7 +338,7 @@ def ring_session(tag, runs, header, netlist, workdir, jobs=1):
             if os.path.exists(f"{data}{index}.dat"):
                 os.remove(f"{data}{index}.dat")
         with open(os.path.join(workdir, f"{name}.sp"), "w") as handle:
-            handle.write(ring_deck(header, netlist, part, vdd, data))
+            handle.write(ring_deck(header, netlist, part, vdd, data, alone, tail))
 
     def session(name):
         run(os.path.join(workdir, f"{name}.sp"), os.path.join(workdir, f"{name}.log"))
@@ -264,15 +357,15 @@ def ring_session(tag, runs, header, netlist, workdir, jobs=1):
             readings = []
             for _ in item.points:
                 readings.append(read_point(f"{data}{index}.dat", item, vdd,
-                                           f"{name} run {len(results)}"))
+                                           f"{name} run {len(results)}", alone, tail, share))
                 index += 1
             results.append(readings)
     return results
 
 
-def ring_readings(tag, runs, header, netlist, workdir, jobs=1):
+def ring_readings(tag, runs, header, netlist, workdir, jobs=1, alone=False):
     """ring_session, repeated once with finer steps for runs below MIN_STEPS a cycle."""
-    results = ring_session(tag, runs, header, netlist, workdir, jobs)
+    results = ring_session(tag, runs, header, netlist, workdir, jobs, alone)
     coarse = [min(reading.steps for reading in readings) for readings in results]
     again = [index for index, least in enumerate(coarse) if least < MIN_STEPS]
     if again:
@@ -283,7 +376,7 @@ def ring_readings(tag, runs, header, netlist, workdir, jobs=1):
             if runs[i].stop != item.stop:
                 item = item.longer(runs[i].stop / item.stop)
             finer.append(item)
-        redone = ring_session(f"{tag}_fine", finer, header, netlist, workdir, jobs)
+        redone = ring_session(f"{tag}_fine", finer, header, netlist, workdir, jobs, alone)
         for i, readings in zip(again, redone):
             if min(reading.steps for reading in readings) < MIN_STEPS:
                 raise BenchError(f"{tag}: fewer than {MIN_STEPS} steps a cycle after refining")
@@ -291,9 +384,9 @@ def ring_readings(tag, runs, header, netlist, workdir, jobs=1):
     return results
 
 
-def ring_runs(tag, runs, header, netlist, workdir, jobs=1):
+def ring_runs(tag, runs, header, netlist, workdir, jobs=1, alone=False):
     """Frequencies in Hz at every level of every run."""
-    results = ring_readings(tag, runs, header, netlist, workdir, jobs)
+    results = ring_readings(tag, runs, header, netlist, workdir, jobs, alone)
     return [[reading.freq for reading in readings] for readings in results]
 
 
@@ -304,14 +397,15 @@ def frequency(band, vctrl, header, netlist, workdir, top=None):
     return ring_runs(tag, [Run(band, [vctrl], top=top)], header, netlist, workdir)[0][0]
 
 
-def top_frequency(header, netlist, workdir):
+def top_frequency(header, netlist, workdir, alone=False):
     """Ceiling for the runs of one point: band 7 at VH with margin."""
     vdd = supply(header)
     probe = Run(BANDS - 1, [VH * vdd])
-    return TOP_MARGIN * ring_runs("probe", [probe], header, netlist, workdir)[0][0]
+    return TOP_MARGIN * ring_runs("probe", [probe], header, netlist, workdir, alone=alone)[0][0]
 
 
-def band_curves(header, netlist, workdir, bands=range(BANDS), gates=None, jobs=1, top=None):
+def band_curves(header, netlist, workdir, bands=range(BANDS), gates=None, jobs=1, top=None,
+                alone=False):
     """Frequencies at VL, VMID and VH for every band.
 
     gates maps a band to (unit, levels); that band's curve then goes on with
@@ -324,9 +418,9 @@ def band_curves(header, netlist, workdir, bands=range(BANDS), gates=None, jobs=1
     gates = gates or {}
     bands = list(bands)
     if top is None and len(bands) > 2:
-        top = top_frequency(header, netlist, workdir)
+        top = top_frequency(header, netlist, workdir, alone)
     runs = [Run(band, levels, gates.get(band), top=top) for band in bands]
-    results = ring_runs("bands", runs, header, netlist, workdir, jobs)
+    results = ring_runs("bands", runs, header, netlist, workdir, jobs, alone)
     return dict(zip(bands, results))
 
 
@@ -714,10 +808,89 @@ def sign_off(header, netlist, workdir):
     print(f"band_step_max_us = {max(slow.values()) * 1e6:.2f}")
 
 
+# ----------------------------------------------------------------------------
+# Drawn oscillator coverage
+# ----------------------------------------------------------------------------
+# The drawn ring is signed off alone, so its cells netlist holds the vco and
+# nothing else, and the bias block and divider load of RING_BLOCK come from
+# the project's own files. Every run puts the vco on a supply of its own.
+
+def coverage_margin(f_low, f_high):
+    """Least margin in percent of the bands over RANGE_LOW to RANGE_HIGH, from
+    band 0 at VL (f_low) and band 7 at VH (f_high) in Hz."""
+    for name, value in (("f_low", f_low), ("f_high", f_high)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ValueError(f"{name} is not a number: {value!r}")
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} is not a positive frequency: {value!r}")
+    if f_low >= f_high:
+        raise ValueError(f"band 0 at VL ({f_low:.4g} Hz) is not below band {BANDS - 1}"
+                         f" at VH ({f_high:.4g} Hz)")
+    return min(100 * (RANGE_LOW - f_low) / RANGE_LOW, 100 * (f_high - RANGE_HIGH) / RANGE_HIGH)
+
+
+def coverage_cells(netlist, workdir):
+    """Cells file of the coverage runs: netlist's vco, and the project's bias
+    and div2 where netlist lacks them."""
+    with open(netlist) as handle:
+        text = handle.read()
+    if not re.search(r"^\s*\.subckt\s+vco\s", text, re.M | re.I):
+        raise BenchError(f"{netlist}: no subcircuit vco")
+    lines = [f".include {os.path.abspath(netlist)}"]
+    for name in ("bias", "div2"):
+        if re.search(rf"^\s*\.subckt\s+{name}\s", text, re.M | re.I):
+            continue
+        own = os.path.join(ROOT, "ip", f"{name}.spice")
+        if not os.path.isfile(own):
+            raise BenchError(f"{own}: no such file")
+        lines.append(f".include {own}")
+    os.makedirs(workdir, exist_ok=True)
+    path = os.path.join(os.path.abspath(workdir), "coverage_cells.spice")
+    if path == os.path.abspath(netlist):
+        raise BenchError(f"{netlist}: the cells netlist would include itself")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def coverage(header, netlist, workdir, corner):
+    header = os.path.abspath(header)
+    vdd = supply(header)
+    levels = [VL * vdd, VMID * vdd, VH * vdd]
+    cells = coverage_cells(netlist, workdir)
+    print(f"vco netlist: {os.path.abspath(netlist)}")
+
+    # Band edges, from the whole band curves at the power corner
+    if corner == POWER_CORNER:
+        top = top_frequency(header, cells, workdir, alone=True)
+        curves = band_curves(header, cells, workdir, jobs=JOBS, top=top, alone=True)
+        for band in range(BANDS):
+            low, mid, high = (value / 1e6 for value in curves[band][:3])
+            print(f"band {band}: {low:.1f} / {mid:.1f} / {high:.1f} MHz at VL / VMID / VH")
+        f_low, f_high = curves[0][0], curves[BANDS - 1][2]
+    else:
+        edges = [Run(0, [levels[0]]), Run(BANDS - 1, [levels[2]])]
+        (f_low,), (f_high,) = ring_runs("edges", edges, header, cells, workdir, JOBS, alone=True)
+    print(f"f_low: {f_low / 1e6:.1f} MHz, band 0 at VL, {levels[0]:.4f} V")
+    print(f"f_high: {f_high / 1e6:.1f} MHz, band {BANDS - 1} at VH, {levels[2]:.4f} V")
+    print(f"coverage_margin_pct = {coverage_margin(f_low, f_high):.2f}")
+    if corner != POWER_CORNER:
+        return
+
+    # Power at the lock point
+    band, vctrl = nearest_band(CARRIER, levels, curves)
+    lock = Run(band, [vctrl], top=top)
+    reading = ring_readings("power", [lock], header, cells, workdir, alone=True)[0][0]
+    print(f"lock point: band {band} at {vctrl:.4f} V, {reading.freq / 1e6:.1f} MHz")
+    print(f"vco_power_mw = {reading.power * 1e3:.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="oscillator bench")
     parser.add_argument("--settle-check", action="store_true",
                         help="compare every reading with a run three times as long")
+    parser.add_argument("--coverage", action="store_true",
+                        help="band coverage of the vco alone, and its power at tt")
     parser.add_argument("--spread", nargs="+", metavar="LOG",
                         help="spread of each band's centre over the logs of several points")
     options = parser.parse_args()
@@ -735,6 +908,9 @@ def main():
     if options.settle_check:
         worst = settle_check(header, netlist, workdir)
         status = 0 if worst <= 0.5 else 1
+    elif options.coverage:
+        coverage(header, netlist, workdir, os.environ["SIGNOFF_CORNER"])
+        status = 0
     else:
         sign_off(header, netlist, workdir)
         status = 0

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -323,10 +324,48 @@ def test_a_longer_run_keeps_its_window():
     assert other.step == pytest.approx(item.step)
 
 
+TAIL = "xvco.xmt1.msky130_fd_pr__nfet_01v8"
+
+
+def test_tail_unit_of_a_schematic_is_the_whole_tail(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt vco a b tail1\n"
+                     "XMd1p r1n r3n tail1 vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15\n"
+                     "XMt1 tail1 vbn ts1 vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 ad=92.8\n"
+                     ".ends vco\n")
+    assert osc.tail_unit(str(cells)) == (TAIL, 1.0)
+
+
+def test_tail_unit_of_an_extracted_tail_scales_one_finger(tmp_path):
+    (tmp_path / "vco.spice").write_text(
+        ".subckt vco a b\n"
+        "X3 tail2 vbn ts2 vss sky130_fd_pr__nfet_01v8 ad=2.24 w=16 l=0.5\n"
+        "X7 tail1 vbn ts1 vss sky130_fd_pr__nfet_01v8 ad=2.24 pd=16.28 w=16 l=0.5\n"
+        "X9 r1n r3n tail1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15\n"
+        + "".join(f"X{10 + k} tail1 vbn ts1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5\n" for k in range(18))
+        + "X40 tail1 vbn ts1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5\n"
+        ".ends vco\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f".include {tmp_path / 'vco.spice'}\n")
+    path, share = osc.tail_unit(str(cells))
+    assert path == "xvco.x7.msky130_fd_pr__nfet_01v8"
+    assert share == pytest.approx(21.0)
+
+
+def test_tail_unit_refuses_a_ring_without_tail(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt vco a b\nX1 r1n r3n tail9 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15\n.ends vco\n")
+    with pytest.raises(osc.BenchError):
+        osc.tail_unit(str(cells))
+    cells.write_text(".subckt div2 a b\nX1 tail1 vbn ts1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5\n.ends div2\n")
+    with pytest.raises(osc.BenchError):
+        osc.tail_unit(str(cells))
+
+
 def write_point(path, item, freq, vds=0.35, vdsat=0.15, tail=2e-4):
     t = np.arange(0, item.stop * 1.0001, 1 / (80 * freq))
     clk = VDD / 2 * (1 + np.sin(2 * np.pi * freq * t))
-    names = ["time", "v(clk)", f"@m.{osc.TAIL}[vds]", f"@m.{osc.TAIL}[id]", f"@m.{osc.TAIL}[vdsat]"]
+    names = ["time", "v(clk)", f"@m.{TAIL}[vds]", f"@m.{TAIL}[id]", f"@m.{TAIL}[vdsat]"]
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         for time, value in zip(t, clk):
@@ -337,9 +376,12 @@ def test_read_point_gives_frequency_current_and_headroom(tmp_path):
     item = osc.Run(7, [0.9], top=1e9)
     path = tmp_path / "point.dat"
     write_point(path, item, 1.3e9)
-    reading = osc.read_point(str(path), item, VDD, "test")
+    reading = osc.read_point(str(path), item, VDD, "test", tail=TAIL)
     assert reading.freq == pytest.approx(1.3e9, rel=1e-4)
     assert reading.tail_amps == pytest.approx(2e-4)
+    scaled = osc.read_point(str(path), item, VDD, "test", tail=TAIL, share=20.0)
+    assert scaled.tail_amps == pytest.approx(4e-3)
+    assert scaled.headroom == pytest.approx(0.20)
     assert reading.headroom == pytest.approx(0.20)
     assert reading.steps == pytest.approx(80, rel=0.05)
 
@@ -349,14 +391,14 @@ def test_read_point_refuses_a_short_transient(tmp_path):
     path = tmp_path / "point.dat"
     write_point(path, osc.Run(7, [0.9], top=2e9), 1.3e9)
     with pytest.raises(osc.BenchError):
-        osc.read_point(str(path), item, VDD, "test")
+        osc.read_point(str(path), item, VDD, "test", tail=TAIL)
 
 
 def test_read_point_refuses_a_missing_column(tmp_path):
     path = tmp_path / "point.dat"
     path.write_text("time v(clk)\n0 0\n1e-9 1\n")
     with pytest.raises(ValueError):
-        osc.read_point(str(path), osc.Run(7, [0.9]), VDD, "test")
+        osc.read_point(str(path), osc.Run(7, [0.9]), VDD, "test", tail=TAIL)
 
 
 # ----------------------------------------------------------------------------
@@ -383,3 +425,185 @@ def test_chunks_balance_unequal_runs():
 def test_chunks_never_exceed_the_runs():
     assert split_counts([3, 3], 4) == [3, 3]
     assert split_counts([3, 3, 3], 1) == [9]
+
+
+# ----------------------------------------------------------------------------
+# drawn oscillator coverage
+# ----------------------------------------------------------------------------
+
+CASES = os.path.join(HERE, "cases")
+
+
+def test_coverage_margin_takes_the_lesser_side_either_way():
+    # top band short of the range by less than the bottom band
+    assert osc.coverage_margin(600e6, 1000e6) == pytest.approx(100 * 80 / 920, rel=1e-9)
+    # bottom band short by less than the top band
+    assert osc.coverage_margin(650e6, 1100e6) == pytest.approx(100 * 30 / 680, rel=1e-9)
+
+
+def test_coverage_margin_of_the_last_sign_off_points():
+    # fmin and fmax of the models configuration's osc bench, ss, 125 C and ff, -40 C
+    assert osc.coverage_margin(242.5e6, 1090.3e6) == pytest.approx(18.5109, abs=1e-4)
+    assert osc.coverage_margin(516.2e6, 2043.6e6) == pytest.approx(24.0882, abs=1e-4)
+
+
+def test_coverage_margin_goes_negative_when_a_side_is_uncovered():
+    assert osc.coverage_margin(700e6, 1500e6) == pytest.approx(-100 * 20 / 680, rel=1e-9)
+    assert osc.coverage_margin(500e6, 900e6) == pytest.approx(-100 * 20 / 920, rel=1e-9)
+
+
+@pytest.mark.parametrize("f_low, f_high", [
+    (None, 1e9), (600e6, None), (float("nan"), 1e9), (600e6, float("inf")),
+    (0.0, 1e9), (-600e6, 1e9), ("600e6", 1e9), (True, 1e9),
+    (1000e6, 600e6), (800e6, 800e6),
+])
+def test_coverage_margin_refuses_a_missing_or_garbled_reading(f_low, f_high):
+    with pytest.raises(ValueError):
+        osc.coverage_margin(f_low, f_high)
+
+
+def supply_record(freq, idle, ripple, cycles=7.3, points=80):
+    t = np.arange(0, cycles / freq, 1 / (points * freq))
+    clk = VDD / 2 * (1 + np.sin(2 * np.pi * freq * t))
+    current = -(idle + ripple * np.sin(2 * np.pi * 3 * freq * t))
+    return t, clk, current
+
+
+def test_cycle_power_is_the_mean_over_whole_cycles():
+    t, clk, current = supply_record(800e6, 6.8e-3, 3e-3)
+    assert osc.cycle_power(t, clk, current, VDD) == pytest.approx(VDD * 6.8e-3, rel=2e-3)
+
+
+def test_cycle_power_refuses_a_sinking_supply_and_a_stopped_ring():
+    t, clk, current = supply_record(800e6, 6.8e-3, 3e-3)
+    with pytest.raises(ValueError):
+        osc.cycle_power(t, clk, -current, VDD)
+    with pytest.raises(osc.BenchError):
+        osc.cycle_power(t, np.full_like(t, VDD), current, VDD)
+
+
+def test_alone_deck_feeds_the_vco_from_its_own_source():
+    runs = [osc.Run(4, [LEVELS[1]])]
+    deck = osc.ring_deck("header.spice", "cells.spice", runs, VDD, "data_", alone=True)
+    assert "vddo     vddo  0 {vdd}" in deck
+    assert " islew clk vddo 0   vco" in deck
+    assert "xdiv     clk   0     q   qb  vdd 0" in deck
+    assert "xbias    vdd ibias_cp ibias_vco ibias_cmp islew vl vmid vh vdd 0   bias" in deck
+    assert "wrdata data_0.dat v(clk) i(vddo)" in deck
+    assert TAIL not in deck
+    shared = osc.ring_deck("header.spice", "cells.spice", runs, VDD, "data_", tail=TAIL)
+    assert "vddo" not in shared and f"@m.{TAIL}[id]" in shared
+
+
+def write_supply_point(path, item, freq, idle, columns=("v(clk)", "i(vddo)")):
+    t = np.arange(0, item.stop * 1.0001, 1 / (80 * freq))
+    clk = VDD / 2 * (1 + np.sin(2 * np.pi * freq * t))
+    current = -(idle + 2e-3 * np.sin(2 * np.pi * 3 * freq * t))
+    values = {"v(clk)": clk, "i(vddo)": current}
+    with open(path, "w") as handle:
+        handle.write(" ".join(("time",) + columns) + "\n")
+        for index, time in enumerate(t):
+            handle.write(f"{time:.9e} " + " ".join(f"{values[name][index]:.6e}" for name in columns)
+                         + "\n")
+
+
+def test_read_point_alone_gives_the_power(tmp_path):
+    item = osc.Run(4, [0.9], top=1.5e9)
+    path = tmp_path / "point.dat"
+    write_supply_point(path, item, 8e8, 7.1e-3)
+    reading = osc.read_point(str(path), item, VDD, "test", alone=True)
+    assert reading.freq == pytest.approx(8e8, rel=1e-4)
+    assert reading.power == pytest.approx(VDD * 7.1e-3, rel=2e-3)
+    assert reading.tail_amps is None and reading.headroom is None
+
+
+def test_read_point_alone_refuses_a_record_without_the_supply(tmp_path):
+    item = osc.Run(4, [0.9], top=1.5e9)
+    path = tmp_path / "point.dat"
+    write_supply_point(path, item, 8e8, 7.1e-3, columns=("v(clk)",))
+    with pytest.raises(ValueError):
+        osc.read_point(str(path), item, VDD, "test", alone=True)
+
+
+def included(path):
+    with open(path) as handle:
+        return [line.split()[1] for line in handle if line.startswith(".include")]
+
+
+def test_coverage_cells_add_the_blocks_that_the_netlist_lacks(tmp_path):
+    netlist = os.path.join(CASES, "vco_flat.spice")
+    files = included(osc.coverage_cells(netlist, str(tmp_path)))
+    assert files == [netlist, os.path.join(osc.ROOT, "ip", "bias.spice"),
+                     os.path.join(osc.ROOT, "ip", "div2.spice")]
+    netlist = os.path.join(CASES, "vco_with_div2.spice")
+    files = included(osc.coverage_cells(netlist, str(tmp_path)))
+    assert files == [netlist, os.path.join(osc.ROOT, "ip", "bias.spice")]
+
+
+def test_coverage_cells_refuse_a_netlist_without_the_vco(tmp_path):
+    with pytest.raises(osc.BenchError):
+        osc.coverage_cells(os.path.join(CASES, "edge_cells.spice"), str(tmp_path))
+    with pytest.raises(OSError):
+        osc.coverage_cells(str(tmp_path / "none.spice"), str(tmp_path))
+    own = tmp_path / "coverage_cells.spice"
+    own.write_text(open(os.path.join(CASES, "vco_flat.spice")).read())
+    with pytest.raises(osc.BenchError):
+        osc.coverage_cells(str(own), str(tmp_path))
+
+
+def header_file(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text(f".param vdd={VDD}\n")
+    return str(path)
+
+
+def stub_runs(monkeypatch, readings):
+    def ring_runs(tag, runs, *args, **kwargs):
+        assert kwargs.get("alone") or args[-1] is True
+        assert [(item.band, item.vctrl) for item in runs] == [(0, [LEVELS[0]]), (7, [LEVELS[2]])]
+        return readings
+    monkeypatch.setattr(osc, "ring_runs", ring_runs)
+
+
+def test_coverage_prints_one_margin_at_an_extreme_corner(tmp_path, monkeypatch, capsys):
+    stub_runs(monkeypatch, [[516.2e6], [2043.6e6]])
+    netlist = os.path.join(CASES, "vco_flat.spice")
+    osc.coverage(header_file(tmp_path), netlist, str(tmp_path), "ff")
+    lines = capsys.readouterr().out.splitlines()
+    figures = [line for line in lines if " = " in line]
+    assert figures == ["coverage_margin_pct = 24.09"]
+    assert "f_low: 516.2 MHz, band 0 at VL, 0.6300 V" in lines
+    assert "f_high: 2043.6 MHz, band 7 at VH, 1.1700 V" in lines
+
+
+@pytest.mark.parametrize("readings", [[[516.2e6]], [[516.2e6], []], [[float("nan")], [2043.6e6]],
+                                      [[2043.6e6], [516.2e6]]])
+def test_coverage_fails_on_a_missing_or_garbled_reading(tmp_path, monkeypatch, capsys, readings):
+    stub_runs(monkeypatch, readings)
+    netlist = os.path.join(CASES, "vco_flat.spice")
+    with pytest.raises(ValueError):
+        osc.coverage(header_file(tmp_path), netlist, str(tmp_path), "ss")
+    assert "coverage_margin_pct" not in capsys.readouterr().out
+
+
+def test_coverage_mode_exits_non_zero_without_its_inputs(tmp_path):
+    script = os.path.join(osc.ROOT, "bench", "osc.py")
+    base = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env = dict(base, SIGNOFF_HEADER=header_file(tmp_path), SIGNOFF_DIR=str(tmp_path),
+               SIGNOFF_NETLIST=os.path.join(CASES, "edge_cells.spice"), SIGNOFF_CORNER="ss")
+    for broken in (env, dict(env, SIGNOFF_NETLIST=str(tmp_path / "none.spice")),
+                   {key: value for key, value in env.items() if key != "SIGNOFF_CORNER"}):
+        result = subprocess.run([sys.executable, script, "--coverage"], env=broken,
+                                capture_output=True, text=True, cwd=osc.ROOT)
+        assert result.returncode == 1
+        assert "coverage_margin_pct" not in result.stdout
+
+
+def test_run_fails_on_an_initial_condition_that_lands_nowhere(tmp_path):
+    deck = os.path.join(CASES, "ic_missing_node.spice")
+    with pytest.raises(osc.BenchError):
+        osc.run(deck, str(tmp_path / "missing.log"))
+    assert "non-existent node" in (tmp_path / "missing.log").read_text()
+    fixed = tmp_path / "fixed.spice"
+    fixed.write_text(open(deck).read().replace("x1.gone", "x1.mid"))
+    osc.run(str(fixed), str(tmp_path / "fixed.log"))
