@@ -40,12 +40,13 @@ build/gds/vco.gds: layout/vco.py ip/vco.spice
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/vco.py $@
 
-# Magic's netlist of the oscillator, its parallel fingers joined for the benches
-extracted: build/extracted/vco_joined.spice
+# Magic's netlists of the drawn blocks, their parallel fingers joined for the
+# benches of the whole PLL
+extracted: build/extracted/pfdcp_joined.spice build/extracted/vco_joined.spice
 
-build/extracted/vco_joined.spice: build/gds/vco.gds layout/merge_fingers.py
-	signoff extract signoff/vco.toml vco
-	$(PYTHON) layout/merge_fingers.py build/extracted/vco.spice $@
+build/extracted/%_joined.spice: build/gds/%.gds layout/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # Datasheet pictures of the drawn blocks
 layout-plot: build/gds/pfdcp.gds build/gds/vco.gds
