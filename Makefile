@@ -78,7 +78,7 @@ check:
 	@$(MAKE) --no-print-directory -j2 test signoff
 
 # One bench at one corner while designing
-sim:
+sim: layout extracted
 	signoff sim signoff/stillock.toml $(BENCH) --corner $(CORNER)
 
 # Stock OpenROAD flow of the controller into build/flow, about 10 minutes
@@ -86,18 +86,18 @@ flow:
 	$(PYTHON) flow/flow.py
 
 # Whole loop on transistors until it settles, at most 120 reference cycles, some hours
-loop-full:
+loop-full: layout extracted
 	@mkdir -p build
 	signoff sim signoff/stillock.toml loopfull --corner $(CORNER) 2>&1 | tee build/loopfull-$(CORNER).txt
 
 # Oscillator readings against runs three times as long at ss, about 15 CPU minutes a temperature
-osc-settle:
+osc-settle: layout extracted
 	@mkdir -p build
 	signoff sim signoff/stillock.toml oscsettle --corner ss 2>&1 | tee build/oscsettle-ss.txt
 
 # One tracking band step on a running ring against the quasi-static map at
 # ss and ff, -40 C, side by side, about an hour of CPU each
-band-step-full:
+band-step-full: layout extracted
 	@mkdir -p build
 	signoff sim signoff/stillock.toml bandstep --corner ss --at temp=-40 --out build/bandstep-ss > build/bandstep-ss.txt 2>&1 & \
 	signoff sim signoff/stillock.toml bandstep --corner ff --at temp=-40 --out build/bandstep-ff > build/bandstep-ff.txt 2>&1; \
@@ -105,7 +105,7 @@ band-step-full:
 	cat build/bandstep-ss/spec/bandstep/*/command.log build/bandstep-ff/spec/bandstep/*/command.log; exit $$status
 
 # The ring's step response at the lock point, fast part and lag of the V-to-I
-ring-step:
+ring-step: layout extracted
 	signoff sim signoff/stillock.toml ringstep --corner $(CORNER)
 
 # Spread of each band's centre over the nine points of the last sign-off run

@@ -118,8 +118,8 @@ vco     Three differential stages with diode and cross-coupled PMOS loads,
         window. The ring follows vctrl with an immediate part and a lag
         of 1.6 to 13.8 ns for the rest (section 6.1). Seven
         MIM units a node with four-finger switches, current-starved, slewed
-        switch drivers, 48 times faster with band_fast high. Every internal
-        net carries a wire estimate (doc/floorplan.rst).
+        switch drivers, 48 times faster with band_fast high. Drawn, and
+        simulated from its extracted netlist (section 7.2).
 div2    TSPC divide-by-2 with an asynchronous reset, a half latch and an
         output keeper against leakage in long clock phases. Each stage is
         clocked from the q of the stage before.
@@ -467,6 +467,9 @@ placed band 3 at 1.162 V and stepped once, and the hot one placed band 5 at
 7. Layout
 =========
 
+7.1 PFD and pump
+----------------
+
 The PFD and the pump are drawn as one block, pfdcp (ip/pfdcp.spice), because
 the pump's steering switches and the PFD drivers that switch them set the
 static phase error together. The layout is written by layout/pfdcp.py, a
@@ -547,17 +550,85 @@ block's lower left corner.
 ========= ================ ========= ================
 Port      Position         Port      Position
 ========= ================ ========= ================
-ref       45.1, 131.7      vmid      75.5, 105.8
-fb        122.2, 131.7     ibias     45.8, 92.0
-pfd_en    82.0, 130.7      vcp       20.4, 29.6
-pump_en   78.3, 104.3      ref_fast  22.2, 130.2
-preset    73.4, 105.3      fb_fast   145.1, 130.2
-vdd       46.4, 91.5       vss       41.8, 29.1
+ref       42.0, 131.6      vmid      72.3, 105.6
+fb        119.0, 131.6     ibias     42.6, 91.9
+pfd_en    78.8, 130.6      vcp       17.3, 29.5
+pump_en   75.1, 104.1      ref_fast  19.1, 130.1
+preset    70.2, 105.1      fb_fast   141.9, 130.1
+vdd       43.2, 91.4       vss       38.7, 29.0
 ========= ================ ========= ================
 
-The models configuration simulates this block from its extracted netlist
-in the pump, model and loop benches, and every other block from its
-schematic with estimated wire loads.
+7.2 Oscillator
+--------------
+
+The oscillator is drawn by layout/vco.py, a klayout.db script of its own run
+by ``make layout``, which writes build/gds/vco.gds. It uses the same rows,
+metal-2 channels and metal-3 risers as pfdcp. The picture below is made by
+``make layout-plot`` from that GDS.
+
+.. image:: layout_vco.png
+   :width: 60%
+
+From the bottom, the tuning shaper, its ladder, its degeneration resistors
+and the two filter capacitors (the MOS capacitors on ibf and nbt) sit in
+three rows inside a substrate guard ring. The band decoder, the slew
+reference and the switch drivers follow in an n row and a p row. The stage
+tails and the four-device reference stack are split into units of 16 um
+fingers and interleaved in one row (t1, t2, t3, t3, t2, t1 and so on, with
+two reference units after each tail unit), with the source resistors at its
+end. The three stages stand in a row above it, input pairs below and loads
+above, each stage centred under its own column of band units. Each band
+unit is its switch beside its MIM capacitor, whose bottom plate spreads over
+the switch's drains. The capacitors of a stage flank two metal-4 spines,
+one for each ring node, which drop onto the node's riser in the top ring
+channel. The seven slew capacitors are the top row. The ring nodes keep an
+empty track and 2 um from the tuning and bias nets in every channel and
+riser column.
+
+The block's figures are given in the table below. They come from
+``signoff run signoff/vco.toml`` at d32c16c, whose DRC (the kit's KLayout
+deck and Magic's rules), LVS (Magic and netgen, 274 devices and 11 ports)
+and capacitance extraction passed, and from the extracted netlist of the
+same GDS. The frequencies are those of the drawn ring's own bench at each
+corner's temperature (osc, coverage mode).
+
+=================================== =====================================
+Figure                              Value
+=================================== =====================================
+Size                                219.0 x 319.1 um (69884 um2)
+Wiring capacitance, all nets        5271 fF
+Wiring capacitance, ring nodes      104.7 to 123.2 fF
+Band 0 at VL, band 7 at VH, tt      333.7 / 1392.1 MHz
+Band 0 at VL, band 7 at VH, ss      238.2 / 1023.9 MHz
+Band 0 at VL, band 7 at VH, ff      513.6 / 1932.8 MHz
+Coverage margin over 680 to 920 MHz 11.30% at ss, 125 C
+Power at the 800 MHz lock, tt       14.03 mW (band 4, 1.0216 V)
+=================================== =====================================
+
+The drawn ring's top band runs 6.1% below the schematic with its former
+wire estimates at ss, 125 C (1089.8 MHz), inside the plan's 10%, so its
+capacitance and currents were kept (doc/notes/vco-layout.rst). The ring
+nodes of stage 3 carry 8 to 15 fF more than the others, because they cross
+back to stage 1's inputs and reach the output buffer.
+
+The ports are labelled on metal 2 at the positions below, in um from the
+block's lower left corner.
+
+========= ================ ========= ================
+Port      Position         Port      Position
+========= ================ ========= ================
+vctrl     62.3, 51.4       en        11.9, 49.9
+band0     5.7, 106.1       ibias     1.2, 78.7
+band1     7.2, 106.6       islew     37.6, 135.5
+band2     8.8, 107.1       clk       141.1, 182.5
+band_fast 4.2, 105.1       vdd       66.3, 49.4
+vss       2.1, 20.5
+========= ================ ========= ================
+
+The models configuration simulates both drawn blocks from their extracted
+netlists, with the parallel fingers of each drawn transistor joined into
+one instance (``make extracted``, layout/merge_fingers.py), and every other
+block from its schematic with estimated wire loads.
 
 8. Verification
 ===============

@@ -12,18 +12,20 @@ from decimal import Decimal
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-CONFIGS = ("stillock", "pfdcp")
+CONFIGS = ("stillock", "pfdcp", "vco")
 
 BEGIN = "<!-- results: made by doc/results.py from a sign-off run; do not edit by hand -->"
 END   = "<!-- results end -->"
 
-# What each bench or drawn check simulates or reads
+# What each bench or drawn check simulates or reads, by bench or by
+# configuration and bench
 SOURCES = {
-    "osc":     "schematic",
-    "pump":    "extracted pfdcp, other blocks schematic",
-    "divider": "schematic",
-    "model":   "block runs with pfdcp extracted, loop equations, real-number model, jitter estimate",
-    "loop":    "extracted pfdcp, other blocks schematic, controller RTL through d_cosim",
+    "osc":     "extracted vco, schematic bias and div2",
+    "vco:osc": "Magic's extraction of the vco alone, schematic bias and div2",
+    "pump":    "extracted pfdcp and vco, other blocks schematic",
+    "divider": "extracted vco, other blocks schematic",
+    "model":   "block runs with pfdcp and vco extracted, loop equations, real-number model, jitter estimate",
+    "loop":    "extracted pfdcp and vco, other blocks schematic, controller RTL through d_cosim",
     "logic":   "controller RTL around the real-number model (Verilator)",
     "reset":   "RTL (Icarus)",
     "flow":    "OpenROAD flow of the controller, routed",
@@ -205,10 +207,11 @@ def first_clause(text):
 # ----------------------------------------------------------------------------
 # Table rows
 # ----------------------------------------------------------------------------
-def source(bench):
-    if bench not in SOURCES:
+def source(bench, config=None):
+    key = f"{config}:{bench}" if f"{config}:{bench}" in SOURCES else bench
+    if key not in SOURCES:
         raise SystemExit(f"the bench {bench} has no entry in the SOURCES table of doc/results.py")
-    return f"{bench}, {SOURCES[bench]}"
+    return f"{bench}, {SOURCES[key]}"
 
 
 def label(name, config, *tags):
@@ -236,7 +239,7 @@ def item_status(config, check, item, pending):
 def spec_line(config, row, items, notes, pending):
     bench = row["figure"].rpartition(".")[0]
     line = {"row": label(row["name"], config, "own row" if row["own"] else ""),
-            "limit": limit_words(row), "source": source(bench)}
+            "limit": limit_words(row), "source": source(bench, config)}
     if row.get("stretch"):
         found = [match for match in map(STRETCH.match, notes) if match and match["name"] == row["name"]]
         if not found:
@@ -264,7 +267,7 @@ def check_line(config, check, item, pending):
             "limit": CHECK_LIMITS.get(f"{check}:{item['name']}", CHECK_LIMITS.get(check, "passes")),
             "figure": figure["figure"] if figure else first_clause(item["text"]),
             "margin": "",
-            "source": source(check),
+            "source": source(check, config),
             "status": item_status(config, check, item, pending)}
 
 
@@ -289,7 +292,7 @@ def fault_line(config, fault, items, rows):
             "limit": f"fails {fault['fails']}",
             "figure": figure["figure"] if figure else first_clause(text),
             "margin": "",
-            "source": source(bench),
+            "source": source(bench, config),
             "status": FAULT_STATUS[item["status"]]}
 
 

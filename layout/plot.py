@@ -30,7 +30,7 @@ def main():
     for layer in layout.layer_indexes():
         info = layout.get_info(layer)
         for shape in top.shapes(layer).each(db.Shapes.STexts):
-            point = shape.text.trans.disp * layout.dbu
+            point = shape.dtext.trans.disp
             print(f"port {shape.text.string}: {point.x:.2f}, {point.y:.2f} um on {info.layer}/{info.datatype}")
     if not os.path.isfile(LAYERS):
         print(f"plot: no layer properties {LAYERS}", file=sys.stderr)

@@ -69,7 +69,7 @@ def test_upper_limit_met():
     assert line["limit"] == "at most 680 MHz"
     assert line["figure"] == "560.9 MHz at ff, -40 C"
     assert line["margin"] == "+119.1 MHz"
-    assert line["source"] == "osc, schematic"
+    assert line["source"] == "osc, extracted vco, schematic bias and div2"
     assert line["status"] == "met"
 
 
@@ -223,3 +223,10 @@ def test_rewrite_leaves_the_rest_untouched():
 def test_rewrite_without_markers_fails():
     with pytest.raises(SystemExit, match="one pair of lines"):
         results.rewrite(README.replace(results.END, ""), "| a |\n")
+
+
+def test_a_configuration_can_name_its_own_source():
+    assert results.source("osc", "vco") == "osc, Magic's extraction of the vco alone, schematic bias and div2"
+    assert results.source("osc", "stillock") == "osc, extracted vco, schematic bias and div2"
+    with pytest.raises(SystemExit):
+        results.source("nobench", "vco")
