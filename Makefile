@@ -30,7 +30,7 @@ build/netlists.ok: $(addprefix ip/,$(addsuffix .spice,$(CELLS))) ip/stillock_cor
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
-layout: build/gds/pfdcp.gds build/gds/vco.gds
+layout: build/gds/pfdcp.gds build/gds/vco.gds build/lvs/vco.spice
 
 build/gds/pfdcp.gds: layout/pfdcp.py ip/pfd.spice ip/cp.spice
 	@mkdir -p build/gds
@@ -40,8 +40,13 @@ build/gds/vco.gds: layout/vco.py ip/vco.spice
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/vco.py $@
 
-# Magic's netlists of the drawn blocks, their parallel fingers joined for the
-# benches of the whole PLL
+# The oscillator's devices without its wire estimates, the schematic that its
+# layout is compared with, written from ip/vco.spice
+build/lvs/vco.spice: ip/vco.spice
+	@mkdir -p build/lvs
+	grep -v '^cw_' ip/vco.spice > $@
+
+# Magic's netlists of the drawn blocks, their parallel fingers joined
 extracted: build/extracted/pfdcp_joined.spice build/extracted/vco_joined.spice
 
 build/extracted/%_joined.spice: build/gds/%.gds layout/merge_fingers.py
@@ -60,7 +65,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, printed in turn
-signoff: layout extracted
+signoff: layout
 	@echo "signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'
 	@mkdir -p build/ci
 	@for config in $(CONFIGS); do \
@@ -78,7 +83,7 @@ check:
 	@$(MAKE) --no-print-directory -j2 test signoff
 
 # One bench at one corner while designing
-sim: layout extracted
+sim: layout
 	signoff sim signoff/stillock.toml $(BENCH) --corner $(CORNER)
 
 # Stock OpenROAD flow of the controller into build/flow, about 10 minutes
@@ -86,18 +91,18 @@ flow:
 	$(PYTHON) flow/flow.py
 
 # Whole loop on transistors until it settles, at most 120 reference cycles, some hours
-loop-full: layout extracted
+loop-full: layout
 	@mkdir -p build
 	signoff sim signoff/stillock.toml loopfull --corner $(CORNER) 2>&1 | tee build/loopfull-$(CORNER).txt
 
 # Oscillator readings against runs three times as long at ss, about 15 CPU minutes a temperature
-osc-settle: layout extracted
+osc-settle: layout
 	@mkdir -p build
 	signoff sim signoff/stillock.toml oscsettle --corner ss 2>&1 | tee build/oscsettle-ss.txt
 
 # One tracking band step on a running ring against the quasi-static map at
 # ss and ff, -40 C, side by side, about an hour of CPU each
-band-step-full: layout extracted
+band-step-full: layout
 	@mkdir -p build
 	signoff sim signoff/stillock.toml bandstep --corner ss --at temp=-40 --out build/bandstep-ss > build/bandstep-ss.txt 2>&1 & \
 	signoff sim signoff/stillock.toml bandstep --corner ff --at temp=-40 --out build/bandstep-ff > build/bandstep-ff.txt 2>&1; \
@@ -105,7 +110,7 @@ band-step-full: layout extracted
 	cat build/bandstep-ss/spec/bandstep/*/command.log build/bandstep-ff/spec/bandstep/*/command.log; exit $$status
 
 # The ring's step response at the lock point, fast part and lag of the V-to-I
-ring-step: layout extracted
+ring-step: layout
 	signoff sim signoff/stillock.toml ringstep --corner $(CORNER)
 
 # Spread of each band's centre over the nine points of the last sign-off run

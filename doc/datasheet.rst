@@ -118,8 +118,9 @@ vco     Three differential stages with diode and cross-coupled PMOS loads,
         window. The ring follows vctrl with an immediate part and a lag
         of 1.6 to 13.8 ns for the rest (section 6.1). Seven
         MIM units a node with four-finger switches, current-starved, slewed
-        switch drivers, 48 times faster with band_fast high. Drawn, and
-        simulated from its extracted netlist (section 7.2).
+        switch drivers, 48 times faster with band_fast high. Drawn
+        (section 7.2); the PLL's benches still simulate the schematic,
+        whose internal nets carry wire estimates (doc/floorplan.rst).
 div2    TSPC divide-by-2 with an asynchronous reset, a half latch and an
         output keeper against leakage in long clock phases. Each stage is
         clocked from the q of the stage before.
@@ -625,10 +626,26 @@ band_fast 4.2, 105.1       vdd       66.3, 49.4
 vss       2.1, 20.5
 ========= ================ ========= ================
 
-The models configuration simulates both drawn blocks from their extracted
-netlists, with the parallel fingers of each drawn transistor joined into
-one instance (``make extracted``, layout/merge_fingers.py), and every other
-block from its schematic with estimated wire loads.
+The figure below shows the drawn ring's eight bands at the nine points. It
+was drawn by ``doc/plots.py --tuning-only`` from the osc bench logs of a
+fresh-clone ``.ci/run`` at commit 11cb85d, in which the models
+configuration simulated the extracted vco and pfdcp with the parallel
+fingers of each drawn transistor joined into one instance (``make
+extracted``, layout/merge_fingers.py).
+
+.. image:: tuning_drawn.png
+   :width: 100%
+
+In that run the core drew 15.50 mW at tt, 11.36 mW at ss and 18.75 mW at
+ff, -40 C in the loop bench's short run, and the oscillator 10.13 mW at
+ss, 125 C at -95.1 dBc/Hz at 1 MHz (model bench, an estimate from simulated
+sensitivities and device noise). The shaper's gain ratio reached 1.126 at
+ff, -40 C. The model bench stopped at tt and ff, because no tracking step
+occurred on the ramp from -40 C that its mid-step relock needs, and the
+loop bench's lock run at ss did not hold lock. The models configuration
+therefore still simulates the oscillator's schematic with its wire
+estimates, and pfdcp from Magic's own extraction (doc/notes/vco-layout.rst,
+section 5, and signoff/pending).
 
 8. Verification
 ===============

@@ -466,18 +466,24 @@ The table below holds one row for each fault.
        a figure of merit than the first ring, and the core drew 19.85 mW at
        ff, -40 C.
      - medium
-     - Not built yet. -95 dBc/Hz within 12 mW from the tails' and ring
-       devices' noise, the core within 20 mW at ff.
+     - Partly built. The tails stand on source resistors, and the ring
+       reaches -95.4 to -95.9 dBc/Hz on the schematic; the drawn ring draws
+       14.03 mW at its lock point at tt against the plan's 12 mW, and on the
+       extracted ring the core drew 18.75 mW at ff, -40 C, within 20 mW.
      - model bench's oscillator power and noise at every corner, loop
-       bench power at three corners; signoff/pending (vco-noise).
+       bench power at three corners, signoff/vco.toml's osc bench power at
+       tt; the extracted figures from the CI run at 11cb85d;
+       signoff/pending (vco-noise).
    * - RV3-05
      - The drawn ring's range is unknown, with 13% margin on range_high at
        ss, 125 C on estimated wire loads.
      - medium
-     - Not built yet. The oscillator is the next block drawn, and the bands
-       and the loop are re-centred from its extracted netlist.
-     - Not covered yet. Planned: a drawn-ring coverage row in its own
-       configuration.
+     - Partly built. The oscillator is drawn (layout/vco.py) and its
+       extracted ring covers 680 to 920 MHz with at least 11.30% margin
+       (ss, 125 C). The bands, ramps, lock run and loop are not yet set
+       again on it, so the PLL's benches still simulate the schematic.
+     - signoff/vco.toml's row vco_coverage_margin at tt, ss and ff, with
+       its planted LVS fault; signoff/pending (vco-extracted-loop).
    * - DR-20
      - A pump within 15% of its DC current could not hold a re-centred
        bandwidth window of 1.52 in loop gain.
@@ -510,11 +516,13 @@ The table below holds one row for each fault.
    * - DR-24
      - Re-centring on a slower drawn ring could break the power rows.
      - medium
-     - Not built yet. The drawing is budgeted at most 10% below the
-       schematic at ss, 125 C, and fixed capacitance is spent before tail
-       current.
-     - Not covered yet. Planned: the drawn ring's coverage row and power,
-       loop bench power at three corners.
+     - The drawn ring runs 6.1% below the schematic at ss, 125 C
+       (1023.0 against 1089.8 MHz), inside the 10% budget, so neither its
+       capacitance nor its tail current was changed. On the extracted ring
+       the core drew 15.50 mW at tt and 18.75 mW at ff, -40 C.
+     - signoff/vco.toml's coverage row and oscillator power at tt; the
+       loop bench's power at three corners in the CI run at 11cb85d
+       (doc/notes/vco-layout.rst).
    * - RV4-01
      - The whole run's small-step comparison started its model at the
        transistor ring's control voltage, where the fitted oscillator runs

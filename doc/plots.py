@@ -42,7 +42,7 @@ def read_bands(lines):
     return bands
 
 
-def tuning(spec, output):
+def tuning(spec, output, source="schematic"):
     figure, panels = plt.subplots(1, len(CORNERS), figsize=(9, 4.4), sharey=True)
     for corner, axes in zip(CORNERS, panels):
         for temp, color in TEMPS.items():
@@ -65,7 +65,7 @@ def tuning(spec, output):
     panels[0].minorticks_off()
     panels[0].set_ylabel("frequency (MHz)")
     panels[0].legend(loc="upper left", fontsize=8)
-    figure.suptitle("Oscillator bands at the nine points, schematic (osc bench)")
+    figure.suptitle(f"Oscillator bands at the nine points, {source} (osc bench)")
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 
@@ -144,7 +144,12 @@ def main():
     parser = argparse.ArgumentParser(description="datasheet plots from a sign-off run")
     parser.add_argument("spec", help="the run's spec folder, e.g. build/signoff/stillock/spec")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--tuning-only", metavar="PNG", help="draw only the band plot, into PNG")
+    parser.add_argument("--source", default="schematic", help="what the osc bench simulated, for the title")
     args = parser.parse_args()
+    if args.tuning_only:
+        tuning(args.spec, args.tuning_only, args.source)
+        return 0
     tuning(args.spec, os.path.join(HERE, "tuning.png"))
     lock(args.spec, args.corner, os.path.join(HERE, f"lock_{args.corner}.png"))
     pump_curve(args.spec, os.path.join(HERE, "pump_curve.png"))

@@ -20,12 +20,12 @@ END   = "<!-- results end -->"
 # What each bench or drawn check simulates or reads, by bench or by
 # configuration and bench
 SOURCES = {
-    "osc":     "extracted vco, schematic bias and div2",
-    "vco:osc": "Magic's extraction of the vco alone, schematic bias and div2",
-    "pump":    "extracted pfdcp and vco, other blocks schematic",
-    "divider": "extracted vco, other blocks schematic",
-    "model":   "block runs with pfdcp and vco extracted, loop equations, real-number model, jitter estimate",
-    "loop":    "extracted pfdcp and vco, other blocks schematic, controller RTL through d_cosim",
+    "osc":     "schematic",
+    "vco:osc": "extracted vco alone, schematic bias and div2",
+    "pump":    "extracted pfdcp, other blocks schematic",
+    "divider": "schematic",
+    "model":   "block runs with pfdcp extracted, loop equations, real-number model, jitter estimate",
+    "loop":    "extracted pfdcp, other blocks schematic, controller RTL through d_cosim",
     "logic":   "controller RTL around the real-number model (Verilator)",
     "reset":   "RTL (Icarus)",
     "flow":    "OpenROAD flow of the controller, routed",

@@ -69,7 +69,7 @@ def test_upper_limit_met():
     assert line["limit"] == "at most 680 MHz"
     assert line["figure"] == "560.9 MHz at ff, -40 C"
     assert line["margin"] == "+119.1 MHz"
-    assert line["source"] == "osc, extracted vco, schematic bias and div2"
+    assert line["source"] == "osc, schematic"
     assert line["status"] == "met"
 
 
@@ -226,7 +226,7 @@ def test_rewrite_without_markers_fails():
 
 
 def test_a_configuration_can_name_its_own_source():
-    assert results.source("osc", "vco") == "osc, Magic's extraction of the vco alone, schematic bias and div2"
-    assert results.source("osc", "stillock") == "osc, extracted vco, schematic bias and div2"
+    assert results.source("osc", "vco") == "osc, extracted vco alone, schematic bias and div2"
+    assert results.source("osc", "stillock") == "osc, schematic"
     with pytest.raises(SystemExit):
         results.source("nobench", "vco")

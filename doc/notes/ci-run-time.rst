@@ -257,3 +257,20 @@ pump_gain_near_lock, is on the pending list, so the run ended SIGNOFF OPEN.
 The model bench's CPU time at tt rose from 1498 to 2155 s in development
 runs with two sessions; the rise was not split by run. The 30-minute aim
 is still missed.
+
+
+13. With the drawn oscillator
+-----------------------------
+
+With every bench of signoff/stillock.toml on the extracted vco and pfdcp,
+their fingers joined (commit 11cb85d), and signoff/vco.toml beside it, a
+fresh-clone ``.ci/run`` was started at 02:01 with an empty HOME, alongside
+a few development runs of the oscillator. pytest passed 565 tests in
+492 s. The run took 88 minutes (5281 s of wall time) and ended SIGNOFF FAIL
+(doc/notes/vco-layout.rst, section 5). The spec check of stillock.toml
+began at 02:02, the loop benches at 02:15 after the osc bench's nine
+points, and the faults check took 1167 s. The osc bench of vco.toml at tt
+did not finish within its 8 minutes beside the other runs, so its limit is
+now 30 minutes. Magic's own extraction of the oscillator takes three times
+the CPU time of the schematic, and the joined one about the same as the
+schematic.

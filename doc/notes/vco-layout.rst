@@ -74,14 +74,56 @@ runs took three times the CPU time (about 570 s a point at ss against
 180 s). layout/merge_fingers.py joins the fingers that share gate, bulk,
 model, length, width and their two channel nets into one instance with m
 set to their count, summing the junction areas and perimeters on the side
-that each finger puts on the kept drain. The models configuration
-simulates that netlist (build/extracted/vco_joined.spice, written by
-``make extracted``), and signoff checks it against the schematic and
-Magic's capacitance. The first version summed each finger's ad and as
+that each finger puts on the kept drain. signoff accepts such a netlist as a cell's extracted one after checking
+it against the schematic and Magic's capacitance (build/extracted/, written
+by ``make extracted``). The first version summed each finger's ad and as
 without regard to its orientation and read band 7 2.3% low; with the
 swap, both netlists give 237.8 / 1023.0 MHz at ss, 125 C and 514.3 /
 1934.5 MHz at ff, -40 C, in 16 s of CPU against 48 s. pfdcp's 355 fingers
 are joined into 169 transistors the same way; its offset bench at tt read
 10.71, 27.13 and 37.14 ps on the joined netlist and 10.71, 27.15 and
-36.99 ps on Magic's. The block's own sign-off, signoff/vco.toml, still
-simulates Magic's netlist.
+36.99 ps on Magic's. The block's own sign-off, signoff/vco.toml, simulates
+Magic's netlist. Its schematic for LVS is ip/vco.spice without the wire
+estimates (build/lvs/vco.spice, written by make), because LVS refuses ideal
+capacitors.
+
+5. The PLL's benches on the drawn ring
+--------------------------------------
+
+A fresh-clone ``.ci/run`` at 11cb85d ran every bench of signoff/stillock.toml
+on the joined extractions of vco and pfdcp. It took 88 minutes and ended
+SIGNOFF FAIL, for three causes.
+
+The model bench stopped at tt and ff. Its mid-step relock starts from a
+lock at the window's edge at -40 C and ramps until tracking takes a step,
+and on the drawn ring no step came over the ramp and back. The drawn ring
+locks higher in the window (band 4 at 1.0216 V at tt against 0.951 V on
+the schematic), because it runs 5 to 6% slower at the top bands, so the
+band positions that the ramps were set on have moved. Every row of the model
+bench went unmeasured at those corners, and the planted fault on R1 could
+not be judged.
+
+The loop bench's lock run at ss did not hold lock. Its two ring runs, 1 mV
+apart, started their dividers a ring period apart (first feedback edges at
+302.03 and 302.57 ns, later ones 1.06 ns apart), so their edges could not be
+interpolated, and the lock run began 1.28 ns from lock. A third ring run at
+the interpolated voltage, tried by hand from the same ring runs, gave a
+feedback period of 20.021 ns where the interpolation gave 20.000 ns. The
+control voltage is not held in these runs and moved by +0.27 mV in one and
+-0.27 mV in the other over 430 ns, which accounts for about 6 ps of that
+period, so the rest was not traced.
+
+The drawn ring's gain ratio across the window reached 1.126 at ff, -40 C
+against the plan's 1.1, with the gain falling towards VH, where the
+schematic gave 1.027. Narrowing the thi2 pair's tails by 1.5% gave 1.103
+at ff, -40 C and 1.099 at ss, 27 C in osc benches of those two points, and
+narrowing them more or less moved the two points in opposite ways, as did
+the thi pair's tails and both pairs' degeneration resistors, so that one
+shaper setting cannot hold both under 1.1 without another change. The
+sizes were left as they were.
+
+In the same run the core drew 18.75 mW at ff, -40 C (loop bench), within
+the 20 mW that the plan keeps, and 15.50 mW at tt. Until the ramps, the
+lock run and the shaper are set again on the drawn ring, the models
+configuration simulates the schematic with its wire estimates and pfdcp
+from Magic's own extraction, as before the drawing.

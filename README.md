@@ -28,7 +28,7 @@ The blocks are listed in the table below, each in its own file.
 | cp | ip/cp.spice | differential pump, 30.4 uA, with complementary dummy branch and tracking buffer |
 | pfdcp | ip/pfdcp.spice, layout/pfdcp.py | pfd and cp as one drawn block, 168 x 154 um, simulated extracted by signoff/stillock.toml and signed off alone by signoff/pfdcp.toml |
 | lf | ip/lf.spice | third-order passive filter of kit MIM capacitors and high_po resistors |
-| vco | ip/vco.spice, layout/vco.py | three-stage differential ring with cross-coupled loads and resistor-degenerated tails, resistor-set tuning shaper and 7 slewed band units; drawn, 219 x 319 um, simulated extracted by signoff/stillock.toml and signed off alone by signoff/vco.toml |
+| vco | ip/vco.spice, layout/vco.py | three-stage differential ring with cross-coupled loads and resistor-degenerated tails, resistor-set tuning shaper and 7 slewed band units; drawn, 219 x 319 um, signed off alone by signoff/vco.toml; signoff/stillock.toml still simulates the schematic with its wire estimates |
 | div2 | ip/div2.spice | TSPC divide-by-2 with reset, five in a chain |
 | bias | ip/bias.spice | resistor-defined current reference with start-up and ladder taps |
 | vwin | ip/vwin.spice | control-voltage window comparators with hysteresis |
@@ -113,7 +113,7 @@ python3 -m pip install -r requirements.txt
 make
 ```
 
-Draw the PFD and pump block and the oscillator (build/gds/pfdcp.gds and build/gds/vco.gds, never committed): `make layout`. Extract both and join each drawn transistor's parallel fingers for the PLL's benches (build/extracted/): `make extracted`. `make sim` and `signoff sim` need both.
+Draw the PFD and pump block and the oscillator (build/gds/pfdcp.gds and build/gds/vco.gds, never committed): `make layout`. Extract both with each drawn transistor's parallel fingers joined into one instance (build/extracted/), for runs on the drawn netlists: `make extracted`.
 
 Test (unit tests beside `signoff run` on each configuration in signoff/, stillock.toml for the PLL, pfdcp.toml and vco.toml for the drawn blocks):
 
