@@ -652,7 +652,9 @@ section 5, and signoff/pending).
 
 Every row of the specification is run by ``signoff run`` in CI, on the
 extracted netlist of the drawn pfdcp and the schematic netlists of the other
-blocks with estimated wire loads, at tt, ss and ff. The oscillator, divider and model benches run each corner at -40, 27 and
+blocks with estimated wire loads, at tt, ss and ff. The drawn pfdcp and
+the drawn oscillator are signed off alone by signoff/pfdcp.toml and
+signoff/vco.toml. The oscillator, divider and model benches run each corner at -40, 27 and
 125 C as well. The rows and the runs that give them are listed in the README
 with their figures. The rows still missed stand in signoff/pending with
 their reasons and best figures. The design review table is doc/design_review.rst, and each

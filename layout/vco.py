@@ -63,7 +63,7 @@ RING_NETS = {"r%d%s" % (stage, side) for stage in (1, 2, 3) for side in "pn"}
 NOISY_NETS = RING_NETS | {"tail1", "tail2", "tail3", "bo", "bo1", "bi1", "bi2", "na", "clk", "btail"}
 QUIET_NETS = {"vctrl", "vbn", "vg", "ibias", "ibf", "ibh", "nbt", "nbh", "nbr", "pbt", "tlo", "thi", "thi2",
               "ps1", "ps2", "ns1", "ns2", "ms1", "ms2", "pt1", "pt2", "nt1", "nt2", "mt1", "mt2", "vbt",
-              "vbr1", "vbr2", "vbr3", "vrs", "ts1", "ts2", "ts3", "fixd", "nfa", "nbh", "islew", "vsn"}
+              "vbr1", "vbr2", "vbr3", "vrs", "ts1", "ts2", "ts3", "fixd", "nfa", "islew", "vsn"}
 
 # ----------------------------------------------------------------------------
 # Drawing rules (um)

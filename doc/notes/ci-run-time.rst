@@ -274,3 +274,15 @@ did not finish within its 8 minutes beside the other runs, so its limit is
 now 30 minutes. Magic's own extraction of the oscillator takes three times
 the CPU time of the schematic, and the joined one about the same as the
 schematic.
+
+With the PLL's benches back on the oscillator's schematic and vco.toml
+beside them, a fresh-clone ``.ci/run`` at commit f224624 was started alone
+on the 8-core machine at 03:40 with an empty HOME. pytest passed 566 tests
+in 507 s. The run took 95 minutes (5707 s of wall time) and exited 0.
+signoff/pfdcp.toml and signoff/vco.toml ended SIGNOFF PASS, vco.toml's
+spec check taking 519 s. The spec check of stillock.toml passed 33 of 34
+items in 4424 s, the one missed (pump_gain_near_lock) on the pending list,
+and its faults check 3 of 3 in 1265 s, so it ended SIGNOFF OPEN. The spec
+check took 537 s longer than at 60e22c0, with the same benches on the same
+netlists, beside vco.toml's three osc runs on Magic's extraction. The
+60-minute aim is missed by 35 minutes.

@@ -99,9 +99,13 @@ lock at the window's edge at -40 C and ramps until tracking takes a step,
 and on the drawn ring no step came over the ramp and back. The drawn ring
 locks higher in the window (band 4 at 1.0216 V at tt against 0.951 V on
 the schematic), because it runs 5 to 6% slower at the top bands, so the
-band positions that the ramps were set on have moved. Every row of the model
-bench went unmeasured at those corners, and the planted fault on R1 could
-not be judged.
+band positions that the ramps were set on have moved. At tt, band 4 reads
+823.7 MHz at VMID at -40 C and 813.9 MHz at VH at 125 C (osc bench of the
+same run), so the one band holds 800 MHz over the whole ramp from the
+search's lock point, and the mid-step relock cannot be set up there without
+starting it at the window's edge. Every row of the model bench went
+unmeasured at those corners, and the planted fault on R1 could not be
+judged.
 
 The loop bench's lock run at ss did not hold lock. Its two ring runs, 1 mV
 apart, started their dividers a ring period apart (first feedback edges at
