@@ -13,6 +13,38 @@ CORE_PINS = ("ref band0 band1 band2 band_fast pump_en pfd_en preset vco_en div_r
              "clk_adc fb fb_half ref_fast fb_fast vctrl_hi vctrl_lo vdd 0")
 
 
+def netlist_lines(path, seen=None):
+    """Lines of a netlist, its .include files read in place, with comments,
+    blank lines and continuations folded away."""
+    seen = seen if seen is not None else set()
+    path = os.path.abspath(path)
+    if path in seen:
+        return []
+    seen.add(path)
+    try:
+        with open(path) as handle:
+            raw = handle.read().splitlines()
+    except OSError as error:
+        raise ValueError(f"cannot read netlist {path} ({error})") from None
+    lines = []
+    for line in raw:
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+            continue
+        match = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
+        if match:
+            child = match.group(1)
+            if not os.path.isabs(child):
+                child = os.path.join(os.path.dirname(path), child)
+            lines += netlist_lines(child, seen)
+            continue
+        lines.append(line.strip())
+    return lines
+
+
 def inner_net(netlist, instance, *path):
     """Probe name of a net inside an instance of pfdcp or another parent.
 

@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure      # noqa: E402
+import netlists     # noqa: E402
 import vctrl_load   # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -144,24 +145,6 @@ def alone_block():
     return RING_BLOCK.replace(ring, f" islew clk {OWN_SUPPLY} 0 ")
 
 
-def netlist_lines(path, seen=None):
-    """Lines of a netlist with its .include files read in place."""
-    seen = set() if seen is None else seen
-    path = os.path.abspath(path)
-    if path in seen:
-        return []
-    seen.add(path)
-    lines = []
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) > 1 and words[0].lower() == ".include":
-                lines += netlist_lines(os.path.join(os.path.dirname(path), words[1].strip("'\"")), seen)
-            else:
-                lines.append(line)
-    return lines
-
-
 def tail_unit(netlist):
     """Probe path of one device of the first stage tail, and the tail's width over its own.
 
@@ -169,7 +152,11 @@ def tail_unit(netlist):
     finger is read and its current scaled by the tail's whole width.
     """
     inside, found = False, []
-    for line in netlist_lines(netlist):
+    try:
+        lines = netlists.netlist_lines(netlist)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    for line in lines:
         words = line.lower().split()
         if not words:
             continue

@@ -63,34 +63,11 @@ class BudgetError(RuntimeError):
 # Netlist reading
 # ----------------------------------------------------------------------------
 
-def _lines(path, seen=None):
-    seen = seen if seen is not None else set()
-    path = os.path.abspath(path)
-    if path in seen:
-        return []
-    seen.add(path)
+def _lines(path):
     try:
-        with open(path) as handle:
-            raw = handle.read().splitlines()
-    except OSError as error:
-        raise BudgetError(f"cannot read netlist {path} ({error})") from None
-    lines = []
-    for line in raw:
-        line = line.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-            continue
-        match = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
-        if match:
-            child = match.group(1)
-            if not os.path.isabs(child):
-                child = os.path.join(os.path.dirname(path), child)
-            lines += _lines(child, seen)
-            continue
-        lines.append(line.strip())
-    return lines
+        return netlists.netlist_lines(path)
+    except ValueError as error:
+        raise BudgetError(str(error)) from None
 
 
 def subckt_devices(netlist, name):
