@@ -395,7 +395,11 @@ margin are evaluated at VL, VMID and VH at -40, 27 and 125 C in every band
 that holds 800 MHz in the window, from the filter values and oscillator
 gain measured at that point and, as the phase detector's gain, the pump's
 slope at its zero-charge skew at that level and temperature. The jitter is
-an estimate from simulated sensitivities and device noise.
+an estimate from simulated sensitivities and device noise. The cold-start
+row alone comes from the model bench of a fresh-clone ``.ci/run`` at commit
+9b58de2. It runs the controller's RTL from reset at 27 C in the real-number
+loop model, on the bands and pump curves that the same bench measured at
+the corner (oscillator schematic, extracted pfdcp).
 
 =============================== ================ ================ ================
 Figure                          tt               ss               ff
@@ -409,7 +413,7 @@ Immediate part, -40/27/125 C    0.01/0.28/0.61   0.00/0.00/0.51   0.00/0.27/0.34
 Random jitter, 10 kHz to 25 MHz 6.6 ps           6.9 ps           6.6 ps
 Wake to 1% (ns)                 20.7             22.5             20.1
 Relock after 1 to 100 us        0.86 us          0.86 us          0.86 us
-Cold start, reset to lock       83.9 us          84.7 us          83.9 us
+Cold start, reset to lock       95.8 us          96.5 us          95.8 us
 Band steps, ramp from the edge  1                2                1
 Settled offset, settling run    11.5 ps          14.7 ps          -4.5 ps
 Lock wander, settling run       0.45 ps          0.79 ps          0.52 ps
