@@ -397,7 +397,7 @@ gain measured at that point and, as the phase detector's gain, the pump's
 slope at its zero-charge skew at that level and temperature. The jitter is
 an estimate from simulated sensitivities and device noise. The cold-start
 row alone comes from the model bench of a fresh-clone ``.ci/run`` at commit
-9b58de2. It runs the controller's RTL from reset at 27 C in the real-number
+5f8e80b. It runs the controller's RTL from reset at 27 C in the real-number
 loop model, on the bands and pump curves that the same bench measured at
 the corner (oscillator schematic, extracted pfdcp).
 
